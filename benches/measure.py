@@ -1,0 +1,129 @@
+"""Waveform measurements shared by the CREBS benches."""
+
+import numpy
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _check(time, wave):
+    time = numpy.asarray(time, dtype=float)
+    wave = numpy.asarray(wave, dtype=float)
+    if time.ndim != 1 or time.shape != wave.shape or time.size < 2:
+        raise MeasureError("time and wave must be equal one-dimensional arrays of two points or more")
+    if not numpy.all(numpy.isfinite(wave)) or not numpy.all(numpy.isfinite(time)):
+        raise MeasureError("waveform holds a value that is not finite")
+    if numpy.any(numpy.diff(time) < 0):
+        raise MeasureError("time does not increase")
+    return time, wave
+
+
+def crossings(time, wave, level, edge="rise"):
+    """Linearly interpolated times at which the wave crosses level, rising or falling."""
+    time, wave = _check(time, wave)
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge must be rise or fall, not {edge}")
+    above = wave >= level
+    if edge == "rise":
+        index = numpy.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = numpy.nonzero(above[:-1] & ~above[1:])[0]
+    left, right = wave[index], wave[index + 1]
+    share = (level - left) / (right - left)
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def frequency(time, wave, level, cycles=None, after=0.0):
+    """Mean frequency over the last cycles rising edges after a time."""
+    edges = crossings(time, wave, level, "rise")
+    edges = edges[edges >= after]
+    if cycles is not None:
+        edges = edges[-(cycles + 1):]
+    if edges.size < 3:
+        raise MeasureError(f"only {edges.size} rising edges found, three or more needed")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def duty_cycle(time, wave, level, after=0.0):
+    """Share of the period that the wave spends above level, over whole cycles."""
+    rises = crossings(time, wave, level, "rise")
+    falls = crossings(time, wave, level, "fall")
+    rises = rises[rises >= after]
+    if rises.size < 2:
+        raise MeasureError("fewer than two rising edges")
+    high = 0.0
+    for start, stop in zip(rises[:-1], rises[1:]):
+        fall = falls[(falls > start) & (falls < stop)]
+        if fall.size != 1:
+            raise MeasureError("cycle without exactly one falling edge")
+        high += fall[0] - start
+    return high / (rises[-1] - rises[0])
+
+
+def phase_errors(reference_edges, feedback_edges, period):
+    """Feedback edge time less its reference edge time, one value per reference edge.
+
+    Each reference edge takes the feedback edge nearest to it within half a period.
+    Positive means the feedback lags.
+    """
+    reference_edges = numpy.asarray(reference_edges, dtype=float)
+    feedback_edges = numpy.asarray(feedback_edges, dtype=float)
+    if reference_edges.size == 0 or feedback_edges.size == 0:
+        raise MeasureError("no edges to compare")
+    times, errors = [], []
+    for edge in reference_edges:
+        nearest = feedback_edges[numpy.argmin(numpy.abs(feedback_edges - edge))]
+        if abs(nearest - edge) <= period / 2:
+            times.append(edge)
+            errors.append(nearest - edge)
+    return numpy.array(times), numpy.array(errors)
+
+
+def settle_time(times, errors, band, hold):
+    """Start of the final stretch, at least hold samples long, with errors within band of the end value.
+
+    times and errors are one sample per reference cycle. The end value is the mean of the last hold samples.
+    """
+    times = numpy.asarray(times, dtype=float)
+    errors = numpy.asarray(errors, dtype=float)
+    if times.size != errors.size or times.size < hold:
+        raise MeasureError(f"{errors.size} samples, {hold} needed to judge settling")
+    if numpy.any(numpy.diff(times) <= 0):
+        raise MeasureError("sample times do not increase")
+    final = errors[-hold:].mean()
+    outside = numpy.nonzero(numpy.abs(errors - final) > band)[0]
+    start = 0 if outside.size == 0 else outside[-1] + 1
+    if errors.size - start < hold:
+        raise MeasureError("the error has not stayed within the band for the hold")
+    return times[start]
+
+
+def overlap_pct(bands):
+    """Least overlap of bands adjacent in code, as a share of the wider band's width.
+
+    bands is a list of (low, high) frequencies in code order. A gap gives a negative share.
+    """
+    if len(bands) < 2:
+        raise MeasureError("two bands or more needed")
+    worst = None
+    for (low_a, high_a), (low_b, high_b) in zip(bands[:-1], bands[1:]):
+        if high_a <= low_a or high_b <= low_b:
+            raise MeasureError("a band's high end is not above its low end")
+        width = max(high_a - low_a, high_b - low_b)
+        share = 100.0 * (min(high_a, high_b) - max(low_a, low_b)) / width
+        worst = share if worst is None else min(worst, share)
+    return worst
+
+
+def mean_power(time, voltage, current, start, stop):
+    """Mean of the product of supply voltage and current drawn over [start, stop]."""
+    time, voltage = _check(time, voltage)
+    _, current = _check(time, current)
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError("power window lies outside the run")
+    mask = (time >= start) & (time <= stop)
+    if mask.sum() < 2:
+        raise MeasureError("power window holds fewer than two points")
+    power = voltage[mask] * current[mask]
+    return numpy.trapezoid(power, time[mask]) / (time[mask][-1] - time[mask][0])

@@ -1,0 +1,228 @@
+"""ngspice runs for the CREBS benches."""
+
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "crebs.limits.toml"
+WIRE = ROOT / "circuits" / "crebs_wire.sp"
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+FAILURE = re.compile(r"(error|failed|abort|timestep too small|singular matrix|no convergence|fatal)", re.I)
+
+# Harmless ngspice chatter that contains a failure word
+BENIGN = (
+    "warning: model issue",
+    "dram",
+    "error(s) in netlist",
+)
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    params: dict = field(default_factory=dict)
+    seed: int | None = None
+
+    @property
+    def rscale(self):
+        return float(self.params.get("rscale", 1.0))
+
+    @property
+    def cscale(self):
+        return float(self.params.get("cscale", 1.0))
+
+
+def corners():
+    """Every corner of the locked limits, by name."""
+    with open(LIMITS, "rb") as handle:
+        table = tomllib.load(handle)
+    found = {}
+    for entry in table["corner"]:
+        found[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["vdd"]),
+                                      float(entry["temp"]), dict(entry.get("params", {})))
+    return found
+
+
+def corner_from_env(default="tt"):
+    """The corner that signoff set, else the named one from the limits file."""
+    name = os.environ.get("SIGNOFF_CORNER") or default
+    if name not in corners() and os.environ.get("SIGNOFF_CORNER"):
+        params = {key[len("SIGNOFF_"):].lower(): float(value) for key, value in os.environ.items()
+                  if key in ("SIGNOFF_RSCALE", "SIGNOFF_CSCALE", "SIGNOFF_CWIRE") and value}
+        return Corner(name, os.environ["SIGNOFF_PROCESS"], float(os.environ["SIGNOFF_VDD"]),
+                      float(os.environ["SIGNOFF_TEMP"]), params)
+    corner = corners()[name]
+    seed = os.environ.get("SIGNOFF_SEED")
+    if seed:
+        corner.seed = int(seed)
+    return corner
+
+
+def under_signoff():
+    return bool(os.environ.get("SIGNOFF_HEADER") and os.environ.get("SIGNOFF_NETLIST"))
+
+
+def standalone_header(corner):
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "ngspice" / f"7nm_{corner.process.upper()}.pm"
+    if not models.exists():
+        raise SpiceError(f"model file {models} is missing")
+    lines = [f"* {corner.name}", f".include {models}", f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
+    for key, value in corner.params.items():
+        lines.append(f".param {key}={value:g}")
+    lines.append(f'.include "{WIRE}"')
+    return "\n".join(lines) + "\n"
+
+
+def standalone_netlist(cells, extra=()):
+    parts = []
+    for cell in cells:
+        path = ROOT / "circuits" / f"{cell}.sp"
+        if not path.exists():
+            raise SpiceError(f"circuit file {path} is missing")
+        parts.append(path.read_text())
+    for path in extra:
+        parts.append(Path(path).read_text())
+    return "\n".join(parts)
+
+
+def prepare(folder, cells, corner=None, extra=()):
+    """Make a run folder with header.spice, cells.spice and .spiceinit for the corner."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    corner = corner or corner_from_env()
+
+    # Take signoff's header and netlist where it runs the bench
+    if under_signoff():
+        shutil.copyfile(os.environ["SIGNOFF_HEADER"], folder / "header.spice")
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        for path in extra:
+            netlist += "\n" + Path(path).read_text()
+        (folder / "cells.spice").write_text(netlist)
+    else:
+        (folder / "header.spice").write_text(standalone_header(corner))
+        (folder / "cells.spice").write_text(standalone_netlist(cells, extra))
+
+    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+    (folder / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+        f"osdi {osdi}\n")
+    return corner
+
+
+def set_params(deck, params):
+    """Replace the defaults of .param lines in a deck; every name must be present."""
+    text = deck
+    for name, value in params.items():
+        pattern = re.compile(rf"^(\.param\s+{re.escape(name)}\s*=\s*)(\S+)(.*)$", re.M | re.I)
+        if not pattern.search(text):
+            raise SpiceError(f"deck has no .param {name}")
+        text = pattern.sub(lambda match: f"{match.group(1)}{value}{match.group(3)}", text, count=1)
+    return text
+
+
+def parse_figures(text):
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def check_log(text, may_fail=()):
+    """Raise on any ngspice failure line that the deck did not expect."""
+    for line in text.splitlines():
+        lowered = line.lower()
+        if any(word in lowered for word in BENIGN):
+            continue
+        if FAILURE.search(line) and not any(name in line for name in may_fail):
+            raise SpiceError(f"ngspice reported: {line.strip()}")
+
+
+def check_ends(figures):
+    """Every t_end printed must reach its t_stop, since an aborted run can exit 0."""
+    ends = [key for key in figures if key.endswith("t_end")]
+    for key in ends:
+        stop = key[: -len("t_end")] + "t_stop"
+        if stop not in figures:
+            raise SpiceError(f"{key} has no matching {stop}")
+        if figures[key] < figures[stop] * (1 - 1e-6):
+            raise SpiceError(f"run stopped at {figures[key]:.4g} s of {figures[stop]:.4g} s")
+
+
+def run(deck, folder, params=None, name="bench", timeout=3600, may_fail=(), expect=()):
+    """Run one deck (a path or text) in a prepared folder; return its printed figures."""
+    folder = Path(folder)
+    text = Path(deck).read_text() if isinstance(deck, Path) else deck
+    text = set_params(text, params or {})
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    env = dict(os.environ)
+    env["SPICE_USERINIT_DIR"] = str(folder)
+    env["HOME"] = str(folder)
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env, capture_output=True,
+                                text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise SpiceError(f"{name}: ngspice ran past {timeout} s") from error
+    except FileNotFoundError as error:
+        raise SpiceError("ngspice is not on PATH") from error
+    log = result.stdout + "\n" + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise SpiceError(f"{name}: ngspice exited {result.returncode}, see {folder / (name + '.log')}")
+    check_log(log, may_fail)
+    figures = parse_figures(result.stdout)
+    check_ends(figures)
+    missing = [key for key in expect if key not in figures]
+    if missing:
+        raise SpiceError(f"{name}: ngspice printed no {', '.join(missing)}")
+    return figures
+
+
+def read_wrdata(path, names):
+    """Read an ngspice wrdata file: a time column before every vector."""
+    import numpy
+
+    path = Path(path)
+    if not path.exists():
+        raise SpiceError(f"waveform file {path} is missing")
+    try:
+        data = numpy.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise SpiceError(f"waveform file {path} is garbled: {error}") from error
+    if data.shape[1] != 2 * len(names) or data.shape[0] < 2:
+        raise SpiceError(f"waveform file {path} has {data.shape[1]} columns, {2 * len(names)} expected")
+    waves = {"time": data[:, 0]}
+    for index, key in enumerate(names):
+        waves[key] = data[:, 2 * index + 1]
+    return waves
+
+
+def run_folder(bench, corner):
+    """$SIGNOFF_DIR under signoff, else build/run/BENCH/CORNER."""
+    if os.environ.get("SIGNOFF_DIR"):
+        return Path(os.environ["SIGNOFF_DIR"])
+    return ROOT / "build" / "run" / bench / corner.name
+
+
+def figure(name, value):
+    """Print a figure in the form signoff reads."""
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def progress(text):
+    print(f"-- {text}", flush=True)

@@ -1,0 +1,2 @@
+* crebs wire load
+.param cwire=0.15f
