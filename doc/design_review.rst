@@ -1,0 +1,123 @@
+Design review
+=============
+
+The plan was reviewed against the specification before design work began, and again later from the
+plan and the specification alone. Each row is a case worked through the plan that broke it, with its
+severity, the change made, and the test or run that covers it. The last column says whether that
+test exists yet. A test marked "not built" stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 28 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The bank was sized at the tuning window's edges, but the search judges bands at tap 7. At ss,
+       N = 20, code 0 reached only 4.71 GHz at tap 7 and the search raised ``cal_fail``. At ff,
+       N = 12 to 14, code 15 ran at 3.69 GHz at tap 7.
+     - high
+     - The bank is sized at the lock window. Code 15 must reach 3.0 GHz at or above its bottom and
+       code 0 must reach 5.0 GHz at or below its top, at every corner. ``cal_fail`` comes only from
+       the predicted lock voltage or a trim difference under 8 counts.
+     - vco bench rows ``cover_low`` and ``cover_high`` (exists). Model and logic cases at ss, N = 19
+       and 20, and ff, N = 12 to 14 (not built).
+   * - R2
+     - A 0.5 ns phase step with a 10 ps settle band took 336 ns at ss with the trim 24% low, over the
+       300 ns row.
+     - high
+     - The loop bench steps 0.25 ns. The pump current is set for an exact 8 MHz crossover.
+     - ``loop.settle_ns`` at every corner (exists). Model phase steps at the trimmed gain and ±30%
+       (not built).
+   * - R3
+     - A counter rated only for the N = 20 rate drops counts when acquisition overshoots, and the loop
+       then runs to the rail.
+     - high
+     - The prescaler and counter divide correctly at the ring's highest frequency (code 0, vtune at
+       vdd) at every corner.
+     - divider bench row ``divide_errors`` (exists). Model case at ss, N = 20 with a 4 ns closing
+       error (not built).
+   * - R4
+     - N = 12, 16 and 20 all have S = 0, so no bench ran the divide-by-5 path. A slow mc path at N = 19
+       or a glitch at N = 15 divides wrongly while lock is still declared.
+     - medium
+     - The mc path switches within 300 ps of the pck edge at ss.
+     - divider bench rows ``divide_errors`` over N = 12 to 20 and ``mc_delay`` (exists).
+   * - R5
+     - One window per band can fail a correct circuit near a threshold, and can pass a counter whose
+       terminal state is one off.
+     - medium
+     - The search bench measures the expected count x in the same run, and requires loads of x - 1
+       to read fast and x + 1 to read slow.
+     - search bench row ``search_window`` (exists). Planted terminal-decode fault (not built).
+   * - R6
+     - A write to N or the mode during the sequence mixes targets and leaves the loop unlocked with
+       nothing to restart it.
+     - medium
+     - Registers are latched at start. A write while busy or locked restarts from the hold step, and
+       a failed calibration is retried once.
+     - Logic bench cases for writes in windows 2 and 3, while locked, and a reset in the trim (not
+       built).
+   * - R7
+     - Windows of 8 (new) or 40 (fallback) cycles make one count worth 125 MHz, and a band one count
+       off locks outside the lock window at ff.
+     - medium
+     - Only windows of 16 or 32 (new) and 80 or 160 (fallback) cycles are offered.
+     - Model runs at ff, N = 13 to 16, each window setting (not built).
+   * - R8
+     - A loosely built transistor loop takes 30 to 60 CPU-minutes a corner and would time out.
+     - medium
+     - A lean counter, a 4 ps step cap, a 0.25 ns step and a short run. The CPU time is measured on a
+       short piece first, and the two-run form is used at any corner still over 30 minutes.
+     - CPU time recorded in ``doc/notes/loop-cpu.md`` (exists).
+   * - R9
+     - Single-device current sources give Icp a sigma near 33% under mismatch, which the gain trim
+       can't see.
+     - medium
+     - Every current-defining device is built from repeated one-fin instances, and bit k of the DAC
+       is 2^k unit cells.
+     - Spur bench mismatch seeds at every corner (not built).
+   * - R10
+     - Closing from up to 2.8% frequency error with the divider at an arbitrary phase takes up to
+       412 ns against a 328 ns budget.
+     - medium
+     - The divider restarts on the reference edge that enables the pump. The budget is taken from
+       2.8%.
+     - Model ``lock_new`` at ss over divider restart phases (not built).
+   * - R11
+     - A TSPC counter stopped for the trim read holds its state on floating nodes. At the fast
+       process and 125 °C a bit can leak over in 8 to 16 ns and corrupt the trim count.
+     - medium
+     - Counter bits and the window flop hold their state statically while the clock is stopped.
+     - divider bench row ``count_hold``, stopped 16 ns at the corner and at 125 °C (exists).
+   * - R12
+     - A phase flag that is only a pulse during the up or down pulse is never high at a reference
+       edge, so the logic declares lock with a 1 ns error.
+     - medium
+     - ``lk`` is a level latched once per comparison and stable across the next reference edge.
+     - pump bench row ``phase_flag`` with errors of both signs above and below 150 ps (exists).
+   * - R13
+     - The lock window was stated in volts while the logic measures only ratiometric taps. At
+       0.665 V and N = 20 a lock at 0.46 V reads as 0.484 V, fails the calibration twice and takes
+       2.2 µs.
+     - medium
+     - The lock window is 0.3286 vdd to 0.6714 vdd for both the bank and the logic.
+     - vco rows ``cover_low`` and ``cover_high`` at the ratiometric window (exists). Logic limits
+       (not built).
+   * - R14
+     - A model agreement figure normalised by the output phase passes a model with twice the loop
+       gain (9% against 43%).
+     - medium
+     - The response is the phase error at the detector less its settled value, normalised by the RMS
+       of that same error.
+     - Model comparison and its doubled-gain test (not built).
+   * - R15
+     - The detector can't be cleared and the prescaler has no reset, so the loop can close with
+       almost a whole reference period of phase error after the trim.
+     - medium
+     - The detector has a ``clr`` input held through search and trim, and the prescaler is reset with
+       the counter.
+     - Loop bench closing from reset states (exists). Model handover (not built).

@@ -1,0 +1,100 @@
+"""Known-answer tests of the bench measurements."""
+
+import numpy
+import pytest
+
+from benches import measure
+
+
+def square(frequency, duty=0.5, stop=10e-9, step=1e-12, delay=0.0):
+    time = numpy.arange(0.0, stop, step)
+    phase = ((time - delay) * frequency) % 1.0
+    return time, numpy.where(phase < duty, 0.7, 0.0)
+
+
+def test_crossings_rise_and_fall_are_apart():
+    time = numpy.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    wave = numpy.array([0.0, 1.0, 1.0, 0.0, 0.0])
+    assert measure.crossings(time, wave, 0.25, "rise") == pytest.approx([0.25])
+    assert measure.crossings(time, wave, 0.25, "fall") == pytest.approx([2.75])
+
+
+def test_crossings_rejects_bad_edge_and_garbage():
+    time = numpy.linspace(0, 1, 5)
+    with pytest.raises(measure.MeasureError):
+        measure.crossings(time, time, 0.5, "up")
+    with pytest.raises(measure.MeasureError):
+        measure.crossings(time, numpy.array([0, 1, numpy.nan, 1, 0]), 0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.crossings(time, time[:3], 0.5)
+
+
+def test_frequency_of_known_square():
+    time, wave = square(4.0e9)
+    assert measure.frequency(time, wave, 0.35) == pytest.approx(4.0e9, rel=1e-3)
+    time, wave = square(2.0e9)
+    assert measure.frequency(time, wave, 0.35, cycles=5) == pytest.approx(2.0e9, rel=1e-3)
+
+
+def test_frequency_needs_edges():
+    time = numpy.linspace(0, 1e-9, 100)
+    with pytest.raises(measure.MeasureError):
+        measure.frequency(time, numpy.zeros_like(time), 0.35)
+
+
+def test_duty_cycle():
+    time, wave = square(1.0e9, duty=0.3)
+    assert measure.duty_cycle(time, wave, 0.35) == pytest.approx(0.3, abs=0.005)
+
+
+def test_phase_errors_sign():
+    reference = numpy.arange(10) * 4e-9
+    late = reference + 0.25e-9
+    times, errors = measure.phase_errors(reference, late, 4e-9)
+    assert errors == pytest.approx(numpy.full(10, 0.25e-9))
+    _, errors = measure.phase_errors(reference, reference - 0.1e-9, 4e-9)
+    assert errors == pytest.approx(numpy.full(10, -0.1e-9))
+
+
+def test_settle_time_finds_last_exit():
+    times = numpy.arange(100) * 4e-9
+    errors = 50e-12 + 250e-12 * numpy.exp(-times / 40e-9)
+    settled = measure.settle_time(times, errors, 10e-12, 20)
+    # 250 ps decays to 10 ps after 40 ns * ln(25) = 128.8 ns, so the sample at 132 ns
+    assert settled == pytest.approx(132e-9, abs=1e-12)
+    assert measure.settle_time(times, 50e-12 + 2 * (errors - 50e-12), 10e-12, 20) == pytest.approx(160e-9, abs=1e-12)
+    assert measure.settle_time(times, 50e-12 - (errors - 50e-12), 10e-12, 20) == pytest.approx(132e-9, abs=1e-12)
+
+
+def test_settle_time_refuses_short_hold():
+    times = numpy.arange(30) * 4e-9
+    errors = numpy.where(times < 100e-9, 200e-12, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(times, errors, 10e-12, 20)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(times[:5], errors[:5], 10e-12, 20)
+
+
+def test_overlap_takes_worst_pair_in_either_order():
+    bands = [(1.0, 2.0), (1.5, 2.5), (1.9, 3.0)]
+    assert measure.overlap_pct(bands) == pytest.approx(50.0)
+    assert measure.overlap_pct(bands[::-1]) == pytest.approx(50.0)
+    assert measure.overlap_pct([(1.5, 2.5), (1.9, 3.0)]) == pytest.approx(100 * 0.6 / 1.1)
+    assert measure.overlap_pct([(1.0, 2.0), (2.5, 3.0)]) == pytest.approx(-50.0)
+
+
+def test_overlap_rejects_inverted_band():
+    with pytest.raises(measure.MeasureError):
+        measure.overlap_pct([(2.0, 1.0), (1.5, 2.5)])
+    with pytest.raises(measure.MeasureError):
+        measure.overlap_pct([(1.0, 2.0)])
+
+
+def test_mean_power():
+    time = numpy.linspace(0, 10e-9, 1001)
+    voltage = numpy.full_like(time, 0.7)
+    current = numpy.where(time < 5e-9, 1e-3, 3e-3)
+    assert measure.mean_power(time, voltage, current, 6e-9, 10e-9) == pytest.approx(2.1e-3, rel=1e-3)
+    assert measure.mean_power(time, voltage, current, 0.0, 4e-9) == pytest.approx(0.7e-3, rel=1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_power(time, voltage, current, 5e-9, 20e-9)

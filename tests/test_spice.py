@@ -1,0 +1,53 @@
+"""Tests of the ngspice runner's parsing and failure checks."""
+
+import pytest
+
+from benches import spice
+
+
+def test_figures_are_parsed():
+    text = "f_low_ghz = 2.95\nnoise line\nfreq = 4.1e9\n-- progress: 3 of 5\n"
+    assert spice.parse_figures(text) == {"f_low_ghz": 2.95, "freq": 4.1e9}
+
+
+def test_failed_measure_is_an_error():
+    with pytest.raises(spice.SpiceError):
+        spice.check_log("meas tran t1 when v(a)=0.3 rise=3\nError: measure  t1  :  failed!\n")
+    spice.check_log("Error: measure  t1  :  failed!\n", may_fail=("t1",))
+
+
+def test_short_run_is_an_error():
+    with pytest.raises(spice.SpiceError):
+        spice.check_ends({"t_end": 1e-9, "t_stop": 2e-9})
+    with pytest.raises(spice.SpiceError):
+        spice.check_ends({"hot_t_end": 1e-9})
+    spice.check_ends({"a_t_end": 2e-9, "a_t_stop": 2e-9})
+
+
+def test_params_must_exist():
+    deck = "* t\n.param vtune=0.35\n.param code=0\n"
+    assert ".param vtune=0.5\n" in spice.set_params(deck, {"vtune": 0.5})
+    with pytest.raises(spice.SpiceError):
+        spice.set_params(deck, {"nokit": 1})
+
+
+def test_missing_waveform_file(tmp_path):
+    with pytest.raises(spice.SpiceError):
+        spice.read_wrdata(tmp_path / "none.txt", ["a"])
+    garbled = tmp_path / "bad.txt"
+    garbled.write_text("1 2 3\nx y\n")
+    with pytest.raises(spice.SpiceError):
+        spice.read_wrdata(garbled, ["a"])
+
+
+def test_unknown_kit_model_file(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/nokit")
+    with pytest.raises(spice.SpiceError):
+        spice.standalone_header(spice.corners()["tt"])
+
+
+def test_corners_match_the_limits():
+    table = spice.corners()
+    assert table["ss"].vdd == pytest.approx(0.665)
+    assert table["ff"].cscale == pytest.approx(0.8)
+    assert table["ss"].temp > table["tt"].temp > table["ff"].temp
