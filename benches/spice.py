@@ -106,7 +106,9 @@ def prepare(folder, cells, corner=None, extra=()):
 
     # Take signoff's header and netlist where it runs the bench
     if under_signoff():
-        shutil.copyfile(os.environ["SIGNOFF_HEADER"], folder / "header.spice")
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        if header.resolve() != (folder / "header.spice").resolve():
+            shutil.copyfile(header, folder / "header.spice")
         netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
         for path in extra:
             netlist += "\n" + Path(path).read_text()

@@ -1,0 +1,215 @@
+"""CREBS oscillator bench, which also generates doc/plots/tuning_curves.png with --plot."""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy
+
+from benches import measure, spice
+
+CELLS = ["crebs_bias", "crebs_vco", "crebs_buf"]
+DECK = spice.ROOT / "benches" / "decks" / "vco.sp"
+PLOT = spice.ROOT / "doc" / "plots" / "tuning_curves.png"
+WAVES = ["ck", "out", "iring"]
+
+# vtune levels of the deck, in order, as (label, volts at a given vdd)
+LEVELS = [
+    ("0.20 V", lambda vdd: 0.20),
+    ("0.3286 vdd", lambda vdd: 0.3286 * vdd),
+    ("0.50 vdd", lambda vdd: 0.50 * vdd),
+    ("0.6714 vdd", lambda vdd: 0.6714 * vdd),
+    ("0.50 V", lambda vdd: 0.50),
+    ("vdd", lambda vdd: vdd),
+]
+BOTTOM, LOCK_LOW, MID, LOCK_HIGH, TOP, RAIL = range(len(LEVELS))
+
+TFIRST = 8e-9
+TSEG = 2.5e-9
+WINDOW = 1.5e-9
+CODES = range(16)
+
+
+def segment_ends(count=len(LEVELS)):
+    return [TFIRST + index * TSEG for index in range(count)]
+
+
+def measure_segments(waves, vdd, ends, window=WINDOW):
+    """Frequency of ck, ring-plus-buffer power and duty cycle of out over the last window of each segment."""
+    for key in ("time", "ck", "out", "iring"):
+        if key not in waves:
+            raise measure.MeasureError(f"waveform {key} is missing")
+    time = numpy.asarray(waves["time"], dtype=float)
+    rows = []
+    for end in ends:
+        start = end - window
+        if time.size == 0 or start < time[0] or end > time[-1]:
+            raise measure.MeasureError(f"segment ending at {end:.3g} s lies outside the run")
+        mask = (time >= start) & (time <= end)
+        frequency = measure.frequency(time[mask], waves["ck"][mask], vdd / 2)
+        supply = numpy.full(mask.sum(), vdd)
+        power = measure.mean_power(time[mask], supply, -numpy.asarray(waves["iring"])[mask],
+                                   time[mask][0], time[mask][-1])
+        duty = measure.duty_cycle(time[mask], waves["out"][mask], vdd / 2)
+        rows.append((frequency, power, duty))
+    return rows
+
+
+def fractional_gain_pct(f_low, f_high, v_low, v_high):
+    """(1/f) df/dv in %/V at the geometric middle of two points."""
+    if f_low <= 0 or f_high <= 0 or v_high <= v_low:
+        raise measure.MeasureError("gain needs positive frequencies and v_high above v_low")
+    return 100.0 * math.log(f_high / f_low) / (v_high - v_low)
+
+
+def nearest_code(table, level, target):
+    """The code whose frequency at a level is nearest a target; the lower code wins a tie."""
+    best = None
+    for code in sorted(table):
+        error = abs(table[code][level][0] - target)
+        if best is None or error < best[1]:
+            best = (code, error)
+    if best is None:
+        raise measure.MeasureError("empty band table")
+    return best[0]
+
+
+def summarize(table, vdd):
+    """Figures of a band table {code: [(frequency, power, duty) per level]}."""
+    missing = [code for code in CODES if code not in table or len(table[code]) != len(LEVELS)]
+    if missing:
+        raise measure.MeasureError(f"band table lacks codes {missing}")
+    volts = [level(vdd) for _, level in LEVELS]
+    gains = [fractional_gain_pct(table[code][LOCK_LOW][0], table[code][LOCK_HIGH][0],
+                                 volts[LOCK_LOW], volts[LOCK_HIGH]) for code in CODES]
+    bands = [(table[code][BOTTOM][0], table[code][TOP][0]) for code in CODES]
+    near = nearest_code(table, MID, 5e9)
+    kvco = (table[near][LOCK_HIGH][0] - table[near][LOCK_LOW][0]) / (volts[LOCK_HIGH] - volts[LOCK_LOW])
+    return {
+        "f_low_ghz": min(table[code][BOTTOM][0] for code in CODES) / 1e9,
+        "f_high_ghz": max(table[code][TOP][0] for code in CODES) / 1e9,
+        "overlap_pct": measure.overlap_pct(bands),
+        "cover_low_ghz": table[15][LOCK_LOW][0] / 1e9,
+        "cover_high_ghz": table[0][LOCK_HIGH][0] / 1e9,
+        "fmax_ghz": table[0][RAIL][0] / 1e9,
+        "gain_min_pct_per_v": min(gains),
+        "gain_max_pct_per_v": max(gains),
+        "power_5ghz_mw": table[near][MID][1] * 1e3,
+    }, {"code_5ghz": near, "kvco_5ghz": kvco,
+        "duty": [row[2] for code in CODES for row in table[code] if 3e9 <= row[0] <= 5e9]}
+
+
+def run_code(folder, corner, code, params=None, name="vco"):
+    """One deck run at a code; returns [(frequency, power, duty)] for the levels it reached."""
+    settings = {"code": code, "tfirst": f"{TFIRST:g}", "tseg": f"{TSEG:g}"}
+    settings.update(params or {})
+    spice.run(DECK, folder, settings, name=name, expect=("t_end", "t_stop"))
+    waves = spice.read_wrdata(Path(folder) / "vco_wave.txt", WAVES)
+    count = len(LEVELS) if "tstop" not in settings else 1
+    return measure_segments(waves, corner.vdd, segment_ends(count))
+
+
+def sweep(folder, corner):
+    table = {}
+    for code in CODES:
+        table[code] = run_code(folder, corner, code)
+        cells = " ".join(f"{row[0] / 1e9:6.3f}" for row in table[code])
+        spice.progress(f"code {code:2d}: {cells} GHz, {table[code][MID][1] * 1e3:.2f} mW at mid window")
+    return table
+
+
+def ring_frequency(folder, corner, code, vtune):
+    """Frequency of ck in Hz at a band code and a fixed vtune, from a short run of the bench deck."""
+    corner = _corner(corner)
+
+    # Work in a subfolder, so that the caller's header and cells are left alone.
+    folder = Path(folder) / "vco_point"
+    spice.prepare(folder, CELLS, corner)
+    levels = {f"vt{index}": f"{vtune:g}" for index in range(1, len(LEVELS) + 1)}
+    levels["tstop"] = f"{TFIRST:g}"
+    return run_code(folder, corner, code, levels, name="vco_point")[0][0]
+
+
+def find_code(folder, corner, target_hz, vtune):
+    """Band code nearest the target at vtune, found MSB first as the band search does."""
+    code = 0
+    for bit in (8, 4, 2, 1):
+        if ring_frequency(folder, corner, code | bit, vtune) >= target_hz:
+            code |= bit
+    if code == 15:
+        return code
+    above = ring_frequency(folder, corner, code, vtune)
+    below = ring_frequency(folder, corner, code + 1, vtune)
+    return code if abs(above - target_hz) <= abs(below - target_hz) else code + 1
+
+
+def _corner(corner):
+    if isinstance(corner, str):
+        return spice.corners()[corner]
+    return corner
+
+
+def plot(table, corner, path=PLOT):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    volts = [level(corner.vdd) for _, level in LEVELS]
+    order = numpy.argsort(volts)
+    figure_, axes = pyplot.subplots(figsize=(7, 5))
+    axes.axvspan(0.3286 * corner.vdd, 0.6714 * corner.vdd, color="0.92", label="lock window")
+    for code in CODES:
+        frequencies = [table[code][index][0] / 1e9 for index in order]
+        axes.plot(numpy.array(volts)[order], frequencies, marker="o", markersize=3,
+                  color=pyplot.cm.viridis(code / 15), label=f"code {code}" if code in (0, 15) else None)
+    axes.axhline(3.0, color="k", linestyle=":")
+    axes.axhline(5.0, color="k", linestyle=":")
+    axes.set_xlabel("vtune (V)")
+    axes.set_ylabel("ck frequency (GHz)")
+    axes.set_title(f"crebs_vco tuning curves, {corner.name} corner, schematic")
+    axes.legend(loc="upper left")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure_.savefig(path, dpi=120, bbox_inches="tight")
+    spice.progress(f"wrote {path}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--folder", default=None)
+    parser.add_argument("--plot", action="store_true")
+    args = parser.parse_args(argv)
+
+    corner = spice.corner_from_env(args.corner or "tt")
+    if spice.under_signoff():
+        # Work one level down, because prepare() cannot copy signoff's header onto itself.
+        folder = spice.run_folder("vco", corner) / "run"
+    else:
+        folder = Path(args.folder) if args.folder else spice.run_folder("vco", corner)
+    spice.progress(f"oscillator bench at {corner.name}, {corner.vdd:g} V, {corner.temp:g} C in {folder}")
+    spice.prepare(folder, CELLS, corner)
+    spice.progress("levels: " + ", ".join(label for label, _ in LEVELS))
+
+    try:
+        table = sweep(folder, corner)
+        figures, extra = summarize(table, corner.vdd)
+    except (spice.SpiceError, measure.MeasureError) as error:
+        spice.progress(f"failed: {error}")
+        return 1
+
+    spice.progress(f"band nearest 5 GHz at mid window is code {extra['code_5ghz']}, "
+                   f"Kvco {extra['kvco_5ghz'] / 1e9:.2f} GHz/V over the lock window")
+    if extra["duty"]:
+        spice.progress(f"buffer duty cycle from {100 * min(extra['duty']):.1f}% to {100 * max(extra['duty']):.1f}% "
+                       "over the points from 3 to 5 GHz")
+    for name, value in figures.items():
+        spice.figure(name, value)
+    if args.plot:
+        plot(table, corner)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,133 @@
+"""Oscillator bench measurements."""
+
+import math
+
+import numpy
+import pytest
+
+from benches import measure, spice, vco
+
+VDD = 0.70
+
+
+def chirp(frequencies, ends, step=1e-12):
+    """A sine whose frequency is held over each segment, with continuous phase."""
+    time = numpy.arange(0.0, ends[-1] + step, step)
+    rate = numpy.full(time.size, frequencies[-1])
+    for frequency, end in zip(reversed(frequencies), reversed(ends)):
+        rate[time <= end] = frequency
+    phase = 2 * math.pi * numpy.cumsum(rate) * step
+    return time, VDD / 2 + VDD / 2 * numpy.sin(phase)
+
+
+def table_from(base, gain, vdd=VDD):
+    """Band table with f = base(code) * exp(gain (v - vdd/2)) and power proportional to f."""
+    table = {}
+    for code in vco.CODES:
+        rows = []
+        for _, level in vco.LEVELS:
+            frequency = base[code] * math.exp(gain[code] * (level(vdd) - vdd / 2))
+            rows.append((frequency, frequency * 3e-13, 0.5))
+        table[code] = rows
+    return table
+
+
+def test_segments_recover_each_frequency_in_order():
+    print("-- six segments of known frequency and current")
+    ends = vco.segment_ends()
+    frequencies = [2.1e9, 3.3e9, 4.0e9, 5.2e9, 6.7e9, 7.9e9]
+    time, ck = chirp(frequencies, ends)
+    current = numpy.zeros(time.size)
+    for index, end in enumerate(ends):
+        current[(time > end - vco.TSEG) & (time <= end)] = -(index + 1) * 1e-3
+    out = numpy.where(numpy.sin(2 * math.pi * 5e9 * time) > math.cos(math.pi * 0.3), VDD, 0.0)
+    rows = vco.measure_segments({"time": time, "ck": ck, "out": out, "iring": current}, VDD, ends)
+    for index, (frequency, power, duty) in enumerate(rows):
+        assert frequency == pytest.approx(frequencies[index], rel=2e-3)
+        assert power == pytest.approx(VDD * (index + 1) * 1e-3, rel=1e-3)
+        assert duty == pytest.approx(0.3, abs=0.01)
+
+
+def test_gain_matches_known_slope_and_sign():
+    print("-- fractional gain from two points")
+    low, high = 0.3286 * VDD, 0.6714 * VDD
+    f_low = 5e9
+    f_high = f_low * math.exp(0.8 * (high - low))
+    assert vco.fractional_gain_pct(f_low, f_high, low, high) == pytest.approx(80.0, rel=1e-9)
+    assert vco.fractional_gain_pct(f_high, f_low, low, high) == pytest.approx(-80.0, rel=1e-9)
+    with pytest.raises(measure.MeasureError):
+        vco.fractional_gain_pct(f_low, f_high, high, low)
+    with pytest.raises(measure.MeasureError):
+        vco.fractional_gain_pct(0.0, f_high, low, high)
+
+
+@pytest.mark.parametrize("odd", [0, 15])
+def test_summary_picks_the_extremes(odd):
+    print(f"-- band table with code {odd} carrying the odd gain")
+    base = [6.2e9 / (1 + 0.107 * code) for code in vco.CODES]
+    gain = [0.9] * 16
+    gain[odd] = 1.4
+    figures, extra = vco.summarize(table_from(base, gain), VDD)
+    bottom = 0.20 - VDD / 2
+    top = 0.50 - VDD / 2
+    assert figures["f_low_ghz"] == pytest.approx(base[15] * math.exp(gain[15] * bottom) / 1e9)
+    assert figures["f_high_ghz"] == pytest.approx(base[0] * math.exp(gain[0] * top) / 1e9)
+    assert figures["cover_low_ghz"] == pytest.approx(base[15] * math.exp(-gain[15] * 0.1714 * VDD) / 1e9)
+    assert figures["cover_high_ghz"] == pytest.approx(base[0] * math.exp(gain[0] * 0.1714 * VDD) / 1e9)
+    assert figures["fmax_ghz"] == pytest.approx(base[0] * math.exp(gain[0] * VDD / 2) / 1e9)
+    assert figures["gain_min_pct_per_v"] == pytest.approx(90.0)
+    assert figures["gain_max_pct_per_v"] == pytest.approx(140.0)
+    near = int(numpy.argmin([abs(value - 5e9) for value in base]))
+    assert extra["code_5ghz"] == near
+    assert figures["power_5ghz_mw"] == pytest.approx(base[near] * 3e-13 * 1e3)
+
+
+def test_nearest_code_either_order():
+    print("-- nearest band to 5 GHz, listed both ways")
+    rows = {3: [(5.3e9, 0.0, 0.5)] * len(vco.LEVELS), 4: [(4.8e9, 0.0, 0.5)] * len(vco.LEVELS)}
+    assert vco.nearest_code(rows, vco.MID, 5e9) == 4
+    reverse = {4: rows[4], 3: rows[3]}
+    assert vco.nearest_code(reverse, vco.MID, 5e9) == 4
+    rows[3] = [(5.1e9, 0.0, 0.5)] * len(vco.LEVELS)
+    assert vco.nearest_code(rows, vco.MID, 5e9) == 3
+
+
+@pytest.mark.parametrize("target, expected", [(5.05e9, 2), (4.6e9, 3), (4.5e9, 4), (7e9, 0), (1e9, 15)])
+def test_find_code_searches_msb_first(monkeypatch, target, expected):
+    print(f"-- band search for {target / 1e9:g} GHz")
+    bands = [6.2e9 / (1 + 0.107 * code) for code in vco.CODES]
+    calls = []
+
+    def fake(folder, corner, code, vtune):
+        calls.append(code)
+        return bands[code]
+
+    monkeypatch.setattr(vco, "ring_frequency", fake)
+    assert vco.find_code("unused", "tt", target, 0.35) == expected
+    assert len(calls) <= 6
+
+
+def test_missing_or_garbled_input_fails(tmp_path):
+    print("-- missing codes, waves and files")
+    base = [6.2e9 / (1 + 0.107 * code) for code in vco.CODES]
+    table = table_from(base, [0.9] * 16)
+    del table[7]
+    with pytest.raises(measure.MeasureError, match="lacks codes"):
+        vco.summarize(table, VDD)
+    ends = vco.segment_ends()
+    time, ck = chirp([3e9] * 6, ends)
+    with pytest.raises(measure.MeasureError, match="iring"):
+        vco.measure_segments({"time": time, "ck": ck, "out": ck}, VDD, ends)
+    half = time.size // 2
+    with pytest.raises(measure.MeasureError, match="outside"):
+        vco.measure_segments({"time": time[:half], "ck": ck[:half], "out": ck[:half],
+                              "iring": numpy.zeros(half)}, VDD, ends)
+    with pytest.raises(measure.MeasureError):
+        vco.measure_segments({"time": time, "ck": numpy.full(time.size, VDD), "out": ck,
+                              "iring": numpy.zeros(time.size)}, VDD, ends)
+    with pytest.raises(spice.SpiceError, match="missing"):
+        spice.read_wrdata(tmp_path / "absent.txt", vco.WAVES)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("0 0.1 0\n1e-12 x 1e-12\n")
+    with pytest.raises(spice.SpiceError):
+        spice.read_wrdata(garbled, vco.WAVES)
