@@ -1,0 +1,253 @@
+"""Detector and pump bench."""
+
+import argparse
+import re
+import shutil
+import sys
+from pathlib import Path
+
+import numpy
+
+from benches import measure, spice
+
+CELLS = ["crebs_bias", "crebs_pfd", "crebs_cp", "crebs_lf"]
+DECKS = spice.ROOT / "benches" / "decks"
+
+FLAG_ERROR = 150e-12
+FLAG_QUIET = 300e-12
+COMPARISONS = 23
+TRIM_CODE = 33
+SWEEP_CODES = (1, 2, 4, 8, 16, 32, 33, 63)
+SEEDS = range(1, 9)
+SIGMA_VT = 0.015
+
+FLAG_WAVES = ["ref", "fb", "up", "dn", "lk", "vtune"]
+FINFET = re.compile(r"^\s*N\S*\s", re.I)
+SEED_OPTION = re.compile(r"^\s*\.options?\s+seed\s*=\s*\S+\s*$", re.I | re.M)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def pulses(time, wave, level):
+    """High pulses of a wave as (rise, fall) pairs; a pulse cut off by either end of the run is left out."""
+    rises = measure.crossings(time, wave, level, "rise")
+    falls = measure.crossings(time, wave, level, "fall")
+    pairs = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size:
+            pairs.append((rise, later[0]))
+    return pairs
+
+
+def comparisons(time, ref, fb, up, dn, lk, level):
+    """One row per completed comparison: its inputs' error, reset width and the flag read after it.
+
+    A comparison is an up pulse and a dn pulse that overlap. Its error is the divider edge less the
+    reference edge, each the last rising edge at the detector input before its own output rose.
+    The flag is read at the first rising reference edge after both outputs have fallen, and quiet is
+    the time from that edge to the nearest transition of the flag.
+    """
+    time = numpy.asarray(time, dtype=float)
+    ref_edges = measure.crossings(time, ref, level, "rise")
+    fb_edges = measure.crossings(time, fb, level, "rise")
+    lk_edges = numpy.concatenate([measure.crossings(time, lk, level, "rise"),
+                                  measure.crossings(time, lk, level, "fall")])
+    down = pulses(time, dn, level)
+    rows = []
+    for up_rise, up_fall in pulses(time, up, level):
+        partner = [pulse for pulse in down if pulse[0] < up_fall and up_rise < pulse[1]]
+        if len(partner) != 1:
+            continue
+        dn_rise, dn_fall = partner[0]
+        ref_before = ref_edges[ref_edges <= up_rise]
+        fb_before = fb_edges[fb_edges <= dn_rise]
+        if not ref_before.size or not fb_before.size:
+            raise BenchError(f"comparison at {up_rise * 1e9:.3f} ns has no input edge before it")
+        end = max(up_fall, dn_fall)
+        after = ref_edges[ref_edges > end]
+        if not after.size:
+            continue
+        read = after[0]
+        error = fb_before[-1] - ref_before[-1]
+        quiet = numpy.min(numpy.abs(lk_edges - read)) if lk_edges.size else numpy.inf
+        rows.append({
+            "reference": ref_before[-1],
+            "error": error,
+            "reset": min(up_fall - up_rise, dn_fall - dn_rise),
+            "read": read,
+            "flag": bool(numpy.interp(read, time, lk) > level),
+            "quiet": quiet,
+        })
+    return rows
+
+
+def flag_errors(rows, limit=FLAG_ERROR, quiet=FLAG_QUIET):
+    """Reads that are wrong: the flag differs from |error| > limit, or it moves within quiet of the read."""
+    if not rows:
+        raise BenchError("no completed comparison to judge")
+    return sum(1 for row in rows if row["flag"] != (abs(row["error"]) > limit) or row["quiet"] < quiet)
+
+
+def mismatch_pct(up, down):
+    """Worst |up - down| over the pair's mean, in percent, over matching points."""
+    up = numpy.asarray(up, dtype=float)
+    down = numpy.asarray(down, dtype=float)
+    if up.shape != down.shape or up.size == 0:
+        raise BenchError("up and down currents must be given at the same points")
+    if not numpy.all(numpy.isfinite(up)) or not numpy.all(numpy.isfinite(down)):
+        raise BenchError("a pump current is not finite")
+    if numpy.any(up <= 0) or numpy.any(down <= 0):
+        raise BenchError("a pump current is not positive, so the pump did not switch")
+    return float(numpy.max(100.0 * numpy.abs(up - down) / ((up + down) / 2)))
+
+
+def unit_step(codes, currents):
+    """DAC step as the least-squares slope of current against code."""
+    codes = numpy.asarray(codes, dtype=float)
+    currents = numpy.asarray(currents, dtype=float)
+    if codes.shape != currents.shape or numpy.unique(codes).size < 2:
+        raise BenchError("two codes or more are needed for the DAC step")
+    if not numpy.all(numpy.isfinite(currents)):
+        raise BenchError("a code's current is not finite")
+    return float(numpy.polyfit(codes, currents, 1)[0])
+
+
+def spread_pct(values):
+    """Sample standard deviation over the mean, in percent."""
+    values = numpy.asarray(values, dtype=float)
+    if values.size < 2 or not numpy.all(numpy.isfinite(values)) or values.mean() <= 0:
+        raise BenchError("two positive values or more are needed for a spread")
+    return float(100.0 * values.std(ddof=1) / values.mean())
+
+
+def with_mismatch(netlist, seed, sigma=SIGMA_VT):
+    """The netlist with a random threshold shift on every FinFET instance, drawn from a fixed seed."""
+    shift = f" delvtrand={{agauss(0,{sigma:g},1)}}"
+    lines = []
+    count = 0
+    for line in netlist.splitlines():
+        if FINFET.match(line):
+            body, marker, comment = line.partition("$")
+            line = body.rstrip() + shift + (" $" + comment if marker else "")
+            count += 1
+        lines.append(line)
+    if count == 0:
+        raise BenchError("netlist holds no FinFET instance to vary")
+    return f".option seed={seed}\n" + "\n".join(lines) + "\n"
+
+
+def bias_lines(cells_text):
+    """The bias cell where the netlist has it, else an ideal 10 uA sink."""
+    if re.search(r"^\s*\.subckt\s+crebs_bias\s", cells_text, re.I | re.M):
+        return ("xbias vdd 0 vdd ib_pump ib_ring crebs_bias\n"
+                "Nringload ib_ring ib_ring vdd vdd pmos_lvt nfin=4 l=21n\n")
+    spice.progress("crebs_bias is not in the netlist, an ideal 10 uA sink stands in")
+    return "ibias ib_pump 0 10u\n"
+
+
+def steady(folder, code, name):
+    figures = spice.run(DECKS / "pump_dc.sp", folder, {"code": code}, name=name,
+                        may_fail=("gmin stepping failed", "source stepping failed"),
+                        expect=("dc.up_points", "dc.dn_points"))
+    for key in ("dc.up_points", "dc.dn_points"):
+        if figures[key] != 3:
+            raise BenchError(f"{name}: {key} is {figures[key]:g}, 3 expected")
+    needed = [f"dc.{side}_{point}" for side in ("iup", "idn") for point in ("low", "mid", "high")]
+    missing = [key for key in needed if key not in figures]
+    if missing:
+        raise BenchError(f"{name}: no {', '.join(missing)}")
+    up = [figures[f"dc.iup_{point}"] for point in ("low", "mid", "high")]
+    down = [figures[f"dc.idn_{point}"] for point in ("low", "mid", "high")]
+    return numpy.array(up), numpy.array(down)
+
+
+def mismatch_folder(folder, seed):
+    target = folder / f"seed{seed}"
+    target.mkdir(parents=True, exist_ok=True)
+    for name in (".spiceinit", "bias.spice"):
+        shutil.copyfile(folder / name, target / name)
+
+    # drop the header's own seed, since ngspice keeps the first one it reads
+    header = SEED_OPTION.sub("", (folder / "header.spice").read_text())
+    (target / "header.spice").write_text(header)
+    (target / "cells.spice").write_text(with_mismatch((folder / "cells.spice").read_text(), seed))
+    return target
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt", choices=sorted(spice.corners()))
+    parser.add_argument("--folder", type=Path)
+    parser.add_argument("--no-mismatch", action="store_true", help="skip the seeded mismatch runs")
+    args = parser.parse_args(argv)
+
+    corner = spice.corner_from_env(args.corner)
+    folder = spice.run_folder("pump", corner) if spice.under_signoff() or not args.folder else args.folder
+    try:
+        spice.prepare(folder, CELLS, corner)
+        (folder / "bias.spice").write_text(bias_lines((folder / "cells.spice").read_text()))
+        spice.progress(f"corner {corner.name}, folder {folder}")
+
+        # measure steady currents at the trimmed code
+        up, down = steady(folder, TRIM_CODE, "dc_trim")
+        spice.progress("up uA " + " ".join(f"{value * 1e6:.2f}" for value in up)
+                       + ", down uA " + " ".join(f"{value * 1e6:.2f}" for value in down) + " at 0.2 0.35 0.5 V")
+        icp = (up[1] + down[1]) / 2
+        match = mismatch_pct(up, down)
+
+        # sweep the code for the DAC step
+        sweep = []
+        for code in SWEEP_CODES:
+            if code == TRIM_CODE:
+                sweep.append(icp)
+                continue
+            code_up, code_down = steady(folder, code, f"dc_code{code}")
+            sweep.append((code_up[1] + code_down[1]) / 2)
+        spice.progress("code sweep uA " + " ".join(f"{code}:{value * 1e6:.2f}" for code, value in zip(SWEEP_CODES, sweep)))
+        unit = unit_step(SWEEP_CODES, sweep)
+
+        # run the phase flag transient
+        spice.progress("phase flag transient, 96 ns")
+        spice.run(DECKS / "pump_flag.sp", folder, name="flag", expect=("flag.t_end",))
+        waves = spice.read_wrdata(folder / "flag.txt", FLAG_WAVES)
+        rows = comparisons(waves["time"], waves["ref"], waves["fb"], waves["up"], waves["dn"],
+                           waves["lk"], corner.vdd / 2)
+        if len(rows) != COMPARISONS:
+            raise BenchError(f"{len(rows)} comparisons completed, {COMPARISONS} programmed")
+        for row in rows:
+            spice.progress(f"error {row['error'] * 1e12:8.1f} ps  flag {int(row['flag'])}  "
+                           f"quiet {row['quiet'] * 1e12:7.0f} ps  reset {row['reset'] * 1e12:5.1f} ps")
+        wrong = flag_errors(rows)
+        reset = float(numpy.mean([row["reset"] for row in rows]))
+
+        # repeat the trimmed code over the mismatch seeds
+        spread = None
+        if not args.no_mismatch:
+            currents, worst = [], 0.0
+            for seed in SEEDS:
+                seed_up, seed_down = steady(mismatch_folder(folder, seed), TRIM_CODE, "dc_trim")
+                currents.append((seed_up[1] + seed_down[1]) / 2)
+                worst = max(worst, mismatch_pct(seed_up, seed_down))
+                spice.progress(f"seed {seed}: icp {currents[-1] * 1e6:.2f} uA, up/down "
+                               f"{mismatch_pct(seed_up, seed_down):.2f}%")
+            spread = spread_pct(currents)
+    except (spice.SpiceError, measure.MeasureError, BenchError) as error:
+        spice.progress(f"FAILED: {error}")
+        return 1
+
+    spice.figure("icp_ua", icp * 1e6)
+    spice.figure("match_pct", match)
+    spice.figure("unit_ua", unit * 1e6)
+    spice.figure("lk_errors", wrong)
+    spice.figure("reset_ps", reset * 1e12)
+    if spread is not None:
+        spice.figure("icp_sigma_pct", spread)
+        spice.figure("seed_match_pct", worst)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,178 @@
+"""Measurements of the detector and pump bench."""
+
+import numpy
+import pytest
+
+from benches import measure, pump
+
+VDD = 0.7
+STEP = 1e-12
+EDGE = 20e-12
+PERIOD = 4e-9
+
+
+def square(time, intervals):
+    """A 0 to VDD wave, high over each (start, stop), with 20 ps linear edges."""
+    wave = numpy.zeros_like(time)
+    for start, stop in intervals:
+        wave = numpy.maximum(wave, numpy.clip((time - start) / EDGE, 0, 1) * numpy.clip((stop - time) / EDGE, 0, 1))
+    return VDD * numpy.clip(wave, 0, 1)
+
+
+def detector(errors, reset=60e-12, delay=20e-12, flag_late=2e-9, broken_flag=None):
+    """Waves of an ideal detector over one comparison per reference cycle, errors in seconds."""
+    cycles = len(errors) + 1
+    time = numpy.arange(0, cycles * PERIOD + PERIOD, STEP)
+    ref_rises = [PERIOD * (index + 1) for index in range(cycles)]
+    ref = square(time, [(rise, rise + PERIOD / 2) for rise in ref_rises])
+    fb_rises = [rise + error for rise, error in zip(ref_rises, errors)]
+    fb = square(time, [(rise, rise + 1e-9) for rise in fb_rises])
+    up_pulses, dn_pulses, flag_steps = [], [], []
+    for ref_rise, fb_rise, error in zip(ref_rises, fb_rises, errors):
+        end = max(ref_rise, fb_rise) + delay + reset
+        up_pulses.append((ref_rise + delay, end))
+        dn_pulses.append((fb_rise + delay, end))
+        flag_steps.append((ref_rise + flag_late, abs(error) > 150e-12))
+    up = square(time, up_pulses)
+    dn = square(time, dn_pulses)
+    lk = numpy.zeros_like(time)
+    for start, high in flag_steps:
+        lk[time >= start] = VDD if high else 0.0
+    if broken_flag is not None:
+        lk = broken_flag(time, lk)
+    return time, ref, fb, up, dn, lk
+
+
+def rows_of(waves):
+    return pump.comparisons(*waves, VDD / 2)
+
+
+def test_comparisons_measure_error_sign_and_reset():
+    errors = [-1e-9, -200e-12, 100e-12, 3e-9]
+    rows = rows_of(detector(errors, reset=60e-12))
+    assert len(rows) == len(errors)
+    for row, error in zip(rows, errors):
+        assert row["error"] == pytest.approx(error, abs=2e-12)
+        assert row["reset"] == pytest.approx(60e-12 - EDGE, abs=2e-12)
+    assert rows[0]["error"] < 0 < rows[3]["error"]
+
+
+def test_reset_width_is_the_later_pulse():
+    # the square wave's half-level width is its interval less one edge
+    rows = rows_of(detector([500e-12], reset=40e-12, delay=0.0))
+    assert rows[0]["reset"] == pytest.approx(40e-12 - EDGE, abs=2e-12)
+    rows = rows_of(detector([-500e-12], reset=80e-12, delay=0.0))
+    assert rows[0]["reset"] == pytest.approx(80e-12 - EDGE, abs=2e-12)
+
+
+def test_correct_flag_counts_no_error():
+    errors = [-1e-9, -200e-12, -100e-12, 100e-12, 200e-12, 1e-9, 3e-9]
+    rows = rows_of(detector(errors))
+    assert [row["flag"] for row in rows] == [True, True, False, False, True, True, True]
+    assert pump.flag_errors(rows) == 0
+
+
+def test_flag_stuck_low_is_caught():
+    errors = [-200e-12, 100e-12, 200e-12]
+    rows = rows_of(detector(errors, broken_flag=lambda time, lk: numpy.zeros_like(lk)))
+    assert pump.flag_errors(rows) == 2
+
+
+def test_inverted_flag_is_caught():
+    errors = [-1e-9, -100e-12, 100e-12, 3e-9]
+    rows = rows_of(detector(errors, broken_flag=lambda time, lk: VDD - lk))
+    assert pump.flag_errors(rows) == 4
+
+
+def test_flag_moving_near_the_read_edge_is_caught():
+    # flag updated 100 ps after each reference edge, so it moves next to the edge that reads it
+    errors = [100e-12, 1e-9, 100e-12, 1e-9]
+    rows = rows_of(detector(errors, flag_late=4e-9 - 100e-12))
+    assert all(row["quiet"] < 150e-12 for row in rows[1:])
+    assert pump.flag_errors(rows) >= 2
+
+
+def test_flag_threshold_at_150_ps():
+    rows = rows_of(detector([140e-12, 160e-12]))
+    assert [row["flag"] for row in rows] == [False, True]
+    assert pump.flag_errors(rows, limit=150e-12) == 0
+    assert pump.flag_errors(rows, limit=170e-12) == 1
+
+
+def test_no_comparison_fails():
+    time = numpy.arange(0, 10e-9, STEP)
+    flat = numpy.zeros_like(time)
+    with pytest.raises(pump.BenchError):
+        pump.flag_errors(pump.comparisons(time, flat, flat, flat, flat, flat, VDD / 2))
+
+
+def test_garbled_wave_fails():
+    time, ref, fb, up, dn, lk = detector([100e-12])
+    up[5] = numpy.nan
+    with pytest.raises(measure.MeasureError):
+        pump.comparisons(time, ref, fb, up, dn, lk, VDD / 2)
+
+
+def test_mismatch_takes_the_worst_point_in_either_order():
+    up = [41e-6, 40e-6, 36e-6]
+    down = [41e-6, 40.4e-6, 36e-6]
+    assert pump.mismatch_pct(up, down) == pytest.approx(100 * 0.4 / 40.2, rel=1e-6)
+    assert pump.mismatch_pct(down, up) == pytest.approx(100 * 0.4 / 40.2, rel=1e-6)
+    assert pump.mismatch_pct([40e-6, 30e-6], [40e-6, 33e-6]) == pytest.approx(100 * 3 / 31.5, rel=1e-6)
+    assert pump.mismatch_pct([30e-6, 40e-6], [33e-6, 40e-6]) == pytest.approx(100 * 3 / 31.5, rel=1e-6)
+
+
+def test_mismatch_rejects_bad_input():
+    with pytest.raises(pump.BenchError):
+        pump.mismatch_pct([41e-6, 40e-6], [41e-6])
+    with pytest.raises(pump.BenchError):
+        pump.mismatch_pct([41e-6, 0.0], [41e-6, 40e-6])
+    with pytest.raises(pump.BenchError):
+        pump.mismatch_pct([41e-6, numpy.nan], [41e-6, 40e-6])
+    with pytest.raises(pump.BenchError):
+        pump.mismatch_pct([], [])
+
+
+def test_unit_step_is_the_slope():
+    codes = [0, 1, 2, 4, 8, 16, 32, 33, 63]
+    currents = [0.1e-6 + 1.25e-6 * code for code in codes]
+    assert pump.unit_step(codes, currents) == pytest.approx(1.25e-6, rel=1e-9)
+    halved = [current / 2 for current in currents]
+    assert pump.unit_step(codes, halved) == pytest.approx(0.625e-6, rel=1e-9)
+    with pytest.raises(pump.BenchError):
+        pump.unit_step([33, 33], [41e-6, 41e-6])
+    with pytest.raises(pump.BenchError):
+        pump.unit_step([1, 2], [1e-6, numpy.inf])
+
+
+def test_spread():
+    assert pump.spread_pct([40e-6, 42e-6]) == pytest.approx(100 * numpy.std([40, 42], ddof=1) / 41, rel=1e-9)
+    with pytest.raises(pump.BenchError):
+        pump.spread_pct([41e-6])
+
+
+def test_mismatch_netlist_varies_every_finfet_and_keeps_comments():
+    netlist = "* cell\n.subckt a d g s\nN1 d g s s nmos_lvt nfin=1 l=21n $ reason\nr1 d s 1k\nNp2 d g s s pmos_lvt nfin=2\n.ends a\n"
+    varied = pump.with_mismatch(netlist, seed=3)
+    lines = varied.splitlines()
+    assert lines[0] == ".option seed=3"
+    assert "N1 d g s s nmos_lvt nfin=1 l=21n delvtrand={agauss(0,0.015,1)} $ reason" in lines
+    assert "Np2 d g s s pmos_lvt nfin=2 delvtrand={agauss(0,0.015,1)}" in lines
+    assert "r1 d s 1k" in lines
+    with pytest.raises(pump.BenchError):
+        pump.with_mismatch("r1 a b 1k\n", seed=1)
+
+
+def test_bias_falls_back_to_a_sink_without_the_cell():
+    assert "crebs_bias" in pump.bias_lines(".subckt crebs_bias vdd vss en ib_pump ib_ring\n.ends\n")
+    assert pump.bias_lines("* nothing\n").startswith("ibias ib_pump 0 10u")
+
+
+def test_mismatch_folder_replaces_the_header_seed(tmp_path):
+    (tmp_path / "header.spice").write_text("* tt\n.include models.pm\n.option seed=1 \n.temp 25\n")
+    (tmp_path / "cells.spice").write_text("N1 d g s s nmos_lvt nfin=1\n")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    (tmp_path / "bias.spice").write_text("ibias ib_pump 0 10u\n")
+    target = pump.mismatch_folder(tmp_path, 4)
+    assert "seed" not in (target / "header.spice").read_text()
+    assert (target / "cells.spice").read_text().startswith(".option seed=4\n")
