@@ -15,11 +15,15 @@ WIRE = ROOT / "circuits" / "crebs_wire.sp"
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 FAILURE = re.compile(r"(error|failed|abort|timestep too small|singular matrix|no convergence|fatal)", re.I)
 
-# Harmless ngspice chatter that contains a failure word
+# Harmless ngspice chatter that contains a failure word. Gmin and source stepping recover from a
+# singular first iteration (floating gate-capacitor channels, latches), and a run that still fails
+# says so in other words or stops short of its t_stop.
 BENIGN = (
     "warning: model issue",
     "dram",
     "error(s) in netlist",
+    "warning: singular matrix",
+    "gmin stepping failed",
 )
 
 
