@@ -11,6 +11,7 @@ SUBCKT = re.compile(r"^\.subckt\s+(\S+)\s+(.*)$", re.I | re.M)
 
 
 def ports(text, name):
+    text = re.sub(r"\n\+", " ", text)
     for match in SUBCKT.finditer(text):
         if match.group(1).lower() == name.lower():
             return [port for port in match.group(2).split() if "=" not in port]

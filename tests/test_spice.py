@@ -51,3 +51,12 @@ def test_corners_match_the_limits():
     assert table["ss"].vdd == pytest.approx(0.665)
     assert table["ff"].cscale == pytest.approx(0.8)
     assert table["ss"].temp > table["tt"].temp > table["ff"].temp
+
+
+def test_ports_follow_continuation_lines():
+    from benches import netlist_check
+
+    text = "* t\n.subckt crebs_x vdd vss a\n+ b c\nr1 a b 1k\n.ends crebs_x\n"
+    assert netlist_check.ports(text, "crebs_x") == ["vdd", "vss", "a", "b", "c"]
+    with pytest.raises(spice.SpiceError):
+        netlist_check.ports(text, "nokit_cell")
