@@ -8,10 +8,9 @@ CONFIG := signoff/crebs.toml
 
 all: check
 
-# Run the tt lock transient and plot it
+# Run the lock transient and plot it
 lock:
-	$(PYTHON) -m benches.loop --corner $(CORNER)
-	$(PYTHON) -m benches.loop --plot --corner $(CORNER)
+	$(PYTHON) -m benches.loop --corner $(CORNER) --plot
 
 vco divider search pump loop:
 	$(PYTHON) -m benches.$@ --corner $(CORNER)
