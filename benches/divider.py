@@ -211,7 +211,7 @@ def main(argv=None):
 
     # pick the corner and run folder
     corner = spice.corner_from_env(args.corner or "tt")
-    # Work in a subfolder under signoff, because its header.spice already sits in $SIGNOFF_DIR.
+    # Work in a subfolder under signoff, apart from the files it keeps in its run folder
     if os.environ.get("SIGNOFF_DIR"):
         folder = Path(os.environ["SIGNOFF_DIR"]) / "divider"
     elif args.folder:

@@ -261,7 +261,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder")
-    parser.add_argument("--stop", type=float, default=400e-9, help="run length in seconds")
+    parser.add_argument("--stop", type=float, default=340e-9, help="run length in seconds")
     parser.add_argument("--step-cap", type=float, default=4e-12, help="time step cap in seconds")
     parser.add_argument("--stand-ins", default="", help="blocks to replace by stand-ins, or all")
     parser.add_argument("--behavioural", action="store_true", help="run the behavioural loop deck")

@@ -57,7 +57,7 @@ def main():
         try:
             text = path.read_text()
             spice.run(deck(name, ports(text, name), include_top), folder, name=f"check_{name}",
-                      timeout=300, expect=("t_end",))
+                      expect=("t_end",))
             spice.progress(f"{name}: parsed")
         except (spice.SpiceError, OSError) as error:
             failures += 1

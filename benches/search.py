@@ -226,7 +226,7 @@ def main(argv=None):
 
     corner = spice.corner_from_env(args.corner or "tt")
     if spice.under_signoff():
-        # Work one level down, because prepare() cannot copy signoff's header onto itself.
+        # Work one level down, apart from the files that signoff keeps in its run folder
         folder = spice.run_folder("search", corner) / "run"
     else:
         folder = Path(args.folder) if args.folder else spice.run_folder("search", corner)

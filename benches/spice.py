@@ -169,8 +169,12 @@ def check_ends(figures):
             raise SpiceError(f"run stopped at {figures[key]:.4g} s of {figures[stop]:.4g} s")
 
 
-def run(deck, folder, params=None, name="bench", timeout=3600, may_fail=(), expect=()):
-    """Run one deck (a path or text) in a prepared folder; return its printed figures."""
+def run(deck, folder, params=None, name="bench", timeout=None, may_fail=(), expect=()):
+    """Run one deck (a path or text) in a prepared folder; return its printed figures.
+
+    No time limit is set by default, so that a result never depends on the machine's load; the
+    bench as a whole is bounded by signoff's minutes.
+    """
     folder = Path(folder)
     text = Path(deck).read_text() if isinstance(deck, Path) else deck
     text = set_params(text, params or {})

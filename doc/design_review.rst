@@ -78,8 +78,11 @@ test exists yet. A test marked "not built" stands in ``signoff/pending``.
        can't see.
      - medium
      - Every current-defining device is built from repeated one-fin instances, and bit k of the DAC
-       is 2^k unit cells.
-     - Spur bench mismatch seeds at every corner (not built).
+       is 2^k unit cells. The pump bench's own mismatch run showed that this is not enough: one-fin
+       units at 1.25 µA run in weak inversion and sigma(Icp) is 26.6% at tt. Source degeneration of
+       every current group brought it to 2.8% on copies of the cells, not yet in the product.
+     - Pump bench mismatch run (exists, unmet, listed). Spur bench mismatch seeds at every corner
+       (not built).
    * - R10
      - Closing from up to 2.8% frequency error with the divider at an arbitrary phase takes up to
        412 ns against a 328 ns budget.
