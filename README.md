@@ -67,7 +67,7 @@ depends on it, has no bench yet.
 
 On a fresh machine with ngspice, the ASAP7 PDK under `$PDK_ROOT` and `signoff` on the path, install
 the Python packages and run the main job, which is the closed loop on transistors at the typical
-corner locking after a 0.25 ns phase step. It takes about 45 CPU-minutes and writes its plot to
+corner locking after a 0.25 ns phase step. It takes 45 to 55 CPU-minutes and writes its plot to
 `doc/plots/lock_transient.png`:
 
 ```

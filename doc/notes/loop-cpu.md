@@ -35,3 +35,5 @@ The whole-bench times are the ngspice runs of the pump preset (where there is on
 ## First cut's crossover
 
 At tt the band covering 5.0 GHz nearest mid-window is band 3, and its gain there is 5.30 GHz/V (Kvco/N = 265 MHz/V), measured by the oscillator bench's helpers at vdd/2 plus and minus 30 mV. The exact loop equations with R = 6.3 kOhm, C1 = 16 pF and C2 = 0.63 pF give 31.3 uA for an 8 MHz crossover, so the bench sets pump code 25 (31.25 uA). That code gives a crossover of 7.99 MHz and a continuous-time phase margin of 68 degrees.
+
+The runs above used a 400 ns loop run. The bench now runs 340 ns, which takes about 15% less CPU time (doc/notes/loop-time-limit.md). At ss the 400 ns run took 3281 CPU-seconds and settled in 172 ns, like tt.
