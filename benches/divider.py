@@ -24,6 +24,7 @@ TRST = 0.2e-9
 HOT = 125.0
 HOLD = 16e-9
 HOLD_CK = 3.0e9
+MAX_STEP = 2e-12
 SETTLE = 1e-9
 FIRST = 2
 
@@ -169,9 +170,13 @@ def timeline(frequency, counts, hold):
 def search_case(folder, corner, frequency, temp, load, counts, hold):
     """Search-mode counts, then en low; returns (count errors, signals that moved in the hold)."""
     release, reload, second, low, stop = timeline(frequency, counts, hold)
+
+    # Cap the step at 2 ps even for a slow clock, because at -40 C a 6.7 ps step stopped the run at
+    # the first reset edge with a time step too small.
+    step = min(1 / (50 * frequency), MAX_STEP)
     params = {"fck": f"{frequency:.6g}", "hold_temp": f"{temp:g}", "first": FIRST, "load": load,
               "trst": f"{release:.4g}", "treload": f"{reload:.4g}", "trelease": f"{second:.4g}",
-              "tlow": f"{low:.4g}", "tstop": f"{stop:.4g}", "tstep": f"{1 / (50 * frequency):.3g}"}
+              "tlow": f"{low:.4g}", "tstop": f"{stop:.4g}", "tstep": f"{step:.3g}"}
     spice.run(HOLD_DECK, folder, params, name="divider_hold", expect=("t_end", "t_stop"))
     waves = spice.read_wrdata(Path(folder) / "divider_hold_wave.txt", HOLD_WAVES)
     time, level = waves["time"], corner.vdd / 2

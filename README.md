@@ -38,9 +38,10 @@ Every figure below is from the schematic (hand-written netlists with estimated w
 specification that are not met, or whose bench is not built yet, are listed in
 `signoff/pending`.
 
-The oscillator, divider, search and pump figures come from each bench run standalone at each corner
-(`python3 -m benches.BENCH --corner CORNER`), the loop figures from the loop bench at tt. CI repeats
-every one of them under `signoff run`, whose table in `build/signoff/crebs/` is the record.
+The figures come from one whole `signoff run signoff/crebs.toml` in a clean clone (the CI script),
+except the divider at ff, which comes from `signoff sim signoff/crebs.toml divider --corner ff` after
+the fix in `doc/notes/divider-hold-step.md`. Each bench prints the same figures when you run it alone
+(`python3 -m benches.BENCH --corner CORNER`).
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -56,8 +57,8 @@ every one of them under `signoff run`, whose table in `build/signoff/crebs/` is 
 | Hold divider settling to 1 mV (hold_settle) | ≤ 40 ns | 22.6 | 34.9 | 13.5 | search bench, schematic |
 | Wrong phase flags (phase_flag) | 0 | 0 | 0 | 0 | pump bench, schematic |
 | Up and down current mismatch (pump_match) | ≤ 2% | 0.05 | 0.37 | 0.02 | pump bench, schematic |
-| Settling after a 0.25 ns step, N = 20 (lock_transistors) | ≤ 300 ns | 172 | 172 | see CI | loop bench, schematic |
-| Supply power at 5 GHz, locked (power) | ≤ 12 mW | 1.97 | | | loop bench, schematic |
+| Settling after a 0.25 ns step, N = 20 (lock_transistors) | ≤ 300 ns | 164 | 152 | 164 | loop bench, schematic |
+| Supply power at 5 GHz, locked (power) | ≤ 12 mW | 1.97 | 1.34 | 3.10 | loop bench, schematic |
 
 The pump's current spreads by 26.6% (one sigma over eight mismatch seeds at tt, pump bench,
 schematic), far over the 5% that the gain trim's budget allows. The reference spur row, which
