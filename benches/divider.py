@@ -216,13 +216,7 @@ def main(argv=None):
 
     # pick the corner and run folder
     corner = spice.corner_from_env(args.corner or "tt")
-    # Work in a subfolder under signoff, apart from the files it keeps in its run folder
-    if os.environ.get("SIGNOFF_DIR"):
-        folder = Path(os.environ["SIGNOFF_DIR"]) / "divider"
-    elif args.folder:
-        folder = Path(args.folder)
-    else:
-        folder = spice.run_folder("divider", corner)
+    folder = spice.bench_folder("divider", corner, args.folder, subfolder="divider")
     spice.progress(f"divider bench at {corner.name} in {folder}")
 
     try:

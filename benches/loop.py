@@ -277,7 +277,7 @@ def main(argv=None):
             spice.progress(f"FAILED: {error}")
             return 1
         return 0
-    folder = Path(args.folder) if args.folder and not spice.under_signoff() else spice.run_folder("loop", corner)
+    folder = spice.bench_folder("loop", corner, args.folder)
     stand_ins = CELLS[:-1] if args.stand_ins == "all" or args.behavioural else \
         [block for block in args.stand_ins.split(",") if block]
     unknown = [block for block in stand_ins if block not in CELLS[:-1]]

@@ -185,7 +185,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     corner = spice.corner_from_env(args.corner)
-    folder = spice.run_folder("pump", corner) if spice.under_signoff() or not args.folder else args.folder
+    folder = spice.bench_folder("pump", corner, args.folder)
     try:
         spice.prepare(folder, CELLS, corner)
         (folder / "bias.spice").write_text(bias_lines((folder / "cells.spice").read_text()))

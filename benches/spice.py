@@ -222,6 +222,15 @@ def read_wrdata(path, names):
     return waves
 
 
+def bench_folder(bench, corner, folder=None, subfolder=None):
+    """Where a bench works: $SIGNOFF_DIR (or a subfolder of it) under signoff, else the folder given
+    or build/run/BENCH/CORNER."""
+    if under_signoff():
+        base = run_folder(bench, corner)
+        return base / subfolder if subfolder else base
+    return Path(folder) if folder else run_folder(bench, corner)
+
+
 def run_folder(bench, corner):
     """$SIGNOFF_DIR under signoff, else build/run/BENCH/CORNER."""
     if os.environ.get("SIGNOFF_DIR"):

@@ -183,11 +183,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     corner = spice.corner_from_env(args.corner or "tt")
-    if spice.under_signoff():
-        # Work one level down, apart from the files that signoff keeps in its run folder
-        folder = spice.run_folder("vco", corner) / "run"
-    else:
-        folder = Path(args.folder) if args.folder else spice.run_folder("vco", corner)
+    folder = spice.bench_folder("vco", corner, args.folder, subfolder="run")
     spice.progress(f"oscillator bench at {corner.name}, {corner.vdd:g} V, {corner.temp:g} C in {folder}")
     spice.prepare(folder, CELLS, corner)
     spice.progress("levels: " + ", ".join(label for label, _ in LEVELS))

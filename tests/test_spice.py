@@ -60,3 +60,16 @@ def test_ports_follow_continuation_lines():
     assert netlist_check.ports(text, "crebs_x") == ["vdd", "vss", "a", "b", "c"]
     with pytest.raises(spice.SpiceError):
         netlist_check.ports(text, "nokit_cell")
+
+
+def test_bench_folder(monkeypatch, tmp_path):
+    corner = spice.corners()["tt"]
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert spice.bench_folder("vco", corner, tmp_path, "run") == tmp_path
+    assert spice.bench_folder("vco", corner) == spice.ROOT / "build" / "run" / "vco" / "tt"
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "signoff"))
+    assert spice.bench_folder("vco", corner, "/elsewhere", "run") == tmp_path / "signoff" / "run"
+    assert spice.bench_folder("pump", corner, "/elsewhere") == tmp_path / "signoff"
