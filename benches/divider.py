@@ -24,7 +24,7 @@ TRST = 0.2e-9
 HOT = 125.0
 HOLD = 16e-9
 HOLD_CK = 3.0e9
-MAX_STEP = 2e-12
+MAX_STEP = 4e-12
 SETTLE = 1e-9
 FIRST = 2
 
@@ -171,8 +171,8 @@ def search_case(folder, corner, frequency, temp, load, counts, hold):
     """Search-mode counts, then en low; returns (count errors, signals that moved in the hold)."""
     release, reload, second, low, stop = timeline(frequency, counts, hold)
 
-    # Cap the step at 2 ps even for a slow clock, because at -40 C a 6.7 ps step stopped the run at
-    # the first reset edge with a time step too small.
+    # Cap the step at 4 ps even for a slow clock, because at -40 C a 6.7 ps step stopped the run
+    # with a time step too small near the first reset edge.
     step = min(1 / (50 * frequency), MAX_STEP)
     params = {"fck": f"{frequency:.6g}", "hold_temp": f"{temp:g}", "first": FIRST, "load": load,
               "trst": f"{release:.4g}", "treload": f"{reload:.4g}", "trelease": f"{second:.4g}",
@@ -208,52 +208,73 @@ def search_case(folder, corner, frequency, temp, load, counts, hold):
     return errors, moved
 
 
+def ratio_sweep(folder, corner, frequency):
+    """Every divide ratio at one clock frequency; returns (wrong ratios, worst mc delay)."""
+    errors, delays = 0, []
+    for ratio, count, swallow in cases():
+        wrong, delay = divide_case(folder, corner, frequency, ratio, count, swallow)
+        errors += 1 if wrong else 0
+        if delay is not None:
+            delays.append(delay)
+    if not delays:
+        raise measure.MeasureError(f"mc never switched at {frequency / 1e9:.2f} GHz")
+    return errors, max(delays)
+
+
+def band_part(folder, corner):
+    """Divide ratios at the top in-band frequency."""
+    spice.prepare(folder, CELLS, corner)
+    errors, delay = ratio_sweep(folder, corner, F_BAND)
+    return {"errors": errors, "mc_delay_ps": delay * 1e12}
+
+
+def fast_part(folder, corner):
+    """Divide ratios and the search count at the ring's highest frequency."""
+    fmax = top_frequency(folder, corner)
+    spice.prepare(folder, CELLS, corner)
+    spice.progress(f"ring's highest frequency {fmax / 1e9:.2f} GHz")
+    errors, delay = ratio_sweep(folder, corner, fmax)
+    wrong, _ = search_case(folder, corner, fmax, corner.temp, *SEARCH, hold=0)
+    errors += 1 if wrong else 0
+    return {"errors": errors, "mc_delay_ps": delay * 1e12, "fmax_tested_ghz": fmax / 1e9}
+
+
+def hold_part(folder, corner):
+    """Counter state and early held with en low, at the corner and hot."""
+    spice.prepare(folder, CELLS, corner)
+    errors, moved = 0, 0
+    for temp in [corner.temp] if corner.temp >= HOT else [corner.temp, HOT]:
+        wrong, signals = search_case(folder, corner, HOLD_CK, temp, *PATTERN, hold=HOLD)
+        errors += 1 if wrong else 0
+        moved += len(signals)
+    return {"hold_errors": moved, "hold_count_errors": errors}
+
+
+PARTS = {"band": band_part, "fast": fast_part, "hold": hold_part}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", choices=sorted(spice.corners()), default=None)
     parser.add_argument("--folder", default=None)
+    parser.add_argument("--part", choices=sorted(PARTS) + ["all"], default="all",
+                        help="in-band ratios, ratios at the ring's highest frequency, the hold runs, or all")
     args = parser.parse_args(argv)
 
     # pick the corner and run folder
     corner = spice.corner_from_env(args.corner or "tt")
     folder = spice.bench_folder("divider", corner, args.folder, subfolder="divider")
-    spice.progress(f"divider bench at {corner.name} in {folder}")
+    spice.progress(f"divider bench at {corner.name} in {folder}, part {args.part}")
 
     try:
-        # find the top frequency first, then prepare the divider cells
-        fmax = top_frequency(folder, corner)
-        spice.prepare(folder, CELLS, corner)
-        spice.progress(f"ring's highest frequency {fmax / 1e9:.2f} GHz")
-
-        # divide mode at both frequencies
-        errors, delays = 0, []
-        for frequency in (F_BAND, fmax):
-            for ratio, count, swallow in cases():
-                wrong, delay = divide_case(folder, corner, frequency, ratio, count, swallow)
-                errors += 1 if wrong else 0
-                if delay is not None:
-                    delays.append(delay)
-        if not delays:
-            raise measure.MeasureError("mc never switched in any case")
-
-        # search count at the top frequency
-        wrong, _ = search_case(folder, corner, fmax, corner.temp, *SEARCH, hold=0)
-        errors += 1 if wrong else 0
-
-        # hold at the corner and hot
-        moved = 0
-        for temp in [corner.temp] if corner.temp >= HOT else [corner.temp, HOT]:
-            wrong, signals = search_case(folder, corner, HOLD_CK, temp, *PATTERN, hold=HOLD)
-            errors += 1 if wrong else 0
-            moved += len(signals)
+        for name in PARTS if args.part == "all" else [args.part]:
+            figures = PARTS[name](folder, corner)
+            prefix = "" if args.part != "all" else f"{name}_"
+            for key, value in figures.items():
+                spice.figure(prefix + key, value)
     except (spice.SpiceError, measure.MeasureError, ValueError) as error:
         spice.progress(f"failed: {error}")
         return 1
-
-    spice.figure("errors", errors)
-    spice.figure("mc_delay_ps", max(delays) * 1e12)
-    spice.figure("hold_errors", moved)
-    spice.figure("fmax_tested_ghz", fmax / 1e9)
     return 0
 
 

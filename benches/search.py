@@ -222,7 +222,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=None)
     parser.add_argument("--folder", default=None)
+    parser.add_argument("--targets", default=",".join(str(n) for n in TARGETS),
+                        help="divide ratios to search, comma separated")
     args = parser.parse_args(argv)
+    try:
+        targets = [int(text) for text in args.targets.split(",") if text.strip()]
+    except ValueError:
+        parser.error(f"--targets takes whole numbers, not {args.targets}")
+    if not targets or any(n not in range(12, 21) for n in targets):
+        parser.error("--targets takes divide ratios from 12 to 20")
 
     corner = spice.corner_from_env(args.corner or "tt")
     folder = spice.bench_folder("search", corner, args.folder, subfolder="run")
@@ -233,7 +241,7 @@ def main(argv=None):
     counts, errors = {}, 0
     try:
         bench.probe(FIRST_CODE)
-        for n in TARGETS:
+        for n in targets:
             counts[n], wrong = bench.run_target(n)
             errors += wrong
     except (spice.SpiceError, measure.MeasureError) as error:
@@ -242,7 +250,7 @@ def main(argv=None):
 
     spice.progress(f"ngspice CPU time {cpu_seconds() / 60:.1f} min")
     spice.figure("errors", errors)
-    for n in TARGETS:
+    for n in targets:
         spice.figure(f"x_n{n}", counts[n])
     spice.figure("hold_settle_ns", bench.settle * 1e9)
     return 0
