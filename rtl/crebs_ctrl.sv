@@ -1,7 +1,8 @@
 // CREBS control logic
 
 module crebs_ctrl #(
-    parameter int K_TRIM = 76
+    // 8 MHz crossover with the ring's local gain at lock, which the secant between taps 0 and 7 overstates
+    parameter int K_TRIM = 66
 ) (
     input  logic       clk,
     input  logic       rst_n,

@@ -1,0 +1,1 @@
+"""CREBS loop model."""

@@ -1,0 +1,320 @@
+"""Tests of the block fits and their file."""
+
+import json
+import math
+
+import numpy
+import pytest
+
+from benches import measure, spice
+from model import fit as fitting
+from model.fit import FitError
+
+VDD = 0.70
+STEP = 1e-12
+
+
+def wave(time, transitions, edge=5e-12):
+    """Rail-to-rail wave that starts low and toggles at each transition, with linear edges."""
+    level = numpy.zeros_like(time)
+    for index, when in enumerate(sorted(transitions)):
+        ramp = numpy.clip((time - when) / edge, 0.0, 1.0)
+        level = level + (ramp if index % 2 == 0 else -ramp)
+    return VDD * level
+
+
+# Filter
+
+def test_filter_from_the_circuit_file():
+    print("-- crebs_lf as drawn: 6.3 kOhm, 16 pF, 0.63 pF, and 1.2 times each at ss")
+    text = (spice.ROOT / "circuits" / "crebs_lf.sp").read_text()
+    assert fitting.filter_values(text, 1.0, 1.0) == pytest.approx((6.3e3, 16e-12, 0.63e-12))
+    assert fitting.filter_values(text, 1.2, 0.8) == pytest.approx((7.56e3, 12.8e-12, 0.504e-12))
+
+
+def test_filter_by_nodes_not_names():
+    print("-- elements named and ordered otherwise, C2 split in two, plain numbers")
+    text = (".subckt crebs_lf vt v1 gnd\nca gnd vt 0.3p\ncb vt gnd {0.33p*cscale}\n"
+            "cbig v1 gnd 20p\nrz v1 vt {5k*rscale}\n.ends crebs_lf\n")
+    assert fitting.filter_values(text, 2.0, 1.0) == pytest.approx((10e3, 20e-12, 0.63e-12))
+
+
+@pytest.mark.parametrize("text, message", [
+    (".subckt crebs_lf vtune vc1 vss\nr1 vtune vc1 6.3k\nc1 vc1 vss 16p\n.ends\n", "lacks"),
+    (".subckt crebs_lf vtune vc1 vss\nr1 vtune vc1 6.3k\nc1 vc1 vss 16p\nc2 vtune vss 1p\nl1 vtune vss 1n\n.ends\n",
+     "plain R or C"),
+    (".subckt crebs_lf vtune vc1 vss\nr1 vtune vc1 {6.3k*wscale}\nc1 vc1 vss 16p\nc2 vtune vss 1p\n.ends\n",
+     "product"),
+    (".subckt crebs_cp vtune vc1 vss\n.ends\n", "no .subckt crebs_lf"),
+])
+def test_filter_garbled(text, message):
+    print(f"-- {message}")
+    with pytest.raises(FitError, match=message):
+        fitting.filter_values(text, 1.0, 1.0)
+
+
+def test_spice_numbers():
+    names = {"rscale": 1.2, "cscale": 0.8}
+    assert fitting.spice_number("{6.3k*rscale}", names) == pytest.approx(7560)
+    assert fitting.spice_number("16p", names) == pytest.approx(16e-12)
+    assert fitting.spice_number("1meg", names) == pytest.approx(1e6)
+    assert fitting.spice_number("2.5e-12", names) == pytest.approx(2.5e-12)
+    assert fitting.spice_number("{0.5p*cscale}", names) == pytest.approx(0.4e-12)
+
+
+# Ring
+
+def test_segment_frequencies():
+    print("-- 3 GHz to 10 ns, then 4 GHz to 20 ns")
+    time = numpy.arange(0.0, 20e-9, STEP)
+    edges = list(numpy.arange(0.1e-9, 10e-9, 1 / 6e9)) + list(numpy.arange(10e-9 + 1 / 8e9, 20e-9, 1 / 8e9))
+    ck = wave(time, edges)
+    found = fitting.segment_frequencies(time, ck, VDD / 2, [9.9e-9, 19.9e-9], 1.5e-9)
+    assert found == pytest.approx([3e9, 4e9], rel=2e-3)
+    with pytest.raises(measure.MeasureError, match="outside"):
+        fitting.segment_frequencies(time, ck, VDD / 2, [21e-9], 1.5e-9)
+
+
+# Pump
+
+def test_dac_interaction_recovered():
+    print("-- bits with a 1% a bit slope, kappa 1000 /A, from codes 33 and 63")
+    bits = numpy.array([[1.25e-6 * (1 << bit) * (1 + 0.01 * bit)] * 3 for bit in range(6)])
+    kappa = numpy.array([800.0, 1000.0, 1500.0])
+    measured = [fitting.dac_current(code, bits, kappa) for code in (33, 63)]
+    assert fitting.fit_kappa(bits, (33, 63), measured) == pytest.approx(kappa, rel=1e-9)
+    assert fitting.dac_current(16, bits, kappa) == pytest.approx(bits[4])
+    total = bits[0] + bits[5]
+    assert fitting.dac_current(33, bits, kappa) == pytest.approx(total - kappa * 2 * bits[0] * bits[5])
+
+
+def test_half_bit_shows_in_every_code_that_holds_it():
+    print("-- bit 4 built with 8 units of its 16")
+    bits = numpy.array([[1.25e-6 * (1 << bit)] for bit in range(6)])
+    half = bits.copy()
+    half[4] /= 2
+    kappa = numpy.zeros(1)
+    for code in (16, 24, 48, 63):
+        assert fitting.dac_current(code, bits, kappa) - fitting.dac_current(code, half, kappa) == pytest.approx(10e-6)
+    for code in (8, 15, 33, 47):
+        assert fitting.dac_current(code, bits, kappa) == pytest.approx(fitting.dac_current(code, half, kappa))
+
+
+def test_sweep_file_checked(tmp_path):
+    grid = numpy.array([0.05, 0.10, 0.15])
+    good = tmp_path / "good.txt"
+    good.write_text("0.05 1e-6\n0.10 2e-6\n0.15 3e-6\n")
+    assert fitting.read_sweep(good, grid) == pytest.approx([1e-6, 2e-6, 3e-6])
+    short = tmp_path / "short.txt"
+    short.write_text("0.05 1e-6\n0.10 2e-6\n")
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("0.05 1e-6\nx y\n0.15 3e-6\n")
+    for path in (short, garbled, tmp_path / "none.txt"):
+        with pytest.raises(FitError):
+            fitting.read_sweep(path, grid)
+
+
+# Detector
+
+def rows(late, early, reset_late=80e-12, reset_early=84e-12):
+    made = []
+    for value in range(110, 200, 10):
+        error = value * 1e-12
+        made.append({"error": error, "flag": error > late, "reset": reset_late})
+        made.append({"error": -error, "flag": error > early, "reset": reset_early})
+    return made
+
+
+def test_flag_thresholds_both_signs_both_orders():
+    print("-- late 153 ps, early 147 ps: thresholds at the middle of 150/160 and 140/150")
+    for made in (rows(153e-12, 147e-12), list(reversed(rows(153e-12, 147e-12)))):
+        late, early = fitting.flag_thresholds(made)
+        assert late == pytest.approx(155e-12)
+        assert early == pytest.approx(145e-12)
+
+
+def test_flag_threshold_outside_or_unordered_fails():
+    with pytest.raises(FitError, match="outside"):
+        fitting.flag_thresholds(rows(250e-12, 150e-12))
+    made = rows(153e-12, 147e-12)
+    made[0]["flag"] = True
+    with pytest.raises(FitError, match="does not rise"):
+        fitting.flag_thresholds(made)
+
+
+def test_reset_and_skew_sign():
+    print("-- dn on 80 ps for a late divider, up on 84 ps for an early one: up 4 ps longer")
+    reset, skew = fitting.pfd_timing(rows(153e-12, 147e-12))
+    assert reset == pytest.approx(82e-12)
+    assert skew == pytest.approx(4e-12)
+    _, skew = fitting.pfd_timing(rows(153e-12, 147e-12, 84e-12, 80e-12))
+    assert skew == pytest.approx(-4e-12)
+
+
+# Divider
+
+def divider_waves(first, lag, offset, delay, flop, load=3, count=3, swallow=1, period=200e-12):
+    """Waveforms of a divider with known counts: a search count from one release, divide mode from a second."""
+    time = numpy.arange(0.0, 14e-9, STEP)
+    ck = 0.118e-9 + period * numpy.arange(70)
+    released = (1.2132e-9, 6.2132e-9)
+    pck, tc, early = [], [], []
+
+    def after(release, index):
+        return ck[ck > release][index - 1]
+
+    # search: pck rises every four edges from first, falls two edges later
+    for step in range(load + 1):
+        rise = first + 4 * step
+        pck += [after(released[0], rise) + 30e-12, after(released[0], rise + 2) + 30e-12]
+    launch = after(released[0], first + 4 * (load - 1) + lag)
+    tc += [launch + delay, 5.0e-9]
+    early.append(launch + delay + flop)
+
+    # divide: one five-edge pck cycle a period, the first after the release
+    ratio = 4 * count + swallow
+    edge = first
+    while edge < 2 * ratio + 12:
+        length = 5 if (edge - first) % ratio == 0 else 4
+        pck += [after(released[1], edge) + 30e-12, after(released[1], edge + 2) + 30e-12]
+        edge += length
+    for period_index in range(2):
+        launch = after(released[1], ratio + offset + period_index * ratio)
+        tc += [launch + delay, launch + delay + 0.8e-9]
+    rst = [0.0, released[0], 5.0e-9, released[1]]
+    return {"time": time, "ck": wave(time, numpy.concatenate([ck, ck + period / 2])),
+            "pck": wave(time, pck), "tc": wave(time, tc), "early": wave(time, early), "rst": wave(time, rst)}
+
+
+@pytest.mark.parametrize("first, lag, offset", [(2, 2, 0), (3, 0, 3)])
+def test_divider_counts(first, lag, offset):
+    print(f"-- first pck at edge {first}, terminal lag {lag}, divide offset {offset}, delays 80 and 70 ps")
+    waves = divider_waves(first, lag, offset, 80e-12, 70e-12)
+    found = fitting.divider_counts(waves, VDD / 2, 3, 3, 1)
+    assert found["prescaler_first_edge"] == first
+    assert found["terminal_lag_edges"] == lag
+    assert found["divide_offset_edges"] == offset
+    for name, value in (("search_delay_s", 80e-12), ("divider_delay_s", 80e-12), ("flop_delay_s", 70e-12)):
+        assert found[name] == pytest.approx(value, abs=2e-12)
+
+
+def test_divider_counting_wrong_fails():
+    waves = divider_waves(2, 2, 0, 80e-12, 70e-12)
+    with pytest.raises(FitError, match="ring edges a period"):
+        fitting.divider_counts(waves, VDD / 2, 3, 3, 2)
+
+
+# Hold divider
+
+def test_settling_tau_both_directions():
+    print("-- 5 ns down from 0.44 V to 0.26 V, 4 ns back up")
+    time = numpy.arange(0.0, 80e-9, 20e-12)
+    vc1 = numpy.where(time < 1e-9, 0.44, 0.26 + 0.18 * numpy.exp(-(time - 1e-9) / 5e-9))
+    back = time >= 40e-9
+    vc1[back] = 0.44 - (0.44 - vc1[back][0]) * numpy.exp(-(time[back] - 40e-9) / 4e-9)
+    fall = fitting.settling_tau(time, vc1, 1e-9, 40e-9, 0.44, 0.26)
+    rise = fitting.settling_tau(time, vc1, 40e-9, 80e-9, 0.26, 0.44)
+    assert fall == pytest.approx(5e-9, rel=2e-3)
+    assert rise == pytest.approx(4e-9, rel=2e-3)
+    assert fitting.slower(fall, rise) == fitting.slower(rise, fall) == pytest.approx(5e-9, rel=2e-3)
+    with pytest.raises(FitError):
+        fitting.settling_tau(time, numpy.full_like(time, 0.44), 1e-9, 40e-9, 0.44, 0.26)
+
+
+# Fit and its file
+
+def test_linear_fit_reads_back():
+    fit = fitting.linear_fit()
+    assert fit.ring_hz(0, 0.35) == pytest.approx(5e9)
+    assert fit.ring_gain(0, 0.35) == pytest.approx(4e9)
+    assert fit.ring_hz(1, 0.35) == pytest.approx(0.93 * 5e9)
+    assert fit.ring_hz(0.5, 0.35) == pytest.approx(0.5 * (5e9 + 0.93 * 5e9), rel=2e-3)
+    assert fit.ring_hz(0, 0.1) == pytest.approx(fit.ring_hz(0, 0.2))
+    assert fit.ring_gain(0, 0.1) == 0.0
+    assert fit.vtune_for(0, 5.2e9) == pytest.approx(0.40)
+    assert fit.pump_current(33, 0.35) == pytest.approx((41.25e-6, 41.25e-6))
+    assert fit.pump_current(33, VDD) == pytest.approx((0.0, 41.25e-6))
+    assert fit.tap_voltage(7) == pytest.approx(0.44)
+    for call in (lambda: fit.ring_hz(16, 0.3), lambda: fit.pump_current(64, 0.3), lambda: fit.tap_voltage(8),
+                 lambda: fit.vtune_for(0, 9e9)):
+        with pytest.raises(FitError):
+            call()
+
+
+def test_json_round_trip(tmp_path):
+    fit = fitting.linear_fit()
+    path = tmp_path / "fit.json"
+    fit.to_json(path)
+    again = fitting.Fit.from_json(path)
+    assert again.to_json() == fit.to_json()
+    assert again.ring_hz(3, 0.3) == fit.ring_hz(3, 0.3)
+    assert fitting.Fit.from_json(text=fit.to_json()).generator == "model.fit.linear_fit"
+
+
+def edited(change):
+    data = json.loads(fitting.linear_fit().to_json())
+    change(data)
+    return json.dumps(data)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("{not json", "not JSON"),
+    ("[1, 2]", "does not hold a fit"),
+    (edited(lambda data: data.pop("c1_f")), "lacks c1_f"),
+    (edited(lambda data: data.pop("tap_volts")), "lacks tap_volts"),
+    (edited(lambda data: data.update(extra=1)), "unknown fields extra"),
+    (edited(lambda data: data.update(parts=["ring", "noise"])), "names parts"),
+    (edited(lambda data: data["ring_table_hz"].pop()), "ring_table_hz has shape"),
+    (edited(lambda data: data["pump_up_bits"][2].__setitem__(0, "x")), "pump_up_bits is garbled"),
+    (edited(lambda data: data["tap_volts"].__setitem__(3, math.nan)), "not finite"),
+    (edited(lambda data: data.update(prescaler_first_edge=2.5)), "whole number"),
+])
+def test_garbled_fit_fails(text, message):
+    print(f"-- {message}")
+    with pytest.raises(FitError, match=message):
+        fitting.Fit.from_json(text=text)
+
+
+def test_missing_fit_file_fails(tmp_path):
+    with pytest.raises(FitError, match="missing"):
+        fitting.Fit.from_json(tmp_path / "none.json")
+
+
+def test_part_not_fitted():
+    data = json.loads(fitting.linear_fit().to_json())
+    data["parts"] = ["ring", "pump", "pfd", "divider"]
+    fit = fitting.Fit.from_json(text=json.dumps(data))
+    with pytest.raises(FitError, match="no hold part"):
+        fit.tap_voltage(3)
+
+
+def test_scaled_ring_leaves_the_original():
+    fit = fitting.linear_fit()
+    scaled = fitting.scale_ring(fit, 1.1)
+    assert scaled.ring_hz(0, 0.35) == pytest.approx(5.5e9)
+    assert fit.ring_hz(0, 0.35) == pytest.approx(5e9)
+
+
+def test_stopped_run_is_run_again_at_a_finer_cap(tmp_path, monkeypatch):
+    print("-- a time step too small at 5 ps runs again at 3 ps; any other failure is raised")
+    tried = []
+
+    def fake(deck, folder, params, name, expect, **options):
+        tried.append(params["tmax"])
+        if params["tmax"] == "5p":
+            (tmp_path / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 2e-09\n")
+            raise spice.SpiceError("ngspice exited 1")
+        return {"pfd.t_end": 1.0}
+
+    monkeypatch.setattr(spice, "run", fake)
+    caps = fitting.Caps("tmax", ("5p", "3p"))
+    assert fitting.run_stepped("deck", tmp_path, {}, "pfd", caps, ()) == {"pfd.t_end": 1.0}
+    assert tried == ["5p", "3p"]
+
+    def broken(deck, folder, params, name, expect, **options):
+        (tmp_path / f"{name}.log").write_text("Error: singular matrix\n")
+        raise spice.SpiceError("ngspice exited 1")
+
+    monkeypatch.setattr(spice, "run", broken)
+    with pytest.raises(spice.SpiceError):
+        fitting.run_stepped("deck", tmp_path, {}, "pfd", fitting.Caps("tmax", ("5p", "3p")), ())
