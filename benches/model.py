@@ -1,0 +1,173 @@
+"""CREBS model bench."""
+
+import argparse
+import sys
+from pathlib import Path
+
+from benches import rtl, spice
+
+PLOT = spice.ROOT / "doc" / "plots" / "calibrated_lock.png"
+PHASES = (0.0, 0.25, 0.5, 0.75)
+NEW_N = tuple(range(12, 21))
+FALLBACK_N = (12, 16, 20)
+WINDOWS = (80, 160)
+BANDWIDTH_N = (12, 20)
+TUNING_WINDOW = (0.20, 0.50)
+PLOT_RUN = "new_n20_p0"
+
+
+def lock_runs(corner):
+    """New mode over N and divider start phases, fallback mode over N and both windows."""
+    runs = []
+    for n in NEW_N:
+        for phase in PHASES:
+            runs.append(rtl.case(f"new_n{n}_p{round(phase * 100)}", corner, n, phase=phase))
+    for n in FALLBACK_N:
+        for window in WINDOWS:
+            runs.append(rtl.case(f"fallback_n{n}_w{window}", corner, n, "fallback", window, lock_window=False))
+    return runs
+
+
+def lock_us(results, mode):
+    """Worst lock time of one mode in microseconds; None if any run failed."""
+    chosen = [result for result in results if result["mode"] == mode]
+    return rtl.worst(None if result["outcome"] == "fail" or result["lock_time_s"] is None
+                     else result["lock_time_s"] * 1e6 for result in chosen)
+
+
+def window_margin(vtune, window=TUNING_WINDOW):
+    """Distance of a locked vtune inside the tuning window, negative outside, in V."""
+    return min(vtune - window[0], window[1] - vtune)
+
+
+def fallback_margin_mv(results):
+    chosen = [result for result in results if result["mode"] == "fallback"]
+    return rtl.least(None if result["outcome"] == "fail" else window_margin(result["summary"]["vtune"]) * 1e3
+                     for result in chosen)
+
+
+def loop_dynamics(fit, result):
+    """Crossover (Hz) and phase margin (deg) with the trimmed code's current and the local gain at lock."""
+    from model import dynamics
+
+    summary = result["summary"]
+    vtune, band, code, n = summary["vtune"], summary["band"], summary["icp"], summary["n"]
+    up, down = fit.pump_current(code, vtune)
+    current = (up + down) / 2
+    gain = fit.ring_gain(band, vtune)
+    arguments = (current, gain, n, fit.r_ohm, fit.c1_f, fit.c2_f)
+    return dynamics.crossover_hz(*arguments), dynamics.phase_margin_deg(*arguments)
+
+
+def bandwidth_figures(fit, results):
+    """Least and greatest crossover in MHz and least phase margin over the trimmed runs at N of 12 and 20."""
+    chosen = [result for result in results if result["mode"] == "new" and result["n"] in BANDWIDTH_N]
+    if not chosen or any(result["outcome"] == "fail" for result in chosen):
+        return None, None, None
+    crossings, margins = [], []
+    for result in chosen:
+        crossover, margin = loop_dynamics(fit, result)
+        summary = result["summary"]
+        spice.progress(f"{result['name']}: band {summary['band']}, icp {summary['icp']}, vtune {summary['vtune']:.4f} V, "
+                       f"crossover {crossover / 1e6:.2f} MHz, phase margin {margin:.1f} deg")
+        crossings.append(crossover / 1e6)
+        margins.append(margin)
+    return rtl.least(crossings), rtl.worst(crossings), rtl.least(margins)
+
+
+def plot(result, path=PLOT):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    trace = result["trace"]
+    if not trace.get("time"):
+        raise rtl.BenchError(f"{result['name']} kept no trace to plot")
+    release = result["marks"]["start_time"]
+    time = [(value - release) * 1e6 for value in trace["time"]]
+    figure, (top, middle, bottom) = pyplot.subplots(3, 1, sharex=True, figsize=(5, 4.2), dpi=100,
+                                                    gridspec_kw={"height_ratios": [3, 2, 1]})
+    top.plot(time, [value * 1e3 for value in trace["vtune"]], linewidth=0.8)
+    for share in rtl.LOCK_WINDOW:
+        top.axhline(share * result["marks"]["vdd"] * 1e3, linestyle="--", linewidth=0.6, color="grey")
+    top.set_ylabel("vtune (mV)")
+    middle.step(time, trace["band"], where="post", linewidth=0.8)
+    middle.set_ylabel("band code")
+    bottom.step(time, trace["lock"], where="post", linewidth=0.8)
+    bottom.set_ylabel("lock")
+    bottom.set_yticks([0, 1])
+    bottom.set_xlabel("time from reset release (us)")
+    outcome = "no lock" if result["lock_time_s"] is None else f"lock at {result['lock_time_s'] * 1e6:.3f} us"
+    top.set_title(f"N = {result['n']}, {result['corner']}, {outcome}", fontsize=9)
+    figure.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path)
+    spice.progress(f"wrote {path}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--folder")
+    parser.add_argument("--fit", help="use this fit file instead of fitting (not under signoff)")
+    parser.add_argument("--plot", action="store_true", help=f"write {PLOT.relative_to(spice.ROOT)}")
+    args = parser.parse_args(argv)
+
+    corner = spice.corner_from_env(args.corner)
+    folder = spice.bench_folder("model", corner, args.folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if args.fit and spice.under_signoff():
+        parser.error("signoff fits the blocks at its own corner")
+    start_cpu = rtl.cpu_seconds()
+    spice.progress(f"model at {corner.name}")
+
+    try:
+        from model import dynamics
+        from model import fit as fitting
+    except ImportError as error:
+        spice.progress(f"FAILED: {error}")
+        return 1
+
+    try:
+        if args.fit:
+            fit = fitting.Fit.from_json(args.fit)
+            spice.progress(f"fit read from {args.fit} ({fit.corner})")
+        else:
+            spice.progress("fitting the blocks")
+            fit = fitting.fit_corner(folder / "fit", corner)
+        fit_file = folder / "fit.json"
+        fit.to_json(fit_file)
+        fit_cpu = rtl.cpu_seconds() - start_cpu
+        spice.progress(f"fit written to {fit_file}, CPU {fit_cpu:.0f} s")
+
+        simulator = rtl.Simulator(folder / "rtl")
+        runs = lock_runs(corner.name)
+        for run in runs:
+            run.update(fit=str(fit_file), keep_trace=args.plot and run["name"] == PLOT_RUN)
+        results = simulator.run(runs)
+        bw_min, bw_max, pm_min = bandwidth_figures(fit, results)
+    except (rtl.BenchError, spice.SpiceError, fitting.FitError, dynamics.DynamicsError) as error:
+        spice.progress(f"FAILED: {error}")
+        return 1
+
+    failed = [result["name"] for result in results if result["outcome"] == "fail"]
+    figures = {"lock_new_us": lock_us(results, "new"), "lock_fallback_us": lock_us(results, "fallback"),
+               "fallback_margin_mv": fallback_margin_mv(results), "bw_min_mhz": bw_min, "bw_max_mhz": bw_max,
+               "pm_min_deg": pm_min}
+    for name, value in figures.items():
+        if value is None:
+            spice.progress(f"{name} is missing: a run it needs failed")
+        else:
+            spice.figure(name, value)
+    spice.figure("cpu_s", rtl.cpu_seconds() - start_cpu)
+    if args.plot:
+        plot(next(result for result in results if result["name"] == PLOT_RUN))
+    if failed:
+        spice.progress(f"failed runs: {', '.join(failed)}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

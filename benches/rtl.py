@@ -1,0 +1,508 @@
+"""CREBS control logic bench."""
+
+import argparse
+import json
+import math
+import os
+import resource
+import sys
+from pathlib import Path
+from xml.etree import ElementTree
+
+from benches import spice
+
+RTL = spice.ROOT / "rtl"
+HARNESS = spice.ROOT / "tests" / "rtl"
+CASES = spice.ROOT / "tests" / "cases"
+TOP = "crebs_ctrl"
+MODULE = "harness"
+
+PERIOD = 4e-9
+REFERENCE_HZ = 250e6
+TAP_SETTLE = 10
+LOCK_WINDOW = (0.3286, 0.6714)
+FREQUENCY_TOLERANCE = 1e-3
+PHASE_BAND = 10e-12
+PHASE_FLAG = 150e-12
+SETTLED_CYCLES = 20
+DETECTOR_CYCLES = 32
+HELD_CYCLES = 64
+RESTART_CYCLES = 4
+FLAG_LATENCY = 2
+TAP_ERROR = 1.5
+
+OUTPUTS = ("band", "icp", "hold", "tap", "pump_en", "cnt_rst", "cnt_en", "cnt_div", "cnt_ld", "cnt_s", "win",
+           "win_clr", "bias_en", "pfd_clr", "lock", "lol", "cal_fail", "busy")
+CONTROLS = OUTPUTS[:14]
+RESULT_KEYS = ("name", "n", "mode", "corner", "outcome", "failures", "lock_time_s", "marks", "summary", "trace")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# Cases
+
+def case(name, corner, n, mode="new", window=80, phase=0.0, expect="lock", actions=(), limit=None, **options):
+    """One run of the logic around the model; limit counts reference cycles after the last action."""
+    if mode not in ("new", "fallback"):
+        raise BenchError(f"{name}: mode must be new or fallback, not {mode}")
+    if limit is None:
+        limit = 800 if mode == "new" else 250 + 12 * window
+    return {"name": name, "corner": corner, "n": n, "mode": mode, "window": window, "phase": phase,
+            "expect": expect, "actions": list(actions), "limit": limit, **options}
+
+
+def action(on, do, count=1, after=0, **values):
+    """A step taken after the count-th occurrence of a trigger (window, trim, lock, lol) plus some cycles."""
+    if on not in ("window", "trim", "lock", "lol"):
+        raise BenchError(f"unknown trigger {on}")
+    if do not in ("write", "reset", "ring"):
+        raise BenchError(f"unknown action {do}")
+    return {"on": on, "do": do, "count": count, "after": after, **values}
+
+
+def bench_cases():
+    """The logic bench's cases, every one self-checking."""
+    cases = []
+
+    # Both modes at three ratios
+    for n in (12, 16, 20):
+        cases.append(case(f"new_n{n}", "tt", n))
+    cases.append(case("fallback_n12", "tt", 12, "fallback"))
+    cases.append(case("fallback_n16", "tt", 16, "fallback", window=160))
+    cases.append(case("fallback_n20", "tt", 20, "fallback"))
+
+    # End bands at the slow and fast corners
+    for n in (19, 20):
+        cases.append(case(f"end_band_ss_n{n}", "ss", n))
+    for n in (12, 13, 14):
+        cases.append(case(f"end_band_ff_n{n}", "ff", n))
+
+    # Fast corner, N of 13 to 16, every window: lock inside the lock window
+    for n in (13, 14, 15, 16):
+        if n > 14:
+            cases.append(case(f"window_ff_n{n}", "ff", n))
+        for window in (80, 160):
+            cases.append(case(f"window_ff_n{n}_w{window}", "ff", n, "fallback", window))
+
+    # A bank that misses the target: code 0 at the top of the lock window below 3 GHz
+    cases.append(case("no_band_n20", "tt", 20, expect="cal_fail", ring_top_hz=2.9e9, limit=1400,
+                      closing_tap=7))
+
+    # Writes while busy or locked, each a restart
+    cases.append(case("n_in_window2", "tt", 12, actions=[action("window", "write", 2, 5, addr=1, data=20)]))
+    cases.append(case("mode_in_window3", "tt", 16, actions=[action("window", "write", 3, 5, addr=0, data=1)]))
+    cases.append(case("n_while_locked", "tt", 16, actions=[action("lock", "write", 1, 20, addr=1, data=12)]))
+    cases.append(case("reset_in_trim", "tt", 16, actions=[action("trim", "reset", 1, 20)]))
+
+    # A frequency jump in lock: loss of lock, a new search and relock
+    cases.append(case("frequency_jump", "tt", 16, actions=[action("lock", "ring", 1, 16, scale=0.85)]))
+    return cases
+
+
+def final_setting(case):
+    """N and mode after every write of a case."""
+    n, mode = case["n"], case["mode"]
+    for step in case["actions"]:
+        if step["do"] == "write" and step["addr"] == 1:
+            n = step["data"]
+        if step["do"] == "write" and step["addr"] == 0:
+            mode = "fallback" if step["data"] & 1 else "new"
+    return n, mode
+
+
+# Trace measurements
+
+def rises(values):
+    """Indices at which a 0/1 sequence goes high."""
+    return [index for index, value in enumerate(values) if value and (index == 0 or not values[index - 1])]
+
+
+def lock_time(trace, start):
+    """Time from start (s) to the first rise of lock after it; None if lock never rises."""
+    times, lock = trace["time"], trace["lock"]
+    for index in rises(lock):
+        if times[index] > start:
+            return times[index] - start
+    return None
+
+
+def counting(trace, index):
+    return bool(trace["cnt_en"][index] and not trace["cnt_rst"][index])
+
+
+def tap_waits(trace):
+    """Cycles from each tap change (hold on, or tap moved while hold) to the next count or closing."""
+    waits = []
+    hold, tap, pump = trace["hold"], trace["tap"], trace["pump_en"]
+    changes = [index for index in range(1, len(hold))
+               if hold[index] and (not hold[index - 1] or tap[index] != tap[index - 1])]
+    for index in changes:
+        for later in range(index, len(hold)):
+            if later > index and later in changes:
+                break
+            if counting(trace, later) or pump[later]:
+                waits.append((index, later - index))
+                break
+    return waits
+
+
+def closings(trace):
+    """Indices at which the pump is enabled."""
+    return [index for index in rises(trace["pump_en"]) if index > 0]
+
+
+def clean_run(trace, index):
+    """Phase flags clear in a row with the loop closed, up to the last flag the logic can have seen at a cycle."""
+    run = 0
+    for later in range(index - FLAG_LATENCY, -1, -1):
+        if trace["lk"][later] or not trace["pump_en"][later]:
+            break
+        run += 1
+    return run
+
+
+def handover_failures(trace):
+    """Detector clear, counter reset, pump and hold must change on one edge, divider set to N."""
+    failures = []
+    for index in closings(trace):
+        before = {name: trace[name][index - 1] for name in ("pfd_clr", "cnt_rst", "hold", "pump_en")}
+        after = {name: trace[name][index] for name in ("pfd_clr", "cnt_rst", "hold", "pump_en")}
+        if before != {"pfd_clr": 1, "cnt_rst": 1, "hold": 1, "pump_en": 0} or \
+                after != {"pfd_clr": 0, "cnt_rst": 0, "hold": 0, "pump_en": 1}:
+            failures.append(f"closing at cycle {trace['cycle'][index]} is not one edge: before {before}, after {after}")
+        n = trace["n"][index]
+        divider = (trace["cnt_div"][index], trace["cnt_ld"][index], trace["cnt_s"][index])
+        if divider != (1, n // 4, n % 4):
+            failures.append(f"closing at cycle {trace['cycle'][index]} sets the divider to "
+                            f"div {divider[0]}, M {divider[1]}, S {divider[2]} for N = {n}")
+    for index, hold in enumerate(trace["hold"]):
+        if hold and (trace["pump_en"][index] or not trace["pfd_clr"][index]):
+            failures.append(f"pump on or detector released while the divider holds, cycle {trace['cycle'][index]}")
+            break
+    return failures
+
+
+def model_lock_failures(trace, n, vdd, lock_window=True):
+    """The model must run at N times the reference with a settled phase error, and vtune in the lock window."""
+    failures = []
+    if len(trace["time"]) < DETECTOR_CYCLES:
+        return [f"only {len(trace['time'])} cycles recorded"]
+    target = n * REFERENCE_HZ
+    ring = trace["ring_hz"][-SETTLED_CYCLES:]
+    worst = max(abs(value / target - 1) for value in ring)
+    if worst > FREQUENCY_TOLERANCE:
+        failures.append(f"model output {ring[-1] / 1e9:.4f} GHz, {worst * 100:.3f}% from {target / 1e9:.2f} GHz")
+    edges = trace["fdiv_edges"][-DETECTOR_CYCLES:]
+    if any(count != 1 for count in edges):
+        failures.append(f"divider edges per reference cycle {sorted(set(edges))} over the last {DETECTOR_CYCLES}")
+    errors = [value for value in trace["phase_error"][-SETTLED_CYCLES:] if value is not None]
+    if len(errors) < SETTLED_CYCLES:
+        failures.append("the model reported no phase error in the last cycles")
+    else:
+        mean = sum(errors) / len(errors)
+        spread = max(abs(value - mean) for value in errors)
+        if spread > PHASE_BAND or abs(mean) > PHASE_FLAG:
+            failures.append(f"phase error not settled: {mean * 1e12:.1f} ps, spread {spread * 1e12:.1f} ps")
+    vtune = trace["vtune"][-1]
+    low, high = LOCK_WINDOW[0] * vdd, LOCK_WINDOW[1] * vdd
+    if lock_window and not low <= vtune <= high:
+        failures.append(f"locked vtune {vtune:.4f} V outside the lock window {low:.4f} to {high:.4f} V")
+    return failures
+
+
+def search_modes(trace, start, stop):
+    """Divider modes seen while the hold divider is on and the counter counts, between two indices."""
+    return {trace["cnt_div"][index] for index in range(start, stop) if trace["hold"][index] and counting(trace, index)}
+
+
+def trim_moves(trace, stop=None):
+    """Indices of the trim's move from tap 7 to tap 0 with the divider holding."""
+    hold, tap = trace["hold"], trace["tap"]
+    stop = len(hold) if stop is None else stop
+    return [index for index in range(1, stop) if hold[index] and hold[index - 1] and tap[index - 1] == 7 and tap[index] == 0]
+
+
+def judge(case, trace, marks):
+    """Every failure of a finished case; marks holds the cycle indices of its releases and actions."""
+    failures = []
+    if not trace["time"]:
+        return ["no cycle was recorded"]
+
+    # Settling after every tap change
+    for index, wait in tap_waits(trace):
+        if wait < TAP_SETTLE:
+            failures.append(f"count or closing {wait} cycles after the tap change at cycle {trace['cycle'][index]}")
+    failures += handover_failures(trace)
+
+    # Lock only after the detector has been clear for 32 cycles
+    for index in rises(trace["lock"]):
+        if clean_run(trace, index) < DETECTOR_CYCLES:
+            failures.append(f"lock at cycle {trace['cycle'][index]} after {clean_run(trace, index)} clear phase flags")
+
+    start = marks["start"]
+    if case["expect"] == "cal_fail":
+        return failures + cal_fail_failures(case, trace, start)
+
+    n, mode = final_setting(case)
+    lock = trace["lock"]
+    final = [index for index in rises(lock) if index > start]
+    if not final or not all(lock[final[-1]:]):
+        failures.append(f"no lock held within {case['limit']} reference cycles after cycle {trace['cycle'][start]}")
+        return failures
+    held = len(lock) - final[-1]
+    if held < HELD_CYCLES:
+        failures.append(f"lock held {held} cycles, {HELD_CYCLES} needed")
+    if any(trace["cal_fail"][final[-1]:]):
+        failures.append("cal_fail high in lock")
+    jumps = [step for step in case["actions"] if step["do"] == "ring"]
+    if not jumps and any(trace["lol"]):
+        failures.append(f"lol rose at cycle {trace['cycle'][trace['lol'].index(1)]} with no frequency jump")
+    failures += model_lock_failures(trace, n, marks["vdd"], case.get("lock_window", True))
+
+    # Closing tap against the tap position of the locked vtune
+    closed = [index for index in closings(trace) if index <= final[-1]]
+    if closed and "taps" in marks:
+        low, high = marks["taps"]
+        locked = min(max(7 * (trace["vtune"][-1] - low) / (high - low), 0.0), 7.0)
+        chosen = trace["tap"][closed[-1] - 1]
+        if abs(chosen - locked) > TAP_ERROR:
+            failures.append(f"closed at tap {chosen}, locked at {locked:.2f} in tap units")
+
+    # Mode of the last search
+    modes = search_modes(trace, start, final[-1])
+    if (1 in modes) != (mode == "fallback"):
+        failures.append(f"last search ran the divider in modes {sorted(modes)} for the {mode} mode")
+
+    # Restarts
+    for step in case["actions"]:
+        index = marks.get(f"{step['on']}:{step['do']}")
+        if index is None:
+            failures.append(f"{step['do']} after {step['on']} {step['count']} never happened")
+            continue
+        if step["do"] == "write" and all(trace["lock"][index:index + RESTART_CYCLES + 1]):
+            failures.append(f"lock still high {RESTART_CYCLES} cycles after the write at cycle {trace['cycle'][index]}")
+        if step["do"] == "ring":
+            lol = [later for later in rises(trace["lol"]) if later >= index]
+            if not lol:
+                failures.append("lol never rose after the frequency jump")
+    return failures
+
+
+def cal_fail_failures(case, trace, start):
+    failures = []
+    if any(trace["lock"][start:]):
+        failures.append(f"lock claimed at cycle {trace['cycle'][start + trace['lock'][start:].index(1)]}")
+    raised = [index for index in rises(trace["cal_fail"]) if index > start]
+    if not raised:
+        return failures + ["cal_fail never rose"]
+    attempts = len([index for index in trim_moves(trace, raised[0]) if index > start])
+    if attempts != 2:
+        failures.append(f"cal_fail after {attempts} calibrations, 2 expected (one retry)")
+    if not all(trace["cal_fail"][raised[0]:]):
+        failures.append("cal_fail fell again")
+    closed = [index for index in closings(trace) if index > start]
+    if not closed:
+        failures.append("the loop was never closed after cal_fail")
+    elif trace["tap"][closed[-1] - 1] != case["closing_tap"]:
+        failures.append(f"closed at tap {trace['tap'][closed[-1] - 1]}, end tap {case['closing_tap']} expected")
+    return failures
+
+
+# Results
+
+def read_result(path):
+    """A case's result file, checked for every key."""
+    path = Path(path)
+    if not path.exists():
+        raise BenchError(f"result file {path} is missing")
+    try:
+        result = json.loads(path.read_text())
+    except (ValueError, UnicodeDecodeError) as error:
+        raise BenchError(f"result file {path} is garbled: {error}") from error
+    if not isinstance(result, dict):
+        raise BenchError(f"result file {path} holds no table")
+    missing = [key for key in RESULT_KEYS if key not in result]
+    if missing:
+        raise BenchError(f"result file {path} has no {', '.join(missing)}")
+    if result["outcome"] not in ("pass", "fail") or (result["outcome"] == "pass") != (not result["failures"]):
+        raise BenchError(f"result file {path} has outcome {result['outcome']!r} with {len(result['failures'])} failures")
+    return result
+
+
+def read_xml(path):
+    """Tests and failures in a cocotb results file."""
+    path = Path(path)
+    if not path.exists():
+        raise BenchError(f"results file {path} is missing: the simulation ended abnormally")
+    try:
+        root = ElementTree.parse(path).getroot()
+    except ElementTree.ParseError as error:
+        raise BenchError(f"results file {path} is garbled: {error}") from error
+    cases = root.findall(".//testcase")
+    if not cases:
+        raise BenchError(f"results file {path} holds no test case")
+    failed = sum(1 for item in cases if item.find("failure") is not None or item.find("error") is not None)
+    return len(cases), failed
+
+
+def worst(values):
+    """Greatest of a run's figures; None (a run that failed) makes the whole figure missing."""
+    values = list(values)
+    if not values or any(value is None or not math.isfinite(value) for value in values):
+        return None
+    return max(values)
+
+
+def least(values):
+    values = list(values)
+    if not values or any(value is None or not math.isfinite(value) for value in values):
+        return None
+    return min(values)
+
+
+# Simulation
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def fit_path(corner):
+    return CASES / f"fit_{corner}.json"
+
+
+class Simulator:
+    """The logic built once in Icarus, and one simulation a case."""
+
+    def __init__(self, folder):
+        self.folder = Path(folder).resolve()
+        self.folder.mkdir(parents=True, exist_ok=True)
+        from benches import rtl_reset
+
+        try:
+            sources = rtl_reset.sources(RTL)
+            from cocotb_tools.runner import get_runner
+        except rtl_reset.ResetTestError as error:
+            raise BenchError(str(error)) from error
+        except ImportError as error:
+            raise BenchError("cocotb is not installed") from error
+        for path in (str(HARNESS), str(spice.ROOT)):
+            if path not in sys.path:
+                sys.path.insert(0, path)
+        self.runner = get_runner("icarus")
+        self.build = self.folder / "sim_build"
+        log = self.folder / "build.log"
+        try:
+            self.runner.build(sources=sources, hdl_toplevel=TOP, build_dir=self.build, always=True,
+                              timescale=("1ns", "1ps"), log_file=log)
+        except (SystemExit, Exception) as error:
+            raise BenchError(f"Icarus could not build {TOP}: {error}, see {log}") from error
+
+    def run(self, cases, name="cases"):
+        """Run cases, each naming its fit file, in one simulation; return their checked results in order."""
+        folder = self.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        paths, results = [], []
+        for case in cases:
+            fit = Path(case["fit"]).resolve()
+            if not fit.is_file():
+                raise BenchError(f"{case['name']}: fit file {fit} is missing")
+            case_folder = folder / case["name"]
+            case_folder.mkdir(parents=True, exist_ok=True)
+            result = case_folder / "result.json"
+            result.unlink(missing_ok=True)
+            path = case_folder / "case.json"
+            path.write_text(json.dumps(dict(case, fit=str(fit), result=str(result)), indent=1))
+            paths.append(str(path))
+            results.append(result)
+        listing = folder / "cases.json"
+        listing.write_text(json.dumps(paths, indent=1))
+        xml = folder / "results.xml"
+        xml.unlink(missing_ok=True)
+
+        # One core, and only the harness's own lines on the console
+        settings = {"CREBS_CASES": str(listing), "COCOTB_LOG_LEVEL": "WARNING", "GPI_LOG_LEVEL": "WARNING",
+                    "OPENBLAS_NUM_THREADS": "1", "OMP_NUM_THREADS": "1"}
+        sys.stdout.flush()
+        try:
+            self.runner.test(test_module=MODULE, hdl_toplevel=TOP, build_dir=self.build, test_dir=folder,
+                             results_xml=str(xml), extra_env=settings)
+        except (SystemExit, RuntimeError) as error:
+            raise BenchError(f"the simulation stopped: {error}") from error
+        tests, failed = read_xml(xml)
+        results = [read_result(path) for path in results]
+        if tests != len(cases) or failed != sum(result["outcome"] == "fail" for result in results):
+            raise BenchError(f"{xml} counts {tests} cases and {failed} failures, the result files disagree")
+        return results
+
+
+def describe(result):
+    """One line for a finished case."""
+    head = f"{result['name']}: N {result['n']}, {result['mode']} mode, fit {result['corner']}"
+    if result["outcome"] == "fail":
+        return f"{head}: FAILED: {'; '.join(result['failures'])}"
+    if result["lock_time_s"] is None:
+        return f"{head}: cal_fail after one retry, no lock claimed"
+    start = {"release": "reset release", "ring": "the frequency jump"}.get(
+        result["marks"].get("from", "release").split(":")[-1], "the write")
+    return f"{head}: lock {result['lock_time_s'] * 1e6:.3f} us after {start}"
+
+
+def unknown_outputs(folder):
+    """Outputs left unknown after reset, from the logic's own Icarus reset test."""
+    from benches import rtl_reset
+
+    try:
+        count = rtl_reset.unknown_outputs(Path(folder) / "reset")
+    except rtl_reset.ResetTestError as error:
+        raise BenchError(f"reset test: {error}") from error
+    if not isinstance(count, int) or count < 0:
+        raise BenchError(f"the reset test returned {count!r}")
+    return count
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--folder", help="run folder (default build/run/rtl)")
+    parser.add_argument("--case", action="append", help="run only this case (repeatable)")
+    args = parser.parse_args(argv)
+
+    folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "run" / "rtl")
+    start_cpu = cpu_seconds()
+    cases = bench_cases()
+    if args.case:
+        unknown = set(args.case) - {item["name"] for item in cases}
+        if unknown:
+            parser.error(f"no case {', '.join(sorted(unknown))}")
+        cases = [item for item in cases if item["name"] in args.case]
+    if not cases:
+        spice.progress("FAILED: no case to run")
+        return 1
+
+    try:
+        spice.progress(f"building {TOP} from {RTL.relative_to(spice.ROOT)} in Icarus")
+        simulator = Simulator(folder)
+        for item in cases:
+            item["fit"] = str(fit_path(item["corner"]))
+        results = simulator.run(cases)
+        failed = [result["name"] for result in results if result["outcome"] == "fail"]
+        spice.progress("reset test")
+        unknown = unknown_outputs(folder)
+    except BenchError as error:
+        spice.progress(f"FAILED: {error}")
+        return 1
+
+    if failed:
+        spice.progress(f"failed cases: {', '.join(failed)}")
+    spice.figure("failures", len(failed))
+    spice.figure("cases", len(cases))
+    spice.figure("unknown_outputs", unknown)
+    spice.progress(f"CPU {cpu_seconds() - start_cpu:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,73 @@
+"""Model bench figures."""
+
+import pytest
+
+from benches import model
+
+
+def result(name, mode, n, lock_us, vtune=0.35, outcome="pass", band=5, icp=33):
+    return {"name": name, "mode": mode, "n": n, "outcome": outcome, "failures": [] if outcome == "pass" else ["x"],
+            "lock_time_s": None if lock_us is None else lock_us * 1e-6,
+            "summary": {"vtune": vtune, "band": band, "icp": icp, "n": n}}
+
+
+def test_lock_runs():
+    print("-- nine ratios at four start phases, three fallback ratios at both windows")
+    runs = model.lock_runs("tt")
+    new = [run for run in runs if run["mode"] == "new"]
+    fallback = [run for run in runs if run["mode"] == "fallback"]
+    assert len(new) == 36 and {run["n"] for run in new} == set(range(12, 21))
+    assert len({run["phase"] for run in new}) == 4
+    assert {(run["n"], run["window"]) for run in fallback} == {(n, w) for n in (12, 16, 20) for w in (80, 160)}
+    assert len({run["name"] for run in runs}) == len(runs)
+
+
+def test_worst_lock_in_both_orders():
+    print("-- 1.21 and 1.34 us in new mode, 2.4 us in fallback")
+    first = [result("a", "new", 12, 1.21), result("b", "new", 20, 1.34), result("c", "fallback", 12, 2.4)]
+    assert model.lock_us(first, "new") == pytest.approx(1.34)
+    assert model.lock_us(list(reversed(first)), "new") == pytest.approx(1.34)
+    assert model.lock_us(first, "fallback") == pytest.approx(2.4)
+
+    print("-- a run that never locked leaves the figure missing")
+    first.append(result("d", "new", 16, None, outcome="fail"))
+    assert model.lock_us(first, "new") is None
+    assert model.lock_us(first, "fallback") == pytest.approx(2.4)
+
+
+def test_fallback_margin():
+    print("-- 0.21 V and 0.45 V leave 10 and 50 mV; the least is 10 in both orders")
+    runs = [result("a", "fallback", 12, 2.0, vtune=0.21), result("b", "fallback", 20, 2.0, vtune=0.45)]
+    assert model.fallback_margin_mv(runs) == pytest.approx(10)
+    assert model.fallback_margin_mv(list(reversed(runs))) == pytest.approx(10)
+
+    print("-- 0.51 V is 10 mV outside: negative")
+    runs.append(result("c", "fallback", 16, 2.0, vtune=0.51))
+    assert model.fallback_margin_mv(runs) == pytest.approx(-10)
+
+    print("-- new-mode runs do not count, a failed fallback run leaves it missing")
+    runs.append(result("d", "new", 16, 1.0, vtune=0.1))
+    assert model.fallback_margin_mv(runs) == pytest.approx(-10)
+    runs.append(result("e", "fallback", 16, None, outcome="fail"))
+    assert model.fallback_margin_mv(runs) is None
+
+
+def test_bandwidth_over_twelve_and_twenty(monkeypatch):
+    print("-- crossover 7.1 MHz at N = 12 and 9.3 MHz at N = 20; N = 16 is ignored")
+    table = {12: (7.1e6, 61.0), 16: (20e6, 10.0), 20: (9.3e6, 58.5)}
+    monkeypatch.setattr(model, "loop_dynamics", lambda fit, run: table[run["n"]])
+    runs = [result("a", "new", 12, 1.0), result("b", "new", 16, 1.0), result("c", "new", 20, 1.0)]
+    for order in (runs, list(reversed(runs))):
+        low, high, margin = model.bandwidth_figures(None, order)
+        assert (low, high, margin) == (pytest.approx(7.1), pytest.approx(9.3), pytest.approx(58.5))
+
+    print("-- a failed run at N = 20 leaves all three missing")
+    runs.append(result("d", "new", 20, None, outcome="fail"))
+    assert model.bandwidth_figures(None, runs) == (None, None, None)
+
+
+def test_window_margin_sign():
+    print("-- inside positive, outside negative, nearer edge wins")
+    assert model.window_margin(0.30) == pytest.approx(0.10)
+    assert model.window_margin(0.48) == pytest.approx(0.02)
+    assert model.window_margin(0.18) == pytest.approx(-0.02)

@@ -1,0 +1,69 @@
+# Logic bench and model bench
+
+The logic bench (`python3 -m benches.rtl`) runs crebs_ctrl in Icarus under cocotb around the edge-by-edge loop model. The harness in tests/rtl/harness.py drives the 250 MHz reference itself, with rising edges at multiples of 4 ns from the start of each case. On every rising edge it reads the logic's outputs, turns them into the model's controls, and advances the model to the next rising edge. The model's events (fdiv, early, lk and cnt_q) are then written into the logic at their own times inside that cycle, never on a clock edge. Register writes and the release of reset come on the falling edge, so the logic samples them on the next rising edge.
+
+Every case starts from reset, writes N, the fallback window and start (with the mode), and is judged from a trace of one entry a reference cycle. Lock time is measured from the release of reset, or from the write or frequency jump that restarted the sequence, to the rising edge on which lock is asserted. All cases run in one simulation, because loading the model's packages into Icarus costs about 5 s and a case about 0.5 s.
+
+## Checks
+
+Every case is held to these rules, taken from the control logic's description:
+
+| Rule | Limit |
+|---|---|
+| Reference cycles from a tap change (hold on, move to tap 0, move to the closing tap) to the next count or closing | at least 10 |
+| Closing: pfd_clr, cnt_rst and hold fall and pump_en rises on one edge, divider set to M = N div 4, S = N mod 4 | exact |
+| pump_en low and pfd_clr high while the hold divider is on | always |
+| Phase flags clear, with the loop closed, before each lock assertion (the flag reaches the logic two cycles late) | at least 32 |
+| Lock held to the end of the run | 64 cycles |
+| Model output over the last 20 cycles | N · 250 MHz within 0.1% |
+| One divider edge nearest each reference edge | last 32 cycles |
+| Phase error over the last 20 cycles | within 10 ps of its mean, mean within 150 ps |
+| Locked vtune (all cases but the fallback runs of the model bench) | 0.3286 vdd to 0.6714 vdd |
+| Closing tap against the locked vtune in the fitted tap scale | within 1.5 taps |
+| lol, unless the case jumps the ring's frequency | never |
+| Lock after a write while locked | falls within 4 cycles |
+
+A case that does not lock within its limit (800 reference cycles in the new mode, 250 + 12 W in the fallback mode, counted from the last restart) fails.
+
+## Cases
+
+| Case | Fit | What it shows |
+|---|---|---|
+| new_n12, new_n16, new_n20 | tt | new mode from reset |
+| fallback_n12, fallback_n20 (W = 80), fallback_n16 (W = 160) | tt | fallback mode from reset |
+| end_band_ss_n19, end_band_ss_n20 | ss | end bands at the slow corner, cal_fail low and vtune in the lock window |
+| end_band_ff_n12 to end_band_ff_n14 | ff | end bands at the fast corner, the same |
+| window_ff_n13 to window_ff_n16, new mode (15, 16) and fallback at W = 80 and 160 | ff | every window setting at N = 13 to 16 locks inside the lock window |
+| no_band_n20 | tt, ring scaled so that code 0 runs at 2.9 GHz at 0.6714 vdd | cal_fail after exactly two calibrations, closed at tap 7, lock never claimed |
+| n_in_window2 | tt | N written from 12 to 20 in the second search window: restart, lock at 20 |
+| mode_in_window3 | tt | fallback mode written in the third window: restart, fallback search, lock |
+| n_while_locked | tt | N written from 16 to 12 in lock: lock falls, relock at 12 |
+| reset_in_trim | tt | reset 20 cycles after the move to tap 0, then a new start |
+| frequency_jump | tt | ring frequency times 0.85 in lock: lol, new search, relock |
+
+The fits are committed in tests/cases/fit_tt.json, fit_ss.json and fit_ff.json. Each file names the command that wrote it. Write them again after any change to a block that the model fits:
+
+```
+python3 -m model.fit --corner tt --write tests/cases/fit_tt.json
+```
+
+## Running
+
+`python3 -m benches.rtl` runs every case and the Icarus reset test and prints failures, cases and unknown_outputs. Add `--case NAME` (more than once if you like) to run some cases, and `--folder` to choose the run folder (default build/run/rtl). Each case leaves its settings and result in a folder of its own. A case that fails is printed with its reasons and counted, and the bench exits non-zero only when it can't run (no fit, no simulator, a missing or garbled result).
+
+The model bench (`python3 -m benches.model --corner CORNER`) fits every block at the corner, writes the fit beside its runs, and runs the logic around the model: the new mode at every N from 12 to 20 at four divider start phases, and the fallback mode at N = 12, 16 and 20 with both windows. It prints lock_new_us, lock_fallback_us, fallback_margin_mv (least distance of a fallback lock from the edges of the 0.20 to 0.50 V tuning window), bw_min_mhz, bw_max_mhz and pm_min_deg (crossover and phase margin from the trimmed code's fitted current and the ring's local gain at the locked vtune, N = 12 and 20), and cpu_s. A run that fails leaves the figures that need it unprinted, and the bench exits non-zero. `--plot` also writes doc/plots/calibrated_lock.png from the run at N = 20, and `--fit FILE` reuses a fit outside sign-off.
+
+## Planted slips
+
+Each of these slips was planted in a copy of the RTL, and the whole logic bench was run on it with the committed fits. The bench caught every one:
+
+| Slip | Cases failed |
+|---|---|
+| 8 cycles of settling after a tap change | all 27 |
+| no retry after a failed calibration | no_band_n20 |
+| writes to the mode and window registers ignored while busy | mode_in_window3 |
+| lock after 16 clear cycles | 26 (every case that locks) |
+| pfd_clr released one cycle after the pump | all 27 |
+| loop always closed at tap 7 | 9 (those that lock below 5.5 taps) |
+| search decision inverted | 26 |
+| loss of lock never detected | frequency_jump |
