@@ -124,3 +124,55 @@ test exists yet. A test marked "not built" stands in ``signoff/pending``.
      - The detector has a ``clr`` input held through search and trim, and the prescaler is reset with
        the counter.
      - Loop bench closing from reset states (exists). Model handover (not built).
+   * - R16
+     - Run B as first planned (a 50 ps start, the pump's charge judged in every one of ten cycles)
+       fails a correct loop. The loop crosses zero near cycle 8 and settles to -2.2 ps, so near the
+       crossing the net charge follows the static offset and not the error.
+     - high
+     - Run B takes the same 0.25 ns step. The ring-edge count is judged in all ten cycles, and the
+       charge's sign and size (within 30% of Icp times the error) only where the error exceeds 20 ps.
+     - loop bench figures ``count_errors`` and ``charge_errors`` with their measurement tests.
+   * - R17
+     - The 20% agreement admits loop gains from 0.785 to 1.30 times the model's. Run A also shares
+       the model's ring and divider fit, so it can't see either error.
+     - high
+     - The model is also compared with run B, and the loop gain fitted to run B must agree with the
+       model's within 10% (project row ``gain_error``). The specification's 20% row stays.
+     - loop bench figure ``gain_error_pct`` and its test with a gain 1.3 times off.
+   * - R18
+     - A stand-in whose divider edge starts within one time step of a threshold moves by a whole
+       step, so a large step cap quantises the edge against a 10 ps band.
+     - high
+     - The stand-in's fdiv is a continuous function of the integrated phase with a defined 10 ps
+       edge into a small capacitor, and the step cap between edges can be 50 ps.
+     - Run A against a 2 ps run at tt, ss and ff, recorded in ``doc/notes/loop-two-run.md``.
+   * - R19
+     - With the measured bench times the CI sums to 270 to 310 CPU-minutes, at least 34 minutes on
+       8 cores before faults.
+     - medium
+     - Each bench is budgeted from its measured time, long benches are split so that they run side
+       by side, the circuit fault is aimed at the divider bench, and the whole CI is held under
+       280 CPU-minutes.
+     - Per-bench CPU times from the sign-off report, recorded in ``doc/notes/ci-time.md``.
+   * - R20
+     - A 32-cycle new-mode window takes the new-mode lock to 1.61 µs at ss, over the 1.5 µs row.
+     - medium
+     - The new-mode window is fixed at 16 cycles. The window register sets only the fallback window
+       (80 or 160).
+     - model bench ``lock_new_us`` and ``lock_fallback_us`` at both fallback windows.
+   * - R21
+     - Eight cycles after the move to tap 0 are shorter than the hold divider's 34.9 ns settling at
+       ss, so the second trim count starts on a moving vtune.
+     - medium
+     - Every tap change is followed by 10 reference cycles (40 ns).
+     - Logic bench check of the wait after each tap change, and model bench ``lock_new_us`` at ss.
+   * - R22
+     - The ring's fixed current comes from one-fin devices on an unfiltered divider and is mirrored
+       50 times into the ring, about 3.2e-7 /√Hz of the ring's current at tt, roughly 10 to 25 ps
+       of jitter against the 5 ps row.
+     - high
+     - The ring's current path is designed for noise, with its fixed part filtered well below the
+       loop bandwidth and kept apart from the tuning path. The fractional noise of the ring's current
+       is held to 12 ppb/√Hz from 1 to 125 MHz.
+     - ringnoise bench row ``ring_current_noise`` at every corner. The jitter estimate from the
+       impulse sensitivity function is not built yet.
