@@ -127,3 +127,63 @@ def mean_power(time, voltage, current, start, stop):
         raise MeasureError("power window holds fewer than two points")
     power = voltage[mask] * current[mask]
     return numpy.trapezoid(power, time[mask]) / (time[mask][-1] - time[mask][0])
+
+
+def edge_counts(edges, marks):
+    """Number of edges in each interval [mark k, mark k+1) of increasing marks."""
+    edges = numpy.asarray(edges, dtype=float)
+    marks = numpy.asarray(marks, dtype=float)
+    if marks.ndim != 1 or marks.size < 2:
+        raise MeasureError("two marks or more needed to count edges")
+    if not numpy.all(numpy.isfinite(marks)) or not numpy.all(numpy.isfinite(edges)):
+        raise MeasureError("edge times are not finite")
+    if numpy.any(numpy.diff(marks) <= 0):
+        raise MeasureError("marks do not increase")
+    return [int(numpy.count_nonzero((edges >= start) & (edges < stop))) for start, stop in zip(marks[:-1], marks[1:])]
+
+
+def cycle_charges(time, vtune, vc1, bounds, c1, c2):
+    """Net charge delivered into the loop filter between consecutive bounds.
+
+    The filter holds C2 on vtune and C1 on vc1 behind R, so C2*v(vtune) + C1*v(vc1) changes only by the
+    charge that enters it, whatever the two nodes share between them.
+    """
+    time, vtune = _check(time, vtune)
+    _, vc1 = _check(time, vc1)
+    bounds = numpy.asarray(bounds, dtype=float)
+    if bounds.ndim != 1 or bounds.size < 2 or numpy.any(numpy.diff(bounds) <= 0):
+        raise MeasureError("two increasing bounds or more needed")
+    if bounds[0] < time[0] or bounds[-1] > time[-1]:
+        raise MeasureError("charge bounds lie outside the run")
+    if not (c1 > 0 and c2 > 0):
+        raise MeasureError("filter capacitors must be positive")
+    stored = c2 * numpy.interp(bounds, time, vtune) + c1 * numpy.interp(bounds, time, vc1)
+    return numpy.diff(stored)
+
+
+def charge_failures(errors, charges, up, down, threshold, tolerance):
+    """Cycles whose phase error exceeds threshold and whose net charge is not the pump current times
+    the error within tolerance (a fraction); up serves a late divider, down an early one.
+
+    A positive error (divider late) must deliver positive charge, which raises vtune and the ring's
+    frequency. Returns (cycle, reason) for each failure.
+    """
+    errors = numpy.asarray(errors, dtype=float)
+    charges = numpy.asarray(charges, dtype=float)
+    if errors.ndim != 1 or errors.shape != charges.shape or errors.size == 0:
+        raise MeasureError("errors and charges must be equal one-dimensional arrays")
+    if not (numpy.all(numpy.isfinite(errors)) and numpy.all(numpy.isfinite(charges))):
+        raise MeasureError("errors or charges are not finite")
+    if not (up > 0 and down > 0 and threshold > 0 and 0 < tolerance < 1):
+        raise MeasureError("pump currents, threshold and tolerance must be positive, tolerance below 1")
+    failures = []
+    for index, (error, charge) in enumerate(zip(errors, charges)):
+        if abs(error) <= threshold:
+            continue
+        expected = (up if error > 0 else down) * error
+        if charge * expected <= 0:
+            failures.append((index, f"error {error * 1e12:.1f} ps, charge {charge * 1e15:.2f} fC of the wrong sign"))
+        elif abs(charge - expected) > tolerance * abs(expected):
+            failures.append((index, f"error {error * 1e12:.1f} ps, charge {charge * 1e15:.2f} fC against "
+                                    f"{expected * 1e15:.2f} fC expected"))
+    return failures

@@ -98,3 +98,67 @@ def test_mean_power():
     assert measure.mean_power(time, voltage, current, 0.0, 4e-9) == pytest.approx(0.7e-3, rel=1e-3)
     with pytest.raises(measure.MeasureError):
         measure.mean_power(time, voltage, current, 5e-9, 20e-9)
+
+
+def test_edge_counts_per_interval():
+    edges = numpy.arange(0, 100) * 0.2e-9 + 0.05e-9
+    marks = numpy.array([0.0, 4e-9, 8e-9, 12.2e-9])
+    assert measure.edge_counts(edges, marks) == [20, 20, 21]
+    assert measure.edge_counts(edges[edges != edges[30]], marks) == [20, 19, 21]
+
+
+def test_edge_counts_refuses_bad_marks():
+    with pytest.raises(measure.MeasureError):
+        measure.edge_counts([1.0, 2.0], [0.0])
+    with pytest.raises(measure.MeasureError):
+        measure.edge_counts([1.0, 2.0], [3.0, 1.0])
+    with pytest.raises(measure.MeasureError):
+        measure.edge_counts([1.0, numpy.nan], [0.0, 3.0])
+
+
+def test_cycle_charges_ignore_sharing_between_the_capacitors():
+    c1, c2 = 16e-12, 0.63e-12
+    time = numpy.linspace(0.0, 12e-9, 1201)
+    # 5 fC lands on C2 at 2 ns and shares out to C1; then -3 fC at 6 ns
+    share = lambda t, t0: numpy.where(t >= t0, 1 - numpy.exp(-(t - t0) / 3.9e-9), 0.0)
+    charge = numpy.where(time >= 2e-9, 5e-15, 0.0) + numpy.where(time >= 6e-9, -3e-15, 0.0)
+    on_c1 = 5e-15 * share(time, 2e-9) * c1 / (c1 + c2) - 3e-15 * share(time, 6e-9) * c1 / (c1 + c2)
+    vc1 = 0.35 + on_c1 / c1
+    vtune = 0.35 + (charge - on_c1) / c2
+    charges = measure.cycle_charges(time, vtune, vc1, [0.0, 4e-9, 8e-9, 12e-9], c1, c2)
+    assert charges == pytest.approx([5e-15, -3e-15, 0.0], abs=1e-19)
+    swapped = measure.cycle_charges(time, vtune, vc1, [0.0, 4e-9, 8e-9, 12e-9], c2, c1)
+    assert abs(swapped[0] - 5e-15) > 1e-15
+
+
+def test_cycle_charges_refuse_bad_input():
+    time = numpy.linspace(0.0, 1e-9, 11)
+    flat = numpy.full_like(time, 0.3)
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_charges(time, flat, flat, [0.0, 2e-9], 1e-12, 1e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_charges(time, flat, flat[:5], [0.0, 1e-9], 1e-12, 1e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_charges(time, flat, flat, [0.5e-9, 0.2e-9], 1e-12, 1e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_charges(time, flat, flat, [0.0, 1e-9], 0.0, 1e-12)
+
+
+def test_charge_failures_judge_sign_size_and_current():
+    up, down = 40e-6, 20e-6
+    errors = [100e-12, -100e-12, 10e-12, 50e-12, -50e-12, 100e-12]
+    charges = [4.0e-15, -2.0e-15, -5e-15, -2.0e-15, -1.35e-15, 2.0e-15]
+    failures = measure.charge_failures(errors, charges, up, down, 20e-12, 0.3)
+    assert [index for index, _ in failures] == [3, 4, 5]
+    assert "wrong sign" in failures[0][1]
+    swapped = measure.charge_failures(errors, charges, down, up, 20e-12, 0.3)
+    assert [index for index, _ in swapped] == [0, 1, 3, 4]
+
+
+def test_charge_failures_refuse_bad_input():
+    with pytest.raises(measure.MeasureError):
+        measure.charge_failures([1e-10], [1e-15, 2e-15], 1e-5, 1e-5, 2e-11, 0.3)
+    with pytest.raises(measure.MeasureError):
+        measure.charge_failures([numpy.nan], [1e-15], 1e-5, 1e-5, 2e-11, 0.3)
+    with pytest.raises(measure.MeasureError):
+        measure.charge_failures([1e-10], [1e-15], -1e-5, 1e-5, 2e-11, 0.3)

@@ -88,6 +88,6 @@ let t_end = time[length(time)-1]
 let t_stop = tstop
 echo "t_end = $&t_end"
 echo "t_stop = $&t_stop"
-wrdata loop.txt v(ref) v(fdiv) v(vtune) v(out) i(vsupply)
+wrdata loop.txt v(ref) v(fdiv) v(vtune) v(out) i(vsupply) v(xtop.vc1)
 .endc
 .end

@@ -37,3 +37,16 @@ The whole-bench times are the ngspice runs of the pump preset (where there is on
 At tt the band covering 5.0 GHz nearest mid-window is band 3, and its gain there is 5.30 GHz/V (Kvco/N = 265 MHz/V), measured by the oscillator bench's helpers at vdd/2 plus and minus 30 mV. The exact loop equations with R = 6.3 kOhm, C1 = 16 pF and C2 = 0.63 pF give 31.3 uA for an 8 MHz crossover, so the bench sets pump code 25 (31.25 uA). That code gives a crossover of 7.99 MHz and a continuous-time phase margin of 68 degrees.
 
 The runs above used a 400 ns loop run. The bench now runs 340 ns, which takes about 15% less CPU time (doc/notes/loop-time-limit.md). At ss the 400 ns run took 3281 CPU-seconds and settled in 172 ns, like tt.
+
+## Two-run form
+
+The loop bench now runs in two shorter runs (doc/notes/loop-two-run.md). The pieces below were measured first, on the same machine while other benches ran, at tt, schematic.
+
+| Run (tt, schematic) | FinFETs | Simulated | CPU |
+|---|---|---|---|
+| Run B open loop, every block, 4 ps cap, pump preset | 941 | 30 ns | 269 s |
+| Run A, 40 ns piece at a uniform 4 ps cap | 459 | 40 ns | about 100 s (12 ns took 30 s) |
+| Run A, 40 ns piece at a uniform 6 ps cap | 459 | 40 ns | 65 s |
+| Run A, 40 ns piece with the step guard (4 ps near edges, 50 ps elsewhere) | 459 | 40 ns | 31 s |
+
+Run B's open loop took about 9 CPU-seconds a simulated nanosecond, so its 13.5 ns calibration and 46 ns closed run cost 7 to 10 minutes with the machine's load. The whole bench at tt took 984 CPU-s: 266 s of fits (ring 165, pump 19, detector 39, divider 43), 259 s for run A and 456 s for run B, with the model under a second.

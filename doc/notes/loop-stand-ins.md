@@ -13,6 +13,7 @@ The loop can be closed with behavioural stand-ins in place of any of its blocks.
 | crebs_hold_model | drives vtune and vc1 to the selected tap through rout while hold is high | rout |
 | crebs_bias_model | sinks ipump and iring in proportion to vdd | ipump, iring |
 | crebs_buf_model | non-inverting driver through 100 Ohm | none |
+| crebs_ringdiv_model | ring, buffer, prescaler, counter and window flop of run A in one: integrates the fitted band's frequency against vtune, fdiv a continuous function of that phase (see doc/notes/loop-two-run.md) | fnom, n, fref, tgrid, delay, rise, duty, tref, fine, coarse |
 
 The flops are master-slave pairs of behavioural current sources on small capacitors, with non-overlapping gate thresholds at 0.35 and 0.65 of vdd. Their state changes start within one time step of the clock crossing, so the divider edges, and with them the measured phase error, move in steps of about one time step. Use a step cap of 2 ps or less where this matters.
 
@@ -21,17 +22,17 @@ The flops are master-slave pairs of behavioural current sources on small capacit
 The behavioural loop deck, benches/behavioural/loop.sp, wires the stand-ins and the real crebs_lf directly, at N = 20, band 0 and a pump code of 33. Run it with:
 
 ```
-python3 -m benches.loop --behavioural --step-cap 2e-12 --folder /tmp/crebs/loop/behav
+python3 -m benches.loop --whole --behavioural --step-cap 2e-12 --folder /tmp/crebs/loop/behav
 ```
 
 The script sets the oscillator stand-in to 5.0 GHz at vdd/2 with Kvco/N = 200 MHz/V, computes the pump current for an exact 8 MHz crossover (41.4 uA, code 33), runs the loop open for 16 ns to find the divider phase, and then closes it with the reference 0.25 ns late. Results are printed as progress lines, never as figures.
 
 ## Swapping blocks
 
-`--stand-ins` takes a comma-separated list of blocks to replace (or `all`) and runs the transistor deck, benches/decks/loop.sp, through crebs_top. Each listed block is replaced by a subcircuit of its own name that instantiates the stand-in. With crebs_vco replaced, the presets are those of the behavioural loop. Otherwise they come from the oscillator bench's helpers.
+`--stand-ins` (with `--whole`) takes a comma-separated list of blocks to replace (or `all`) and runs the transistor deck, benches/decks/loop.sp, through crebs_top. Each listed block is replaced by a subcircuit of its own name that instantiates the stand-in. With crebs_vco replaced, the presets are those of the behavioural loop. Otherwise they come from the oscillator bench's helpers.
 
 ```
-python3 -m benches.loop --stand-ins crebs_hold,crebs_pcnt --folder /tmp/crebs/loop/swap
+python3 -m benches.loop --whole --stand-ins crebs_hold,crebs_pcnt --folder /tmp/crebs/loop/swap
 ```
 
 ## Results at tt

@@ -1,0 +1,81 @@
+# Loop bench in two runs
+
+The whole transistor loop takes 40 CPU-minutes a corner for a 340 ns run, over the 30 minutes beyond which the specification lets two runs take its place. The loop bench, `python3 -m benches.loop --corner CORNER`, therefore judges the loop in two runs and compares both with the model. Both runs start in lock at N = 20 from the same preset codes and take the same 0.25 ns step, with the reference late on the divider, so the first comparison reads -250 ps. The whole transistor run stays available as `--whole` (`make lock`).
+
+## Fits and presets
+
+The bench first fits the ring, divider, pump and detector at the corner with `model.fit.fit_corner`, by simulation through the same header and netlist as the runs. The presets follow from the fit:
+
+| Preset | Rule |
+|---|---|
+| Band | code whose fitted frequency at vdd/2 is nearest 5 GHz |
+| vtune | where that band runs at 5 GHz in the fit |
+| Kvco | local slope of the fitted band at that vtune |
+| Pump code | current for an exact 8 MHz crossover with the corner's filter, in units of 1.25 uA scaled by vdd/0.70 and 1/rscale |
+
+## Run A
+
+Run A is crebs_top with the ring, buffer, prescaler, counter and window flop replaced by one stand-in, crebs_ringdiv_model. The bias cell, detector, pump, hold divider and filter stay on transistors. The stand-in looks up the fitted band as a piecewise-linear table of frequency against vtune (2 mV steps, 100 mV either side of the preset), and integrates the frequency less 5 GHz into the ring's excess phase. Its divider phase is the reference phase plus the excess phase over N, taken one fitted divider delay back. fdiv is a tanh of that phase with 10 to 90% edges of 10 ps, driven through 200 Ohm into 5 fF. It carries no 5 GHz waveform.
+
+The detector's flops can't take a 50 ps step while they switch (doc/notes/loop-step-guard.md). A Verilog-A step guard inside the stand-in bounds the step to 4 ps from 20 ps before each reference and divider edge until 600 ps after a rising edge and 150 ps after a falling one, and lets it grow to 50 ps elsewhere. The bench builds the guard with openvaf in the run folder.
+
+Run A runs 340 ns after an open-loop piece of 12 ns that places the reference. Its figure is settle_ns, the start of the final stretch of 20 reference cycles or more in which the phase error stays within 10 ps of its end value (the mean of the last 20 cycles), counted from the step.
+
+## Run B
+
+Run B is crebs_top wholly on transistors at a 4 ps cap, with the pump and bias preset from their own operating point. An open-loop run of 13.5 ns gives the frequency over the last whole divider period and the first divider edge, the preset is moved onto 5 GHz by Kvco, and the reference is placed 0.25 ns late on the divider. The closed run then ends 10.15 reference periods after the step.
+
+| Figure | Rule |
+|---|---|
+| power_mw | mean supply power from the step to the end of the tenth cycle, taken while the loop corrects the step |
+| count_errors | divider periods, of the ten that start at the compared divider edges, that do not hold exactly N rising edges of out |
+| charge_errors | cycles with an error beyond 20 ps whose net charge is of the wrong sign or more than 30% from Icp times the error |
+
+The net charge of a cycle is the change of C2·v(vtune) + C1·v(vc1) over the reference period centred on its reference edge, with the corner's cscale in C1 and C2. That sum changes only by the charge that enters the filter, whatever the two capacitors share through R, so no probe is placed in the IP. Icp is the fitted up current for a late divider and the fitted down current for an early one, at the preset vtune. The charge on the pump's own output capacitance is not counted.
+
+## Model comparisons
+
+The model's response is `model.loop.phase_step_response` from the same band, pump code and vtune, over 80 cycles.
+
+| Figure | Runs | Rule |
+|---|---|---|
+| model_error_pct | model against run A | `model.compare.agreement_pct` over 60 cycles, each response less the mean of its last 20 cycles |
+| gain_error_pct | model against run B | loop gain fitted to run B's ten cycles with the model's fitted loop equations, as \|ratio - 1\| |
+| model_error_b_pct | model against run B | agreement over the ten cycles, run B less run A's end value (information only) |
+
+## Results
+
+The tt column is from `signoff sim signoff/crebs.toml loop --corner tt`, the others from `python3 -m benches.loop --corner CORNER`, all on the schematic. CPU times were taken while other benches ran on the machine.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Preset band, pump code | 3, 24 | 1, 32 | 5, 20 |
+| settle_ns (run A) | 176.0 | 164.0 | 164.0 |
+| model_error_pct (run A) | 3.18 | 2.76 | 4.49 |
+| power_mw (run B) | 1.954 | 1.323 | 3.073 |
+| count_errors (run B) | 0 | 0 | 0 |
+| charge_errors (run B) | 0 | 0 | 0 |
+| Worst charge deviation (run B, printed) | 29.6% in cycle 7 | 22.1% in cycle 7 | 18.6% in cycle 7 |
+| gain_error_pct (run B) | 6.65 | 7.20 | 5.28 |
+| model_error_b_pct (run B) | 3.63 | 5.98 | 2.71 |
+| cpu_s | 1180 | 1090 | 1133 |
+| of which fits, run A, run B | 308, 360, 511 | 261, 321, 506 | 380, 297, 455 |
+
+| Cycle at tt | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Run A (ps) | -249.6 | -215.5 | -172.8 | -132.0 | -96.7 | -67.3 | -43.8 | -24.9 | -10.3 | 1.4 |
+| Run B (ps) | -249.8 | -218.6 | -177.2 | -137.0 | -102.0 | -72.8 | -49.4 | -30.7 | -16.1 | -4.7 |
+| Model (ps) | -250.0 | -216.5 | -173.6 | -132.1 | -95.8 | -65.7 | -41.2 | -21.9 | -6.7 | 5.0 |
+| Run B charge (fC) | -7.50 | -6.48 | -5.15 | -3.89 | -2.82 | -1.92 | -1.22 | -0.66 | -0.27 | 0.09 |
+
+The pump delivers about 0.25 fC a comparison more than Icp times the error (30.7 uA at tt), the same in every cycle, which puts its static phase offset near -8 ps. The charge test allows for none of it, so a cycle whose error lies between 20 and about 27 ps fails it. At tt the nearest cycle (cycle 7, -30.7 ps) is 29.6% off against the 30% limit. The model's pump is set by the fitted static currents and carries no such offset.
+
+## Step cap of run A
+
+Once at each corner, outside CI, run A at its own settings is compared with run A at a uniform 2 ps cap (`python3 -m benches.loop --corner CORNER --check-cap`). The figure printed is the worst difference of the per-cycle phase errors over the whole run, which must stay within 1 ps.
+
+| Corner | Run A (guard, 4 and 50 ps) | Run A at 2 ps | Worst difference |
+|---|---|---|---|
+| tt | | | |
+| ss | | | |
+| ff | | | |
