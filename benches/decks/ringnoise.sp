@@ -23,21 +23,26 @@ Npd1 ibp ibp vddb vddb pmos_lvt nfin=8 l=21n
 cck ck 0 2f
 
 * Hold the ring's supply node at its running voltage and turn the stages' p devices off, so the
-* whole header current flows through vhold and its noise can be read there.
+* whole header current flows through vhold and its noise can be read there. The held stages
+* still leak a little into vhold, which the reading includes.
 vhold xvco.vp 0 dc {vpop}
 vn1 xvco.n1 0 dc {vdd}
 vn2 xvco.n2 0 dc {vdd}
 vn3 xvco.n3 0 dc {vdd}
 hsense iout 0 vhold 1
 
+* The start-up network's idle nodes leak too little at -40 C to set a level, so the operating
+* point needs rshunt, as the divider decks do. Leave KLU off, because it breaks .noise.
+.options rshunt=1e11
+
 .control
 op
 let idc = i(vhold)
 echo "idc = $&idc"
-noise v(iout) vtn dec 20 1e5 1e9 1
+noise v(iout) vtn dec 20 1e5 1e9
 setplot noise1
+let points = length(frequency)
+echo "points = $&points"
 wrdata ringnoise.txt onoise_spectrum
-echo "t_end = 1"
-echo "t_stop = 1"
 .endc
 .end
