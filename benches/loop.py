@@ -660,6 +660,8 @@ def cap_check(folder, corner):
     coarse, fine = runs[CAP_A]["errors"], runs[CAP_CHECK]["errors"]
     if coarse.size != fine.size:
         raise measure.MeasureError(f"the two runs hold {coarse.size} and {fine.size} cycles")
+    worst = int(numpy.argmax(numpy.abs(coarse - fine)))
+    spice.progress(f"largest difference in cycle {worst} of {coarse.size}")
     return {"cap_difference_ps": numpy.max(numpy.abs(coarse - fine)) * 1e12,
             "settle_ns": runs[CAP_A]["settle"] * 1e9, "settle_fine_ns": runs[CAP_CHECK]["settle"] * 1e9}
 

@@ -23,15 +23,16 @@ test exists yet. A test marked "not built" stands in ``signoff/pending``.
      - The bank is sized at the lock window. Code 15 must reach 3.0 GHz at or above its bottom and
        code 0 must reach 5.0 GHz at or below its top, at every corner. ``cal_fail`` comes only from
        the predicted lock voltage or a trim difference under 8 counts.
-     - vco bench rows ``cover_low`` and ``cover_high`` (exists). Model and logic cases at ss, N = 19
-       and 20, and ff, N = 12 to 14 (not built).
+     - vco bench rows ``cover_low`` and ``cover_high`` (exists). Logic bench cases
+       ``end_band_ss_n19``, ``end_band_ss_n20`` and ``end_band_ff_n12`` to ``end_band_ff_n14`` with
+       ``cal_fail`` low and vtune in the lock window (exists).
    * - R2
      - A 0.5 ns phase step with a 10 ps settle band took 336 ns at ss with the trim 24% low, over the
        300 ns row.
      - high
      - The loop bench steps 0.25 ns. The pump current is set for an exact 8 MHz crossover.
-     - ``loop.settle_ns`` at every corner (exists). Model phase steps at the trimmed gain and ±30%
-       (not built).
+     - ``loop.settle_ns`` from run A at every corner (exists). Model phase steps at the trimmed gain
+       and ±30% (not built).
    * - R3
      - A counter rated only for the N = 20 rate drops counts when acquisition overshoots, and the loop
        then runs to the rail.
@@ -52,21 +53,23 @@ test exists yet. A test marked "not built" stands in ``signoff/pending``.
      - medium
      - The search bench measures the expected count x in the same run, and requires loads of x - 1
        to read fast and x + 1 to read slow.
-     - search bench row ``search_window`` (exists). Planted terminal-decode fault (not built).
+     - search bench rows ``search_window`` (N = 20) and ``search_window_n12`` (exists). Planted
+       terminal-decode fault ``counter_terminal_decode``, caught by the divider bench (exists).
    * - R6
      - A write to N or the mode during the sequence mixes targets and leaves the loop unlocked with
        nothing to restart it.
      - medium
      - Registers are latched at start. A write while busy or locked restarts from the hold step, and
        a failed calibration is retried once.
-     - Logic bench cases for writes in windows 2 and 3, while locked, and a reset in the trim (not
-       built).
+     - Logic bench cases ``n_in_window2``, ``mode_in_window3``, ``n_while_locked`` and
+       ``reset_in_trim`` (exists).
    * - R7
      - Windows of 8 (new) or 40 (fallback) cycles make one count worth 125 MHz, and a band one count
        off locks outside the lock window at ff.
      - medium
      - Only windows of 16 or 32 (new) and 80 or 160 (fallback) cycles are offered.
-     - Model runs at ff, N = 13 to 16, each window setting (not built).
+     - Logic bench cases ``window_ff_n13`` to ``window_ff_n16`` in every window setting, locked
+       vtune inside the lock window (exists).
    * - R8
      - A loosely built transistor loop takes 30 to 60 CPU-minutes a corner and would time out.
      - medium
@@ -89,7 +92,8 @@ test exists yet. A test marked "not built" stands in ``signoff/pending``.
      - medium
      - The divider restarts on the reference edge that enables the pump. The budget is taken from
        2.8%.
-     - Model ``lock_new`` at ss over divider restart phases (not built).
+     - model bench ``lock_new_us`` at ss over four divider start phases (exists). The case with the
+       bandwidth 24% low and the lock voltage one count above tap 7 (not built).
    * - R11
      - A TSPC counter stopped for the trim read holds its state on floating nodes. At the fast
        process and 125 °C a bit can leak over in 8 to 16 ns and corrupt the trim count.
@@ -108,22 +112,23 @@ test exists yet. A test marked "not built" stands in ``signoff/pending``.
        2.2 µs.
      - medium
      - The lock window is 0.3286 vdd to 0.6714 vdd for both the bank and the logic.
-     - vco rows ``cover_low`` and ``cover_high`` at the ratiometric window (exists). Logic limits
-       (not built).
+     - vco rows ``cover_low`` and ``cover_high`` at the ratiometric window (exists). The logic's
+       window check in tap units, exercised by the logic bench's end-band cases (exists).
    * - R14
      - A model agreement figure normalised by the output phase passes a model with twice the loop
        gain (9% against 43%).
      - medium
      - The response is the phase error at the detector less its settled value, normalised by the RMS
        of that same error.
-     - Model comparison and its doubled-gain test (not built).
+     - ``model.compare.agreement_pct`` and its doubled-gain test (exists).
    * - R15
      - The detector can't be cleared and the prescaler has no reset, so the loop can close with
        almost a whole reference period of phase error after the trim.
      - medium
      - The detector has a ``clr`` input held through search and trim, and the prescaler is reset with
        the counter.
-     - Loop bench closing from reset states (exists). Model handover (not built).
+     - Loop bench closing from reset states (exists). Logic bench check of the one-edge handover in
+       every case (exists).
    * - R16
      - Run B as first planned (a 50 ps start, the pump's charge judged in every one of ten cycles)
        fails a correct loop. The loop crosses zero near cycle 8 and settles to -2.2 ps, so near the

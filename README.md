@@ -9,6 +9,11 @@ successive-approximation search that counts prescaler cycles: the tuning node is
 switched resistor divider, the programmable counter counts prescaler output cycles at ÷4 for a
 window of 16 reference cycles, and a window flop records whether the terminal edge came first.
 
+The control logic (rtl/, SystemVerilog) runs the search, measures the ring's gain with two
+64-cycle counts at taps 7 and 0, sets the pump code for an 8 MHz crossover, hands the loop over on
+one reference edge, and declares lock. An edge-by-edge Python model (model/) is fitted to ngspice
+runs of every block at the corner being judged, and the logic runs around it under cocotb.
+
 ```
              +---------+  up/dn  +-----------+  vtune  +-----------------+  ck   +--------+
   ref ------>|  PFD    |-------->| pump +DAC |----+--->| ring + bank     |--+--->| buffer |--> out
@@ -27,21 +32,18 @@ window of 16 reference cycles, and a window flop records whether the terminal ed
                                     |                        |       +-----------------+
                               +-----+------------------------+------------------------+
                               | control logic (reference clock): sequencer, SAR,      |
-                              | gain trim, lock detect, registers (not built yet)     |
+                              | gain trim, lock detect, registers (rtl/crebs_ctrl)    |
                               +-------------------------------------------------------+
 ```
 
 ## Results
 
-Every figure below is from the schematic (hand-written netlists with estimated wire loads of
-0.15 fF a net, no layout). The run that made each figure is named beside it. Rows of the
-specification that are not met, or whose bench is not built yet, are listed in
-`signoff/pending`.
-
-The figures come from one whole `signoff run signoff/crebs.toml` in a clean clone (the CI script),
-except the divider at ff, which comes from `signoff sim signoff/crebs.toml divider --corner ff` after
-the fix in `doc/notes/divider-hold-step.md`. Each bench prints the same figures when you run it alone
-(`python3 -m benches.BENCH --corner CORNER`).
+Every figure below comes from one whole `signoff run signoff/crebs.toml` in a clean clone of commit
+9e06e89 (the CI script, `bash .ci/run` with an empty HOME), unless a row says otherwise. Each figure
+names its run: the model with the RTL after block fits at the corner (model), run A of the loop bench
+with the fitted ring and divider (run A), run B wholly on transistors (run B), or a bench of the
+schematic. There is no layout. Rows of the specification that are not met, and parts not built yet,
+are listed in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -50,29 +52,51 @@ the fix in `doc/notes/divider-hold-step.md`. Each bench prints the same figures 
 | Least overlap of adjacent bands (band_overlap) | ≥ 20% | 57.6 | 57.9 | 50.5 | vco bench, schematic |
 | Code 15 at 0.3286 vdd (cover_low) | ≤ 3.0 GHz | 2.18 | 2.06 | 2.42 | vco bench, schematic |
 | Code 0 at 0.6714 vdd (cover_high) | ≥ 5.0 GHz | 7.39 | 6.08 | 9.28 | vco bench, schematic |
-| Wrong divide ratios, N = 12 to 20 (divide_errors) | 0 | 0 | 0 | 0 | divider bench, schematic |
-| Modulus control delay (mc_delay) | ≤ 300 ps | 104 | 133 | 93 | divider bench, schematic |
-| Counter bits moved while stopped 16 ns (count_hold) | 0 | 0 | 0 | 0 | divider bench, schematic |
-| Wrong search decisions, N = 12 and 20 (search_window) | 0 | 0 | 0 | 0 | search bench, schematic |
+| Fractional noise of the ring's current, 1 to 125 MHz (ring_current_noise) | ≤ 12 ppb/√Hz | 340 | 393 | 263 | ringnoise bench, schematic (.noise), not met |
+| Wrong divide ratios at 5 GHz, N = 12 to 20 (divide_errors) | 0 | 0 | 0 | 0 | divider bench, schematic |
+| Modulus control delay at 5 GHz (mc_delay) | ≤ 300 ps | 104 | 133 | 93 | divider bench, schematic |
+| Wrong ratios and counts at the ring's highest frequency (divide_errors_fast) | 0 | 0 | 0 | 0 | divider_fast bench, schematic |
+| Modulus control delay there (mc_delay_fast) | ≤ 300 ps | 103 | 132 | 93 | divider_fast bench, schematic |
+| Counter bits moved while stopped 16 ns (count_hold) | 0 | 0 | 0 | 0 | divider_hold bench, schematic |
+| Wrong counts in the hold runs (hold_count) | 0 | 0 | 0 | 0 | divider_hold bench, schematic |
+| Wrong search decisions, N = 20 (search_window) | 0 | 0 | 0 | 0 | search bench, schematic |
+| Wrong search decisions, N = 12 (search_window_n12) | 0 | 0 | 0 | 0 | search_n12 bench, schematic |
 | Hold divider settling to 1 mV (hold_settle) | ≤ 40 ns | 22.6 | 34.9 | 13.5 | search bench, schematic |
 | Wrong phase flags (phase_flag) | 0 | 0 | 0 | 0 | pump bench, schematic |
 | Up and down current mismatch (pump_match) | ≤ 2% | 0.05 | 0.37 | 0.02 | pump bench, schematic |
-| Settling after a 0.25 ns step, N = 20 (lock_transistors) | ≤ 300 ns | 164 | 152 | 164 | loop bench, schematic |
-| Supply power at 5 GHz, locked (power) | ≤ 12 mW | 1.97 | 1.34 | 3.10 | loop bench, schematic |
+| Lock from reset, new mode, worst N and start phase (lock_new) | ≤ 1.5 µs | 1.246 | 1.298 | 1.250 | model |
+| Lock from reset, fallback mode, N = 12, 16, 20 (lock_fallback) | ≤ 4 µs | 3.534 | 3.554 | 3.534 | model |
+| Fallback lock's least margin in the tuning window (fallback_band) | ≥ 0 mV | 71 | 86 | 52 | model |
+| Bandwidth after trim, N = 12 and 20 (bandwidth_low) | ≥ 5.6 MHz | 7.97 | 7.48 | 8.31 | model |
+| Bandwidth after trim, N = 12 and 20 (bandwidth_high) | ≤ 10.4 MHz | 8.21 | 7.74 | 8.33 | model |
+| Phase margin after trim (phase_margin) | ≥ 55° | 62.1 | 61.4 | 60.2 | model |
+| Settling after a 0.25 ns step, N = 20 (lock_transistors) | ≤ 300 ns | 176 | 164 | 164 | run A |
+| Model against the loop, phase step (model_agreement) | ≤ 20% | 3.2 | 2.8 | 4.5 | model against run A |
+| Supply power at 5 GHz (power) | ≤ 12 mW | 1.95 | 1.32 | 3.07 | run B (limit at tt only) |
+| Cycles without N ring edges a divider period (count_errors) | 0 | 0 | 0 | 0 | run B |
+| Cycles whose pump charge misses (charge_errors) | 0 | 0 | 0 | 0 | run B |
+| Loop gain of run B against the model (gain_error) | ≤ 10% | 6.7 | 7.2 | 5.3 | model against run B |
+| Failed logic bench cases (logic_bench), cases run (logic_cases) | 0, ≥ 8 | 0, 27 | | | logic bench, RTL around the model |
+| Outputs unknown after reset (logic_reset) | 0 | 0 | | | Icarus reset test |
 
-The pump's current spreads by 26.6% (one sigma over eight mismatch seeds at tt, pump bench,
-schematic), far over the 5% that the gain trim's budget allows. The reference spur row, which
-depends on it, has no bench yet.
+The stretch row for lock in the new mode (1.1 µs) is missed at every corner, because the sequence
+reaches closing after 254 reference cycles and the lock detector needs 35 more. The jitter estimate,
+the reference spur and the logic's flow are not built yet.
+
+The whole transistor loop, run once at each corner outside CI (`make lock CORNER=...`), settled in
+168, 160 and 168 ns at tt, ss and ff and agreed with the model within 4.3, 4.5 and 4.9%
+(`doc/notes/loop-whole-runs.md`). Its locked power at tt was 1.97 mW.
 
 ## Quick start
 
-On a fresh machine with ngspice, the ASAP7 PDK under `$PDK_ROOT` and `signoff` on the path, install
-the Python packages and run the main job, which is the closed loop on transistors at the typical
-corner locking after a 0.25 ns phase step. It takes 45 to 55 CPU-minutes and writes its plot to
-`doc/plots/lock_transient.png`:
+On a fresh machine with ngspice, openvaf, Icarus Verilog, Yosys, the ASAP7 PDK under `$PDK_ROOT` and
+`signoff` on the path, install the Python packages and run the main job. It is the calibrated lock
+from reset at tt: the block fits at the corner, then the control logic in Icarus around the model
+through search, trim and closing. It takes about 6 CPU-minutes, prints the lock times and loop
+figures, and writes its plot to `doc/plots/calibrated_lock.png`:
 
 ```
-python3 -m pip install -r requirements.txt && make lock
+python3 -m pip install -r requirements.txt && make calibrated-lock
 ```
 
 Run the tests and the whole sign-off (this is what CI runs):
@@ -81,9 +105,15 @@ Run the tests and the whole sign-off (this is what CI runs):
 make test
 ```
 
-`make vco`, `make divider`, `make search`, `make pump` and `make loop` run one bench at one corner
-(`CORNER=ss` or `CORNER=ff` for the others). Each prints its progress and its figures, and keeps its
-runs in `build/run/BENCH/CORNER/`.
+| Target | What it runs |
+|---|---|
+| `make vco`, `make divider`, `make search`, `make pump`, `make ringnoise`, `make model`, `make loop` | one bench at one corner (`CORNER=ss` or `CORNER=ff` for the others) |
+| `make rtl` | the logic bench and the Icarus reset test |
+| `make lock` | the whole loop on transistors for 340 ns, about 55 CPU-minutes, with `doc/plots/lock_transient.png` |
+| `make lock-all` | the same at tt, ss and ff |
+| `make rtl-check` | Yosys reads the logic with read_slang and fails on any latch |
+
+Each bench prints its progress and its figures and keeps its runs in `build/run/BENCH/CORNER/`.
 
 ## Sign-off
 
@@ -93,13 +123,23 @@ and declares the benches. `make test` runs `signoff run signoff/crebs.toml` whol
 The last line of its output is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every failing item stands in `signoff/pending` with its reason, and no release is cut while one does.
 
+The sign-off run also applies three planted faults in `tests/faults/` to copies of the project, and
+each must turn a passing row into a failing one: the counter's terminal decode reading q1 in place of
+the low-bit borrow (divide_errors), the pump DAC's two top bits on each other's code lines
+(bandwidth_high), and the sequencer forgetting that it has retried a failed calibration
+(logic_bench). The closed loop on transistors is judged in the specification's two-run form, because
+the whole transistor loop takes about 55 CPU-minutes a corner. Per-bench CPU times are recorded in
+`doc/notes/ci-time.md`.
+
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | one subcircuit a file, `crebs_top.sp`, and the wire-load parameter `crebs_wire.sp` |
+| `rtl/` | control logic, one module a file under `crebs_ctrl`, and its Yosys check |
+| `model/` | the edge-by-edge loop model, its block fits and decks, loop dynamics and comparisons |
 | `benches/` | bench drivers, ngspice decks in `decks/`, behavioural stand-ins in `behavioural/` |
-| `tests/` | pytest tests of the bench measurements, `cases/` and `fixtures/` |
+| `tests/` | pytest tests, the cocotb logic bench in `rtl/`, the reset test in `reset/`, planted faults in `faults/`, committed block fits in `cases/` |
 | `signoff/` | configuration, locked limits, pending list |
 | `doc/` | design review, design notes in `notes/`, plots |
 

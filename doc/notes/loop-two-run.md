@@ -72,10 +72,10 @@ The pump delivers about 0.25 fC a comparison more than Icp times the error (30.7
 
 ## Step cap of run A
 
-Once at each corner, outside CI, run A at its own settings is compared with run A at a uniform 2 ps cap (`python3 -m benches.loop --corner CORNER --check-cap`). The figure printed is the worst difference of the per-cycle phase errors over the whole run, which must stay within 1 ps.
+Once at each corner, outside CI, run A at its own settings is compared with run A at a uniform 2 ps cap (`python3 -m benches.loop --corner CORNER --check-cap --folder build/work/loop/cap_CORNER`). Both runs use the same fit. The figure printed, cap_difference_ps, is the worst difference of the per-cycle phase errors over the whole run, which must stay within 1 ps.
 
 | Corner | Run A (guard, 4 and 50 ps) | Run A at 2 ps | Worst difference |
 |---|---|---|---|
-| tt | | | |
-| ss | | | |
+| tt | settle 176.0 ns, 317 CPU-s | settle 176.0 ns, 1615 CPU-s | 0.56 ps over 84 cycles |
+| ss | settle 164.0 ns, 318 CPU-s | settle 164.0 ns, 1637 CPU-s | 0.26 ps over 84 cycles |
 | ff | | | |
