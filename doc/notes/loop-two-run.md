@@ -78,4 +78,6 @@ Once at each corner, outside CI, run A at its own settings is compared with run 
 |---|---|---|---|
 | tt | settle 176.0 ns, 317 CPU-s | settle 176.0 ns, 1615 CPU-s | 0.56 ps over 84 cycles |
 | ss | settle 164.0 ns, 318 CPU-s | settle 164.0 ns, 1637 CPU-s | 0.26 ps over 84 cycles |
-| ff | | | |
+| ff | settle 164.0 ns, 345 CPU-s | settle 164.0 ns, 1553 CPU-s | 2.49 ps over 84 cycles, over the 1 ps limit |
+
+At ff the two runs differ by 2.49 ps in their worst cycle, over the 1 ps that run A must hold against a 2 ps run (build/work/loop/cap_ff, schematic). The settle time is the same in both. The cause has not been found, and the miss is listed in signoff/pending.
