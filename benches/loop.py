@@ -43,7 +43,8 @@ LOCKED_TOLERANCE = 1e-3
 STOP = 340e-9
 CAP_WHOLE = 4e-12
 CAP_A = 50e-12
-FINE_A = 4e-12
+FINE_A = 2e-12
+SETTLE_A = 4e-12
 CAP_CHECK = 2e-12
 CAP_B = 4e-12
 CYCLES_B = 10
@@ -263,7 +264,7 @@ def fitted_top(text):
             continue
         if words and words[0].lower() == ".ends":
             kept.append("xringdiv vdd vss vtune ib_ring fdiv crebs_ringdiv_model fnom={fnom} n={ratio} "
-                        "tgrid={tgrid} delay={tdelay} tref={tref} fine={tfine} coarse={tmax}")
+                        "tgrid={tgrid} delay={tdelay} tref={tref} fine={tfine} settle={tsettle} coarse={tmax}")
         kept.append(line)
     missing = sorted(set(REPLACED) - set(dropped))
     if missing:
@@ -322,15 +323,18 @@ class Loop:
         """Start the pump and bias at their operating point with vtune at the preset.
 
         The pump's replica amplifier slews its 0.5 pF compensation node at a few mV/ns, so from
-        zero it would pump the loop off for tens of ns after the step.
+        zero it would pump the loop off for tens of ns after the step. ib_ring is preset too, because
+        the ring's 3 kHz gate filter would hold it wherever the run starts it.
         """
         names = ["vpreset"] + [key for key in params if re.fullmatch(r"c[0-5]", key)]
         figures = spice.run(PRESET_DECK, self.folder, {key: f"{params[key]:.6g}" for key in names},
                             name="preset", expect=("t_end", "t_stop"))
         lines = [f".ic v(xtop.{key})={value:.6g}" for key, value in figures.items()
-                 if key.startswith(("xcp.", "xbias.")) or key == "ib_pump"]
+                 if key.startswith(("xcp.", "xbias.")) or key in ("ib_pump", "ib_ring")]
         if not any(line.startswith(".ic v(xtop.xcp.") for line in lines):
             raise LoopError("the pump preset printed no pump node")
+        if not any(line.startswith(".ic v(xtop.ib_ring)") for line in lines):
+            raise LoopError("the pump preset printed no ib_ring")
         (self.folder / "preset.spice").write_text("\n".join(lines) + "\n")
         spice.progress(f"pump and bias preset from their operating point, {len(lines)} nodes")
 
@@ -485,7 +489,8 @@ def run_a(folder, corner, fit, code, vtune, pump, tmax=CAP_A, tstop=STOP):
     guard = compile_guard(folder)
     loop = Loop(folder, corner, extra=[RINGDIV], top=fitted_top(TOP.read_text()), osdi=[guard])
     params = {"vpreset": vtune, "tref": 4e-9, "fnom": TARGET_HZ / 1e9, "ratio": DIVIDE, "tgrid": 1e-9,
-              "tdelay": fit.divider_delay_s, "tfine": min(FINE_A, tmax), **bits("b", code, 4),
+              "tdelay": fit.divider_delay_s, "tfine": min(FINE_A, tmax), "tsettle": min(SETTLE_A, tmax),
+              **bits("b", code, 4),
               **bits("c", pump, 6)}
     waves, step_time = loop.fitted(params, tstop, tmax)
     result = fitted_figures(waves, corner.vdd, step_time)

@@ -4,6 +4,8 @@ import argparse
 import sys
 from pathlib import Path
 
+import numpy
+
 from benches import rtl, spice
 
 PLOT = spice.ROOT / "doc" / "plots" / "calibrated_lock.png"
@@ -13,6 +15,9 @@ FALLBACK_N = (12, 16, 20)
 WINDOWS = (80, 160)
 BANDWIDTH_N = (12, 20)
 TUNING_WINDOW = (0.20, 0.50)
+STEP = 0.25e-9
+STEP_GAINS = (0.7, 1.0, 1.3)
+STEP_CYCLES = 150
 PLOT_RUN = "new_n20_p0"
 
 
@@ -73,6 +78,45 @@ def bandwidth_figures(fit, results):
         crossings.append(crossover / 1e6)
         margins.append(margin)
     return rtl.least(crossings), rtl.worst(crossings), rtl.least(margins)
+
+
+def trimmed_settings(results):
+    """Band, pump code and locked vtune of each distinct trim at N of 12 and 20; None if a run failed."""
+    chosen = [result for result in results if result["mode"] == "new" and result["n"] in BANDWIDTH_N]
+    if not chosen or any(result["outcome"] == "fail" for result in chosen):
+        return None
+    settings = {}
+    for result in chosen:
+        summary = result["summary"]
+        settings.setdefault((summary["n"], summary["band"], summary["icp"]), summary["vtune"])
+    return settings
+
+
+def step_settle_ns(fit, results):
+    """Worst settling time (ns) of the model after a 0.25 ns phase step, over the trims at N of 12 and 20
+    and the pump current at 0.7, 1 and 1.3 times the trimmed code's; None if a run it needs failed."""
+    from benches import loop as loop_bench
+    from benches import measure
+    from model import fit as fitting
+    from model import loop
+
+    settings = trimmed_settings(results)
+    if settings is None:
+        return None
+    settles = []
+    times = numpy.arange(STEP_CYCLES) * loop.PERIOD
+    for (n, band, code), vtune in sorted(settings.items()):
+        for gain in STEP_GAINS:
+            try:
+                errors = loop.phase_step_response(fit, n=n, band=band, icp=code, vtune=vtune, step_s=STEP,
+                                                  cycles=STEP_CYCLES, pump_scale=gain)
+                settle = loop_bench.settle_figures(times, errors, 0.0)["settle"]
+            except (fitting.FitError, measure.MeasureError) as error:
+                spice.progress(f"step at N {n}, band {band}, code {code}, pump x{gain}: {error}")
+                return None
+            spice.progress(f"step at N {n}, band {band}, code {code}, pump x{gain}: settled in {settle * 1e9:.0f} ns")
+            settles.append(settle * 1e9)
+    return rtl.worst(settles)
 
 
 def plot(result, path=PLOT):
@@ -147,6 +191,9 @@ def main(argv=None):
             run.update(fit=str(fit_file), keep_trace=args.plot and run["name"] == PLOT_RUN)
         results = simulator.run(runs)
         bw_min, bw_max, pm_min = bandwidth_figures(fit, results)
+        step_cpu = rtl.cpu_seconds()
+        step_settle = step_settle_ns(fit, results)
+        spice.progress(f"phase steps took {rtl.cpu_seconds() - step_cpu:.1f} CPU-s")
     except (rtl.BenchError, spice.SpiceError, fitting.FitError, dynamics.DynamicsError) as error:
         spice.progress(f"FAILED: {error}")
         return 1
@@ -154,7 +201,7 @@ def main(argv=None):
     failed = [result["name"] for result in results if result["outcome"] == "fail"]
     figures = {"lock_new_us": lock_us(results, "new"), "lock_fallback_us": lock_us(results, "fallback"),
                "fallback_margin_mv": fallback_margin_mv(results), "bw_min_mhz": bw_min, "bw_max_mhz": bw_max,
-               "pm_min_deg": pm_min}
+               "pm_min_deg": pm_min, "step_settle_ns": step_settle}
     for name, value in figures.items():
         if value is None:
             spice.progress(f"{name} is missing: a run it needs failed")
@@ -165,6 +212,8 @@ def main(argv=None):
         plot(next(result for result in results if result["name"] == PLOT_RUN))
     if failed:
         spice.progress(f"failed runs: {', '.join(failed)}")
+        return 1
+    if step_settle is None:
         return 1
     return 0
 

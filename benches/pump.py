@@ -143,7 +143,7 @@ def bias_lines(cells_text):
     """The bias cell where the netlist has it, else an ideal 10 uA sink."""
     if re.search(r"^\s*\.subckt\s+crebs_bias\s", cells_text, re.I | re.M):
         return ("xbias vdd 0 vdd ib_pump ib_ring crebs_bias\n"
-                "Nringload ib_ring ib_ring vdd vdd pmos_lvt nfin=4 l=21n\n")
+                "cringload ib_ring vdd {15p*cscale}\n")
     spice.progress("crebs_bias is not in the netlist, an ideal 10 uA sink stands in")
     return "ibias ib_pump 0 10u\n"
 

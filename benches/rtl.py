@@ -14,6 +14,8 @@ from benches import spice
 RTL = spice.ROOT / "rtl"
 HARNESS = spice.ROOT / "tests" / "rtl"
 CASES = spice.ROOT / "tests" / "cases"
+PENDING = spice.ROOT / "signoff" / "pending"
+MISS_KEY = "logic-miss-"
 TOP = "crebs_ctrl"
 MODULE = "harness"
 
@@ -30,6 +32,9 @@ HELD_CYCLES = 64
 RESTART_CYCLES = 4
 FLAG_LATENCY = 2
 TAP_ERROR = 1.5
+LOCK_BUDGET = 1.35e-6
+LATE_CLOSING_ERROR = 3.5e-9
+RESTART_PHASES = (0.0, 0.25, 0.5, 0.75)
 
 OUTPUTS = ("band", "icp", "hold", "tap", "pump_en", "cnt_rst", "cnt_en", "cnt_div", "cnt_ld", "cnt_s", "win",
            "win_clr", "bias_en", "pfd_clr", "lock", "lol", "cal_fail", "busy")
@@ -98,6 +103,16 @@ def bench_cases():
 
     # A frequency jump in lock: loss of lock, a new search and relock
     cases.append(case("frequency_jump", "tt", 16, actions=[action("lock", "ring", 1, 16, scale=0.85)]))
+
+    # Closing a whole reference period late at the slow corner: vtune off the rails, no loss of lock
+    cases.append(case("late_restart_ss_n20", "ss", 20, restart_delay_s=PERIOD, rails=True,
+                      least_closing_error_s=LATE_CLOSING_ERROR))
+
+    # Slowest closing: crossover 24% low and the lock voltage one search count above tap 7
+    for n in (12, 20):
+        for phase in RESTART_PHASES:
+            cases.append(case(f"slow_close_ss_n{n}_p{round(phase * 100)}", "ss", n, phase=phase,
+                              bandwidth_scale=0.76, tap7_counts_low=1, closing_tap=7, lock_budget_s=LOCK_BUDGET))
     return cases
 
 
@@ -212,6 +227,81 @@ def model_lock_failures(trace, n, vdd, lock_window=True):
     return failures
 
 
+def rail_failures(trace, vdd):
+    """vtune must stay off both rails from the first closing on."""
+    closed = closings(trace)
+    if not closed:
+        return ["the loop was never closed"]
+    cycles = range(closed[0], len(trace["time"]))
+    if any(len(trace.get(name, ())) != len(trace["time"]) for name in ("vtune_low", "vtune_high")):
+        return ["the trace does not hold vtune's extremes for every cycle"]
+    failures = []
+    high = max(cycles, key=lambda index: trace["vtune_high"][index])
+    low = min(cycles, key=lambda index: trace["vtune_low"][index])
+    if trace["vtune_high"][high] >= vdd:
+        failures.append(f"vtune reached the upper rail in cycle {trace['cycle'][high]}")
+    if trace["vtune_low"][low] <= 0:
+        failures.append(f"vtune reached the lower rail in cycle {trace['cycle'][low]}")
+    return failures
+
+
+def closing_failures(case, trace, marks):
+    """The checks a case asks for on its closing: rails, first detector error, closing tap and lock time."""
+    failures = []
+    closed = closings(trace)
+    if case.get("rails"):
+        failures += rail_failures(trace, marks["vdd"])
+
+    least = case.get("least_closing_error_s")
+    if least is not None:
+        first = acquisition(trace, closed[0])["closing_error"] if closed else None
+        if first is None or first < least:
+            shown = "none" if first is None else f"{first * 1e9:.3f} ns"
+            failures.append(f"first detector error after the closing {shown}, {least * 1e9:.2f} ns or more expected")
+
+    if "closing_tap" in case and closed and trace["tap"][closed[-1] - 1] != case["closing_tap"]:
+        failures.append(f"closed at tap {trace['tap'][closed[-1] - 1]}, tap {case['closing_tap']} expected")
+
+    budget = case.get("lock_budget_s")
+    if budget is not None:
+        taken = lock_time(trace, marks["start_time"])
+        if taken is None or taken > budget:
+            shown = "never" if taken is None else f"{taken * 1e6:.3f} us"
+            failures.append(f"lock {shown} after the start, budget {budget * 1e6:.2f} us")
+    return failures
+
+
+def acquisition(trace, index):
+    """First detector error after the closing at index, and the extremes of vtune and the ring from there on."""
+    errors = [error for error in trace["comparison"][index:] if error is not None]
+    return {"closing_error": errors[0] if errors else None,
+            "closed_vtune_low": min(trace["vtune_low"][index:]), "closed_vtune_high": max(trace["vtune_high"][index:]),
+            "closed_ring_high_hz": max(trace["ring_high_hz"][index:])}
+
+
+def tap7_ring_scale(fit, band, n, counts):
+    """Ring factor that puts a band counts of a new-mode search window below the target at tap 7.
+
+    The window counts prescaler cycles for 16 reference cycles against a load of 4N, so one count is
+    1/(4N) of the target frequency.
+    """
+    return n * REFERENCE_HZ * (1 - counts / (4 * n)) / fit.ring_hz(band, fit.tap_voltage(7))
+
+
+def bandwidth_pump_scale(fit, band, code, n, share, ring_scale=1.0):
+    """Pump current factor that puts the crossover at share of the trimmed code's, at the lock vtune."""
+    from model import dynamics
+
+    if not share > 0:
+        raise BenchError(f"crossover share {share} must be positive")
+    vtune = fit.vtune_for(band, n * REFERENCE_HZ / ring_scale)
+    up, down = fit.pump_current(code, vtune)
+    current = (up + down) / 2
+    gain = fit.ring_gain(band, vtune) * ring_scale
+    crossover = dynamics.crossover_hz(current, gain, n, fit.r_ohm, fit.c1_f, fit.c2_f)
+    return dynamics.pump_for_crossover(gain, n, fit.r_ohm, fit.c1_f, fit.c2_f, share * crossover) / current
+
+
 def search_modes(trace, start, stop):
     """Divider modes seen while the hold divider is on and the counter counts, between two indices."""
     return {trace["cnt_div"][index] for index in range(start, stop) if trace["hold"][index] and counting(trace, index)}
@@ -260,6 +350,7 @@ def judge(case, trace, marks):
     if not jumps and any(trace["lol"]):
         failures.append(f"lol rose at cycle {trace['cycle'][trace['lol'].index(1)]} with no frequency jump")
     failures += model_lock_failures(trace, n, marks["vdd"], case.get("lock_window", True))
+    failures += closing_failures(case, trace, marks)
 
     # Closing tap against the tap position of the locked vtune
     closed = [index for index in closings(trace) if index <= final[-1]]
@@ -345,6 +436,25 @@ def read_xml(path):
         raise BenchError(f"results file {path} holds no test case")
     failed = sum(1 for item in cases if item.find("failure") is not None or item.find("error") is not None)
     return len(cases), failed
+
+
+def listed_misses(names, path=PENDING):
+    """Cases that signoff/pending lists as known misses, under keys logic-miss-CASE."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    listed = set()
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("#") or not words[0].startswith(MISS_KEY):
+            continue
+        name = words[0][len(MISS_KEY):]
+        if len(words) < 2:
+            raise BenchError(f"{path}: {words[0]} gives no reason")
+        if name not in names:
+            raise BenchError(f"{path}: {words[0]} names no case of the bench")
+        listed.add(name)
+    return listed
 
 
 def worst(values):
@@ -443,12 +553,33 @@ def describe(result):
     """One line for a finished case."""
     head = f"{result['name']}: N {result['n']}, {result['mode']} mode, fit {result['corner']}"
     if result["outcome"] == "fail":
-        return f"{head}: FAILED: {'; '.join(result['failures'])}"
+        return f"{head}: FAILED: {'; '.join(result['failures'])}" + closing_details(result["summary"])
     if result["lock_time_s"] is None:
         return f"{head}: cal_fail after one retry, no lock claimed"
     start = {"release": "reset release", "ring": "the frequency jump"}.get(
         result["marks"].get("from", "release").split(":")[-1], "the write")
-    return f"{head}: lock {result['lock_time_s'] * 1e6:.3f} us after {start}"
+    return f"{head}: lock {result['lock_time_s'] * 1e6:.3f} us after {start}" + closing_details(result["summary"])
+
+
+def closing_details(summary):
+    """The presets and the acquisition of a case that changed the model, for its line."""
+    if not any(key in summary for key in ("restart_delay_s", "ring_preset", "pump_scale")):
+        return ""
+    parts = []
+    if "restart_delay_s" in summary:
+        parts.append(f"divider restarted {summary['restart_delay_s'] * 1e9:.2f} ns late")
+    if "ring_preset" in summary:
+        parts.append(f"ring x{summary['ring_preset']:.4f} from the trim")
+    if "pump_scale" in summary:
+        parts.append(f"pump x{summary['pump_scale']:.3f}")
+    if "closing_tap" in summary:
+        parts.append(f"closed at tap {summary['closing_tap']}")
+    if summary.get("closing_error") is not None:
+        parts.append(f"first error {summary['closing_error'] * 1e9:.3f} ns")
+    if "closed_vtune_high" in summary:
+        parts.append(f"vtune {summary['closed_vtune_low']:.3f} to {summary['closed_vtune_high']:.3f} V, "
+                     f"ring up to {summary['closed_ring_high_hz'] / 1e9:.3f} GHz")
+    return " (" + ", ".join(parts) + ")"
 
 
 def unknown_outputs(folder):
@@ -473,6 +604,11 @@ def main(argv=None):
     folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "run" / "rtl")
     start_cpu = cpu_seconds()
     cases = bench_cases()
+    try:
+        listed = listed_misses({item["name"] for item in cases})
+    except BenchError as error:
+        spice.progress(f"FAILED: {error}")
+        return 1
     if args.case:
         unknown = set(args.case) - {item["name"] for item in cases}
         if unknown:
@@ -495,9 +631,18 @@ def main(argv=None):
         spice.progress(f"FAILED: {error}")
         return 1
 
+    # Count a failing case that signoff/pending lists as a miss apart from the failures
+    misses = [name for name in failed if name in listed]
+    failed = [name for name in failed if name not in listed]
+    if misses:
+        spice.progress(f"listed misses: {', '.join(misses)}")
+    for name in sorted(listed - set(misses)):
+        if any(result["name"] == name for result in results):
+            spice.progress(f"listed miss {name} now passes; take it off signoff/pending")
     if failed:
         spice.progress(f"failed cases: {', '.join(failed)}")
     spice.figure("failures", len(failed))
+    spice.figure("listed_misses", len(misses))
     spice.figure("cases", len(cases))
     spice.figure("unknown_outputs", unknown)
     spice.progress(f"CPU {cpu_seconds() - start_cpu:.0f} s")

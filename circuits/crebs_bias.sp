@@ -11,13 +11,77 @@ Ndiv dv enb vdd vdd pmos_lvt nfin=1 l=21n $ switch for 1.75 uA
 rdiv1 dv ref {200k*rscale}
 rdiv2 ref vss {200k*rscale}
 
-* set the ring current from half the supply
-* Match the tuning device's flavour, so that the tuning share of the ring current holds over corners.
-Nring1 ib_ring ref vss vss nmos_slvt nfin=1 l=42n $ one-fin unit, 7.5 uA each
-Nring2 ib_ring ref vss vss nmos_slvt nfin=1 l=42n $ one-fin unit, 7.5 uA each
-Nring3 ib_ring ref vss vss nmos_slvt nfin=1 l=42n $ one-fin unit, 7.5 uA each
-Nring4 ib_ring ref vss vss nmos_slvt nfin=1 l=42n $ one-fin unit, 7.5 uA each
-Nring5 ib_ring ref vss vss nmos_slvt nfin=1 l=42n $ one-fin unit, 7.5 uA each
+* set the ring's fixed current from half the supply
+Nringtop ringtop enb vdd vdd pmos_lvt nfin=4 l=21n $ switch, 20 mV at 8.7 uA
+rringtop ringtop ringref {40k*rscale}
+rringbot ringref ringbot {40k*rscale}
+Nringbot ringbot en vss vss nmos_lvt nfin=4 l=21n $ switch, so that both ends drop alike and the boost divider, switched the same way, agrees
+Nring1 diode ringref unitfoot vss nmos_slvt nfin=1 l=42n $ one-fin unit, 6.4 uA; the tuning device's flavour, so the tuning share holds over corners
+Nring2 diode ringref unitfoot vss nmos_slvt nfin=1 l=42n $ one-fin unit, 6.4 uA; the tuning device's flavour, so the tuning share holds over corners
+Nring3 diode ringref unitfoot vss nmos_slvt nfin=1 l=42n $ one-fin unit, 6.4 uA; the tuning device's flavour, so the tuning share holds over corners
+Nring4 diode ringref unitfoot vss nmos_slvt nfin=1 l=42n $ one-fin unit, 6.4 uA; the tuning device's flavour, so the tuning share holds over corners
+Nring5 diode ringref unitfoot vss nmos_slvt nfin=1 l=42n $ one-fin unit, 6.4 uA; the tuning device's flavour, so the tuning share holds over corners
+Nunitfoot unitfoot vdd vss vss nmos_lvt nfin=10 l=21n $ always on; Nsinkfoot scaled by 1/200, so the boost sink matches the units
+
+* mirror it into the fixed header's gate
+Ndiode diodrain diode diosource vdd pmos_slvt nfin=11 l=42n $ the fixed header's density, 1/59 of its 649 fins
+rdiolevel diodrain diolevel {3.4k*rscale} $ drops 130 mV, so the diode's drain sits at the header's drain voltage
+Ndiodesw diolevel vdd diode vss nmos_slvt nfin=8 l=21n $ always on; Nsdrainsw scaled by 1/200
+rdiosource diosource vdd {1.82k*rscale} $ 20 kOhm a fin, as the header
+
+* filter the header's gate
+* The diode, units and divider are far too noisy for the header's gate, so they reach it through a
+* 3.5 MOhm filter whose 15 pF sits in crebs_vco (3 kHz). The resistor's own noise is then what is
+* left at 1 MHz. The header's gate leakage lifts ib_ring 1.4 mV above diode at tt (2.7 mV at ss).
+rfilt diode ib_ring {3.5meg*rscale}
+Nfiltoff ib_ring en vdd vdd pmos_sram nfin=1 l=42n $ turns the header off; sram leaks 0.14 nA at 125 C, so the filter holds its level
+
+* time the start pulse
+rdelay en delay {20k*rscale}
+cdelay delay vss {1p*cscale}
+Ndelayp delayb delay vdd vdd pmos_slvt nfin=1 l=21n $ logic level only; slvt sets a DC level at -40 C
+Ndelayn delayb delay vss vss nmos_slvt nfin=1 l=21n $ logic level only
+Ndelayedp delayed delayb vdd vdd pmos_slvt nfin=1 l=21n $ logic level only
+Ndelayedn delayed delayb vss vss nmos_slvt nfin=1 l=21n $ logic level only
+Nstartp1 startmid enb vdd vdd pmos_slvt nfin=2 l=21n $ start = en and not delayed, 13 ns at tt, 21 ns at ss
+Nstartp2 start delayed startmid vdd pmos_slvt nfin=2 l=21n $ start = en and not delayed, 13 ns at tt, 21 ns at ss
+Nstartn1 start enb vss vss nmos_slvt nfin=1 l=21n $ start = en and not delayed
+Nstartn2 start delayed vss vss nmos_slvt nfin=1 l=21n $ start = en and not delayed
+Nstartbp startb start vdd vdd pmos_slvt nfin=4 l=21n $ drives the transmission gate's p side
+Nstartbn startb start vss vss nmos_slvt nfin=4 l=21n $ drives the transmission gate's p side
+Nstartdp startd startb vdd vdd pmos_slvt nfin=8 l=21n $ drives the transmission gate's n side
+Nstartdn startd startb vss vss nmos_slvt nfin=8 l=21n $ drives the transmission gate's n side
+Nboostbp boostb startd vdd vdd pmos_slvt nfin=8 l=21n $ one stage later, so the boost stops after the gate opens
+Nboostbn boostb startd vss vss nmos_slvt nfin=8 l=21n $ one stage later, so the boost stops after the gate opens
+Nboostdp boostd boostb vdd vdd pmos_slvt nfin=16 l=21n $ drives the 1600-fin switch
+Nboostdn boostd boostb vss vss nmos_slvt nfin=16 l=21n $ drives the 1600-fin switch
+
+* boost the diode 200 times while the filter's capacitor charges
+* The boost diode and sink copy the diode and units at 200 times their size, so they hold the same
+* gate voltage with 1/200 of its resistance, and the transmission gate charges the 15 pF within 6 ns
+* of en. The idle boost network is held off by 0.33 V or more on every device that faces diode or
+* ib_ring, because slvt devices off at Vgs = 0 leak microamperes at 125 C.
+Nboosttop boosttop startb vdd vdd pmos_lvt nfin=16 l=21n $ switch, same drop as Nringtop at 4 times the current
+rboosttop boosttop ringref {10k*rscale}
+rboostbot ringref boostbot {10k*rscale}
+Nboostbot boostbot startd vss vss nmos_lvt nfin=16 l=21n $ switch, same drop as Nringbot at 4 times the current
+Nsdiode sdrain sgate ssource vdd pmos_slvt nfin=2200 l=42n $ 200 times Ndiode, 6.4 mA at tt
+rssource ssource vdd {9.1*rscale} $ 200 times rdiosource's conductance
+rslevel sdrain slevel {17*rscale} $ rdiolevel / 200
+Nsdrainsw slevel boostd boost vss nmos_slvt nfin=1600 l=21n $ n switch, held off by 0.33 V while slevel rests at vdd
+rsrest sdrain ssource {100k*rscale} $ holds the idle drain at the source
+Nsgaten sgate boostd boost vss nmos_slvt nfin=4 l=21n $ closes the diode during the boost
+Nsgatep sgate boostb boost vdd pmos_slvt nfin=4 l=21n $ closes the diode during the boost
+Nsgateoff sgate boostd vdd vdd pmos_slvt nfin=2 l=21n $ holds the idle boost diode off
+Nsink boost sinkref sinkfoot vss nmos_slvt nfin=1000 l=42n $ 200 times the five units
+Nsinkfoot sinkfoot boostd vss vss nmos_lvt nfin=2000 l=21n $ footer, 2 fins a unit fin as Nunitfoot
+Nsinkfootup sinkfoot boostd vdd vdd pmos_slvt nfin=2 l=21n $ lifts the idle sink's source, so that it is held off by 0.33 V
+Nsinkrefn sinkref boostd ringref vss nmos_slvt nfin=4 l=21n $ gate only
+Nsinkrefp sinkref boostb ringref vdd pmos_slvt nfin=4 l=21n $ gate only
+Nsinkoff sinkref boostb vss vss nmos_slvt nfin=2 l=21n $ holds the idle sink off
+Ngaten boost startd ib_ring vss nmos_slvt nfin=600 l=21n $ wide, because it carries the 15 pF's charge at mid-supply
+Ngatep boost startb ib_ring vdd pmos_slvt nfin=600 l=21n $ wide, because it carries the 15 pF's charge at mid-supply
+rrest boost diode {10k*rscale} $ parks the idle boost node at diode, so the open gate has no voltage across it
 
 * force x to ref
 Nina oa x tail vss nmos_slvt nfin=2 l=42n $ slvt keeps the tail out of triode at 0.33 V input
@@ -50,4 +114,30 @@ cw4 oa vss {cwire}
 cw5 tail vss {cwire}
 cw6 g vss {cwire}
 cw7 x vss {cwire}
+cw8 ringtop vss {cwire}
+cw9 ringref vss {cwire}
+cw10 ringbot vss {cwire}
+cw11 unitfoot vss {cwire}
+cw12 diode vss {cwire}
+cw13 diodrain vss {cwire}
+cw14 diolevel vss {cwire}
+cw15 diosource vss {cwire}
+cw16 delay vss {cwire}
+cw17 delayb vss {cwire}
+cw18 delayed vss {cwire}
+cw19 startmid vss {cwire}
+cw20 start vss {cwire}
+cw21 startb vss {cwire}
+cw22 startd vss {cwire}
+cw23 boostb vss {cwire}
+cw24 boostd vss {cwire}
+cw25 boosttop vss {cwire}
+cw26 boostbot vss {cwire}
+cw27 sdrain vss {cwire}
+cw28 sgate vss {cwire}
+cw29 ssource vss {cwire}
+cw30 slevel vss {cwire}
+cw31 boost vss {cwire}
+cw32 sinkfoot vss {cwire}
+cw33 sinkref vss {cwire}
 .ends crebs_bias

@@ -1,20 +1,21 @@
 * CREBS ring oscillator
 .subckt crebs_vco vdd vss vtune ib_ring b0 b1 b2 b3 ck
 
-* sum the fixed and tuning currents
-Ndio1 ib_ring ib_ring vdd vdd pmos_slvt nfin=8 l=42n $ 7 uA a unit, low density keeps the header saturated at ss
-Ndio2 ib_ring ib_ring vdd vdd pmos_slvt nfin=8 l=42n $ 7 uA a unit, low density keeps the header saturated at ss
-Ndio3 ib_ring ib_ring vdd vdd pmos_slvt nfin=8 l=42n $ 7 uA a unit, low density keeps the header saturated at ss
-Ndio4 ib_ring ib_ring vdd vdd pmos_slvt nfin=8 l=42n $ 7 uA a unit, low density keeps the header saturated at ss
-Ndio5 ib_ring ib_ring vdd vdd pmos_slvt nfin=8 l=42n $ 7 uA a unit, low density keeps the header saturated at ss
-Ndio6 ib_ring ib_ring vdd vdd pmos_slvt nfin=8 l=42n $ 7 uA a unit, low density keeps the header saturated at ss
-Ntune ib_ring vtune vss vss nmos_slvt nfin=1 l=42n $ 0.6 to 21 uA over 0.2 to 0.5 V, against 37 uA fixed
+* tune the ring with its own mirror
+* The tuning current reaches the ring one to one, because a mirror gain raises its noise in the
+* same ratio.
+Ntune tune vtune vss vss nmos_slvt nfin=90 l=84n $ 0.03 to 1.1 mA over 0.2 to 0.5 V, the band plan's fractional gain; long for flicker
+Ntunediode tune tune tunesource vdd pmos_slvt nfin=300 l=84n $ low density keeps Ntune saturated at the top of the window
+rtunediode tunesource vdd {33*rscale} $ 10 kOhm a fin, as rtunehead
+Ntunehead vp tune tuneheadsource vdd pmos_slvt nfin=300 l=84n $ one to one with Ntunediode; long for flicker
+rtunehead tuneheadsource vdd {33*rscale} $ 10 kOhm a fin, the degeneration that the headroom at the top allows
 
-* supply the ring through a shared header
-Nhead1 vp ib_ring vdd vdd pmos_slvt nfin=600 l=42n $ 50 times the diode, 2.2 mA in all at mid window; low density for headroom at 0.665 V
-Nhead2 vp ib_ring vdd vdd pmos_slvt nfin=600 l=42n $ 50 times the diode, 2.2 mA in all at mid window; low density for headroom at 0.665 V
-Nhead3 vp ib_ring vdd vdd pmos_slvt nfin=600 l=42n $ 50 times the diode, 2.2 mA in all at mid window; low density for headroom at 0.665 V
-Nhead4 vp ib_ring vdd vdd pmos_slvt nfin=600 l=42n $ 50 times the diode, 2.2 mA in all at mid window; low density for headroom at 0.665 V
+* supply the fixed current from the filtered gate
+Nhead vp ib_ring headsource vdd pmos_slvt nfin=649 l=42n $ 59 times the bias cell's diode, 1.92 mA at tt
+rheadsource headsource vdd {30.8*rscale} $ 20 kOhm a fin, 59 mV at tt, lowers the header's gm/I within the 0.25 V of headroom at ss
+* Filter the fixed header's gate with the bias cell's 3.5 MOhm, next to the header.
+cfilt ib_ring vdd {15p*cscale}
+
 * Decouple vp, so the ring runs as a current-controlled oscillator.
 cvp vp vss {0.5p*cscale}
 
@@ -83,4 +84,8 @@ cw10 bank0 vss {cwire}
 cw11 bank1 vss {cwire}
 cw12 bank2 vss {cwire}
 cw13 bank3 vss {cwire}
+cw14 tune vss {cwire}
+cw15 tunesource vss {cwire}
+cw16 tuneheadsource vss {cwire}
+cw17 headsource vss {cwire}
 .ends crebs_vco

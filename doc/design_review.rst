@@ -32,15 +32,15 @@ test exists yet. A test marked "not built" stands in ``signoff/pending``.
      - high
      - The loop bench steps 0.25 ns. The pump current is set for an exact 8 MHz crossover.
      - ``loop.settle_ns`` from run A at every corner (exists). Model phase steps at the trimmed gain
-       and ±30% (not built).
+       and ±30%, project row ``step_settle_gain`` from ``model.step_settle_ns`` (exists).
    * - R3
      - A counter rated only for the N = 20 rate drops counts when acquisition overshoots, and the loop
        then runs to the rail.
      - high
      - The prescaler and counter divide correctly at the ring's highest frequency (code 0, vtune at
        vdd) at every corner.
-     - divider bench row ``divide_errors`` (exists). Model case at ss, N = 20 with a 4 ns closing
-       error (not built).
+     - divider bench row ``divide_errors`` (exists). Logic bench case late_restart_ss_n20, the
+       divider restarted 4 ns late at ss and N = 20 (exists, passes).
    * - R4
      - N = 12, 16 and 20 all have S = 0, so no bench ran the divide-by-5 path. A slow mc path at N = 19
        or a glitch at N = 15 divides wrongly while lock is still declared.
@@ -92,8 +92,10 @@ test exists yet. A test marked "not built" stands in ``signoff/pending``.
      - medium
      - The divider restarts on the reference edge that enables the pump. The budget is taken from
        2.8%.
-     - model bench ``lock_new_us`` at ss over four divider start phases (exists). The case with the
-       bandwidth 24% low and the lock voltage one count above tap 7 (not built).
+     - model bench ``lock_new_us`` at ss over four divider start phases (exists). Logic bench cases
+       slow_close_ss with the bandwidth 24% low and the band one search count slow at tap 7, at
+       N = 12 and 20 and four restart phases (exist). N = 20 passes. N = 12 misses, locking 1.6 mV
+       above the lock window 1.378 to 1.390 µs after release, and is listed in signoff/pending.
    * - R11
      - A TSPC counter stopped for the trim read holds its state on floating nodes. At the fast
        process and 125 °C a bit can leak over in 8 to 16 ns and corrupt the trim count.

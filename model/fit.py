@@ -46,6 +46,9 @@ PUMP_WEIGHT_CODES = tuple(1 << bit for bit in range(PUMP_BITS))
 PUMP_SHARED_CODES = (33, 63)
 PUMP_CHECK_CODES = (21, 42)
 PUMP_LOW, PUMP_STEP = 0.05, 0.05
+# The sweeps move vtune in 10 mV steps and keep every fifth point. A 50 mV jump near the rail can
+# leave the replica amplifier's Newton solve beyond rescue, and the sweep then aborts.
+PUMP_SWEEP_STEPS = (0.01, 0.002)
 WINDOW = (0.20, 0.50)
 
 # Detector: divider edges late (positive) and early (negative) of the reference
@@ -565,17 +568,46 @@ def pump_grid(vdd):
     return PUMP_LOW + PUMP_STEP * numpy.arange(count)
 
 
-def read_sweep(path, grid):
-    """Currents of a DC sweep written by wrdata, checked against the sweep's voltages."""
+def sweep_points(grid, step):
+    """Voltages of a sweep over the grid at a step that divides the grid's, and how many steps make one of the grid's."""
+    every = int(round((grid[1] - grid[0]) / step))
+    if every < 1 or abs(every * step - (grid[1] - grid[0])) > 1e-9:
+        raise FitError(f"a sweep step of {step:g} V does not divide the grid's step of {grid[1] - grid[0]:g} V")
+    return grid[0] + step * numpy.arange((grid.size - 1) * every + 1), every
+
+
+def read_sweep(path, grid, step=None):
+    """Currents at the grid's voltages of a DC sweep written by wrdata, checked against the sweep's voltages."""
+    points, every = sweep_points(grid, grid[1] - grid[0] if step is None else step)
     try:
         data = numpy.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise FitError(f"sweep file {path} is missing or garbled: {error}") from error
-    if data.shape != (grid.size, 2) or numpy.max(numpy.abs(data[:, 0] - grid)) > 1e-6:
-        raise FitError(f"sweep file {path} does not hold the {grid.size} points of the sweep")
+    if data.shape != (points.size, 2) or numpy.max(numpy.abs(data[:, 0] - points)) > 1e-6:
+        raise FitError(f"sweep file {path} does not hold the {points.size} points of the sweep")
     if not numpy.all(numpy.isfinite(data[:, 1])):
         raise FitError(f"sweep file {path} holds a current that is not finite")
-    return data[:, 1]
+    return data[::every, 1]
+
+
+def sweep_pump(folder, code, grid, steps=PUMP_SWEEP_STEPS):
+    """Up and down currents of one code on the grid; a sweep that aborts is run again at the next finer step,
+    any other failure is raised."""
+    log, up, down = (Path(folder) / name for name in ("pump.log", "pump_up.txt", "pump_dn.txt"))
+    for step in steps:
+        for path in (log, up, down):
+            path.unlink(missing_ok=True)
+        try:
+            spice.run(DECKS / "pump.sp", folder,
+                      {"code": code, "vlow": f"{grid[0]:.4g}", "vhigh": f"{grid[-1]:.4g}", "vstep": f"{step:g}"},
+                      name="pump", may_fail=("gmin stepping failed", "source stepping failed"), expect=("t_end",))
+        except spice.SpiceError:
+            aborted = log.exists() and "dc simulation(s) aborted" in log.read_text().lower()
+            if not aborted or step == steps[-1]:
+                raise
+            spice.progress(f"pump code {code}: the sweep aborted at a {step * 1e3:g} mV step, running again")
+            continue
+        return read_sweep(up, grid, step), read_sweep(down, grid, step)
 
 
 def fit_pump(folder, corner):
@@ -584,11 +616,7 @@ def fit_pump(folder, corner):
     inside = (grid >= WINDOW[0] - 1e-9) & (grid <= WINDOW[1] + 1e-9)
     measured = {}
     for code in PUMP_WEIGHT_CODES + PUMP_SHARED_CODES + PUMP_CHECK_CODES:
-        spice.run(DECKS / "pump.sp", folder,
-                  {"code": code, "vlow": f"{grid[0]:.4g}", "vhigh": f"{grid[-1]:.4g}", "vstep": f"{PUMP_STEP:g}"},
-                  name="pump", may_fail=("gmin stepping failed", "source stepping failed"), expect=("t_end",))
-        up = read_sweep(Path(folder) / "pump_up.txt", grid)
-        down = read_sweep(Path(folder) / "pump_dn.txt", grid)
+        up, down = sweep_pump(folder, code, grid)
         if numpy.any(up[inside] <= 0) or numpy.any(down[inside] <= 0):
             raise FitError(f"pump code {code} gives no current somewhere from {WINDOW[0]} to {WINDOW[1]} V")
         measured[code] = (up, down)

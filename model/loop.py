@@ -55,6 +55,11 @@ class Synthesizer:
     The ring's phase is counted in cycles, with a rising edge at every whole number. The reference
     rises at every multiple of PERIOD from time 0 and falls half a period later. Controls apply from
     the present time to the end of each advance, and the events that fall inside it are returned.
+
+    Three settings change a working loop for the benches: ring_scale multiplies the ring's frequency,
+    pump_scale the pump's current, and restart_delay_s holds the counter in reset that long after the
+    edge that releases it into divide mode with the pump enabled (the loop's closing). vtune_low and
+    vtune_high are the extremes of vtune over the last advance, before the clamp to the rails.
     """
 
     def __init__(self, fit, start_phase=0.0, vtune=0.0):
@@ -66,6 +71,9 @@ class Synthesizer:
         self.vtune = float(vtune)
         self.vc1 = float(vtune)
         self.ring_scale = 1.0
+        self.pump_scale = 1.0
+        self.restart_delay_s = 0.0
+        self.vtune_low = self.vtune_high = self.vtune
         self.phase_error_s = None
         self.comparisons = []
         self.controls = Controls()
@@ -76,6 +84,7 @@ class Synthesizer:
 
         # counter and prescaler
         self.released = False
+        self.restarting = False
         self.state = 0
         self.next_pck = 0
         self.next_fdiv = 0
@@ -117,7 +126,7 @@ class Synthesizer:
             current += self.pump_up(self.vtune)
         if self.down_on:
             current -= self.pump_down(self.vtune)
-        return current
+        return self.pump_scale * current
 
     def piece(self, current):
         """Node voltages (vtune, vc1) at a time after the present, for a constant current or the hold."""
@@ -154,6 +163,8 @@ class Synthesizer:
     def commit(self, nodes, length, gained):
         vtune, vc1 = nodes(length)
         vdd = self.fit.vdd
+        self.vtune_low = min(self.vtune_low, vtune)
+        self.vtune_high = max(self.vtune_high, vtune)
         self.vtune = min(max(vtune, 0.0), vdd)
         self.vc1 = min(max(vc1, 0.0), vdd)
         self.phase += gained
@@ -226,11 +237,16 @@ class Synthesizer:
         # Load the counter and hold the prescaler in reset
         if controls.cnt_rst:
             self.released = False
+            self.restarting = False
             self.launch = None
             self.state = controls.cnt_ld
-            self.drop(("tc",))
+            self.drop(("tc", "restart"))
             self.set_tc(self.time, 1 if not controls.cnt_div and controls.cnt_ld == 0 else 0)
-        elif not self.released or controls.cnt_div != before.cnt_div:
+        elif not self.released and not self.restarting and self.restart_delay_s > 0 and controls.cnt_div \
+                and controls.pump_en and not before.pump_en:
+            self.restarting = True
+            self.schedule(self.time + self.restart_delay_s, "restart")
+        elif not self.restarting and (not self.released or controls.cnt_div != before.cnt_div):
             self.release()
 
         # Hold a stopped divide-mode count where it is
@@ -371,7 +387,10 @@ class Synthesizer:
     # Stepping
 
     def handle(self, when, kind, value):
-        if kind == "tc":
+        if kind == "restart":
+            self.restarting = False
+            self.release()
+        elif kind == "tc":
             self.set_tc(when, value)
         elif kind == "early":
             self.set_early(when, 0 if self.controls.win_clr else value)
@@ -389,6 +408,7 @@ class Synthesizer:
             raise FitError(f"advance to {t_stop:.4g} s, before the model's time {self.time:.4g} s")
         self.events = []
         start = self.time
+        self.vtune_low = self.vtune_high = self.vtune
         self.count()
         self.apply(controls)
 
@@ -436,14 +456,17 @@ class Synthesizer:
 
 # Closed-loop phase step
 
-def phase_step_response(fit, n, band, icp, vtune, step_s, cycles):
+def phase_step_response(fit, n, band, icp, vtune, step_s, cycles, pump_scale=1.0):
     """Per-cycle detector error (fdiv edge less reference edge) after a reference step_s late, from lock.
 
     The loop starts in lock at N with the preset band and pump code, as the transistor loop bench does.
     The preset vtune is moved onto the model's own target frequency (the bench's calibration does the
     same on transistors), the divider is released, and the detector's clear is released half a
     nanosecond after the reference edge before the step, so the first comparison is the stepped one.
+    pump_scale multiplies the pump code's current.
     """
+    if not pump_scale > 0:
+        raise FitError(f"pump scale {pump_scale} must be positive")
     target = n * REFERENCE_HZ
     lock = fit.vtune_for(band, target, low=max(fit.ring_vtune[0], vtune - 0.15),
                          high=min(fit.ring_vtune[-1], vtune + 0.15))
@@ -466,6 +489,7 @@ def phase_step_response(fit, n, band, icp, vtune, step_s, cycles):
         raise FitError("the divider cannot be released before the detector's clear")
 
     synth = Synthesizer(fit, start_phase=start_phase, vtune=lock)
+    synth.pump_scale = pump_scale
     held = Controls(band=band, icp=icp, bias_en=1, cnt_rst=1, cnt_en=1, cnt_div=1, cnt_ld=n // PRESCALE,
                     cnt_s=n % PRESCALE, pfd_clr=1, pump_en=0, win_clr=1)
     synth.advance(held, release)

@@ -2,7 +2,7 @@
 
 module crebs_trim #(
     // 8 MHz crossover with the ring's local gain at lock, which the secant between taps 0 and 7 overstates
-    parameter int K_TRIM = 66
+    parameter int K_TRIM = 71
 ) (
     input  logic       clk,
     input  logic       rst_n,

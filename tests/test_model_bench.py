@@ -1,8 +1,12 @@
 """Model bench figures."""
 
+import numpy
 import pytest
 
+from benches import loop as loop_bench
 from benches import model
+from model import loop
+from model.fit import linear_fit
 
 
 def result(name, mode, n, lock_us, vtune=0.35, outcome="pass", band=5, icp=33):
@@ -71,3 +75,49 @@ def test_window_margin_sign():
     assert model.window_margin(0.30) == pytest.approx(0.10)
     assert model.window_margin(0.48) == pytest.approx(0.02)
     assert model.window_margin(0.18) == pytest.approx(-0.02)
+
+
+def test_step_settle_over_gains_and_ratios(monkeypatch):
+    print("-- settled after 50 cycles at N = 20 and pump x0.7, fewer elsewhere: 200 ns in both orders")
+    settle = {(n, gain): 20 for n in (12, 20) for gain in model.STEP_GAINS}
+    settle[(20, 0.7)] = 50
+    settle[(12, 1.3)] = 35
+    calls = []
+
+    def response(fit, n, band, icp, vtune, step_s, cycles, pump_scale):
+        calls.append((n, band, icp, pump_scale, step_s))
+        held = settle[(n, pump_scale)]
+        return numpy.array([-step_s] * held + [2e-12] * (cycles - held))
+
+    monkeypatch.setattr(loop, "phase_step_response", response)
+    runs = [result("a", "new", 12, 1.0, band=9), result("b", "new", 20, 1.0, band=2, icp=29),
+            result("c", "new", 20, 1.1, band=2, icp=29), result("d", "new", 16, 1.0)]
+    assert model.step_settle_ns(None, runs) == pytest.approx(200.0)
+    assert sorted(set(calls)) == sorted({(12, 9, 33, gain, 0.25e-9) for gain in (0.7, 1.0, 1.3)}
+                                        | {(20, 2, 29, gain, 0.25e-9) for gain in (0.7, 1.0, 1.3)})
+    assert len(calls) == 6
+    assert model.step_settle_ns(None, list(reversed(runs))) == pytest.approx(200.0)
+
+    print("-- the worst at N = 12 instead: 140 ns")
+    settle[(20, 0.7)] = 20
+    assert model.step_settle_ns(None, runs) == pytest.approx(140.0)
+
+    print("-- a failed run at N = 12 or a response that never settles leaves it missing")
+    assert model.step_settle_ns(None, runs + [result("e", "new", 12, None, outcome="fail")]) is None
+    settle[(12, 1.0)] = model.STEP_CYCLES - 5
+    assert model.step_settle_ns(None, runs) is None
+
+
+
+def test_step_settle_of_the_model():
+    print("-- the ideal loop at N = 20: the worst is the settle at 0.7 times the pump current, the slowest")
+    fit = linear_fit()
+    runs = [result("a", "new", 20, 1.0, band=0, icp=33, vtune=0.35)]
+    settle = {}
+    for gain in model.STEP_GAINS:
+        errors = loop.phase_step_response(fit, n=20, band=0, icp=33, vtune=0.35, step_s=0.25e-9,
+                                          cycles=model.STEP_CYCLES, pump_scale=gain)
+        settle[gain] = loop_bench.settle_figures(numpy.arange(errors.size) * 4e-9, errors, 0.0)["settle"] * 1e9
+    print("-- " + ", ".join(f"x{gain}: {value:.0f} ns" for gain, value in settle.items()))
+    assert settle[0.7] > settle[1.0] > settle[1.3] > 40
+    assert model.step_settle_ns(fit, runs) == pytest.approx(settle[0.7])

@@ -2,6 +2,7 @@
 
 import json
 import math
+from pathlib import Path
 
 import numpy
 import pytest
@@ -112,6 +113,88 @@ def test_sweep_file_checked(tmp_path):
     for path in (short, garbled, tmp_path / "none.txt"):
         with pytest.raises(FitError):
             fitting.read_sweep(path, grid)
+
+
+def sweep_text(volts, current=lambda volt: 1e-6 * (1 + volt)):
+    return "".join(f"{volt:.4f} {current(volt):.6e}\n" for volt in volts)
+
+
+def test_fine_sweep_read_on_the_grid(tmp_path):
+    print("-- a 10 mV sweep from 0.05 to 0.15 V gives its currents at 0.05, 0.10 and 0.15 V")
+    grid = numpy.array([0.05, 0.10, 0.15])
+    fine = tmp_path / "fine.txt"
+    fine.write_text(sweep_text(0.05 + 0.01 * numpy.arange(11)))
+    assert fitting.read_sweep(fine, grid, 0.01) == pytest.approx([1.05e-6, 1.10e-6, 1.15e-6])
+    gapped = tmp_path / "gapped.txt"
+    gapped.write_text(sweep_text(numpy.delete(0.05 + 0.01 * numpy.arange(11), 4)))
+    shifted = tmp_path / "shifted.txt"
+    shifted.write_text(sweep_text(0.06 + 0.01 * numpy.arange(11)))
+    for path, step in ((fine, None), (fine, 0.002), (gapped, 0.01), (shifted, 0.01), (fine, 0.03)):
+        with pytest.raises(FitError):
+            fitting.read_sweep(path, grid, step)
+
+
+class FakePump:
+    """Stands in for spice.run on the pump deck: aborts or fails at the named sweep steps."""
+
+    def __init__(self, aborts=(), fails=(), silent=False):
+        self.aborts, self.fails, self.silent, self.steps = aborts, fails, silent, []
+
+    def __call__(self, deck, folder, params, name, may_fail, expect):
+        step = float(params["vstep"])
+        self.steps.append(step)
+        folder = Path(folder)
+        if step in self.aborts:
+            (folder / "pump.log").write_text('doAnalyses: DC:  Timestep too small;  vfix = 0.1\ndc simulation(s) aborted\n')
+            raise spice.SpiceError("pump: ngspice exited 1")
+        if step in self.fails:
+            (folder / "pump.log").write_text("Error: unknown subckt: crebs_cp\n")
+            raise spice.SpiceError("ngspice reported: Error: unknown subckt: crebs_cp")
+        if self.silent:
+            return {"t_end": 1.0}
+        volts = float(params["vlow"]) + step * numpy.arange(int(round((float(params["vhigh"]) - float(params["vlow"])) / step)) + 1)
+        (folder / "pump_up.txt").write_text(sweep_text(volts))
+        (folder / "pump_dn.txt").write_text(sweep_text(volts, lambda volt: 2e-6 * (1 - volt)))
+        (folder / "pump.log").write_text("t_end = 1\n")
+        return {"t_end": 1.0}
+
+
+def test_aborted_sweep_runs_again_finer(tmp_path, monkeypatch):
+    print("-- a sweep aborted at 10 mV is run again at 2 mV, and an abort at 2 mV or any other failure is raised")
+    grid = numpy.array([0.05, 0.10, 0.15])
+    fake = FakePump(aborts=(0.01,))
+    monkeypatch.setattr(spice, "run", fake)
+    up, down = fitting.sweep_pump(tmp_path, 16, grid)
+    assert fake.steps == [0.01, 0.002]
+    assert up == pytest.approx([1.05e-6, 1.10e-6, 1.15e-6])
+    assert down == pytest.approx([1.90e-6, 1.80e-6, 1.70e-6])
+
+    fake = FakePump()
+    monkeypatch.setattr(spice, "run", fake)
+    fitting.sweep_pump(tmp_path, 16, grid)
+    assert fake.steps == [0.01]
+
+    fake = FakePump(aborts=(0.01, 0.002))
+    monkeypatch.setattr(spice, "run", fake)
+    with pytest.raises(spice.SpiceError):
+        fitting.sweep_pump(tmp_path, 16, grid)
+    assert fake.steps == [0.01, 0.002]
+
+    fake = FakePump(fails=(0.01,))
+    monkeypatch.setattr(spice, "run", fake)
+    with pytest.raises(spice.SpiceError):
+        fitting.sweep_pump(tmp_path, 16, grid)
+    assert fake.steps == [0.01]
+
+
+def test_sweep_files_of_an_earlier_run_never_read(tmp_path, monkeypatch):
+    print("-- a run that writes no sweep files fails, though an earlier code left its files behind")
+    grid = numpy.array([0.05, 0.10, 0.15])
+    monkeypatch.setattr(spice, "run", FakePump())
+    fitting.sweep_pump(tmp_path, 16, grid)
+    monkeypatch.setattr(spice, "run", FakePump(silent=True))
+    with pytest.raises(FitError):
+        fitting.sweep_pump(tmp_path, 32, grid)
 
 
 # Detector

@@ -222,3 +222,73 @@ def test_advance_backwards_fails():
     synth.advance(loop.Controls(), 8e-9)
     with pytest.raises(FitError, match="before"):
         synth.advance(loop.Controls(), 4e-9)
+
+
+# Knobs of the benches
+
+def test_pump_scale_is_a_pump_code_factor():
+    print("-- code 20 at twice its current is code 40 of an exact DAC")
+    fit = linear_fit()
+    scaled = loop.phase_step_response(fit, n=20, band=0, icp=20, vtune=0.35, step_s=0.25e-9, cycles=40, pump_scale=2.0)
+    doubled = loop.phase_step_response(fit, n=20, band=0, icp=40, vtune=0.35, step_s=0.25e-9, cycles=40)
+    assert numpy.max(numpy.abs(scaled - doubled)) < 1e-15
+
+    print("-- 0.7 times the current corrects 0.7 times as much in the first cycle")
+    low = loop.phase_step_response(fit, n=20, band=0, icp=33, vtune=0.35, step_s=0.25e-9, cycles=3, pump_scale=0.7)
+    nominal = loop.phase_step_response(fit, n=20, band=0, icp=33, vtune=0.35, step_s=0.25e-9, cycles=3)
+    assert (low[1] - low[0]) / (nominal[1] - nominal[0]) == pytest.approx(0.7, rel=0.02)
+    with pytest.raises(FitError, match="positive"):
+        loop.phase_step_response(fit, n=20, band=0, icp=33, vtune=0.35, step_s=0.25e-9, cycles=3, pump_scale=0.0)
+
+
+def closing(n, band, **changes):
+    return divide(n, band, pump_en=1, **changes)
+
+
+@pytest.mark.parametrize("delay", [0.0, 4e-9, 1.3e-9])
+def test_restart_delay_on_closing(delay):
+    print(f"-- N = 19 at 5 GHz closed at 1.05 ns, counter restarted {delay * 1e9:g} ns later")
+    fit = linear_fit(delay_s=80e-12)
+    synth = loop.Synthesizer(fit, start_phase=0.3, vtune=0.35)
+    synth.restart_delay_s = delay
+    synth.advance(divide(19, 0, cnt_rst=1), 1.05e-9)
+    events = run(synth, closing(19, 0), 30e-9)
+    released = math.floor(0.3 + (1.05e-9 + delay) * 5e9)
+    assert rises(events)[0] == pytest.approx((released + 19 - 0.3) / 5e9 + 80e-12, abs=1e-15)
+
+
+def test_restart_delay_only_on_closing():
+    print("-- pump already on, or the counter reset again while it waits: no delay")
+    fit = linear_fit(delay_s=80e-12)
+    synth = loop.Synthesizer(fit, start_phase=0.3, vtune=0.35)
+    synth.restart_delay_s = 4e-9
+    synth.advance(closing(19, 0, cnt_rst=1), 1.05e-9)
+    events = run(synth, closing(19, 0), 30e-9)
+    assert rises(events)[0] == pytest.approx((math.floor(0.3 + 5.25) + 19 - 0.3) / 5e9 + 80e-12, abs=1e-15)
+
+    synth = loop.Synthesizer(fit, start_phase=0.3, vtune=0.35)
+    synth.restart_delay_s = 4e-9
+    synth.advance(divide(19, 0, cnt_rst=1), 1.05e-9)
+    synth.advance(closing(19, 0), 3e-9)
+    synth.advance(closing(19, 0, cnt_rst=1), 10e-9)
+    events = run(synth, closing(19, 0), 40e-9)
+    assert rises(events)[0] == pytest.approx((math.floor(0.3 + 50) + 19 - 0.3) / 5e9 + 80e-12, abs=1e-15)
+
+
+def test_vtune_extremes():
+    print("-- hold from 0.35 V towards tap 0 (0.26 V): highest at the start, lowest at the end")
+    fit = linear_fit()
+    synth = loop.Synthesizer(fit, vtune=0.35)
+    synth.advance(loop.Controls(bias_en=1, hold=1, tap=0), 4e-9)
+    expected = 0.26 + 0.09 * math.exp(-4e-9 / 5e-9)
+    assert synth.vtune == pytest.approx(expected, abs=1e-9)
+    assert synth.vtune_high == pytest.approx(0.35, abs=1e-12)
+    assert synth.vtune_low == pytest.approx(expected, abs=1e-9)
+
+    print("-- the next advance starts its extremes afresh")
+    synth.advance(loop.Controls(bias_en=1, hold=1, tap=0), 8e-9)
+    assert synth.vtune_high == pytest.approx(expected, abs=1e-9)
+
+    print("-- a node driven past vdd is clamped, and its extreme kept")
+    synth.commit(lambda delay: (0.80, 0.75), 0.0, 0.0)
+    assert synth.vtune == 0.70 and synth.vtune_high == pytest.approx(0.80)

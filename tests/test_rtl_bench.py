@@ -244,3 +244,170 @@ def test_closing_tap_against_locked_vtune():
     assert not any("in tap units" in text for text in rtl.judge(case, trace, marks))
     set_range(trace, "tap", 140, 150, 7)
     assert any("closed at tap 7, locked at 3.30" in text for text in rtl.judge(case, trace, marks))
+
+
+def test_new_closing_cases():
+    print("-- a late restart at ss, and the slow closings at N = 12 and 20 over four restart phases")
+    cases = {item["name"]: item for item in rtl.bench_cases()}
+    late = cases["late_restart_ss_n20"]
+    assert (late["corner"], late["n"], late["restart_delay_s"], late["rails"]) == ("ss", 20, 4e-9, True)
+    slow = [item for name, item in cases.items() if name.startswith("slow_close_ss_")]
+    assert {(item["n"], item["phase"]) for item in slow} == {(n, phase) for n in (12, 20) for phase in rtl.RESTART_PHASES}
+    assert all(item["bandwidth_scale"] == 0.76 and item["tap7_counts_low"] == 1 and item["closing_tap"] == 7
+               and item["lock_budget_s"] == 1.35e-6 for item in slow)
+
+
+def test_tap7_ring_scale():
+    from model.fit import linear_fit
+
+    print("-- tap 7 runs at 5.36 GHz; one count below 5 GHz at N = 20 is 4.9375 GHz")
+    fit = linear_fit()
+    scale = rtl.tap7_ring_scale(fit, 0, 20, 1)
+    assert scale * fit.ring_hz(0, fit.tap_voltage(7)) == pytest.approx(4.9375e9, rel=1e-12)
+    assert rtl.tap7_ring_scale(fit, 0, 12, 1) * fit.ring_hz(0, fit.tap_voltage(7)) == pytest.approx(2.9375e9, rel=1e-12)
+    assert rtl.tap7_ring_scale(fit, 0, 20, 0) * fit.ring_hz(0, fit.tap_voltage(7)) == pytest.approx(5e9, rel=1e-12)
+
+
+def test_bandwidth_pump_scale():
+    import math
+
+    from model import dynamics
+    from model.fit import linear_fit
+
+    fit = linear_fit()
+    vtune = fit.vtune_for(0, 5e9)
+    up, down = fit.pump_current(33, vtune)
+    current, gain = (up + down) / 2, fit.ring_gain(0, vtune)
+
+    def crossover(factor):
+        return dynamics.crossover_hz(factor * current, gain, 20, fit.r_ohm, fit.c1_f, fit.c2_f)
+
+    def impedance(frequency):
+        s = 2j * math.pi * frequency
+        return abs((1 + s * fit.r_ohm * fit.c1_f) / (s * (fit.c1_f + fit.c2_f + s * fit.r_ohm * fit.c1_f * fit.c2_f)))
+
+    print("-- crossover 24% low: the factor is 0.76 |Z(fc)| / |Z(0.76 fc)|, a little under 0.76")
+    scale = rtl.bandwidth_pump_scale(fit, 0, 33, 20, 0.76)
+    nominal = crossover(1.0)
+    assert scale == pytest.approx(0.76 * impedance(nominal) / impedance(0.76 * nominal), rel=1e-6)
+    assert 0.70 < scale < 0.76
+    assert crossover(scale) == pytest.approx(0.76 * nominal, rel=1e-6)
+
+    print("-- a share of 1 leaves the pump alone, 1.3 raises it")
+    assert rtl.bandwidth_pump_scale(fit, 0, 33, 20, 1.0) == pytest.approx(1.0, rel=1e-9)
+    assert rtl.bandwidth_pump_scale(fit, 0, 33, 20, 1.3) > 1.3
+
+    print("-- a ring slowed by 0.95 locks higher, where the gain is the fit's times 0.95")
+    slowed = fit.vtune_for(0, 5e9 / 0.95)
+    up, down = fit.pump_current(33, slowed)
+    found = rtl.bandwidth_pump_scale(fit, 0, 33, 20, 0.76, ring_scale=0.95)
+    arguments = (0.95 * fit.ring_gain(0, slowed), 20, fit.r_ohm, fit.c1_f, fit.c2_f)
+    assert dynamics.crossover_hz(found * (up + down) / 2, *arguments) == pytest.approx(
+        0.76 * dynamics.crossover_hz((up + down) / 2, *arguments), rel=1e-6)
+    with pytest.raises(rtl.BenchError, match="positive"):
+        rtl.bandwidth_pump_scale(fit, 0, 33, 20, 0.0)
+
+
+def extremes_trace():
+    trace = closing_trace(20)
+    trace["vtune_low"] = [0.30] * 200
+    trace["vtune_high"] = [0.40] * 200
+    trace["ring_high_hz"] = [5.1e9] * 200
+    trace["comparison"] = [None] * 200
+    return trace
+
+
+def test_rails_after_closing():
+    print("-- closed at 150: 0.699 V passes, 0.70 V at cycle 170 fails, a rail before the closing is ignored")
+    trace = extremes_trace()
+    trace["vtune_high"][170] = 0.699
+    trace["vtune_high"][20] = 0.70
+    trace["vtune_low"][30] = 0.0
+    assert rtl.rail_failures(trace, VDD) == []
+    trace["vtune_high"][170] = 0.70
+    assert rtl.rail_failures(trace, VDD) == ["vtune reached the upper rail in cycle 170"]
+
+    print("-- 0 V at cycle 160 fails at the lower rail")
+    trace = extremes_trace()
+    trace["vtune_low"][160] = -1e-3
+    assert rtl.rail_failures(trace, VDD) == ["vtune reached the lower rail in cycle 160"]
+
+    print("-- no closing, or no extremes, fails")
+    assert rtl.rail_failures(quiet_trace(100), VDD) == ["the loop was never closed"]
+    trace = extremes_trace()
+    del trace["vtune_high"]
+    assert "extremes" in rtl.rail_failures(trace, VDD)[0]
+
+
+def test_acquisition_after_closing():
+    print("-- closed at 150, first comparison 3.7 ns at 151, then 1 ns; extremes from 150 on")
+    trace = extremes_trace()
+    trace["comparison"][100] = 20e-12
+    trace["comparison"][151] = 3.7e-9
+    trace["comparison"][152] = 1e-9
+    trace["vtune_high"][149] = 0.6
+    trace["vtune_high"][160] = 0.48
+    trace["vtune_low"][190] = 0.29
+    trace["ring_high_hz"][160] = 5.7e9
+    found = rtl.acquisition(trace, 150)
+    assert found == {"closing_error": 3.7e-9, "closed_vtune_low": 0.29, "closed_vtune_high": 0.48,
+                     "closed_ring_high_hz": 5.7e9}
+    trace["comparison"] = [None] * 200
+    assert rtl.acquisition(trace, 150)["closing_error"] is None
+
+
+def test_closing_checks():
+    marks = {"start": 1, "start_time": 6e-9, "vdd": VDD}
+    trace = extremes_trace()
+    trace["comparison"][151] = 3.7e-9
+    set_range(trace, "lock", 180, 200, 1)
+
+    print("-- lock at cycle 180 from 6 ns is 714 ns: inside 0.75 us, outside 0.70 us")
+    assert rtl.closing_failures(rtl.case("a", "ss", 20, lock_budget_s=0.75e-6), trace, marks) == []
+    failures = rtl.closing_failures(rtl.case("a", "ss", 20, lock_budget_s=0.70e-6), trace, marks)
+    assert failures == ["lock 0.714 us after the start, budget 0.70 us"]
+
+    print("-- first error 3.7 ns passes 3.5 ns and fails 3.8 ns; none at all fails")
+    assert rtl.closing_failures(rtl.case("a", "ss", 20, least_closing_error_s=3.5e-9), trace, marks) == []
+    assert "3.700 ns" in rtl.closing_failures(rtl.case("a", "ss", 20, least_closing_error_s=3.8e-9), trace, marks)[0]
+    trace["comparison"][151] = None
+    assert "none" in rtl.closing_failures(rtl.case("a", "ss", 20, least_closing_error_s=3.5e-9), trace, marks)[0]
+
+    print("-- closed at tap 7: 7 expected passes, 6 expected fails")
+    assert rtl.closing_failures(rtl.case("a", "ss", 20, closing_tap=7), trace, marks) == []
+    assert rtl.closing_failures(rtl.case("a", "ss", 20, closing_tap=6), trace, marks) == [
+        "closed at tap 7, tap 6 expected"]
+
+    print("-- the rails are checked when asked for")
+    trace["vtune_high"][170] = VDD
+    assert rtl.closing_failures(rtl.case("a", "ss", 20), trace, marks) == []
+    assert rtl.closing_failures(rtl.case("a", "ss", 20, rails=True), trace, marks) == [
+        "vtune reached the upper rail in cycle 170"]
+
+
+def test_closing_details():
+    print("-- a case with presets prints them; a plain case prints nothing more")
+    summary = {"restart_delay_s": 4e-9, "closing_tap": 3, "closing_error": 3.726e-9, "closed_vtune_low": 0.319,
+               "closed_vtune_high": 0.484, "closed_ring_high_hz": 5.735e9}
+    line = rtl.closing_details(summary)
+    assert "restarted 4.00 ns late" in line and "first error 3.726 ns" in line and "5.735 GHz" in line
+    assert rtl.closing_details({"closing_tap": 3, "closing_error": 1e-11}) == ""
+
+
+def test_listed_misses(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("# open items\n"
+                       "crebs:spec:jitter   not built\n"
+                       "logic-miss-slow_b   locks 1.6 mV outside the window\n"
+                       "logic-missing       a project row\n")
+    assert rtl.listed_misses({"slow_a", "slow_b"}, pending) == {"slow_b"}
+    assert rtl.listed_misses({"slow_a", "slow_b"}, pending) != {"slow_a"}
+
+    pending.write_text("logic-miss-slow_c   no such case\n")
+    with pytest.raises(rtl.BenchError, match="names no case"):
+        rtl.listed_misses({"slow_a"}, pending)
+    pending.write_text("logic-miss-slow_a\n")
+    with pytest.raises(rtl.BenchError, match="no reason"):
+        rtl.listed_misses({"slow_a"}, pending)
+    with pytest.raises(rtl.BenchError, match="missing"):
+        rtl.listed_misses({"slow_a"}, tmp_path / "absent")

@@ -1,6 +1,6 @@
 * CREBS ring and divider stand-in
 .subckt crebs_ringdiv_model vdd vss vtune ib_ring fdiv fnom=5 n=20 fref=250meg tgrid=0 delay=100p
-+ rise=10p duty=0.5 tref=0 fine=4p coarse=50p
++ rise=10p duty=0.5 tref=0 fine=2p settle=4p coarse=50p
 
 * look up the fitted band, 1 V a GHz
 * crebs_ring_table is written by the loop bench from the ring fit at the corner being run.
@@ -27,8 +27,9 @@ cdrive fdiv vss 5f
 * switch within a few ps, and a step that spans their switching fails to converge. ngspice then
 * restarts the OSDI devices from the failed iterate, so one such failure ends the run.
 Nguard phase crebs_ringdiv_guard
-.model crebs_ringdiv_guard crebs_step_guard fine={fine} coarse={coarse} tref={tref} period={1/fref} duty={duty}
+.model crebs_ringdiv_guard crebs_step_guard fine={fine} settle={settle} coarse={coarse} tref={tref}
++ period={1/fref} duty={duty}
 
-* terminate the bias cell's ring current like the ring's 48-fin diode
-Nring ib_ring ib_ring vdd vdd pmos_slvt nfin=48 l=42n
+* load ib_ring with the ring's filter capacitor
+cfilt ib_ring vdd {15p*cscale}
 .ends crebs_ringdiv_model

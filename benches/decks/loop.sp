@@ -77,7 +77,10 @@ cearly early 0 1f
 * The whole loop has no operating point that ngspice can solve (the ring sits at its metastable point
 * and the gate-capacitor devices have floating internal nodes). The pump and the bias start from their
 * own operating point in preset.spice, which the bench writes, and every other node starts at 0 V.
-.ic v(vtune)={vpreset} v(xtop.vc1)={vpreset} v(xtop.xvco.n1)={0.7*vdd} v(xtop.xvco.n2)=0 v(xtop.xvco.n3)=0
+* The supply is given too, because uic charges the ring's gate filter (ib_ring to vdd) from the nodes'
+* initial values, and a supply at 0 V would leave ib_ring a whole vdd above its preset.
+.ic v(vdd)={vdd} v(vtune)={vpreset} v(xtop.vc1)={vpreset} v(xtop.xvco.n1)={0.7*vdd} v(xtop.xvco.n2)=0
++ v(xtop.xvco.n3)=0
 .include preset.spice
 .option method=trap
 .tran {tmax} {tstop} 0 {tmax} uic

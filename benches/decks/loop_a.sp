@@ -6,7 +6,8 @@
 
 .param tstop=340n
 .param tmax=50p
-.param tfine=4p
+.param tfine=2p
+.param tsettle=4p
 .param tref=4n
 .param tclr=1.5n
 .param vpreset=0.35
@@ -86,7 +87,7 @@ rq7 q7 0 1meg
 rq8 q8 0 1meg
 
 * preset the filter, the pump and the bias, starting with uic
-.ic v(vtune)={vpreset} v(xtop.vc1)={vpreset}
+.ic v(vdd)={vdd} v(vtune)={vpreset} v(xtop.vc1)={vpreset}
 .include preset.spice
 .option method=trap
 .tran {tmax} {tstop} 0 {tmax} uic

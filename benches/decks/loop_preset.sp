@@ -36,8 +36,8 @@ xcp vdd 0 ib_pump high low high low high c0 c1 c2 c3 c4 c5 vtune crebs_cp
 cw_ib_pump ib_pump 0 {cwire}
 cw_ib_ring ib_ring 0 {cwire}
 
-* terminate the ring current like the oscillator's 48-fin diode
-Nring ib_ring ib_ring vdd vdd pmos_slvt nfin=48 l=42n
+* load ib_ring with the ring's filter capacitor
+cfilt ib_ring 0 {15p*cscale}
 
 .option rshunt=1e11
 

@@ -5,7 +5,7 @@
 .param code=33
 .param vlow=0.05
 .param vhigh=0.65
-.param vstep=0.05
+.param vstep=0.01
 .csparam vddv={vdd}
 .csparam vlowv={vlow}
 .csparam vhighv={vhigh}
@@ -19,9 +19,9 @@ Nn y a vss vss nmos_lvt nfin=2 l=21n
 
 vsupply vdd 0 {vdd}
 
-* bias cell, with the ring's current taken by a diode like the oscillator's
+* bias cell, with the ring's filter capacitor on ib_ring
 xbias vdd 0 vdd ib_pump ib_ring crebs_bias
-Nringload ib_ring ib_ring vdd vdd pmos_slvt nfin=48 l=42n
+cringload ib_ring vdd {15p*cscale}
 
 * up and down held on or off through inverters
 vupsrc upsrc 0 {vdd}

@@ -20,7 +20,8 @@ RESET_CYCLES = 2
 CAL_FAIL_CYCLES = 200
 INPUTS = {"clk": 0, "rst_n": 0, "reg_we": 0, "reg_addr": 0, "reg_wdata": 0, "fdiv": 0, "early": 0, "lk": 0,
           "cnt_q": 0}
-FIELDS = ("cycle", "time") + rtl.OUTPUTS + ("n", "vtune", "ring_hz", "phase_error", "fdiv_edges", "lk", "early")
+FIELDS = ("cycle", "time") + rtl.OUTPUTS + ("n", "vtune", "ring_hz", "phase_error", "fdiv_edges", "lk", "early",
+                                           "comparison", "vtune_low", "vtune_high", "ring_high_hz")
 
 
 class Harness:
@@ -49,6 +50,11 @@ class Harness:
         self.inputs = dict(INPUTS)
         self.divider_edges = {}
 
+        # Restart the divider late on closing
+        if case.get("restart_delay_s"):
+            self.synth.restart_delay_s = case["restart_delay_s"]
+            self.marks["restart_delay_s"] = case["restart_delay_s"]
+
     def start_writes(self):
         mode = 1 if self.case["mode"] == "fallback" else 0
         return [(1, self.case["n"]), (2, self.case["window"]), (0, 2 | mode)]
@@ -74,6 +80,15 @@ class Harness:
         trace["ring_hz"].append(self.fit.ring_hz(outputs["band"], vtune) * self.synth.ring_scale)
         trace["lk"].append(self.inputs["lk"])
         trace["early"].append(self.inputs["early"])
+
+    def record_extremes(self, band, comparisons):
+        """The cycle just run: its first detector error, vtune's extremes and the ring's frequency at the highest."""
+        synth = self.synth
+        self.trace["comparison"].append(comparisons[0][1] if comparisons else None)
+        self.trace["vtune_low"].append(synth.vtune_low)
+        self.trace["vtune_high"].append(synth.vtune_high)
+        highest = min(synth.vtune_high, self.fit.vdd)
+        self.trace["ring_high_hz"].append(self.fit.ring_curve(band)(highest) * synth.ring_scale)
 
     def triggers(self, cycle):
         """Count the trigger events of this cycle and queue the actions they make due."""
@@ -114,6 +129,26 @@ class Harness:
             elif step["do"] == "ring":
                 self.synth.ring_scale *= step["scale"]
                 self.mark(key, cycle)
+
+    def preset(self, outputs):
+        """Change the model at the trim or the closing, for the cases that ask for it."""
+        case, trace, synth = self.case, self.trace, self.synth
+
+        # Slow the ring as the trim starts, so that the kept band sits counts below the target at tap 7
+        counts = case.get("tap7_counts_low")
+        trim_starts = outputs["hold"] and outputs["tap"] == 7 and outputs["cnt_en"] and not outputs["cnt_rst"] \
+            and not outputs["win"] and not outputs["cnt_div"]
+        if counts and trim_starts and self.seen["window"] and "ring_preset" not in self.marks:
+            synth.ring_scale = rtl.tap7_ring_scale(self.fit, outputs["band"], self.n, counts)
+            self.marks["ring_preset"] = synth.ring_scale
+
+        # Scale the pump on closing, so that the crossover is a share of the trimmed one
+        share = case.get("bandwidth_scale")
+        closing = outputs["pump_en"] and len(trace["pump_en"]) > 1 and not trace["pump_en"][-2]
+        if share and closing:
+            synth.pump_scale = rtl.bandwidth_pump_scale(self.fit, outputs["band"], outputs["icp"], self.n, share,
+                                                        synth.ring_scale)
+            self.marks["pump_scale"] = synth.pump_scale
 
     def mark(self, key, cycle):
         self.marks[key] = cycle
@@ -158,11 +193,14 @@ class Harness:
             self.record(cycle, outputs)
             self.triggers(cycle)
             self.act(cycle)
+            self.preset(outputs)
 
             # Run the model to the next edge
             controls = loop.Controls(**{name: outputs[name] for name in rtl.CONTROLS})
+            compared = len(self.synth.comparisons)
             events = self.synth.advance(controls, (cycle + 1) * rtl.PERIOD)
             self.trace["phase_error"].append(self.synth.phase_error_s)
+            self.record_extremes(outputs["band"], self.synth.comparisons[compared:])
 
             # Falling edge: register port and reset release
             writes = {edge + HALF_PS: {"clk": 0}}
@@ -214,6 +252,11 @@ class Harness:
         waits = [wait for _, wait in rtl.tap_waits(trace)]
         last["least_wait"] = min(waits) if waits else None
         last["waits"] = len(waits)
+        if closed:
+            last.update(rtl.acquisition(trace, closed[-1]))
+        for key in ("restart_delay_s", "ring_preset", "pump_scale"):
+            if key in self.marks:
+                last[key] = self.marks[key]
         return last
 
 

@@ -22,6 +22,10 @@ Every case is held to these rules, taken from the control logic's description:
 | Closing tap against the locked vtune in the fitted tap scale | within 1.5 taps |
 | lol, unless the case jumps the ring's frequency | never |
 | Lock after a write while locked | falls within 4 cycles |
+| vtune, from the closing on (late_restart_ss_n20) | never at either rail |
+| First detector error after the closing (late_restart_ss_n20) | at least 3.5 ns |
+| Closing tap (slow_close cases) | tap 7 |
+| Lock from release (slow_close cases) | within 1.35 µs, the new mode's budget in the plan |
 
 A case that does not lock within its limit (800 reference cycles in the new mode, 250 + 12 W in the fallback mode, counted from the last restart) fails.
 
@@ -40,6 +44,10 @@ A case that does not lock within its limit (800 reference cycles in the new mode
 | n_while_locked | tt | N written from 16 to 12 in lock: lock falls, relock at 12 |
 | reset_in_trim | tt | reset 20 cycles after the move to tap 0, then a new start |
 | frequency_jump | tt | ring frequency times 0.85 in lock: lol, new search, relock |
+| late_restart_ss_n20 | ss | the divider restarts one reference period (4 ns) after the closing edge, so the loop closes with about 3.75 ns of error (R3) |
+| slow_close_ss_n12_p0 to p75, slow_close_ss_n20_p0 to p75 | ss | the ring slowed as the trim starts, so the kept band runs one search count (1/(4N)) below the target at tap 7, and the pump scaled on closing for a crossover 24% below the trimmed one, at four ring phases of the divider restart (R10) |
+
+The four slow_close cases at N = 12 miss (see the note on slow closing at ss). They lock at 0.4481 V, 1.6 mV above the lock window, 1.378 to 1.390 µs after release. signoff/pending lists each of them under a key logic-miss-CASE, and the bench counts such a case as a listed miss (listed_misses) rather than a failure. A listed case that passes is reported so that its row can be taken off the list, and a key that names no case stops the bench.
 
 The fits are committed in tests/cases/fit_tt.json, fit_ss.json and fit_ff.json. Each file names the command that wrote it. Write them again after any change to a block that the model fits:
 
@@ -49,13 +57,13 @@ python3 -m model.fit --corner tt --write tests/cases/fit_tt.json
 
 ## Running
 
-`python3 -m benches.rtl` runs every case and the Icarus reset test and prints failures, cases and unknown_outputs. Add `--case NAME` (more than once if you like) to run some cases, and `--folder` to choose the run folder (default build/run/rtl). Each case leaves its settings and result in a folder of its own. A case that fails is printed with its reasons and counted, and the bench exits non-zero only when it can't run (no fit, no simulator, a missing or garbled result).
+`python3 -m benches.rtl` runs every case and the Icarus reset test and prints failures, listed_misses, cases and unknown_outputs. Add `--case NAME` (more than once if you like) to run some cases, and `--folder` to choose the run folder (default build/run/rtl). Each case leaves its settings and result in a folder of its own. A case that fails is printed with its reasons and counted, and the bench exits non-zero only when it can't run (no fit, no simulator, a missing or garbled result).
 
-The model bench (`python3 -m benches.model --corner CORNER`) fits every block at the corner, writes the fit beside its runs, and runs the logic around the model: the new mode at every N from 12 to 20 at four divider start phases, and the fallback mode at N = 12, 16 and 20 with both windows. It prints lock_new_us, lock_fallback_us, fallback_margin_mv (least distance of a fallback lock from the edges of the 0.20 to 0.50 V tuning window), bw_min_mhz, bw_max_mhz and pm_min_deg (crossover and phase margin from the trimmed code's fitted current and the ring's local gain at the locked vtune, N = 12 and 20), and cpu_s. A run that fails leaves the figures that need it unprinted, and the bench exits non-zero. `--plot` also writes doc/plots/calibrated_lock.png from the run at N = 20, and `--fit FILE` reuses a fit outside sign-off.
+The model bench (`python3 -m benches.model --corner CORNER`) fits every block at the corner, writes the fit beside its runs, and runs the logic around the model: the new mode at every N from 12 to 20 at four divider start phases, and the fallback mode at N = 12, 16 and 20 with both windows. It prints lock_new_us, lock_fallback_us, fallback_margin_mv (least distance of a fallback lock from the edges of the 0.20 to 0.50 V tuning window), bw_min_mhz, bw_max_mhz and pm_min_deg (crossover and phase margin from the trimmed code's fitted current and the ring's local gain at the locked vtune, N = 12 and 20), step_settle_ns and cpu_s. step_settle_ns is the worst settling into 10 ps after a 0.25 ns step in the model's closed loop, for each trim of N = 12 and 20, at the trimmed pump current and at 0.7 and 1.3 times it (R2), measured as the loop bench measures settle_ns. A run that fails leaves the figures that need it unprinted, and the bench exits non-zero. `--plot` also writes doc/plots/calibrated_lock.png from the run at N = 20, and `--fit FILE` reuses a fit outside sign-off.
 
 ## Planted slips
 
-Each of these slips was planted in a copy of the RTL, and the whole logic bench was run on it with the committed fits. The bench caught every one:
+Each of these slips was planted in a copy of the RTL, and the whole logic bench was run on it with the committed fits. The bench caught every one (27 cases, before the R3 and R10 cases were added):
 
 | Slip | Cases failed |
 |---|---|

@@ -17,7 +17,7 @@ The bench first fits the ring, divider, pump and detector at the corner with `mo
 
 Run A is crebs_top with the ring, buffer, prescaler, counter and window flop replaced by one stand-in, crebs_ringdiv_model. The bias cell, detector, pump, hold divider and filter stay on transistors. The stand-in looks up the fitted band as a piecewise-linear table of frequency against vtune (2 mV steps, 100 mV either side of the preset), and integrates the frequency less 5 GHz into the ring's excess phase. Its divider phase is the reference phase plus the excess phase over N, taken one fitted divider delay back. fdiv is a tanh of that phase with 10 to 90% edges of 10 ps, driven through 200 Ohm into 5 fF. It carries no 5 GHz waveform.
 
-The detector's flops can't take a 50 ps step while they switch (doc/notes/loop-step-guard.md). A Verilog-A step guard inside the stand-in bounds the step to 4 ps from 20 ps before each reference and divider edge until 600 ps after a rising edge and 150 ps after a falling one, and lets it grow to 50 ps elsewhere. The bench builds the guard with openvaf in the run folder.
+The detector's flops can't take a 50 ps step while they switch (doc/notes/loop-step-guard.md). A Verilog-A step guard inside the stand-in bounds the step to 2 ps from 20 ps before each rising reference and divider edge until 150 ps after it, to 4 ps on to 600 ps after it and around the falling edges, and lets it grow to 50 ps elsewhere. The bench builds the guard with openvaf in the run folder.
 
 Run A runs 340 ns after an open-loop piece of 12 ns that places the reference. Its figure is settle_ns, the start of the final stretch of 20 reference cycles or more in which the phase error stays within 10 ps of its end value (the mean of the last 20 cycles), counted from the step.
 

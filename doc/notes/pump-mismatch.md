@@ -10,6 +10,8 @@ The pump bench applies a 15 mV sigma threshold shift (delvtrand) to every FinFET
 | ss | 21.9% | 29.2% |
 | ff | 30.4% | 32.9% |
 
+Those figures come from the bias cell before the ring's current path was revised. With the revised bias cell, `signoff sim signoff/crebs.toml pump --corner CORNER` gave sigma(Icp) 14.6%, 12.6% and 16.4% and a worst seed mismatch of 26.8%, 27.5% and 30.6% at tt, ss and ff. The pump itself is unchanged, and why sigma(Icp) fell has not been examined. Both figures are still far above the budget.
+
 ## Cause
 
 At 1.25 uA a fin the unit devices run in weak to moderate inversion. A DC sweep of single one-fin devices (tt, schematic) gave gm/Id of about 22 /V for the 42 nm units, so 15 mV moves a unit's current by about 33%. Averaging over 33 units leaves 5.7% from the DAC alone. The reference diode and each replica half hold only eight units, because the reference current is 10 uA, and they add about 12% each. The replica loop corrects the systematic difference between the up and down paths but not the random one between the two DACs and the two replica halves. These terms give about 18% for the up/down mismatch, close to what the seeds show, and the bias cell adds to sigma(Icp).

@@ -1,6 +1,6 @@
 # Ring current noise
 
-The revision described here is kept as doc/notes/ring-current-noise.patch against circuits/crebs_bias.sp and circuits/crebs_vco.sp, and is not applied to the product yet. It meets the 12 ppb/√Hz row on the ringnoise bench and holds the band plan on the vco bench at every corner, but the loop, search, divider and model benches have not been run on it, and the committed block fits in tests/cases/ were made on the old ring. Apply it with `patch -p1 < doc/notes/ring-current-noise.patch`. The product's ring still gives 340, 393 and 263 ppb/√Hz at tt, ss and ff (ringnoise bench in the CI run of commit 9e06e89, schematic).
+The ring's first current path gave 340, 393 and 263 ppb/√Hz at tt, ss and ff (ringnoise bench in the CI run of commit 9e06e89, schematic) against the 12 ppb/√Hz row. The current path described here replaced it, and its figures are below.
 
 ## Design
 
@@ -19,7 +19,7 @@ A filter this slow would take tens of microseconds to settle from en, so the bia
 | ib_ring | crebs_bias, crebs_vco | the fixed header's gate voltage, driven by the bias cell through rfilt and pulled to vdd while en is low |
 | ib_pump | crebs_bias | unchanged: 10 uA at tt out of the pump's diode |
 
-Note that ib_ring now carries a voltage, where it used to carry a current into a diode in crebs_vco. A deck that terminates ib_ring with a diode (the pump and loop preset decks do) still converges and leaves ib_pump unchanged, but a current-sink stand-in for crebs_bias must not drive the transistor crebs_vco.
+Note that ib_ring now carries a voltage, where it used to carry a current into a diode in crebs_vco. Decks that hold crebs_bias without the ring (the pump bench, the model's pump fit, the loop's preset and run A's stand-in) load ib_ring with 15 pF to vdd, as crebs_vco does. A current-sink stand-in for crebs_bias must not drive the transistor crebs_vco. A transient that starts with uic and en already high gets no start pulse, so the loop bench presets ib_ring from the bias cell's operating point with the pump's nodes.
 
 ## Thermal floor
 
@@ -91,7 +91,6 @@ The results below come from `python3 -m benches.vco --corner CORNER` (schematic)
 
 Every row keeps the band plan's margins. The ring and buffer draw 0.3 mW more than before at tt, which is the tuning diode's current. The bands are narrower at ss than before (overlap 52.5% against 57.9%, fractional gain 73 to 79 %/V against 79 to 86), and the highest frequency fell at every corner. The bench took 6.2 to 6.4 CPU-minutes a corner, against 3.6 to 4.4 in the note on the oscillator and band plan, on a machine shared with other runs.
 
-doc/plots/tuning_curves.png shows the product's ring, not this revision.
 
 ## Using the bench
 
