@@ -326,7 +326,7 @@ class Loop:
         zero it would pump the loop off for tens of ns after the step. ib_ring is preset too, because
         the ring's 3 kHz gate filter would hold it wherever the run starts it.
         """
-        names = ["vpreset"] + [key for key in params if re.fullmatch(r"c[0-5]", key)]
+        names = ["vpreset"] + [key for key in params if re.fullmatch(r"[bc][0-5]", key)]
         figures = spice.run(PRESET_DECK, self.folder, {key: f"{params[key]:.6g}" for key in names},
                             name="preset", expect=("t_end", "t_stop"))
         lines = [f".ic v(xtop.{key})={value:.6g}" for key, value in figures.items()

@@ -9,6 +9,10 @@
 .param c3=0
 .param c4=0
 .param c5=1
+.param b0=0
+.param b1=0
+.param b2=0
+.param b3=0
 
 * hold vtune at the preset, controls through 1 kOhm
 vsupply vdd 0 {vdd}
@@ -29,6 +33,14 @@ vcode4 c4src 0 {c4*vdd}
 rc4 c4src c4 1k
 vcode5 c5src 0 {c5*vdd}
 rc5 c5src c5 1k
+vband0 b0src 0 {b0*vdd}
+rb0 b0src b0 1k
+vband1 b1src 0 {b1*vdd}
+rb1 b1src b1 1k
+vband2 b2src 0 {b2*vdd}
+rb2 b2src b2 1k
+vband3 b3src 0 {b3*vdd}
+rb3 b3src b3 1k
 
 * idle the bias and pump under their crebs_top names
 xbias vdd 0 high ib_pump ib_ring crebs_bias
@@ -36,8 +48,10 @@ xcp vdd 0 ib_pump high low high low high c0 c1 c2 c3 c4 c5 vtune crebs_cp
 cw_ib_pump ib_pump 0 {cwire}
 cw_ib_ring ib_ring 0 {cwire}
 
-* load ib_ring with the ring's filter capacitor
-cfilt ib_ring 0 {15p*cscale}
+* load ib_ring with the ring itself
+* The fixed header's gate leakage lifts ib_ring by up to 3.7 mV through the bias cell's filter, as it
+* does in the ring's fit. The ring sits at its metastable point here, and only ib_ring is kept.
+xvco vdd 0 vtune ib_ring b0 b1 b2 b3 ck crebs_vco
 
 .option rshunt=1e11
 

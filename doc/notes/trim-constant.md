@@ -19,3 +19,13 @@ K_TRIM in rtl/crebs_ctrl.sv and rtl/crebs_trim.sv is now 66, close to the mean o
 | ff | 8.31 | 8.33 | 60.2 |
 
 The worst margin to the 5.6 and 10.4 MHz limits is now 25% (ff, high side), where it was 10% before.
+
+## Revised ring
+
+The ring's current path was later revised for noise (see the note on the ring's current noise). Its tuning curves are straighter, so the secant gain between taps 0 and 7 overstates the local gain at lock by less. With block fits of the revised ring (`python3 -m model.fit --corner CORNER`, the fits now in tests/cases), `model.dynamics.trim_constant_at_lock` gave 70.6 at tt, 74.0 at ss and 68.0 at ff, and K = 66 would have put the crossover at 7.07 to 7.72 MHz at tt and down to 6.77 MHz at ss. K_TRIM is now 71, the mean of the three corners rounded. The model bench then gave (`signoff sim signoff/crebs.toml model --corner CORNER` on the revised ring, model with the RTL):
+
+| Corner | bw_min_mhz | bw_max_mhz | pm_min_deg |
+|---|---|---|---|
+| tt | 7.64 | 8.74 | 61.6 |
+| ss | 7.43 | 8.19 | 60.7 |
+| ff | 8.28 | 8.34 | 60.2 |
