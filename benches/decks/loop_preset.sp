@@ -52,6 +52,9 @@ cw_ib_ring ib_ring 0 {cwire}
 * The fixed header's gate leakage lifts ib_ring by up to 3.7 mV through the bias cell's filter, as it
 * does in the ring's fit. The ring sits at its metastable point here, and only ib_ring is kept.
 xvco vdd 0 vtune ib_ring b0 b1 b2 b3 ck crebs_vco
+* Guess the ring's metastable point, because at ff the gate-capacitor devices' floating internal
+* nodes otherwise stop every homotopy of the operating point.
+.nodeset v(xvco.vp)={0.62*vdd} v(xvco.n1)={0.31*vdd} v(xvco.n2)={0.31*vdd} v(xvco.n3)={0.31*vdd}
 
 .option rshunt=1e11
 

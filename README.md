@@ -4,7 +4,9 @@ CREBS is a 3.0 to 5.0 GHz integer-N clock synthesizer IP for the PHY of a wide s
 interface. It is built on ASAP7 FinFETs at 0.70 V ±5% for -40 to 125 °C, as hand-written SPICE
 on the PDK's predictive models. A 250 MHz reference is multiplied by N = 4M + S (12 to 20) in a
 charge-pump loop with an 8 MHz bandwidth. The oscillator is a three-stage current-starved ring with
-a 4-bit bank of switched FinFET gate capacitance. Before the loop closes, the band is chosen by a
+a 4-bit bank of switched FinFET gate capacitance. Its current comes from a fixed header whose gate is
+filtered well below the loop bandwidth and a tuning header that mirrors the vtune device one to one,
+which holds the current's noise to the ring's share of the jitter budget. Before the loop closes, the band is chosen by a
 successive-approximation search that counts prescaler cycles: the tuning node is held at a tap of a
 switched resistor divider, the programmable counter counts prescaler output cycles at ÷4 for a
 window of 16 reference cycles, and a window flop records whether the terminal edge came first.

@@ -18,3 +18,5 @@ With ib_ring preset at the diode's voltage, run B at ss then ran, but its loop g
 The loop bench now presets ib_ring from the preset deck's operating point and stops if that deck prints none. The preset deck holds the ring itself (crebs_vco at its metastable point, with the band code of the run), so ib_ring carries the header's gate leakage as in the fit, and only ib_ring is kept from the ring's nodes. The model's pump fit deck, the pump bench and run A's stand-in load ib_ring with 15 pF to vdd in place of the old diode. The transistor loop deck and run A's deck give the supply node its initial value in `.ic`. In a 3 ns copy of the tt calibration run, ib_ring then held 0.3273 V and vp 0.44 to 0.46 V. With the ring in the preset deck, run B at ss ran at 4.9889 GHz at the fit's vtune, was moved to 0.3285 V, and its loop gain came within 5.4% of the model's (`python3 -m benches.loop --corner ss --runs b`, schematic).
 
 Note that any deck which starts crebs_top or crebs_vco with uic and en already high must preset ib_ring and the supply. The oscillator and search decks raise en after 0.5 ns, so the start-up boost charges the filter there.
+
+At ff the preset deck's operating point with the ring in it failed every homotopy (singular matrix at the internal nodes of the fixed gate-capacitor devices, then "Timestep too small"), in the whole run's preset (`python3 -m benches.loop --whole --corner ff`). A `.nodeset` of vp at 0.62 vdd and the ring nodes at 0.31 vdd now guides it. With the guess the deck converged at ff, and it gave the same ib_ring and vp as before to 0.2 µV at tt and ss.
