@@ -45,30 +45,30 @@ The model's response is `model.loop.phase_step_response` from the same band, pum
 
 ## Results
 
-The tt column is from `signoff sim signoff/crebs.toml loop --corner tt`, the others from `python3 -m benches.loop --corner CORNER`, all on the schematic. CPU times were taken while other benches ran on the machine.
+Every column is from the CI run of commit 6edf600 (`signoff run signoff/crebs.toml`, schematic, revised ring current path, trim constant 71).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Preset band, pump code | 3, 24 | 1, 32 | 5, 20 |
-| settle_ns (run A) | 176.0 | 164.0 | 164.0 |
-| model_error_pct (run A) | 3.18 | 2.76 | 4.49 |
-| power_mw (run B) | 1.954 | 1.323 | 3.073 |
+| Preset band, pump code | 3, 22 | 1, 32 | 5, 17 |
+| settle_ns (run A) | 180.0 | 164.0 | 164.0 |
+| model_error_pct (run A) | 3.38 | 2.88 | 3.95 |
+| power_mw (run B) | 2.310 | 1.507 | 3.679 |
 | count_errors (run B) | 0 | 0 | 0 |
 | charge_errors (run B) | 0 | 0 | 0 |
-| Worst charge deviation (run B, printed) | 29.6% in cycle 7 | 22.1% in cycle 7 | 18.6% in cycle 7 |
-| gain_error_pct (run B) | 6.65 | 7.20 | 5.28 |
-| model_error_b_pct (run B) | 3.63 | 5.98 | 2.71 |
-| cpu_s | 1180 | 1090 | 1133 |
-| of which fits, run A, run B | 308, 360, 511 | 261, 321, 506 | 380, 297, 455 |
+| Worst charge deviation (run B, printed) | 29.5% in cycle 7 | 21.5% in cycle 7 | 23.5% in cycle 7 |
+| gain_error_pct (run B) | 4.26 | 5.39 | 5.89 |
+| model_error_b_pct (run B) | 1.98 | 4.91 | 3.89 |
+| cpu_s | 1158 | 1082 | 1193 |
+| of which fits, run A, run B | 339, 320, 498 | 287, 336, 459 | 404, 294, 494 |
 
 | Cycle at tt | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Run A (ps) | -249.6 | -215.5 | -172.8 | -132.0 | -96.7 | -67.3 | -43.8 | -24.9 | -10.3 | 1.4 |
-| Run B (ps) | -249.8 | -218.6 | -177.2 | -137.0 | -102.0 | -72.8 | -49.4 | -30.7 | -16.1 | -4.7 |
-| Model (ps) | -250.0 | -216.5 | -173.6 | -132.1 | -95.8 | -65.7 | -41.2 | -21.9 | -6.7 | 5.0 |
-| Run B charge (fC) | -7.50 | -6.48 | -5.15 | -3.89 | -2.82 | -1.92 | -1.22 | -0.66 | -0.27 | 0.09 |
+| Run A (ps) | -249.4 | -215.5 | -173.4 | -133.0 | -97.9 | -68.7 | -44.9 | -25.9 | -10.9 | 0.8 |
+| Run B (ps) | -251.4 | -219.8 | -178.3 | -137.8 | -102.3 | -72.8 | -49.0 | -30.1 | -15.1 | -3.6 |
+| Model (ps) | -250.0 | -217.2 | -175.1 | -134.2 | -98.2 | -68.2 | -43.7 | -24.1 | -8.7 | 3.4 |
+| Run B charge (fC) | -6.87 | -5.97 | -4.78 | -3.62 | -2.63 | -1.79 | -1.12 | -0.60 | -0.23 | 0.09 |
 
-The pump delivers about 0.25 fC a comparison more than Icp times the error (30.7 uA at tt), the same in every cycle, which puts its static phase offset near -8 ps. The charge test allows for none of it, so a cycle whose error lies between 20 and about 27 ps fails it. At tt the nearest cycle (cycle 7, -30.7 ps) is 29.6% off against the 30% limit. The model's pump is set by the fitted static currents and carries no such offset.
+The pump delivers 0.2 to 0.25 fC a comparison more than Icp times the error (28.2 uA at tt), nearly the same in every cycle, which puts its static phase offset near -8 ps. The charge test allows for none of it, so a cycle whose error lies just above 20 ps is the hardest to pass. At tt the nearest cycle (cycle 7, -30.1 ps) is 29.5% off against the 30% limit, in this run as in the run before the ring's revision (29.6%), so the row is met with almost no margin. The model's pump is set by the fitted static currents and carries no such offset.
 
 ## Step cap of run A
 
