@@ -89,12 +89,17 @@ mode (1.1 µs) is missed at every corner, because the sequence reaches closing a
 cycles and the lock detector needs 35 more. The jitter estimate, the reference spur and the logic's
 flow are not built yet.
 
+The whole transistor loop, run once at each corner outside CI (`make lock CORNER=...`), settled in
+176, 164 and 168 ns at tt, ss and ff and agreed with the model within 2.6, 3.9 and 5.6%
+(`doc/notes/loop-whole-runs.md`). Its locked power at tt was 2.35 mW. Run A agreed with runs at a
+uniform 2 ps step cap within 0.08 ps at every corner (`doc/notes/loop-two-run.md`).
+
 ## Quick start
 
 On a fresh machine with ngspice, openvaf, Icarus Verilog, Yosys, the ASAP7 PDK under `$PDK_ROOT` and
 `signoff` on the path, install the Python packages and run the main job. It is the calibrated lock
 from reset at tt: the block fits at the corner, then the control logic in Icarus around the model
-through search, trim and closing. It takes about 6 CPU-minutes, prints the lock times and loop
+through search, trim and closing. It takes about 7 CPU-minutes, prints the lock times and loop
 figures, and writes its plot to `doc/plots/calibrated_lock.png`:
 
 ```
@@ -111,7 +116,7 @@ make test
 |---|---|
 | `make vco`, `make divider`, `make search`, `make pump`, `make ringnoise`, `make model`, `make loop` | one bench at one corner (`CORNER=ss` or `CORNER=ff` for the others) |
 | `make rtl` | the logic bench and the Icarus reset test |
-| `make lock` | the whole loop on transistors for 340 ns, about 55 CPU-minutes, with `doc/plots/lock_transient.png` |
+| `make lock` | the whole loop on transistors for 340 ns, about 58 CPU-minutes, with `doc/plots/lock_transient.png` |
 | `make lock-all` | the same at tt, ss and ff |
 | `make rtl-check` | Yosys reads the logic with read_slang and fails on any latch |
 
@@ -130,7 +135,7 @@ each must turn a passing row into a failing one: the counter's terminal decode r
 the low-bit borrow (divide_errors), the pump DAC's two top bits on each other's code lines
 (bandwidth_high), and the sequencer forgetting that it has retried a failed calibration
 (logic_bench). The closed loop on transistors is judged in the specification's two-run form, because
-the whole transistor loop takes about 55 CPU-minutes a corner. Per-bench CPU times are recorded in
+the whole transistor loop takes about 58 CPU-minutes a corner. Per-bench CPU times are recorded in
 `doc/notes/ci-time.md`.
 
 ## Repository

@@ -31,7 +31,7 @@ The bench builds the module with openvaf in the run folder at every run, and a m
 
 The guard reached this form in two corrections. The first guard closed its window 350 ps after a rising edge. At ss it stopped run A at 33.6 ns, 375 ps after a reference edge, because the detector's flag timer recovers for longer there: in a 4 ps run of the same deck at ss, tick and the start flop's clear switched until 403 ps after the reference edge and the timer node moved until 439 ps. The window is now 600 ps.
 
-The second guard held 4 ps through every window. Against a run at a uniform 2 ps cap at ff (`python3 -m benches.loop --corner ff --check-cap`, build/work/loop/cap_ff, on the working copies of crebs_bias and crebs_vco that were being redesigned at the time), its per-cycle errors differed by up to 2.49 ps, over the 1 ps that run A must hold. In the guarded run the error stopped near 3.3 ps for about 20 cycles and then fell to -0.7 ps within five, where the 2 ps run decayed smoothly to 0.3 ps. The earlier ff run A (build/work/loop/ff) showed the same stall. The likely cause is that with the reference and divider edges a few ps apart, a 4 ps step resolves the difference of the pump's up and down pulses too coarsely. A copy of run A at ff with a 2 ps bound throughout the windows decayed smoothly to 0.1 ps like the 2 ps run, for 468 CPU-s instead of about 300, so the guard now takes 2 ps only where the detector compares.
+The second guard held 4 ps through every window. Against a run at a uniform 2 ps cap at ff (`python3 -m benches.loop --corner ff --check-cap`, build/work/loop/cap_ff, on the working copies of crebs_bias and crebs_vco that were being redesigned at the time), its per-cycle errors differed by up to 2.49 ps, over the 1 ps that run A must hold. In the guarded run the error stopped near 3.3 ps for about 20 cycles and then fell to -0.7 ps within five, where the 2 ps run decayed smoothly to 0.3 ps. The earlier ff run A (build/work/loop/ff) showed the same stall. The likely cause is that with the reference and divider edges a few ps apart, a 4 ps step resolves the difference of the pump's up and down pulses too coarsely. A copy of run A at ff with a 2 ps bound throughout the windows decayed smoothly to 0.1 ps like the 2 ps run, for 468 CPU-s instead of about 300, so the guard now takes 2 ps only where the detector compares. With these bounds on the revised ring, run A differed from a uniform 2 ps run by 0.055, 0.046 and 0.079 ps at tt, ss and ff (`python3 -m benches.loop --corner CORNER --check-cap`, schematic), for 350 to 451 CPU-s a run.
 
 With the first guard, the 40 ns piece of run A finished at tt in 31 CPU-s (2865 points), where a uniform 4 ps cap needs about 100 CPU-s. The stand-in's divider edge was also moved from a fraction of 0.5 of its phase to 0.25, because with a duty cycle of 0.5 the falling edge met the wrap of the fractional phase and the run stopped at that instant.
 

@@ -72,12 +72,14 @@ The pump delivers 0.2 to 0.25 fC a comparison more than Icp times the error (28.
 
 ## Step cap of run A
 
-Once at each corner, outside CI, run A at its own settings is compared with run A at a uniform 2 ps cap (`python3 -m benches.loop --corner CORNER --check-cap --folder build/work/loop/cap_CORNER`). Both runs use the same fit. The figure printed, cap_difference_ps, is the worst difference of the per-cycle phase errors over the whole run, which must stay within 1 ps.
+Once at each corner, outside CI, run A at its own settings is compared with run A at a uniform 2 ps cap (`python3 -m benches.loop --corner CORNER --check-cap --folder FOLDER`). Both runs use the same fit. The figure printed, cap_difference_ps, is the worst difference of the per-cycle phase errors over the whole run, which must stay within 1 ps.
 
-| Corner | Run A (guard, 4 and 50 ps) | Run A at 2 ps | Worst difference |
+The table gives the runs with the step guard's present bounds (2 ps where the detector compares) on the revised ring (build/work/lead/cap_CORNER, schematic). They were made while the preset of ib_ring (see the note on the loop start with the ring's gate filter) was still being mended, which run A's stand-in does not use. The machine was shared, so CPU times scatter.
+
+| Corner | Run A (guard, 2, 4 and 50 ps) | Run A at 2 ps | Worst difference |
 |---|---|---|---|
-| tt | settle 176.0 ns, 317 CPU-s | settle 176.0 ns, 1615 CPU-s | 0.56 ps over 84 cycles |
-| ss | settle 164.0 ns, 318 CPU-s | settle 164.0 ns, 1637 CPU-s | 0.26 ps over 84 cycles |
-| ff | settle 164.0 ns, 345 CPU-s | settle 164.0 ns, 1553 CPU-s | 2.49 ps over 84 cycles, over the 1 ps limit |
+| tt | settle 180.0 ns, 417 CPU-s | settle 180.0 ns, 1609 CPU-s | 0.055 ps over 84 cycles |
+| ss | settle 164.0 ns, 451 CPU-s | settle 164.0 ns, 1607 CPU-s | 0.046 ps over 84 cycles |
+| ff | settle 164.0 ns, 350 CPU-s | settle 164.0 ns, 1564 CPU-s | 0.079 ps over 84 cycles |
 
-At ff the two runs differ by 2.49 ps in their worst cycle, over the 1 ps that run A must hold against a 2 ps run (build/work/loop/cap_ff, schematic). The settle time is the same in both. The cause has not been found, and the miss is listed in signoff/pending.
+With the guard's earlier bounds (4 ps through every window) on the first ring, the differences were 0.56, 0.26 and 2.49 ps at tt, ss and ff, and the ff run missed the 1 ps limit (see the note on run A's step guard).
