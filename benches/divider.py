@@ -275,6 +275,7 @@ def main(argv=None):
     except (spice.SpiceError, measure.MeasureError, ValueError) as error:
         spice.progress(f"failed: {error}")
         return 1
+    spice.progress(f"CPU {spice.cpu_seconds():.0f} s")
     return 0
 
 

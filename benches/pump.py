@@ -246,6 +246,7 @@ def main(argv=None):
     if spread is not None:
         spice.figure("icp_sigma_pct", spread)
         spice.figure("seed_match_pct", worst)
+    spice.progress(f"CPU {spice.cpu_seconds():.0f} s")
     return 0
 
 

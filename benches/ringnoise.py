@@ -182,6 +182,7 @@ def main(argv=None):
         spice.figure(f"noise_{point / 1e6:g}mhz_ppb", value * 1e9)
     spice.figure("code", code)
     spice.figure("vp_v", vp)
+    spice.progress(f"CPU {spice.cpu_seconds():.0f} s")
     return 0
 
 

@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import shutil
 import subprocess
 import tomllib
@@ -245,3 +246,9 @@ def figure(name, value):
 
 def progress(text):
     print(f"-- {text}", flush=True)
+
+
+def cpu_seconds():
+    """User and system time of this process and of every simulation it has waited for."""
+    return sum(usage.ru_utime + usage.ru_stime
+               for usage in map(resource.getrusage, (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)))

@@ -204,6 +204,7 @@ def main(argv=None):
         spice.figure(name, value)
     if args.plot:
         plot(table, corner)
+    spice.progress(f"CPU {spice.cpu_seconds():.0f} s")
     return 0
 
 

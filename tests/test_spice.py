@@ -73,3 +73,13 @@ def test_bench_folder(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "signoff"))
     assert spice.bench_folder("vco", corner, "/elsewhere", "run") == tmp_path / "signoff" / "run"
     assert spice.bench_folder("pump", corner, "/elsewhere") == tmp_path / "signoff"
+
+
+def test_cpu_seconds_counts_waited_children():
+    import subprocess
+    import sys
+
+    before = spice.cpu_seconds()
+    subprocess.run([sys.executable, "-c", "sum(i * i for i in range(3_000_000))"], check=True)
+    spent = spice.cpu_seconds() - before
+    assert 0.05 < spent < 30

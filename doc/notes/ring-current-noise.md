@@ -19,7 +19,7 @@ A filter this slow would take tens of microseconds to settle from en, so the bia
 | ib_ring | crebs_bias, crebs_vco | the fixed header's gate voltage, driven by the bias cell through rfilt and pulled to vdd while en is low |
 | ib_pump | crebs_bias | unchanged: 10 uA at tt out of the pump's diode |
 
-Note that ib_ring now carries a voltage, where it used to carry a current into a diode in crebs_vco. Decks that hold crebs_bias without the ring (the pump bench, the model's pump fit, the loop's preset and run A's stand-in) load ib_ring with 15 pF to vdd, as crebs_vco does. A current-sink stand-in for crebs_bias must not drive the transistor crebs_vco. A transient that starts with uic and en already high gets no start pulse, so the loop bench presets ib_ring from the bias cell's operating point with the pump's nodes.
+Note that ib_ring now carries a voltage, where it used to carry a current into a diode in crebs_vco. Decks that hold crebs_bias without the ring (the pump bench, the model's pump fit and run A's stand-in) load ib_ring with 15 pF to vdd, as crebs_vco does. A current-sink stand-in for crebs_bias must not drive the transistor crebs_vco. A transient that starts with uic and en already high gets no start pulse, so the loop bench presets ib_ring from an operating point of the bias cell, the pump and the ring (see the note on the loop start with the ring's gate filter).
 
 ## Thermal floor
 
