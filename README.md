@@ -90,8 +90,7 @@ cycles and the lock detector needs 35 more. The jitter estimate, the reference s
 flow are not built yet.
 
 The whole transistor loop on the schematic, run once at each corner outside CI (`make lock CORNER=...`),
-settled in
-176, 164 and 168 ns at tt, ss and ff and agreed with the model within 2.6, 3.9 and 5.6%
+settled in 176, 164 and 168 ns at tt, ss and ff and agreed with the model within 2.6, 3.9 and 5.6%
 (`doc/notes/loop-whole-runs.md`). Its locked power at tt was 2.35 mW. Run A agreed with runs at a
 uniform 2 ps step cap within 0.08 ps at every corner (schematic, `doc/notes/loop-two-run.md`).
 
