@@ -41,7 +41,8 @@ runs of every block at the corner being judged, and the logic runs around it und
 ## Results
 
 Every figure below comes from one whole `signoff run signoff/crebs.toml` in a clean clone of commit
-6edf600 (the CI script, `bash .ci/run` with an empty HOME), unless a row says otherwise. Each figure
+0db5105 (the CI script, `bash .ci/run` with an empty HOME), unless a row says otherwise. The run of
+commit 6edf600, with the same circuits and benches, printed the same figures. Each figure
 names its run: the model with the RTL after block fits at the corner (model), run A of the loop bench
 with the fitted ring and divider (run A), run B wholly on transistors (run B), or a bench of the
 schematic. There is no layout. Rows of the specification that are not met, and parts not built yet,

@@ -2,38 +2,38 @@
 
 ## Whole run
 
-`bash .ci/run` on a clean clone of commit 6edf600, with an empty HOME and CI=true, took 3115 s (51.9 minutes) of wall-clock time on the 8-core machine and 16613 CPU-seconds (276.9 CPU-minutes, user and system time of the script and every process it waited for, from `/usr/bin/time -v`). The sign-off's spec check took 2221 s and its three faults 866 s. While it ran, the machine also carried four single-threaded simulations at nice 10, which took little from CI.
+`bash .ci/run` on a clean clone of commit 0db5105, with an empty HOME and CI=true, took 2450 s (40.8 minutes) of wall-clock time on the 8-core machine and 13640 CPU-seconds (227.3 CPU-minutes, user and system time of the script and every process it waited for, from `/usr/bin/time -v`). Nothing else ran on the machine. build/signoff/crebs/report.json gives 1739 s for the spec check and 686 s for the three faults.
 
 The run ended SIGNOFF OPEN. The spec check passed 34 of its 40 items, and the six it failed (jitter, reference_spur and the four flow rows) stand in signoff/pending. All three faults were caught: the counter's terminal decode gave 9 divide errors at tt, ss and ff; the pump DAC's swapped bits moved the bandwidth after trim to 11.99 to 13.86 MHz at tt, 4.06 to 4.35 MHz at ss and 14.29 to 14.49 MHz at ff; the sequencer's unmarked retry failed one logic bench case.
 
 ## Each bench
 
-Each point runs on one core. The times are wall-clock minutes of each point, from the first file written in its folder under build/signoff/crebs to the last line of its log. The loop bench also prints its own CPU time (19.3, 18.0 and 19.9 minutes at tt, ss and ff against 20.7, 19.4 and 21.2 minutes of wall-clock time), and the model bench its own (6.7, 5.8 and 7.2 minutes against 7.1, 6.2 and 7.6), so these wall times are close to CPU times.
+Each point runs on one core. The table gives the CPU time that each point printed in its log under build/signoff/crebs: the loop and model benches print cpu_s, the search benches the CPU time of their ngspice runs, and the others a closing CPU line for the bench and its simulations.
 
 | Bench | tt | ss | ff | minutes allowed |
 |---|---|---|---|---|
-| loop | 20.7 | 19.4 | 21.2 | 75 |
-| search (N = 20) | 15.6 | 15.3 | 15.7 | 60 |
-| search_n12 | 14.7 | 15.5 | 15.8 | 60 |
-| model | 7.1 | 6.2 | 7.6 | 45 |
-| pump | 6.6 | 6.9 | 7.2 | 30 |
-| vco | 6.4 | 6.4 | 6.8 | 20 |
-| divider_fast | 5.2 | 5.9 | 5.5 | 30 |
-| divider | 4.4 | 3.7 | 3.6 | 30 |
-| divider_hold | 2.9 | 1.5 | 3.1 | 20 |
-| ringnoise | 0.6 | 0.5 | 0.5 | 20 |
-| rtl | 0.2 | | | 30 |
+| loop | 15.8 | 15.5 | 16.3 | 75 |
+| search (N = 20), ngspice only | 11.8 | 12.0 | 12.6 | 60 |
+| search_n12, ngspice only | 11.3 | 11.7 | 12.5 | 60 |
+| model | 5.7 | 5.2 | 5.6 | 45 |
+| vco | 5.5 | 5.2 | 5.3 | 20 |
+| pump | 5.3 | 5.1 | 5.4 | 30 |
+| divider_fast | 4.4 | 4.4 | 4.5 | 30 |
+| divider | 3.5 | 3.1 | 3.5 | 30 |
+| divider_hold | 2.5 | 1.1 | 2.1 | 20 |
+| ringnoise | 0.5 | 0.4 | 0.4 | 20 |
+| rtl | 0.1 | | | 30 |
 
 | Fault | Bench rerun | tt | ss | ff |
 |---|---|---|---|---|
-| counter_terminal_decode | divider | 5.6 | 5.4 | 5.1 |
-| pump_dac_bits_swapped | model | 7.5 | 6.7 | 7.7 |
+| counter_terminal_decode | divider | 3.5 | 3.6 | 4.1 |
+| pump_dac_bits_swapped | model | 4.9 | 4.5 | 6.9 |
 | sequencer_retry_unmarked | rtl | 0.2 | | |
 
-The points add up to 253 minutes for the benches and 38 minutes for the faults, 291 minutes in all, against the 277 CPU-minutes that the whole run measured. That is just under the 280 CPU-minute budget, with no margin. Every bench is allowed at least twice the time it took here.
+The points add up to 199 CPU-minutes for the benches and 28 for the faults, 226 in all, against the 227 CPU-minutes that the whole run measured. That leaves 53 CPU-minutes under the 280 CPU-minute budget. Every bench is allowed at least three times the CPU time it took here.
 
-The earlier whole run, on commit 9e06e89, took 3514 s while two or three other simulations shared the machine at normal priority, and its points added up to 362 minutes. The main difference is that load, not the benches.
+An earlier whole run of the same circuits and benches, on commit 6edf600, took 3115 s and 277 CPU-minutes while four other simulations ran at nice 10 on the machine. It printed the same figures. The extra CPU time there is the cost of sharing the cores, not of the benches.
 
 ## Where the time goes
 
-The loop bench at ff sets the wall time of the spec check together with the two search benches, which start later. The two search benches are together the largest cost, 92 point-minutes. Each window at a 4 ps cap with about 550 FinFETs costs several CPU-minutes, and a count close to a whole number forces a second run. The next saving would come from splitting the band probes from the windows, or from running the windows of both loads in one transient. The ring's fit, which both the model and loop benches make at every corner, costs 3.5 to 5 CPU-minutes of each of their points (211 to 290 CPU-s when the fits in tests/cases were made), because it runs all sixteen codes at six vtune levels.
+The loop bench sets the wall time of the spec check together with the two search benches, which start later. The two search benches together are the largest cost, 72 CPU-minutes. Each window at a 4 ps cap with about 550 FinFETs costs several CPU-minutes, and a count close to a whole number forces a second run. The next saving would come from splitting the band probes from the windows, or from running the windows of both loads in one transient. The ring's fit, which both the model and loop benches make at every corner, takes 3.5 to 5 CPU-minutes of each of their points (211 to 290 CPU-s when the fits in tests/cases were made), because it runs all sixteen codes at six vtune levels.
