@@ -40,7 +40,8 @@ RIPPLE_CYCLES = 1
 LEAST_RIPPLE_CYCLES = 1
 RESIDUAL_SHARE = 0.2
 RESIDUAL_FLOOR = 10e-18
-FINAL_RUNS = 4
+BRACKET_WIDTH = 0.5e-12
+FINAL_RUNS = 6
 POINTS = 4000
 
 WAVES = ["ref", "fb", "vtune", "vc1"]
@@ -92,11 +93,13 @@ class BandTable(fit.Fit):
 
     def ring_curve(self, code):
         if int(code) == code and 0 <= code < fit.CODES and self.ring_table_hz[int(code)] is None:
+            band = int(code)
             start = spice.cpu_seconds()
-            self.ring_table_hz[int(code)] = band_row(self.folder, self.bench_corner, int(code), self.expected(int(code)))
-            self.cpu_s[int(code)] = spice.cpu_seconds() - start
-            spice.progress(f"band {int(code):2d}: " + " ".join(f"{value / 1e9:.3f}" for value in self.ring_table_hz[int(code)])
-                           + f" GHz, {self.cpu_s[int(code)]:.0f} CPU-s")
+            row = band_row(self.folder, self.bench_corner, band, self.expected(band))
+            self.ring_table_hz[band] = row
+            self.cpu_s[band] = spice.cpu_seconds() - start
+            spice.progress(f"band {band:2d}: " + " ".join(f"{value / 1e9:.3f}" for value in row)
+                           + f" GHz, {self.cpu_s[band]:.0f} CPU-s")
         return super().ring_curve(code)
 
     def expected(self, code):
@@ -176,6 +179,38 @@ def null_offset(offsets, charges):
     if not slope > 0:
         raise BenchError(f"the net charge does not rise with the divider's delay (slope {slope * 1e6:.3g} uA)")
     return float(-intercept / slope), float(slope)
+
+
+def next_offset(points, slope):
+    """Next offset, the slope behind it, and the width of the bracket around the null (inf without one).
+
+    points are (offset, charge) in the order they were run. Once the charge has both signs, the null lies
+    between the highest offset below zero and the lowest above; the line through them gives the next
+    offset, unless it falls within a tenth of the bracket of an end, where the charge steps, and the
+    bracket is then halved. Before that, the latest point and the earlier one nearest it give the line,
+    or the latest point and the slope where they fall.
+    """
+    below = [point for point in points if point[1] < 0]
+    above = [point for point in points if point[1] > 0]
+    if below and above:
+        low = max(below)
+        high = min(above)
+        width = abs(high[0] - low[0])
+        if high[0] > low[0]:
+            share = -low[1] / (high[1] - low[1])
+            fitted = (high[1] - low[1]) / (high[0] - low[0])
+            if 0.1 <= share <= 0.9:
+                return low[0] + share * (high[0] - low[0]), fitted, width
+            return (low[0] + high[0]) / 2, fitted, width
+        return (low[0] + high[0]) / 2, slope, width
+    latest = points[-1]
+    earlier = [point for point in points[:-1] if point[0] != latest[0]]
+    if earlier:
+        nearest = min(earlier, key=lambda point: abs(point[0] - latest[0]))
+        fitted = (latest[1] - nearest[1]) / (latest[0] - nearest[0])
+        if fitted > 0:
+            slope = fitted
+    return latest[0] - latest[1] / slope, slope, math.inf
 
 
 def window(time, wave, start, stop):
@@ -374,42 +409,40 @@ class Seed:
 
         Without a slope, as for the nominal sample, a probe run measures the charge at the guess after a
         start-up cycle and a small step later. A seeded sample starts with a final run at the nominal null
-        and steps by the nominal slope, because its null can lie tens of ps away, past the kink where the
-        divider's edge passes the reference's. A final run whose residual charge exceeds RESIDUAL_FLOOR
-        and could move the ripple by more than RESIDUAL_SHARE joins the earlier point nearest to it on the
-        line that gives the next offset. The floor is there because the charge can step by tens of aC
-        within a fraction of a ps where the two edges nearly meet, and a small ripple then can't be
-        nulled to within its share.
+        and steps by the nominal slope, because its null can lie tens of ps away, beyond the kink where the
+        divider's edge passes the reference's. Each final run that fails the residual check becomes a point
+        for next_offset.
         """
         if slope is None:
             offsets = [guess, guess + PROBE_STEP]
             charges = self.probe([guess] * START_CYCLES + offsets)[START_CYCLES:]
+            points = list(zip(offsets, charges))
             offset, slope = null_offset(offsets, charges)
             runs = 1
         else:
-            offsets, charges, offset, runs = [], [], guess, 0
+            points, offset, runs = [], guess, 0
+        finals = []
         for _ in range(FINAL_RUNS):
-            result = self.final(offset)
+            result = dict(self.final(offset), offset=offset)
+            result["share"] = residual_share(result["residual"], result["amplitude"], self.r, self.c1, self.c2)
+            finals.append(result)
+            points.append((offset, result["residual"]))
             runs += 1
-            share = residual_share(result["residual"], result["amplitude"], self.r, self.c1, self.c2)
-            if share <= RESIDUAL_SHARE or abs(result["residual"]) <= RESIDUAL_FLOOR:
+            if result["share"] <= RESIDUAL_SHARE or abs(result["residual"]) <= RESIDUAL_FLOOR:
                 break
-            spice.progress(f"residual {result['residual'] * 1e18:.2f} aC a cycle at {offset * 1e12:.3f} ps, "
-                           f"up to {100 * share:.0f}% of the ripple, run {runs}")
-            if offsets:
-                nearest = min(range(len(offsets)), key=lambda index: abs(offsets[index] - offset))
-                line = ([offsets[nearest], offset], [charges[nearest], result["residual"]])
-            offsets.append(offset)
-            charges.append(result["residual"])
-            if len(offsets) == 1:
-                offset -= result["residual"] / slope
-            else:
-                offset, slope = null_offset(*line)
+            offset, slope, width = next_offset(points, slope)
+            if width <= BRACKET_WIDTH:
+                result = min(finals, key=lambda final: abs(final["residual"]))
+                spice.progress(f"the charge steps within {width * 1e12:.3f} ps of {result['offset'] * 1e12:.3f} ps, "
+                               f"so the final run nearest the null stands")
+                break
+            spice.progress(f"residual {result['residual'] * 1e18:.2f} aC a cycle at {result['offset'] * 1e12:.3f} ps, "
+                           f"up to {100 * result['share']:.0f}% of the ripple, run {runs}")
         else:
             raise BenchError(f"the residual charge stays {result['residual'] * 1e18:.2f} aC a cycle, up to "
-                             f"{100 * share:.0f}% of the ripple, after {runs} runs")
+                             f"{100 * result['share']:.0f}% of the ripple, after {runs} runs")
         drift = result["residual"] / (self.c1 + self.c2)
-        return dict(result, offset=offset, slope=slope, share=share, drift=drift, runs=runs,
+        return dict(result, slope=slope, drift=drift, runs=runs,
                     spur=spur_dbc(result["amplitude"], self.settings["gain"]))
 
 

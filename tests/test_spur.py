@@ -269,30 +269,47 @@ def test_seeded_sample_starts_at_the_nominal_null(monkeypatch, tmp_path):
 
 
 def test_residual_that_stays_fails(monkeypatch, tmp_path):
-    # the charge jumps by 40 aC from run to run, so no final run holds the residual down
-    runs = []
-
-    def charge(offset):
-        return 32e-6 * (offset + 3e-12) + (40e-18 if len(runs) % 2 else -40e-18)
-
-    assert 40e-18 > spur.RESIDUAL_FLOOR
-
-    seed, calls = seed_with(monkeypatch, tmp_path, charge)
-    original = spur.run_edges
-
-    def counted(folder, settings, offsets, name):
-        runs.append(name)
-        return original(folder, settings, offsets, name)
-
-    monkeypatch.setattr(spur, "run_edges", counted)
+    # a charge that never falls below 50 aC, so no final run reaches the null
+    seed, calls = seed_with(monkeypatch, tmp_path, lambda offset: 50e-18)
+    assert 50e-18 > spur.RESIDUAL_FLOOR
     with pytest.raises(spur.BenchError, match="residual"):
-        seed.measure(0.0)
-    assert len(calls) == 1 + spur.FINAL_RUNS
-
-    # a seeded sample's noisy line may also fall, which fails as well
-    with pytest.raises(spur.BenchError):
         seed.measure(0.0, slope=32e-6)
-    assert len(calls) <= 1 + 2 * spur.FINAL_RUNS
+    assert len(calls) == spur.FINAL_RUNS
+    with pytest.raises(spur.BenchError):
+        seed.measure(0.0)
+
+
+def test_next_offset_interpolates_within_the_bracket():
+    offset, slope, width = spur.next_offset([(-4e-12, -60e-18), (0.0, 100e-18)], 30e-6)
+    assert offset == pytest.approx(-2.5e-12, abs=1e-18)
+    assert slope == pytest.approx(40e-6, rel=1e-9)
+    assert width == pytest.approx(4e-12)
+    offset, _, _ = spur.next_offset([(0.0, 100e-18), (-4e-12, -60e-18)], 30e-6)
+    assert offset == pytest.approx(-2.5e-12, abs=1e-18)
+
+
+def test_next_offset_halves_a_bracket_with_a_step():
+    # the line would land within a tenth of the bracket's low end, where the charge steps
+    offset, _, width = spur.next_offset([(0.0, 100e-18), (4e-12, 228e-18), (-2.06e-12, -10.7e-18)], 30e-6)
+    assert offset == pytest.approx(-1.03e-12, abs=1e-18)
+    assert width == pytest.approx(2.06e-12)
+    # charge falling across the bracket: halve it
+    offset, slope, width = spur.next_offset([(1e-12, -5e-18), (0.0, 10e-18)], 30e-6)
+    assert offset == pytest.approx(0.5e-12, abs=1e-18)
+    assert (slope, width) == (30e-6, pytest.approx(1e-12))
+
+
+def test_next_offset_steps_from_the_latest_point_without_a_bracket():
+    offset, slope, width = spur.next_offset([(0.0, 900e-18)], 30e-6)
+    assert offset == pytest.approx(-30e-12, abs=1e-18)
+    assert width == math.inf
+    offset, slope, _ = spur.next_offset([(0.0, 900e-18), (-30e-12, 420e-18)], 30e-6)
+    assert slope == pytest.approx(16e-6, rel=1e-9)
+    assert offset == pytest.approx(-56.25e-12, abs=1e-18)
+    # a charge that did not fall keeps the slope it had
+    offset, slope, _ = spur.next_offset([(0.0, 900e-18), (-30e-12, 950e-18)], 30e-6)
+    assert slope == 30e-6
+    assert offset == pytest.approx(-30e-12 - 950e-18 / 30e-6, abs=1e-18)
 
 
 RAW = """Title: * spur
