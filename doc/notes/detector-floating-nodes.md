@@ -2,7 +2,7 @@
 
 ## What failed
 
-The spur bench's first runs at ff (`python3 -m benches.spur --corner ff`, schematic of the committed cells, build/work/spur/h4_ff) stopped at seed 2, N = 20 (pump code 20), because ngspice found no operating point. Dynamic gmin stepping, true gmin stepping, source stepping and the transient operating point all failed, after 6237 Newton iterations. The same sample at tt and ss, and the nominal sample at ff, solved. Raising itl1 to 500 let seed 2 solve by chance, and rshunt, reltol, abstol, vntol and more gmin or source steps did not.
+The spur bench's first runs at ff (`python3 -m benches.spur --corner ff`, schematic, cells of commit 514b317) stopped at seed 2, N = 20 (pump code 20), because ngspice found no operating point. Dynamic gmin stepping, true gmin stepping, source stepping and the transient operating point all failed, after 6237 Newton iterations. The same sample at tt and ss, and the nominal sample at ff, solved. Raising itl1 to 500 let seed 2 solve by chance, and rshunt, reltol, abstol, vntol and more gmin or source steps did not.
 
 ## Cause
 
@@ -10,4 +10,4 @@ While the clear is held, the reference, divider and start flops of crebs_pfd lea
 
 ## Fix
 
-The spur bench now takes the nominal sample's operating point at each trim from a short run, and every later run holds the detector's nodes and every other node within 1% of vdd of a rail at those values (.ic) while ngspice solves its own operating point. A floating node keeps the held value until the first comparison, and a node at a rail does not move with mismatch. Seed 2 at ff then solved in 659 iterations, and a held run of the nominal sample at ff gave the same cycle charges as an unheld one within 0.05 aC. Any other bench that starts crebs_pfd from its operating point under mismatch at ff can meet the same failure.
+The spur bench now takes the nominal sample's operating point at each trim from a short run, and every later run holds the detector's nodes and every other node within 1% of vdd of a rail at those values (.ic) while ngspice solves its own operating point. A floating node keeps the held value until the first comparison, and a node at a rail does not move with mismatch. Seed 2 at ff then solved in 659 iterations. Holding only the nodes at a rail had left the nominal sample's cycle charges at ff unchanged (44.80 and 46.34 aC against 44.79 and 46.34 aC unheld, N = 12 at zero offset), but it did not make seed 2 solve. Any other bench that starts crebs_pfd from its operating point under mismatch at ff can meet the same failure.
