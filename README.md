@@ -102,6 +102,21 @@ settled in 176, 164 and 168 ns at tt, ss and ff and agreed with the model within
 (`doc/notes/loop-whole-runs.md`). Its locked power at tt was 2.35 mW. Run A agreed with runs at a
 uniform 2 ps step cap within 0.08 ps at every corner (schematic, `doc/notes/loop-two-run.md`).
 
+The pump and bias cells were revised after that run (commit 2ebd96c), and the spur bench, the jitter
+estimate and the mismatch seeds of the vco and model benches were added. A CI run of commit bf52757 on a
+clean clone had not finished when these figures were taken, so they come from its finished benches and
+are not yet a whole sign-off:
+
+| Row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| Reference spur, worst of nominal and eight seeds (reference_spur) | ≤ -35 dBc | -74.6 | -74.7 | not finished | spur bench, schematic, ring gain from the model's fit |
+| Integrated random jitter, 10 kHz to 125 MHz (jitter), estimate | ≤ 5 ps | 1.38 | 1.70 | 1.13 | model, with schematic sensitivities and .noise |
+| Code 15 at 0.3286 vdd, worst of eight seeds (cover_low_seeds) | ≤ 3.0 GHz | 2.555 | 2.331 | 2.807 | vco bench, schematic |
+| Code 0 at 0.6714 vdd, worst of eight seeds (cover_high_seeds) | ≥ 5.0 GHz | 6.577 | 5.541 | 8.220 | vco bench, schematic |
+| Bandwidth after trim over the pump's seeds (bandwidth_seeds_low, bandwidth_seeds_high) | 5.6 to 10.4 MHz | 7.25 to 9.17 | 6.86 to 8.27 | 8.05 to 8.88 | model |
+| Bandwidth after trim, nominal (bandwidth_low, bandwidth_high) | 5.6 to 10.4 MHz | 7.64 to 8.75 | 7.16 to 7.98 | 8.41 to 8.48 | model |
+| Lock from reset, new mode (lock_new) | ≤ 1.5 µs | 1.210 | 1.246 | 1.234 | model |
+
 ## Quick start
 
 On a fresh machine with ngspice, openvaf, Icarus Verilog, Yosys, the ASAP7 PDK under `$PDK_ROOT` and
