@@ -19,6 +19,7 @@ STEP = 0.25e-9
 STEP_GAINS = (0.7, 1.0, 1.3)
 STEP_CYCLES = 150
 PLOT_RUN = "new_n20_p0"
+NOISE_PLOT = spice.ROOT / "doc" / "plots" / "phase_noise.png"
 
 
 def lock_runs(corner):
@@ -92,6 +93,44 @@ def trimmed_settings(results):
     return settings
 
 
+def seed_bandwidth(fit, settings, currents, seeds=None):
+    """Least and greatest crossover in MHz and least phase margin with each mismatch seed's pump current at
+    each trim, and the fit's oscillator gain and filter; currents as {(seed, code, vtune): (up, down)}."""
+    from benches import pump
+    from model import dynamics
+
+    seeds = pump.SEEDS if seeds is None else seeds
+    crossings, margins = [], []
+    for (n, band, code), vtune in sorted(settings.items()):
+        gain = fit.ring_gain(band, vtune)
+        up, down = fit.pump_current(code, vtune)
+        spice.progress(f"N {n}, band {band}, code {code} at {vtune:.4f} V: fitted icp {(up + down) / 2 * 1e6:.2f} uA")
+        for seed in seeds:
+            if (seed, code, vtune) not in currents:
+                raise rtl.BenchError(f"no pump current for seed {seed} at code {code} and {vtune:.4f} V")
+            up, down = currents[(seed, code, vtune)]
+            arguments = ((up + down) / 2, gain, n, fit.r_ohm, fit.c1_f, fit.c2_f)
+            crossover, margin = dynamics.crossover_hz(*arguments), dynamics.phase_margin_deg(*arguments)
+            spice.progress(f"seed {seed}, N {n}: icp {(up + down) / 2 * 1e6:.2f} uA, crossover "
+                           f"{crossover / 1e6:.2f} MHz, phase margin {margin:.1f} deg")
+            crossings.append(crossover / 1e6)
+            margins.append(margin)
+    if not crossings:
+        raise rtl.BenchError("no trim to judge over the seeds")
+    return min(crossings), max(crossings), min(margins)
+
+
+def seed_figures(fit, corner, folder, results):
+    """Bandwidth over the pump's mismatch seeds from DC runs of the pump at each trim; None if a lock run failed."""
+    from model import fit as fitting
+
+    settings = trimmed_settings(results)
+    if settings is None:
+        return None, None, None
+    points = sorted({(code, vtune) for (_, _, code), vtune in settings.items()})
+    return seed_bandwidth(fit, settings, fitting.seed_pump_currents(folder, corner, points))
+
+
 def step_settle_ns(fit, results):
     """Worst settling time (ns) of the model after a 0.25 ns phase step, over the trims at N of 12 and 20
     and the pump current at 0.7, 1 and 1.3 times the trimmed code's; None if a run it needs failed."""
@@ -117,6 +156,23 @@ def step_settle_ns(fit, results):
             spice.progress(f"step at N {n}, band {band}, code {code}, pump x{gain}: settled in {settle * 1e9:.0f} ns")
             settles.append(settle * 1e9)
     return rtl.worst(settles)
+
+
+def jitter_estimate(folder, corner, fit, results):
+    """Worst random jitter estimate over the trims at N of 12 and 20; None if it or a run it needs failed."""
+    from benches import jitter as jitter_bench
+    from benches import measure
+    from model import fit as fitting
+    from model import jitter
+
+    settings = trimmed_settings(results)
+    if settings is None:
+        return None
+    try:
+        return jitter.worst(jitter_bench.estimates(folder, corner, fit, settings))
+    except (spice.SpiceError, measure.MeasureError, jitter.JitterError, fitting.FitError) as error:
+        spice.progress(f"jitter estimate FAILED: {error}")
+        return None
 
 
 def plot(result, path=PLOT):
@@ -156,6 +212,8 @@ def main(argv=None):
     parser.add_argument("--folder")
     parser.add_argument("--fit", help="use this fit file instead of fitting (not under signoff)")
     parser.add_argument("--plot", action="store_true", help=f"write {PLOT.relative_to(spice.ROOT)}")
+    parser.add_argument("--noise-plot", action="store_true",
+                        help=f"write {NOISE_PLOT.relative_to(spice.ROOT)} for the worst jitter estimate")
     args = parser.parse_args(argv)
 
     corner = spice.corner_from_env(args.corner)
@@ -191,9 +249,15 @@ def main(argv=None):
             run.update(fit=str(fit_file), keep_trace=args.plot and run["name"] == PLOT_RUN)
         results = simulator.run(runs)
         bw_min, bw_max, pm_min = bandwidth_figures(fit, results)
+        seed_cpu = rtl.cpu_seconds()
+        bw_seed = seed_figures(fit, corner, folder / "seeds", results)
+        spice.progress(f"pump seeds took {rtl.cpu_seconds() - seed_cpu:.1f} CPU-s")
         step_cpu = rtl.cpu_seconds()
         step_settle = step_settle_ns(fit, results)
         spice.progress(f"phase steps took {rtl.cpu_seconds() - step_cpu:.1f} CPU-s")
+        jitter_cpu = rtl.cpu_seconds()
+        jitter_worst = jitter_estimate(folder / "jitter", corner, fit, results)
+        spice.progress(f"jitter estimate took {rtl.cpu_seconds() - jitter_cpu:.1f} CPU-s")
     except (rtl.BenchError, spice.SpiceError, fitting.FitError, dynamics.DynamicsError) as error:
         spice.progress(f"FAILED: {error}")
         return 1
@@ -202,18 +266,30 @@ def main(argv=None):
     figures = {"lock_new_us": lock_us(results, "new"), "lock_fallback_us": lock_us(results, "fallback"),
                "fallback_margin_mv": fallback_margin_mv(results), "bw_min_mhz": bw_min, "bw_max_mhz": bw_max,
                "pm_min_deg": pm_min, "step_settle_ns": step_settle}
+    figures.update(zip(("bw_seed_min_mhz", "bw_seed_max_mhz", "pm_seed_min_deg"), bw_seed))
     for name, value in figures.items():
         if value is None:
             spice.progress(f"{name} is missing: a run it needs failed")
         else:
             spice.figure(name, value)
+    if jitter_worst is None:
+        spice.progress("jitter_ps is missing: the estimate or a run it needs failed")
+    else:
+        from benches import jitter as jitter_bench
+
+        for name, value in jitter_bench.figures(jitter_worst).items():
+            spice.figure(name, value)
     spice.figure("cpu_s", rtl.cpu_seconds() - start_cpu)
     if args.plot:
         plot(next(result for result in results if result["name"] == PLOT_RUN))
+    if args.noise_plot and jitter_worst is not None:
+        jitter_bench.plot(jitter_worst, corner.name, NOISE_PLOT)
     if failed:
         spice.progress(f"failed runs: {', '.join(failed)}")
         return 1
     if step_settle is None:
+        return 1
+    if jitter_worst is None:
         return 1
     return 0
 

@@ -20,6 +20,7 @@ TRIM_CODE = 33
 SWEEP_CODES = (1, 2, 4, 8, 16, 32, 33, 63)
 SEEDS = range(1, 9)
 SIGMA_VT = 0.015
+WINDOW = (0.3286, 0.6714)
 
 FLAG_WAVES = ["ref", "fb", "up", "dn", "lk", "vtune"]
 FINFET = re.compile(r"^\s*N\S*\s", re.I)
@@ -104,6 +105,26 @@ def mismatch_pct(up, down):
     return float(numpy.max(100.0 * numpy.abs(up - down) / ((up + down) / 2)))
 
 
+def headroom_pct(currents):
+    """Change of a current at the window's low and high ends against mid-window, in percent."""
+    currents = numpy.asarray(currents, dtype=float)
+    if currents.shape != (3,):
+        raise BenchError("a current at the low end, mid-window and the high end is needed")
+    if not numpy.all(numpy.isfinite(currents)) or numpy.any(currents <= 0):
+        raise BenchError("a window current is not positive and finite")
+    low, mid, high = currents
+    return 100.0 * (low / mid - 1), 100.0 * (high / mid - 1)
+
+
+def window_params(vdd, window=WINDOW):
+    """Sweep settings of the steady-current deck for the lock window's ends and middle."""
+    low, high = (fraction * vdd for fraction in window)
+    if not 0 < low < high < vdd:
+        raise BenchError(f"lock window {window} is not inside the supply")
+    step = (high - low) / 2
+    return {"vlow": f"{low:.6f}", "vhigh": f"{low + 2 * step:.6f}", "vstep": f"{step:.6f}"}
+
+
 def unit_step(codes, currents):
     """DAC step as the least-squares slope of current against code."""
     codes = numpy.asarray(codes, dtype=float)
@@ -140,16 +161,15 @@ def with_mismatch(netlist, seed, sigma=SIGMA_VT):
 
 
 def bias_lines(cells_text):
-    """The bias cell where the netlist has it, else an ideal 10 uA sink."""
-    if re.search(r"^\s*\.subckt\s+crebs_bias\s", cells_text, re.I | re.M):
-        return ("xbias vdd 0 vdd ib_pump ib_ring crebs_bias\n"
-                "cringload ib_ring vdd {15p*cscale}\n")
-    spice.progress("crebs_bias is not in the netlist, an ideal 10 uA sink stands in")
-    return "ibias ib_pump 0 10u\n"
+    """The bias cell's instance, which drives the pump's gate line ib_pump."""
+    if not re.search(r"^\s*\.subckt\s+crebs_bias\s", cells_text, re.I | re.M):
+        raise BenchError("crebs_bias is not in the netlist, and the pump's units have no gate bias without it")
+    return ("xbias vdd 0 vdd ib_pump ib_ring crebs_bias\n"
+            "cringload ib_ring vdd {15p*cscale}\n")
 
 
-def steady(folder, code, name):
-    figures = spice.run(DECKS / "pump_dc.sp", folder, {"code": code}, name=name,
+def steady(folder, code, name, sweep=None):
+    figures = spice.run(DECKS / "pump_dc.sp", folder, {"code": code, **(sweep or {})}, name=name,
                         may_fail=("gmin stepping failed", "source stepping failed"),
                         expect=("dc.up_points", "dc.dn_points"))
     for key in ("dc.up_points", "dc.dn_points"):
@@ -198,6 +218,14 @@ def main(argv=None):
         icp = (up[1] + down[1]) / 2
         match = mismatch_pct(up, down)
 
+        # measure headroom at the lock window's ends
+        window = window_params(corner.vdd)
+        window_up, window_down = steady(folder, TRIM_CODE, "dc_window", window)
+        up_low, up_high = headroom_pct(window_up)
+        down_low, down_high = headroom_pct(window_down)
+        spice.progress(f"window {window['vlow']} {window['vhigh']} V: up {up_low:+.2f}% {up_high:+.2f}%, "
+                       f"down {down_low:+.2f}% {down_high:+.2f}% against mid-window")
+
         # sweep the code for the DAC step
         sweep = []
         for code in SWEEP_CODES:
@@ -240,6 +268,10 @@ def main(argv=None):
 
     spice.figure("icp_ua", icp * 1e6)
     spice.figure("match_pct", match)
+    spice.figure("up_low_pct", up_low)
+    spice.figure("up_high_pct", up_high)
+    spice.figure("down_low_pct", down_low)
+    spice.figure("down_high_pct", down_high)
     spice.figure("unit_ua", unit * 1e6)
     spice.figure("lk_errors", wrong)
     spice.figure("reset_ps", reset * 1e12)

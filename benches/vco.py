@@ -7,10 +7,11 @@ from pathlib import Path
 
 import numpy
 
-from benches import measure, spice
+from benches import measure, pump, spice
 
 CELLS = ["crebs_bias", "crebs_vco", "crebs_buf"]
 DECK = spice.ROOT / "benches" / "decks" / "vco.sp"
+SETTLED_DECK = spice.ROOT / "benches" / "decks" / "vco_settled.sp"
 PLOT = spice.ROOT / "doc" / "plots" / "tuning_curves.png"
 WAVES = ["ck", "out", "iring"]
 
@@ -29,6 +30,14 @@ TFIRST = 8e-9
 TSEG = 2.5e-9
 WINDOW = 1.5e-9
 CODES = range(16)
+
+# band plan ends under mismatch, in both states of the bias
+COVER = ((15, LOCK_LOW), (0, LOCK_HIGH))
+STATES = ("boost", "settled")
+SETTLED_STOP = 3e-9
+
+# Measure the seeds over 2 ns, so that a band that mismatch slows to 1.5 GHz still gives three edges.
+COVER_WINDOW = 2e-9
 
 
 def segment_ends(count=len(LEVELS)):
@@ -100,14 +109,17 @@ def summarize(table, vdd):
         "duty": [row[2] for code in CODES for row in table[code] if 3e9 <= row[0] <= 5e9]}
 
 
-def run_code(folder, corner, code, params=None, name="vco"):
-    """One deck run at a code; returns [(frequency, power, duty)] for the levels it reached."""
+def run_code(folder, corner, code, params=None, name="vco", deck=DECK, end=None, window=WINDOW):
+    """One deck run at a code; returns [(frequency, power, duty)] for the levels it reached, or for the
+    one window that ends at end."""
     settings = {"code": code, "tfirst": f"{TFIRST:g}", "tseg": f"{TSEG:g}"}
     settings.update(params or {})
-    spice.run(DECK, folder, settings, name=name, expect=("t_end", "t_stop"))
+    spice.run(deck, folder, settings, name=name, expect=("t_end", "t_stop"))
     waves = spice.read_wrdata(Path(folder) / "vco_wave.txt", WAVES)
+    if end is not None:
+        return measure_segments(waves, corner.vdd, [end], window)
     count = len(LEVELS) if "tstop" not in settings else 1
-    return measure_segments(waves, corner.vdd, segment_ends(count))
+    return measure_segments(waves, corner.vdd, segment_ends(count), window)
 
 
 def sweep(folder, corner):
@@ -119,6 +131,15 @@ def sweep(folder, corner):
     return table
 
 
+def held_frequency(folder, corner, code, vtune, name, settled=False, window=WINDOW):
+    """Frequency of ck in Hz at a band code with vtune held, from a run in a prepared folder: 8 ns after en
+    rises, while the start-up boost holds ib_ring, or 3 ns from the bias's operating point (settled)."""
+    stop = SETTLED_STOP if settled else TFIRST
+    levels = {f"vt{index}": f"{vtune:g}" for index in range(1, len(LEVELS) + 1)}
+    levels["tstop"] = f"{stop:g}"
+    return run_code(folder, corner, code, levels, name, SETTLED_DECK if settled else DECK, stop, window)[0][0]
+
+
 def ring_frequency(folder, corner, code, vtune):
     """Frequency of ck in Hz at a band code and a fixed vtune, from a short run of the bench deck."""
     corner = _corner(corner)
@@ -126,9 +147,46 @@ def ring_frequency(folder, corner, code, vtune):
     # Work in a subfolder, so that the caller's header and cells are left alone.
     folder = Path(folder) / "vco_point"
     spice.prepare(folder, CELLS, corner)
-    levels = {f"vt{index}": f"{vtune:g}" for index in range(1, len(LEVELS) + 1)}
-    levels["tstop"] = f"{TFIRST:g}"
-    return run_code(folder, corner, code, levels, name="vco_point")[0][0]
+    return held_frequency(folder, corner, code, vtune, "vco_point")
+
+
+def cover_over_seeds(folder, corner, seeds=pump.SEEDS):
+    """Code 15 at the bottom and code 0 at the top of the lock window under each mismatch seed, with the
+    boost holding ib_ring and with the bias settled, as {seed: {state: (low Hz, high Hz)}}, in seed
+    folders made from the prepared folder."""
+    folder = Path(folder)
+
+    # Give mismatch_folder a bias file to copy, because it copies the pump bench's own with the cells.
+    (folder / "bias.spice").write_text("* not read by the oscillator decks\n")
+    found = {}
+    for seed in seeds:
+        target = pump.mismatch_folder(folder, seed)
+        found[seed] = {}
+        for state in STATES:
+            found[seed][state] = tuple(
+                held_frequency(target, corner, code, LEVELS[level][1](corner.vdd), f"{state}_code{code}",
+                               settled=state == "settled", window=COVER_WINDOW) for code, level in COVER)
+        (boost_low, boost_high), (settled_low, settled_high) = (found[seed][state] for state in STATES)
+        spice.progress(f"seed {seed}: code 15 at 0.3286 vdd {boost_low / 1e9:.3f} GHz with the boost, "
+                       f"{settled_low / 1e9:.3f} GHz settled; code 0 at 0.6714 vdd {boost_high / 1e9:.3f} GHz "
+                       f"with the boost, {settled_high / 1e9:.3f} GHz settled")
+    return found
+
+
+def cover_worst(found, seeds=pump.SEEDS):
+    """Highest code 15 and lowest code 0 frequency over the seeds and both states of the bias, in GHz, and
+    the (seed, state) that gave each."""
+    missing = [seed for seed in seeds if seed not in found or any(state not in found[seed] for state in STATES)]
+    if missing:
+        raise measure.MeasureError(f"no coverage result for seeds {missing}")
+    points = [(seed, state) for seed in seeds for state in STATES]
+    for seed, state in points:
+        if not all(math.isfinite(value) and value > 0 for value in found[seed][state]):
+            raise measure.MeasureError(f"seed {seed} gave a {state} frequency that is not positive and finite")
+    low = max(points, key=lambda point: found[point[0]][point[1]][0])
+    high = min(points, key=lambda point: found[point[0]][point[1]][1])
+    return {"cover_low_mc_ghz": found[low[0]][low[1]][0] / 1e9,
+            "cover_high_mc_ghz": found[high[0]][high[1]][1] / 1e9}, (low, high)
 
 
 def find_code(folder, corner, target_hz, vtune):
@@ -191,7 +249,16 @@ def main(argv=None):
     try:
         table = sweep(folder, corner)
         figures, extra = summarize(table, corner.vdd)
-    except (spice.SpiceError, measure.MeasureError) as error:
+
+        # repeat the ends of the band plan over the mismatch seeds
+        start = spice.cpu_seconds()
+        spice.progress(f"band plan ends over {len(pump.SEEDS)} seeds, {1e3 * pump.SIGMA_VT:g} mV on every FinFET")
+        cover_folder = folder / "cover"
+        spice.prepare(cover_folder, CELLS, corner)
+        cover, worst = cover_worst(cover_over_seeds(cover_folder, corner))
+        spice.progress(f"worst: seed {worst[0][0]} {worst[0][1]} at the bottom, seed {worst[1][0]} {worst[1][1]} "
+                       f"at the top; the seeds took {spice.cpu_seconds() - start:.0f} CPU-s")
+    except (spice.SpiceError, measure.MeasureError, pump.BenchError, OSError) as error:
         spice.progress(f"failed: {error}")
         return 1
 
@@ -202,6 +269,9 @@ def main(argv=None):
                        "over the points from 3 to 5 GHz")
     for name, value in figures.items():
         spice.figure(name, value)
+        if name == "cover_high_ghz":
+            for seed_name, seed_value in cover.items():
+                spice.figure(seed_name, seed_value)
     if args.plot:
         plot(table, corner)
     spice.progress(f"CPU {spice.cpu_seconds():.0f} s")

@@ -23,7 +23,8 @@ test exists yet. A test marked "not built" stands in ``signoff/pending``.
      - The bank is sized at the lock window. Code 15 must reach 3.0 GHz at or above its bottom and
        code 0 must reach 5.0 GHz at or below its top, at every corner. ``cal_fail`` comes only from
        the predicted lock voltage or a trim difference under 8 counts.
-     - vco bench rows ``cover_low`` and ``cover_high`` (exists). Logic bench cases
+     - vco bench rows ``cover_low`` and ``cover_high``, and ``cover_low_seeds`` and
+       ``cover_high_seeds`` over eight mismatch seeds (exist). Logic bench cases
        ``end_band_ss_n19``, ``end_band_ss_n20`` and ``end_band_ff_n12`` to ``end_band_ff_n14`` with
        ``cal_fail`` low and vtune in the lock window (exists).
    * - R2
@@ -82,10 +83,13 @@ test exists yet. A test marked "not built" stands in ``signoff/pending``.
      - medium
      - Every current-defining device is built from repeated one-fin instances, and bit k of the DAC
        is 2^k unit cells. The pump bench's own mismatch run showed that this is not enough: one-fin
-       units at 1.25 µA run in weak inversion and sigma(Icp) is 26.6% at tt. Source degeneration of
-       every current group brought it to 2.8% on copies of the cells, not yet in the product.
-     - Pump bench mismatch run (exists, unmet, listed). Spur bench mismatch seeds at every corner
-       (not built).
+       units at 1.25 µA run in weak inversion and sigma(Icp) was 26.6% at tt. Every current group
+       now has ratio-matched source degeneration, and the pump reference is set by a resistor held at
+       half the supply, with no mirror between them.
+     - Pump bench rows ``pump_spread`` (sigma(Icp) over eight seeds, at most 5%) and
+       ``pump_seed_match`` (exist). Spur bench ``reference_spur`` over nominal and eight seeds
+       (exists). Model bench rows ``bandwidth_seeds_low``, ``bandwidth_seeds_high`` and
+       ``phase_margin_seeds`` with each seed's pump current (exist).
    * - R10
      - Closing from up to 2.8% frequency error with the divider at an arbitrary phase takes up to
        412 ns against a 328 ns budget.
@@ -182,5 +186,5 @@ test exists yet. A test marked "not built" stands in ``signoff/pending``.
        loop bandwidth and kept apart from the tuning path. The fractional noise of the ring's current
        is held to 12 ppb/√Hz from 1 to 125 MHz.
      - ringnoise bench row ``ring_current_noise`` at every corner (exists, met: 9.25, 11.23 and
-       7.72 ppb/√Hz at tt, ss and ff). The jitter estimate from the impulse sensitivity function is
-       not built yet.
+       7.72 ppb/√Hz at tt, ss and ff). Model bench ``jitter_ps``, the estimate from the ring's
+       impulse sensitivity function and .noise at every corner (exists).

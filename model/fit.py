@@ -638,6 +638,30 @@ def fit_pump(folder, corner):
     return result
 
 
+def seed_pump_currents(folder, corner, points, seeds=None):
+    """Up and down currents (A) of each (code, vtune) point under each mismatch seed of the pump bench,
+    as {(seed, code, vtune): (up, down)}, from the fit's own deck with 15 mV on every FinFET of the cells."""
+    from benches import pump
+
+    seeds = pump.SEEDS if seeds is None else seeds
+    folder = Path(folder)
+    spice.prepare(folder, CELLS["pump"], corner)
+
+    # Give mismatch_folder a bias file to copy; the fit deck places the bias cell itself.
+    (folder / "bias.spice").write_text("* not read by the pump fit deck\n")
+    currents = {}
+    for seed in seeds:
+        target = pump.mismatch_folder(folder, seed)
+        for code, vtune in points:
+            # Start the sweep on a 0.1 mV step, so that the deck's voltages match the ones read back.
+            start = round(float(vtune), 4)
+            up, down = sweep_pump(target, code, numpy.array([start, start + PUMP_SWEEP_STEPS[0]]))
+            currents[(seed, code, vtune)] = (float(up[0]), float(down[0]))
+            spice.progress(f"seed {seed}, pump code {code} at {start:.4f} V: up {up[0] * 1e6:.2f} uA, "
+                           f"down {down[0] * 1e6:.2f} uA")
+    return currents
+
+
 # Detector
 
 def pfd_errors():

@@ -121,3 +121,106 @@ def test_step_settle_of_the_model():
     print("-- " + ", ".join(f"x{gain}: {value:.0f} ns" for gain, value in settle.items()))
     assert settle[0.7] > settle[1.0] > settle[1.3] > 40
     assert model.step_settle_ns(fit, runs) == pytest.approx(settle[0.7])
+
+
+def test_bandwidth_over_seeds_on_a_known_fit():
+    print("-- ideal loop: every seed at the fitted current but seed 4 at 1.3 times it at N = 20, seed 6 at 0.7 at N = 12")
+    from benches import pump
+    from model import dynamics
+
+    fit = linear_fit()
+    settings = {(20, 0, 33): 0.35, (12, 3, 27): 0.30}
+    currents = {}
+    for (n, band, code), vtune in settings.items():
+        for seed in pump.SEEDS:
+            currents[(seed, code, vtune)] = fit.pump_current(code, vtune)
+    currents[(4, 33, 0.35)] = tuple(1.3 * value for value in fit.pump_current(33, 0.35))
+    currents[(6, 27, 0.30)] = tuple(0.7 * value for value in fit.pump_current(27, 0.30))
+
+    def crossover(n, band, code, vtune, scale):
+        up, down = fit.pump_current(code, vtune)
+        arguments = (scale * (up + down) / 2, fit.ring_gain(band, vtune), n, fit.r_ohm, fit.c1_f, fit.c2_f)
+        return dynamics.crossover_hz(*arguments) / 1e6, dynamics.phase_margin_deg(*arguments)
+
+    nominal_20 = crossover(20, 0, 33, 0.35, 1.0)
+    high_20 = crossover(20, 0, 33, 0.35, 1.3)
+    low_12 = crossover(12, 3, 27, 0.30, 0.7)
+    print(f"-- N = 20: {nominal_20[0]:.2f} MHz at the fitted current, {high_20[0]:.2f} MHz at 1.3 times it")
+    assert 1.15 < high_20[0] / nominal_20[0] < 1.35
+    assert low_12[0] < crossover(12, 3, 27, 0.30, 1.0)[0]
+    for seeds in (pump.SEEDS, list(reversed(pump.SEEDS))):
+        low, high, margin = model.seed_bandwidth(fit, dict(reversed(list(settings.items()))), currents, seeds)
+        assert low == pytest.approx(low_12[0], rel=1e-9)
+        assert high == pytest.approx(high_20[0], rel=1e-9)
+        margins = [crossover(20, 0, 33, 0.35, scale)[1] for scale in (1.0, 1.3)]
+        margins += [crossover(12, 3, 27, 0.30, scale)[1] for scale in (1.0, 0.7)]
+        assert margin == pytest.approx(min(margins), rel=1e-9)
+
+
+def test_bandwidth_over_seeds_fails_without_a_seed():
+    print("-- seed 8 has no current at N = 12")
+    from benches import pump, rtl
+
+    fit = linear_fit()
+    settings = {(20, 0, 33): 0.35, (12, 3, 27): 0.30}
+    currents = {(seed, code, vtune): fit.pump_current(code, vtune)
+                for (_, _, code), vtune in settings.items() for seed in pump.SEEDS}
+    del currents[(8, 27, 0.30)]
+    with pytest.raises(rtl.BenchError, match="seed 8"):
+        model.seed_bandwidth(fit, settings, currents)
+
+    print("-- a seed whose pump gives no current fails the dynamics, never a zero")
+    from model import dynamics
+
+    currents[(8, 27, 0.30)] = (0.0, 0.0)
+    with pytest.raises(dynamics.DynamicsError):
+        model.seed_bandwidth(fit, settings, currents)
+
+
+def test_seed_figures_run_each_trim_once(monkeypatch):
+    print("-- two start phases at N = 20 share a trim, so two points are run; a failed run at N = 12 runs none")
+    from model import fit as fitting
+
+    calls = []
+
+    def currents(folder, corner, points):
+        calls.append(points)
+        return {(seed, code, vtune): (40e-6, 40e-6) for seed in range(1, 9) for code, vtune in points}
+
+    monkeypatch.setattr(fitting, "seed_pump_currents", currents)
+    fit = linear_fit()
+    runs = [result("a", "new", 12, 1.0, band=3, icp=27, vtune=0.30), result("b", "new", 20, 1.0, band=0, icp=33),
+            result("c", "new", 20, 1.1, band=0, icp=33), result("d", "new", 16, 1.0, band=1, icp=5)]
+    low, high, margin = model.seed_figures(fit, "tt", "unused", runs)
+    assert calls == [[(27, 0.30), (33, 0.35)]]
+    assert 0 < low < high and margin > 0
+    assert model.seed_figures(fit, "tt", "unused", runs + [result("e", "new", 12, None, outcome="fail")]) \
+        == (None, None, None)
+    assert len(calls) == 1
+
+
+def test_seed_currents_vary_the_netlist_and_read_the_trimmed_voltage(tmp_path, monkeypatch):
+    print("-- each seed's DC runs on its own varied netlist, starting at the locked vtune on a 0.1 mV step")
+    from benches import spice
+    from model import fit as fitting
+
+    def prepare(folder, cells, corner=None):
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "header.spice").write_text("* tt\n.option seed=11\n")
+        (folder / "cells.spice").write_text("Na a b b b nmos_lvt nfin=1 l=21n\n")
+        (folder / ".spiceinit").write_text("set num_threads=1\n")
+
+    calls = []
+
+    def sweep(folder, code, grid):
+        calls.append((folder.name, code, list(grid), (folder / "cells.spice").read_text().splitlines()[0]))
+        return numpy.array([code * 1.2e-6, 0.0]), numpy.array([code * 1.1e-6, 0.0])
+
+    monkeypatch.setattr(spice, "prepare", prepare)
+    monkeypatch.setattr(fitting, "sweep_pump", sweep)
+    found = fitting.seed_pump_currents(tmp_path, "tt", [(27, 0.301234), (33, 0.35)], seeds=(3, 5))
+    assert found[(5, 27, 0.301234)] == pytest.approx((27 * 1.2e-6, 27 * 1.1e-6))
+    assert sorted(found) == sorted((seed, code, vtune) for seed in (3, 5) for code, vtune in ((27, 0.301234), (33, 0.35)))
+    assert [(call[0], call[1]) for call in calls] == [("seed3", 27), ("seed3", 33), ("seed5", 27), ("seed5", 33)]
+    assert calls[0][2] == pytest.approx([0.3012, 0.3112])
+    assert [call[3] for call in calls] == [".option seed=3"] * 2 + [".option seed=5"] * 2

@@ -163,9 +163,10 @@ def test_mismatch_netlist_varies_every_finfet_and_keeps_comments():
         pump.with_mismatch("r1 a b 1k\n", seed=1)
 
 
-def test_bias_falls_back_to_a_sink_without_the_cell():
+def test_bias_cell_is_required():
     assert "crebs_bias" in pump.bias_lines(".subckt crebs_bias vdd vss en ib_pump ib_ring\n.ends\n")
-    assert pump.bias_lines("* nothing\n").startswith("ibias ib_pump 0 10u")
+    with pytest.raises(pump.BenchError):
+        pump.bias_lines("* nothing\n")
 
 
 def test_mismatch_folder_replaces_the_header_seed(tmp_path):
@@ -176,3 +177,35 @@ def test_mismatch_folder_replaces_the_header_seed(tmp_path):
     target = pump.mismatch_folder(tmp_path, 4)
     assert "seed" not in (target / "header.spice").read_text()
     assert (target / "cells.spice").read_text().startswith(".option seed=4\n")
+
+
+def test_headroom_is_each_end_against_mid_window():
+    low, high = pump.headroom_pct([43e-6, 40e-6, 36e-6])
+    assert low == pytest.approx(7.5, rel=1e-9)
+    assert high == pytest.approx(-10.0, rel=1e-9)
+    low, high = pump.headroom_pct([36e-6, 40e-6, 43e-6])
+    assert low == pytest.approx(-10.0, rel=1e-9)
+    assert high == pytest.approx(7.5, rel=1e-9)
+
+
+def test_headroom_rejects_bad_input():
+    with pytest.raises(pump.BenchError):
+        pump.headroom_pct([43e-6, 40e-6])
+    with pytest.raises(pump.BenchError):
+        pump.headroom_pct([43e-6, 0.0, 36e-6])
+    with pytest.raises(pump.BenchError):
+        pump.headroom_pct([43e-6, numpy.nan, 36e-6])
+    with pytest.raises(pump.BenchError):
+        pump.headroom_pct([-43e-6, -40e-6, -36e-6])
+
+
+def test_window_sweep_has_its_middle_at_half_the_supply():
+    params = pump.window_params(0.7)
+    low, high, step = (float(params[key]) for key in ("vlow", "vhigh", "vstep"))
+    assert low == pytest.approx(0.23002, abs=1e-6)
+    assert high == pytest.approx(0.46998, abs=1e-6)
+    assert low + step == pytest.approx(0.35, abs=1e-6)
+    assert low + 2 * step == pytest.approx(high, abs=1e-6)
+    assert float(pump.window_params(0.665)["vlow"]) == pytest.approx(0.3286 * 0.665, abs=1e-6)
+    with pytest.raises(pump.BenchError):
+        pump.window_params(0.7, window=(0.6714, 0.3286))

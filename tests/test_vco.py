@@ -131,3 +131,85 @@ def test_missing_or_garbled_input_fails(tmp_path):
     garbled.write_text("0 0.1 0\n1e-12 x 1e-12\n")
     with pytest.raises(spice.SpiceError):
         spice.read_wrdata(garbled, vco.WAVES)
+
+
+
+def seed_results(low=2.2e9, high=7.4e9):
+    return {seed: {state: (low, high) for state in vco.STATES} for seed in range(1, 9)}
+
+
+def test_cover_worst_picks_each_end_in_both_orders():
+    print("-- code 15 highest at seed 3 settled, code 0 lowest at seed 6 with the boost, listed both ways")
+    found = {seed: {"boost": (2.20e9 + 0.01e9 * seed, 7.40e9 - 0.02e9 * seed),
+                    "settled": (2.18e9 + 0.01e9 * seed, 7.38e9 - 0.02e9 * seed)} for seed in range(1, 9)}
+    found[3]["settled"] = (2.61e9, 7.35e9)
+    found[3]["boost"] = (2.55e9, 7.30e9)
+    found[6]["boost"] = (2.05e9, 5.84e9)
+    found[6]["settled"] = (2.04e9, 5.90e9)
+    for order in (found, {seed: dict(reversed(list(states.items()))) for seed, states in reversed(list(found.items()))}):
+        for seeds in (range(1, 9), range(8, 0, -1)):
+            figures, worst = vco.cover_worst(order, seeds)
+            assert figures["cover_low_mc_ghz"] == pytest.approx(2.61)
+            assert figures["cover_high_mc_ghz"] == pytest.approx(5.84)
+            assert worst == ((3, "settled"), (6, "boost"))
+
+
+def test_cover_worst_fails_without_every_seed_and_state():
+    print("-- seed 5 missing, seed 4 without its settled run, then a stopped ring")
+    found = seed_results()
+    del found[5]
+    with pytest.raises(measure.MeasureError, match=r"\[5\]"):
+        vco.cover_worst(found)
+    found = seed_results()
+    del found[4]["settled"]
+    with pytest.raises(measure.MeasureError, match=r"\[4\]"):
+        vco.cover_worst(found)
+    found = seed_results()
+    found[5]["settled"] = (2.2e9, 0.0)
+    with pytest.raises(measure.MeasureError, match="seed 5"):
+        vco.cover_worst(found)
+    found[5]["settled"] = (math.nan, 7.4e9)
+    with pytest.raises(measure.MeasureError, match="seed 5"):
+        vco.cover_worst(found)
+
+
+def test_cover_runs_each_end_in_its_seed_folder(tmp_path, monkeypatch):
+    print("-- two seeds: code 15 at 0.3286 vdd and code 0 at 0.6714 vdd, boost then settled, on varied netlists")
+    (tmp_path / "header.spice").write_text("* tt\n.option seed=11\n.param vdd=0.7\n")
+    (tmp_path / "cells.spice").write_text(".subckt c a b\nNa a b b b nmos_lvt nfin=1 l=21n\n.ends c\n")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    calls = []
+
+    def held(folder, corner, code, vtune, name, settled=False, window=vco.WINDOW):
+        cells = (folder / "cells.spice").read_text()
+        calls.append((folder.name, code, settled, vtune, window, cells.splitlines()[0], "delvtrand" in cells))
+        return (2.3e9 if code == 15 else 6.9e9) * (0.99 if settled else 1.0)
+
+    monkeypatch.setattr(vco, "held_frequency", held)
+    corner = spice.Corner("tt", "tt", VDD, 25.0)
+    found = vco.cover_over_seeds(tmp_path, corner, seeds=(2, 7))
+    assert found[7]["boost"] == (2.3e9, 6.9e9)
+    assert found[2]["settled"] == pytest.approx((0.99 * 2.3e9, 0.99 * 6.9e9))
+    assert [call[:3] for call in calls] == [(f"seed{seed}", code, settled) for seed in (2, 7)
+                                            for settled in (False, True) for code in (15, 0)]
+    assert [call[3] for call in calls] == pytest.approx([0.3286 * VDD, 0.6714 * VDD] * 4)
+    assert all(call[4] == vco.COVER_WINDOW for call in calls)
+    assert [call[5] for call in calls] == [".option seed=2"] * 4 + [".option seed=7"] * 4
+    assert all(call[6] for call in calls)
+    assert "seed" not in (tmp_path / "seed7" / "header.spice").read_text()
+
+
+def test_held_runs_pick_the_deck_and_window(monkeypatch):
+    print("-- a boost run stops at 8 ns on the bench deck, a settled run at 3 ns on its own deck")
+    calls = []
+
+    def run(folder, corner, code, params, name, deck, end, window):
+        calls.append((deck.name, params["tstop"], end, window, params["vt1"], params["vt6"]))
+        return [(3.1e9, 0.0, 0.5)]
+
+    monkeypatch.setattr(vco, "run_code", run)
+    corner = spice.Corner("tt", "tt", VDD, 25.0)
+    assert vco.held_frequency("unused", corner, 15, 0.23, "a") == 3.1e9
+    vco.held_frequency("unused", corner, 0, 0.47, "b", settled=True, window=2e-9)
+    assert calls == [("vco.sp", "8e-09", 8e-9, vco.WINDOW, "0.23", "0.23"),
+                     ("vco_settled.sp", "3e-09", 3e-9, 2e-9, "0.47", "0.47")]

@@ -87,13 +87,35 @@ The logic bench ran 36 cases. Four of them, the slow closing at ss and N = 12 (R
 1.6 mV above the lock window and 28 to 40 ns later than the plan's 1.35 µs. They are listed in
 `signoff/pending` and counted as listed misses, not failures. The stretch row for lock in the new
 mode (1.1 µs) is missed at every corner, because the sequence reaches closing after 254 reference
-cycles and the lock detector needs 35 more. The jitter estimate, the reference spur and the logic's
-flow are not built yet.
+cycles and the lock detector needs 35 more. The logic's flow is not built yet, and the study with
+doubled wire loads has no whole run yet (`doc/wire-loads.md`).
+
+The jitter figure is an estimate, not a simulation of noise in time. ngspice has no periodic noise
+analysis, so the estimate takes the ring's impulse sensitivity function from small charge kicks in one
+transient, the device noise of each stage from .noise at points of the cycle, and the noise of the ring's
+current path, the pump, the filter resistor and the reference (a clean crystal with a -150 dBc/Hz floor)
+from .noise at lock, and passes each through the loop's transfer function at the trimmed gain
+(`doc/notes/jitter-estimate.md`, `doc/plots/phase_noise.png`).
 
 The whole transistor loop on the schematic, run once at each corner outside CI (`make lock CORNER=...`),
 settled in 176, 164 and 168 ns at tt, ss and ff and agreed with the model within 2.6, 3.9 and 5.6%
 (`doc/notes/loop-whole-runs.md`). Its locked power at tt was 2.35 mW. Run A agreed with runs at a
 uniform 2 ps step cap within 0.08 ps at every corner (schematic, `doc/notes/loop-two-run.md`).
+
+The pump and bias cells were revised after that run (commit 2ebd96c), and the spur bench, the jitter
+estimate and the mismatch seeds of the vco and model benches were added. A CI run of commit bf52757 on a
+clean clone had not finished when these figures were taken, so they come from its finished benches and
+are not yet a whole sign-off:
+
+| Row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| Reference spur, worst of nominal and eight seeds (reference_spur) | ≤ -35 dBc | -74.6 | -74.7 | not finished | spur bench, schematic, ring gain from the model's fit |
+| Integrated random jitter, 10 kHz to 125 MHz (jitter), estimate | ≤ 5 ps | 1.38 | 1.70 | 1.13 | model, with schematic sensitivities and .noise |
+| Code 15 at 0.3286 vdd, worst of eight seeds (cover_low_seeds) | ≤ 3.0 GHz | 2.555 | 2.331 | 2.807 | vco bench, schematic |
+| Code 0 at 0.6714 vdd, worst of eight seeds (cover_high_seeds) | ≥ 5.0 GHz | 6.577 | 5.541 | 8.220 | vco bench, schematic |
+| Bandwidth after trim over the pump's seeds (bandwidth_seeds_low, bandwidth_seeds_high) | 5.6 to 10.4 MHz | 7.25 to 9.17 | 6.86 to 8.27 | 8.05 to 8.88 | model |
+| Bandwidth after trim, nominal (bandwidth_low, bandwidth_high) | 5.6 to 10.4 MHz | 7.64 to 8.75 | 7.16 to 7.98 | 8.41 to 8.48 | model |
+| Lock from reset, new mode (lock_new) | ≤ 1.5 µs | 1.210 | 1.246 | 1.234 | model |
 
 ## Quick start
 
@@ -115,11 +137,12 @@ make test
 
 | Target | What it runs |
 |---|---|
-| `make vco`, `make divider`, `make search`, `make pump`, `make ringnoise`, `make model`, `make loop` | one bench at one corner (`CORNER=ss` or `CORNER=ff` for the others) |
+| `make vco`, `make divider`, `make search`, `make pump`, `make spur`, `make ringnoise`, `make model`, `make loop` | one bench at one corner (`CORNER=ss` or `CORNER=ff` for the others) |
 | `make rtl` | the logic bench and the Icarus reset test |
 | `make lock` | the whole loop on transistors for 340 ns, about 58 CPU-minutes, with `doc/plots/lock_transient.png` |
 | `make lock-all` | the same at tt, ss and ff |
 | `make rtl-check` | Yosys reads the logic with read_slang and fails on any latch |
+| `make wire-loads` | the whole sign-off with every wire load doubled, and the table of `doc/wire-loads.md` |
 
 Each bench prints its progress and its figures and keeps its runs in `build/run/BENCH/CORNER/`.
 
