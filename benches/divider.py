@@ -7,7 +7,8 @@ from pathlib import Path
 
 import numpy
 
-from benches import measure, spice
+import spice
+from spice import measure
 
 CELLS = ["crebs_presc", "crebs_pcnt", "crebs_wflop"]
 DECK = spice.ROOT / "benches" / "decks" / "divider.sp"

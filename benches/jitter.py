@@ -6,7 +6,9 @@ from pathlib import Path
 
 import numpy
 
-from benches import measure, ringnoise, spice
+import spice
+from benches import ringnoise
+from spice import measure
 from model import dynamics, jitter
 
 CELLS = ["crebs_bias", "crebs_vco", "crebs_buf", "crebs_cp"]

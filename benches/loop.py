@@ -10,7 +10,8 @@ from pathlib import Path
 
 import numpy
 
-from benches import measure, spice
+import spice
+from spice import measure
 
 DECK = spice.ROOT / "benches" / "decks" / "loop.sp"
 FITTED_DECK = spice.ROOT / "benches" / "decks" / "loop_a.sp"

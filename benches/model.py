@@ -6,7 +6,8 @@ from pathlib import Path
 
 import numpy
 
-from benches import rtl, spice
+import spice
+from benches import rtl
 
 PLOT = spice.ROOT / "doc" / "plots" / "calibrated_lock.png"
 PHASES = (0.0, 0.25, 0.5, 0.75)
@@ -96,10 +97,10 @@ def trimmed_settings(results):
 def seed_bandwidth(fit, settings, currents, seeds=None):
     """Least and greatest crossover in MHz and least phase margin with each mismatch seed's pump current at
     each trim, and the fit's oscillator gain and filter; currents as {(seed, code, vtune): (up, down)}."""
-    from benches import pump
     from model import dynamics
+    from spice import mismatch
 
-    seeds = pump.SEEDS if seeds is None else seeds
+    seeds = mismatch.SEEDS if seeds is None else seeds
     crossings, margins = [], []
     for (n, band, code), vtune in sorted(settings.items()):
         gain = fit.ring_gain(band, vtune)
@@ -135,7 +136,7 @@ def step_settle_ns(fit, results):
     """Worst settling time (ns) of the model after a 0.25 ns phase step, over the trims at N of 12 and 20
     and the pump current at 0.7, 1 and 1.3 times the trimmed code's; None if a run it needs failed."""
     from benches import loop as loop_bench
-    from benches import measure
+    from spice import measure
     from model import fit as fitting
     from model import loop
 
@@ -161,7 +162,7 @@ def step_settle_ns(fit, results):
 def jitter_estimate(folder, corner, fit, results):
     """Worst random jitter estimate over the trims at N of 12 and 20; None if it or a run it needs failed."""
     from benches import jitter as jitter_bench
-    from benches import measure
+    from spice import measure
     from model import fit as fitting
     from model import jitter
 

@@ -5,7 +5,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from benches import spice
+import spice
 
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)\s+(.*)$", re.I | re.M)
 

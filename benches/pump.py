@@ -2,13 +2,13 @@
 
 import argparse
 import re
-import shutil
 import sys
 from pathlib import Path
 
 import numpy
 
-from benches import measure, spice
+import spice
+from spice import measure, mismatch
 
 CELLS = ["crebs_bias", "crebs_pfd", "crebs_cp", "crebs_lf"]
 DECKS = spice.ROOT / "benches" / "decks"
@@ -18,71 +18,13 @@ FLAG_QUIET = 300e-12
 COMPARISONS = 23
 TRIM_CODE = 33
 SWEEP_CODES = (1, 2, 4, 8, 16, 32, 33, 63)
-SEEDS = range(1, 9)
-SIGMA_VT = 0.015
 WINDOW = (0.3286, 0.6714)
 
 FLAG_WAVES = ["ref", "fb", "up", "dn", "lk", "vtune"]
-FINFET = re.compile(r"^\s*N\S*\s", re.I)
-SEED_OPTION = re.compile(r"^\s*\.options?\s+seed\s*=\s*\S+\s*$", re.I | re.M)
 
 
 class BenchError(RuntimeError):
     pass
-
-
-def pulses(time, wave, level):
-    """High pulses of a wave as (rise, fall) pairs; a pulse cut off by either end of the run is left out."""
-    rises = measure.crossings(time, wave, level, "rise")
-    falls = measure.crossings(time, wave, level, "fall")
-    pairs = []
-    for rise in rises:
-        later = falls[falls > rise]
-        if later.size:
-            pairs.append((rise, later[0]))
-    return pairs
-
-
-def comparisons(time, ref, fb, up, dn, lk, level):
-    """One row per completed comparison: its inputs' error, reset width and the flag read after it.
-
-    A comparison is an up pulse and a dn pulse that overlap. Its error is the divider edge less the
-    reference edge, each the last rising edge at the detector input before its own output rose.
-    The flag is read at the first rising reference edge after both outputs have fallen, and quiet is
-    the time from that edge to the nearest transition of the flag.
-    """
-    time = numpy.asarray(time, dtype=float)
-    ref_edges = measure.crossings(time, ref, level, "rise")
-    fb_edges = measure.crossings(time, fb, level, "rise")
-    lk_edges = numpy.concatenate([measure.crossings(time, lk, level, "rise"),
-                                  measure.crossings(time, lk, level, "fall")])
-    down = pulses(time, dn, level)
-    rows = []
-    for up_rise, up_fall in pulses(time, up, level):
-        partner = [pulse for pulse in down if pulse[0] < up_fall and up_rise < pulse[1]]
-        if len(partner) != 1:
-            continue
-        dn_rise, dn_fall = partner[0]
-        ref_before = ref_edges[ref_edges <= up_rise]
-        fb_before = fb_edges[fb_edges <= dn_rise]
-        if not ref_before.size or not fb_before.size:
-            raise BenchError(f"comparison at {up_rise * 1e9:.3f} ns has no input edge before it")
-        end = max(up_fall, dn_fall)
-        after = ref_edges[ref_edges > end]
-        if not after.size:
-            continue
-        read = after[0]
-        error = fb_before[-1] - ref_before[-1]
-        quiet = numpy.min(numpy.abs(lk_edges - read)) if lk_edges.size else numpy.inf
-        rows.append({
-            "reference": ref_before[-1],
-            "error": error,
-            "reset": min(up_fall - up_rise, dn_fall - dn_rise),
-            "read": read,
-            "flag": bool(numpy.interp(read, time, lk) > level),
-            "quiet": quiet,
-        })
-    return rows
 
 
 def flag_errors(rows, limit=FLAG_ERROR, quiet=FLAG_QUIET):
@@ -144,22 +86,6 @@ def spread_pct(values):
     return float(100.0 * values.std(ddof=1) / values.mean())
 
 
-def with_mismatch(netlist, seed, sigma=SIGMA_VT):
-    """The netlist with a random threshold shift on every FinFET instance, drawn from a fixed seed."""
-    shift = f" delvtrand={{agauss(0,{sigma:g},1)}}"
-    lines = []
-    count = 0
-    for line in netlist.splitlines():
-        if FINFET.match(line):
-            body, marker, comment = line.partition("$")
-            line = body.rstrip() + shift + (" $" + comment if marker else "")
-            count += 1
-        lines.append(line)
-    if count == 0:
-        raise BenchError("netlist holds no FinFET instance to vary")
-    return f".option seed={seed}\n" + "\n".join(lines) + "\n"
-
-
 def bias_lines(cells_text):
     """The bias cell's instance, which drives the pump's gate line ib_pump."""
     if not re.search(r"^\s*\.subckt\s+crebs_bias\s", cells_text, re.I | re.M):
@@ -182,19 +108,6 @@ def steady(folder, code, name, sweep=None):
     up = [figures[f"dc.iup_{point}"] for point in ("low", "mid", "high")]
     down = [figures[f"dc.idn_{point}"] for point in ("low", "mid", "high")]
     return numpy.array(up), numpy.array(down)
-
-
-def mismatch_folder(folder, seed):
-    target = folder / f"seed{seed}"
-    target.mkdir(parents=True, exist_ok=True)
-    for name in (".spiceinit", "bias.spice"):
-        shutil.copyfile(folder / name, target / name)
-
-    # drop the header's own seed, since ngspice keeps the first one it reads
-    header = SEED_OPTION.sub("", (folder / "header.spice").read_text())
-    (target / "header.spice").write_text(header)
-    (target / "cells.spice").write_text(with_mismatch((folder / "cells.spice").read_text(), seed))
-    return target
 
 
 def main(argv=None):
@@ -241,7 +154,7 @@ def main(argv=None):
         spice.progress("phase flag transient, 96 ns")
         spice.run(DECKS / "pump_flag.sp", folder, name="flag", expect=("flag.t_end",))
         waves = spice.read_wrdata(folder / "flag.txt", FLAG_WAVES)
-        rows = comparisons(waves["time"], waves["ref"], waves["fb"], waves["up"], waves["dn"],
+        rows = measure.comparisons(waves["time"], waves["ref"], waves["fb"], waves["up"], waves["dn"],
                            waves["lk"], corner.vdd / 2)
         if len(rows) != COMPARISONS:
             raise BenchError(f"{len(rows)} comparisons completed, {COMPARISONS} programmed")
@@ -255,8 +168,8 @@ def main(argv=None):
         spread = None
         if not args.no_mismatch:
             currents, worst = [], 0.0
-            for seed in SEEDS:
-                seed_up, seed_down = steady(mismatch_folder(folder, seed), TRIM_CODE, "dc_trim")
+            for seed in mismatch.SEEDS:
+                seed_up, seed_down = steady(mismatch.mismatch_folder(folder, seed), TRIM_CODE, "dc_trim")
                 currents.append((seed_up[1] + seed_down[1]) / 2)
                 worst = max(worst, mismatch_pct(seed_up, seed_down))
                 spice.progress(f"seed {seed}: icp {currents[-1] * 1e6:.2f} uA, up/down "

@@ -6,7 +6,8 @@ from pathlib import Path
 
 import numpy
 
-from benches import measure, spice
+import spice
+from spice import measure
 
 CELLS = ["crebs_bias", "crebs_vco"]
 OP_DECK = spice.ROOT / "benches" / "decks" / "ringnoise_op.sp"

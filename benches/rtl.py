@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 from xml.etree import ElementTree
 
-from benches import spice
+import spice
 
 RTL = spice.ROOT / "rtl"
 HARNESS = spice.ROOT / "tests" / "rtl"

@@ -7,7 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from benches import spice
+import spice
 
 RTL = spice.ROOT / "rtl"
 FILE_LIST = "crebs_ctrl.f"

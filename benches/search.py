@@ -8,7 +8,8 @@ from pathlib import Path
 
 import numpy
 
-from benches import measure, spice
+import spice
+from spice import measure
 
 CELLS = ["crebs_bias", "crebs_vco", "crebs_presc", "crebs_pcnt", "crebs_wflop", "crebs_hold"]
 DECK = spice.ROOT / "benches" / "decks" / "search.sp"

@@ -8,8 +8,10 @@ from pathlib import Path
 
 import numpy
 
-from benches import loop, measure, pump, spice
+import spice
+from benches import loop, pump
 from model import dynamics, fit
+from spice import measure, mismatch
 
 CELLS = ["crebs_bias", "crebs_vco", "crebs_buf", "crebs_pfd", "crebs_cp", "crebs_lf"]
 DECKS = spice.ROOT / "benches" / "decks"
@@ -17,7 +19,7 @@ TRIM_SOURCES = (spice.ROOT / "rtl" / "crebs_trim.sv", spice.ROOT / "rtl" / "creb
 TRIM_PARAMETER = re.compile(r"parameter\s+int\s+K_TRIM\s*=\s*(\d+)")
 
 RATIOS = (12, 20)
-SEEDS = pump.SEEDS
+SEEDS = mismatch.SEEDS
 PERIOD = dynamics.REFERENCE_PERIOD
 FIRST_EDGE = 1e-9
 EDGE = 25e-12
@@ -499,7 +501,7 @@ def main(argv=None):
         samples = [None] if args.no_mismatch else [None] + list(SEEDS)
         nominal_spurs, seed_spurs, nulls = [], [], {}
         for seed in samples:
-            where = folder if seed is None else pump.mismatch_folder(folder, seed)
+            where = folder if seed is None else mismatch.mismatch_folder(folder, seed)
             label = "nominal" if seed is None else f"seed {seed}"
             for trim in trims:
                 start = spice.cpu_seconds()

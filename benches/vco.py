@@ -7,7 +7,9 @@ from pathlib import Path
 
 import numpy
 
-from benches import measure, pump, spice
+import spice
+from benches import pump
+from spice import measure, mismatch
 
 CELLS = ["crebs_bias", "crebs_vco", "crebs_buf"]
 DECK = spice.ROOT / "benches" / "decks" / "vco.sp"
@@ -150,7 +152,7 @@ def ring_frequency(folder, corner, code, vtune):
     return held_frequency(folder, corner, code, vtune, "vco_point")
 
 
-def cover_over_seeds(folder, corner, seeds=pump.SEEDS):
+def cover_over_seeds(folder, corner, seeds=mismatch.SEEDS):
     """Code 15 at the bottom and code 0 at the top of the lock window under each mismatch seed, with the
     boost holding ib_ring and with the bias settled, as {seed: {state: (low Hz, high Hz)}}, in seed
     folders made from the prepared folder."""
@@ -160,7 +162,7 @@ def cover_over_seeds(folder, corner, seeds=pump.SEEDS):
     (folder / "bias.spice").write_text("* not read by the oscillator decks\n")
     found = {}
     for seed in seeds:
-        target = pump.mismatch_folder(folder, seed)
+        target = mismatch.mismatch_folder(folder, seed)
         found[seed] = {}
         for state in STATES:
             found[seed][state] = tuple(
@@ -173,7 +175,7 @@ def cover_over_seeds(folder, corner, seeds=pump.SEEDS):
     return found
 
 
-def cover_worst(found, seeds=pump.SEEDS):
+def cover_worst(found, seeds=mismatch.SEEDS):
     """Highest code 15 and lowest code 0 frequency over the seeds and both states of the bias, in GHz, and
     the (seed, state) that gave each."""
     missing = [seed for seed in seeds if seed not in found or any(state not in found[seed] for state in STATES)]
@@ -252,7 +254,7 @@ def main(argv=None):
 
         # repeat the ends of the band plan over the mismatch seeds
         start = spice.cpu_seconds()
-        spice.progress(f"band plan ends over {len(pump.SEEDS)} seeds, {1e3 * pump.SIGMA_VT:g} mV on every FinFET")
+        spice.progress(f"band plan ends over {len(mismatch.SEEDS)} seeds, {1e3 * mismatch.SIGMA_VT:g} mV on every FinFET")
         cover_folder = folder / "cover"
         spice.prepare(cover_folder, CELLS, corner)
         cover, worst = cover_worst(cover_over_seeds(cover_folder, corner))

@@ -15,7 +15,8 @@ from pathlib import Path
 import numpy
 from scipy.interpolate import PchipInterpolator
 
-from benches import measure, spice
+import spice
+from spice import measure, mismatch
 
 DECKS = Path(__file__).resolve().parent / "decks"
 PARTS = ("ring", "pump", "pfd", "divider", "hold")
@@ -641,9 +642,7 @@ def fit_pump(folder, corner):
 def seed_pump_currents(folder, corner, points, seeds=None):
     """Up and down currents (A) of each (code, vtune) point under each mismatch seed of the pump bench,
     as {(seed, code, vtune): (up, down)}, from the fit's own deck with 15 mV on every FinFET of the cells."""
-    from benches import pump
-
-    seeds = pump.SEEDS if seeds is None else seeds
+    seeds = mismatch.SEEDS if seeds is None else seeds
     folder = Path(folder)
     spice.prepare(folder, CELLS["pump"], corner)
 
@@ -651,7 +650,7 @@ def seed_pump_currents(folder, corner, points, seeds=None):
     (folder / "bias.spice").write_text("* not read by the pump fit deck\n")
     currents = {}
     for seed in seeds:
-        target = pump.mismatch_folder(folder, seed)
+        target = mismatch.mismatch_folder(folder, seed)
         for code, vtune in points:
             # Start the sweep on a 0.1 mV step, so that the deck's voltages match the ones read back.
             start = round(float(vtune), 4)
@@ -704,15 +703,13 @@ def pfd_timing(rows):
 
 def fit_pfd(folder, corner):
     """Reset width, skew and flag thresholds of the detector from one transient of programmed errors."""
-    from benches import pump
-
     errors = pfd_errors()
     (Path(folder) / "pfd_edges.spice").write_text(pfd_edges(errors))
     stop = PFD_FIRST_REF + len(errors) * 4e-9 + 2e-9
     run_stepped(DECKS / "pfd.sp", folder, {"tstop": f"{stop:g}"}, "pfd", Caps("tmax", PFD_STEP_CAPS),
                 ("pfd.t_end",))
     waves = spice.read_wrdata(Path(folder) / "pfd.txt", ["ref", "fb", "up", "dn", "lk"])
-    rows = pump.comparisons(waves["time"], waves["ref"], waves["fb"], waves["up"], waves["dn"], waves["lk"],
+    rows = measure.comparisons(waves["time"], waves["ref"], waves["fb"], waves["up"], waves["dn"], waves["lk"],
                             corner.vdd / 2)
     if len(rows) != len(errors):
         raise FitError(f"{len(rows)} comparisons completed, {len(errors)} programmed")

@@ -3,7 +3,9 @@
 import numpy
 import pytest
 
-from benches import divider, measure, spice
+import spice
+from benches import divider
+from spice import measure
 
 VDD = 0.7
 LEVEL = VDD / 2

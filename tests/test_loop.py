@@ -6,7 +6,8 @@ import numpy
 import pytest
 from scipy.linalg import expm
 
-from benches import loop, measure
+from benches import loop
+from spice import measure
 
 VDD = 0.7
 EDGE = 20e-12

@@ -3,7 +3,7 @@
 import numpy
 import pytest
 
-from benches import measure
+from spice import measure
 
 
 def square(frequency, duty=0.5, stop=10e-9, step=1e-12, delay=0.0):

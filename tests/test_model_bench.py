@@ -125,14 +125,14 @@ def test_step_settle_of_the_model():
 
 def test_bandwidth_over_seeds_on_a_known_fit():
     print("-- ideal loop: every seed at the fitted current but seed 4 at 1.3 times it at N = 20, seed 6 at 0.7 at N = 12")
-    from benches import pump
+    from spice import mismatch
     from model import dynamics
 
     fit = linear_fit()
     settings = {(20, 0, 33): 0.35, (12, 3, 27): 0.30}
     currents = {}
     for (n, band, code), vtune in settings.items():
-        for seed in pump.SEEDS:
+        for seed in mismatch.SEEDS:
             currents[(seed, code, vtune)] = fit.pump_current(code, vtune)
     currents[(4, 33, 0.35)] = tuple(1.3 * value for value in fit.pump_current(33, 0.35))
     currents[(6, 27, 0.30)] = tuple(0.7 * value for value in fit.pump_current(27, 0.30))
@@ -148,7 +148,7 @@ def test_bandwidth_over_seeds_on_a_known_fit():
     print(f"-- N = 20: {nominal_20[0]:.2f} MHz at the fitted current, {high_20[0]:.2f} MHz at 1.3 times it")
     assert 1.15 < high_20[0] / nominal_20[0] < 1.35
     assert low_12[0] < crossover(12, 3, 27, 0.30, 1.0)[0]
-    for seeds in (pump.SEEDS, list(reversed(pump.SEEDS))):
+    for seeds in (mismatch.SEEDS, list(reversed(mismatch.SEEDS))):
         low, high, margin = model.seed_bandwidth(fit, dict(reversed(list(settings.items()))), currents, seeds)
         assert low == pytest.approx(low_12[0], rel=1e-9)
         assert high == pytest.approx(high_20[0], rel=1e-9)
@@ -159,12 +159,13 @@ def test_bandwidth_over_seeds_on_a_known_fit():
 
 def test_bandwidth_over_seeds_fails_without_a_seed():
     print("-- seed 8 has no current at N = 12")
-    from benches import pump, rtl
+    from benches import rtl
+    from spice import mismatch
 
     fit = linear_fit()
     settings = {(20, 0, 33): 0.35, (12, 3, 27): 0.30}
     currents = {(seed, code, vtune): fit.pump_current(code, vtune)
-                for (_, _, code), vtune in settings.items() for seed in pump.SEEDS}
+                for (_, _, code), vtune in settings.items() for seed in mismatch.SEEDS}
     del currents[(8, 27, 0.30)]
     with pytest.raises(rtl.BenchError, match="seed 8"):
         model.seed_bandwidth(fit, settings, currents)
@@ -201,7 +202,7 @@ def test_seed_figures_run_each_trim_once(monkeypatch):
 
 def test_seed_currents_vary_the_netlist_and_read_the_trimmed_voltage(tmp_path, monkeypatch):
     print("-- each seed's DC runs on its own varied netlist, starting at the locked vtune on a 0.1 mV step")
-    from benches import spice
+    import spice
     from model import fit as fitting
 
     def prepare(folder, cells, corner=None):

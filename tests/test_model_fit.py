@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy
 import pytest
 
-from benches import measure, spice
+import spice
+from spice import measure
 from model import fit as fitting
 from model.fit import FitError
 

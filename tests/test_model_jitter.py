@@ -6,7 +6,7 @@ import numpy
 import pytest
 
 from benches import jitter as jitter_bench
-from benches import measure
+from spice import measure
 from model import jitter
 
 PERIOD = 200e-12

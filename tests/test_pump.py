@@ -3,7 +3,9 @@
 import numpy
 import pytest
 
-from benches import measure, pump
+import spice
+from benches import pump
+from spice import measure, mismatch
 
 VDD = 0.7
 STEP = 1e-12
@@ -44,7 +46,7 @@ def detector(errors, reset=60e-12, delay=20e-12, flag_late=2e-9, broken_flag=Non
 
 
 def rows_of(waves):
-    return pump.comparisons(*waves, VDD / 2)
+    return measure.comparisons(*waves, VDD / 2)
 
 
 def test_comparisons_measure_error_sign_and_reset():
@@ -103,14 +105,14 @@ def test_no_comparison_fails():
     time = numpy.arange(0, 10e-9, STEP)
     flat = numpy.zeros_like(time)
     with pytest.raises(pump.BenchError):
-        pump.flag_errors(pump.comparisons(time, flat, flat, flat, flat, flat, VDD / 2))
+        pump.flag_errors(measure.comparisons(time, flat, flat, flat, flat, flat, VDD / 2))
 
 
 def test_garbled_wave_fails():
     time, ref, fb, up, dn, lk = detector([100e-12])
     up[5] = numpy.nan
     with pytest.raises(measure.MeasureError):
-        pump.comparisons(time, ref, fb, up, dn, lk, VDD / 2)
+        measure.comparisons(time, ref, fb, up, dn, lk, VDD / 2)
 
 
 def test_mismatch_takes_the_worst_point_in_either_order():
@@ -153,14 +155,14 @@ def test_spread():
 
 def test_mismatch_netlist_varies_every_finfet_and_keeps_comments():
     netlist = "* cell\n.subckt a d g s\nN1 d g s s nmos_lvt nfin=1 l=21n $ reason\nr1 d s 1k\nNp2 d g s s pmos_lvt nfin=2\n.ends a\n"
-    varied = pump.with_mismatch(netlist, seed=3)
+    varied = mismatch.with_mismatch(netlist, seed=3)
     lines = varied.splitlines()
     assert lines[0] == ".option seed=3"
     assert "N1 d g s s nmos_lvt nfin=1 l=21n delvtrand={agauss(0,0.015,1)} $ reason" in lines
     assert "Np2 d g s s pmos_lvt nfin=2 delvtrand={agauss(0,0.015,1)}" in lines
     assert "r1 d s 1k" in lines
-    with pytest.raises(pump.BenchError):
-        pump.with_mismatch("r1 a b 1k\n", seed=1)
+    with pytest.raises(spice.SpiceError):
+        mismatch.with_mismatch("r1 a b 1k\n", seed=1)
 
 
 def test_bias_cell_is_required():
@@ -174,7 +176,7 @@ def test_mismatch_folder_replaces_the_header_seed(tmp_path):
     (tmp_path / "cells.spice").write_text("N1 d g s s nmos_lvt nfin=1\n")
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     (tmp_path / "bias.spice").write_text("ibias ib_pump 0 10u\n")
-    target = pump.mismatch_folder(tmp_path, 4)
+    target = mismatch.mismatch_folder(tmp_path, 4)
     assert "seed" not in (target / "header.spice").read_text()
     assert (target / "cells.spice").read_text().startswith(".option seed=4\n")
 

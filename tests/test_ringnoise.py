@@ -3,7 +3,8 @@
 import numpy
 import pytest
 
-from benches import measure, ringnoise
+from benches import ringnoise
+from spice import measure
 
 FREQUENCY = numpy.logspace(5, 9, 81)
 CURRENT = 2e-3

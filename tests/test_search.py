@@ -5,7 +5,9 @@ import math
 import numpy
 import pytest
 
-from benches import measure, search, spice
+import spice
+from benches import search
+from spice import measure
 
 VDD = 0.70
 LEVEL = VDD / 2

@@ -2,7 +2,7 @@
 
 import pytest
 
-from benches import spice
+import spice
 
 
 def test_figures_are_parsed():

@@ -5,7 +5,9 @@ import math
 import numpy
 import pytest
 
-from benches import measure, spice, vco
+import spice
+from benches import vco
+from spice import measure
 
 VDD = 0.70
 

@@ -9,7 +9,8 @@ import cocotb
 from cocotb.triggers import ReadOnly, Timer
 from cocotb.utils import get_sim_time
 
-from benches import rtl, spice
+import spice
+from benches import rtl
 from model import fit as fitting
 from model import loop
 

@@ -1,4 +1,4 @@
-"""ngspice runs for the CREBS benches."""
+"""ngspice runs for the CREBS benches and block fits."""
 
 import os
 import re

@@ -187,3 +187,57 @@ def charge_failures(errors, charges, up, down, threshold, tolerance):
             failures.append((index, f"error {error * 1e12:.1f} ps, charge {charge * 1e15:.2f} fC against "
                                     f"{expected * 1e15:.2f} fC expected"))
     return failures
+
+
+def pulses(time, wave, level):
+    """High pulses of a wave as (rise, fall) pairs; a pulse cut off by either end of the run is left out."""
+    rises = crossings(time, wave, level, "rise")
+    falls = crossings(time, wave, level, "fall")
+    pairs = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size:
+            pairs.append((rise, later[0]))
+    return pairs
+
+
+def comparisons(time, ref, fb, up, dn, lk, level):
+    """One row per completed comparison: its inputs' error, reset width and the flag read after it.
+
+    A comparison is an up pulse and a dn pulse that overlap. Its error is the divider edge less the
+    reference edge, each the last rising edge at the detector input before its own output rose.
+    The flag is read at the first rising reference edge after both outputs have fallen, and quiet is
+    the time from that edge to the nearest transition of the flag.
+    """
+    time = numpy.asarray(time, dtype=float)
+    ref_edges = crossings(time, ref, level, "rise")
+    fb_edges = crossings(time, fb, level, "rise")
+    lk_edges = numpy.concatenate([crossings(time, lk, level, "rise"),
+                                  crossings(time, lk, level, "fall")])
+    down = pulses(time, dn, level)
+    rows = []
+    for up_rise, up_fall in pulses(time, up, level):
+        partner = [pulse for pulse in down if pulse[0] < up_fall and up_rise < pulse[1]]
+        if len(partner) != 1:
+            continue
+        dn_rise, dn_fall = partner[0]
+        ref_before = ref_edges[ref_edges <= up_rise]
+        fb_before = fb_edges[fb_edges <= dn_rise]
+        if not ref_before.size or not fb_before.size:
+            raise MeasureError(f"comparison at {up_rise * 1e9:.3f} ns has no input edge before it")
+        end = max(up_fall, dn_fall)
+        after = ref_edges[ref_edges > end]
+        if not after.size:
+            continue
+        read = after[0]
+        error = fb_before[-1] - ref_before[-1]
+        quiet = numpy.min(numpy.abs(lk_edges - read)) if lk_edges.size else numpy.inf
+        rows.append({
+            "reference": ref_before[-1],
+            "error": error,
+            "reset": min(up_fall - up_rise, dn_fall - dn_rise),
+            "read": read,
+            "flag": bool(numpy.interp(read, time, lk) > level),
+            "quiet": quiet,
+        })
+    return rows

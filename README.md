@@ -170,6 +170,7 @@ the whole transistor loop takes about 58 CPU-minutes a corner. Per-bench CPU tim
 | `rtl/` | control logic, one module a file under `crebs_ctrl`, and its Yosys check |
 | `model/` | the edge-by-edge loop model, its block fits and decks, loop dynamics and comparisons |
 | `benches/` | bench drivers, ngspice decks in `decks/`, behavioural stand-ins in `behavioural/` |
+| `spice/` | the ngspice runner, the mismatch seeds and the waveform measurements that the benches and the model's fits share |
 | `tests/` | pytest tests, the cocotb logic bench in `rtl/`, the reset test in `reset/`, planted faults in `faults/`, committed block fits in `cases/` |
 | `signoff/` | configuration, locked limits, pending list |
 | `doc/` | design review, design notes in `notes/`, plots |

@@ -2,7 +2,7 @@
 
 ## What failed
 
-The divider bench's first divide-mode run at ff stopped before the transient with `Transient op failed, timestep too small`, after a singular matrix on the devices of the counter's zero detect (benches/decks/divider.sp at ff, schematic). At tt the operating point converged only after gmin stepping had failed, and benches/spice.py rejects the run on that warning.
+The divider bench's first divide-mode run at ff stopped before the transient with `Transient op failed, timestep too small`, after a singular matrix on the devices of the counter's zero detect (benches/decks/divider.sp at ff, schematic). At tt the operating point converged only after gmin stepping had failed, and the ngspice runner (spice/) rejects the run on that warning.
 
 ## Cause
 

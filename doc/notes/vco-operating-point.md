@@ -2,7 +2,7 @@
 
 ## What failed
 
-A deck that starts with a DC operating point on crebs_vco prints several `Warning: singular matrix` lines for the internal nodes of the large gate-capacitance devices, before dynamic gmin stepping finds the solution. benches/spice.py treats any such line as a failure, so the run is rejected although the operating point is right.
+A deck that starts with a DC operating point on crebs_vco prints several `Warning: singular matrix` lines for the internal nodes of the large gate-capacitance devices, before dynamic gmin stepping finds the solution. The ngspice runner (spice/) treats any such line as a failure, so the run is rejected although the operating point is right.
 
 ## Cause
 
