@@ -16,7 +16,7 @@ DECKS = spice.ROOT / "benches" / "decks"
 RING_DECK = DECKS / "jitter_ring.sp"
 STAGE_DECK = DECKS / "jitter_stage.sp"
 PUMP_DECK = DECKS / "jitter_pump.sp"
-RING_WAVES = ["ck", "n1", "n2", "n3", "vp", "ib", "iring"]
+RING_WAVES = ["ck", "n1", "n2", "n3", "vp", "ib", "iring", "ibuffer", "ibias"]
 
 # Ring transient: settle, a quiet stretch for the period and the bias points, then the kicks
 POINTS_PER_CYCLE = 200
@@ -59,6 +59,19 @@ class RingRun:
     vp: float
     ib: float
     supply_a: float
+    buffer_a: float = 0.0
+    bias_a: float = 0.0
+    vdd: float = 0.0
+
+    @property
+    def ring_power_w(self):
+        """The ring cell's own power, without its output buffer and bias cell."""
+        return self.vdd * (self.supply_a - self.buffer_a)
+
+    @property
+    def supply_power_w(self):
+        """Power of the ring, its output buffer and its bias cell together."""
+        return self.vdd * (self.supply_a + self.bias_a)
 
 
 def kick_source(times, charges, edge=KICK_EDGE):
@@ -138,17 +151,22 @@ def ring_kicks(folder, corner, band, vtune, n):
     quiet = (waves["time"] >= settled) & (waves["time"] <= start + period)
     span = waves["time"][quiet][-1] - waves["time"][quiet][0]
     mean = {name: float(numpy.trapezoid(waves[name][quiet], waves["time"][quiet]) / span) for name in ("vp", "ib")}
-    supply = -float(numpy.trapezoid(waves["iring"][quiet], waves["time"][quiet]) / span)
+    supply, buffer, bias = (float(numpy.trapezoid(waves[name][quiet], waves["time"][quiet]) / span) * sign
+                            for name, sign in (("iring", -1), ("ibuffer", 1), ("ibias", -1)))
+    if not 0 <= buffer < supply or bias < 0:
+        raise measure.MeasureError(f"ring supply {supply * 1e3:.4g} mA, buffer {buffer * 1e3:.4g} mA and bias "
+                                   f"{bias * 1e3:.4g} mA make no running ring")
     run = RingRun(period=period, kick_phases=phases[:-1], sensitivity=sensitivity[:-1], check_phase=phases[-1],
                   check_sensitivity=sensitivity[-1], bias_phases=bias_phases, bias=points, vp=mean["vp"],
-                  ib=mean["ib"], supply_a=supply)
+                  ib=mean["ib"], supply_a=supply, buffer_a=buffer, bias_a=bias, vdd=corner.vdd)
 
     # check that the doubled kick reads the same sensitivity
     error = linearity_error(run)
     if error > LINEARITY:
         raise jitter.JitterError(f"the doubled kick's sensitivity is {error * 100:.1f}% of the largest away from "
                                  f"the single kicks', more than {LINEARITY * 100:g}%: the kicks are not small")
-    spice.progress(f"N {n}: ring at {frequency / 1e9:.4f} GHz, vp {run.vp:.4f} V, {supply * 1e3:.3f} mA, "
+    spice.progress(f"N {n}: ring at {frequency / 1e9:.4f} GHz, vp {run.vp:.4f} V, {supply * 1e3:.3f} mA "
+                   f"(buffer {buffer * 1e3:.3f} mA, bias cell {bias * 1e3:.3f} mA besides), "
                    f"sensitivity {numpy.min(sensitivity) / 1e12:.2f} to {numpy.max(sensitivity) / 1e12:.2f} rad/pC, "
                    f"doubled kick within {error * 100:.1f}%")
     return run
@@ -291,6 +309,9 @@ class RingSources:
     white: numpy.ndarray
     flicker: numpy.ndarray
     bias: numpy.ndarray
+    ring_hz: float = None
+    ring_power_w: float = None
+    supply_power_w: float = None
 
 
 def ring_sources(folder, corner, n, band, vtune):
@@ -305,7 +326,8 @@ def ring_sources(folder, corner, n, band, vtune):
                                                         on_grid(frequency, white, grid),
                                                         on_grid(frequency, flicker, grid))
     bias = jitter.current_phase_noise(grid, on_grid(current_frequency, fractional, grid), n * dynamics.REFERENCE_HZ)
-    return RingSources(n, band, vtune, ring_white, ring_flicker, bias)
+    return RingSources(n, band, vtune, ring_white, ring_flicker, bias, 1 / run.period, run.ring_power_w,
+                       run.supply_power_w)
 
 
 def estimate(folder, corner, fit, ring, code, vtune):
@@ -322,6 +344,7 @@ def estimate(folder, corner, fit, ring, code, vtune):
             "c1": fit.c1_f, "c2": fit.c2_f}
     setting = {"n": ring.n, "band": ring.band, "code": code, "vtune": vtune}
     result = jitter.estimate(grid, setting, loop, ring.white, ring.flicker, ring.bias, pump, fit.temp)
+    result.ring_hz, result.ring_power_w, result.supply_power_w = ring.ring_hz, ring.ring_power_w, ring.supply_power_w
     parts = ", ".join(f"{name} {result.jitter_s[name] * 1e12:.3f}" for name in jitter.SOURCES)
     spice.progress(f"N {ring.n}, code {code}: {result.total_s * 1e12:.3f} ps rms ({parts} ps), "
                    f"Icp {loop['icp_a'] * 1e6:.2f} uA, Kvco {loop['kvco_hz_per_v'] / 1e9:.3f} GHz/V, "
@@ -353,10 +376,36 @@ FIGURE_NAMES = {"ring": "jitter_ring_ps", "flicker": "jitter_flicker_ps", "bias"
                 "pump": "jitter_pump_ps", "filter": "jitter_filter_ps", "reference": "jitter_ref_ps"}
 
 
-def figures(worst):
-    """The model bench's jitter figures from the worst estimate."""
+FOM_N = 20
+
+
+def merit(result, temp_c):
+    """The free-running ring's L at 1 MHz and its FoM, the thermal bound, and the jitter FoM at one trim."""
+    ring_dbc = jitter.ssb_dbc(result.freq, result.ring_ssb)
+    return {"ring_pn_1mhz_dbc": ring_dbc,
+            "ring_fom_db": jitter.oscillator_fom_db(ring_dbc, result.ring_hz, result.ring_power_w),
+            "ring_fom_bound_db": jitter.ring_fom_bound_db(temp_c),
+            "jitter_fom_db": jitter.jitter_fom_db(result.total_s, result.supply_power_w)}
+
+
+def figures(estimates, temp_c):
+    """The model bench's jitter figures: the worst estimate's parts, and the figures of merit at N = 20."""
+    worst = jitter.worst(estimates)
     found = {"jitter_ps": worst.total_s * 1e12, "jitter_n": worst.n}
     found.update({FIGURE_NAMES[name]: worst.jitter_s[name] * 1e12 for name in jitter.SOURCES})
+
+    # report every trim, then take the worst at 5 GHz
+    for result in estimates:
+        values = merit(result, temp_c)
+        spice.progress(f"N {result.n}, code {result.code}: ring at {result.ring_hz / 1e9:.4f} GHz and "
+                       f"{result.ring_power_w * 1e3:.3f} mW, L(1 MHz) {values['ring_pn_1mhz_dbc']:.2f} dBc/Hz free-running, "
+                       f"FoM {values['ring_fom_db']:.2f} dB against {values['ring_fom_bound_db']:.2f} dB; "
+                       f"{result.total_s * 1e12:.3f} ps on {result.supply_power_w * 1e3:.3f} mW of ring, buffer and "
+                       f"bias, jitter FoM {values['jitter_fom_db']:.2f} dB")
+    chosen = [result for result in estimates if result.n == FOM_N]
+    if not chosen:
+        raise jitter.JitterError(f"no estimate at N = {FOM_N} for the figures of merit")
+    found.update(merit(max(chosen, key=lambda result: result.total_s), temp_c))
     return found
 
 

@@ -160,7 +160,7 @@ def step_settle_ns(fit, results):
 
 
 def jitter_estimate(folder, corner, fit, results):
-    """Worst random jitter estimate over the trims at N of 12 and 20; None if it or a run it needs failed."""
+    """Random jitter estimates of the trims at N of 12 and 20; None if one or a run it needs failed."""
     from benches import jitter as jitter_bench
     from spice import measure
     from model import fit as fitting
@@ -170,7 +170,9 @@ def jitter_estimate(folder, corner, fit, results):
     if settings is None:
         return None
     try:
-        return jitter.worst(jitter_bench.estimates(folder, corner, fit, settings))
+        found = jitter_bench.estimates(folder, corner, fit, settings)
+        jitter.worst(found)
+        return found
     except (spice.SpiceError, measure.MeasureError, jitter.JitterError, fitting.FitError) as error:
         spice.progress(f"jitter estimate FAILED: {error}")
         return None
@@ -257,7 +259,7 @@ def main(argv=None):
         step_settle = step_settle_ns(fit, results)
         spice.progress(f"phase steps took {rtl.cpu_seconds() - step_cpu:.1f} CPU-s")
         jitter_cpu = rtl.cpu_seconds()
-        jitter_worst = jitter_estimate(folder / "jitter", corner, fit, results)
+        jitter_found = jitter_estimate(folder / "jitter", corner, fit, results)
         spice.progress(f"jitter estimate took {rtl.cpu_seconds() - jitter_cpu:.1f} CPU-s")
     except (rtl.BenchError, spice.SpiceError, fitting.FitError, dynamics.DynamicsError) as error:
         spice.progress(f"FAILED: {error}")
@@ -273,24 +275,30 @@ def main(argv=None):
             spice.progress(f"{name} is missing: a run it needs failed")
         else:
             spice.figure(name, value)
-    if jitter_worst is None:
+    if jitter_found is None:
         spice.progress("jitter_ps is missing: the estimate or a run it needs failed")
     else:
         from benches import jitter as jitter_bench
+        from model import jitter
 
-        for name, value in jitter_bench.figures(jitter_worst).items():
+        try:
+            jitter_figures = jitter_bench.figures(jitter_found, fit.temp)
+        except jitter.JitterError as error:
+            spice.progress(f"jitter figures FAILED: {error}")
+            jitter_found, jitter_figures = None, {}
+        for name, value in jitter_figures.items():
             spice.figure(name, value)
     spice.figure("cpu_s", rtl.cpu_seconds() - start_cpu)
     if args.plot:
         plot(next(result for result in results if result["name"] == PLOT_RUN))
-    if args.noise_plot and jitter_worst is not None:
-        jitter_bench.plot(jitter_worst, corner.name, NOISE_PLOT)
+    if args.noise_plot and jitter_found is not None:
+        jitter_bench.plot(jitter.worst(jitter_found), corner.name, NOISE_PLOT)
     if failed:
         spice.progress(f"failed runs: {', '.join(failed)}")
         return 1
     if step_settle is None:
         return 1
-    if jitter_worst is None:
+    if jitter_found is None:
         return 1
     return 0
 

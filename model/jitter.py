@@ -20,6 +20,12 @@ LEAST_PREAMBLE_EDGES = 4
 LEAST_SEGMENT_EDGES = 2
 GRID_POINTS = 720
 SOURCES = ("ring", "flicker", "bias", "pump", "filter", "reference")
+FOM_OFFSET_HZ = 1e6
+MILLIWATT = 1e-3
+
+# Thermal floor of a three-stage ring, L >= 7.33 kT/P (f0/df)^2 (Navid, Lee and Dutton, "Minimum
+# Achievable Phase Noise of RC Oscillators", section on ring oscillators).
+RING_THERMAL_FACTOR = 7.33
 
 
 class JitterError(ValueError):
@@ -287,6 +293,51 @@ def rms_jitter_s(freq, ssb, carrier_hz, band=BAND_HZ):
     return math.sqrt(2 * integrated_ssb(freq, ssb, band)) / (2 * math.pi * carrier_hz)
 
 
+# Figures of merit
+
+def ssb_dbc(freq, ssb, offset_hz=FOM_OFFSET_HZ):
+    """L (dBc/Hz) at one offset, interpolated on log-log axes."""
+    freq = _finite("frequencies", freq, 2)
+    ssb = _finite("phase noise", ssb, 2)
+    if freq.shape != ssb.shape or freq.ndim != 1:
+        raise JitterError("frequencies and phase noise must be equal one-dimensional arrays")
+    if numpy.any(freq <= 0) or numpy.any(numpy.diff(freq) <= 0) or numpy.any(ssb <= 0):
+        raise JitterError("frequencies must rise and phase noise must be positive to read L in dBc/Hz")
+    if not freq[0] <= offset_hz <= freq[-1]:
+        raise JitterError(f"the spectrum spans {freq[0]:g} to {freq[-1]:g} Hz, not {offset_hz:g} Hz")
+    return 10 * float(numpy.interp(math.log(offset_hz), numpy.log(freq), numpy.log10(ssb)))
+
+
+def _positive(name, value):
+    if value is None or not math.isfinite(value) or value <= 0:
+        raise JitterError(f"{name} {value} is not a positive number")
+    return float(value)
+
+
+def oscillator_fom_db(ssb_dbc_at_offset, carrier_hz, power_w, offset_hz=FOM_OFFSET_HZ):
+    """FoM = -L + 20 log10(f0 / offset) - 10 log10(P / 1 mW), in dB."""
+    if ssb_dbc_at_offset is None or not math.isfinite(ssb_dbc_at_offset):
+        raise JitterError(f"phase noise {ssb_dbc_at_offset} dBc/Hz is not finite")
+    carrier_hz = _positive("carrier", carrier_hz)
+    power_w = _positive("power", power_w)
+    offset_hz = _positive("offset", offset_hz)
+    return -ssb_dbc_at_offset + 20 * math.log10(carrier_hz / offset_hz) - 10 * math.log10(power_w / MILLIWATT)
+
+
+def ring_fom_bound_db(temp_c):
+    """Greatest FoM that thermal noise allows a three-stage ring at a temperature, in dB."""
+    if temp_c is None or not math.isfinite(temp_c) or temp_c <= -273.15:
+        raise JitterError(f"temperature {temp_c} C is not physical")
+    return -10 * math.log10(RING_THERMAL_FACTOR * BOLTZMANN * (temp_c + 273.15) / MILLIWATT)
+
+
+def jitter_fom_db(jitter_s, power_w):
+    """Jitter figure of merit 10 log10((sigma / 1 s)^2 P / 1 mW), in dB."""
+    jitter_s = _positive("jitter", jitter_s)
+    power_w = _positive("power", power_w)
+    return 10 * math.log10(jitter_s ** 2 * power_w / MILLIWATT)
+
+
 # Whole estimate
 
 @dataclass
@@ -300,6 +351,10 @@ class Estimate:
     ssb: dict
     jitter_s: dict = field(default_factory=dict)
     total_s: float = None
+    ring_ssb: numpy.ndarray = None
+    ring_hz: float = None
+    ring_power_w: float = None
+    supply_power_w: float = None
 
     def total_ssb(self):
         return sum(self.ssb[name] for name in SOURCES)
@@ -325,8 +380,9 @@ def estimate(freq, setting, loop, ring_white, ring_flicker, bias, pump_noise, te
         "filter": filter_phase_noise(freq, loop["r"], loop["c1"], loop["c2"], loop["kvco_hz_per_v"], temp_c, gain),
         "reference": reference_phase_noise(gain, n, floor_dbc) * numpy.ones_like(freq),
     }
+    free_running = (numpy.asarray(ring_white) + numpy.asarray(ring_flicker) + numpy.asarray(bias)) / 2
     result = Estimate(n=n, band=setting["band"], code=setting["code"], vtune=setting["vtune"], carrier_hz=carrier,
-                      freq=freq, ssb={name: spectra[name] / 2 for name in SOURCES})
+                      freq=freq, ssb={name: spectra[name] / 2 for name in SOURCES}, ring_ssb=free_running)
     for name in SOURCES:
         if result.ssb[name].shape != freq.shape:
             raise JitterError(f"the {name} spectrum does not match the frequencies")

@@ -258,6 +258,7 @@ def test_parts_add_up_to_the_total():
     assert set(result.jitter_s) == set(jitter.SOURCES)
     reference = jitter.rms_jitter_s(freq, result.ssb["reference"], 5e9)
     assert result.jitter_s["reference"] == pytest.approx(reference)
+    assert result.ring_ssb == pytest.approx((2200 / freq ** 2 + 1e9 / freq ** 3) / 2)
 
 
 def estimate_with_total(n, total):
@@ -367,15 +368,100 @@ def test_bias_points_of_one_cycle():
     assert points[4]["n2"] == pytest.approx(math.cos(1.0), abs=1e-3)
 
 
+def finished_estimate(n, total, ring_dbc=-100.0, ring_power_w=1e-3, supply_power_w=2e-3):
+    """An estimate with a flat free-running ring spectrum at ring_dbc and the given powers."""
+    result = estimate_with_total(n, total)
+    result.freq = jitter_bench.analysis_grid()
+    result.ring_ssb = numpy.full(result.freq.size, 10 ** (ring_dbc / 10))
+    result.ring_hz, result.ring_power_w, result.supply_power_w = n * 250e6, ring_power_w, supply_power_w
+    result.jitter_s = {name: total / 3 for name in jitter.SOURCES}
+    return result
+
+
 def test_figures_name_every_part():
     print("-- figure names")
-    result = estimate_with_total(20, 1.3e-12)
-    result.jitter_s = {name: 0.5e-12 for name in jitter.SOURCES}
-    found = jitter_bench.figures(result)
+    found = jitter_bench.figures([finished_estimate(12, 1.1e-12), finished_estimate(20, 1.3e-12)], 25.0)
     assert found["jitter_ps"] == pytest.approx(1.3)
     assert found["jitter_n"] == 20
     assert {"jitter_ring_ps", "jitter_flicker_ps", "jitter_bias_ps", "jitter_pump_ps", "jitter_filter_ps",
-            "jitter_ref_ps"} <= set(found)
+            "jitter_ref_ps", "ring_pn_1mhz_dbc", "ring_fom_db", "ring_fom_bound_db", "jitter_fom_db"} <= set(found)
+
+
+def test_ring_phase_noise_is_read_at_one_megahertz():
+    print("-- L at 1 MHz on a 1/f^2 spectrum")
+    freq = numpy.array([1e5, 3e5, 2e6, 1e7])
+    assert jitter.ssb_dbc(freq, 1e-2 / freq ** 2) == pytest.approx(-140.0, abs=1e-9)
+    assert jitter.ssb_dbc(freq, numpy.full(4, 1e-11)) == pytest.approx(-110.0, abs=1e-9)
+    with pytest.raises(jitter.JitterError, match=r"not 1e\+06 Hz"):
+        jitter.ssb_dbc(freq[2:], 1e-2 / freq[2:] ** 2)
+    with pytest.raises(jitter.JitterError, match="positive"):
+        jitter.ssb_dbc(freq, numpy.array([1e-11, 0.0, 1e-11, 1e-11]))
+    with pytest.raises(jitter.JitterError, match="not finite"):
+        jitter.ssb_dbc(freq, numpy.array([1e-11, numpy.nan, 1e-11, 1e-11]))
+
+
+def test_oscillator_figure_of_merit():
+    print("-- FoM of -100 dBc/Hz at 1 MHz from 5 GHz on 1 mW, then 2 mW")
+    assert jitter.oscillator_fom_db(-100.0, 5e9, 1e-3) == pytest.approx(100 + 20 * math.log10(5000), abs=1e-9)
+    assert jitter.oscillator_fom_db(-100.0, 5e9, 1e-3) == pytest.approx(173.979, abs=1e-3)
+    doubled = jitter.oscillator_fom_db(-100.0, 5e9, 1e-3) - jitter.oscillator_fom_db(-100.0, 5e9, 2e-3)
+    assert doubled == pytest.approx(3.0103, abs=1e-4)
+    assert jitter.oscillator_fom_db(-103.0, 5e9, 1e-3) == pytest.approx(176.979, abs=1e-3)
+    assert jitter.oscillator_fom_db(-100.0, 2.5e9, 1e-3) == pytest.approx(173.979 - 6.0206, abs=1e-3)
+    for bad in ((-100.0, 5e9, 0.0), (-100.0, 5e9, -1e-3), (-100.0, 0.0, 1e-3), (float("nan"), 5e9, 1e-3),
+                (-100.0, 5e9, None)):
+        with pytest.raises(jitter.JitterError):
+            jitter.oscillator_fom_db(*bad)
+
+
+def test_thermal_bound_of_a_three_stage_ring():
+    print("-- thermal bound at 25, 125 and -40 C")
+    assert jitter.ring_fom_bound_db(25.0) == pytest.approx(165.20, abs=0.01)
+    assert jitter.ring_fom_bound_db(125.0) == pytest.approx(165.20 - 10 * math.log10(398.15 / 298.15), abs=0.01)
+    assert jitter.ring_fom_bound_db(-40.0) > jitter.ring_fom_bound_db(25.0) > jitter.ring_fom_bound_db(125.0)
+
+    # a ring exactly at the floor has the bound as its FoM
+    power, carrier, temp = 1.7e-3, 5e9, 25.0
+    floor = 7.33 * jitter.BOLTZMANN * (temp + 273.15) / power * (carrier / 1e6) ** 2
+    assert jitter.oscillator_fom_db(10 * math.log10(floor), carrier, power) == pytest.approx(
+        jitter.ring_fom_bound_db(temp), abs=1e-9)
+    with pytest.raises(jitter.JitterError, match="not physical"):
+        jitter.ring_fom_bound_db(-300.0)
+
+
+def test_jitter_figure_of_merit():
+    print("-- jitter FoM of 1 ps on 1 mW, then 2 mW and 2 ps")
+    assert jitter.jitter_fom_db(1e-12, 1e-3) == pytest.approx(-240.0, abs=1e-9)
+    assert jitter.jitter_fom_db(1e-12, 2e-3) - jitter.jitter_fom_db(1e-12, 1e-3) == pytest.approx(3.0103, abs=1e-4)
+    assert jitter.jitter_fom_db(2e-12, 1e-3) - jitter.jitter_fom_db(1e-12, 1e-3) == pytest.approx(6.0206, abs=1e-4)
+    for bad in ((0.0, 1e-3), (1e-12, 0.0), (float("nan"), 1e-3), (1e-12, None)):
+        with pytest.raises(jitter.JitterError):
+            jitter.jitter_fom_db(*bad)
+
+
+def test_figures_of_merit_come_from_the_worst_trim_at_twenty():
+    print("-- figures of merit at N = 20, worst pump code, in both orders")
+    quiet = finished_estimate(20, 1.0e-12, ring_dbc=-90.0)
+    noisy = finished_estimate(20, 1.2e-12, ring_dbc=-95.0, ring_power_w=2e-3, supply_power_w=4e-3)
+    low = finished_estimate(12, 1.5e-12, ring_dbc=-80.0)
+    for order in ([quiet, noisy, low], [low, noisy, quiet]):
+        found = jitter_bench.figures(order, 25.0)
+        assert found["jitter_n"] == 12
+        assert found["ring_pn_1mhz_dbc"] == pytest.approx(-95.0, abs=1e-9)
+        assert found["ring_fom_db"] == pytest.approx(95 + 20 * math.log10(5000) - 10 * math.log10(2), abs=1e-9)
+        assert found["jitter_fom_db"] == pytest.approx(10 * math.log10(1.44e-24 * 4), abs=1e-9)
+        assert found["ring_fom_bound_db"] == pytest.approx(165.20, abs=0.01)
+    with pytest.raises(jitter.JitterError, match="N = 20"):
+        jitter_bench.figures([low], 25.0)
+
+
+def test_ring_powers_of_a_run():
+    print("-- ring power without the buffer, supply power with the buffer and bias cell")
+    run = jitter_bench.RingRun(period=200e-12, kick_phases=None, sensitivity=None, check_phase=0.0,
+                               check_sensitivity=0.0, bias_phases=None, bias=[], vp=0.5, ib=0.4, supply_a=3e-3,
+                               buffer_a=0.5e-3, bias_a=0.2e-3, vdd=0.7)
+    assert run.ring_power_w == pytest.approx(1.75e-3)
+    assert run.supply_power_w == pytest.approx(2.24e-3)
 
 
 def test_trims_that_share_a_band_share_the_ring_runs(tmp_path, monkeypatch):
@@ -411,4 +497,4 @@ def test_model_bench_gives_no_jitter_when_a_step_fails(monkeypatch):
     assert model.jitter_estimate("folder", "tt", None, results) is None
     monkeypatch.setattr(jitter_bench, "estimates", lambda folder, corner, fit, settings: [
         estimate_with_total(n, 1e-12 * n) for (n, _, _) in settings])
-    assert model.jitter_estimate("folder", "tt", None, results).n == 20
+    assert jitter.worst(model.jitter_estimate("folder", "tt", None, results)).n == 20

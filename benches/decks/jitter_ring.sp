@@ -13,6 +13,9 @@ vring vddr 0 {vdd}
 vbias vddb 0 {vdd}
 vfix vddf 0 {vdd}
 
+* read the buffer's share of the ring supply apart
+vbufsense vddr vddk 0
+
 * enable the bias and drive the band code through 1 kOhm
 ven ens 0 {vdd}
 ren ens en 1k
@@ -32,7 +35,7 @@ rtn vts vtune 1k
 * place the blocks
 xbias vddb 0 en ibp ibr crebs_bias
 xvco vddr 0 vtune ibr b0 b1 b2 b3 ck crebs_vco
-xbuf vddr 0 ck out crebs_buf
+xbuf vddk 0 ck out crebs_buf
 
 * terminate the pump reference like the pump's diode
 Npd1 ibp ibp vddb vddb pmos_lvt nfin=8 l=21n
@@ -58,6 +61,6 @@ let t_end = time[length(time)-1]
 let t_stop = v(tstopn)[0]
 echo "t_end = $&t_end"
 echo "t_stop = $&t_stop"
-wrdata jitter_ring.txt v(ck) v(xvco.n1) v(xvco.n2) v(xvco.n3) v(xvco.vp) v(ibr) i(vring)
+wrdata jitter_ring.txt v(ck) v(xvco.n1) v(xvco.n2) v(xvco.n3) v(xvco.vp) v(ibr) i(vring) i(vbufsense) i(vbias)
 .endc
 .end
