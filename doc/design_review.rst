@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan was reviewed against the specification before design work began, and again later from the
-plan and the specification alone. Each row is a case worked through the plan that broke it, with its
+plan and the specification alone. Rows R23 to R30 come from reading the notes and figures of the first
+attempt at the layout stage, which was taken out again, and from working the plan's changes after it
+through at the corners. Each row is a case worked through the plan that broke it, with its
 severity, the change made, and the test or run that covers it. The last column says whether that
 test exists yet. A test marked "not built" stands in ``signoff/pending``.
 
@@ -83,11 +85,11 @@ test exists yet. A test marked "not built" stands in ``signoff/pending``.
      - medium
      - Every current-defining device is built from repeated one-fin instances, and bit k of the DAC
        is 2^k unit cells. The pump bench's own mismatch run showed that this is not enough: one-fin
-       units at 1.25 µA run in weak inversion and sigma(Icp) was 26.6% at tt. Every current group
-       now has ratio-matched source degeneration, and the pump reference is set by a resistor held at
-       half the supply, with no mirror between them.
+       units at 1.25 µA run in weak inversion and sigma(Icp) was 26.6% at tt. A revision with
+       ratio-matched source degeneration in every current group gave 3.0 to 3.1%, but it was taken
+       out again because run B then gave a charge error at ss.
      - Pump bench rows ``pump_spread`` (sigma(Icp) over eight seeds, at most 5%) and
-       ``pump_seed_match`` (exist). Spur bench ``reference_spur`` over nominal and eight seeds
+       ``pump_seed_match`` (exist, missed by the present pump and listed in signoff/pending). Spur bench ``reference_spur`` over nominal and eight seeds
        (exists). Model bench rows ``bandwidth_seeds_low``, ``bandwidth_seeds_high`` and
        ``phase_margin_seeds`` with each seed's pump current (exist).
    * - R10
@@ -188,3 +190,98 @@ test exists yet. A test marked "not built" stands in ``signoff/pending``.
      - ringnoise bench row ``ring_current_noise`` at every corner (exists, met: 9.25, 11.23 and
        7.72 ppb/√Hz at tt, ss and ff). Model bench ``jitter_ps``, the estimate from the ring's
        impulse sensitivity function and .noise at every corner (exists).
+   * - R23
+     - The start-up boost charges the ring's bias filter (3.5 MΩ and 15 pF, about 50 µs) through
+       copies of the diode and its units 200 times their size. With 15 mV on every instance the
+       copies settle away from the diode, so the ring moved by up to 18.5% (ff, code 15, seed 1)
+       between the boosted state, in which the search runs, and the settled one, 50 to 250 µs after
+       lock. The locked vtune then walks 0.1 to 0.17 V in a 0.24 V lock window.
+     - high
+     - The precharge must end at the level that the diode itself sets, for example with the filter
+       resistor bypassed after a coarse boost so that the diode finishes the charge. The bias step
+       lasts until the ring is within 0.5% of its settled frequency at the first search window, in a
+       budget of 40 cycles. Neither is designed yet. The bias step is still 6 cycles.
+     - vco bench figure of the ring's drift from the first window to settled, worst of eight seeds at
+       codes 0 and 15, a project row at every corner (not built). The vco bench prints each seed's
+       boosted and settled frequency and takes the worse state into ``cover_low_seeds`` and
+       ``cover_high_seeds``, but prints no drift figure. Model bench ``lock_new_us`` with the longer
+       bias step (not built).
+   * - R24
+     - Run B's charge check sat at 29.5% against 30% at tt on the present pump, and the degenerated
+       pump gave one cycle over 30% at ss. Near 20 ps of error the charge's deviation is the pump's
+       static phase offset over the error, so a few ps of skew between the up and down paths decide
+       the row.
+     - medium
+     - The up and down paths are to be matched in timing as well as in current, so that the worst
+       deviation keeps a margin at every corner. The row keeps its 20 ps and 30%. The timing match is
+       not designed yet.
+     - loop bench ``charge_errors`` at every corner (exists, 0 at tt, ss and ff in the CI run of
+       6edf600), with the worst deviation printed beside it (exists, 29.5%, 21.5% and 23.5%).
+   * - R25
+     - signoff starts bench points in the order of the rows that need them, so the loop bench, the
+       longest at 16 CPU-minutes a corner, started after the oscillator, search and model points.
+       With the spur bench, the oscillator seeds and the jitter estimate, the first attempt's partial
+       CI pointed at about 310 CPU-minutes, over the 280 CPU-minute budget.
+     - medium
+     - The locked file lists the longest benches' rows first, which is done (the loop bench's rows
+       lead it). Each bench is to fit only the ring bands that it uses, and the spur bench is to start
+       its offset search from the model's prediction. Neither is done: the ring fit runs all sixteen
+       codes, and the spur bench starts from fixed probes.
+     - Per-bench CPU times of a clean-clone CI run, recorded in ``doc/notes/ci-time.md``, with the
+       whole CI under 280 CPU-minutes. The last whole record is of commit 0db5105 (227 CPU-minutes),
+       before the spur bench and the jitter estimate. This tree has no whole CI run.
+   * - R26
+     - With the filter resistor bypassed, the present diode (1/59 of the header, degenerated by
+       1.82 kΩ) settles 15 pF with a time constant of about 74 ns at tt and 132 ns at ss. From the
+       coarse errors of the first attempt (16.1%, 9.3% and 18.5% at tt, ss and ff) a 160 ns step
+       leaves 2.2%, 3.2% and 0.7% against 0.5%. Reaching 0.5% would take 68 cycles at tt and 102
+       at ss.
+     - high
+     - The diode's conductance and the coarse boost's accuracy are to be sized for the 40-cycle step,
+       for example the diode and its units near 100 µA in repeated one-fin instances and boost copies
+       built from repeated instances. The step is not lengthened. Not designed yet.
+     - vco bench figure of the ring's error at the first window against the diode's own level, worst
+       of eight seeds, at most 0.5%, a project row at every corner (not built).
+   * - R27
+     - After the bypass opens, the header's gate leakage through 3.5 MΩ lifts ib_ring by 1.4 mV at
+       tt and up to 3.7 mV at ss. Even nominal devices then drift 0.7% (tt) and 1.4% (ss) from the
+       first window to settled, so one 0.5% bound on that drift can't be met.
+     - high
+     - Two bounds: 0.5% at the first window against the diode's own level, and 2.5% for the slow
+       drift to settled, with the locked vtune still inside the tuning window after that drift at the
+       worst trim.
+     - vco bench figures for both bounds (not built). Model bench figure of the least vtune margin
+       after the drift (not built).
+   * - R28
+     - The slowest closing measured (ss, N = 12, crossover 24% low, band one search count slow)
+       took 1.378 to 1.390 µs with 16 cycles of bias and hold. A 40-cycle bias step brings it to
+       1.474 to 1.486 µs, any bias step over 43 cycles breaks the 1.5 µs row there, and R26's 102
+       cycles would take the model's lock at ss to about 1.59 µs.
+     - high
+     - The bias step is capped at 40 cycles including the hold settling, and its accuracy comes from
+       the diode's conductance (R26). The sequencer still has the 6-cycle step.
+     - Logic bench cases slow_close_ss and model bench ``lock_new_us`` at ss (exist, with the
+       6-cycle step). The same with the 40-cycle step (not built).
+   * - R29
+     - The per-cycle charge check fails a correct pump that carries a constant charge offset. Run B
+       of the present pump carried 0.20 to 0.25 fC more than Icp times the error in every cycle at tt
+       (an offset of 7 to 9 ps) and passed only because its smallest judged error was 30.1 ps
+       (29.5%). The model and run A put that cycle at 24 to 26 ps, where the same offset gives 34 to
+       37%.
+     - medium
+     - The row keeps its per-cycle form, 20 ps and 30%, because a fitted slope would ease a gate. The
+       bench is to print the fitted offset beside the worst deviation, and the design is to find and
+       shrink the offset (leakage into vtune and vc1, up and down mismatch over the reset pulse,
+       switching charge). Not done yet.
+     - loop bench ``charge_errors`` at every corner with the worst deviation printed (exists). The
+       fitted offset printed beside it (not built).
+   * - R30
+     - search_n12 held only a project row, so its points started after every locked row's and set the
+       CI's wall time with them. 280 CPU-minutes is at least 35 minutes on 8 cores before the faults
+       run, so a 30-minute wall time can't be met inside that budget.
+     - low
+     - The locked file holds the N = 12 search row (``search_window_n12``) beside ``search_window``,
+       which is done. Each landing records the CI's wall time with its CPU-minutes.
+     - Clean-clone CI run with per-bench CPU time and the wall time, recorded in
+       ``doc/notes/ci-time.md`` (exists for commit 0db5105, 40.8 minutes and 227 CPU-minutes). This
+       tree has no whole CI run.
