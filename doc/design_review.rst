@@ -91,7 +91,8 @@ test exists yet. A test marked "not built" stands in ``signoff/pending``.
      - Pump bench rows ``pump_spread`` (sigma(Icp) over eight seeds, at most 5%) and
        ``pump_seed_match`` (exist, missed by the present pump and listed in signoff/pending). Spur bench ``reference_spur`` over nominal and eight seeds
        (exists). Model bench rows ``bandwidth_seeds_low``, ``bandwidth_seeds_high`` and
-       ``phase_margin_seeds`` with each seed's pump current (exist).
+       ``phase_margin_seeds`` with each seed's pump current (exist). The present pump misses
+       ``bandwidth_seeds_low`` at every corner, which is listed in signoff/pending.
    * - R10
      - Closing from up to 2.8% frequency error with the divider at an arbitrary phase takes up to
        412 ns against a 328 ns budget.
