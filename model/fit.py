@@ -5,6 +5,7 @@ import bisect
 import copy
 import hashlib
 import json
+import math
 import os
 import re
 import resource
@@ -41,6 +42,9 @@ RING_POINTS = 50
 RING_LEAST_POINTS = 40
 RING_FIRST_GUESS_HZ = 3.5e9
 RING_BAND_STEP = 1.2
+# A band's frequency falls about as 1 / (code + RING_FIXED_CODES), the stage's own load counted in bank
+# steps (8.9 to 9.4 at tt, 10.3 to 10.7 at ss, 7.5 to 8.2 at ff in the committed fits).
+RING_FIXED_CODES = 9.0
 
 # Pump: single bits give the weights, 33 and 63 the interaction, 21 and 42 are checks
 PUMP_WEIGHT_CODES = tuple(1 << bit for bit in range(PUMP_BITS))
@@ -294,6 +298,74 @@ class Fit:
         values = numpy.vectorize(lambda c, v: self._ring_point(c, float(v), slope=True))(code, vtune)
         return float(values) if values.ndim == 0 else values
 
+    def ring_bands(self):
+        """Band codes whose frequencies are known without a run."""
+        self.need("ring")
+        return list(range(CODES))
+
+    def predicted_band(self, frequency_hz, vtune, codes):
+        """Band code, as a real number, that would run at frequency_hz at vtune, from the known bands nearest
+        in frequency, with the frequency taken to fall as 1 / (code + fixed)."""
+        if not codes:
+            raise FitError("a band can only be predicted from a known one")
+
+        # Take the fixed part from the two nearest bands where there are two.
+        nearest = sorted(codes, key=lambda code: abs(math.log(self.ring_hz(code, vtune) / frequency_hz)))
+        first = self.ring_hz(nearest[0], vtune)
+        fixed = RING_FIXED_CODES
+        if len(nearest) > 1:
+            second = self.ring_hz(nearest[1], vtune)
+            if first != second:
+                measured = (nearest[1] * second - nearest[0] * first) / (first - second)
+                if 0 < measured < 10 * CODES:
+                    fixed = measured
+        return (nearest[0] + fixed) * first / frequency_hz - fixed
+
+    def band_bracket(self, frequency_hz, vtune, aim=1):
+        """Highest band code that runs at frequency_hz or faster at vtune, or -1 when none does.
+
+        The bands must slow as the code rises. Each band read is the one predicted from the bands known so
+        far, aimed aim codes slow of the answer, so a fit that runs its bands on demand runs about aim + 1
+        of them, and each runs after its slower neighbour.
+        """
+        if not frequency_hz > 0:
+            raise FitError(f"a band can't run at {frequency_hz} Hz")
+        fast, slow = -1, CODES
+        for code in self.ring_bands():
+            if self.ring_hz(code, vtune) >= frequency_hz:
+                fast = max(fast, code)
+            else:
+                slow = min(slow, code)
+        for _ in range(CODES + 1):
+            if slow <= fast:
+                raise FitError(f"band {slow} is slower than band {fast} at {vtune:.4f} V, "
+                               "so the bands do not slow with the code")
+            if slow == fast + 1:
+                return fast
+            known = self.ring_bands()
+            guess = math.floor(self.predicted_band(frequency_hz, vtune, known)) + aim if known else CODES // 2
+            code = min(max(guess, fast + 1), slow - 1)
+            if self.ring_hz(code, vtune) >= frequency_hz:
+                fast = code
+            else:
+                slow = code
+        raise FitError(f"no band bracket for {frequency_hz / 1e9:.3f} GHz after {CODES + 1} reads")
+
+    def nearest_band(self, frequency_hz, vtune):
+        """Band code whose frequency at vtune lies nearest frequency_hz, the lower code on a tie.
+
+        The answer can be the slower band of the bracket, so the bracket is aimed two codes slow, which
+        lets a band run on demand take its time step from its slower neighbour as the whole fit does.
+        """
+        fast = self.band_bracket(frequency_hz, vtune, aim=2)
+        if fast < 0:
+            return 0
+        if fast == CODES - 1:
+            return fast
+        above = abs(self.ring_hz(fast, vtune) - frequency_hz)
+        below = abs(self.ring_hz(fast + 1, vtune) - frequency_hz)
+        return fast if above <= below else fast + 1
+
     def vtune_for(self, code, frequency_hz, low=None, high=None):
         """vtune at which a band runs at a frequency, by bisection; FitError if the band can't reach it."""
         curve = self.ring_curve(code)
@@ -532,34 +604,108 @@ def segment_frequencies(time, ck, level, ends, window):
     return found
 
 
-def fit_ring(folder, corner):
-    """Ring frequency of every band code at six vtune levels, one run a code from the bias's operating point."""
+def ring_row(folder, corner, code, expected):
+    """Frequency of one band at the six vtune levels from one run of the ring deck, and the run's time step;
+    expected is the band's frequency at the rail ahead of the run."""
     levels = ring_levels(corner.vdd)
     ends = [RING_FIRST + index * RING_SEGMENT for index in range(len(levels))]
     settings = {f"vt{index + 1}": f"{value:.6g}" for index, value in enumerate(levels)}
-    settings.update(tfirst=f"{RING_FIRST:g}", tseg=f"{RING_SEGMENT:g}", tstop=f"{ends[-1]:g}")
+    settings.update(tfirst=f"{RING_FIRST:g}", tseg=f"{RING_SEGMENT:g}", tstop=f"{ends[-1]:g}", code=code)
+    step = 1 / (RING_POINTS * expected)
+
+    # Run again at a finer step when the rail level has too few points a cycle.
+    for _ in range(2):
+        caps = Caps("tstep", (f"{step:.4g}", f"{step / 2:.4g}"))
+        run_stepped(DECKS / "ring.sp", folder, settings, "ring", caps, ("t_end", "t_stop"))
+        waves = spice.read_wrdata(Path(folder) / "ring_wave.txt", ["ck"])
+        row = segment_frequencies(waves["time"], waves["ck"], corner.vdd / 2, ends, RING_WINDOW)
+        if 1 / (row[-1] * step) >= RING_LEAST_POINTS:
+            return [float(value) for value in row], step
+        step = 1 / (RING_POINTS * row[-1])
+        spice.progress(f"code {code}: too few points a cycle at the rail, running again at {step * 1e12:.2f} ps")
+    raise FitError(f"code {code}: the ring ran faster than its time step allows")
+
+
+def fit_ring(folder, corner):
+    """Ring frequency of every band code at six vtune levels, one run a code from the bias's operating point."""
+    levels = ring_levels(corner.vdd)
     table = [None] * CODES
     expected = RING_FIRST_GUESS_HZ
 
     # Run the slowest code first, and take each next step from the code before it.
     for code in reversed(range(CODES)):
-        step = 1 / (RING_POINTS * expected)
-        for _ in range(2):
-            caps = Caps("tstep", (f"{step:.4g}", f"{step / 2:.4g}"))
-            run_stepped(DECKS / "ring.sp", folder, dict(settings, code=code), "ring", caps, ("t_end", "t_stop"))
-            waves = spice.read_wrdata(Path(folder) / "ring_wave.txt", ["ck"])
-            row = segment_frequencies(waves["time"], waves["ck"], corner.vdd / 2, ends, RING_WINDOW)
-            if 1 / (row[-1] * step) >= RING_LEAST_POINTS:
-                break
-            step = 1 / (RING_POINTS * row[-1])
-            spice.progress(f"code {code}: too few points a cycle at the rail, running again at {step * 1e12:.2f} ps")
-        else:
-            raise FitError(f"code {code}: the ring ran faster than its time step allows")
+        row, step = ring_row(folder, corner, code, expected)
         table[code] = row
         expected = RING_BAND_STEP * row[-1]
         spice.progress(f"code {code:2d}: " + " ".join(f"{value / 1e9:6.3f}" for value in row)
                        + f" GHz, step {step * 1e12:.2f} ps")
-    return {"ring_vtune": list(levels), "ring_table_hz": [list(map(float, row)) for row in table]}
+    return {"ring_vtune": list(levels), "ring_table_hz": table}
+
+
+class RingBands(Fit):
+    """A fit whose ring bands are run one at a time, each when it is first read.
+
+    A band whose next slower band is known runs at the time step that fit_ring would give it, so its
+    row matches the whole fit's. Call start_bands before the first read.
+    """
+
+    def start_bands(self, folder, corner):
+        self.band_folder = Path(folder)
+        self.band_corner = corner
+        self.ring_vtune = list(ring_levels(corner.vdd))
+        self.ring_table_hz = [None] * CODES
+        if "ring" not in self.parts:
+            self.parts.append("ring")
+        self.cpu_s["ring"] = 0.0
+        return self
+
+    def ring_bands(self):
+        self.need("ring")
+        return [code for code, row in enumerate(self.ring_table_hz) if row is not None]
+
+    def ring_curve(self, code):
+        self.need("ring")
+        if int(code) == code and 0 <= code < CODES and self.ring_table_hz[int(code)] is None:
+            band = int(code)
+            start = cpu_seconds()
+            row, step = ring_row(self.band_folder, self.band_corner, band, self.expected(band))
+            self.ring_table_hz[band] = row
+            spent = cpu_seconds() - start
+            self.cpu_s["ring"] = round(self.cpu_s["ring"] + spent, 1)
+            spice.progress(f"band {band:2d}: " + " ".join(f"{value / 1e9:6.3f}" for value in row)
+                           + f" GHz, step {step * 1e12:.2f} ps, {spent:.0f} CPU-s")
+        return super().ring_curve(code)
+
+    def expected(self, code):
+        """The band's frequency at the rail ahead of its run, as fit_ring takes it where it can."""
+        slower = code + 1
+        if slower == CODES:
+            return RING_FIRST_GUESS_HZ
+        if self.ring_table_hz[slower] is not None:
+            return RING_BAND_STEP * self.ring_table_hz[slower][-1]
+
+        # Scale from the nearest known band, or from the first guess for the slowest band.
+        known = self.ring_bands()
+        if not known:
+            return RING_FIRST_GUESS_HZ * (CODES - 1 + RING_FIXED_CODES) / (code + RING_FIXED_CODES)
+        nearest = min(known, key=lambda index: abs(index - slower))
+        return (RING_BAND_STEP * self.ring_table_hz[nearest][-1]
+                * (nearest + RING_FIXED_CODES) / (slower + RING_FIXED_CODES))
+
+    def check(self, where="fit"):
+        parts = self.parts
+        self.parts = [part for part in parts if part != "ring"]
+        try:
+            super().check(where)
+        finally:
+            self.parts = parts
+        for code in self.ring_bands():
+            row = numpy.asarray(self.ring_table_hz[code], dtype=float)
+            if row.shape != (len(self.ring_vtune),) or not numpy.all(numpy.isfinite(row)) or numpy.any(row <= 0):
+                raise FitError(f"{where}: ring band {code} is garbled")
+
+    def to_json(self, path=None):
+        raise FitError("a fit with bands run on demand is not written out")
 
 
 # Pump
@@ -856,8 +1002,11 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def fit_corner(folder, corner, parts=PARTS, generator=None):
-    """Fit the named parts at a corner by simulation, each in its own subfolder of folder."""
+def fit_corner(folder, corner, parts=PARTS, generator=None, ring_on_demand=False):
+    """Fit the named parts at a corner by simulation, each in its own subfolder of folder.
+
+    With ring_on_demand, the ring is not fitted ahead: each band runs when it is first read (RingBands).
+    """
     if isinstance(corner, str):
         corner = spice.corner_from_env(corner)
     parts = list(parts)
@@ -869,13 +1018,19 @@ def fit_corner(folder, corner, parts=PARTS, generator=None):
     netlist = netlist_text(cells)
     r, c1, c2 = filter_values(netlist, corner.rscale, corner.cscale)
     spice.progress(f"filter at {corner.name}: R {r / 1e3:.3f} kOhm, C1 {c1 * 1e12:.3f} pF, C2 {c2 * 1e12:.4f} pF")
-    fit = Fit(corner=corner.name, vdd=corner.vdd, temp=corner.temp, rscale=corner.rscale, cscale=corner.cscale,
-              r_ohm=r, c1_f=c1, c2_f=c2, parts=[],
-              generator=generator or f"model.fit.fit_corner, run by {Path(sys.argv[0]).name}",
-              netlist_sha1=hashlib.sha1(netlist.encode()).hexdigest())
+    kind = RingBands if ring_on_demand else Fit
+    fit = kind(corner=corner.name, vdd=corner.vdd, temp=corner.temp, rscale=corner.rscale, cscale=corner.cscale,
+               r_ohm=r, c1_f=c1, c2_f=c2, parts=[],
+               generator=generator or f"model.fit.fit_corner, run by {Path(sys.argv[0]).name}",
+               netlist_sha1=hashlib.sha1(netlist.encode()).hexdigest())
 
     for part in PARTS:
         if part not in parts:
+            continue
+        if part == "ring" and ring_on_demand:
+            spice.progress(f"the ring's bands at {corner.name} run when first read")
+            spice.prepare(folder / part, CELLS[part], corner)
+            fit.start_bands(folder / part, corner)
             continue
         spice.progress(f"fitting the {part} at {corner.name}")
         subfolder = folder / part

@@ -402,3 +402,120 @@ def test_stopped_run_is_run_again_at_a_finer_cap(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "run", broken)
     with pytest.raises(spice.SpiceError):
         fitting.run_stepped("deck", tmp_path, {}, "pfd", fitting.Caps("tmax", ("5p", "3p")), ())
+
+
+# Ring bands read on demand
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def on_demand(monkeypatch, tmp_path, source, corner="tt"):
+    """A fit that runs its bands on demand from the rows of source, and the bands it ran with their expected
+    frequency at the rail, in order."""
+    runs = []
+
+    def ring_row(folder, corner, code, expected):
+        runs.append((code, expected))
+        return list(source.ring_table_hz[code]), 1 / (fitting.RING_POINTS * expected)
+
+    monkeypatch.setattr(fitting, "ring_row", ring_row)
+    bands = fitting.RingBands(corner=corner, vdd=source.vdd, temp=25.0, rscale=1.0, cscale=1.0, r_ohm=source.r_ohm,
+                              c1_f=source.c1_f, c2_f=source.c2_f, parts=[])
+    return bands.start_bands(tmp_path, spice.Corner(corner, corner, source.vdd, 25.0)), runs
+
+
+def scan_bracket(fit, frequency, vtune):
+    return max([code for code in range(fitting.CODES) if fit.ring_hz(code, vtune) >= frequency], default=-1)
+
+
+def test_band_bracket_and_nearest_band_match_a_scan():
+    print("-- every committed fit, five vtune levels, 1.5 to 10.5 GHz")
+    for name in ("tt", "ss", "ff"):
+        fit = fitting.Fit.from_json(CASES / f"fit_{name}.json")
+        for vtune in (0.2, 0.3, fit.vdd / 2, 0.44, 0.5):
+            for frequency in numpy.arange(1.5e9, 10.6e9, 0.25e9):
+                assert fit.band_bracket(frequency, vtune) == scan_bracket(fit, frequency, vtune)
+                nearest = min(range(fitting.CODES), key=lambda code: (abs(fit.ring_hz(code, vtune) - frequency), code))
+                assert fit.nearest_band(frequency, vtune) == nearest
+
+
+def test_nearest_band_takes_the_lower_code_on_a_tie():
+    fit = fitting.linear_fit()
+    middle = (fit.ring_hz(3, 0.35) + fit.ring_hz(4, 0.35)) / 2
+    assert fit.nearest_band(middle, 0.35) == 3
+    assert fit.nearest_band(middle * 1.001, 0.35) == 3
+    assert fit.nearest_band(middle * 0.999, 0.35) == 4
+    assert fit.nearest_band(20e9, 0.35) == 0
+    assert fit.nearest_band(1e9, 0.35) == fitting.CODES - 1
+    assert fit.band_bracket(20e9, 0.35) == -1
+    assert fit.band_bracket(1e9, 0.35) == fitting.CODES - 1
+
+
+def test_bands_on_demand_run_few_and_find_the_same_band(monkeypatch, tmp_path):
+    print("-- the loop's preset and both search targets on the committed fits, run on demand")
+    for name in ("tt", "ss", "ff"):
+        source = fitting.Fit.from_json(CASES / f"fit_{name}.json")
+        for frequency, vtune in ((5e9, source.vdd / 2), (3e9, 0.44 * source.vdd / 0.70), (5e9, 0.44 * source.vdd / 0.70)):
+            bands, runs = on_demand(monkeypatch, tmp_path, source, name)
+            assert bands.band_bracket(frequency, vtune) == scan_bracket(source, frequency, vtune)
+            assert len(runs) <= 4
+            bands, runs = on_demand(monkeypatch, tmp_path, source, name)
+            nearest = bands.nearest_band(frequency, vtune)
+            assert nearest == source.nearest_band(frequency, vtune)
+            assert len(runs) == len({code for code, _ in runs}) <= 5
+            print(f"   {name}, {frequency / 1e9:g} GHz at {vtune:.3f} V: band {nearest}, ran {[code for code, _ in runs]}")
+
+
+def test_band_after_its_slower_neighbour_gets_the_whole_fits_step(monkeypatch, tmp_path):
+    source = fitting.Fit.from_json(CASES / "fit_tt.json")
+    bands, runs = on_demand(monkeypatch, tmp_path, source)
+    bands.ring_hz(15, 0.35)
+    bands.ring_hz(14, 0.35)
+    bands.ring_hz(9, 0.35)
+    assert runs[0] == (15, fitting.RING_FIRST_GUESS_HZ)
+    assert runs[1] == (14, pytest.approx(fitting.RING_BAND_STEP * source.ring_table_hz[15][-1]))
+
+    # a band with no known slower neighbour scales from the nearest band, within 10% of the whole fit's
+    assert runs[2][1] == pytest.approx(fitting.RING_BAND_STEP * source.ring_table_hz[10][-1], rel=0.1)
+    assert runs[2][1] != pytest.approx(fitting.RING_BAND_STEP * source.ring_table_hz[14][-1], rel=0.1)
+    assert bands.ring_hz(9, 0.35) == pytest.approx(source.ring_hz(9, 0.35))
+    assert len(runs) == 3
+
+
+def test_bands_that_do_not_slow_with_the_code_fail():
+    fit = fitting.linear_fit()
+    table = numpy.asarray(fit.ring_table_hz)
+    table[[5, 9]] = table[[9, 5]]
+    fit.ring_table_hz = table.tolist()
+    fit._curves = {}
+    with pytest.raises(FitError, match="do not slow"):
+        fit.band_bracket(fit.ring_hz(7, 0.35), 0.35)
+    with pytest.raises(FitError):
+        fit.band_bracket(0.0, 0.35)
+
+
+def test_bands_on_demand_are_checked_and_never_written(monkeypatch, tmp_path):
+    source = fitting.linear_fit()
+    bands, runs = on_demand(monkeypatch, tmp_path, source)
+    with pytest.raises(FitError):
+        bands.ring_hz(16, 0.35)
+    bands.ring_hz(4, 0.35)
+    bands.check()
+    bands.ring_table_hz[4] = [5e9, float("nan")] + bands.ring_table_hz[4][2:]
+    with pytest.raises(FitError, match="band 4"):
+        bands.check()
+    with pytest.raises(FitError):
+        bands.to_json(tmp_path / "fit.json")
+    assert not (tmp_path / "fit.json").exists()
+
+
+def test_nearest_band_runs_after_its_slower_neighbour(monkeypatch, tmp_path):
+    print("-- the loop's preset band at every corner takes its step from the band below it, as the whole fit does")
+    for name in ("tt", "ss", "ff"):
+        source = fitting.Fit.from_json(CASES / f"fit_{name}.json")
+        bands, runs = on_demand(monkeypatch, tmp_path, source, name)
+        nearest = bands.nearest_band(5e9, source.vdd / 2)
+        order = [code for code, _ in runs]
+        assert nearest + 1 in order and order.index(nearest + 1) < order.index(nearest)
+        expected = dict(runs)[nearest]
+        assert expected == pytest.approx(fitting.RING_BAND_STEP * source.ring_table_hz[nearest + 1][-1])
