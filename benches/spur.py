@@ -31,10 +31,6 @@ DIVIDER_HIGH_CYCLES = 4
 # Hold divider taps at their design share of vdd
 TAP_LOW, TAP_STEP = 0.26 / 0.70, 0.18 / 7 / 0.70
 
-# Band rows: the most and the least that one band can be faster than the next
-FASTEST_BAND_STEP = 1.12
-SLOWEST_BAND_STEP = 1.04
-
 # Offset search: probes, then the final run of a start-up cycle and a ripple cycle
 PROBE_STEP = 4e-12
 START_CYCLES = 1
@@ -80,38 +76,9 @@ def design_tap(tap, vdd):
     return (TAP_LOW + tap * TAP_STEP) * vdd
 
 
-class BandTable(fit.Fit):
-    """The model's ring fit, with each band simulated when the search or the trim first reads it.
-
-    The taps are the hold divider's design values, because the hold divider is not among the bench's cells.
-    """
-
-    def prepare(self, folder, corner):
-        self.folder = Path(folder)
-        self.bench_corner = corner
-        self.ring_table_hz = [None] * fit.CODES
-        self.cpu_s = {}
-        return self
-
-    def ring_curve(self, code):
-        if int(code) == code and 0 <= code < fit.CODES and self.ring_table_hz[int(code)] is None:
-            band = int(code)
-            start = spice.cpu_seconds()
-            row = band_row(self.folder, self.bench_corner, band, self.expected(band))
-            self.ring_table_hz[band] = row
-            self.cpu_s[band] = spice.cpu_seconds() - start
-            spice.progress(f"band {band:2d}: " + " ".join(f"{value / 1e9:.3f}" for value in row)
-                           + f" GHz, {self.cpu_s[band]:.0f} CPU-s")
-        return super().ring_curve(code)
-
-    def expected(self, code):
-        """The band's frequency at the rail, from the nearest band run so far, for the time step of its run."""
-        known = [index for index, row in enumerate(self.ring_table_hz) if row is not None]
-        if not known:
-            return fit.RING_FIRST_GUESS_HZ * SLOWEST_BAND_STEP ** (fit.CODES - 1 - code)
-        nearest = min(known, key=lambda index: abs(index - code))
-        steps = nearest - code
-        return self.ring_table_hz[nearest][-1] * (FASTEST_BAND_STEP if steps > 0 else SLOWEST_BAND_STEP) ** steps
+class BandTable(fit.RingBands):
+    """The model's ring fit, each band run when the trim first reads it, with the hold divider's design taps,
+    because the hold divider is not among the bench's cells."""
 
     def tap_voltage(self, tap):
         if int(tap) != tap or not 0 <= tap < fit.TAPS:
@@ -119,30 +86,12 @@ class BandTable(fit.Fit):
         return design_tap(tap, self.vdd)
 
 
-def band_row(folder, corner, code, expected):
-    """One band of the model's ring fit: frequency at its six vtune levels from one run of the fit's deck."""
-    levels = fit.ring_levels(corner.vdd)
-    ends = [fit.RING_FIRST + index * fit.RING_SEGMENT for index in range(len(levels))]
-    settings = {f"vt{index + 1}": f"{value:.6g}" for index, value in enumerate(levels)}
-    settings.update(tfirst=f"{fit.RING_FIRST:g}", tseg=f"{fit.RING_SEGMENT:g}", tstop=f"{ends[-1]:g}", code=code)
-    step = 1 / (fit.RING_POINTS * expected)
-
-    # run again at a finer step when the fastest level has too few points a cycle
-    for _ in range(2):
-        caps = fit.Caps("tstep", (f"{step:.4g}", f"{step / 2:.4g}"))
-        fit.run_stepped(fit.DECKS / "ring.sp", folder, settings, "ring", caps, ("t_end", "t_stop"))
-        waves = spice.read_wrdata(Path(folder) / "ring_wave.txt", ["ck"])
-        row = fit.segment_frequencies(waves["time"], waves["ck"], corner.vdd / 2, ends, fit.RING_WINDOW)
-        if 1 / (row[-1] * step) >= fit.RING_LEAST_POINTS:
-            return [float(value) for value in row]
-        step = 1 / (fit.RING_POINTS * row[-1])
-        spice.progress(f"band {code}: too few points a cycle at the rail, running again at {step * 1e12:.2f} ps")
-    raise BenchError(f"band {code}: the ring ran faster than its time step allows")
-
-
 def trimmed_settings(table, n, k_trim):
     """Band, trim counts, pump code, locked vtune and ring gain after the search and trim at N."""
-    band = dynamics.search_band(table, n)
+    # On bands that slow as the code rises, the search keeps the highest band still at or above N times the
+    # reference at tap 7, so only that band and the next slower one need a run.
+    target = n * dynamics.REFERENCE_HZ
+    band = max(table.band_bracket(target, table.tap_voltage(dynamics.SEARCH_TAP)), 0)
     high = dynamics.trim_count(table, band, dynamics.HIGH_TAP)
     low = dynamics.trim_count(table, band, dynamics.LOW_TAP)
     delta = high - low
@@ -151,7 +100,7 @@ def trimmed_settings(table, n, k_trim):
 
     # round K N / delta as the trim does, within the pump's codes
     code = min(max(math.floor(k_trim * n / delta + 0.5), 1), dynamics.CODES)
-    vtune = table.vtune_for(band, n * dynamics.REFERENCE_HZ)
+    vtune = table.vtune_for(band, target)
     gain = table.ring_gain(band, vtune)
     if not gain > 0:
         raise BenchError(f"N = {n}, band {band}: no positive ring gain at {vtune:.4f} V")
@@ -485,8 +434,7 @@ def main(argv=None):
         spice.prepare(folder / "ring", CELLS, corner)
         r, c1, c2 = filter_values
         table = BandTable(corner=corner.name, vdd=corner.vdd, temp=corner.temp, rscale=corner.rscale,
-                          cscale=corner.cscale, r_ohm=r, c1_f=c1, c2_f=c2, parts=["ring"],
-                          ring_vtune=list(fit.ring_levels(corner.vdd))).prepare(folder / "ring", corner)
+                          cscale=corner.cscale, r_ohm=r, c1_f=c1, c2_f=c2).start_bands(folder / "ring", corner)
         trims = [trimmed_settings(table, n, k_trim) for n in RATIOS]
         spice.progress(f"ring bands took {spice.cpu_seconds() - start:.0f} CPU-s")
         for trim in trims:

@@ -1,6 +1,8 @@
 """Measurements of the spur bench."""
 
+import copy
 import math
+from pathlib import Path
 
 import numpy
 import pytest
@@ -180,25 +182,46 @@ def test_trimmed_settings_match_the_model():
         assert ours["gain"] == pytest.approx(model["kvco"], rel=1e-9)
 
 
-def test_band_table_runs_each_band_the_search_reads_once(monkeypatch, tmp_path):
-    ideal = fit.linear_fit()
+def band_table(monkeypatch, tmp_path, source, corner="tt"):
     runs = []
 
-    def band_row(folder, corner, code, expected):
+    def ring_row(folder, corner, code, expected):
         runs.append(code)
-        return ideal.ring_table_hz[code]
+        return list(source.ring_table_hz[code]), 1 / (fit.RING_POINTS * expected)
 
-    monkeypatch.setattr(spur, "band_row", band_row)
-    corner = spur.spice.Corner("tt", "tt", 0.70, 25.0)
-    table = spur.BandTable(corner="tt", vdd=0.70, temp=25.0, rscale=1.0, cscale=1.0, r_ohm=ideal.r_ohm,
-                           c1_f=ideal.c1_f, c2_f=ideal.c2_f, parts=["ring"],
-                           ring_vtune=ideal.ring_vtune).prepare(tmp_path, corner)
+    monkeypatch.setattr(fit, "ring_row", ring_row)
+    table = spur.BandTable(corner=corner, vdd=source.vdd, temp=25.0, rscale=1.0, cscale=1.0, r_ohm=source.r_ohm,
+                           c1_f=source.c1_f, c2_f=source.c2_f)
+    return table.start_bands(tmp_path, spur.spice.Corner(corner, corner, source.vdd, 25.0)), runs
+
+
+def test_band_table_runs_the_trimmed_bands_and_their_neighbours(monkeypatch, tmp_path):
+    ideal = fit.linear_fit()
+    table, runs = band_table(monkeypatch, tmp_path, ideal)
     for n in (12, 20):
         ours = spur.trimmed_settings(table, n, 71)
         model = dynamics.trimmed_loop(ideal, n, 71)
         assert (ours["band"], ours["code"]) == (model["band"], model["icp"])
         assert ours["gain"] == pytest.approx(model["kvco"], rel=1e-9)
-    assert len(runs) == len(set(runs)) <= 8
+    assert len(runs) == len(set(runs)) <= 6
+
+
+def test_band_table_gives_the_searchs_band_on_the_committed_fits(monkeypatch, tmp_path):
+    print("-- every N at every corner, design taps in both")
+    cases = Path(__file__).resolve().parent / "cases"
+    for corner in ("tt", "ss", "ff"):
+        source = fit.Fit.from_json(cases / f"fit_{corner}.json")
+        designed = copy.deepcopy(source)
+        designed.tap_volts = [spur.design_tap(tap, source.vdd) for tap in range(fit.TAPS)]
+        for n in range(12, 21):
+            table, runs = band_table(monkeypatch, tmp_path, source, corner)
+            ours = spur.trimmed_settings(table, n, 71)
+            assert ours["band"] == dynamics.search_band(designed, n)
+            assert ours["band"] in runs and len(runs) <= 4
+        table, runs = band_table(monkeypatch, tmp_path, source, corner)
+        bands = [spur.trimmed_settings(table, n, 71)["band"] for n in spur.RATIOS]
+        print(f"   {corner}: bands {bands}, ran {runs}")
+        assert len(runs) <= 5
 
 
 def test_residual_share_is_the_charge_fundamental_through_the_filter():

@@ -12,7 +12,7 @@ Each sample prints a progress line with the static phase offset at the detector'
 
 ## Trim
 
-The bench first finds what the search and the trim would set at each N. It runs the model's ring fit band by band (model/decks/ring.sp with the fit's own step rules), but only for the bands that the successive-approximation search reads, which is seven of sixteen, and then applies `model.dynamics.search_band` and `trim_count` to them. The pump code is K_TRIM·N/ΔC, rounded and limited as the trim does, with K_TRIM read from rtl/crebs_trim.sv and checked against rtl/crebs_ctrl.sv. The locked vtune is where the chosen band runs at N·250 MHz, and the ring's gain K is the fitted band's slope there, in Hz/V at the output.
+The bench first finds what the search and the trim would set at each N. It runs the model's ring fit band by band (model/decks/ring.sp with the fit's own step rules, `model.fit.RingBands`), but only for the band that the search keeps and the next slower one. Because the bands slow as the code rises, the successive-approximation search keeps the highest band that still runs at N·250 MHz or faster at tap 7, which `model.fit.Fit.band_bracket` finds from a band predicted by the bands already run. With the committed fits in tests/cases it runs four or five bands of sixteen (8, 13, 12, 5 and 4 at tt), and it gives the band of `model.dynamics.search_band` at every N and corner (tests/test_spur.py). The counts come from `trim_count`. The pump code is K_TRIM·N/ΔC, rounded and limited as the trim does, with K_TRIM read from rtl/crebs_trim.sv and checked against rtl/crebs_ctrl.sv. The locked vtune is where the chosen band runs at N·250 MHz, and the ring's gain K is the fitted band's slope there, in Hz/V at the output.
 
 The taps are the hold divider's design values, (0.26 + 0.18·k/7)·vdd/0.70, because crebs_hold is not among the bench's cells. With the committed fits in tests/cases, the fitted taps and the design taps give the same band, counts and code at N = 12 and 20 at every corner.
 
