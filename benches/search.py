@@ -38,6 +38,9 @@ SETTLE_BAND = 1e-3
 SETTLE_TAIL = 5e-9
 FREQUENCY_SPAN = 3e-9
 FIRST_CODE = 8
+CODES = 16
+# A band's frequency falls about as 1 / (code + FIXED_CODES), the stage's own load counted in bank steps.
+FIXED_CODES = 9.0
 
 MAX_STEP = 4e-12
 POINTS_PER_CYCLE = 50
@@ -115,16 +118,49 @@ def settle_time(time, vtune, hold, level, band=SETTLE_BAND, tail=SETTLE_TAIL):
     return time[outside[-1] + 1] - start
 
 
-def find_band(probe, target_hz):
-    """Band code nearest the target, found MSB first; a band that is still too fast keeps its capacitance."""
-    code = 0
-    for bit in (8, 4, 2, 1):
-        if probe(code | bit) >= target_hz:
-            code |= bit
-    if code == 15:
-        return code
-    above, below = probe(code), probe(code + 1)
-    return code if abs(above - target_hz) <= abs(below - target_hz) else code + 1
+def predicted_code(frequencies, target_hz):
+    """Band code, as a real number, that would run at the target, from the probed bands nearest it, with the
+    frequency taken to fall as 1 / (code + fixed)."""
+    nearest = sorted(frequencies, key=lambda code: abs(math.log(frequencies[code] / target_hz)))
+    first = frequencies[nearest[0]]
+    fixed = FIXED_CODES
+
+    # Take the fixed part from the two nearest probes where there are two.
+    if len(nearest) > 1 and frequencies[nearest[1]] != first:
+        second = frequencies[nearest[1]]
+        measured = (nearest[1] * second - nearest[0] * first) / (first - second)
+        if 0 < measured < 10 * CODES:
+            fixed = measured
+    return (nearest[0] + fixed) * first / target_hz - fixed
+
+
+def find_band(probe, target_hz, known=None):
+    """Band code nearest the target, the lower code on a tie, with known holding bands probed already.
+
+    The bands slow as the code rises, so the nearest band is the highest one still at or above the target
+    or the next slower one. Each probe is aimed one band slow of that band, as predicted from the probes
+    so far, so the search usually takes two probes after the first.
+    """
+    frequencies = dict(known or {})
+    for _ in range(CODES + 1):
+        fast = max([code for code, value in frequencies.items() if value >= target_hz], default=-1)
+        slow = min([code for code, value in frequencies.items() if value < target_hz], default=CODES)
+        if slow <= fast:
+            raise measure.MeasureError(f"band {slow} runs slower than band {fast}, so the bands do not slow "
+                                       "with the code")
+        if slow == fast + 1:
+            break
+        guess = math.floor(predicted_code(frequencies, target_hz)) + 1 if frequencies else FIRST_CODE
+        code = min(max(guess, fast + 1), slow - 1)
+        frequencies[code] = probe(code)
+    else:
+        raise measure.MeasureError(f"no band brackets {target_hz / 1e9:.3f} GHz after {CODES + 1} probes")
+    if fast < 0:
+        return 0
+    if fast == CODES - 1:
+        return fast
+    above, below = frequencies[fast], frequencies[fast + 1]
+    return fast if abs(above - target_hz) <= abs(below - target_hz) else fast + 1
 
 
 def time_step(frequency_hz):
@@ -201,7 +237,7 @@ class Bench:
 
     def run_target(self, n):
         target = n * REFERENCE_HZ
-        code = find_band(self.probe, target)
+        code = find_band(self.probe, target, self.frequencies)
         frequency = self.frequencies[code]
         spice.progress(f"N = {n}: band {code}, {frequency / 1e9:.4f} GHz against {target / 1e9:.2f} GHz")
 

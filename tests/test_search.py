@@ -94,23 +94,48 @@ def test_settle_time_rejects_missing_edge_and_drift():
         search.settle_time(time, time * 1e7, hold, LEVEL)
 
 
+def sar_band(bands, target):
+    """The band of a successive-approximation search and a comparison with the next slower band."""
+    code = 0
+    for bit in (8, 4, 2, 1):
+        if bands[code | bit] >= target:
+            code |= bit
+    if code == 15:
+        return code
+    return code if abs(bands[code] - target) <= abs(bands[code + 1] - target) else code + 1
+
+
 def test_find_band_picks_nearest_from_either_side():
-    print("-- 16 bands, f falling with code")
-    bands = {code: 6.0e9 / (1 + 0.08 * code) for code in range(16)}
-    calls = []
+    print("-- 16 bands, f falling with code, as a SAR search and its neighbour would pick")
+    for fixed in (7.5, 9.0, 10.5):
+        bands = {code: 6.0e9 * (1 + fixed) / (code + 1 + fixed) for code in range(16)}
+        for target in numpy.arange(2.0e9, 7.0e9, 0.05e9):
+            calls = []
 
-    def probe(code):
-        calls.append(code)
-        return bands[code]
+            def probe(code):
+                calls.append(code)
+                return bands[code]
 
-    for target in (3.0e9, 3.65e9, 5.0e9, 4.1e9):
-        best = min(bands, key=lambda code: abs(bands[code] - target))
-        assert search.find_band(probe, target) == best
-    assert calls[:4] == [8, 12, 14, 13]
+            best = min(bands, key=lambda code: (abs(bands[code] - target), code))
+            assert search.find_band(probe, target, {8: bands[8]}) == best == sar_band(bands, target)
+            assert len(calls) == len(set(calls)) <= 3 and 8 not in calls
 
     print("-- a target beyond both ends picks the end band")
-    assert search.find_band(probe, 1e9) == 15
-    assert search.find_band(probe, 9e9) == 0
+    assert search.find_band(lambda code: bands[code], 1e9) == 15
+    assert search.find_band(lambda code: bands[code], 9e9) == 0
+
+    print("-- the nearer band wins, the lower code on a tie")
+    bands = {code: 6.0e9 / (1 + 0.08 * code) for code in range(16)}
+    middle = (bands[3] + bands[4]) / 2
+    assert search.find_band(lambda code: bands[code], middle) == 3
+    assert search.find_band(lambda code: bands[code], middle * 0.999) == 4
+
+
+def test_find_band_fails_on_bands_out_of_order():
+    bands = {code: 6.0e9 / (1 + 0.08 * code) for code in range(16)}
+    bands[5], bands[11] = bands[11], bands[5]
+    with pytest.raises(measure.MeasureError, match="do not slow"):
+        search.find_band(lambda code: bands[code], bands[8] * 1.001, {5: bands[5], 11: bands[11]})
 
 
 def test_time_step_follows_ring():
