@@ -164,6 +164,27 @@ def next_offset(points, slope):
     return latest[0] - latest[1] / slope, slope, math.inf
 
 
+def seed_start(nominal, found, n):
+    """Offset and slope that a seeded sample's search at N starts from.
+
+    nominal and found hold (offset, slope) of the nominal sample and of this seed at each N done so far.
+    A seed's offset moves with the trim much as the nominal sample's does, because the same devices
+    set it, so a seed already nulled at another N starts from that null, moved by the nominal's own
+    change between the two N, with its slope scaled likewise. Otherwise it starts from the nominal null.
+    """
+    if n not in nominal:
+        raise BenchError(f"the nominal sample has no null at N = {n}")
+    done = [other for other in found if other != n and other in nominal]
+    if not done:
+        return nominal[n]
+    other = min(done, key=lambda value: abs(value - n))
+    offset, slope = found[other]
+    values = (offset, slope, *nominal[n], *nominal[other])
+    if not all(math.isfinite(value) for value in values) or min(slope, nominal[n][1], nominal[other][1]) <= 0:
+        raise BenchError(f"a seed's start needs finite offsets and positive slopes, not {values}")
+    return offset + nominal[n][0] - nominal[other][0], slope * nominal[n][1] / nominal[other][1]
+
+
 def window(time, wave, start, stop):
     """The part of a record from start to stop, with both ends interpolated."""
     time = numpy.asarray(time, dtype=float)
@@ -359,8 +380,8 @@ class Seed:
         """Find the offset that nulls the net charge by count, then take the ripple there.
 
         Without a slope, as for the nominal sample, a probe run measures the charge at the guess after a
-        start-up cycle and a small step later. A seeded sample starts with a final run at the nominal null
-        and steps by the nominal slope, because its null can lie tens of ps away, beyond the kink where the
+        start-up cycle and a small step later. A seeded sample starts with a final run at seed_start's
+        offset and steps by its slope, because its null can lie tens of ps away, beyond the kink where the
         divider's edge passes the reference's. Each final run that fails the residual check becomes a point
         for next_offset.
         """
@@ -451,9 +472,12 @@ def main(argv=None):
         for seed in samples:
             where = folder if seed is None else mismatch.mismatch_folder(folder, seed)
             label = "nominal" if seed is None else f"seed {seed}"
+            found = {}
             for trim in trims:
                 start = spice.cpu_seconds()
-                result = Seed(where, corner, filter_values, trim).measure(*nulls.get(trim["n"], (0.0, None)))
+                guess = seed_start(nulls, found, trim["n"]) if seed is not None else (0.0, None)
+                result = Seed(where, corner, filter_values, trim).measure(*guess)
+                found[trim["n"]] = (result["offset"], result["slope"])
                 if seed is None:
                     nulls[trim["n"]] = (result["offset"], result["slope"])
                     nominal_spurs.append(result["spur"])

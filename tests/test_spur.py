@@ -400,3 +400,31 @@ def test_residual_under_the_floor_passes_a_small_ripple(monkeypatch, tmp_path):
     assert abs(result["residual"]) == pytest.approx(5e-18, rel=1e-3)
     assert result["share"] > spur.RESIDUAL_SHARE
     assert result["runs"] == 1
+
+
+def test_seed_starts_from_the_nominal_null_at_its_first_trim():
+    nominal = {12: (-2.7e-12, 31e-6), 20: (-3.1e-12, 34e-6)}
+    assert spur.seed_start(nominal, {}, 12) == (-2.7e-12, 31e-6)
+    assert spur.seed_start(nominal, {}, 20) == (-3.1e-12, 34e-6)
+
+
+def test_seed_starts_from_its_own_null_moved_as_the_nominal_one():
+    nominal = {12: (-2.7e-12, 31e-6), 20: (-3.1e-12, 34e-6)}
+    offset, slope = spur.seed_start(nominal, {12: (-61.0e-12, 15.5e-6)}, 20)
+    assert offset == pytest.approx(-61.4e-12, abs=1e-18)
+    assert slope == pytest.approx(15.5e-6 * 34 / 31, rel=1e-9)
+
+    # the other way round, and the seed's own result at N itself is never used
+    offset, slope = spur.seed_start(nominal, {20: (55.0e-12, 26e-6), 12: (1.0, 1.0)}, 12)
+    assert offset == pytest.approx(55.4e-12, abs=1e-18)
+    assert slope == pytest.approx(26e-6 * 31 / 34, rel=1e-9)
+
+
+def test_seed_start_fails_without_a_nominal_null_or_with_a_garbled_one():
+    with pytest.raises(spur.BenchError):
+        spur.seed_start({12: (-2.7e-12, 31e-6)}, {12: (-61e-12, 15e-6)}, 20)
+    for nominal in ({12: (-2.7e-12, 31e-6), 20: (numpy.nan, 34e-6)}, {12: (-2.7e-12, 0.0), 20: (-3.1e-12, 34e-6)}):
+        with pytest.raises(spur.BenchError):
+            spur.seed_start(nominal, {12: (-61e-12, 15e-6)}, 20)
+    with pytest.raises(spur.BenchError):
+        spur.seed_start({12: (-2.7e-12, 31e-6), 20: (-3.1e-12, 34e-6)}, {12: (-61e-12, -15e-6)}, 20)

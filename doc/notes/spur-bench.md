@@ -47,7 +47,7 @@ A short run at each trim takes the nominal sample's operating point, and every l
 The net charge of a cycle is the change of C2·v(vtune) + C1·v(vc1) between quiet instants a quarter period ahead of each reference edge, so no probe sits in the IP. The bench finds the offset by count:
 
 1. The nominal sample runs a start-up cycle at offset 0, then one cycle at 0 and one 4 ps later. The line through the two charges gives the null. The step is small, because a cycle's net charge disturbs the pump's replica loop and so the next cycle's charge.
-2. A seeded sample starts from the nominal null and steps by the nominal slope, because its null can lie tens of ps away, beyond the kink where the divider's edge passes the reference's.
+2. A seeded sample starts from the nominal null and steps by the nominal slope, because its null can lie tens of ps away, beyond the kink where the divider's edge passes the reference's. At its second N it starts instead from its own null at the first N, moved by the nominal null's change between the two N, and steps by its own slope there, scaled by the nominal slopes' ratio (`seed_start`). The same devices set a seed's offset at both trims, so this start lies nearer the null for most seeds.
 3. A final run is one start-up cycle and one ripple cycle at the null. Its residual charge passes when it is 10 aC or less, or when its largest possible fundamental, 2|q|/T·|Z(250 MHz)|, is at most 20% of the ripple.
 4. Otherwise the final run becomes a point of the search. Once the charge has been seen on both sides of zero, the line through the two points nearest the null from either side gives the next offset, and where that line would land within a tenth of the bracket of one end, the bracket is halved instead. Until then, the latest point and the earlier one nearest it give the line. A bracket narrower than 0.5 ps ends the search, and the final run with the smallest residual stands. The bench fails after six final runs.
 
