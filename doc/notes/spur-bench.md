@@ -51,6 +51,8 @@ The net charge of a cycle is the change of C2·v(vtune) + C1·v(vc1) between qui
 3. A final run is one start-up cycle and one ripple cycle at the null. Its residual charge passes when it is 10 aC or less, or when its largest possible fundamental, 2|q|/T·|Z(250 MHz)|, is at most 20% of the ripple.
 4. Otherwise the final run becomes a point of the search. Once the charge has been seen on both sides of zero, the line through the two points nearest the null from either side gives the next offset, and where that line would land within a tenth of the bracket of one end, the bracket is halved instead. Until then, the latest point and the earlier one nearest it give the line. A bracket narrower than 0.5 ps ends the search, and the final run with the smallest residual stands. The bench fails after six final runs.
 
+A start predicted from each seed's own up and down currents was tried and left out. It took the currents from a DC run of the model's pump deck under the seed at the trimmed code and locked vtune, and the charge as Iup·(tr + delay) - Idn·(tr + lead) with the nominal reset width (56 ps at tt). It put seed 1 at N = 12 (20.47 µA up, 16.95 µA down) at -16.1 ps, where the null lay at -61.6 ps, and seed 2 at N = 20 (28.01 and 30.94 µA) at +2.6 ps against +54.1 ps, so it saved no run and added a DC run a sample (`python3 -m benches.spur --corner tt` with the prediction, schematic, stopped after three seeds). The DC currents' mismatch explained 22% of seed 1's charge with the edges together and 11% of seed 2's. The rest is likely the switching and the detector's own mismatch, which the DC run does not see, but that was not simulated apart. The currents did give the slope of the seed's charge within about 10%.
+
 The floor and the bracket are needed because the charge can step by tens of aC within a fraction of a picosecond where the two edges nearly meet. Seed 8 at ff, N = 12, on the cells of 514b317 gave -8.7, -4.9, +20.2 and +23.6 aC at -1.61, -1.56, -1.44 and -0.98 ps, so a ripple of a few µV can't be nulled to within 20% there. Such a sample's spur, -80 dBc or lower in every run below, can read up to 6 dB low, because a residual of up to 93% of its ripple was accepted.
 
 ## Ripple and spur
@@ -72,6 +74,8 @@ Every figure comes from `signoff sim signoff/crebs.toml spur --corner CORNER`, s
 
 The nominal sample's static offset is -1 to -5 ps at the detector's inputs, and its ripple 5 to 12 µV.
 
+The working tree of commit dfb14d2 carries the pump and bias of 514b317 again (commit 7c04c69). On it, `python3 -m benches.spur --corner tt` gave spur_dbc -66.59 dBc, spur_nominal_dbc -80.71 dBc and spur_seed_dbc -66.59 dBc in 935 CPU-s (seed 4, N = 20, is the worst). With the bands and seed starts described above it gave -66.65, -80.68 and -66.65 dBc in 793 CPU-s. Both ran while other simulations loaded the machine to about 7 on 8 cores. The worst seed's spur moved by 0.06 dB because its final run accepted a different residual (-4.7 aC before, 0.3 aC after), well inside the 20% residual share that the search accepts.
+
 ## Spur and the pump's mismatch
 
 A seed's spur follows its static phase offset, and the offset follows the up and down currents' mismatch. On the cells of 514b317 at tt the ripple grew by about 2 µV for each percent of the trimmed code's mismatch, from 3 to 9 µV near 0% to 46 µV at 28% (seed 4, N = 20, -66.6 dBc), and the static offset by 2 to 5 ps for each percent. The row's -35 dBc needs 1.76 mV of ripple at N = 20 and tt, so on that slope it would take several hundred percent of mismatch, beyond the 200% that the figure can reach. The spur row therefore puts no useful bound on pump.seed_match_pct. The bound should come from the static offset instead, which must stay well inside the detector's 150 ps flag threshold, and from the trim's share of the bandwidth budget.
@@ -82,4 +86,4 @@ A seed's spur follows its static phase offset, and the offset follows the up and
 - The supply is ideal, so no ripple couples through it.
 - The taps are the hold divider's design values (see Trim).
 - A residual under the 10 aC floor leaves the spur of a quiet sample uncertain by up to about ±3 dB.
-- The bench needs 8 to 16 CPU-minutes a corner on this machine, over the 8 that its budget allows (see the table above).
+- The bench needs 8 to 16 CPU-minutes a corner on this machine, over the 8 that its budget allows (see the table above and doc/notes/ci-time.md).
