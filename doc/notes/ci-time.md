@@ -1,5 +1,53 @@
 # CI time
 
+## Bench times at tt after the ring and offset changes
+
+Each bench below ran alone at tt as `/usr/bin/time -v python3 -m benches.BENCH --corner tt` (the search benches as `python3 -m benches.search --targets 20` and `--targets 12`), one or two side by side, in a copy of the tree made with `git archive`. Before is commit dfb14d2, and after is commit 012a291 with the changes described below (the spur bench ran on the same tree less the loop's two-code aim in `model.fit.Fit.nearest_band`, which it does not call). CPU is the user and system time of the bench and every process it waited for. Other simulations loaded the machine to about 7 on 8 cores throughout. The loop and search benches before the changes took 29.5 and 20.8 CPU-minutes (the search counted as ngspice only), against 15.8 and 11.8 in the whole run of 0db5105 on the same circuits, so every time here is about 1.8 times what an idle machine gives. The load also moves a bench's time by 10 to 15% from one run to the next, which is more than some of the changes save.
+
+| Bench | Before (CPU-s) | After (CPU-s) | Where the time changed |
+|---|---|---|---|
+| loop | 1768 | 1701 | ring 375 before, 109 after (4 bands of 16); run A 540 and 612, run B 692 and 784, which is the load |
+| spur | 935 | 793 | ring 144 before, 103 after (5 bands of 7); 48 final runs of the seeds before, 45 after |
+| search (N = 20) | 1246 | 1358 | 3 band probes after 4; the windows are the same run, so the rise is the load |
+| search_n12 | not run | 1282 | 3 band probes (8, 13 and 12), where the old order takes 4 (8, 12, 14 and 13) on the same band frequencies |
+| model | not run | 880 | nothing: the logic reads all 16 bands, so the model bench still fits them all (ring 395, pump seeds 91 and jitter estimate 139 CPU-s) |
+
+The printed figures at tt are the same before and after, except the spur's, which moved by less than a tenth of a dB:
+
+| Bench | Figures before | Figures after |
+|---|---|---|
+| loop | settle_ns 180.013, power_mw 2.3098, count_errors 0, charge_errors 0, model_error_pct 3.38129, gain_error_pct 4.26153, model_error_b_pct 1.97531 | the same |
+| spur | spur_dbc -66.5927, spur_nominal_dbc -80.708, spur_seed_dbc -66.5927 | -66.6488, -80.684, -66.6488 |
+| search (N = 20) | errors 0, x_n20 80.8782, hold_settle_ns 22.6463 | the same |
+| search_n12 | not run | errors 0, x_n12 48.2603, hold_settle_ns 22.6463 |
+| model | not run | lock_new_us 1.21, lock_fallback_us 3.506, fallback_margin_mv 61.3857, bw_min_mhz 7.64324, bw_max_mhz 8.73551, pm_min_deg 61.6276, step_settle_ns 236, bw_seed_min_mhz 5.17368, bw_seed_max_mhz 8.69796, pm_seed_min_deg 61.6608, jitter_ps 1.70681 |
+
+### Changes
+
+- The loop and spur benches run the ring fit's bands on demand (`model.fit.RingBands`), each band by the fit's own deck and step rules when it is first read. Because the bands slow as the code rises, the loop's preset band (the band nearest 5 GHz at vdd/2) and the band that the search keeps at N = 12 and 20 lie next to the target, and each band read is the one predicted from the bands already run, with the frequency taken to fall as 1/(code + 9). A band whose slower neighbour has run takes its time step from it, as the whole fit does, so the loop's band 3 and the spur's bands 12 and 4 at tt have the whole fit's rows to the printed digit.
+- The spur bench's bands before this change took their steps from another rule, so its N = 12 trim moved from 0.4072 to 0.4071 V and from 3.586 to 3.591 GHz/V (0.01 dB of spur). The worst seed's spur moved by 0.06 dB because its final run accepted a different residual.
+- A seed of the spur bench starts its offset search at N = 20 from its own null at N = 12, moved as the nominal null moves. At tt this saved a final run for seeds 1, 3 and 6. A start predicted from each seed's DC pump currents was tried and gave no saving (see the note on the spur bench, Static phase offset).
+- The search benches aim each band probe at the predicted band, which saves one 12 ns probe of four at both N at tt. The windows were not shortened. Each run holds two 64 ns windows at the design's count, and the ways to cut it (a second counter in the same window, a shorter start ahead of the first window, a coarser step) change the circuit or the accuracy that the windows judge.
+
+### Projected whole CI
+
+The projection takes the whole run of 0db5105 for the benches whose method has not changed since (pump, the three divider benches, ringnoise, rtl and two of the faults) and, for the others, this session's tt time divided by 1.8 at each of the three corners. The vco bench was not run here. Its figure is the CI run of bf52757 (747, 716 and 781 CPU-s at a load of about 10), divided by 1.8 the same way.
+
+| Bench | CPU-minutes, three corners | Source |
+|---|---|---|
+| loop | 47.3 | after, 1701 CPU-s at tt |
+| search (N = 20) | 37.7 | after, 1358 CPU-s at tt |
+| search_n12 | 35.6 | after, 1282 CPU-s at tt |
+| model | 24.4 | after, 880 CPU-s at tt |
+| spur | 22.0 | after, 793 CPU-s at tt |
+| vco | 20.8 | CI run of bf52757 |
+| pump, divider_fast, divider, divider_hold, ringnoise, rtl | 46.3 | CI run of 0db5105 |
+| faults (divider and rtl reruns) | 11.4 | CI run of 0db5105 |
+| fault pump_dac_bits_swapped (the model bench at three corners) | 24.4 | as the model bench |
+| whole CI | 270 | |
+
+The projection is about 270 CPU-minutes, under the 280 CPU-minute budget by less than the uncertainty of the 1.8 load factor, so only a whole CI run on a clean clone and an idle machine can show that the budget holds. At the 0db5105 run's ratio of wall time to CPU time (40.8 minutes for 227 CPU-minutes), 270 CPU-minutes would take about 49 minutes, or 73 minutes at 1.5 times, inside CI's 120-minute limit. The vco bench (about 21 CPU-minutes) and the model bench with its fault (about 49) are now the largest costs that no change here touched. The model bench's sixteen ring rows equal those of the loop bench's whole fit before the change, band by band, so moving the ring's run into `model.fit.ring_row` changed nothing, and its figures at tt equal those of the 0db5105 run where that run has them.
+
 ## After the pump revision and the new benches
 
 The pump and bias revision of commit 2ebd96c and the benches added with it cost more CPU time than the record below. A CI run of commit bf52757 on a clean clone, with other simulations sharing the machine (a load of about 10 on 8 cores), printed these CPU times before the session ended and the run was left unfinished: spur 844, 793 and more than 700 CPU-s at tt, ss and ff, vco 747, 716 and 781 CPU-s, and the model bench about 840 CPU-s at ff, of which the jitter estimate took 156 CPU-s and the pump seeds 71 CPU-s. The ring fit alone took 272 to 406 CPU-s in the model and loop benches. Shared cores inflate these times, so they are not a measurement of the CI on an idle machine, but the whole CI is expected to exceed the 280 CPU-minute budget until the spur, vco and model benches are made cheaper.

@@ -86,4 +86,4 @@ A seed's spur follows its static phase offset, and the offset follows the up and
 - The supply is ideal, so no ripple couples through it.
 - The taps are the hold divider's design values (see Trim).
 - A residual under the 10 aC floor leaves the spur of a quiet sample uncertain by up to about ±3 dB.
-- The bench needs 8 to 16 CPU-minutes a corner on this machine, over the 8 that its budget allows (see the table above and doc/notes/ci-time.md).
+- The bench needs 8 to 16 CPU-minutes a corner on this machine, over the 8 that its budget allows (see the table above and the note on CI time).
