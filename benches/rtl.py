@@ -22,6 +22,7 @@ MODULE = "harness"
 PERIOD = 4e-9
 REFERENCE_HZ = 250e6
 TAP_SETTLE = 10
+BIAS_STEP = 40
 LOCK_WINDOW = (0.3286, 0.6714)
 FREQUENCY_TOLERANCE = 1e-3
 PHASE_BAND = 10e-12
@@ -101,6 +102,11 @@ def bench_cases():
     cases.append(case("n_while_locked", "tt", 16, actions=[action("lock", "write", 1, 20, addr=1, data=12)]))
     cases.append(case("reset_in_trim", "tt", 16, actions=[action("trim", "reset", 1, 20)]))
 
+    # The bias step from reset, then two relocks that keep the bias on: a frequency jump and a write
+    cases.append(case("bias_wait", "tt", 16, bias_step=True,
+                      actions=[action("lock", "ring", 1, 16, scale=0.85),
+                               action("lock", "write", 2, 20, addr=1, data=12)]))
+
     # A frequency jump in lock: loss of lock, a new search and relock
     cases.append(case("frequency_jump", "tt", 16, actions=[action("lock", "ring", 1, 16, scale=0.85)]))
 
@@ -161,6 +167,45 @@ def tap_waits(trace):
                 waits.append((index, later - index))
                 break
     return waits
+
+
+def count_starts(trace):
+    """Indices at which the counter starts a count with the divider holding."""
+    return [index for index in range(len(trace["hold"]))
+            if trace["hold"][index] and counting(trace, index) and (index == 0 or not counting(trace, index - 1))]
+
+
+def bias_failures(trace, restarts):
+    """The first search must wait the bias step from bias_en with the divider at tap 7 throughout, and
+    each restart must reach its first count after the hold step alone, with the bias left on.
+
+    The first window opens BIAS_STEP + 1 cycles after bias_en rises, the last of them the counter's reset.
+    """
+    enabled = rises(trace["bias_en"])
+    if len(enabled) != 1:
+        return [f"bias_en rose {len(enabled)} times, once expected"]
+    start = enabled[0]
+    failures = []
+    if not all(trace["bias_en"][start:]):
+        failures.append(f"bias_en fell at cycle {trace['cycle'][start + trace['bias_en'][start:].index(0)]}")
+    counts = count_starts(trace)
+    first = [index for index in counts if index > start]
+    if not first:
+        return failures + ["no search count after bias_en rose"]
+    wait = first[0] - start - 1
+    if wait != BIAS_STEP:
+        failures.append(f"first search {wait} cycles after bias_en, {BIAS_STEP} expected")
+    held = [index for index in range(start, first[0]) if not trace["hold"][index] or trace["tap"][index] != 7]
+    if held:
+        failures.append(f"divider not holding tap 7 in the bias step at cycle {trace['cycle'][held[0]]}")
+    for restart in restarts:
+        later = [index for index in counts if index > restart]
+        if not later:
+            failures.append(f"no search count after the restart at cycle {trace['cycle'][restart]}")
+        elif later[0] - restart > TAP_SETTLE + RESTART_CYCLES:
+            failures.append(f"search {later[0] - restart} cycles after the restart at cycle "
+                            f"{trace['cycle'][restart]}, a bias wait")
+    return failures
 
 
 def closings(trace):
@@ -365,6 +410,14 @@ def judge(case, trace, marks):
     modes = search_modes(trace, start, final[-1])
     if (1 in modes) != (mode == "fallback"):
         failures.append(f"last search ran the divider in modes {sorted(modes)} for the {mode} mode")
+
+    # Bias step from reset, none on a relock
+    if case.get("bias_step"):
+        restarts = [index for index in rises(trace["lol"]) if index > 0]
+        restarts += [marks[key] for key in marks if key.endswith(":write")]
+        if len(restarts) < len(case["actions"]):
+            failures.append(f"{len(restarts)} restarts seen, {len(case['actions'])} expected")
+        failures += bias_failures(trace, sorted(restarts))
 
     # Restarts
     for step in case["actions"]:

@@ -43,7 +43,7 @@ module crebs_sequencer (
     output logic       busy
 );
 
-    localparam logic [7:0] BIAS_CYCLES   = 8'd6;
+    localparam logic [7:0] BIAS_CYCLES   = 8'd30;
     localparam logic [7:0] SETTLE_CYCLES = 8'd10;
     localparam logic [7:0] SEARCH_CYCLES = 8'd16;
     localparam logic [7:0] SYNC_CYCLES   = 8'd2;
@@ -108,10 +108,12 @@ module crebs_sequencer (
         lol_next      = lol;
 
         case (state)
+            // wait for the ring's bias filter with the divider at tap 7, 40 cycles with the hold step
             IDLE:
                 if (start) begin
                     state_next    = BIAS;
                     count_next    = BIAS_CYCLES - 8'd1;
+                    tap_next      = 3'd7;
                     cal_fail_next = 1'b0;
                     lol_next      = 1'b0;
                 end
@@ -260,7 +262,7 @@ module crebs_sequencer (
 
             // drive the analog controls from the next state
             bias_en <= state_next != IDLE;
-            hold    <= !(state_next == IDLE || state_next == BIAS || state_next == LOOP || state_next == LOCKED);
+            hold    <= !(state_next == IDLE || state_next == LOOP || state_next == LOCKED);
             pump_en <= state_next == LOOP || state_next == LOCKED;
             pfd_clr <= !(state_next == LOOP || state_next == LOCKED);
             cnt_rst <= !(state_next == WINDOW || state_next == COUNT || state_next == READ ||

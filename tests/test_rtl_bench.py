@@ -411,3 +411,61 @@ def test_listed_misses(tmp_path):
         rtl.listed_misses({"slow_a"}, pending)
     with pytest.raises(rtl.BenchError, match="missing"):
         rtl.listed_misses({"slow_a"}, tmp_path / "absent")
+
+
+def bias_trace(wait=40, relock=11, drop=None, tap=7):
+    """bias_en at cycle 3, the divider at tap 7 from there, the first window wait + 1 cycles later, and a
+    relock whose first count comes relock cycles after a loss of lock at cycle 150."""
+    trace = quiet_trace(260)
+    set_range(trace, "bias_en", 3, 260, 1)
+    set_range(trace, "hold", 3, 120, 1)
+    set_range(trace, "tap", 3, 120, tap)
+    first = 3 + wait + 1
+    set_range(trace, "cnt_en", first, first + 16, 1)
+    set_range(trace, "lol", 150, 260, 1)
+    set_range(trace, "hold", 150, 200, 1)
+    set_range(trace, "tap", 150, 200, 7)
+    set_range(trace, "cnt_en", 150 + relock, 150 + relock + 16, 1)
+    if drop is not None:
+        set_range(trace, "bias_en", drop, drop + 2, 0)
+    return trace
+
+
+def test_bias_wait_known_answer():
+    print("-- first window 41 cycles after bias_en, the 41st the counter's reset; relock 11 cycles after lol")
+    assert rtl.bias_failures(bias_trace(), [150]) == []
+    assert rtl.count_starts(bias_trace()) == [44, 161]
+
+    print("-- 16 cycles of bias, as the first sequencer waited, or 80, both fail")
+    assert "16 cycles after bias_en" in rtl.bias_failures(bias_trace(wait=16), [150])[0]
+    assert "80 cycles after bias_en" in rtl.bias_failures(bias_trace(wait=80), [150])[0]
+
+
+def test_bias_wait_on_relock_and_hold_fail():
+    print("-- a relock that waits the bias step again, a bias that drops, a bias step off tap 7")
+    failures = rtl.bias_failures(bias_trace(relock=41), [150])
+    assert len(failures) == 1 and "41 cycles after the restart at cycle 150" in failures[0]
+    failures = rtl.bias_failures(bias_trace(drop=140), [150])
+    assert "bias_en rose 2 times" in failures[0]
+    failures = rtl.bias_failures(bias_trace(tap=6), [150])
+    assert len(failures) == 1 and "tap 7 in the bias step at cycle 3" in failures[0]
+
+
+def test_bias_wait_missing_input_fails():
+    print("-- no bias_en, no search count, no count after a restart")
+    trace = bias_trace()
+    trace["bias_en"] = [0] * len(trace["bias_en"])
+    assert "bias_en rose 0 times" in rtl.bias_failures(trace, [150])[0]
+    trace = bias_trace()
+    trace["cnt_en"] = [0] * len(trace["cnt_en"])
+    assert rtl.bias_failures(trace, [150]) == ["no search count after bias_en rose"]
+    trace = bias_trace()
+    set_range(trace, "cnt_en", 150, 260, 0)
+    assert rtl.bias_failures(trace, [150]) == ["no search count after the restart at cycle 150"]
+
+
+def test_bias_wait_case():
+    print("-- the bias case checks the step and two relocks, a jump and a write")
+    case = next(item for item in rtl.bench_cases() if item["name"] == "bias_wait")
+    assert case["bias_step"] and [step["do"] for step in case["actions"]] == ["ring", "write"]
+    assert rtl.final_setting(case) == (12, "new")

@@ -26,6 +26,8 @@ Every case is held to these rules, taken from the control logic's description:
 | First detector error after the closing (late_restart_ss_n20) | at least 3.5 ns |
 | Closing tap (slow_close cases) | tap 7 |
 | Lock from release (slow_close cases) | within 1.35 µs, the new mode's budget in the plan |
+| First search count after bias_en rises (bias_wait) | exactly 41 cycles, the bias step of 40 with hold on at tap 7 throughout, then the counter's reset |
+| First search count after a loss of lock or a register write (bias_wait) | within 14 cycles, with bias_en held high |
 
 A case that does not lock within its limit (800 reference cycles in the new mode, 250 + 12 W in the fallback mode, counted from the last restart) fails.
 
@@ -43,6 +45,7 @@ A case that does not lock within its limit (800 reference cycles in the new mode
 | mode_in_window3 | tt | fallback mode written in the third window: restart, fallback search, lock |
 | n_while_locked | tt | N written from 16 to 12 in lock: lock falls, relock at 12 |
 | reset_in_trim | tt | reset 20 cycles after the move to tap 0, then a new start |
+| bias_wait | tt | the bias step from reset, then a frequency jump in lock and a write of N = 12 in the second lock, each a relock from the hold step with the bias left on |
 | frequency_jump | tt | ring frequency times 0.85 in lock: lol, new search, relock |
 | late_restart_ss_n20 | ss | the divider restarts one reference period (4 ns) after the closing edge, so the loop closes with about 3.75 ns of error (R3) |
 | slow_close_ss_n12_p0 to p75, slow_close_ss_n20_p0 to p75 | ss | the ring slowed as the trim starts, so the kept band runs one search count (1/(4N)) below the target at tap 7, and the pump scaled on closing for a crossover 24% below the trimmed one, at four ring phases of the divider restart (R10) |
