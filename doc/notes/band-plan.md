@@ -56,13 +56,12 @@ At tt the band nearest 5 GHz at mid window is code 3, whose gain over the lock w
 
 ## Coverage under mismatch
 
-The vco bench repeats both ends of the band plan over the project's eight mismatch seeds, with a 15 mV sigma threshold shift on every FinFET instance of crebs_bias, crebs_vco and crebs_buf. Each seed runs code 15 at 0.3286 vdd and code 0 at 0.6714 vdd with ib_ring in three states:
+The vco bench repeats both ends of the band plan over the project's eight mismatch seeds, with a 15 mV sigma threshold shift on every FinFET instance of crebs_bias, crebs_vco and crebs_buf. Each seed runs code 15 at 0.3286 vdd and code 0 at 0.6714 vdd with the bias in two states:
 
-- Start: ib_ring where the first search window finds it, 160 ns (40 reference cycles) after en rises. A run of the bias cell alone from en gives that level, and the ring is then run with ib_ring held there.
-- Diode: ib_ring held at the diode's own level, read from the bias's operating point with en high.
-- Settled: 3 ns from the bias's operating point with en high and the boost idle, where ib_ring sits once the header's gate leakage has lifted it through the filter. This is the state that the loop holds for the rest of its life.
+- With the boost: 8 ns after en rises, while the start-up boost holds ib_ring at the level of its 200-times copies of the diode and units. The band search and the trim run close to this state, because the 3.5 MOhm filter with its 15 pF moves ib_ring on from there with a time constant of about 50 µs.
+- Settled: 3 ns from the bias's operating point with en high and the boost idle, where ib_ring sits once the filter has settled. This is the state that the loop holds for the rest of its life.
 
-cover_low_mc_ghz is the highest code 15 frequency and cover_high_mc_ghz the lowest code 0 frequency over the seeds and the three states. The same runs give the start error against the diode's level and the drift from the start to settled, described in the note on the ring current after the start-up boost. The table below is from the first attempt, whose states were the boost's level 8 ns after en and settled (`signoff sim signoff/crebs.toml vco --corner CORNER`, schematic).
+cover_low_mc_ghz is the highest code 15 frequency and cover_high_mc_ghz the lowest code 0 frequency over the seeds and both states. The results below come from `signoff sim signoff/crebs.toml vco --corner CORNER` (schematic).
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|

@@ -53,10 +53,6 @@ The projection is about 270 CPU-minutes, under the 280 CPU-minute budget by less
 The pump and bias revision of commit 2ebd96c and the benches added with it cost more CPU time than the record below. A CI run of commit bf52757 on a clean clone, with other simulations sharing the machine (a load of about 10 on 8 cores), printed these CPU times before the session ended and the run was left unfinished: spur 844, 793 and more than 700 CPU-s at tt, ss and ff, vco 747, 716 and 781 CPU-s, and the model bench about 840 CPU-s at ff, of which the jitter estimate took 156 CPU-s and the pump seeds 71 CPU-s. The ring fit alone took 272 to 406 CPU-s in the model and loop benches. Shared cores inflate these times, so they are not a measurement of the CI on an idle machine, but the whole CI is expected to exceed the 280 CPU-minute budget until the spur, vco and model benches are made cheaper.
 
 
-## After the ring bias's bypass
-
-The revised crebs_bias (107 FinFET instances in place of 59) and the vco bench's start runs cost much more. `python3 -m benches.vco` took 1746, 1703 and 1913 CPU-s at tt, ss and ff on a machine shared with other simulations (a load of about 6.5 on 8 cores), of which the eight seeds took 1051, 1029 and 1043 CPU-s, and the ringnoise bench took 80 to 84 CPU-s against 34 to 40 before. The vco bench's budget is 8 CPU-minutes a corner, so it is over budget by more than three times, and every bench that holds crebs_bias is expected to take about 40% longer in its oscillator runs.
-
 ## Whole run
 
 `bash .ci/run` on a clean clone of commit 0db5105, with an empty HOME and CI=true, took 2450 s (40.8 minutes) of wall-clock time on the 8-core machine and 13640 CPU-seconds (227.3 CPU-minutes, user and system time of the script and every process it waited for, from `/usr/bin/time -v`). Nothing else ran on the machine. build/signoff/crebs/report.json gives 1739 s for the spec check and 686 s for the three faults.
