@@ -204,8 +204,8 @@ def cycle_figures(waves, vdd, step_time, divide, c1, c2, up, down, cycles=CYCLES
     bounds = numpy.append(times - PERIOD / 2, times[-1] + PERIOD / 2)
     charges = measure.cycle_charges(time, waves["vtune"], waves["vc1"], bounds, c1, c2)
     failures = measure.charge_failures(errors, charges, up, down, CHARGE_THRESHOLD, CHARGE_TOLERANCE)
-    judged = [(abs(charge / ((up if error > 0 else down) * error) - 1), index)
-              for index, (error, charge) in enumerate(zip(errors, charges)) if abs(error) > CHARGE_THRESHOLD]
+    deviation, worst = measure.charge_deviation(errors, charges, up, down, CHARGE_THRESHOLD)
+    offset = measure.charge_offset(errors, charges, up, down, CHARGE_THRESHOLD)
 
     # Power is the mean over the ten cycles after the step, while the pump corrects it. The pump
     # adds only its pulses' share of its few tens of uA, well under 1% of the ring's current.
@@ -214,7 +214,7 @@ def cycle_figures(waves, vdd, step_time, divide, c1, c2, up, down, cycles=CYCLES
     return {"times": times, "errors": errors, "counts": counts, "charges": charges,
             "count_errors": sum(1 for count in counts if count != divide),
             "charge_errors": len(failures), "charge_failures": failures, "power": power,
-            "charge_worst": max(judged) if judged else None}
+            "charge_deviation": deviation, "charge_worst_cycle": worst, "charge_offset": offset}
 
 
 def model_error_pct(model_errors, run_errors, cycles=AGREEMENT_CYCLES, run_settled=None):
@@ -600,15 +600,17 @@ def two_runs(folder, corner, runs):
         spice.progress("run B ring edges per divider period: " + " ".join(str(count) for count in b["counts"]))
         spice.progress("run B net charge per cycle (fC): " + " ".join(f"{q * 1e15:.2f}" for q in b["charges"])
                        + f", pump {b['up'] * 1e6:.2f} uA up, {b['down'] * 1e6:.2f} uA down")
-        if b["charge_worst"]:
-            spice.progress(f"run B worst charge against the pump current times the error: "
-                           f"{100 * b['charge_worst'][0]:.1f}% off in cycle {b['charge_worst'][1]}")
+        spice.progress(f"run B worst charge against the pump current times the error: "
+                       f"{100 * b['charge_deviation']:.1f}% off in cycle {b['charge_worst_cycle']}, "
+                       f"offset fitted over the judged cycles {b['charge_offset'] * 1e12:+.2f} ps")
         for index, reason in b["charge_failures"]:
             spice.progress(f"run B cycle {index}: {reason}")
         spice.progress(f"run B: {cpu_seconds() - start:.0f} CPU-s")
         figures["power_mw"] = b["power"] * 1e3
         figures["count_errors"] = b["count_errors"]
         figures["charge_errors"] = b["charge_errors"]
+        figures["charge_dev_pct"] = 100 * b["charge_deviation"]
+        figures["charge_offset_ps"] = b["charge_offset"] * 1e12
 
     model = model_response(fit, code, pump, vtune)
     if "a" in runs:

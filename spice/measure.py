@@ -189,6 +189,45 @@ def charge_failures(errors, charges, up, down, threshold, tolerance):
     return failures
 
 
+def _judged(errors, charges, up, down, threshold):
+    """Errors, charges and the pump current of each cycle whose error exceeds threshold."""
+    errors = numpy.asarray(errors, dtype=float)
+    charges = numpy.asarray(charges, dtype=float)
+    if errors.ndim != 1 or errors.shape != charges.shape or errors.size == 0:
+        raise MeasureError("errors and charges must be equal one-dimensional arrays")
+    if not (numpy.all(numpy.isfinite(errors)) and numpy.all(numpy.isfinite(charges))):
+        raise MeasureError("errors or charges are not finite")
+    if not (up > 0 and down > 0 and threshold > 0):
+        raise MeasureError("pump currents and threshold must be positive")
+    index = numpy.nonzero(numpy.abs(errors) > threshold)[0]
+    if index.size == 0:
+        raise MeasureError(f"no cycle has an error beyond {threshold * 1e12:g} ps to judge")
+    currents = numpy.where(errors[index] > 0, up, down)
+    return index, errors[index], charges[index], currents
+
+
+def charge_deviation(errors, charges, up, down, threshold):
+    """Worst |charge / (Icp * error) - 1| over the cycles whose error exceeds threshold, and its cycle.
+
+    Icp is up for a late divider (positive error) and down for an early one.
+    """
+    index, errors, charges, currents = _judged(errors, charges, up, down, threshold)
+    deviation = numpy.abs(charges / (currents * errors) - 1.0)
+    worst = int(numpy.argmax(deviation))
+    return float(deviation[worst]), int(index[worst])
+
+
+def charge_offset(errors, charges, up, down, threshold):
+    """Constant error offset (s) fitted to the judged cycles' charge, as if each cycle saw error + offset.
+
+    The least-squares fit of charge = Icp * (error + offset) over the cycles whose error exceeds
+    threshold. A positive offset means the pump gives more charge than Icp times the error towards
+    vtune, as a divider that lags by the offset would.
+    """
+    _, errors, charges, currents = _judged(errors, charges, up, down, threshold)
+    return float(numpy.sum(currents * (charges - currents * errors)) / numpy.sum(currents ** 2))
+
+
 def pulses(time, wave, level):
     """High pulses of a wave as (rise, fall) pairs; a pulse cut off by either end of the run is left out."""
     rises = crossings(time, wave, level, "rise")

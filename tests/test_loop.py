@@ -191,7 +191,26 @@ def test_run_b_charges_and_counts():
     assert result["counts"] == [20] * 10
     assert result["count_errors"] == 0
     assert result["charge_errors"] == 0
+    assert result["charge_deviation"] < 0.02
+    assert abs(result["charge_offset"]) < 0.5e-12
     assert result["power"] == pytest.approx(VDD * 1.5e-3, rel=1e-6)
+
+
+def test_run_b_shows_a_constant_charge_offset():
+    up = down = 30e-6
+    waves = run_b_waves(ERRORS, up, down)
+    extra = 0.24e-15
+    # add a constant 0.24 fC into C2 right after each reference edge
+    step = waves["time"][1] - waves["time"][0]
+    kick = numpy.zeros_like(waves["time"])
+    for edge in 8e-9 + loop.PERIOD * numpy.arange(len(ERRORS)):
+        kick[waves["time"] >= edge + 0.3e-9] += extra
+    shifted = dict(waves, vtune=waves["vtune"] + kick / 0.63e-12)
+    result = loop.cycle_figures(shifted, VDD, 8e-9, 20, 16e-12, 0.63e-12, up, down)
+    assert result["charge_offset"] == pytest.approx(extra / up, rel=0.1)
+    assert result["charge_deviation"] == pytest.approx(extra / (up * 30e-12), rel=0.1)
+    assert result["charge_worst_cycle"] in (4, 8)
+    assert result["charge_errors"] == 0
 
 
 def test_run_b_swapped_capacitors_fail():

@@ -162,3 +162,50 @@ def test_charge_failures_refuse_bad_input():
         measure.charge_failures([numpy.nan], [1e-15], 1e-5, 1e-5, 2e-11, 0.3)
     with pytest.raises(measure.MeasureError):
         measure.charge_failures([1e-10], [1e-15], -1e-5, 1e-5, 2e-11, 0.3)
+
+
+def test_charge_deviation_picks_the_worst_judged_cycle():
+    up, down = 40e-6, 20e-6
+    errors = [-100e-12, -50e-12, 10e-12, 50e-12, -30e-12]
+    # 10%, 20%, unjudged, 5%, 40% off the pump current times the error
+    charges = [-2.2e-15, -0.8e-15, 5e-15, 2.1e-15, -0.84e-15]
+    deviation, cycle = measure.charge_deviation(errors, charges, up, down, 20e-12)
+    assert deviation == pytest.approx(0.40)
+    assert cycle == 4
+    deviation, cycle = measure.charge_deviation(errors[::-1], charges[::-1], up, down, 20e-12)
+    assert deviation == pytest.approx(0.40)
+    assert cycle == 0
+    # the currents swapped put the late cycle 47.5% off
+    deviation, cycle = measure.charge_deviation(errors, charges, down, up, 20e-12)
+    assert deviation == pytest.approx(1.1)
+    assert cycle == 3
+
+
+def test_charge_offset_fits_a_constant_error_offset():
+    up, down = 30e-6, 25e-6
+    errors = numpy.array([-250e-12, -180e-12, -90e-12, -40e-12, -22e-12, 5e-12, 60e-12])
+    currents = numpy.where(errors > 0, up, down)
+    for offset in (8e-12, -3e-12):
+        charges = currents * (errors + offset)
+        # the unjudged cycle's charge is garbage and must not move the fit
+        charges[5] = 1e-12
+        assert measure.charge_offset(errors, charges, up, down, 20e-12) == pytest.approx(offset, rel=1e-9)
+        assert measure.charge_offset(errors[::-1], charges[::-1], up, down, 20e-12) == pytest.approx(offset, rel=1e-9)
+    # 0.25 fC a cycle more than Icp times the error at 28.2 uA is +8.9 ps
+    early = numpy.array([-100e-12, -60e-12, -30.1e-12])
+    charges = 28.2e-6 * early + 0.25e-15
+    assert measure.charge_offset(early, charges, 28.2e-6, 28.2e-6, 20e-12) * 1e12 == pytest.approx(8.865, abs=1e-3)
+
+
+def test_charge_deviation_and_offset_refuse_bad_input():
+    for function in (measure.charge_deviation, measure.charge_offset):
+        with pytest.raises(measure.MeasureError):
+            function([1e-10], [1e-15, 2e-15], 1e-5, 1e-5, 2e-11)
+        with pytest.raises(measure.MeasureError):
+            function([numpy.nan], [1e-15], 1e-5, 1e-5, 2e-11)
+        with pytest.raises(measure.MeasureError):
+            function([1e-10], [1e-15], 0.0, 1e-5, 2e-11)
+        with pytest.raises(measure.MeasureError, match="no cycle"):
+            function([1e-11, -1.5e-11], [1e-15, -1e-15], 1e-5, 1e-5, 2e-11)
+        with pytest.raises(measure.MeasureError):
+            function([], [], 1e-5, 1e-5, 2e-11)

@@ -30,8 +30,12 @@ Run B is crebs_top wholly on transistors at a 4 ps cap, with the pump and bias p
 | power_mw | mean supply power from the step to the end of the tenth cycle, taken while the loop corrects the step |
 | count_errors | divider periods, of the ten that start at the compared divider edges, that do not hold exactly N rising edges of out |
 | charge_errors | cycles with an error beyond 20 ps whose net charge is of the wrong sign or more than 30% from Icp times the error |
+| charge_dev_pct | the worst \|charge / (Icp·error) - 1\| over the cycles beyond 20 ps, in percent (project row charge_deviation, 30%) |
+| charge_offset_ps | the constant error offset fitted to those cycles' charge by least squares, charge = Icp·(error + offset), in ps (information only) |
 
 The net charge of a cycle is the change of C2·v(vtune) + C1·v(vc1) over the reference period centred on its reference edge, with the corner's cscale in C1 and C2. That sum changes only by the charge that enters the filter, whatever the two capacitors share through R, so no probe is placed in the IP. Icp is the fitted up current for a late divider and the fitted down current for an early one, at the preset vtune. The charge on the pump's own output capacitance is not counted.
+
+Near 20 ps the deviation is mostly the offset over the error, so a pump whose offset is 6 ps already sits at 30% for a cycle at 20 ps. A positive offset means the pump gives more charge towards vtune than Icp times the error, as a divider lagging by the offset would.
 
 ## Model comparisons
 
