@@ -84,27 +84,85 @@ Ngatep boost startb ib_ring vdd pmos_slvt nfin=600 l=21n $ wide, because it carr
 rrest boost diode {10k*rscale} $ parks the idle boost node at diode, so the open gate has no voltage across it
 
 * force x to ref
-Nina oa x tail vss nmos_slvt nfin=2 l=42n $ slvt keeps the tail out of triode at 0.33 V input
-Ninb g ref tail vss nmos_slvt nfin=2 l=42n $ matches Nina
-Nlda oa oa vdd vdd pmos_lvt nfin=2 l=42n $ mirror load
-Nldb g oa vdd vdd pmos_lvt nfin=2 l=42n $ mirror load
-Ntail tail ref vss vss nmos_lvt nfin=1 l=42n $ about 4 uA, ample for a node of 100 fF
-* Compensate at g to put the loop's crossover far below the pole at x.
-ccomp g vss {100f*cscale}
-Noffg g enb vss vss nmos_lvt nfin=1 l=21n $ switch only
+* The amplifier drives the gate line ib_pump of every pump unit, so the stack's current is set by
+* rpump alone and passes through no mirror. Its offset over 350 mV is the reference's error.
+Ntailsw tailsw enb vdd vdd pmos_lvt nfin=2 l=21n $ switch
+Ntail tail ref tailsw vdd pmos_lvt nfin=1 l=42n $ 2.3 uA at tt with its gate at half the supply
+Nina1 oa x tail vdd pmos_slvt nfin=1 l=42n $ one of sixteen one-fin inputs a side, 5.3 mV of offset for the pair
+Nina2 oa x tail vdd pmos_slvt nfin=1 l=42n $ one of sixteen one-fin inputs a side, 5.3 mV of offset for the pair
+Nina3 oa x tail vdd pmos_slvt nfin=1 l=42n $ one of sixteen one-fin inputs a side, 5.3 mV of offset for the pair
+Nina4 oa x tail vdd pmos_slvt nfin=1 l=42n $ one of sixteen one-fin inputs a side, 5.3 mV of offset for the pair
+Nina5 oa x tail vdd pmos_slvt nfin=1 l=42n $ one of sixteen one-fin inputs a side, 5.3 mV of offset for the pair
+Nina6 oa x tail vdd pmos_slvt nfin=1 l=42n $ one of sixteen one-fin inputs a side, 5.3 mV of offset for the pair
+Nina7 oa x tail vdd pmos_slvt nfin=1 l=42n $ one of sixteen one-fin inputs a side, 5.3 mV of offset for the pair
+Nina8 oa x tail vdd pmos_slvt nfin=1 l=42n $ one of sixteen one-fin inputs a side, 5.3 mV of offset for the pair
+Nina9 oa x tail vdd pmos_slvt nfin=1 l=42n $ one of sixteen one-fin inputs a side, 5.3 mV of offset for the pair
+Nina10 oa x tail vdd pmos_slvt nfin=1 l=42n $ one of sixteen one-fin inputs a side, 5.3 mV of offset for the pair
+Nina11 oa x tail vdd pmos_slvt nfin=1 l=42n $ one of sixteen one-fin inputs a side, 5.3 mV of offset for the pair
+Nina12 oa x tail vdd pmos_slvt nfin=1 l=42n $ one of sixteen one-fin inputs a side, 5.3 mV of offset for the pair
+Nina13 oa x tail vdd pmos_slvt nfin=1 l=42n $ one of sixteen one-fin inputs a side, 5.3 mV of offset for the pair
+Nina14 oa x tail vdd pmos_slvt nfin=1 l=42n $ one of sixteen one-fin inputs a side, 5.3 mV of offset for the pair
+Nina15 oa x tail vdd pmos_slvt nfin=1 l=42n $ one of sixteen one-fin inputs a side, 5.3 mV of offset for the pair
+Nina16 oa x tail vdd pmos_slvt nfin=1 l=42n $ one of sixteen one-fin inputs a side, 5.3 mV of offset for the pair
+Ninb1 ib_pump ref tail vdd pmos_slvt nfin=1 l=42n $ matches Nina
+Ninb2 ib_pump ref tail vdd pmos_slvt nfin=1 l=42n $ matches Nina
+Ninb3 ib_pump ref tail vdd pmos_slvt nfin=1 l=42n $ matches Nina
+Ninb4 ib_pump ref tail vdd pmos_slvt nfin=1 l=42n $ matches Nina
+Ninb5 ib_pump ref tail vdd pmos_slvt nfin=1 l=42n $ matches Nina
+Ninb6 ib_pump ref tail vdd pmos_slvt nfin=1 l=42n $ matches Nina
+Ninb7 ib_pump ref tail vdd pmos_slvt nfin=1 l=42n $ matches Nina
+Ninb8 ib_pump ref tail vdd pmos_slvt nfin=1 l=42n $ matches Nina
+Ninb9 ib_pump ref tail vdd pmos_slvt nfin=1 l=42n $ matches Nina
+Ninb10 ib_pump ref tail vdd pmos_slvt nfin=1 l=42n $ matches Nina
+Ninb11 ib_pump ref tail vdd pmos_slvt nfin=1 l=42n $ matches Nina
+Ninb12 ib_pump ref tail vdd pmos_slvt nfin=1 l=42n $ matches Nina
+Ninb13 ib_pump ref tail vdd pmos_slvt nfin=1 l=42n $ matches Nina
+Ninb14 ib_pump ref tail vdd pmos_slvt nfin=1 l=42n $ matches Nina
+Ninb15 ib_pump ref tail vdd pmos_slvt nfin=1 l=42n $ matches Nina
+Ninb16 ib_pump ref tail vdd pmos_slvt nfin=1 l=42n $ matches Nina
+Nlda1 oa oa loada vss nmos_lvt nfin=1 l=42n $ one of eight load units a side
+Nlda2 oa oa loada vss nmos_lvt nfin=1 l=42n $ one of eight load units a side
+Nlda3 oa oa loada vss nmos_lvt nfin=1 l=42n $ one of eight load units a side
+Nlda4 oa oa loada vss nmos_lvt nfin=1 l=42n $ one of eight load units a side
+Nlda5 oa oa loada vss nmos_lvt nfin=1 l=42n $ one of eight load units a side
+Nlda6 oa oa loada vss nmos_lvt nfin=1 l=42n $ one of eight load units a side
+Nlda7 oa oa loada vss nmos_lvt nfin=1 l=42n $ one of eight load units a side
+Nlda8 oa oa loada vss nmos_lvt nfin=1 l=42n $ one of eight load units a side
+Nldb1 ib_pump oa loadb vss nmos_lvt nfin=1 l=42n $ matches Nlda
+Nldb2 ib_pump oa loadb vss nmos_lvt nfin=1 l=42n $ matches Nlda
+Nldb3 ib_pump oa loadb vss nmos_lvt nfin=1 l=42n $ matches Nlda
+Nldb4 ib_pump oa loadb vss nmos_lvt nfin=1 l=42n $ matches Nlda
+Nldb5 ib_pump oa loadb vss nmos_lvt nfin=1 l=42n $ matches Nlda
+Nldb6 ib_pump oa loadb vss nmos_lvt nfin=1 l=42n $ matches Nlda
+Nldb7 ib_pump oa loadb vss nmos_lvt nfin=1 l=42n $ matches Nlda
+Nldb8 ib_pump oa loadb vss nmos_lvt nfin=1 l=42n $ matches Nlda
+rloada loada loadfoot {80k*rscale} $ about 90 mV, cuts the loads' share of the offset threefold
+rloadb loadb loadfoot {80k*rscale} $ as rloada
+* Open the loads' foot while disabled, because Npumpoff would otherwise feed them through Ninb and Nina.
+Nloadfoot loadfoot en vss vss nmos_lvt nfin=2 l=21n $ switch, 10 mV at most and shared by both sides
+* Compensate at ib_pump, which faces vdd through the units' gates, to put the crossover far below the pole at x.
+ccomp ib_pump vdd {1p*cscale}
+Npumpoff ib_pump en vdd vdd pmos_lvt nfin=1 l=21n $ turns every pump unit off
 
-* set the pump reference across rref
-rref vdd x {35k*rscale}
-Nref1 x g vss vss nmos_lvt nfin=1 l=42n $ one-fin unit, 2.5 uA each
-Nref2 x g vss vss nmos_lvt nfin=1 l=42n $ one-fin unit, 2.5 uA each
-Nref3 x g vss vss nmos_lvt nfin=1 l=42n $ one-fin unit, 2.5 uA each
-Nref4 x g vss vss nmos_lvt nfin=1 l=42n $ one-fin unit, 2.5 uA each
-
-* mirror the pump reference
-Npump1 ib_pump g vss vss nmos_lvt nfin=1 l=42n $ same unit as Nref
-Npump2 ib_pump g vss vss nmos_lvt nfin=1 l=42n $ same unit as Nref
-Npump3 ib_pump g vss vss nmos_lvt nfin=1 l=42n $ same unit as Nref
-Npump4 ib_pump g vss vss nmos_lvt nfin=1 l=42n $ same unit as Nref
+* set the pump reference across rpump
+rstack vdd stacksrc {3.75k*rscale} $ 60 kOhm a unit, as every pump unit
+Nstack1 x ib_pump stacksrc vdd pmos_lvt nfin=1 l=42n $ the DAC unit at 1.3 uA; sixteen average its threshold
+Nstack2 x ib_pump stacksrc vdd pmos_lvt nfin=1 l=42n $ the DAC unit at 1.3 uA; sixteen average its threshold
+Nstack3 x ib_pump stacksrc vdd pmos_lvt nfin=1 l=42n $ the DAC unit at 1.3 uA; sixteen average its threshold
+Nstack4 x ib_pump stacksrc vdd pmos_lvt nfin=1 l=42n $ the DAC unit at 1.3 uA; sixteen average its threshold
+Nstack5 x ib_pump stacksrc vdd pmos_lvt nfin=1 l=42n $ the DAC unit at 1.3 uA; sixteen average its threshold
+Nstack6 x ib_pump stacksrc vdd pmos_lvt nfin=1 l=42n $ the DAC unit at 1.3 uA; sixteen average its threshold
+Nstack7 x ib_pump stacksrc vdd pmos_lvt nfin=1 l=42n $ the DAC unit at 1.3 uA; sixteen average its threshold
+Nstack8 x ib_pump stacksrc vdd pmos_lvt nfin=1 l=42n $ the DAC unit at 1.3 uA; sixteen average its threshold
+Nstack9 x ib_pump stacksrc vdd pmos_lvt nfin=1 l=42n $ the DAC unit at 1.3 uA; sixteen average its threshold
+Nstack10 x ib_pump stacksrc vdd pmos_lvt nfin=1 l=42n $ the DAC unit at 1.3 uA; sixteen average its threshold
+Nstack11 x ib_pump stacksrc vdd pmos_lvt nfin=1 l=42n $ the DAC unit at 1.3 uA; sixteen average its threshold
+Nstack12 x ib_pump stacksrc vdd pmos_lvt nfin=1 l=42n $ the DAC unit at 1.3 uA; sixteen average its threshold
+Nstack13 x ib_pump stacksrc vdd pmos_lvt nfin=1 l=42n $ the DAC unit at 1.3 uA; sixteen average its threshold
+Nstack14 x ib_pump stacksrc vdd pmos_lvt nfin=1 l=42n $ the DAC unit at 1.3 uA; sixteen average its threshold
+Nstack15 x ib_pump stacksrc vdd pmos_lvt nfin=1 l=42n $ the DAC unit at 1.3 uA; sixteen average its threshold
+Nstack16 x ib_pump stacksrc vdd pmos_lvt nfin=1 l=42n $ the DAC unit at 1.3 uA; sixteen average its threshold
+rpump x vss {16.47k*rscale} $ 21 uA at half the supply, so that code 33 gives 42.4 uA at tt
 
 * add wire loads
 cw1 enb vss {cwire}
@@ -112,7 +170,7 @@ cw2 dv vss {cwire}
 cw3 ref vss {cwire}
 cw4 oa vss {cwire}
 cw5 tail vss {cwire}
-cw6 g vss {cwire}
+cw6 tailsw vss {cwire}
 cw7 x vss {cwire}
 cw8 ringtop vss {cwire}
 cw9 ringref vss {cwire}
@@ -140,4 +198,8 @@ cw30 slevel vss {cwire}
 cw31 boost vss {cwire}
 cw32 sinkfoot vss {cwire}
 cw33 sinkref vss {cwire}
+cw34 loada vss {cwire}
+cw35 loadb vss {cwire}
+cw36 stacksrc vss {cwire}
+cw37 loadfoot vss {cwire}
 .ends crebs_bias

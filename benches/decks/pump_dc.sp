@@ -47,8 +47,12 @@ ren vdd en 1k
 xcp vdd 0 ib_pump en up upb dn dnb c0 c1 c2 c3 c4 c5 vtune crebs_cp
 vfix vtune 0 {vlow}
 
-* start the dump node near vtune, where the idle pump holds it
-.nodeset v(xcp.dump)={vlow}
+* start the dump node near vtune, where the idle pump holds it, and the pump reference near its level
+.nodeset v(xcp.dump)={vlow} v(ib_pump)={0.45*vdd} v(xbias.x)={0.5*vdd}
+
+* Tie every node to ground through 100 GOhm, as the pump fit does, because the DAC steered into
+* the dump node is left with no current at all and the new sweep's first point then fails gmin stepping at ff.
+.option rshunt=1e11
 
 .control
 * up alone

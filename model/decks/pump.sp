@@ -50,8 +50,8 @@ ren vdd en 1k
 xcp vdd 0 ib_pump en up upb dn dnb c0 c1 c2 c3 c4 c5 vtune crebs_cp
 vfix vtune 0 {vlow}
 
-* start the dump node near vtune, where the idle pump holds it
-.nodeset v(xcp.dump)={vlow}
+* start the dump node near vtune, where the idle pump holds it, and the pump reference near its level
+.nodeset v(xcp.dump)={vlow} v(ib_pump)={0.45*vdd} v(xbias.x)={0.5*vdd}
 .option rshunt=1e11
 
 .control
