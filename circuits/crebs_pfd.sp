@@ -6,8 +6,8 @@ Nn y a vss vss nmos_lvt nfin=1 l=21n $ minimum gate
 .ends crebs_pfd_inv
 
 .subckt crebs_pfd_drv vdd vss a y
-Np y a vdd vdd pmos_lvt nfin=3 l=21n $ drives an 8-fin steering switch
-Nn y a vss vss nmos_lvt nfin=2 l=21n $ drives an 8-fin steering switch
+Np y a vdd vdd pmos_lvt nfin=3 l=21n $ drives an 8-fin steering switch, or the driver after it
+Nn y a vss vss nmos_lvt nfin=2 l=21n $ drives an 8-fin steering switch, or the driver after it
 .ends crebs_pfd_drv
 
 .subckt crebs_pfd_nand vdd vss a b y
@@ -89,13 +89,16 @@ xrcl vdd vss rd2 clr rstb crebs_pfd_nor
 xrst vdd vss rstb rst crebs_pfd_inv
 
 * outputs with matched delay
+* The up switch follows upb and the down switch follows dn, so the inverted path must keep pace with
+* the transmission gate. With a minimum first inverter it lagged by 8 ps at the pulse's start and 4 ps
+* at its end at ss, which cost the down pulse more charge than the up pulse at every comparison.
 xtu vdd vss yu yut vdd vss crebs_pfd_tg
 xupd vdd vss yut up crebs_pfd_drv
-xub1 vdd vss yu ub1 crebs_pfd_inv
+xub1 vdd vss yu ub1 crebs_pfd_drv
 xubd vdd vss ub1 upb crebs_pfd_drv
 xtd vdd vss yd ydt vdd vss crebs_pfd_tg
 xdnd vdd vss ydt dn crebs_pfd_drv
-xdb1 vdd vss yd db1 crebs_pfd_inv
+xdb1 vdd vss yd db1 crebs_pfd_drv
 xdbd vdd vss db1 dnb crebs_pfd_drv
 
 * flag a comparison longer than 150 ps

@@ -51,6 +51,10 @@ clk lk 0 1f
 * Merge source breakpoints closer than 10 fs, because zero-error divider edges fall on
 * the reference edges and ngspice stalls on the pair.
 .option method=trap minbreak=1e-14
+
+* Start the inputs and the clear where the sources hold them at 0 s. With the inverted outputs'
+* first stage at the driver's size, the operating point otherwise fails at ff (initial timepoint, node ref).
+.nodeset v(ref)=0 v(fb)=0 v(clr)={vdd}
 .tran {tmax} {tstop} 0 {tmax}
 
 .control

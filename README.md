@@ -117,6 +117,20 @@ are not yet a whole sign-off:
 | Bandwidth after trim, nominal (bandwidth_low, bandwidth_high) | 5.6 to 10.4 MHz | 7.64 to 8.75 | 7.16 to 7.98 | 8.41 to 8.48 | model |
 | Lock from reset, new mode (lock_new) | ≤ 1.5 µs | 1.210 | 1.246 | 1.234 | model |
 
+The pump in this tree is the degenerated revision, and the detector's inverted outputs are matched to its
+direct ones, which halves the constant charge that the pump added to every comparison
+(`doc/notes/pump-charge-offset.md`, `doc/notes/pump-mismatch.md`). These figures come from single bench
+runs of this tree (`python3 -m benches.loop` and `python3 -m benches.pump` at each corner, schematic), not
+from a whole sign-off:
+
+| Row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| Cycles whose pump charge misses (charge_errors) | 0 | 0 | 0 | running | run B |
+| Worst charge deviation of a judged cycle (charge_deviation) | ≤ 30% | 18.3 | 12.9 | running | run B |
+| Charge offset fitted over the judged cycles (information) | | +4.04 ps | +3.60 ps | running | run B |
+| sigma(Icp) over eight seeds (pump_spread) | ≤ 5% | running | 3.11 | running | pump bench, schematic |
+| Worst up/down mismatch of a seed (pump_seed_match) | ≤ 20% | running | 9.88 | running | pump bench, schematic |
+
 ## Quick start
 
 On a fresh machine with ngspice, openvaf, Icarus Verilog, Yosys, the ASAP7 PDK under `$PDK_ROOT` and
