@@ -128,8 +128,10 @@ from a whole sign-off:
 | Cycles whose pump charge misses (charge_errors) | 0 | 0 | 0 | running | run B |
 | Worst charge deviation of a judged cycle (charge_deviation) | ≤ 30% | 18.3 | 12.9 | running | run B |
 | Charge offset fitted over the judged cycles (information) | | +4.04 ps | +3.60 ps | running | run B |
-| sigma(Icp) over eight seeds (pump_spread) | ≤ 5% | running | 3.11 | running | pump bench, schematic |
-| Worst up/down mismatch of a seed (pump_seed_match) | ≤ 20% | running | 9.88 | running | pump bench, schematic |
+| sigma(Icp) over eight seeds (pump_spread) | ≤ 5% | 3.01 | 3.11 | 3.04 | pump bench, schematic |
+| Worst up/down mismatch of a seed (pump_seed_match) | ≤ 20% | 9.07 | 9.88 | 9.62 | pump bench, schematic |
+| Up and down current mismatch (pump_match) | ≤ 2% | 0.42 | 1.01 | 0.28 | pump bench, schematic |
+| Wrong phase flags (phase_flag) | 0 | 0 | 0 | 0 | pump bench, schematic (ss before the detector's outputs were matched) |
 
 ## Quick start
 

@@ -61,3 +61,7 @@ The offset fell from +7.10 ps to +3.60 ps at ss, so a judged cycle just beyond 2
 ## What is left
 
 About half the offset is left at ss. The held-vtune deck shows almost none, so the rest comes from what run B adds, and the run's waveforms point at the dump node. It has no buffer, and every comparison leaves the unmatched part of its pulse on it, so during the step response it moves from 17 mV below vtune (the preset operating point) to 20 mV above it. Each pulse then shares p and n with a node that is not at vtune, and that charge goes to vtune. A buffer that holds the dump node at vtune would remove it. It has not been built or simulated.
+
+## Operating point of the detector fit at ff
+
+With the larger first inverters, the detector fit's transient (model/decks/pfd.sp) failed at ff before its first time point, with "Timestep too small; initial timepoint: trouble with node ref", after gmin and source stepping had failed. Trials of the operating point alone on that deck showed that the failure comes and goes with small changes. With a 1 TOhm shunt on every node it failed at the original one-fin sizes too and passed at 2 and 2 fins. At the driver's size it passed with a 100 GOhm shunt or with a nodeset on the inputs. The deck now gives ref, fb and clr a nodeset at the levels its sources hold at 0 s, and the fit then converged at ff (133 CPU-s in the loop bench). The other decks that solve an operating point with the detector (the pump bench's flag deck and the spur deck) were not changed. The flag deck converged at tt and ff, and the spur deck was not run.

@@ -33,9 +33,9 @@ The pump bench (`python3 -m benches.pump --corner CORNER`, eight seeds, 15 mV on
 
 | Corner | icp_ua | match_pct | lk_errors | icp_sigma_pct | seed_match_pct |
 |---|---|---|---|---|---|
-| tt | running | | | | |
+| tt | 42.42 | 0.42 | 0 | 3.01 | 9.07 |
 | ss | 32.61 | 1.01 | 0 | 3.11 | 9.88 |
-| ff | running | | | | |
+| ff | 56.21 | 0.28 | 0 | 3.04 | 9.62 |
 
 The price is headroom. At code 33 the up current at the top of the lock window falls about 10% below its mid-window value at ss (up_high_pct). A seed's worst up/down mismatch is mostly the replica halves, the two DACs and the replica amplifier's loads.
 
