@@ -125,9 +125,9 @@ from a whole sign-off:
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Cycles whose pump charge misses (charge_errors) | 0 | 0 | 0 | running | run B |
-| Worst charge deviation of a judged cycle (charge_deviation) | ≤ 30% | 18.3 | 12.9 | running | run B |
-| Charge offset fitted over the judged cycles (information) | | +4.04 ps | +3.60 ps | running | run B |
+| Cycles whose pump charge misses (charge_errors) | 0 | 0 | 0 | 0 | run B |
+| Worst charge deviation of a judged cycle (charge_deviation) | ≤ 30% | 18.3 | 12.9 | 4.7 | run B |
+| Charge offset fitted over the judged cycles (information) | | +4.04 ps | +3.60 ps | +1.77 ps | run B |
 | sigma(Icp) over eight seeds (pump_spread) | ≤ 5% | 3.01 | 3.11 | 3.04 | pump bench, schematic |
 | Worst up/down mismatch of a seed (pump_seed_match) | ≤ 20% | 9.07 | 9.88 | 9.62 | pump bench, schematic |
 | Up and down current mismatch (pump_match) | ≤ 2% | 0.42 | 1.01 | 0.28 | pump bench, schematic |

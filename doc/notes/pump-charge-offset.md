@@ -54,9 +54,9 @@ Loop bench with the degenerated pump and the matched detector outputs (`python3 
 |---|---|---|---|---|
 | tt | 0 | 18.3 | +4.04 | cycle 7, -26.0 ps |
 | ss | 0 | 12.9 | +3.60 | cycle 7, -34.3 ps (cycle 8 at -17.5 ps is not judged) |
-| ff | running | | | |
+| ff | 0 | 4.7 | +1.77 | cycle 6, -37.7 ps (cycle 7 at -17.8 ps is not judged) |
 
-The offset fell from +7.10 ps to +3.60 ps at ss, so a judged cycle just beyond 20 ps would now be about 18% off at ss and 20% at tt, against 36% before. The same runs met the loop's other rows: count_errors 0, gain_error_pct 1.45 and 3.47, settle_ns 180 and 168 (run A), model_error_pct 2.79 and 2.91 (run A) and power 2.32 and 1.51 mW at tt and ss.
+The offset fell from +7.10 ps to +3.60 ps at ss, so a judged cycle just beyond 20 ps would now be about 18% off at ss and 20% at tt, against 36% before. The same runs met the loop's other rows at tt, ss and ff: count_errors 0, gain_error_pct 1.45, 3.47 and 4.67, settle_ns 180, 168 and 164 (run A), model_error_pct 2.79, 2.91 and 3.18 (run A), and power 2.32, 1.51 and 3.69 mW.
 
 ## What is left
 
