@@ -65,3 +65,7 @@ About half the offset is left at ss. The held-vtune deck shows almost none, so t
 ## Operating point of the detector fit at ff
 
 With the larger first inverters, the detector fit's transient (model/decks/pfd.sp) failed at ff before its first time point, with "Timestep too small; initial timepoint: trouble with node ref", after gmin and source stepping had failed. Trials of the operating point alone on that deck showed that the failure comes and goes with small changes. With a 1 TOhm shunt on every node it failed at the original one-fin sizes too and passed at 2 and 2 fins. At the driver's size it passed with a 100 GOhm shunt or with a nodeset on the inputs. The deck now gives ref, fb and clr a nodeset at the levels its sources hold at 0 s, and the fit then converged at ff (133 CPU-s in the loop bench). The other decks that solve an operating point with the detector (the pump bench's flag deck and the spur deck) were not changed. The flag deck converged at tt and ff, and the spur deck was not run.
+
+## Loop bandwidth with this pump
+
+The model bench at ss (`python3 -m benches.model --corner ss`, block fits of this tree) gave a bandwidth after trim of 7.16 to 7.98 MHz with a phase margin of 61.0°, and 6.86 to 8.27 MHz with a least phase margin of 60.5° over the pump currents of the eight seeds. Its step_settle_ns was 276, lock_new_us 1.246 and lock_fallback_us 3.478. With the planted fault of the swapped DAC bits applied to a copy of the tree (`patch -p1`), the model bench at tt gave 11.99 to 13.90 MHz, so bandwidth_high fails as it must.
