@@ -131,7 +131,7 @@ from a whole sign-off:
 | sigma(Icp) over eight seeds (pump_spread) | ≤ 5% | 3.01 | 3.11 | 3.04 | pump bench, schematic |
 | Worst up/down mismatch of a seed (pump_seed_match) | ≤ 20% | 9.07 | 9.88 | 9.62 | pump bench, schematic |
 | Up and down current mismatch (pump_match) | ≤ 2% | 0.42 | 1.01 | 0.28 | pump bench, schematic |
-| Wrong phase flags (phase_flag) | 0 | 0 | 0 | 0 | pump bench, schematic (ss before the detector's outputs were matched) |
+| Wrong phase flags (phase_flag) | 0 | 0 | 0 | 0 | pump bench, schematic |
 
 ## Quick start
 

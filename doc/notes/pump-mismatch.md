@@ -29,7 +29,7 @@ Note that no device size at this current density and headroom brings one 33-unit
 
 The pump in circuits/ is now the degenerated revision. Each group of current devices gets one source resistor scaled to the group (60 kOhm for a PMOS unit and 80 kOhm for an NMOS unit, divided by the units in the group), so 75 to 100 mV drops across it and a unit's sensitivity to its threshold falls about threefold. The resistors carry no mismatch, and ratio-matched degeneration keeps every current ratio independent of the resistor spread. The pump reference in crebs_bias is the drain of sixteen degenerated pump units (the stack) held at half the supply across rpump by an amplifier with sixteen one-fin inputs a side, whose output is the gate line ib_pump of every pump unit, so the reference passes through no mirror (see the note on the pump reference amplifier). The replica halves have sixteen units each, and the replica amplifier is built of grouped, degenerated units (see the note on the pump replica loop).
 
-The pump bench (`python3 -m benches.pump --corner CORNER`, eight seeds, 15 mV on every FinFET of the bias cell, detector and pump, schematic) gave these figures. The ss row was run before the detector's inverted outputs were matched (see the note on the charge offset of the pump in run B). Its steady currents do not involve the detector, and its lk_errors was taken with the earlier outputs.
+The pump bench (`python3 -m benches.pump --corner CORNER`, eight seeds, 15 mV on every FinFET of the bias cell, detector and pump, schematic) gave these figures. Every row was run with the detector's inverted outputs matched to its direct ones (see the note on the charge offset of the pump in run B).
 
 | Corner | icp_ua | match_pct | lk_errors | icp_sigma_pct | seed_match_pct |
 |---|---|---|---|---|---|
