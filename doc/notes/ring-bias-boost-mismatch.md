@@ -22,9 +22,26 @@ The boost charges the 15 pF through copies of the diode (Nsdiode, 2200 fins) and
 
 ## Fix
 
-None is in the design yet. Two changes are expected to help, and neither has been simulated:
+The design still has the first cut's boost. A fix was designed and simulated on the schematic, and is kept out of the product for now (attempt 1 below). Until it is in, the vco bench reports the worse of the boosted and settled states in cover_low_mc_ghz and cover_high_mc_ghz, and the sequencer already waits the 40-cycle bias step that the fix needs.
 
-- Charge the filter from the diode node itself, with a switch across the 3.5 MOhm resistor for the first few hundred nanoseconds. The diode's 32 µA takes about 170 ns to move 15 pF by the 0.37 V from vdd to its level at tt, and the sequence has to wait for it before the search.
-- Build each copy from the same unit instances as the diode and the units, so that the copies average their offsets. This narrows the difference by the square root of the instance count but leaves the diode's own offset.
+## Attempt 1: the diode finishes the precharge
 
-Until one of them is in, the vco bench reports the worse of both states in cover_low_mc_ghz and cover_high_mc_ghz.
+The filter resistor is bypassed from en until a 160 kOhm, 1 pF timer opens the bypass (about 66 ns after en at ff, 105 ns at tt and 148 ns at ss), so that the diode itself settles the 15 pF once the boost has roughed it in. The diode and its units were raised to 96 µA in repeated instances (15 one-fin units, 11 diode instances of 3 fins), which gives a settling time constant of about 27 ns at tt and 48 ns at ss, and the boost copies were built from 11 and 15 repeated instances at 67 times size, so that they average their offsets. The bias cell then drew 88 to 95 µW at tt over the eight seeds. The circuit, its refitted blocks and its note are in commit c2d059f, and the vco bench's first-window and drift measurements (commit 92d3be0) and the model's vtune margin after the drift (commit 728eabe) came with it.
+
+On the schematic the fix met both new rows and every band plan row (`python3 -m benches.vco` and `python3 -m benches.ringnoise` at each corner):
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Ring at the first window against the diode's own level, worst of eight seeds, start_error_pct | ≤ 0.5% | 0.153 | 0.240 | 0.130 |
+| Drift from the first window to settled, worst of eight seeds, drift_pct | ≤ 2.5% | 0.700 | 1.534 | 0.234 |
+| Ring current noise, current_noise_ppb | ≤ 12 ppb/√Hz | 9.25 | 11.21 | 7.72 |
+| Lock from reset, new mode, lock_new_us (model with the RTL) | ≤ 1.5 µs | 1.278 | 1.362 | 1.326, read from its runs |
+| Least vtune margin after the drift, drift_margin_mv (model) | ≥ 0 mV | 56.6 | 67.6 | not printed |
+
+It was taken out because it broke the model bench, which was run with the pump of that time (one-fin units without degeneration):
+
+- The pump's mismatch seeds draw their offsets in netlist order, and the 48 added FinFETs of crebs_bias gave the pump reference new draws. The crossover over the seeds then ran from 3.67 to 11.66 MHz at tt and from 4.10 to 10.51 MHz at ss, against 5.6 to 10.4 MHz.
+- At ff the DC sweep of the pump fit deck failed to converge for seed 3 (timestep too small at the bias cell's enb), so the model bench printed no figure and every model row failed there.
+- The vco bench took 1746 to 1913 CPU-s a corner, because every ring run carries the larger bias cell and each seed adds a 160 ns start run at 5 ps steps.
+
+Both model failures come from the old pump's spread, which the degenerated pump now in the product reduces to about 3%, so the fix is expected to be brought back on the present pump once the model bench has been run with both. The two measurements left with it, because on the present bias the vco bench's start and diode decks failed their operating point at ff for seed 3, and the model's drift run failed the same way. On the present bias at tt and ss, the vco bench printed start_error_pct 14.3% and 9.2% and drift_pct 15.9% and 8.6% (`python3 -m benches.vco` on commit 43bc4bf, schematic), which is the fault this note describes.
