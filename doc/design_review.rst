@@ -86,13 +86,12 @@ test exists yet. A test marked "not built" stands in ``signoff/pending``.
      - Every current-defining device is built from repeated one-fin instances, and bit k of the DAC
        is 2^k unit cells. The pump bench's own mismatch run showed that this is not enough: one-fin
        units at 1.25 µA run in weak inversion and sigma(Icp) was 26.6% at tt. A revision with
-       ratio-matched source degeneration in every current group gave 3.0 to 3.1%, but it was taken
-       out again because run B then gave a charge error at ss.
+       ratio-matched source degeneration in every current group gives 3.0 to 3.1%, and it is in the
+       design with the detector outputs that R24 matched.
      - Pump bench rows ``pump_spread`` (sigma(Icp) over eight seeds, at most 5%) and
-       ``pump_seed_match`` (exist, missed by the present pump and listed in signoff/pending). Spur bench ``reference_spur`` over nominal and eight seeds
-       (exists). Model bench rows ``bandwidth_seeds_low``, ``bandwidth_seeds_high`` and
-       ``phase_margin_seeds`` with each seed's pump current (exist). The present pump misses
-       ``bandwidth_seeds_low`` at every corner, which is listed in signoff/pending.
+       ``pump_seed_match`` (exist, 3.0 to 3.1% and 9.1 to 9.9%). Spur bench ``reference_spur`` over
+       nominal and eight seeds (exists). Model bench rows ``bandwidth_seeds_low``,
+       ``bandwidth_seeds_high`` and ``phase_margin_seeds`` with each seed's pump current (exist).
    * - R10
      - Closing from up to 2.8% frequency error with the divider at an arbitrary phase takes up to
        412 ns against a 328 ns budget.
@@ -201,23 +200,26 @@ test exists yet. A test marked "not built" stands in ``signoff/pending``.
      - The precharge must end at the level that the diode itself sets, for example with the filter
        resistor bypassed after a coarse boost so that the diode finishes the charge. The bias step
        lasts until the ring is within 0.5% of its settled frequency at the first search window, in a
-       budget of 40 cycles. Neither is designed yet. The bias step is still 6 cycles.
+       budget of 40 cycles. The sequencer waits 40 cycles. A bypassed filter was designed and met
+       the rows on the schematic, and was taken out because the model bench's pump seeds failed with
+       it on the pump of that time (``doc/notes/ring-bias-boost-mismatch.md``).
      - vco bench figure of the ring's drift from the first window to settled, worst of eight seeds at
-       codes 0 and 15, a project row at every corner (not built). The vco bench prints each seed's
-       boosted and settled frequency and takes the worse state into ``cover_low_seeds`` and
-       ``cover_high_seeds``, but prints no drift figure. Model bench ``lock_new_us`` with the longer
-       bias step (not built).
+       codes 0 and 15, a project row at every corner (built with the bypassed filter and taken out
+       with it, because its decks found no operating point at ff on the present bias). The vco bench
+       takes the worse of the boosted and settled states into ``cover_low_seeds`` and
+       ``cover_high_seeds``. Model bench ``lock_new_us`` with the 40-cycle bias step (exists).
    * - R24
      - Run B's charge check sat at 29.5% against 30% at tt on the present pump, and the degenerated
        pump gave one cycle over 30% at ss. Near 20 ps of error the charge's deviation is the pump's
        static phase offset over the error, so a few ps of skew between the up and down paths decide
        the row.
      - medium
-     - The up and down paths are to be matched in timing as well as in current, so that the worst
-       deviation keeps a margin at every corner. The row keeps its 20 ps and 30%. The timing match is
-       not designed yet.
-     - loop bench ``charge_errors`` at every corner (exists, 0 at tt, ss and ff in the CI run of
-       6edf600), with the worst deviation printed beside it (exists, 29.5%, 21.5% and 23.5%).
+     - The detector's inverted outputs now keep pace with its direct ones, because the first inverter
+       of each inverted path has the output driver's size. The row keeps its 20 ps and 30%
+       (``doc/notes/pump-charge-offset.md``).
+     - loop bench ``charge_errors`` and the project row ``charge_deviation`` at every corner (exist,
+       0 errors and 18.3%, 12.9% and 4.7% at tt, ss and ff, loop bench runs of the degenerated pump,
+       schematic).
    * - R25
      - signoff starts bench points in the order of the rows that need them, so the loop bench, the
        longest at 16 CPU-minutes a corner, started after the oscillator, search and model points.
@@ -225,9 +227,10 @@ test exists yet. A test marked "not built" stands in ``signoff/pending``.
        CI pointed at about 310 CPU-minutes, over the 280 CPU-minute budget.
      - medium
      - The locked file lists the longest benches' rows first, which is done (the loop bench's rows
-       lead it). Each bench is to fit only the ring bands that it uses, and the spur bench is to start
-       its offset search from the model's prediction. Neither is done: the ring fit runs all sixteen
-       codes, and the spur bench starts from fixed probes.
+       lead it). The loop and spur benches fit only the ring bands that they read, the search benches
+       aim their band probes at the predicted band, and each spur seed starts its second search from
+       its own first null. A start predicted from a seed's DC pump currents missed the null by 45 and
+       52 ps and was left out.
      - Per-bench CPU times of a clean-clone CI run, recorded in ``doc/notes/ci-time.md``, with the
        whole CI under 280 CPU-minutes. The last whole record is of commit 0db5105 (227 CPU-minutes),
        before the spur bench and the jitter estimate. This tree has no whole CI run.
@@ -240,9 +243,11 @@ test exists yet. A test marked "not built" stands in ``signoff/pending``.
      - high
      - The diode's conductance and the coarse boost's accuracy are to be sized for the 40-cycle step,
        for example the diode and its units near 100 µA in repeated one-fin instances and boost copies
-       built from repeated instances. The step is not lengthened. Not designed yet.
+       built from repeated instances. The step is not lengthened. Designed with the diode and units
+       at 96 µA in repeated instances, and taken out with the bypass (R23).
      - vco bench figure of the ring's error at the first window against the diode's own level, worst
-       of eight seeds, at most 0.5%, a project row at every corner (not built).
+       of eight seeds, at most 0.5%, a project row at every corner (built and taken out with the
+       bypass, 0.15%, 0.24% and 0.13% at tt, ss and ff on the schematic).
    * - R27
      - After the bypass opens, the header's gate leakage through 3.5 MΩ lifts ib_ring by 1.4 mV at
        tt and up to 3.7 mV at ss. Even nominal devices then drift 0.7% (tt) and 1.4% (ss) from the
@@ -251,8 +256,9 @@ test exists yet. A test marked "not built" stands in ``signoff/pending``.
      - Two bounds: 0.5% at the first window against the diode's own level, and 2.5% for the slow
        drift to settled, with the locked vtune still inside the tuning window after that drift at the
        worst trim.
-     - vco bench figures for both bounds (not built). Model bench figure of the least vtune margin
-       after the drift (not built).
+     - vco bench figures for both bounds and the model bench figure of the least vtune margin after
+       the drift (built and taken out with the bypass, drift 0.70%, 1.53% and 0.23%, margin 57 and
+       68 mV at tt and ss).
    * - R28
      - The slowest closing measured (ss, N = 12, crossover 24% low, band one search count slow)
        took 1.378 to 1.390 µs with 16 cycles of bias and hold. A 40-cycle bias step brings it to
@@ -260,9 +266,9 @@ test exists yet. A test marked "not built" stands in ``signoff/pending``.
        cycles would take the model's lock at ss to about 1.59 µs.
      - high
      - The bias step is capped at 40 cycles including the hold settling, and its accuracy comes from
-       the diode's conductance (R26). The sequencer still has the 6-cycle step.
-     - Logic bench cases slow_close_ss and model bench ``lock_new_us`` at ss (exist, with the
-       6-cycle step). The same with the 40-cycle step (not built).
+       the diode's conductance (R26). The sequencer has the 40-cycle step.
+     - Logic bench cases slow_close_ss and model bench ``lock_new_us`` at ss, with the 40-cycle step
+       (exist). The slow closing cases at N = 12 and 20 are listed misses against the plan's 1.35 µs.
    * - R29
      - The per-cycle charge check fails a correct pump that carries a constant charge offset. Run B
        of the present pump carried 0.20 to 0.25 fC more than Icp times the error in every cycle at tt
@@ -273,9 +279,10 @@ test exists yet. A test marked "not built" stands in ``signoff/pending``.
      - The row keeps its per-cycle form, 20 ps and 30%, because a fitted slope would ease a gate. The
        bench is to print the fitted offset beside the worst deviation, and the design is to find and
        shrink the offset (leakage into vtune and vc1, up and down mismatch over the reset pulse,
-       switching charge). Not done yet.
-     - loop bench ``charge_errors`` at every corner with the worst deviation printed (exists). The
-       fitted offset printed beside it (not built).
+       switching charge). The offset came from the pump's steering switches, which broke before
+       they made because the detector's inverted outputs lagged, and the matched outputs halved it.
+     - loop bench ``charge_errors`` at every corner with the worst deviation and the fitted offset
+       printed (exist, +4.0, +3.6 and +1.8 ps at tt, ss and ff).
    * - R30
      - search_n12 held only a project row, so its points started after every locked row's and set the
        CI's wall time with them. 280 CPU-minutes is at least 35 minutes on 8 cores before the faults

@@ -1,8 +1,8 @@
-# Bandwidth over the pump's seeds on the present pump
+# Bandwidth over the pump's seeds on the undegenerated pump
 
 ## What failed
 
-The least crossover over the pump's eight mismatch seeds (bandwidth_seeds_low, at least 5.6 MHz) is missed at every corner on the present cells, which carry the pump and bias of commit 6edf600. The figures come from one run of `python3 -m benches.model --corner CORNER` at each corner (model loop with the block fits from the schematic, each seed's pump current from a DC run of the schematic with 15 mV on every FinFET of the bias cell and pump).
+The least crossover over the pump's eight mismatch seeds (bandwidth_seeds_low, at least 5.6 MHz) was missed at every corner on the cells of commit 6edf600, whose pump had no degeneration. The figures come from one run of `python3 -m benches.model --corner CORNER` at each corner (model loop with the block fits from the schematic, each seed's pump current from a DC run of the schematic with 15 mV on every FinFET of the bias cell and pump).
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -16,8 +16,8 @@ The nominal bandwidth rows are met (7.64 to 8.74, 7.43 to 8.19 and 8.28 to 8.34 
 
 ## Cause
 
-The pump's one-fin units at 1.25 µA run in weak inversion without degeneration, so sigma(Icp) at code 33 is 12.6% to 16.4% over the seeds (pump_spread, listed in signoff/pending). Seed 1 sits 32% to 39% below the fit's current at every corner, and the gain trim can't see it. The seeds' results in the note on bandwidth over the pump's seeds were taken on the degenerated pump, whose spread was 3.0 to 3.1%.
+The pump's one-fin units at 1.25 µA run in weak inversion without degeneration, so sigma(Icp) at code 33 is 12.6% to 16.4% over the seeds (pump bench). Seed 1 sits 32% to 39% below the fit's current at every corner, and the gain trim can't see it. The seeds' results in the note on bandwidth over the pump's seeds were taken on the degenerated pump, whose spread was 3.0 to 3.1%.
 
 ## Fix
 
-None is in this tree. The degenerated pump met the row (6.86 MHz or more) but was taken out because run B then gave a charge error at ss. A pump with a spread near 5% and up and down paths matched in timing (design review R24 and R29) is expected to meet both.
+The degenerated pump is back in the design, with the detector's inverted outputs matched so that run B keeps its charge check (doc/notes/pump-charge-offset.md). Its spread is 3.0 to 3.1%, and the model bench at ss gave 6.86 to 8.27 MHz over the seeds with it.
