@@ -49,7 +49,7 @@ The net charge of a cycle is the change of C2·v(vtune) + C1·v(vc1) between qui
 1. The nominal sample runs a start-up cycle at offset 0, then one cycle at 0 and one 4 ps later. The line through the two charges gives the null. The step is small, because a cycle's net charge disturbs the pump's replica loop and so the next cycle's charge.
 2. A seeded sample starts from the nominal null and steps by the nominal slope, because its null can lie tens of ps away, beyond the kink where the divider's edge passes the reference's. At its second N it starts instead from its own null at the first N, moved by the nominal null's change between the two N, and steps by its own slope there, scaled by the nominal slopes' ratio (`seed_start`). The same devices set a seed's offset at both trims, so this start lies nearer the null for most seeds.
 3. A final run is one start-up cycle and one ripple cycle at the null. Its residual charge passes when it is 10 aC or less, or when its largest possible fundamental, 2|q|/T·|Z(250 MHz)|, is at most 20% of the ripple.
-4. Otherwise the final run becomes a point of the search. Once the charge has been seen on both sides of zero, the line through the two points nearest the null from either side gives the next offset, and where that line would land within a tenth of the bracket of one end, the bracket is halved instead. Until then, the latest point and the earlier one nearest it give the line. A bracket narrower than 0.5 ps ends the search, and the final run with the smallest residual stands. The bench fails after six final runs.
+4. Otherwise the final run becomes a point of the search. Once the charge has been seen on both sides of zero, the line through the two points nearest the null from either side gives the next offset, and where that line would land within a tenth of the bracket of one end, the bracket is halved instead. Until then, the latest point and the earlier one nearest it give the line. A bracket narrower than 0.5 ps ends the search, and the final run with the smallest residual stands. The bench fails after twelve final runs. Six were not enough for seed 3 at N = 20 at ff with the degenerated pump and the matched detector outputs (`python3 -m benches.spur --corner ff`, schematic): its charge rose from -164 aC a cycle at 7.4 ps to +36 aC at 13.3 ps, so steeply that the line through the bracket's ends fell past a tenth of the bracket three times in a row and the bracket was halved instead, and the sixth run still left 99% of the ripple. Halving a 6 ps bracket to 0.5 ps takes four more runs.
 
 A start predicted from each seed's own up and down currents was tried and left out. It took the currents from a DC run of the model's pump deck under the seed at the trimmed code and locked vtune, and the charge as Iup·(tr + delay) - Idn·(tr + lead) with the nominal reset width (56 ps at tt). It put seed 1 at N = 12 (20.47 µA up, 16.95 µA down) at -16.1 ps, where the null lay at -61.6 ps, and seed 2 at N = 20 (28.01 and 30.94 µA) at +2.6 ps against +54.1 ps, so it saved no run and added a DC run a sample (`python3 -m benches.spur --corner tt` with the prediction, schematic, stopped after three seeds). The DC currents' mismatch explained 22% of seed 1's charge with the edges together and 11% of seed 2's. The rest is likely the switching and the detector's own mismatch, which the DC run does not see, but that was not simulated apart. The currents did give the slope of the seed's charge within about 10%.
 
