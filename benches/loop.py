@@ -413,8 +413,7 @@ def fit_blocks(folder, corner):
 
     start = cpu_seconds()
     spice.progress(f"fitting {', '.join(FIT_PARTS)} at {corner.name}")
-    # Run only the ring bands that the preset reads, each when it is first read.
-    result = fit.fit_corner(folder, corner, parts=FIT_PARTS, ring_on_demand=True)
+    result = fit.fit_corner(folder, corner, parts=FIT_PARTS)
     spice.progress(f"fits took {cpu_seconds() - start:.0f} CPU-s")
     return result
 
@@ -437,7 +436,7 @@ def fitted_presets(fit, corner):
     """Band nearest the target at mid-window, the vtune that gives the target, its gain and the pump code."""
     vdd = corner.vdd
     mid = 0.5 * vdd
-    code = fit.nearest_band(TARGET_HZ, mid)
+    code = min(range(16), key=lambda band: (abs(fit.ring_hz(band, mid) - TARGET_HZ), band))
     vtune = solve_vtune(fit, code, TARGET_HZ, 0.3286 * vdd, 0.6714 * vdd)
     kvco = fit.ring_gain(code, vtune)
     if kvco <= 0:
