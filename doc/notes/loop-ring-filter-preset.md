@@ -21,4 +21,4 @@ Note that any deck which starts crebs_top or crebs_vco with uic and en already h
 
 At ff the preset deck's operating point with the ring in it failed every homotopy (singular matrix at the internal nodes of the fixed gate-capacitor devices, then "Timestep too small"), in the whole run's preset (`python3 -m benches.loop --whole --corner ff`). A `.nodeset` of vp at 0.62 vdd and the ring nodes at 0.31 vdd now guides it. With the guess the deck converged at ff, and it gave the same ib_ring and vp as before to 0.2 µV at tt and ss.
 
-With the ring's bands fitted on demand (only the four bands that the preset reads), the same preset failed again at ff in the whole CI run of commit 13c592a, with a singular matrix at the fixed gate-capacitor devices and "Timestep too small; trouble with node vtune". The on-demand fit gave band 5 a gain of 7.247 GHz/V at the preset's 0.3828 V, against 7.249 GHz/V from the whole fit, and that small change of the preset's table was enough to lose the operating point. The loop bench fits all sixteen bands again, as it did when the preset converged at ff. The operating point of this deck stays fragile at ff, and a more robust start (for example a transient ramp of the supply instead of a DC solution) has not been tried.
+With the ring's bands fitted on demand (only the four bands that the preset reads), the same preset failed again at ff in the whole CI run of commit 13c592a, with a singular matrix at the internal nodes of the bank and fixed gate-capacitor devices and "Timestep too small; trouble with node vtune". The on-demand fit gave band 5 a gain of 7.247 GHz/V at the preset's 0.3828 V, against 7.249 GHz/V from the whole fit, and that small change of the preset's table was enough to lose the operating point. The loop bench fits all sixteen bands again, as it did when the preset converged at ff. The operating point of this deck stays fragile at ff, and a more robust start (for example a transient ramp of the supply instead of a DC solution) has not been tried.
