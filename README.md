@@ -41,8 +41,7 @@ runs of every block at the corner being judged, and the logic runs around it und
 ## Results
 
 Every figure below comes from one whole `signoff run signoff/crebs.toml` in a clean clone of commit
-0db5105 (the CI script, `bash .ci/run` with an empty HOME), unless a row says otherwise. The run of
-commit 6edf600, with the same circuits and benches, printed the same figures. Each figure
+13c592a (the CI script, `bash .ci/run` with an empty HOME), unless a row says otherwise. Each figure
 names its run: the model with the RTL after block fits at the corner (model), run A of the loop bench
 with the fitted ring and divider (run A), run B wholly on transistors (run B), or a bench of the
 schematic. There is no layout. Rows of the specification that are not met, and parts not built yet,
@@ -52,9 +51,11 @@ are listed in `signoff/pending`.
 |---|---|---|---|---|---|
 | Slowest band at 0.20 V (range_low) | ≤ 3.0 GHz | 2.16 | 2.06 | 2.33 | vco bench, schematic |
 | Fastest band at 0.50 V (range_high) | ≥ 5.0 GHz | 7.58 | 6.25 | 9.38 | vco bench, schematic |
-| Least overlap of adjacent bands (band_overlap) | ≥ 20% | 56.8 | 52.5 | 54.2 | vco bench, schematic |
+| Least overlap of adjacent bands (band_overlap) | ≥ 20% | 56.8 | 52.4 | 54.3 | vco bench, schematic |
 | Code 15 at 0.3286 vdd (cover_low) | ≤ 3.0 GHz | 2.18 | 2.09 | 2.36 | vco bench, schematic |
 | Code 0 at 0.6714 vdd (cover_high) | ≥ 5.0 GHz | 7.42 | 6.08 | 9.34 | vco bench, schematic |
+| Code 15 at 0.3286 vdd, worst of eight seeds (cover_low_seeds) | ≤ 3.0 GHz | 2.55 | 2.33 | 2.81 | vco bench, schematic |
+| Code 0 at 0.6714 vdd, worst of eight seeds (cover_high_seeds) | ≥ 5.0 GHz | 6.58 | 5.54 | 8.22 | vco bench, schematic |
 | Fractional noise of the ring's current, 1 to 125 MHz (ring_current_noise) | ≤ 12 ppb/√Hz | 9.25 | 11.23 | 7.72 | ringnoise bench, schematic (.noise) |
 | Wrong divide ratios at 5 GHz, N = 12 to 20 (divide_errors) | 0 | 0 | 0 | 0 | divider bench, schematic |
 | Modulus control delay at 5 GHz (mc_delay) | ≤ 300 ps | 104 | 133 | 93 | divider bench, schematic |
@@ -66,72 +67,64 @@ are listed in `signoff/pending`.
 | Wrong search decisions, N = 12 (search_window_n12) | 0 | 0 | 0 | 0 | search_n12 bench, schematic |
 | Hold divider settling to 1 mV (hold_settle) | ≤ 40 ns | 22.6 | 35.0 | 13.6 | search bench, schematic |
 | Wrong phase flags (phase_flag) | 0 | 0 | 0 | 0 | pump bench, schematic |
-| Up and down current mismatch (pump_match) | ≤ 2% | 0.05 | 0.37 | 0.02 | pump bench, schematic |
-| Lock from reset, new mode, worst N and start phase (lock_new) | ≤ 1.5 µs | 1.210 | 1.238 | 1.234 | model |
-| Lock from reset, fallback mode, N = 12, 16, 20 (lock_fallback) | ≤ 4 µs | 3.506 | 3.482 | 3.534 | model |
+| Up and down current mismatch (pump_match) | ≤ 2% | 0.42 | 1.01 | 0.28 | pump bench, schematic |
+| sigma(Icp) over eight seeds (pump_spread) | ≤ 5% | 3.01 | 3.11 | 3.04 | pump bench, schematic |
+| Worst up/down mismatch of a seed (pump_seed_match) | ≤ 20% | 9.1 | 9.9 | 9.6 | pump bench, schematic |
+| Reference spur, worst of nominal and eight seeds, N = 12 and 20 (reference_spur) | ≤ -35 dBc | -77.1 | -73.4 | -76.2 | spur bench, schematic, ring gain from the ring's fit |
+| Integrated random jitter, 10 kHz to 125 MHz, estimate (jitter) | ≤ 5 ps | 1.39 | 1.71 | 1.13 | model, with schematic sensitivities and .noise |
+| Lock from reset, new mode, worst N and start phase (lock_new) | ≤ 1.5 µs | 1.306 | 1.334 | 1.326 | model |
+| Lock from reset, fallback mode, N = 12, 16, 20 (lock_fallback) | ≤ 4 µs | 3.550 | 3.550 | 3.634 | model |
 | Fallback lock's least margin in the tuning window (fallback_band) | ≥ 0 mV | 61 | 89 | 60 | model |
-| Bandwidth after trim, N = 12 and 20 (bandwidth_low) | ≥ 5.6 MHz | 7.64 | 7.43 | 8.28 | model |
-| Bandwidth after trim, N = 12 and 20 (bandwidth_high) | ≤ 10.4 MHz | 8.74 | 8.19 | 8.34 | model |
-| Phase margin after trim (phase_margin) | ≥ 55° | 61.6 | 60.7 | 60.2 | model |
-| Settling after a 0.25 ns step at the trimmed gain and ±30% (step_settle_gain) | ≤ 300 ns | 236 | 268 | 188 | model |
-| Settling after a 0.25 ns step, N = 20 (lock_transistors) | ≤ 300 ns | 180 | 164 | 164 | run A |
-| Model against the loop, phase step (model_agreement) | ≤ 20% | 3.4 | 2.9 | 3.9 | model against run A |
-| Supply power at 5 GHz (power) | ≤ 12 mW | 2.31 | 1.51 | 3.68 | run B (limit at tt only) |
+| Bandwidth after trim, N = 12 and 20 (bandwidth_low) | ≥ 5.6 MHz | 7.64 | 7.16 | 8.41 | model |
+| Bandwidth after trim, N = 12 and 20 (bandwidth_high) | ≤ 10.4 MHz | 8.75 | 7.98 | 8.48 | model |
+| Phase margin after trim (phase_margin) | ≥ 55° | 61.6 | 61.0 | 60.2 | model |
+| Bandwidth over the pump's eight seeds (bandwidth_seeds_low) | ≥ 5.6 MHz | 7.25 | 6.86 | 8.05 | model, seeds' pump currents from the schematic |
+| Bandwidth over the pump's eight seeds (bandwidth_seeds_high) | ≤ 10.4 MHz | 9.17 | 8.27 | 8.88 | model, seeds' pump currents from the schematic |
+| Phase margin over the pump's eight seeds (phase_margin_seeds) | ≥ 55° | 61.2 | 60.5 | 60.1 | model, seeds' pump currents from the schematic |
+| Settling after a 0.25 ns step at the trimmed gain and ±30% (step_settle_gain) | ≤ 300 ns | 236 | 276 | 184 | model |
+| Settling after a 0.25 ns step, N = 20 (lock_transistors) | ≤ 300 ns | 180 | 168 | 164 | run A |
+| Model against the loop, phase step (model_agreement) | ≤ 20% | 2.8 | 2.9 | 3.2 | model against run A |
+| Supply power at 5 GHz (power) | ≤ 12 mW | 2.32 | 1.51 | 3.69 | run B (limit at tt only) |
 | Cycles without N ring edges a divider period (count_errors) | 0 | 0 | 0 | 0 | run B |
 | Cycles whose pump charge misses (charge_errors) | 0 | 0 | 0 | 0 | run B |
-| Loop gain of run B against the model (gain_error) | ≤ 10% | 4.3 | 5.4 | 5.9 | model against run B |
-| Failed logic bench cases (logic_bench), cases run (logic_cases) | 0, ≥ 8 | 0, 36 | | | logic bench, RTL around the model |
+| Worst charge deviation of a judged cycle (charge_deviation) | ≤ 30% | 18.3 | 12.9 | 4.7 | run B |
+| Loop gain of run B against the model (gain_error) | ≤ 10% | 1.4 | 3.5 | 4.7 | model against run B |
+| Failed logic bench cases (logic_bench), cases run (logic_cases) | 0, ≥ 8 | 0, 37 | | | logic bench, RTL around the model |
 | Outputs unknown after reset (logic_reset) | 0 | 0 | | | Icarus reset test |
 
-The logic bench ran 36 cases. Four of them, the slow closing at ss and N = 12 (R10), miss by locking
-1.6 mV above the lock window and 28 to 40 ns later than the plan's 1.35 µs. They are listed in
+In that run the loop bench stopped at ff before run A, because the preset's operating point failed
+with the ring's bands fitted on demand (`doc/notes/loop-ring-filter-preset.md`). The loop bench fits
+all sixteen bands again, and its ff column comes from `python3 -m benches.loop --corner ff` on the
+tree with that change (schematic). Runs of the loop bench with all sixteen bands at tt and ss, on the
+same pump and detector, printed the same figures as the tt and ss columns.
+
+The logic bench ran 37 cases. Eight of them, the slow closing at ss (R10) at N = 12 and 20, are
+listed misses: with the 40-cycle bias step they lock 1.426 to 1.498 µs after the start against the
+plan's 1.35 µs, and at N = 12 also 1.5 mV above the lock window. They are listed in
 `signoff/pending` and counted as listed misses, not failures. The stretch row for lock in the new
-mode (1.1 µs) is missed at every corner, because the sequence reaches closing after 254 reference
-cycles and the lock detector needs 35 more. The logic's flow is not built yet, and the study with
-doubled wire loads has no whole run yet (`doc/wire-loads.md`).
+mode (1.1 µs) is missed at every corner. The logic's flow is not built yet, the study with doubled
+wire loads has no whole run yet (`doc/wire-loads.md`), and the ring bias's precharge still ends at
+the level of the start-up boost's copies, not at the diode's own level (`doc/notes/ring-bias-boost-mismatch.md`).
 
 The jitter figure is an estimate, not a simulation of noise in time. ngspice has no periodic noise
 analysis, so the estimate takes the ring's impulse sensitivity function from small charge kicks in one
 transient, the device noise of each stage from .noise at points of the cycle, and the noise of the ring's
 current path, the pump, the filter resistor and the reference (a clean crystal with a -150 dBc/Hz floor)
 from .noise at lock, and passes each through the loop's transfer function at the trimmed gain
-(`doc/notes/jitter-estimate.md`, `doc/plots/phase_noise.png`).
+(`doc/notes/jitter-estimate.md`, `doc/plots/phase_noise.png`). The free-running ring's figure of merit
+at 1 MHz is 157.6, 158.0 and 157.1 dB at tt, ss and ff, against a thermal bound of 165.2, 163.9 and
+166.3 dB for a three-stage ring at each corner's temperature (model, same run).
 
-The whole transistor loop on the schematic, run once at each corner outside CI (`make lock CORNER=...`),
-settled in 176, 164 and 168 ns at tt, ss and ff and agreed with the model within 2.6, 3.9 and 5.6%
-(`doc/notes/loop-whole-runs.md`). Its locked power at tt was 2.35 mW. Run A agreed with runs at a
-uniform 2 ps step cap within 0.08 ps at every corner (schematic, `doc/notes/loop-two-run.md`).
+The pump is the degenerated revision, and the detector's inverted outputs are matched to its direct
+ones, which halved the constant charge that the pump added to every comparison. Run B's charge
+offset fitted over its judged cycles is +4.04, +3.60 and +1.77 ps at tt, ss and ff
+(`doc/notes/pump-charge-offset.md`, `doc/notes/pump-mismatch.md`).
 
-The pump and bias cells were revised after that run (commit 2ebd96c), and the spur bench, the jitter
-estimate and the mismatch seeds of the vco and model benches were added. A CI run of commit bf52757 on a
-clean clone had not finished when these figures were taken, so they come from its finished benches and
-are not yet a whole sign-off:
-
-| Row | Limit | tt | ss | ff | Run |
-|---|---|---|---|---|---|
-| Reference spur, worst of nominal and eight seeds (reference_spur) | ≤ -35 dBc | -74.6 | -74.7 | not finished | spur bench, schematic, ring gain from the model's fit |
-| Integrated random jitter, 10 kHz to 125 MHz (jitter), estimate | ≤ 5 ps | 1.38 | 1.70 | 1.13 | model, with schematic sensitivities and .noise |
-| Code 15 at 0.3286 vdd, worst of eight seeds (cover_low_seeds) | ≤ 3.0 GHz | 2.555 | 2.331 | 2.807 | vco bench, schematic |
-| Code 0 at 0.6714 vdd, worst of eight seeds (cover_high_seeds) | ≥ 5.0 GHz | 6.577 | 5.541 | 8.220 | vco bench, schematic |
-| Bandwidth after trim over the pump's seeds (bandwidth_seeds_low, bandwidth_seeds_high) | 5.6 to 10.4 MHz | 7.25 to 9.17 | 6.86 to 8.27 | 8.05 to 8.88 | model |
-| Bandwidth after trim, nominal (bandwidth_low, bandwidth_high) | 5.6 to 10.4 MHz | 7.64 to 8.75 | 7.16 to 7.98 | 8.41 to 8.48 | model |
-| Lock from reset, new mode (lock_new) | ≤ 1.5 µs | 1.210 | 1.246 | 1.234 | model |
-
-The pump in this tree is the degenerated revision, and the detector's inverted outputs are matched to its
-direct ones, which halves the constant charge that the pump added to every comparison
-(`doc/notes/pump-charge-offset.md`, `doc/notes/pump-mismatch.md`). These figures come from single bench
-runs of this tree (`python3 -m benches.loop` and `python3 -m benches.pump` at each corner, schematic), not
-from a whole sign-off:
-
-| Row | Limit | tt | ss | ff | Run |
-|---|---|---|---|---|---|
-| Cycles whose pump charge misses (charge_errors) | 0 | 0 | 0 | 0 | run B |
-| Worst charge deviation of a judged cycle (charge_deviation) | ≤ 30% | 18.3 | 12.9 | 4.7 | run B |
-| Charge offset fitted over the judged cycles (information) | | +4.04 ps | +3.60 ps | +1.77 ps | run B |
-| sigma(Icp) over eight seeds (pump_spread) | ≤ 5% | 3.01 | 3.11 | 3.04 | pump bench, schematic |
-| Worst up/down mismatch of a seed (pump_seed_match) | ≤ 20% | 9.07 | 9.88 | 9.62 | pump bench, schematic |
-| Up and down current mismatch (pump_match) | ≤ 2% | 0.42 | 1.01 | 0.28 | pump bench, schematic |
-| Wrong phase flags (phase_flag) | 0 | 0 | 0 | 0 | pump bench, schematic |
+The whole transistor loop on the schematic, run once at each corner outside CI (`make lock CORNER=...`)
+with the first pump, settled in 176, 164 and 168 ns at tt, ss and ff and agreed with the model within
+2.6, 3.9 and 5.6% (`doc/notes/loop-whole-runs.md`). It has not been run with the degenerated pump.
+Run A agreed with runs at a uniform 2 ps step cap within 0.08 ps at every corner (schematic, first
+pump, `doc/notes/loop-two-run.md`).
 
 ## Quick start
 
