@@ -1,5 +1,26 @@
 # CI time
 
+## Whole run of commit 13c592a
+
+`bash .ci/run` ran on a clean clone of commit 13c592a, with an empty HOME, CI=true and a read-only copy of the shared folder beside it, from 18:50 to 20:20. It took 89.5 minutes of wall-clock time and 470 CPU-minutes (user and system time of the script and every process it waited for, from `/usr/bin/time -v`). One more simulation, the loop bench at ff on the tree with the fix below, shared the machine for the last 40 minutes, and six bench runs of the same tree ended just before the CI started, so these times are somewhat above an idle machine's. The spec check took 3610 s. Its verdict was an error, because the loop bench at ff found no operating point for its preset with the ring's bands fitted on demand (`doc/notes/loop-ring-filter-preset.md`). That change was taken out, and the loop bench at ff on the tree without it passed every row in 2062 CPU-s (`python3 -m benches.loop --corner ff`). Every other item passed or stands in signoff/pending. The three faults were caught in 1714 s: the counter decode gave 9 divide errors at every corner, the swapped DAC bits moved the bandwidth after trim out of its rows (3.92 to 4.23 MHz at ss), and the unmarked retry failed one logic bench case. The run ended SIGNOFF FAIL, exit 2, for the loop bench at ff alone.
+
+| Bench | tt | ss | ff | minutes allowed |
+|---|---|---|---|---|
+| loop | 24.1 | 23.5 | 34.4, from the separate run | 75 |
+| search (N = 20), ngspice only | 19.5 | 19.8 | 20.2 | 60 |
+| search_n12, ngspice only | 17.6 | 19.1 | 19.1 | 60 |
+| spur | 18.9 | 13.5 | 25.5 | 30 |
+| model | 15.0 | 11.9 | 16.7 | 45 |
+| vco | 15.5 | 15.2 | 15.2 | 20 |
+| pump | 11.9 | 11.3 | 12.0 | 30 |
+| divider_fast | 7.3 | 7.6 | 7.3 | 30 |
+| divider | 5.7 | 5.9 | 6.0 | 30 |
+| divider_hold | 3.7 | 1.7 | 3.8 | 20 |
+| ringnoise | 0.7 | 0.7 | 0.8 | 20 |
+| rtl | 0.4 | | | 30 |
+
+The benches add up to about 430 CPU-minutes, against 199 in the run of 0db5105. The spur bench (58 CPU-minutes), the oscillator seeds (vco, 46) and the pump's degenerated cells, which slow the pump bench and every fit of the pump, are the new costs, and the search benches took about 1.6 times as long as in that run on the same circuits, as every unchanged bench did. The whole CI is over the 280 CPU-minute budget, which stays listed as ci-budget in signoff/pending. At the wall time measured here, 1.5 times would be about 134 minutes, over it, so a machine 1.5 times slower would not finish inside CI's 120-minute limit. The fault phase alone took 28.6 minutes, most of it the model bench's three reruns for the swapped DAC bits. Every bench whose method did not change since 0db5105 took about 1.6 times its CPU time there (divider 5.7 against 3.5 CPU-minutes at tt, divider_fast 7.3 against 4.4, ringnoise 0.7 against 0.5), so this machine or its load gives longer times than the machine of that run.
+
 ## Bench times at tt after the ring and offset changes
 
 Each bench below ran alone at tt as `/usr/bin/time -v python3 -m benches.BENCH --corner tt` (the search benches as `python3 -m benches.search --targets 20` and `--targets 12`), one or two side by side, in a copy of the tree made with `git archive`. Before is commit dfb14d2, and after is commit 012a291 with the changes described below (the spur bench ran on the same tree less the loop's two-code aim in `model.fit.Fit.nearest_band`, which it does not call). CPU is the user and system time of the bench and every process it waited for. Other simulations loaded the machine to about 7 on 8 cores throughout. The loop and search benches before the changes took 29.5 and 20.8 CPU-minutes (the search counted as ngspice only), against 15.8 and 11.8 in the whole run of 0db5105 on the same circuits, so every time here is about 1.8 times what an idle machine gives. The load also moves a bench's time by 10 to 15% from one run to the next, which is more than some of the changes save.
