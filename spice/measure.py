@@ -161,6 +161,17 @@ def cycle_charges(time, vtune, vc1, bounds, c1, c2):
     return numpy.diff(stored)
 
 
+def _cycle_arrays(errors, charges):
+    """Per-cycle errors and charges as equal, finite one-dimensional arrays."""
+    errors = numpy.asarray(errors, dtype=float)
+    charges = numpy.asarray(charges, dtype=float)
+    if errors.ndim != 1 or errors.shape != charges.shape or errors.size == 0:
+        raise MeasureError("errors and charges must be equal one-dimensional arrays")
+    if not (numpy.all(numpy.isfinite(errors)) and numpy.all(numpy.isfinite(charges))):
+        raise MeasureError("errors or charges are not finite")
+    return errors, charges
+
+
 def charge_failures(errors, charges, up, down, threshold, tolerance):
     """Cycles whose phase error exceeds threshold and whose net charge is not the pump current times
     the error within tolerance (a fraction); up serves a late divider, down an early one.
@@ -168,12 +179,7 @@ def charge_failures(errors, charges, up, down, threshold, tolerance):
     A positive error (divider late) must deliver positive charge, which raises vtune and the ring's
     frequency. Returns (cycle, reason) for each failure.
     """
-    errors = numpy.asarray(errors, dtype=float)
-    charges = numpy.asarray(charges, dtype=float)
-    if errors.ndim != 1 or errors.shape != charges.shape or errors.size == 0:
-        raise MeasureError("errors and charges must be equal one-dimensional arrays")
-    if not (numpy.all(numpy.isfinite(errors)) and numpy.all(numpy.isfinite(charges))):
-        raise MeasureError("errors or charges are not finite")
+    errors, charges = _cycle_arrays(errors, charges)
     if not (up > 0 and down > 0 and threshold > 0 and 0 < tolerance < 1):
         raise MeasureError("pump currents, threshold and tolerance must be positive, tolerance below 1")
     failures = []
@@ -191,12 +197,7 @@ def charge_failures(errors, charges, up, down, threshold, tolerance):
 
 def _judged(errors, charges, up, down, threshold):
     """Errors, charges and the pump current of each cycle whose error exceeds threshold."""
-    errors = numpy.asarray(errors, dtype=float)
-    charges = numpy.asarray(charges, dtype=float)
-    if errors.ndim != 1 or errors.shape != charges.shape or errors.size == 0:
-        raise MeasureError("errors and charges must be equal one-dimensional arrays")
-    if not (numpy.all(numpy.isfinite(errors)) and numpy.all(numpy.isfinite(charges))):
-        raise MeasureError("errors or charges are not finite")
+    errors, charges = _cycle_arrays(errors, charges)
     if not (up > 0 and down > 0 and threshold > 0):
         raise MeasureError("pump currents and threshold must be positive")
     index = numpy.nonzero(numpy.abs(errors) > threshold)[0]
