@@ -1002,11 +1002,8 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def fit_corner(folder, corner, parts=PARTS, generator=None, ring_on_demand=False):
-    """Fit the named parts at a corner by simulation, each in its own subfolder of folder.
-
-    With ring_on_demand, the ring is not fitted ahead: each band runs when it is first read (RingBands).
-    """
+def fit_corner(folder, corner, parts=PARTS, generator=None):
+    """Fit the named parts at a corner by simulation, each in its own subfolder of folder."""
     if isinstance(corner, str):
         corner = spice.corner_from_env(corner)
     parts = list(parts)
@@ -1018,19 +1015,13 @@ def fit_corner(folder, corner, parts=PARTS, generator=None, ring_on_demand=False
     netlist = netlist_text(cells)
     r, c1, c2 = filter_values(netlist, corner.rscale, corner.cscale)
     spice.progress(f"filter at {corner.name}: R {r / 1e3:.3f} kOhm, C1 {c1 * 1e12:.3f} pF, C2 {c2 * 1e12:.4f} pF")
-    kind = RingBands if ring_on_demand else Fit
-    fit = kind(corner=corner.name, vdd=corner.vdd, temp=corner.temp, rscale=corner.rscale, cscale=corner.cscale,
+    fit = Fit(corner=corner.name, vdd=corner.vdd, temp=corner.temp, rscale=corner.rscale, cscale=corner.cscale,
                r_ohm=r, c1_f=c1, c2_f=c2, parts=[],
                generator=generator or f"model.fit.fit_corner, run by {Path(sys.argv[0]).name}",
                netlist_sha1=hashlib.sha1(netlist.encode()).hexdigest())
 
     for part in PARTS:
         if part not in parts:
-            continue
-        if part == "ring" and ring_on_demand:
-            spice.progress(f"the ring's bands at {corner.name} run when first read")
-            spice.prepare(folder / part, CELLS[part], corner)
-            fit.start_bands(folder / part, corner)
             continue
         spice.progress(f"fitting the {part} at {corner.name}")
         subfolder = folder / part
