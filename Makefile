@@ -37,11 +37,14 @@ plots:
 WIRE_FOLDER := build/wire
 WIRE_BASE ?= build/signoff/crebs/spec/values.csv
 WIRE_FLAGS ?=
+# Give the copy's time-outs this factor when other work shares the machine
+WIRE_PATIENCE ?=
 wire-loads:
 	rm -rf $(WIRE_FOLDER) && mkdir -p $(WIRE_FOLDER)/tree
 	git archive HEAD | tar -x -C $(WIRE_FOLDER)/tree
 	sed -i 's/^\.param cwire=0\.15f$$/.param cwire=0.30f/' $(WIRE_FOLDER)/tree/circuits/crebs_wire.sp
 	grep -qx '.param cwire=0.30f' $(WIRE_FOLDER)/tree/circuits/crebs_wire.sp
+	if [ -n "$(WIRE_PATIENCE)" ]; then sed -i '1a patience = $(WIRE_PATIENCE)' $(WIRE_FOLDER)/tree/$(CONFIG); fi
 	cd $(WIRE_FOLDER)/tree && { signoff run $(CONFIG) $(WIRE_FLAGS) > ../signoff.log 2>&1; echo "signoff exit $$?" >> ../signoff.log; }
 	tail -n 2 $(WIRE_FOLDER)/signoff.log
 	$(PYTHON) -m benches.wire_loads --base $(WIRE_BASE) --doubled $(WIRE_FOLDER)/tree/build/signoff/crebs/spec/values.csv
