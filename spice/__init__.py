@@ -12,6 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "crebs.limits.toml"
 WIRE = ROOT / "circuits" / "crebs_wire.sp"
+SHARED = ROOT / "build" / "shared"
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 FAILURE = re.compile(r"(error|failed|abort|timestep too small|singular matrix|no convergence|fatal)", re.I)
@@ -170,17 +171,48 @@ def check_ends(figures):
             raise SpiceError(f"run stopped at {figures[key]:.4g} s of {figures[stop]:.4g} s")
 
 
-def run(deck, folder, params=None, name="bench", timeout=None, may_fail=(), expect=()):
+def run(deck, folder, params=None, name="bench", timeout=None, may_fail=(), expect=(), share=None):
     """Run one deck (a path or text) in a prepared folder; return its printed figures.
 
     No time limit is set by default, so that a result never depends on the machine's load; the
-    bench as a whole is bounded by signoff's minutes.
+    bench as a whole is bounded by signoff's minutes. With share set to the run's corner, a run
+    whose inputs all equal those of a finished run of this tree is read from that run's files in
+    build/shared instead of being made again (spice.shared).
     """
     folder = Path(folder)
     text = Path(deck).read_text() if isinstance(deck, Path) else deck
     text = set_params(text, params or {})
     path = folder / f"{name}.sp"
     path.write_text(text)
+    if share is None:
+        stdout = simulate(path, name, timeout)
+        return judge(stdout, folder, name, may_fail, expect)
+
+    from spice import shared
+
+    try:
+        entry = shared.Entry(SHARED, share, text, folder)
+    except (OSError, shared.SharedError) as error:
+        raise SpiceError(f"{name}: the run's inputs can't be read for its key: {error}") from error
+    with entry.locked():
+        if entry.found():
+            try:
+                stdout, log = entry.restore(folder)
+            except OSError as error:
+                raise SpiceError(f"{name}: the shared run in {entry.path} can't be read: {error}") from error
+            (folder / f"{name}.log").write_text(log)
+            progress(f"{name}: read from the same run in {entry.path}")
+            return judge(stdout, folder, name, may_fail, expect)
+        entry.clear(folder)
+        stdout = simulate(path, name, timeout)
+        figures = judge(stdout, folder, name, may_fail, expect)
+        entry.store(folder, stdout, (folder / f"{name}.log").read_text())
+        return figures
+
+
+def simulate(path, name, timeout=None):
+    """ngspice on a deck in its folder; the log is written beside it and stdout returned."""
+    folder = path.parent
     env = dict(os.environ)
     env["SPICE_USERINIT_DIR"] = str(folder)
     env["HOME"] = str(folder)
@@ -191,12 +223,16 @@ def run(deck, folder, params=None, name="bench", timeout=None, may_fail=(), expe
         raise SpiceError(f"{name}: ngspice ran past {timeout} s") from error
     except FileNotFoundError as error:
         raise SpiceError("ngspice is not on PATH") from error
-    log = result.stdout + "\n" + result.stderr
-    (folder / f"{name}.log").write_text(log)
+    (folder / f"{name}.log").write_text(result.stdout + "\n" + result.stderr)
     if result.returncode != 0:
         raise SpiceError(f"{name}: ngspice exited {result.returncode}, see {folder / (name + '.log')}")
-    check_log(log, may_fail)
-    figures = parse_figures(result.stdout)
+    return result.stdout
+
+
+def judge(stdout, folder, name, may_fail=(), expect=()):
+    """The figures of a finished run, after the checks on its log and its printed ends."""
+    check_log((Path(folder) / f"{name}.log").read_text(), may_fail)
+    figures = parse_figures(stdout)
     check_ends(figures)
     missing = [key for key in expect if key not in figures]
     if missing:
