@@ -5,7 +5,7 @@ CORNER ?= tt
 CONFIG := signoff/crebs.toml
 CORNERS := tt ss ff
 
-.PHONY: all calibrated-lock lock lock-all vco divider search pump spur loop model rtl ringnoise rtl-check \
+.PHONY: all calibrated-lock lock lock-all vco divider search pump dac spur loop model rtl ringnoise rtl-check \
 	plots check test signoff pending wire-loads clean
 
 all: check
@@ -21,7 +21,7 @@ lock:
 lock-all:
 	for corner in $(CORNERS); do $(PYTHON) -m benches.loop --whole --corner $$corner || exit 1; done
 
-vco divider search pump spur loop model ringnoise:
+vco divider search pump dac spur loop model ringnoise:
 	$(PYTHON) -m benches.$@ --corner $(CORNER)
 
 rtl:
