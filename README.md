@@ -70,6 +70,7 @@ are listed in `signoff/pending`.
 | Up and down current mismatch (pump_match) | ≤ 2% | 0.42 | 1.01 | 0.28 | pump bench, schematic |
 | sigma(Icp) over eight seeds (pump_spread) | ≤ 5% | 3.01 | 3.11 | 3.04 | pump bench, schematic |
 | Worst up/down mismatch of a seed (pump_seed_match) | ≤ 20% | 9.1 | 9.9 | 9.6 | pump bench, schematic |
+| Worst pump DAC bit weight against 2^k units, 0.20 to 0.50 V (dac_bits) | ≤ 30% | 2.98 | 14.2 | 2.19 | dac bench, schematic, `python3 -m benches.dac` on commit 9a4e111 |
 | Reference spur, worst of nominal and eight seeds, N = 12 and 20 (reference_spur) | ≤ -35 dBc | -77.1 | -73.4 | -76.2 | spur bench, schematic, ring gain from the ring's fit |
 | Integrated random jitter, 10 kHz to 125 MHz, estimate (jitter) | ≤ 5 ps | 1.39 | 1.71 | 1.13 | model, with schematic sensitivities and .noise |
 | Lock from reset, new mode, worst N and start phase (lock_new) | ≤ 1.5 µs | 1.306 | 1.334 | 1.326 | model |
@@ -146,14 +147,18 @@ make test
 
 | Target | What it runs |
 |---|---|
-| `make vco`, `make divider`, `make search`, `make pump`, `make spur`, `make ringnoise`, `make model`, `make loop` | one bench at one corner (`CORNER=ss` or `CORNER=ff` for the others) |
+| `make vco`, `make divider`, `make search`, `make pump`, `make dac`, `make spur`, `make ringnoise`, `make model`, `make loop` | one bench at one corner (`CORNER=ss` or `CORNER=ff` for the others) |
 | `make rtl` | the logic bench and the Icarus reset test |
 | `make lock` | the whole loop on transistors for 340 ns, about 58 CPU-minutes, with `doc/plots/lock_transient.png` |
 | `make lock-all` | the same at tt, ss and ff |
 | `make rtl-check` | Yosys reads the logic with read_slang and fails on any latch |
 | `make wire-loads` | the whole sign-off with every wire load doubled, and the table of `doc/wire-loads.md` |
 
-Each bench prints its progress and its figures and keeps its runs in `build/run/BENCH/CORNER/`.
+Each bench prints its progress and its figures and keeps its runs in `build/run/BENCH/CORNER/`. A
+block fit's ring, pump, detector and divider runs are made once for every bench of the tree at a
+corner and kept in `build/shared/CORNER/`. A bench that asks for a run with the same deck, cells,
+header, models and ngspice reads the kept result, and waits while another bench is still making it.
+`make clean` empties the folder.
 
 ## Sign-off
 
@@ -166,7 +171,7 @@ every failing item stands in `signoff/pending` with its reason, and no release i
 The sign-off run also applies three planted faults in `tests/faults/` to copies of the project, and
 each must turn a passing row into a failing one: the counter's terminal decode reading q1 in place of
 the low-bit borrow (divide_errors), the pump DAC's two top bits on each other's code lines
-(bandwidth_high), and the sequencer forgetting that it has retried a failed calibration
+(dac_bits), and the sequencer forgetting that it has retried a failed calibration
 (logic_bench). The closed loop on transistors is judged in the specification's two-run form, because
 the whole transistor loop takes about 58 CPU-minutes a corner. Per-bench CPU times are recorded in
 `doc/notes/ci-time.md`.
@@ -179,7 +184,7 @@ the whole transistor loop takes about 58 CPU-minutes a corner. Per-bench CPU tim
 | `rtl/` | control logic, one module a file under `crebs_ctrl`, and its Yosys check |
 | `model/` | the edge-by-edge loop model, its block fits and decks, loop dynamics and comparisons |
 | `benches/` | bench drivers, ngspice decks in `decks/`, behavioural stand-ins in `behavioural/` |
-| `spice/` | the ngspice runner, the mismatch seeds and the waveform measurements that the benches and the model's fits share |
+| `spice/` | the ngspice runner and its shared runs, the mismatch seeds and the waveform measurements that the benches and the model's fits share |
 | `tests/` | pytest tests, the cocotb logic bench in `rtl/`, the reset test in `reset/`, planted faults in `faults/`, committed block fits in `cases/` |
 | `signoff/` | configuration, locked limits, pending list |
 | `doc/` | design review, design notes in `notes/`, plots |
