@@ -206,7 +206,11 @@ def run(deck, folder, params=None, name="bench", timeout=None, may_fail=(), expe
         entry.clear(folder)
         stdout = simulate(path, name, timeout)
         figures = judge(stdout, folder, name, may_fail, expect)
-        entry.store(folder, stdout, (folder / f"{name}.log").read_text())
+        # Keep the run for the other benches; a run that can't be kept still stands for this one.
+        try:
+            entry.store(folder, stdout, (folder / f"{name}.log").read_text())
+        except OSError as error:
+            progress(f"{name}: the run could not be kept in {entry.path}: {error}")
         return figures
 
 

@@ -99,13 +99,24 @@ def test_corner_settings_change_the_key(tmp_path):
 
 def test_failed_run_is_not_kept(runs, tmp_path):
     tt = spice.corners()["tt"]
-    print("a run whose cell is missing, twice", flush=True)
+    print("a run whose cell is missing and a run stopped short, each twice", flush=True)
     broken = DECK.replace("crebs_rc r=", "nokit_rc r=")
-    for name in ("one", "two"):
-        with pytest.raises(spice.SpiceError):
-            spice.run(broken, folder(tmp_path / name, tt), name="rc", share=tt)
-    assert runs == ["one", "two"]
+    short = DECK.replace('echo "t_end = 1"', 'echo "t_end = 0.5"')
+    for deck, label in ((broken, "broken"), (short, "short")):
+        for name in ("one", "two"):
+            with pytest.raises(spice.SpiceError):
+                spice.run(deck, folder(tmp_path / f"{label}_{name}", tt), name="rc", share=tt)
+    assert runs == ["broken_one", "broken_two", "short_one", "short_two"]
     assert not [path for path in (tmp_path / "shared" / "tt").iterdir() if path.is_dir()]
+
+
+def test_run_without_its_output_is_not_kept(runs, tmp_path):
+    tt = spice.corners()["tt"]
+    print("a run that names an output it never writes, twice", flush=True)
+    deck = DECK.replace("wrdata rc.txt v(out)", "wrdata rc.txt v(out)\nif 0\n  wrdata never.txt v(out)\nend")
+    for name in ("one", "two"):
+        spice.run(deck, folder(tmp_path / name, tt), name="rc", share=tt)
+    assert runs == ["one", "two"]
 
 
 def test_two_processes_make_one_run(tmp_path):
