@@ -57,7 +57,7 @@ test exists yet. A test marked "not built" stands in ``signoff/pending``.
      - The search bench measures the expected count x in the same run, and requires loads of x - 1
        to read fast and x + 1 to read slow.
      - search bench rows ``search_window`` (N = 20) and ``search_window_n12`` (exists). Planted
-       terminal-decode fault ``counter_terminal_decode``, caught by the divider bench (exists).
+       terminal-decode fault ``counter_terminal_decode``, caught by the divider bench's hold runs (hold_count).
    * - R6
      - A write to N or the mode during the sequence mixes targets and leaves the loop unlocked with
        nothing to restart it.

@@ -170,7 +170,7 @@ every failing item stands in `signoff/pending` with its reason, and no release i
 
 The sign-off run also applies three planted faults in `tests/faults/` to copies of the project, and
 each must turn a passing row into a failing one: the counter's terminal decode reading q1 in place of
-the low-bit borrow (divide_errors), the pump DAC's two top bits on each other's code lines
+the low-bit borrow (hold_count, from the divider bench's hold runs), the pump DAC's two top bits on each other's code lines
 (dac_bits), and the sequencer forgetting that it has retried a failed calibration
 (logic_bench). The closed loop on transistors is judged in the specification's two-run form, because
 the whole transistor loop takes about 58 CPU-minutes a corner. Per-bench CPU times are recorded in
