@@ -21,30 +21,55 @@ Nring2 diode ringref unitfoot vss nmos_slvt nfin=1 l=42n $ one-fin unit, 6.4 uA;
 Nring3 diode ringref unitfoot vss nmos_slvt nfin=1 l=42n $ one-fin unit, 6.4 uA; the tuning device's flavour, so the tuning share holds over corners
 Nring4 diode ringref unitfoot vss nmos_slvt nfin=1 l=42n $ one-fin unit, 6.4 uA; the tuning device's flavour, so the tuning share holds over corners
 Nring5 diode ringref unitfoot vss nmos_slvt nfin=1 l=42n $ one-fin unit, 6.4 uA; the tuning device's flavour, so the tuning share holds over corners
-Nunitfoot unitfoot vdd vss vss nmos_lvt nfin=10 l=21n $ always on; Nsinkfoot scaled by 1/200, so the boost sink matches the units
+Nring6 diode ringref unitfoot vss nmos_slvt nfin=1 l=42n $ one-fin unit, 6.4 uA; the tuning device's flavour, so the tuning share holds over corners
+Nring7 diode ringref unitfoot vss nmos_slvt nfin=1 l=42n $ one-fin unit, 6.4 uA; the tuning device's flavour, so the tuning share holds over corners
+Nring8 diode ringref unitfoot vss nmos_slvt nfin=1 l=42n $ one-fin unit, 6.4 uA; the tuning device's flavour, so the tuning share holds over corners
+Nring9 diode ringref unitfoot vss nmos_slvt nfin=1 l=42n $ one-fin unit, 6.4 uA; the tuning device's flavour, so the tuning share holds over corners
+Nring10 diode ringref unitfoot vss nmos_slvt nfin=1 l=42n $ one-fin unit, 6.4 uA; the tuning device's flavour, so the tuning share holds over corners
+Nring11 diode ringref unitfoot vss nmos_slvt nfin=1 l=42n $ one-fin unit, 6.4 uA; the tuning device's flavour, so the tuning share holds over corners
+Nring12 diode ringref unitfoot vss nmos_slvt nfin=1 l=42n $ one-fin unit, 6.4 uA; the tuning device's flavour, so the tuning share holds over corners
+Nring13 diode ringref unitfoot vss nmos_slvt nfin=1 l=42n $ one-fin unit, 6.4 uA; the tuning device's flavour, so the tuning share holds over corners
+Nring14 diode ringref unitfoot vss nmos_slvt nfin=1 l=42n $ one-fin unit, 6.4 uA; the tuning device's flavour, so the tuning share holds over corners
+Nring15 diode ringref unitfoot vss nmos_slvt nfin=1 l=42n $ one-fin unit, 6.4 uA; the tuning device's flavour, so the tuning share holds over corners
+Nunitfoot unitfoot vdd vss vss nmos_lvt nfin=30 l=21n $ always on; Nsinkfoot scaled by 1/67, so the boost sink matches the units
 
 * mirror it into the fixed header's gate
-Ndiode diodrain diode diosource vdd pmos_slvt nfin=11 l=42n $ the fixed header's density, 1/59 of its 649 fins
-rdiolevel diodrain diolevel {3.4k*rscale} $ drops 130 mV, so the diode's drain sits at the header's drain voltage
-Ndiodesw diolevel vdd diode vss nmos_slvt nfin=8 l=21n $ always on; Nsdrainsw scaled by 1/200
-rdiosource diosource vdd {1.82k*rscale} $ 20 kOhm a fin, as the header
+Ndiode1 diodrain diode diosource vdd pmos_slvt nfin=3 l=42n $ the fixed header's density, 33 fins in all, 1/19.7 of its 649
+Ndiode2 diodrain diode diosource vdd pmos_slvt nfin=3 l=42n $ the fixed header's density, 33 fins in all, 1/19.7 of its 649
+Ndiode3 diodrain diode diosource vdd pmos_slvt nfin=3 l=42n $ the fixed header's density, 33 fins in all, 1/19.7 of its 649
+Ndiode4 diodrain diode diosource vdd pmos_slvt nfin=3 l=42n $ the fixed header's density, 33 fins in all, 1/19.7 of its 649
+Ndiode5 diodrain diode diosource vdd pmos_slvt nfin=3 l=42n $ the fixed header's density, 33 fins in all, 1/19.7 of its 649
+Ndiode6 diodrain diode diosource vdd pmos_slvt nfin=3 l=42n $ the fixed header's density, 33 fins in all, 1/19.7 of its 649
+Ndiode7 diodrain diode diosource vdd pmos_slvt nfin=3 l=42n $ the fixed header's density, 33 fins in all, 1/19.7 of its 649
+Ndiode8 diodrain diode diosource vdd pmos_slvt nfin=3 l=42n $ the fixed header's density, 33 fins in all, 1/19.7 of its 649
+Ndiode9 diodrain diode diosource vdd pmos_slvt nfin=3 l=42n $ the fixed header's density, 33 fins in all, 1/19.7 of its 649
+Ndiode10 diodrain diode diosource vdd pmos_slvt nfin=3 l=42n $ the fixed header's density, 33 fins in all, 1/19.7 of its 649
+Ndiode11 diodrain diode diosource vdd pmos_slvt nfin=3 l=42n $ the fixed header's density, 33 fins in all, 1/19.7 of its 649
+rdiolevel diodrain diolevel {1.13k*rscale} $ drops 130 mV, so the diode's drain sits at the header's drain voltage
+Ndiodesw diolevel vdd diode vss nmos_slvt nfin=24 l=21n $ always on; Nsdrainsw scaled by 1/67
+rdiosource diosource vdd {607*rscale} $ 20 kOhm a fin, as the header
 
 * filter the header's gate
 * The diode, units and divider are far too noisy for the header's gate, so they reach it through a
 * 3.5 MOhm filter whose 15 pF sits in crebs_vco (3 kHz). The resistor's own noise is then what is
-* left at 1 MHz. The header's gate leakage lifts ib_ring 1.4 mV above diode at tt (2.7 mV at ss).
+* left at 1 MHz. The header's gate leakage lifts ib_ring a few mV above diode over about 50 us.
 rfilt diode ib_ring {3.5meg*rscale}
+
+* bypass the filter while the diode finishes the precharge
+* The boost copies leave ib_ring where they agree, which mismatch moves away from the diode's own
+* level, so the diode itself settles the 15 pF through this switch before the first search window.
+Nbypass diode bypass ib_ring vss nmos_slvt nfin=128 l=21n $ under 100 Ohm at 0.37 V of drive, a twentieth of the diode's 1/G; off by 0.33 V
 Nfiltoff ib_ring en vdd vdd pmos_sram nfin=1 l=42n $ turns the header off; sram leaks 0.14 nA at 125 C, so the filter holds its level
 
 * time the start pulse
-rdelay en delay {20k*rscale}
+rdelay en delay {12k*rscale}
 cdelay delay vss {1p*cscale}
 Ndelayp delayb delay vdd vdd pmos_slvt nfin=1 l=21n $ logic level only; slvt sets a DC level at -40 C
 Ndelayn delayb delay vss vss nmos_slvt nfin=1 l=21n $ logic level only
 Ndelayedp delayed delayb vdd vdd pmos_slvt nfin=1 l=21n $ logic level only
 Ndelayedn delayed delayb vss vss nmos_slvt nfin=1 l=21n $ logic level only
-Nstartp1 startmid enb vdd vdd pmos_slvt nfin=2 l=21n $ start = en and not delayed, 13 ns at tt, 21 ns at ss
-Nstartp2 start delayed startmid vdd pmos_slvt nfin=2 l=21n $ start = en and not delayed, 13 ns at tt, 21 ns at ss
+Nstartp1 startmid enb vdd vdd pmos_slvt nfin=2 l=21n $ start = en and not delayed, about 8 ns at tt and 12 ns at ss
+Nstartp2 start delayed startmid vdd pmos_slvt nfin=2 l=21n $ start = en and not delayed, about 8 ns at tt and 12 ns at ss
 Nstartn1 start enb vss vss nmos_slvt nfin=1 l=21n $ start = en and not delayed
 Nstartn2 start delayed vss vss nmos_slvt nfin=1 l=21n $ start = en and not delayed
 Nstartbp startb start vdd vdd pmos_slvt nfin=4 l=21n $ drives the transmission gate's p side
@@ -56,24 +81,57 @@ Nboostbn boostb startd vss vss nmos_slvt nfin=8 l=21n $ one stage later, so the 
 Nboostdp boostd boostb vdd vdd pmos_slvt nfin=16 l=21n $ drives the 1600-fin switch
 Nboostdn boostd boostb vss vss nmos_slvt nfin=16 l=21n $ drives the 1600-fin switch
 
-* boost the diode 200 times while the filter's capacitor charges
-* The boost diode and sink copy the diode and units at 200 times their size, so they hold the same
-* gate voltage with 1/200 of its resistance, and the transmission gate charges the 15 pF within 6 ns
-* of en. The idle boost network is held off by 0.33 V or more on every device that faces diode or
+* time the bypass
+* The bypass opens about 105 ns after en at tt, 145 ns at ss and 70 ns at ff, inside the 160 ns bias
+* step. It is also on while en is low, where it joins two nodes that are both pulled to vdd.
+rlate en late {160k*rscale}
+clate late vss {1p*cscale}
+Nlatep bypass late vdd vdd pmos_slvt nfin=1 l=21n $ logic level only; a slow edge opens the bypass gently
+Nlaten bypass late vss vss nmos_slvt nfin=1 l=21n $ logic level only
+
+* boost the diode while the filter's capacitor charges
+* The boost diode and sink copy the diode and units at 67 times their size, so they hold nearly the
+* same gate voltage with 1/67 of its resistance, and the transmission gate charges the 15 pF within
+* 6 ns of en. Each copy has as many instances as the part it copies, so its offsets average as well
+* as theirs. The idle boost network is held off by 0.33 V or more on every device that faces diode or
 * ib_ring, because slvt devices off at Vgs = 0 leak microamperes at 125 C.
 Nboosttop boosttop startb vdd vdd pmos_lvt nfin=16 l=21n $ switch, same drop as Nringtop at 4 times the current
 rboosttop boosttop ringref {10k*rscale}
 rboostbot ringref boostbot {10k*rscale}
 Nboostbot boostbot startd vss vss nmos_lvt nfin=16 l=21n $ switch, same drop as Nringbot at 4 times the current
-Nsdiode sdrain sgate ssource vdd pmos_slvt nfin=2200 l=42n $ 200 times Ndiode, 6.4 mA at tt
-rssource ssource vdd {9.1*rscale} $ 200 times rdiosource's conductance
-rslevel sdrain slevel {17*rscale} $ rdiolevel / 200
+Nsdiode1 sdrain sgate ssource vdd pmos_slvt nfin=201 l=42n $ one of eleven, as the diode, 67 times its fins in all, 6.4 mA at tt
+Nsdiode2 sdrain sgate ssource vdd pmos_slvt nfin=201 l=42n $ one of eleven, as the diode, 67 times its fins in all, 6.4 mA at tt
+Nsdiode3 sdrain sgate ssource vdd pmos_slvt nfin=201 l=42n $ one of eleven, as the diode, 67 times its fins in all, 6.4 mA at tt
+Nsdiode4 sdrain sgate ssource vdd pmos_slvt nfin=201 l=42n $ one of eleven, as the diode, 67 times its fins in all, 6.4 mA at tt
+Nsdiode5 sdrain sgate ssource vdd pmos_slvt nfin=201 l=42n $ one of eleven, as the diode, 67 times its fins in all, 6.4 mA at tt
+Nsdiode6 sdrain sgate ssource vdd pmos_slvt nfin=201 l=42n $ one of eleven, as the diode, 67 times its fins in all, 6.4 mA at tt
+Nsdiode7 sdrain sgate ssource vdd pmos_slvt nfin=201 l=42n $ one of eleven, as the diode, 67 times its fins in all, 6.4 mA at tt
+Nsdiode8 sdrain sgate ssource vdd pmos_slvt nfin=201 l=42n $ one of eleven, as the diode, 67 times its fins in all, 6.4 mA at tt
+Nsdiode9 sdrain sgate ssource vdd pmos_slvt nfin=201 l=42n $ one of eleven, as the diode, 67 times its fins in all, 6.4 mA at tt
+Nsdiode10 sdrain sgate ssource vdd pmos_slvt nfin=201 l=42n $ one of eleven, as the diode, 67 times its fins in all, 6.4 mA at tt
+Nsdiode11 sdrain sgate ssource vdd pmos_slvt nfin=201 l=42n $ one of eleven, as the diode, 67 times its fins in all, 6.4 mA at tt
+rssource ssource vdd {9.1*rscale} $ 67 times rdiosource's conductance
+rslevel sdrain slevel {17*rscale} $ rdiolevel / 67
 Nsdrainsw slevel boostd boost vss nmos_slvt nfin=1600 l=21n $ n switch, held off by 0.33 V while slevel rests at vdd
 rsrest sdrain ssource {100k*rscale} $ holds the idle drain at the source
 Nsgaten sgate boostd boost vss nmos_slvt nfin=4 l=21n $ closes the diode during the boost
 Nsgatep sgate boostb boost vdd pmos_slvt nfin=4 l=21n $ closes the diode during the boost
 Nsgateoff sgate boostd vdd vdd pmos_slvt nfin=2 l=21n $ holds the idle boost diode off
-Nsink boost sinkref sinkfoot vss nmos_slvt nfin=1000 l=42n $ 200 times the five units
+Nsink1 boost sinkref sinkfoot vss nmos_slvt nfin=67 l=42n $ one of fifteen, as the units, 67 times their fins in all
+Nsink2 boost sinkref sinkfoot vss nmos_slvt nfin=67 l=42n $ one of fifteen, as the units, 67 times their fins in all
+Nsink3 boost sinkref sinkfoot vss nmos_slvt nfin=67 l=42n $ one of fifteen, as the units, 67 times their fins in all
+Nsink4 boost sinkref sinkfoot vss nmos_slvt nfin=67 l=42n $ one of fifteen, as the units, 67 times their fins in all
+Nsink5 boost sinkref sinkfoot vss nmos_slvt nfin=67 l=42n $ one of fifteen, as the units, 67 times their fins in all
+Nsink6 boost sinkref sinkfoot vss nmos_slvt nfin=67 l=42n $ one of fifteen, as the units, 67 times their fins in all
+Nsink7 boost sinkref sinkfoot vss nmos_slvt nfin=67 l=42n $ one of fifteen, as the units, 67 times their fins in all
+Nsink8 boost sinkref sinkfoot vss nmos_slvt nfin=67 l=42n $ one of fifteen, as the units, 67 times their fins in all
+Nsink9 boost sinkref sinkfoot vss nmos_slvt nfin=67 l=42n $ one of fifteen, as the units, 67 times their fins in all
+Nsink10 boost sinkref sinkfoot vss nmos_slvt nfin=67 l=42n $ one of fifteen, as the units, 67 times their fins in all
+Nsink11 boost sinkref sinkfoot vss nmos_slvt nfin=67 l=42n $ one of fifteen, as the units, 67 times their fins in all
+Nsink12 boost sinkref sinkfoot vss nmos_slvt nfin=67 l=42n $ one of fifteen, as the units, 67 times their fins in all
+Nsink13 boost sinkref sinkfoot vss nmos_slvt nfin=67 l=42n $ one of fifteen, as the units, 67 times their fins in all
+Nsink14 boost sinkref sinkfoot vss nmos_slvt nfin=67 l=42n $ one of fifteen, as the units, 67 times their fins in all
+Nsink15 boost sinkref sinkfoot vss nmos_slvt nfin=67 l=42n $ one of fifteen, as the units, 67 times their fins in all
 Nsinkfoot sinkfoot boostd vss vss nmos_lvt nfin=2000 l=21n $ footer, 2 fins a unit fin as Nunitfoot
 Nsinkfootup sinkfoot boostd vdd vdd pmos_slvt nfin=2 l=21n $ lifts the idle sink's source, so that it is held off by 0.33 V
 Nsinkrefn sinkref boostd ringref vss nmos_slvt nfin=4 l=21n $ gate only
@@ -202,4 +260,6 @@ cw34 loada vss {cwire}
 cw35 loadb vss {cwire}
 cw36 stacksrc vss {cwire}
 cw37 loadfoot vss {cwire}
+cw38 late vss {cwire}
+cw39 bypass vss {cwire}
 .ends crebs_bias
