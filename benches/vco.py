@@ -14,6 +14,7 @@ from spice import measure, mismatch
 CELLS = ["crebs_bias", "crebs_vco", "crebs_buf"]
 DECK = spice.ROOT / "benches" / "decks" / "vco.sp"
 SETTLED_DECK = spice.ROOT / "benches" / "decks" / "vco_settled.sp"
+START_DECK = spice.ROOT / "benches" / "decks" / "vco_start.sp"
 PLOT = spice.ROOT / "doc" / "plots" / "tuning_curves.png"
 WAVES = ["ck", "out", "iring"]
 
@@ -33,10 +34,14 @@ TSEG = 2.5e-9
 WINDOW = 1.5e-9
 CODES = range(16)
 
-# band plan ends under mismatch, in both states of the bias
+# band plan ends under mismatch, with ib_ring where the first search window finds it, at the
+# diode's own level and settled
 COVER = ((15, LOCK_LOW), (0, LOCK_HIGH))
-STATES = ("boost", "settled")
+STATES = ("start", "diode", "settled")
 SETTLED_STOP = 3e-9
+
+# The first search window opens after the bias step of 40 reference cycles, so ib_ring is read there.
+BIAS_STEP = 40 / 250e6
 
 # Measure the seeds over 2 ns, so that a band that mismatch slows to 1.5 GHz still gives three edges.
 COVER_WINDOW = 2e-9
@@ -111,12 +116,14 @@ def summarize(table, vdd):
         "duty": [row[2] for code in CODES for row in table[code] if 3e9 <= row[0] <= 5e9]}
 
 
-def run_code(folder, corner, code, params=None, name="vco", deck=DECK, end=None, window=WINDOW):
+def run_code(folder, corner, code, params=None, name="vco", deck=DECK, end=None, window=WINDOW, printed=None):
     """One deck run at a code; returns [(frequency, power, duty)] for the levels it reached, or for the
-    one window that ends at end."""
+    one window that ends at end. The figures the deck prints go into printed."""
     settings = {"code": code, "tfirst": f"{TFIRST:g}", "tseg": f"{TSEG:g}"}
     settings.update(params or {})
-    spice.run(deck, folder, settings, name=name, expect=("t_end", "t_stop"))
+    figures = spice.run(deck, folder, settings, name=name, expect=("t_end", "t_stop"))
+    if printed is not None:
+        printed.update(figures)
     waves = spice.read_wrdata(Path(folder) / "vco_wave.txt", WAVES)
     if end is not None:
         return measure_segments(waves, corner.vdd, [end], window)
@@ -133,13 +140,34 @@ def sweep(folder, corner):
     return table
 
 
-def held_frequency(folder, corner, code, vtune, name, settled=False, window=WINDOW):
+def held_frequency(folder, corner, code, vtune, name, settled=False, window=WINDOW, force=None):
     """Frequency of ck in Hz at a band code with vtune held, from a run in a prepared folder: 8 ns after en
-    rises, while the start-up boost holds ib_ring, or 3 ns from the bias's operating point (settled)."""
-    stop = SETTLED_STOP if settled else TFIRST
+    rises, while the start-up boost holds ib_ring, or 3 ns from the bias's operating point (settled),
+    with ib_ring forced to a level in volts if one is given."""
+    return held_run(folder, corner, code, vtune, name, settled, window, force)[0]
+
+
+def held_run(folder, corner, code, vtune, name, settled=False, window=WINDOW, force=None):
+    """held_frequency and the levels that the settled deck prints (v_ring, v_diode)."""
+    stop = SETTLED_STOP if settled or force is not None else TFIRST
     levels = {f"vt{index}": f"{vtune:g}" for index in range(1, len(LEVELS) + 1)}
     levels["tstop"] = f"{stop:g}"
-    return run_code(folder, corner, code, levels, name, SETTLED_DECK if settled else DECK, stop, window)[0][0]
+    if force is not None:
+        levels.update({"force": "1", "vforce": f"{force:.7f}"})
+    deck = SETTLED_DECK if settled or force is not None else DECK
+    printed = {}
+    rows = run_code(folder, corner, code, levels, name, deck, stop, window, printed)
+    return rows[0][0], printed
+
+
+def start_level(folder, name="start"):
+    """ib_ring in volts at the end of the bias step, from en rising with the ring held still."""
+    figures = spice.run(START_DECK, folder, {"tbias": f"{BIAS_STEP:g}"}, name=name,
+                        expect=("t_end", "t_stop", "v_start", "v_diode_start"))
+    level = figures["v_start"]
+    if not 0 < level < 1.5:
+        raise measure.MeasureError(f"{name}: ib_ring of {level:g} V at the first window is not a bias level")
+    return level
 
 
 def ring_frequency(folder, corner, code, vtune):
@@ -153,9 +181,9 @@ def ring_frequency(folder, corner, code, vtune):
 
 
 def cover_over_seeds(folder, corner, seeds=mismatch.SEEDS):
-    """Code 15 at the bottom and code 0 at the top of the lock window under each mismatch seed, with the
-    boost holding ib_ring and with the bias settled, as {seed: {state: (low Hz, high Hz)}}, in seed
-    folders made from the prepared folder."""
+    """Code 15 at the bottom and code 0 at the top of the lock window under each mismatch seed, with
+    ib_ring at the first search window, at the diode's own level and settled, as
+    {seed: {state: (low Hz, high Hz)}}, in seed folders made from the prepared folder."""
     folder = Path(folder)
 
     # Give mismatch_folder a bias file to copy, because it copies the pump bench's own with the cells.
@@ -163,32 +191,64 @@ def cover_over_seeds(folder, corner, seeds=mismatch.SEEDS):
     found = {}
     for seed in seeds:
         target = mismatch.mismatch_folder(folder, seed)
-        found[seed] = {}
-        for state in STATES:
-            found[seed][state] = tuple(
-                held_frequency(target, corner, code, LEVELS[level][1](corner.vdd), f"{state}_code{code}",
-                               settled=state == "settled", window=COVER_WINDOW) for code, level in COVER)
-        (boost_low, boost_high), (settled_low, settled_high) = (found[seed][state] for state in STATES)
-        spice.progress(f"seed {seed}: code 15 at 0.3286 vdd {boost_low / 1e9:.3f} GHz with the boost, "
-                       f"{settled_low / 1e9:.3f} GHz settled; code 0 at 0.6714 vdd {boost_high / 1e9:.3f} GHz "
-                       f"with the boost, {settled_high / 1e9:.3f} GHz settled")
+        start = start_level(target)
+        states = {state: [] for state in STATES}
+        for code, level in COVER:
+            vtune = LEVELS[level][1](corner.vdd)
+            settled, printed = held_run(target, corner, code, vtune, f"settled_code{code}", settled=True,
+                                        window=COVER_WINDOW)
+            if "v_diode" not in printed:
+                raise measure.MeasureError(f"seed {seed}: the settled run printed no v_diode")
+            states["settled"].append(settled)
+            states["diode"].append(held_frequency(target, corner, code, vtune, f"diode_code{code}",
+                                                  window=COVER_WINDOW, force=printed["v_diode"]))
+            states["start"].append(held_frequency(target, corner, code, vtune, f"start_code{code}",
+                                                  window=COVER_WINDOW, force=start))
+        found[seed] = {state: tuple(values) for state, values in states.items()}
+        low = " ".join(f"{found[seed][state][0] / 1e9:.4f}" for state in STATES)
+        high = " ".join(f"{found[seed][state][1] / 1e9:.4f}" for state in STATES)
+        spice.progress(f"seed {seed}: ib_ring {start:.4f} V at the first window, {printed['v_diode']:.4f} V at "
+                       f"the diode, {printed['v_ring']:.4f} V settled; code 15 at 0.3286 vdd {low} GHz, "
+                       f"code 0 at 0.6714 vdd {high} GHz")
     return found
 
 
-def cover_worst(found, seeds=mismatch.SEEDS):
-    """Highest code 15 and lowest code 0 frequency over the seeds and both states of the bias, in GHz, and
-    the (seed, state) that gave each."""
+def check_seeds(found, seeds=mismatch.SEEDS):
+    """Fail unless every seed has a positive, finite frequency in every state at both codes."""
     missing = [seed for seed in seeds if seed not in found or any(state not in found[seed] for state in STATES)]
     if missing:
         raise measure.MeasureError(f"no coverage result for seeds {missing}")
+    for seed in seeds:
+        for state in STATES:
+            values = found[seed][state]
+            if len(values) != len(COVER) or not all(math.isfinite(value) and value > 0 for value in values):
+                raise measure.MeasureError(f"seed {seed} gave a {state} frequency that is not positive and finite")
+
+
+def cover_worst(found, seeds=mismatch.SEEDS):
+    """Highest code 15 and lowest code 0 frequency over the seeds and every state of the bias, in GHz,
+    and the (seed, state) that gave each."""
+    check_seeds(found, seeds)
     points = [(seed, state) for seed in seeds for state in STATES]
-    for seed, state in points:
-        if not all(math.isfinite(value) and value > 0 for value in found[seed][state]):
-            raise measure.MeasureError(f"seed {seed} gave a {state} frequency that is not positive and finite")
     low = max(points, key=lambda point: found[point[0]][point[1]][0])
     high = min(points, key=lambda point: found[point[0]][point[1]][1])
     return {"cover_low_mc_ghz": found[low[0]][low[1]][0] / 1e9,
             "cover_high_mc_ghz": found[high[0]][high[1]][1] / 1e9}, (low, high)
+
+
+def bias_errors(found, seeds=mismatch.SEEDS):
+    """The ring's error at the first window against the diode's own level, and its drift from there to
+    settled, in %, each the worst over seeds and both codes, with the (seed, code) that gave it."""
+    check_seeds(found, seeds)
+    points = [(seed, index) for seed in seeds for index in range(len(COVER))]
+
+    def error(seed, index, state, base):
+        return 100.0 * abs(found[seed][state][index] / found[seed][base][index] - 1.0)
+
+    start = max(points, key=lambda point: error(*point, "start", "diode"))
+    drift = max(points, key=lambda point: error(*point, "settled", "start"))
+    return ({"start_error_pct": error(*start, "start", "diode"), "drift_pct": error(*drift, "settled", "start")},
+            ((start[0], COVER[start[1]][0]), (drift[0], COVER[drift[1]][0])))
 
 
 def find_code(folder, corner, target_hz, vtune):
@@ -257,9 +317,13 @@ def main(argv=None):
         spice.progress(f"band plan ends over {len(mismatch.SEEDS)} seeds, {1e3 * mismatch.SIGMA_VT:g} mV on every FinFET")
         cover_folder = folder / "cover"
         spice.prepare(cover_folder, CELLS, corner)
-        cover, worst = cover_worst(cover_over_seeds(cover_folder, corner))
+        found = cover_over_seeds(cover_folder, corner)
+        cover, worst = cover_worst(found)
+        bias, bias_worst = bias_errors(found)
         spice.progress(f"worst: seed {worst[0][0]} {worst[0][1]} at the bottom, seed {worst[1][0]} {worst[1][1]} "
                        f"at the top; the seeds took {spice.cpu_seconds() - start:.0f} CPU-s")
+        spice.progress(f"worst error at the first window: seed {bias_worst[0][0]}, code {bias_worst[0][1]}; "
+                       f"worst drift to settled: seed {bias_worst[1][0]}, code {bias_worst[1][1]}")
     except (spice.SpiceError, measure.MeasureError, pump.BenchError, OSError) as error:
         spice.progress(f"failed: {error}")
         return 1
@@ -272,7 +336,7 @@ def main(argv=None):
     for name, value in figures.items():
         spice.figure(name, value)
         if name == "cover_high_ghz":
-            for seed_name, seed_value in cover.items():
+            for seed_name, seed_value in {**cover, **bias}.items():
                 spice.figure(seed_name, seed_value)
     if args.plot:
         plot(table, corner)

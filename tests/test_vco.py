@@ -140,20 +140,25 @@ def seed_results(low=2.2e9, high=7.4e9):
     return {seed: {state: (low, high) for state in vco.STATES} for seed in range(1, 9)}
 
 
+def reversed_results(found):
+    return {seed: dict(reversed(list(states.items()))) for seed, states in reversed(list(found.items()))}
+
+
 def test_cover_worst_picks_each_end_in_both_orders():
-    print("-- code 15 highest at seed 3 settled, code 0 lowest at seed 6 with the boost, listed both ways")
-    found = {seed: {"boost": (2.20e9 + 0.01e9 * seed, 7.40e9 - 0.02e9 * seed),
+    print("-- code 15 highest at seed 3 settled, code 0 lowest at seed 6 at the first window, listed both ways")
+    found = {seed: {"start": (2.20e9 + 0.01e9 * seed, 7.40e9 - 0.02e9 * seed),
+                    "diode": (2.19e9 + 0.01e9 * seed, 7.39e9 - 0.02e9 * seed),
                     "settled": (2.18e9 + 0.01e9 * seed, 7.38e9 - 0.02e9 * seed)} for seed in range(1, 9)}
     found[3]["settled"] = (2.61e9, 7.35e9)
-    found[3]["boost"] = (2.55e9, 7.30e9)
-    found[6]["boost"] = (2.05e9, 5.84e9)
+    found[3]["start"] = (2.55e9, 7.30e9)
+    found[6]["start"] = (2.05e9, 5.84e9)
     found[6]["settled"] = (2.04e9, 5.90e9)
-    for order in (found, {seed: dict(reversed(list(states.items()))) for seed, states in reversed(list(found.items()))}):
+    for order in (found, reversed_results(found)):
         for seeds in (range(1, 9), range(8, 0, -1)):
             figures, worst = vco.cover_worst(order, seeds)
             assert figures["cover_low_mc_ghz"] == pytest.approx(2.61)
             assert figures["cover_high_mc_ghz"] == pytest.approx(5.84)
-            assert worst == ((3, "settled"), (6, "boost"))
+            assert worst == ((3, "settled"), (6, "start"))
 
 
 def test_cover_worst_fails_without_every_seed_and_state():
@@ -175,43 +180,128 @@ def test_cover_worst_fails_without_every_seed_and_state():
         vco.cover_worst(found)
 
 
+def test_bias_errors_known_answer():
+    print("-- start 0.4% below the diode at seed 2 code 15, settled 2.0% above the start at seed 7 code 0")
+    found = seed_results()
+    found[2]["start"] = (2.2e9 * 0.996, 7.4e9)
+    found[7]["settled"] = (2.2e9, 7.4e9 * 1.02)
+    figures, worst = vco.bias_errors(found)
+    assert figures["start_error_pct"] == pytest.approx(0.4, rel=1e-6)
+    assert figures["drift_pct"] == pytest.approx(2.0, rel=1e-6)
+    assert worst == ((2, 15), (7, 0))
+
+    found[2]["start"] = (2.2e9 * 1.004, 7.4e9)
+    figures, _ = vco.bias_errors(found)
+    assert figures["start_error_pct"] == pytest.approx(0.4, rel=1e-6)
+    assert figures["drift_pct"] == pytest.approx(2.0, rel=1e-6)
+
+
+def test_bias_errors_pick_the_worst_in_both_orders():
+    print("-- seed 4 code 0 has the larger start error, seed 1 code 15 the larger drift, listed both ways")
+    found = seed_results()
+    found[4]["start"] = (2.2e9, 7.4e9 * 1.003)
+    found[8]["start"] = (2.2e9 * 0.998, 7.4e9)
+    found[8]["settled"] = (2.2e9 * 0.998 * 0.99, 7.4e9)
+    found[1]["settled"] = (2.2e9 * 1.015, 7.4e9)
+    found[4]["settled"] = (2.2e9, 7.4e9 * 1.003)
+    for order in (found, reversed_results(found)):
+        for seeds in (range(1, 9), range(8, 0, -1)):
+            figures, worst = vco.bias_errors(order, seeds)
+            assert figures["start_error_pct"] == pytest.approx(0.3, rel=1e-6)
+            assert figures["drift_pct"] == pytest.approx(1.5, rel=1e-6)
+            assert worst == ((4, 0), (1, 15))
+
+
+def test_bias_errors_fail_on_missing_or_garbled_runs():
+    print("-- seed 6 without its diode run, a short tuple, a stopped ring")
+    found = seed_results()
+    del found[6]["diode"]
+    with pytest.raises(measure.MeasureError, match=r"\[6\]"):
+        vco.bias_errors(found)
+    found = seed_results()
+    found[3]["start"] = (2.2e9,)
+    with pytest.raises(measure.MeasureError, match="seed 3"):
+        vco.bias_errors(found)
+    found = seed_results()
+    found[2]["diode"] = (0.0, 7.4e9)
+    with pytest.raises(measure.MeasureError, match="seed 2"):
+        vco.bias_errors(found)
+
+
 def test_cover_runs_each_end_in_its_seed_folder(tmp_path, monkeypatch):
-    print("-- two seeds: code 15 at 0.3286 vdd and code 0 at 0.6714 vdd, boost then settled, on varied netlists")
+    print("-- two seeds: the start level, then each code settled, at the diode and at the start, on varied netlists")
     (tmp_path / "header.spice").write_text("* tt\n.option seed=11\n.param vdd=0.7\n")
     (tmp_path / "cells.spice").write_text(".subckt c a b\nNa a b b b nmos_lvt nfin=1 l=21n\n.ends c\n")
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     calls = []
 
-    def held(folder, corner, code, vtune, name, settled=False, window=vco.WINDOW):
-        cells = (folder / "cells.spice").read_text()
-        calls.append((folder.name, code, settled, vtune, window, cells.splitlines()[0], "delvtrand" in cells))
-        return (2.3e9 if code == 15 else 6.9e9) * (0.99 if settled else 1.0)
+    def start_level(folder, name="start"):
+        calls.append((folder.name, "start"))
+        return 0.331 if folder.name == "seed2" else 0.335
 
-    monkeypatch.setattr(vco, "held_frequency", held)
+    def held(folder, corner, code, vtune, name, settled=False, window=vco.WINDOW, force=None):
+        cells = (folder / "cells.spice").read_text()
+        calls.append((folder.name, code, settled, force, vtune, window, cells.splitlines()[0], "delvtrand" in cells))
+        frequency = (2.3e9 if code == 15 else 6.9e9) * (1.02 if settled else 1.0 + (force or 0.0) - 0.33)
+        return frequency, {"v_ring": 0.336, "v_diode": 0.333}
+
+    monkeypatch.setattr(vco, "start_level", start_level)
+    monkeypatch.setattr(vco, "held_run", held)
+    monkeypatch.setattr(vco, "held_frequency", lambda *args, **kwargs: held(*args, **kwargs)[0])
     corner = spice.Corner("tt", "tt", VDD, 25.0)
     found = vco.cover_over_seeds(tmp_path, corner, seeds=(2, 7))
-    assert found[7]["boost"] == (2.3e9, 6.9e9)
-    assert found[2]["settled"] == pytest.approx((0.99 * 2.3e9, 0.99 * 6.9e9))
-    assert [call[:3] for call in calls] == [(f"seed{seed}", code, settled) for seed in (2, 7)
-                                            for settled in (False, True) for code in (15, 0)]
-    assert [call[3] for call in calls] == pytest.approx([0.3286 * VDD, 0.6714 * VDD] * 4)
-    assert all(call[4] == vco.COVER_WINDOW for call in calls)
-    assert [call[5] for call in calls] == [".option seed=2"] * 4 + [".option seed=7"] * 4
-    assert all(call[6] for call in calls)
+    assert found[7]["settled"] == pytest.approx((1.02 * 2.3e9, 1.02 * 6.9e9))
+    assert found[7]["diode"] == pytest.approx((1.003 * 2.3e9, 1.003 * 6.9e9))
+    assert found[2]["start"] == pytest.approx((1.001 * 2.3e9, 1.001 * 6.9e9))
+    assert found[7]["start"] == pytest.approx((1.005 * 2.3e9, 1.005 * 6.9e9))
+    runs = [call for call in calls if call[1] != "start"]
+    assert [call[0] for call in calls if call[1] == "start"] == ["seed2", "seed7"]
+    assert [call[:4] for call in runs] == [(f"seed{seed}", code, settled, force) for seed in (2, 7)
+                                           for code in (15, 0)
+                                           for settled, force in ((True, None), (False, 0.333),
+                                                                  (False, 0.331 if seed == 2 else 0.335))]
+    assert [call[4] for call in runs] == pytest.approx(([0.3286 * VDD] * 3 + [0.6714 * VDD] * 3) * 2)
+    assert all(call[5] == vco.COVER_WINDOW for call in runs)
+    assert [call[6] for call in runs] == [".option seed=2"] * 6 + [".option seed=7"] * 6
+    assert all(call[7] for call in runs)
     assert "seed" not in (tmp_path / "seed7" / "header.spice").read_text()
 
 
 def test_held_runs_pick_the_deck_and_window(monkeypatch):
-    print("-- a boost run stops at 8 ns on the bench deck, a settled run at 3 ns on its own deck")
+    print("-- a boost run stops at 8 ns on the bench deck, a settled or forced run at 3 ns on its own deck")
     calls = []
 
-    def run(folder, corner, code, params, name, deck, end, window):
-        calls.append((deck.name, params["tstop"], end, window, params["vt1"], params["vt6"]))
+    def run(folder, corner, code, params, name, deck, end, window, printed=None):
+        calls.append((deck.name, params["tstop"], end, window, params["vt1"], params["vt6"],
+                      params.get("force"), params.get("vforce")))
+        printed.update({"v_ring": 0.34, "v_diode": 0.33})
         return [(3.1e9, 0.0, 0.5)]
 
     monkeypatch.setattr(vco, "run_code", run)
     corner = spice.Corner("tt", "tt", VDD, 25.0)
     assert vco.held_frequency("unused", corner, 15, 0.23, "a") == 3.1e9
     vco.held_frequency("unused", corner, 0, 0.47, "b", settled=True, window=2e-9)
-    assert calls == [("vco.sp", "8e-09", 8e-9, vco.WINDOW, "0.23", "0.23"),
-                     ("vco_settled.sp", "3e-09", 3e-9, 2e-9, "0.47", "0.47")]
+    assert vco.held_run("unused", corner, 0, 0.47, "c", force=0.3312345) == (3.1e9, {"v_ring": 0.34, "v_diode": 0.33})
+    assert calls == [("vco.sp", "8e-09", 8e-9, vco.WINDOW, "0.23", "0.23", None, None),
+                     ("vco_settled.sp", "3e-09", 3e-9, 2e-9, "0.47", "0.47", None, None),
+                     ("vco_settled.sp", "3e-09", 3e-9, vco.WINDOW, "0.47", "0.47", "1", "0.3312345")]
+
+
+def test_start_level_reads_the_first_window(monkeypatch):
+    print("-- the start run ends at the bias step of 40 cycles and its level must be a bias voltage")
+    calls = []
+
+    def run(deck, folder, params, name, expect):
+        calls.append((deck.name, params["tbias"], expect))
+        return {"t_end": 1.605e-7, "t_stop": 1.605e-7, "v_start": level, "v_diode_start": 0.33}
+
+    monkeypatch.setattr(spice, "run", run)
+    level = 0.3317
+    assert vco.start_level("unused") == pytest.approx(0.3317)
+    assert calls == [("vco_start.sp", "1.6e-07", ("t_end", "t_stop", "v_start", "v_diode_start"))]
+    level = math.nan
+    with pytest.raises(measure.MeasureError):
+        vco.start_level("unused")
+    level = -0.2
+    with pytest.raises(measure.MeasureError):
+        vco.start_level("unused")

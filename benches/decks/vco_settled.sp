@@ -14,6 +14,8 @@
 .param tstop=23n
 .param tstep=3p
 .param redge=25p
+.param force=0
+.param vforce=0.35
 
 * give the ring and buffer their own supply
 vring vddr 0 {vdd}
@@ -37,6 +39,10 @@ vtn vts 0 pwl(0 {vt1} {tfirst} {vt1} {tfirst+redge} {vt2} {tfirst+tseg} {vt2} {t
 + {tfirst+2*tseg} {vt3} {tfirst+2*tseg+redge} {vt4} {tfirst+3*tseg} {vt4} {tfirst+3*tseg+redge} {vt5}
 + {tfirst+4*tseg} {vt5} {tfirst+4*tseg+redge} {vt6})
 rtn vts vtune 1k
+
+* force ib_ring to a given level when asked
+vforce ibforced 0 {vforce}
+rforce ibforced ibr {force > 0.5 ? 1 : 1e15}
 
 * place the blocks
 xbias vddb 0 en ibp ibr crebs_bias
@@ -75,7 +81,11 @@ run
 let t_end = time[length(time)-1]
 let t_stop = v(tstopn)[0]
 echo "t_end = $&t_end"
+let v_ring = v(ibr)[0]
+let v_diode = v(xbias.diode)[0]
 echo "t_stop = $&t_stop"
+echo "v_ring = $&v_ring"
+echo "v_diode = $&v_diode"
 wrdata vco_wave.txt v(ck) v(out) i(vring)
 .endc
 .end

@@ -1,0 +1,55 @@
+* CREBS oscillator bench, bias start
+.include header.spice
+.include cells.spice
+
+.param ten=0.5n
+.param tbias=160n
+.param tstep=3p
+* The start-up boost's fast edges fail to converge at longer steps.
+.param tmax=5p
+.param redge=25p
+
+* supply the bias
+vbias vddb 0 {vdd}
+
+* raise enable through 1 kOhm
+ven ens 0 pwl(0 0 {ten} 0 {ten+redge} {vdd})
+ren ens en 1k
+
+* place the bias with the ring's filter capacitor
+* The ring itself is left out, so the run can take long steps through the bias step, and its
+* header's gate loads ib_ring with under 0.3% of this capacitor. The bias comes first, as in the
+* other decks, so a mismatch seed gives it the same offsets.
+xbias vddb 0 en ibp ibr crebs_bias
+cfilt ibr vddb {15p*cscale} $ crebs_vco's cfilt
+
+* terminate the pump reference in eight one-fin diodes
+Npd1 ibp ibp vddb vddb pmos_lvt nfin=1 l=21n
+Npd2 ibp ibp vddb vddb pmos_lvt nfin=1 l=21n
+Npd3 ibp ibp vddb vddb pmos_lvt nfin=1 l=21n
+Npd4 ibp ibp vddb vddb pmos_lvt nfin=1 l=21n
+Npd5 ibp ibp vddb vddb pmos_lvt nfin=1 l=21n
+Npd6 ibp ibp vddb vddb pmos_lvt nfin=1 l=21n
+Npd7 ibp ibp vddb vddb pmos_lvt nfin=1 l=21n
+Npd8 ibp ibp vddb vddb pmos_lvt nfin=1 l=21n
+
+* carry the stop time into the control block
+vstop tstopn 0 {ten+tbias}
+
+.options method=trap
+.tran {tstep} {ten+tbias} 0 {tmax}
+
+.control
+run
+let last = length(time) - 1
+let t_end = time[last]
+let t_stop = v(tstopn)[0]
+let v_start = v(ibr)[last]
+let v_diode_start = v(xbias.diode)[last]
+echo "t_end = $&t_end"
+echo "t_stop = $&t_stop"
+echo "v_start = $&v_start"
+echo "v_diode_start = $&v_diode_start"
+wrdata vco_start.txt v(ibr) v(xbias.diode)
+.endc
+.end
