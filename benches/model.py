@@ -20,6 +20,7 @@ STEP = 0.25e-9
 STEP_GAINS = (0.7, 1.0, 1.3)
 STEP_CYCLES = 150
 PLOT_RUN = "new_n20_p0"
+DRIFT_CODES = (0, 15)
 NOISE_PLOT = spice.ROOT / "doc" / "plots" / "phase_noise.png"
 
 
@@ -51,6 +52,42 @@ def fallback_margin_mv(results):
     chosen = [result for result in results if result["mode"] == "fallback"]
     return rtl.least(None if result["outcome"] == "fail" else window_margin(result["summary"]["vtune"]) * 1e3
                      for result in chosen)
+
+
+def ring_drift(folder, corner):
+    """Fractional change of the ring from the first search window to settled, nominal, at codes 0 and 15
+    with vtune at mid supply, from the oscillator bench's runs."""
+    from benches import vco
+
+    spice.prepare(folder, vco.CELLS, corner)
+    start = vco.start_level(folder)
+    drifts = []
+    for code in DRIFT_CODES:
+        settled = vco.held_frequency(folder, corner, code, corner.vdd / 2, f"settled_code{code}", settled=True)
+        first = vco.held_frequency(folder, corner, code, corner.vdd / 2, f"start_code{code}", force=start)
+        drifts.append(settled / first - 1)
+        spice.progress(f"code {code}: {first / 1e9:.4f} GHz at the first window, {settled / 1e9:.4f} GHz settled")
+    return drifts
+
+
+def drift_margin_mv(fit, results, drifts):
+    """Least distance of a locked vtune from the tuning window's edges once the ring has drifted by each
+    fraction, in mV; None if a run failed or its band can't reach the target after the drift."""
+    from model import fit as fitting
+
+    margins = []
+    for result in results:
+        if result["outcome"] == "fail":
+            return None
+        summary = result["summary"]
+        target = summary["n"] * rtl.REFERENCE_HZ
+        for drift in drifts:
+            try:
+                vtune = fit.vtune_for(summary["band"], target / (1 + drift))
+            except fitting.FitError:
+                return None
+            margins.append(window_margin(vtune) * 1e3)
+    return rtl.least(margins)
 
 
 def loop_dynamics(fit, result):
@@ -252,6 +289,11 @@ def main(argv=None):
             run.update(fit=str(fit_file), keep_trace=args.plot and run["name"] == PLOT_RUN)
         results = simulator.run(runs)
         bw_min, bw_max, pm_min = bandwidth_figures(fit, results)
+        drift_cpu = rtl.cpu_seconds()
+        drifts = ring_drift(folder / "drift", corner)
+        drift_margin = drift_margin_mv(fit, results, drifts)
+        spice.progress(f"ring drift to settled {', '.join(f'{100 * value:+.2f}%' for value in drifts)} at codes "
+                       f"{DRIFT_CODES}, {rtl.cpu_seconds() - drift_cpu:.1f} CPU-s")
         seed_cpu = rtl.cpu_seconds()
         bw_seed = seed_figures(fit, corner, folder / "seeds", results)
         spice.progress(f"pump seeds took {rtl.cpu_seconds() - seed_cpu:.1f} CPU-s")
@@ -268,7 +310,7 @@ def main(argv=None):
     failed = [result["name"] for result in results if result["outcome"] == "fail"]
     figures = {"lock_new_us": lock_us(results, "new"), "lock_fallback_us": lock_us(results, "fallback"),
                "fallback_margin_mv": fallback_margin_mv(results), "bw_min_mhz": bw_min, "bw_max_mhz": bw_max,
-               "pm_min_deg": pm_min, "step_settle_ns": step_settle}
+               "pm_min_deg": pm_min, "step_settle_ns": step_settle, "drift_margin_mv": drift_margin}
     figures.update(zip(("bw_seed_min_mhz", "bw_seed_max_mhz", "pm_seed_min_deg"), bw_seed))
     for name, value in figures.items():
         if value is None:

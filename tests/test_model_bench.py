@@ -225,3 +225,56 @@ def test_seed_currents_vary_the_netlist_and_read_the_trimmed_voltage(tmp_path, m
     assert [(call[0], call[1]) for call in calls] == [("seed3", 27), ("seed3", 33), ("seed5", 27), ("seed5", 33)]
     assert calls[0][2] == pytest.approx([0.3012, 0.3112])
     assert [call[3] for call in calls] == [".option seed=3"] * 2 + [".option seed=5"] * 2
+
+
+def drifted_vtune(n, drift):
+    """vtune of code 0 of the linear fit (5 GHz at 0.35 V, 4 GHz/V) at N times 250 MHz after a drift."""
+    return 0.35 + (n * 250e6 / (1 + drift) - 5e9) / 4e9
+
+
+def test_drift_margin_known_answer():
+    print("-- N = 19 locks at 0.2875 V; a ring 3% faster after the drift pulls it to 0.2529 V, 52.9 mV inside")
+    fit = linear_fit()
+    runs = [result("a", "new", 21, 1.2, band=0), result("b", "fallback", 19, 2.4, band=0)]
+    expected = min(model.window_margin(drifted_vtune(n, drift)) * 1e3 for n in (21, 19) for drift in (0.03, -0.01))
+    assert expected == pytest.approx(model.window_margin(drifted_vtune(19, 0.03)) * 1e3)
+    assert expected == pytest.approx(52.9, abs=0.1)
+    for order in (runs, list(reversed(runs))):
+        for drifts in ((0.03, -0.01), (-0.01, 0.03)):
+            assert model.drift_margin_mv(fit, order, drifts) == pytest.approx(expected)
+
+    print("-- the same drift with its sign swapped leaves 47 mV, at N = 21")
+    swapped = model.drift_margin_mv(fit, runs, (-0.03,))
+    assert swapped == pytest.approx(model.window_margin(drifted_vtune(21, -0.03)) * 1e3)
+    assert swapped == pytest.approx(47.0, abs=0.2)
+
+
+def test_drift_margin_missing_run_or_band():
+    print("-- a failed run, or a band that can't reach the target after the drift, leaves it missing")
+    fit = linear_fit()
+    runs = [result("a", "new", 20, 1.2, band=0), result("b", "new", 16, None, outcome="fail", band=0)]
+    assert model.drift_margin_mv(fit, runs, (0.01,)) is None
+    runs = [result("a", "new", 20, 1.2, band=0)]
+    assert model.drift_margin_mv(fit, runs, (0.8,)) is None
+    assert model.drift_margin_mv(fit, runs, ()) is None
+
+
+def test_ring_drift_runs_the_oscillator_decks(tmp_path, monkeypatch):
+    print("-- one start level, then each code settled and forced to it, at mid supply")
+    from benches import vco
+    import spice
+
+    calls = []
+    monkeypatch.setattr(spice, "prepare", lambda folder, cells, corner: calls.append(("prepare", cells)))
+    monkeypatch.setattr(vco, "start_level", lambda folder: calls.append(("start",)) or 0.331)
+
+    def held(folder, corner, code, vtune, name, settled=False, window=vco.WINDOW, force=None):
+        calls.append((code, vtune, settled, force))
+        return (7e9 if code == 0 else 2.5e9) * (1.015 if settled else 1.0)
+
+    monkeypatch.setattr(vco, "held_frequency", held)
+    corner = spice.Corner("tt", "tt", 0.70, 25.0)
+    drifts = model.ring_drift(tmp_path, corner)
+    assert drifts == pytest.approx([0.015, 0.015])
+    assert calls == [("prepare", vco.CELLS), ("start",), (0, 0.35, True, None), (0, 0.35, False, 0.331),
+                     (15, 0.35, True, None), (15, 0.35, False, 0.331)]
