@@ -40,6 +40,9 @@ COVER = ((15, LOCK_LOW), (0, LOCK_HIGH))
 STATES = ("start", "diode", "settled")
 SETTLED_STOP = 3e-9
 
+# Take 20 ps steps in the start run, and 5 ps where it still stops on a time step too small.
+START_CAPS = ("20p", "5p")
+
 # The first search window opens after the bias step of 40 reference cycles, so ib_ring is read there.
 BIAS_STEP = 40 / 250e6
 
@@ -162,8 +165,10 @@ def held_run(folder, corner, code, vtune, name, settled=False, window=WINDOW, fo
 
 def start_level(folder, name="start"):
     """ib_ring in volts at the end of the bias step, from en rising with the ring held still."""
-    figures = spice.run(START_DECK, folder, {"tbias": f"{BIAS_STEP:g}"}, name=name,
-                        expect=("t_end", "t_stop", "v_start", "v_diode_start"))
+    from model import fit as fitting
+
+    figures = fitting.run_stepped(START_DECK, folder, {"tbias": f"{BIAS_STEP:g}"}, name,
+                                  fitting.Caps("tmax", START_CAPS), ("t_end", "t_stop", "v_start", "v_diode_start"))
     level = figures["v_start"]
     if not 0 < level < 1.5:
         raise measure.MeasureError(f"{name}: ib_ring of {level:g} V at the first window is not a bias level")

@@ -5,8 +5,8 @@
 .param ten=0.5n
 .param tbias=160n
 .param tstep=3p
-* The start-up boost's fast edges fail to converge at longer steps.
-.param tmax=5p
+* The bench sets the step cap, 20 ps, or 5 ps where a run still stops on a time step too small.
+.param tmax=20p
 .param redge=25p
 
 * supply the bias
@@ -15,6 +15,12 @@ vbias vddb 0 {vdd}
 * raise enable through 1 kOhm
 ven ens 0 pwl(0 0 {ten} 0 {ten+redge} {vdd})
 ren ens en 1k
+
+* hold the steps to 5 ps through en's edge
+* En's edge fails to converge at 20 ps steps, so the breakpoints of this source, which carries no
+* signal, keep the steps at 5 ps or less for 1 ns from the edge.
+vcomb comb 0 pulse(0 0 {ten} 2.5p 2.5p 0 5p 200)
+rcomb comb 0 1k
 
 * place the bias with the ring's filter capacitor
 * The ring itself is left out, so the run can take long steps through the bias step, and its
