@@ -15,6 +15,8 @@ CELLS = ["crebs_bias", "crebs_vco", "crebs_buf"]
 DECK = spice.ROOT / "benches" / "decks" / "vco.sp"
 SETTLED_DECK = spice.ROOT / "benches" / "decks" / "vco_settled.sp"
 START_DECK = spice.ROOT / "benches" / "decks" / "vco_start.sp"
+BIAS_DECK = spice.ROOT / "benches" / "decks" / "vco_bias.sp"
+RING_DECK = spice.ROOT / "benches" / "decks" / "vco_ring.sp"
 PLOT = spice.ROOT / "doc" / "plots" / "tuning_curves.png"
 WAVES = ["ck", "out", "iring"]
 
@@ -33,6 +35,12 @@ TFIRST = 8e-9
 TSEG = 2.5e-9
 WINDOW = 1.5e-9
 CODES = range(16)
+
+# The band sweep stops just after its last window.
+SWEEP_STOP = TFIRST + (len(LEVELS) - 1) * TSEG + 10e-12
+
+# Keep ib_ring's recorded waveform within 1 uV when it is thinned to a PWL source.
+PWL_TOLERANCE = 1e-6
 
 # band plan ends under mismatch, with ib_ring where the first search window finds it, at the
 # diode's own level and settled
@@ -120,8 +128,8 @@ def summarize(table, vdd):
 
 
 def run_code(folder, corner, code, params=None, name="vco", deck=DECK, end=None, window=WINDOW, printed=None):
-    """One deck run at a code; returns [(frequency, power, duty)] for the levels it reached, or for the
-    one window that ends at end. The figures the deck prints go into printed."""
+    """One deck run at a code; returns [(frequency, power, duty)] for the six levels, or for the one window
+    that ends at end. The figures the deck prints go into printed."""
     settings = {"code": code, "tfirst": f"{TFIRST:g}", "tseg": f"{TSEG:g}"}
     settings.update(params or {})
     figures = spice.run(deck, folder, settings, name=name, expect=("t_end", "t_stop"))
@@ -130,14 +138,64 @@ def run_code(folder, corner, code, params=None, name="vco", deck=DECK, end=None,
     waves = spice.read_wrdata(Path(folder) / "vco_wave.txt", WAVES)
     if end is not None:
         return measure_segments(waves, corner.vdd, [end], window)
-    count = len(LEVELS) if "tstop" not in settings else 1
-    return measure_segments(waves, corner.vdd, segment_ends(count), window)
+    return measure_segments(waves, corner.vdd, segment_ends(), window)
+
+
+def thin_wave(time, values, tolerance=PWL_TOLERANCE):
+    """Indices of the points that a piecewise-linear source needs to follow a waveform within tolerance."""
+    time = numpy.asarray(time, dtype=float)
+    values = numpy.asarray(values, dtype=float)
+    if time.size < 2 or numpy.any(numpy.diff(time) <= 0):
+        raise measure.MeasureError("a waveform to thin needs two or more points in rising time")
+    kept = [0]
+    start = 0
+    while start < time.size - 1:
+        end = start + 1
+        while end + 1 < time.size:
+            span = slice(start, end + 2)
+            slope = (values[end + 1] - values[start]) / (time[end + 1] - time[start])
+            line = values[start] + slope * (time[span] - time[start])
+            if numpy.max(numpy.abs(line - values[span])) > tolerance:
+                break
+            end += 1
+        kept.append(end)
+        start = end
+    return kept
+
+
+def pwl_source(name, node, time, values):
+    """A PWL voltage source line, with continuation lines, through the given points."""
+    lines = [f"{name} {node} 0 pwl("]
+    for moment, value in zip(time, values):
+        lines.append(f"+ {moment:.9e} {value:.9e}")
+    lines.append("+ )")
+    return "\n".join(lines) + "\n"
+
+
+def record_bias(folder, stop=SWEEP_STOP):
+    """Run the bias alone from en rising as the bench deck does, and write its ib_ring waveform as the PWL
+    source ring_bias.spice for the ring deck; returns the number of points kept."""
+    folder = Path(folder)
+    spice.run(BIAS_DECK, folder, {"tstop": f"{stop:g}"}, name="bias", expect=("t_end", "t_stop"))
+    waves = spice.read_wrdata(folder / "vco_bias.txt", ["ibr"])
+    time, level = waves["time"], waves["ibr"]
+
+    # drop repeated time points, which ngspice writes at breakpoints
+    unique = numpy.concatenate(([True], numpy.diff(time) > 0))
+    time, level = time[unique], level[unique]
+    kept = thin_wave(time, level)
+    (folder / "ring_bias.spice").write_text(pwl_source("vbias", "ibr", time[kept], level[kept]))
+    return len(kept)
 
 
 def sweep(folder, corner):
+    """Band table of every code, with the ring on the bias's recorded ib_ring, since the code does not
+    change the bias."""
+    points = record_bias(folder)
+    spice.progress(f"ib_ring of the bias alone, {points} PWL points")
     table = {}
     for code in CODES:
-        table[code] = run_code(folder, corner, code)
+        table[code] = run_code(folder, corner, code, {"tstop": f"{SWEEP_STOP:g}"}, deck=RING_DECK)
         cells = " ".join(f"{row[0] / 1e9:6.3f}" for row in table[code])
         spice.progress(f"code {code:2d}: {cells} GHz, {table[code][MID][1] * 1e3:.2f} mW at mid window")
     return table

@@ -308,6 +308,76 @@ def test_start_level_reads_the_first_window(monkeypatch):
         vco.start_level("unused")
 
 
+def test_thin_wave_keeps_the_corners_of_a_piecewise_line():
+    print("-- a ramp, a flat top and a fall sampled every 1 ps thin to their four corners")
+    time = numpy.arange(0, 301) * 1e-12
+    values = numpy.interp(time, [0, 100e-12, 200e-12, 300e-12], [0.0, 0.5, 0.5, 0.2])
+    kept = vco.thin_wave(time, values)
+    assert kept == [0, 100, 200, 300]
+
+
+def test_thin_wave_follows_a_curve_within_its_tolerance():
+    print("-- an exponential settling thins to fewer points and stays within 1 uV between them")
+    time = numpy.arange(0, 20001) * 1e-12
+    values = 0.33 + 0.05 * numpy.exp(-time / 5e-9)
+    kept = vco.thin_wave(time, values)
+    assert kept[0] == 0 and kept[-1] == time.size - 1
+    assert len(kept) < time.size / 20
+    rebuilt = numpy.interp(time, time[kept], values[kept])
+    assert numpy.max(numpy.abs(rebuilt - values)) <= vco.PWL_TOLERANCE
+
+
+def test_thin_wave_fails_on_a_wave_that_does_not_advance():
+    print("-- one point, and a time that steps back")
+    with pytest.raises(measure.MeasureError):
+        vco.thin_wave([0.0], [0.3])
+    with pytest.raises(measure.MeasureError):
+        vco.thin_wave([0.0, 2e-12, 1e-12], [0.3, 0.3, 0.3])
+
+
+def test_pwl_source_lists_every_point():
+    print("-- two points on continuation lines")
+    text = vco.pwl_source("vbias", "ibr", [0.0, 1e-9], [0.0, 0.33])
+    assert text.splitlines() == ["vbias ibr 0 pwl(", "+ 0.000000000e+00 0.000000000e+00",
+                                 "+ 1.000000000e-09 3.300000000e-01", "+ )"]
+
+
+def test_sweep_runs_every_code_on_the_recorded_bias(monkeypatch):
+    print("-- the bias is recorded once, then each code runs the ring deck to just past its last window")
+    calls = []
+    monkeypatch.setattr(vco, "record_bias", lambda folder: calls.append(("bias", folder)) or 120)
+
+    def run(folder, corner, code, params=None, name="vco", deck=vco.DECK, end=None, window=vco.WINDOW, printed=None):
+        calls.append((code, deck.name, params["tstop"]))
+        return [(3e9, 1e-3, 0.5)] * len(vco.LEVELS)
+
+    monkeypatch.setattr(vco, "run_code", run)
+    table = vco.sweep("unused", spice.Corner("tt", "tt", VDD, 25.0))
+    assert sorted(table) == list(vco.CODES)
+    assert calls[0] == ("bias", "unused")
+    assert calls[1:] == [(code, "vco_ring.sp", f"{vco.SWEEP_STOP:g}") for code in vco.CODES]
+    assert vco.SWEEP_STOP > vco.segment_ends()[-1]
+
+
+def test_record_bias_writes_a_thinned_source(tmp_path, monkeypatch):
+    print("-- a recorded ramp with a repeated breakpoint becomes a three-point source on ibr")
+    calls = []
+
+    def run(deck, folder, params, name, expect):
+        calls.append((deck.name, params["tstop"], name))
+        time = [0.0, 1e-9, 1e-9, 2e-9, 3e-9, 4e-9]
+        level = [0.0, 0.2, 0.2, 0.3, 0.3, 0.3]
+        (Path(folder) / "vco_bias.txt").write_text("".join(f"{t:.6e} {v:.6e}\n" for t, v in zip(time, level)))
+        return {"t_end": 4e-9, "t_stop": 4e-9}
+
+    monkeypatch.setattr(spice, "run", run)
+    assert vco.record_bias(tmp_path, stop=4e-9) == 4
+    assert calls == [("vco_bias.sp", "4e-09", "bias")]
+    lines = (tmp_path / "ring_bias.spice").read_text().splitlines()
+    assert lines[0] == "vbias ibr 0 pwl(" and lines[-1] == "+ )"
+    assert [float(line.split()[1]) for line in lines[1:-1]] == pytest.approx([0.0, 1e-9, 2e-9, 4e-9])
+
+
 def test_start_level_runs_again_at_the_finer_step(tmp_path, monkeypatch):
     print("-- a start run stopped on a time step too small at 20 ps runs again at 5 ps")
     calls = []
