@@ -48,8 +48,8 @@ COVER = ((15, LOCK_LOW), (0, LOCK_HIGH))
 STATES = ("start", "diode", "settled")
 SETTLED_STOP = 3e-9
 
-# Take 20 ps steps in the start run, and 5 ps where it still stops on a time step too small.
-START_CAPS = ("20p", "5p")
+# Take 20 ps steps in the start run, and 10 ps or then 5 ps where it still stops on a time step too small.
+START_CAPS = ("20p", "10p", "5p")
 
 # The first search window opens after the bias step of 40 reference cycles, so ib_ring is read there.
 BIAS_STEP = 40 / 250e6

@@ -379,16 +379,16 @@ def test_record_bias_writes_a_thinned_source(tmp_path, monkeypatch):
 
 
 def test_start_level_runs_again_at_the_finer_step(tmp_path, monkeypatch):
-    print("-- a start run stopped on a time step too small at 20 ps runs again at 5 ps")
+    print("-- a start run stopped on a time step too small at 20 and 10 ps runs again at 5 ps")
     calls = []
 
     def run(deck, folder, params, name, expect):
         calls.append(params["tmax"])
-        if params["tmax"] == "20p":
+        if params["tmax"] in ("20p", "10p"):
             (Path(folder) / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 5.14e-10\n")
             raise spice.SpiceError(f"{name}: ngspice exited 1")
         return {"t_end": 1.605e-7, "t_stop": 1.605e-7, "v_start": 0.3317, "v_diode_start": 0.33}
 
     monkeypatch.setattr(spice, "run", run)
     assert vco.start_level(tmp_path) == pytest.approx(0.3317)
-    assert calls == ["20p", "5p"]
+    assert calls == ["20p", "10p", "5p"]

@@ -5,7 +5,7 @@
 .param ten=0.5n
 .param tbias=160n
 .param tstep=3p
-* The bench sets the step cap, 20 ps, or 5 ps where a run still stops on a time step too small.
+* The bench sets the step cap, 20 ps, or 10 ps and then 5 ps where a run still stops on a time step too small.
 .param tmax=20p
 .param redge=25p
 
