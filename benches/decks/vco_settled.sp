@@ -43,6 +43,9 @@ rtn vts vtune 1k
 * force ib_ring to a given level when asked
 vforce ibforced 0 {vforce}
 rforce ibforced ibr {force > 0.5 ? 1 : 1e15}
+* Start the operating point's search from the forced level, because a forced run at ff (seed 6, code 0)
+* finds no operating point without it.
+.nodeset v(ibr)={vforce}
 
 * place the blocks
 xbias vddb 0 en ibp ibr crebs_bias
