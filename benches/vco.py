@@ -14,6 +14,9 @@ from spice import measure, mismatch
 CELLS = ["crebs_bias", "crebs_vco", "crebs_buf"]
 DECK = spice.ROOT / "benches" / "decks" / "vco.sp"
 SETTLED_DECK = spice.ROOT / "benches" / "decks" / "vco_settled.sp"
+START_DECK = spice.ROOT / "benches" / "decks" / "vco_start.sp"
+BIAS_DECK = spice.ROOT / "benches" / "decks" / "vco_bias.sp"
+RING_DECK = spice.ROOT / "benches" / "decks" / "vco_ring.sp"
 PLOT = spice.ROOT / "doc" / "plots" / "tuning_curves.png"
 WAVES = ["ck", "out", "iring"]
 
@@ -33,10 +36,23 @@ TSEG = 2.5e-9
 WINDOW = 1.5e-9
 CODES = range(16)
 
-# band plan ends under mismatch, in both states of the bias
+# The band sweep stops just after its last window.
+SWEEP_STOP = TFIRST + (len(LEVELS) - 1) * TSEG + 10e-12
+
+# Keep ib_ring's recorded waveform within 1 uV when it is thinned to a PWL source.
+PWL_TOLERANCE = 1e-6
+
+# band plan ends under mismatch, with ib_ring where the first search window finds it, at the
+# diode's own level and settled
 COVER = ((15, LOCK_LOW), (0, LOCK_HIGH))
-STATES = ("boost", "settled")
+STATES = ("start", "diode", "settled")
 SETTLED_STOP = 3e-9
+
+# Take 20 ps steps in the start run, and 10 ps or then 5 ps where it still stops on a time step too small.
+START_CAPS = ("20p", "10p", "5p")
+
+# The first search window opens after the bias step of 40 reference cycles, so ib_ring is read there.
+BIAS_STEP = 40 / 250e6
 
 # Measure the seeds over 2 ns, so that a band that mismatch slows to 1.5 GHz still gives three edges.
 COVER_WINDOW = 2e-9
@@ -111,35 +127,110 @@ def summarize(table, vdd):
         "duty": [row[2] for code in CODES for row in table[code] if 3e9 <= row[0] <= 5e9]}
 
 
-def run_code(folder, corner, code, params=None, name="vco", deck=DECK, end=None, window=WINDOW):
-    """One deck run at a code; returns [(frequency, power, duty)] for the levels it reached, or for the
-    one window that ends at end."""
+def run_code(folder, corner, code, params=None, name="vco", deck=DECK, end=None, window=WINDOW, printed=None):
+    """One deck run at a code; returns [(frequency, power, duty)] for the six levels, or for the one window
+    that ends at end. The figures the deck prints go into printed."""
     settings = {"code": code, "tfirst": f"{TFIRST:g}", "tseg": f"{TSEG:g}"}
     settings.update(params or {})
-    spice.run(deck, folder, settings, name=name, expect=("t_end", "t_stop"))
+    figures = spice.run(deck, folder, settings, name=name, expect=("t_end", "t_stop"))
+    if printed is not None:
+        printed.update(figures)
     waves = spice.read_wrdata(Path(folder) / "vco_wave.txt", WAVES)
     if end is not None:
         return measure_segments(waves, corner.vdd, [end], window)
-    count = len(LEVELS) if "tstop" not in settings else 1
-    return measure_segments(waves, corner.vdd, segment_ends(count), window)
+    return measure_segments(waves, corner.vdd, segment_ends(), window)
+
+
+def thin_wave(time, values, tolerance=PWL_TOLERANCE):
+    """Indices of the points that a piecewise-linear source needs to follow a waveform within tolerance."""
+    time = numpy.asarray(time, dtype=float)
+    values = numpy.asarray(values, dtype=float)
+    if time.size < 2 or numpy.any(numpy.diff(time) <= 0):
+        raise measure.MeasureError("a waveform to thin needs two or more points in rising time")
+    kept = [0]
+    start = 0
+    while start < time.size - 1:
+        end = start + 1
+        while end + 1 < time.size:
+            span = slice(start, end + 2)
+            slope = (values[end + 1] - values[start]) / (time[end + 1] - time[start])
+            line = values[start] + slope * (time[span] - time[start])
+            if numpy.max(numpy.abs(line - values[span])) > tolerance:
+                break
+            end += 1
+        kept.append(end)
+        start = end
+    return kept
+
+
+def pwl_source(name, node, time, values):
+    """A PWL voltage source line, with continuation lines, through the given points."""
+    lines = [f"{name} {node} 0 pwl("]
+    for moment, value in zip(time, values):
+        lines.append(f"+ {moment:.9e} {value:.9e}")
+    lines.append("+ )")
+    return "\n".join(lines) + "\n"
+
+
+def record_bias(folder, stop=SWEEP_STOP):
+    """Run the bias alone from en rising as the bench deck does, and write its ib_ring waveform as the PWL
+    source ring_bias.spice for the ring deck; returns the number of points kept."""
+    folder = Path(folder)
+    spice.run(BIAS_DECK, folder, {"tstop": f"{stop:g}"}, name="bias", expect=("t_end", "t_stop"))
+    waves = spice.read_wrdata(folder / "vco_bias.txt", ["ibr"])
+    time, level = waves["time"], waves["ibr"]
+
+    # drop repeated time points, which ngspice writes at breakpoints
+    unique = numpy.concatenate(([True], numpy.diff(time) > 0))
+    time, level = time[unique], level[unique]
+    kept = thin_wave(time, level)
+    (folder / "ring_bias.spice").write_text(pwl_source("vbias", "ibr", time[kept], level[kept]))
+    return len(kept)
 
 
 def sweep(folder, corner):
+    """Band table of every code, with the ring on the bias's recorded ib_ring, since the code does not
+    change the bias."""
+    points = record_bias(folder)
+    spice.progress(f"ib_ring of the bias alone, {points} PWL points")
     table = {}
     for code in CODES:
-        table[code] = run_code(folder, corner, code)
+        table[code] = run_code(folder, corner, code, {"tstop": f"{SWEEP_STOP:g}"}, deck=RING_DECK)
         cells = " ".join(f"{row[0] / 1e9:6.3f}" for row in table[code])
         spice.progress(f"code {code:2d}: {cells} GHz, {table[code][MID][1] * 1e3:.2f} mW at mid window")
     return table
 
 
-def held_frequency(folder, corner, code, vtune, name, settled=False, window=WINDOW):
+def held_frequency(folder, corner, code, vtune, name, settled=False, window=WINDOW, force=None):
     """Frequency of ck in Hz at a band code with vtune held, from a run in a prepared folder: 8 ns after en
-    rises, while the start-up boost holds ib_ring, or 3 ns from the bias's operating point (settled)."""
-    stop = SETTLED_STOP if settled else TFIRST
+    rises, while the start-up boost holds ib_ring, or 3 ns from the bias's operating point (settled),
+    with ib_ring forced to a level in volts if one is given."""
+    return held_run(folder, corner, code, vtune, name, settled, window, force)[0]
+
+
+def held_run(folder, corner, code, vtune, name, settled=False, window=WINDOW, force=None):
+    """held_frequency and the levels that the settled deck prints (v_ring, v_diode)."""
+    stop = SETTLED_STOP if settled or force is not None else TFIRST
     levels = {f"vt{index}": f"{vtune:g}" for index in range(1, len(LEVELS) + 1)}
     levels["tstop"] = f"{stop:g}"
-    return run_code(folder, corner, code, levels, name, SETTLED_DECK if settled else DECK, stop, window)[0][0]
+    if force is not None:
+        levels.update({"force": "1", "vforce": f"{force:.7f}"})
+    deck = SETTLED_DECK if settled or force is not None else DECK
+    printed = {}
+    rows = run_code(folder, corner, code, levels, name, deck, stop, window, printed)
+    return rows[0][0], printed
+
+
+def start_level(folder, name="start"):
+    """ib_ring in volts at the end of the bias step, from en rising with the ring held still."""
+    from model import fit as fitting
+
+    figures = fitting.run_stepped(START_DECK, folder, {"tbias": f"{BIAS_STEP:g}"}, name,
+                                  fitting.Caps("tmax", START_CAPS), ("t_end", "t_stop", "v_start", "v_diode_start"))
+    level = figures["v_start"]
+    if not 0 < level < 1.5:
+        raise measure.MeasureError(f"{name}: ib_ring of {level:g} V at the first window is not a bias level")
+    return level
 
 
 def ring_frequency(folder, corner, code, vtune):
@@ -153,9 +244,9 @@ def ring_frequency(folder, corner, code, vtune):
 
 
 def cover_over_seeds(folder, corner, seeds=mismatch.SEEDS):
-    """Code 15 at the bottom and code 0 at the top of the lock window under each mismatch seed, with the
-    boost holding ib_ring and with the bias settled, as {seed: {state: (low Hz, high Hz)}}, in seed
-    folders made from the prepared folder."""
+    """Code 15 at the bottom and code 0 at the top of the lock window under each mismatch seed, with
+    ib_ring at the first search window, at the diode's own level and settled, as
+    {seed: {state: (low Hz, high Hz)}}, in seed folders made from the prepared folder."""
     folder = Path(folder)
 
     # Give mismatch_folder a bias file to copy, because it copies the pump bench's own with the cells.
@@ -163,32 +254,64 @@ def cover_over_seeds(folder, corner, seeds=mismatch.SEEDS):
     found = {}
     for seed in seeds:
         target = mismatch.mismatch_folder(folder, seed)
-        found[seed] = {}
-        for state in STATES:
-            found[seed][state] = tuple(
-                held_frequency(target, corner, code, LEVELS[level][1](corner.vdd), f"{state}_code{code}",
-                               settled=state == "settled", window=COVER_WINDOW) for code, level in COVER)
-        (boost_low, boost_high), (settled_low, settled_high) = (found[seed][state] for state in STATES)
-        spice.progress(f"seed {seed}: code 15 at 0.3286 vdd {boost_low / 1e9:.3f} GHz with the boost, "
-                       f"{settled_low / 1e9:.3f} GHz settled; code 0 at 0.6714 vdd {boost_high / 1e9:.3f} GHz "
-                       f"with the boost, {settled_high / 1e9:.3f} GHz settled")
+        start = start_level(target)
+        states = {state: [] for state in STATES}
+        for code, level in COVER:
+            vtune = LEVELS[level][1](corner.vdd)
+            settled, printed = held_run(target, corner, code, vtune, f"settled_code{code}", settled=True,
+                                        window=COVER_WINDOW)
+            if "v_diode" not in printed:
+                raise measure.MeasureError(f"seed {seed}: the settled run printed no v_diode")
+            states["settled"].append(settled)
+            states["diode"].append(held_frequency(target, corner, code, vtune, f"diode_code{code}",
+                                                  window=COVER_WINDOW, force=printed["v_diode"]))
+            states["start"].append(held_frequency(target, corner, code, vtune, f"start_code{code}",
+                                                  window=COVER_WINDOW, force=start))
+        found[seed] = {state: tuple(values) for state, values in states.items()}
+        low = " ".join(f"{found[seed][state][0] / 1e9:.4f}" for state in STATES)
+        high = " ".join(f"{found[seed][state][1] / 1e9:.4f}" for state in STATES)
+        spice.progress(f"seed {seed}: ib_ring {start:.4f} V at the first window, {printed['v_diode']:.4f} V at "
+                       f"the diode, {printed['v_ring']:.4f} V settled; code 15 at 0.3286 vdd {low} GHz, "
+                       f"code 0 at 0.6714 vdd {high} GHz")
     return found
 
 
-def cover_worst(found, seeds=mismatch.SEEDS):
-    """Highest code 15 and lowest code 0 frequency over the seeds and both states of the bias, in GHz, and
-    the (seed, state) that gave each."""
+def check_seeds(found, seeds=mismatch.SEEDS):
+    """Fail unless every seed has a positive, finite frequency in every state at both codes."""
     missing = [seed for seed in seeds if seed not in found or any(state not in found[seed] for state in STATES)]
     if missing:
         raise measure.MeasureError(f"no coverage result for seeds {missing}")
+    for seed in seeds:
+        for state in STATES:
+            values = found[seed][state]
+            if len(values) != len(COVER) or not all(math.isfinite(value) and value > 0 for value in values):
+                raise measure.MeasureError(f"seed {seed} gave a {state} frequency that is not positive and finite")
+
+
+def cover_worst(found, seeds=mismatch.SEEDS):
+    """Highest code 15 and lowest code 0 frequency over the seeds and every state of the bias, in GHz,
+    and the (seed, state) that gave each."""
+    check_seeds(found, seeds)
     points = [(seed, state) for seed in seeds for state in STATES]
-    for seed, state in points:
-        if not all(math.isfinite(value) and value > 0 for value in found[seed][state]):
-            raise measure.MeasureError(f"seed {seed} gave a {state} frequency that is not positive and finite")
     low = max(points, key=lambda point: found[point[0]][point[1]][0])
     high = min(points, key=lambda point: found[point[0]][point[1]][1])
     return {"cover_low_mc_ghz": found[low[0]][low[1]][0] / 1e9,
             "cover_high_mc_ghz": found[high[0]][high[1]][1] / 1e9}, (low, high)
+
+
+def bias_errors(found, seeds=mismatch.SEEDS):
+    """The ring's error at the first window against the diode's own level, and its drift from there to
+    settled, in %, each the worst over seeds and both codes, with the (seed, code) that gave it."""
+    check_seeds(found, seeds)
+    points = [(seed, index) for seed in seeds for index in range(len(COVER))]
+
+    def error(seed, index, state, base):
+        return 100.0 * abs(found[seed][state][index] / found[seed][base][index] - 1.0)
+
+    start = max(points, key=lambda point: error(*point, "start", "diode"))
+    drift = max(points, key=lambda point: error(*point, "settled", "start"))
+    return ({"start_error_pct": error(*start, "start", "diode"), "drift_pct": error(*drift, "settled", "start")},
+            ((start[0], COVER[start[1]][0]), (drift[0], COVER[drift[1]][0])))
 
 
 def find_code(folder, corner, target_hz, vtune):
@@ -257,9 +380,13 @@ def main(argv=None):
         spice.progress(f"band plan ends over {len(mismatch.SEEDS)} seeds, {1e3 * mismatch.SIGMA_VT:g} mV on every FinFET")
         cover_folder = folder / "cover"
         spice.prepare(cover_folder, CELLS, corner)
-        cover, worst = cover_worst(cover_over_seeds(cover_folder, corner))
+        found = cover_over_seeds(cover_folder, corner)
+        cover, worst = cover_worst(found)
+        bias, bias_worst = bias_errors(found)
         spice.progress(f"worst: seed {worst[0][0]} {worst[0][1]} at the bottom, seed {worst[1][0]} {worst[1][1]} "
                        f"at the top; the seeds took {spice.cpu_seconds() - start:.0f} CPU-s")
+        spice.progress(f"worst error at the first window: seed {bias_worst[0][0]}, code {bias_worst[0][1]}; "
+                       f"worst drift to settled: seed {bias_worst[1][0]}, code {bias_worst[1][1]}")
     except (spice.SpiceError, measure.MeasureError, pump.BenchError, OSError) as error:
         spice.progress(f"failed: {error}")
         return 1
@@ -272,7 +399,7 @@ def main(argv=None):
     for name, value in figures.items():
         spice.figure(name, value)
         if name == "cover_high_ghz":
-            for seed_name, seed_value in cover.items():
+            for seed_name, seed_value in {**cover, **bias}.items():
                 spice.figure(seed_name, seed_value)
     if args.plot:
         plot(table, corner)
