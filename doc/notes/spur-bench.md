@@ -61,7 +61,7 @@ The ripple's fundamental A1 is the 250 MHz bin of a DFT over the ripple cycle, s
 
 ## Results
 
-Every figure comes from `signoff sim signoff/crebs.toml spur --corner CORNER`, schematic. The first set ran on the cells of commit 514b317 (the pump and bias before the degenerated revision), in a copy of that commit with the spur bench's files, because the working tree's cells were being revised. The second set ran on commit 2ebd96c, with the degenerated pump and bias. CPU is the bench's own count, and it depends on the machine's load: the second set ran with a load average of 10 on 8 cores.
+The first two sets come from `signoff sim signoff/crebs.toml spur --corner CORNER`, schematic. The first set ran on the cells of commit 514b317 (the pump and bias before the degenerated revision), in a copy of that commit with the spur bench's files, because the working tree's cells were being revised. The second set ran on commit 2ebd96c, with the degenerated pump and bias. Of the ff run of that set only the worst spur and the largest offset were kept. The third set is the CI run of commit 13c592a on a clean clone, whose detector has the driver-sized first inverters of the inverted outputs. CPU is the bench's own count, and it depends on the machine's load: the second set ran with a load average of 10 on 8 cores.
 
 | Cells | Corner | spur_dbc | spur_nominal_dbc | spur_seed_dbc | Largest static offset | CPU |
 |---|---|---|---|---|---|---|
@@ -70,7 +70,10 @@ Every figure comes from `signoff sim signoff/crebs.toml spur --corner CORNER`, s
 | 514b317 | ff | -58.0 | -82.4 | -58.0 | 99.3 ps (seed 6, N = 20) | 633 s |
 | 2ebd96c | tt | -74.6 | -80.0 | -74.6 | 25.1 ps (seed 8, N = 20) | 981 s |
 | 2ebd96c | ss | -74.7 | -83.3 | -74.7 | 30.7 ps (seed 8, N = 20) | 796 s |
-| 2ebd96c | ff | FF_SPUR | FF_NOMINAL | FF_SEED | FF_OFFSET | FF_CPU |
+| 2ebd96c | ff | -73.2 | not kept | not kept | up to 42 ps | not kept |
+| 13c592a | tt | -77.1 | -82.7 | -77.1 | 21.4 ps (seed 8, N = 20) | 1132 s |
+| 13c592a | ss | -73.4 | -89.4 | -73.4 | 28.1 ps (seed 8, N = 20) | 810 s |
+| 13c592a | ff | -76.2 | -78.8 | -76.2 | 30.2 ps (seed 3, N = 12) | 1531 s |
 
 The nominal sample's static offset is -1 to -5 ps at the detector's inputs, and its ripple 5 to 12 µV.
 
