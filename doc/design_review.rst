@@ -200,13 +200,12 @@ test exists yet. A test marked "not built" stands in ``signoff/pending``.
      - The precharge must end at the level that the diode itself sets, for example with the filter
        resistor bypassed after a coarse boost so that the diode finishes the charge. The bias step
        lasts until the ring is within 0.5% of its settled frequency at the first search window, in a
-       budget of 40 cycles. The sequencer waits 40 cycles. A bypassed filter was designed and met
-       the rows on the schematic, and was taken out because the model bench's pump seeds failed with
-       it on the pump of that time (``doc/notes/ring-bias-boost-mismatch.md``).
+       budget of 40 cycles. The sequencer waits 40 cycles. The filter resistor is now bypassed until
+       a timer opens it inside the step, so the diode itself settles the 15 pF
+       (``doc/notes/ring-bias-boost-mismatch.md``).
      - vco bench figure of the ring's drift from the first window to settled, worst of eight seeds at
-       codes 0 and 15, a project row at every corner (built with the bypassed filter and taken out
-       with it, because its decks found no operating point at ff on the present bias). The vco bench
-       takes the worse of the boosted and settled states into ``cover_low_seeds`` and
+       codes 0 and 15, the project row ``bias_drift`` at every corner (exists). The vco bench takes the
+       worse of the first-window and settled states into ``cover_low_seeds`` and
        ``cover_high_seeds``. Model bench ``lock_new_us`` with the 40-cycle bias step (exists).
    * - R24
      - Run B's charge check sat at 29.5% against 30% at tt on the present pump, and the degenerated
@@ -243,11 +242,12 @@ test exists yet. A test marked "not built" stands in ``signoff/pending``.
      - high
      - The diode's conductance and the coarse boost's accuracy are to be sized for the 40-cycle step,
        for example the diode and its units near 100 µA in repeated one-fin instances and boost copies
-       built from repeated instances. The step is not lengthened. Designed with the diode and units
-       at 96 µA in repeated instances, and taken out with the bypass (R23).
+       built from repeated instances. The step is not lengthened. The diode and units are now 96 µA
+       in repeated one-fin instances, and the boost copies are 67 times their size, built from as
+       many instances as the parts they copy.
      - vco bench figure of the ring's error at the first window against the diode's own level, worst
-       of eight seeds, at most 0.5%, a project row at every corner (built and taken out with the
-       bypass, 0.15%, 0.24% and 0.13% at tt, ss and ff on the schematic).
+       of eight seeds, at most 0.5%, the project row ``bias_start_error`` at every corner (exists,
+       0.16%, 0.24% and 0.14% at tt, ss and ff on the schematic, vco bench runs of the bypass).
    * - R27
      - After the bypass opens, the header's gate leakage through 3.5 MΩ lifts ib_ring by 1.4 mV at
        tt and up to 3.7 mV at ss. Even nominal devices then drift 0.7% (tt) and 1.4% (ss) from the
@@ -257,8 +257,8 @@ test exists yet. A test marked "not built" stands in ``signoff/pending``.
        drift to settled, with the locked vtune still inside the tuning window after that drift at the
        worst trim.
      - vco bench figures for both bounds and the model bench figure of the least vtune margin after
-       the drift (built and taken out with the bypass, drift 0.70%, 1.53% and 0.23%, margin 57 and
-       68 mV at tt and ss).
+       the drift, project row ``drift_margin`` (exist; drift 0.74%, 1.41% and 0.25%, margin 57 and
+       39 mV at tt and ff, schematic and model).
    * - R28
      - The slowest closing measured (ss, N = 12, crossover 24% low, band one search count slow)
        took 1.378 to 1.390 µs with 16 cycles of bias and hold. A 40-cycle bias step brings it to
