@@ -88,6 +88,15 @@ def loads_for(count):
     return math.floor(count) - 1, math.ceil(count) + 1
 
 
+def next_loads(counts):
+    """Loads for the two windows, each from its own measured count.
+
+    The two counts differ by a few hundredths, so where they straddle a whole number the low load
+    must come from the first window's count and the high load from the second's.
+    """
+    return loads_for(counts[0])[0], loads_for(counts[1])[1]
+
+
 def wrong_decisions(windows):
     """Wrong early decisions among (load, count, early) windows; a load must be a count clear of its window."""
     wrong = 0
@@ -245,15 +254,16 @@ class Bench:
 
         # Take the loads from the probe first, then from the count measured in the windows themselves.
         # The count starts at the first pck edge after reset, which adds about half a count on average.
-        count = frequency / PRESCALE * TWINDOW + 0.5
+        low, high = loads_for(frequency / PRESCALE * TWINDOW + 0.5)
         for attempt in range(ATTEMPTS):
-            low, high = loads_for(count)
             results = self.windows(n, code, low, high)
             counts = [result[1] for result in results]
-            if loads_for(counts[0])[0] == low and loads_for(counts[1])[1] == high:
+            wanted = next_loads(counts)
+            if wanted == (low, high):
                 return numpy.mean(counts), wrong_decisions(results)
-            count = numpy.mean(counts)
-            spice.progress(f"N = {n}: loads {low} and {high} miss the measured count {count:.3f}, running again")
+            spice.progress(f"N = {n}: loads {low} and {high} miss the measured counts "
+                           f"{counts[0]:.3f} and {counts[1]:.3f}, running again with {wanted[0]} and {wanted[1]}")
+            low, high = wanted
         raise measure.MeasureError(f"N = {n}: the loads did not follow the measured count")
 
 

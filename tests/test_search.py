@@ -152,3 +152,11 @@ def test_garbled_waveform_fails(tmp_path):
         spice.read_wrdata(path, search.WAVES)
     with pytest.raises(spice.SpiceError):
         spice.read_wrdata(tmp_path / "missing.txt", search.WAVES)
+
+
+def test_next_loads_take_each_window_from_its_own_count():
+    assert search.next_loads([48.3, 48.2]) == (47, 50)
+    # counts of the CI run of commit 3537a77 at tt, N = 20, which straddle 81
+    assert search.next_loads([81.005, 80.988]) == (80, 82)
+    low, high = search.next_loads([81.005, 80.988])
+    assert low <= 81.005 - search.MARGIN and high >= 80.988 + search.MARGIN
