@@ -41,7 +41,7 @@ runs of every block at the corner being judged, and the logic runs around it und
 ## Results
 
 Every figure below comes from one whole `signoff run signoff/crebs.toml` in a clean clone of commit
-13c592a (the CI script, `bash .ci/run` with an empty HOME), unless a row says otherwise. Each figure
+87bad7c (the CI script, `bash .ci/run` with an empty HOME), unless a row says otherwise. Each figure
 names its run: the model with the RTL after block fits at the corner (model), run A of the loop bench
 with the fitted ring and divider (run A), run B wholly on transistors (run B), or a bench of the
 schematic. There is no layout. Rows of the specification that are not met, and parts not built yet,
@@ -49,14 +49,16 @@ are listed in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Slowest band at 0.20 V (range_low) | ≤ 3.0 GHz | 2.16 | 2.06 | 2.33 | vco bench, schematic |
-| Fastest band at 0.50 V (range_high) | ≥ 5.0 GHz | 7.58 | 6.25 | 9.38 | vco bench, schematic |
-| Least overlap of adjacent bands (band_overlap) | ≥ 20% | 56.8 | 52.4 | 54.3 | vco bench, schematic |
-| Code 15 at 0.3286 vdd (cover_low) | ≤ 3.0 GHz | 2.18 | 2.09 | 2.36 | vco bench, schematic |
-| Code 0 at 0.6714 vdd (cover_high) | ≥ 5.0 GHz | 7.42 | 6.08 | 9.34 | vco bench, schematic |
-| Code 15 at 0.3286 vdd, worst of eight seeds (cover_low_seeds) | ≤ 3.0 GHz | 2.55 | 2.33 | 2.81 | vco bench, schematic |
-| Code 0 at 0.6714 vdd, worst of eight seeds (cover_high_seeds) | ≥ 5.0 GHz | 6.58 | 5.54 | 8.22 | vco bench, schematic |
-| Fractional noise of the ring's current, 1 to 125 MHz (ring_current_noise) | ≤ 12 ppb/√Hz | 9.25 | 11.23 | 7.72 | ringnoise bench, schematic (.noise) |
+| Slowest band at 0.20 V (range_low) | ≤ 3.0 GHz | 2.16 | 2.07 | 2.33 | vco bench, schematic |
+| Fastest band at 0.50 V (range_high) | ≥ 5.0 GHz | 7.59 | 6.25 | 9.39 | vco bench, schematic |
+| Least overlap of adjacent bands (band_overlap) | ≥ 20% | 56.8 | 52.3 | 54.3 | vco bench, schematic |
+| Code 15 at 0.3286 vdd (cover_low) | ≤ 3.0 GHz | 2.18 | 2.09 | 2.37 | vco bench, schematic |
+| Code 0 at 0.6714 vdd (cover_high) | ≥ 5.0 GHz | 7.43 | 6.08 | 9.35 | vco bench, schematic |
+| Code 15 at 0.3286 vdd, worst of eight seeds (cover_low_seeds) | ≤ 3.0 GHz | 2.34 | 2.22 | 2.55 | vco bench, schematic |
+| Code 0 at 0.6714 vdd, worst of eight seeds (cover_high_seeds) | ≥ 5.0 GHz | 6.96 | 5.73 | 8.78 | vco bench, schematic |
+| Ring at the first search window against the bias diode's own level, worst of eight seeds (bias_start_error) | ≤ 0.5% | 0.16 | 0.24 | 0.14 | vco bench, schematic |
+| Ring's drift from the first search window to settled, worst of eight seeds (bias_drift) | ≤ 2.5% | 0.74 | 1.41 | 0.25 | vco bench, schematic |
+| Fractional noise of the ring's current, 1 to 125 MHz (ring_current_noise) | ≤ 12 ppb/√Hz | 9.25 | 11.21 | 7.72 | ringnoise bench, schematic (.noise) |
 | Wrong divide ratios at 5 GHz, N = 12 to 20 (divide_errors) | 0 | 0 | 0 | 0 | divider bench, schematic |
 | Modulus control delay at 5 GHz (mc_delay) | ≤ 300 ps | 104 | 133 | 93 | divider bench, schematic |
 | Wrong ratios and counts at the ring's highest frequency (divide_errors_fast) | 0 | 0 | 0 | 0 | divider_fast bench, schematic |
@@ -65,39 +67,39 @@ are listed in `signoff/pending`.
 | Wrong counts in the hold runs (hold_count) | 0 | 0 | 0 | 0 | divider_hold bench, schematic |
 | Wrong search decisions, N = 20 (search_window) | 0 | 0 | 0 | 0 | search bench, schematic |
 | Wrong search decisions, N = 12 (search_window_n12) | 0 | 0 | 0 | 0 | search_n12 bench, schematic |
-| Hold divider settling to 1 mV (hold_settle) | ≤ 40 ns | 22.6 | 35.0 | 13.6 | search bench, schematic |
+| Hold divider settling to 1 mV (hold_settle) | ≤ 40 ns | 22.7 | 35.0 | 13.6 | search bench, schematic |
 | Wrong phase flags (phase_flag) | 0 | 0 | 0 | 0 | pump bench, schematic |
 | Up and down current mismatch (pump_match) | ≤ 2% | 0.42 | 1.01 | 0.28 | pump bench, schematic |
-| sigma(Icp) over eight seeds (pump_spread) | ≤ 5% | 3.01 | 3.11 | 3.04 | pump bench, schematic |
-| Worst up/down mismatch of a seed (pump_seed_match) | ≤ 20% | 9.1 | 9.9 | 9.6 | pump bench, schematic |
-| Worst pump DAC bit weight against 2^k units, 0.20 to 0.50 V (dac_bits) | ≤ 30% | 2.98 | 14.2 | 2.19 | dac bench, schematic, `python3 -m benches.dac` on commit 9a4e111 |
-| Reference spur, worst of nominal and eight seeds, N = 12 and 20 (reference_spur) | ≤ -35 dBc | -77.1 | -73.4 | -76.2 | spur bench, schematic, ring gain from the ring's fit |
+| sigma(Icp) over eight seeds (pump_spread) | ≤ 5% | 3.25 | 3.13 | 3.34 | pump bench, schematic |
+| Worst up/down mismatch of a seed (pump_seed_match) | ≤ 20% | 9.3 | 10.9 | 9.8 | pump bench, schematic |
+| Worst pump DAC bit weight against 2^k units, 0.20 to 0.50 V (dac_bits) | ≤ 30% | 2.98 | 14.2 | 2.19 | dac bench, schematic, from the fits' pump runs |
+| Reference spur, worst of nominal and eight seeds, N = 12 and 20 (reference_spur) | ≤ -35 dBc | -72.4 | -76.0 | -67.8 | spur bench, schematic, ring gain from the ring's fit |
 | Integrated random jitter, 10 kHz to 125 MHz, estimate (jitter) | ≤ 5 ps | 1.39 | 1.71 | 1.13 | model, with schematic sensitivities and .noise |
-| Lock from reset, new mode, worst N and start phase (lock_new) | ≤ 1.5 µs | 1.306 | 1.334 | 1.326 | model |
-| Lock from reset, fallback mode, N = 12, 16, 20 (lock_fallback) | ≤ 4 µs | 3.550 | 3.550 | 3.634 | model |
-| Fallback lock's least margin in the tuning window (fallback_band) | ≥ 0 mV | 61 | 89 | 60 | model |
-| Bandwidth after trim, N = 12 and 20 (bandwidth_low) | ≥ 5.6 MHz | 7.64 | 7.16 | 8.41 | model |
-| Bandwidth after trim, N = 12 and 20 (bandwidth_high) | ≤ 10.4 MHz | 8.75 | 7.98 | 8.48 | model |
-| Phase margin after trim (phase_margin) | ≥ 55° | 61.6 | 61.0 | 60.2 | model |
-| Bandwidth over the pump's eight seeds (bandwidth_seeds_low) | ≥ 5.6 MHz | 7.25 | 6.86 | 8.05 | model, seeds' pump currents from the schematic |
-| Bandwidth over the pump's eight seeds (bandwidth_seeds_high) | ≤ 10.4 MHz | 9.17 | 8.27 | 8.88 | model, seeds' pump currents from the schematic |
-| Phase margin over the pump's eight seeds (phase_margin_seeds) | ≥ 55° | 61.2 | 60.5 | 60.1 | model, seeds' pump currents from the schematic |
-| Settling after a 0.25 ns step at the trimmed gain and ±30% (step_settle_gain) | ≤ 300 ns | 236 | 276 | 184 | model |
-| Settling after a 0.25 ns step, N = 20 (lock_transistors) | ≤ 300 ns | 180 | 168 | 164 | run A |
+| Lock from reset, new mode, worst N and start phase (lock_new) | ≤ 1.5 µs | 1.278 | 1.366 | 1.326 | model |
+| Lock from reset, fallback mode, N = 12, 16, 20 (lock_fallback) | ≤ 4 µs | 3.550 | 3.550 | 3.630 | model |
+| Fallback lock's least margin in the tuning window (fallback_band) | ≥ 0 mV | 62 | 82 | 61 | model |
+| Least vtune margin in the tuning window after the ring's drift (drift_margin) | ≥ 0 mV | 57 | 68 | 39 | model, drift from the vco bench's decks |
+| Bandwidth after trim, N = 12 and 20 (bandwidth_low) | ≥ 5.6 MHz | 7.63 | 7.01 | 8.41 | model |
+| Bandwidth after trim, N = 12 and 20 (bandwidth_high) | ≤ 10.4 MHz | 8.76 | 7.96 | 8.47 | model |
+| Phase margin after trim (phase_margin) | ≥ 55° | 61.6 | 61.1 | 60.2 | model |
+| Bandwidth over the pump's eight seeds (bandwidth_seeds_low) | ≥ 5.6 MHz | 7.40 | 6.77 | 8.08 | model, seeds' pump currents from the schematic |
+| Bandwidth over the pump's eight seeds (bandwidth_seeds_high) | ≤ 10.4 MHz | 9.27 | 8.35 | 8.97 | model, seeds' pump currents from the schematic |
+| Phase margin over the pump's eight seeds (phase_margin_seeds) | ≥ 55° | 61.1 | 60.4 | 60.1 | model, seeds' pump currents from the schematic |
+| Settling after a 0.25 ns step at the trimmed gain and ±30% (step_settle_gain) | ≤ 300 ns | 236 | 280 | 184 | model |
+| Settling after a 0.25 ns step, N = 20 (lock_transistors) | ≤ 300 ns | 180 | 164 | 164 | run A |
 | Model against the loop, phase step (model_agreement) | ≤ 20% | 2.8 | 2.9 | 3.2 | model against run A |
-| Supply power at 5 GHz (power) | ≤ 12 mW | 2.32 | 1.51 | 3.69 | run B (limit at tt only) |
+| Supply power at 5 GHz (power) | ≤ 12 mW | 2.36 | 1.51 | 3.69 | run B (limit at tt only) |
 | Cycles without N ring edges a divider period (count_errors) | 0 | 0 | 0 | 0 | run B |
 | Cycles whose pump charge misses (charge_errors) | 0 | 0 | 0 | 0 | run B |
-| Worst charge deviation of a judged cycle (charge_deviation) | ≤ 30% | 18.3 | 12.9 | 4.7 | run B |
-| Loop gain of run B against the model (gain_error) | ≤ 10% | 1.4 | 3.5 | 4.7 | model against run B |
+| Worst charge deviation of a judged cycle (charge_deviation) | ≤ 30% | 18.5 | 11.3 | 7.9 | run B |
+| Loop gain of run B against the model (gain_error) | ≤ 10% | 1.8 | 3.2 | 3.4 | model against run B |
 | Failed logic bench cases (logic_bench), cases run (logic_cases) | 0, ≥ 8 | 0, 37 | | | logic bench, RTL around the model |
 | Outputs unknown after reset (logic_reset) | 0 | 0 | | | Icarus reset test |
 
-In that run the loop bench stopped at ff before run A, because the preset's operating point failed
-with the ring's bands fitted on demand (`doc/notes/loop-ring-filter-preset.md`). The loop bench fits
-all sixteen bands again, and its ff column comes from `python3 -m benches.loop --corner ff` on the
-tree with that change (schematic). Runs of the loop bench with all sixteen bands at tt and ss, on the
-same pump and detector, printed the same figures as the tt and ss columns.
+The run of commit 3537a77 just before it, on the same circuits, printed the same figures except at
+the search bench at tt, which stopped there because its two windows counted 81.005 and 80.988 and the
+bench took both next loads from their mean (`doc/notes/search-loads-straddle.md`). Each window now takes
+its next load from its own count.
 
 The logic bench ran 37 cases. Eight of them, the slow closing at ss (R10) at N = 12 and 20, are
 listed misses: with the 40-cycle bias step they lock 1.426 to 1.498 µs after the start against the

@@ -1,5 +1,37 @@
 # CI time
 
+## Whole run of commit 87bad7c
+
+`bash .ci/run` ran on a clean clone of commit 87bad7c, with an empty HOME, CI=true and a read-only copy of the shared folder beside it, from 01:02 to 02:12 on 2026-12-22, with nothing else running. It took 69.5 minutes of wall-clock time and 461 CPU-minutes (user and system time of the script and every process it waited for, from `/usr/bin/time -v`). The run ended SIGNOFF OPEN. The spec check took 3897 s, and the three faults were caught in 227 s: the counter's terminal decode gave hold_count errors at every corner, the swapped DAC bits gave dac_bits about 100%, and the unmarked retry failed one logic bench case.
+
+| Bench | tt | ss | ff | minutes allowed |
+|---|---|---|---|---|
+| loop | 22.4 | 22.0 | 34.9 | 75 |
+| search (N = 20), ngspice only | 37.1 | 18.8 | 22.0 | 90 |
+| search_n12, ngspice only | 17.6 | 18.2 | 18.7 | 90 |
+| spur | 20.5 | 15.4 | 30.2 | 60 |
+| vco | 17.3 | 17.2 | 19.4 | 45 |
+| model | 15.7 | 15.1 | 7.2 | 45 |
+| pump | 10.0 | 9.9 | 10.3 | 30 |
+| divider_fast | 6.7 | 6.0 | 6.4 | 30 |
+| divider | 5.8 | 5.9 | 5.5 | 30 |
+| divider_hold | 3.4 | 1.4 | 3.0 | 20 |
+| ringnoise | 1.4 | 1.7 | 1.5 | 20 |
+| dac, its own runs | 0.0 | 0.0 | 0.0 | 15 |
+| rtl | 0.5 |  |  | 30 |
+| Faults: divider_hold, dac and rtl reruns | 9.6 in all | | | |
+
+The benches add up to 449 CPU-minutes. The whole CI is still over the 280 CPU-minute budget, which stays listed as ci-budget in signoff/pending. At 1.5 times the wall time measured here the run would take 104 minutes, inside CI's 120-minute limit by only 16 minutes. The last pump point started after every other point of the spec check, so the wall time is longer than the CPU time over 8 cores (58 minutes). The minutes allowed are those of the configuration after this run, which raised the search benches from 60 to 90 because the search bench at tt needs 37 CPU-minutes when its windows run twice.
+
+The changes since the run of 13c592a cut the fault phase from 28.6 to about 3.8 minutes and the model bench's fits, but the bias cell's filter bypass and its two new oscillator rows added cost elsewhere:
+
+- Identical runs of a corner are made once and read by the other benches from build/shared (spice.shared). The model and loop benches share every ring, pump, detector and divider fit run, the DAC bench reads all its pump runs from them (its own CPU time is under a second), and the two search benches share their first band probe. The spur bench's ring bands use other time steps than the fit's and are not shared.
+- The pump DAC fault reruns the DAC bench (about 1 to 2 CPU-minutes a corner) instead of the model bench (about 15), and the counter fault reruns the divider's hold runs (1.4 to 4 CPU-minutes) instead of its band runs (about 6).
+- The vco bench carries the first-window and drift rows of the bias over eight seeds, and its band sweep runs the ring alone with ib_ring from one recorded run of the bias. It takes 17 to 19 CPU-minutes a corner here, against 12 to 15 alone on a loaded machine.
+- The search bench at tt ran its windows twice, because the two counts lie either side of 81 (doc/notes/search-loads-straddle.md), so it took 37 CPU-minutes there. No looser time step of the windows kept their counts within 0.02 (doc/notes/search-bench-time.md).
+
+The run of commit 3537a77 just before, on the same circuits, took 66.8 minutes and 427 CPU-minutes, with its faults in 347 s, and stopped the search bench at tt on the loads that this commit mends.
+
 ## Whole run of commit 13c592a
 
 `bash .ci/run` ran on a clean clone of commit 13c592a, with an empty HOME, CI=true and a read-only copy of the shared folder beside it, from 18:50 to 20:20. It took 89.5 minutes of wall-clock time and 470 CPU-minutes (user and system time of the script and every process it waited for, from `/usr/bin/time -v`). One more simulation, the loop bench at ff on the tree with the fix below, shared the machine for the last 40 minutes, and six bench runs of the same tree ended just before the CI started, so these times are somewhat above an idle machine's. The spec check took 3610 s. Its verdict was an error, because the loop bench at ff found no operating point for its preset with the ring's bands fitted on demand (`doc/notes/loop-ring-filter-preset.md`). That change was taken out, and the loop bench at ff on the tree without it passed every row in 2062 CPU-s (`python3 -m benches.loop --corner ff`). Every other item passed or stands in signoff/pending. The three faults were caught in 1714 s: the counter decode gave 9 divide errors at every corner, the swapped DAC bits moved the bandwidth after trim out of its rows (3.92 to 4.23 MHz at ss), and the unmarked retry failed one logic bench case. The run ended SIGNOFF FAIL, exit 2, for the loop bench at ff alone.
