@@ -38,8 +38,29 @@ but no buffer was built, so the row keeps about 4 points of margin at ss and ff 
 
 Four kinds of row have no figure in either run. The flow rows are not built. The rows bias_start_error,
 bias_drift, drift_margin and dac_bits were added after commit f85b568, together with the ring bias's
-filter bypass (commit 898bed6), so the study has not been run on the present bias cell. Their figures at
-0.15 fF are in the README.
+filter bypass (commit 898bed6), so the whole study has not been run on the present bias cell. Those rows and
+the benches that carry them were run at 0.30 fF on their own (next section).
+
+## Ring bias with the filter bypass
+
+The benches that read the present bias cell's new rows ran once more at 0.30 fF on commit bb3aaed, as
+`python3 -m benches.vco`, `benches.model` and `benches.dac` at each corner in an export with cwire set to
+0.30 fF (schematic; the model rows from the model with the RTL). The 0.15 fF column is the CI run of
+commit 87bad7c, whose circuits are the same. Every row is met. The DAC's bit weights come from DC sweeps,
+which wire capacitance can't move.
+
+| Row | Limit | 0.15 fF tt / ss / ff | 0.30 fF tt / ss / ff |
+|---|---|---|---|
+| bias_start_error | ≤ 0.5% | 0.1625 / 0.2371 / 0.1407 | 0.1614 / 0.2363 / 0.1391 |
+| bias_drift | ≤ 2.5% | 0.7356 / 1.411 / 0.2494 | 0.7345 / 1.411 / 0.2494 |
+| cover_low_seeds | ≤ 3.0 GHz | 2.336 / 2.217 / 2.548 | 2.336 / 2.216 / 2.548 |
+| cover_high_seeds | ≥ 5.0 GHz | 6.963 / 5.73 / 8.785 | 6.958 / 5.726 / 8.778 |
+| drift_margin | ≥ 0 mV | 56.64 / 67.61 / 38.8 | 56.15 / 66.89 / 38.64 |
+| lock_new | ≤ 1.5 µs | 1.278 / 1.366 / 1.326 | 1.274 / 1.346 / 1.322 |
+| bandwidth_seeds_low | ≥ 5.6 MHz | 7.4 / 6.768 / 8.083 | 7.393 / 6.758 / 8.073 |
+| bandwidth_seeds_high | ≤ 10.4 MHz | 9.271 / 8.349 / 8.971 | 9.245 / 8.345 / 8.994 |
+| jitter | ≤ 5 ps | 1.386 / 1.707 / 1.132 | 1.44 / 1.783 / 1.159 |
+| dac_bits | ≤ 30% | 2.982 / 14.17 / 2.19 | 2.982 / 14.17 / 2.19 |
 
 ## Every row at both wire loads
 
