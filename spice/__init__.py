@@ -13,8 +13,11 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "crebs.limits.toml"
 WIRE = ROOT / "circuits" / "crebs_wire.sp"
 SHARED = ROOT / "build" / "shared"
+UNITS = "cells.units.spice"
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+FINFET = re.compile(r"^\s*N\S*\s", re.I)
+MFACTOR = re.compile(r"\bm\s*=", re.I)
 FAILURE = re.compile(r"(error|failed|abort|timestep too small|singular matrix|no convergence|fatal)", re.I)
 
 # Harmless ngspice chatter that contains a failure word. Gmin and source stepping recover from a
@@ -118,16 +121,51 @@ def prepare(folder, cells, corner=None, extra=()):
         netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
         for path in extra:
             netlist += "\n" + Path(path).read_text()
-        (folder / "cells.spice").write_text(netlist)
     else:
         (folder / "header.spice").write_text(standalone_header(corner))
-        (folder / "cells.spice").write_text(standalone_netlist(cells, extra))
+        netlist = standalone_netlist(cells, extra)
+
+    # Keep every unit for the mismatch seeds, which draw a threshold for each
+    (folder / UNITS).write_text(netlist)
+    (folder / "cells.spice").write_text(merge_parallel(netlist))
 
     osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
     (folder / ".spiceinit").write_text(
         "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
         f"osdi {osdi}\n")
     return corner
+
+
+def merge_parallel(netlist):
+    """The netlist with each group of identical FinFETs on the same nodes as one instance with m set.
+
+    A repeated one-fin unit costs a model evaluation a time point for each copy, and the copies carry
+    exactly the same current, so a nominal run is the same with m copies of one. The first copy keeps
+    its name. Lines that carry m already, or that continue on a + line, are left alone, and a dot
+    line ends every group, so no copy moves across a subcircuit's edge.
+    """
+    lines = netlist.splitlines()
+    kept, groups, first = [], {}, {}
+    for index, line in enumerate(lines):
+        stripped = line.strip()
+        if stripped.startswith("."):
+            first = {}
+        following = lines[index + 1].lstrip() if index + 1 < len(lines) else ""
+        if FINFET.match(line) and not following.startswith("+") and not MFACTOR.search(line.partition("$")[0]):
+            words = line.partition("$")[0].split()
+            key = " ".join(words[1:]).lower()
+            if key in first:
+                groups[first[key]] += 1
+                continue
+            first[key] = len(kept)
+            groups[len(kept)] = 1
+            kept.append(" ".join(words))
+            continue
+        kept.append(line)
+    for position, count in groups.items():
+        if count > 1:
+            kept[position] += f" m={count}"
+    return "\n".join(kept) + "\n"
 
 
 def set_params(deck, params):

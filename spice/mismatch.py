@@ -3,7 +3,7 @@
 import re
 import shutil
 
-from spice import SpiceError
+from spice import UNITS, SpiceError
 
 SEEDS = range(1, 9)
 SIGMA_VT = 0.015
@@ -37,5 +37,7 @@ def mismatch_folder(folder, seed):
     # drop the header's own seed, since ngspice keeps the first one it reads
     header = SEED_OPTION.sub("", (folder / "header.spice").read_text())
     (target / "header.spice").write_text(header)
-    (target / "cells.spice").write_text(with_mismatch((folder / "cells.spice").read_text(), seed))
+    # vary every unit, not the merged instances of the nominal netlist
+    units = folder / UNITS if (folder / UNITS).exists() else folder / "cells.spice"
+    (target / "cells.spice").write_text(with_mismatch(units.read_text(), seed))
     return target

@@ -83,3 +83,74 @@ def test_cpu_seconds_counts_waited_children():
     subprocess.run([sys.executable, "-c", "sum(i * i for i in range(3_000_000))"], check=True)
     spent = spice.cpu_seconds() - before
     assert 0.05 < spent < 30
+
+
+UNITS = """* units
+.subckt crebs_u d g s
+Na1 d g s s nmos_lvt nfin=1 l=42n $ unit
+Na2 d g s s nmos_lvt nfin=1 l=42n $ unit
+Nb1 d g s s nmos_lvt nfin=2 l=42n
+Na3 D G S S NMOS_LVT nfin=1 l=42n
+Nc1 d g s s nmos_lvt nfin=1 l=42n m=2
+Nc2 d g s s nmos_lvt nfin=1 l=42n m=2
+Nd1 d g s s nmos_lvt nfin=1
++ l=42n
+Nd2 d g s s nmos_lvt nfin=1
++ l=42n
+.ends crebs_u
+.subckt crebs_v d g s
+Na1 d g s s nmos_lvt nfin=1 l=42n
+.ends crebs_v
+"""
+
+
+def test_identical_units_merge_within_a_subcircuit():
+    merged = spice.merge_parallel(UNITS).splitlines()
+    assert "Na1 d g s s nmos_lvt nfin=1 l=42n m=3" in merged
+    assert "Nb1 d g s s nmos_lvt nfin=2 l=42n" in merged
+    assert not any(line.startswith(("Na2", "Na3")) for line in merged)
+
+    # keep given m factors, continued lines and the next subcircuit's own unit
+    assert sum(line.startswith(("Nc1", "Nc2", "Nd1", "Nd2")) for line in merged) == 4
+    assert merged.count("Na1 d g s s nmos_lvt nfin=1 l=42n") == 1
+
+
+def test_seeds_vary_every_unit(tmp_path, monkeypatch):
+    from spice import mismatch
+
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    spice.prepare(tmp_path, [], spice.corners()["tt"], extra=[_write(tmp_path / "u.sp", UNITS)])
+    assert (tmp_path / "cells.spice").read_text().count("delvtrand") == 0
+    (tmp_path / "bias.spice").write_text("* none\n")
+    seeded = mismatch.mismatch_folder(tmp_path, 2) / "cells.spice"
+    assert seeded.read_text().count("delvtrand") == 9
+
+
+def _write(path, text):
+    path.write_text(text)
+    return path
+
+
+def test_merged_units_carry_the_units_current(tmp_path, monkeypatch):
+    import os
+    import subprocess
+
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    cell = ".subckt crebs_u d g s\n" + "".join(f"Nu{index} d g s s nmos_lvt nfin=1 l=42n\n" for index in range(16)) \
+        + ".ends crebs_u\n"
+    deck = ("* units against their merged instance\n.include header.spice\n.include {cells}\n"
+            "x1 d g 0 crebs_u\nvd d 0 0.7\nvg gs 0 pwl(0 0 10p 0.7)\nrg gs g 10k\n"
+            ".control\ntran 1p 40p\nmeas tran id find i(vd) at=20p\n.endc\n.end\n")
+    spice.prepare(tmp_path, [], spice.corners()["tt"], extra=[_write(tmp_path / "u.sp", cell)])
+    assert "m=16" in (tmp_path / "cells.spice").read_text()
+    currents = {}
+    for cells in ("cells.spice", spice.UNITS):
+        (tmp_path / "deck.sp").write_text(deck.format(cells=cells))
+        env = dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path), HOME=str(tmp_path))
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, env=env, capture_output=True,
+                                text=True, timeout=120)
+        currents[cells] = spice.parse_figures(result.stdout)["id"]
+    assert currents["cells.spice"] < -1e-5
+    assert currents["cells.spice"] == pytest.approx(currents[spice.UNITS], rel=1e-6)
