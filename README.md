@@ -162,6 +162,14 @@ corner and kept in `build/shared/CORNER/`. A bench that asks for a run with the 
 header, models and ngspice reads the kept result, and waits while another bench is still making it.
 `make clean` empties the folder.
 
+A nominal run simulates each group of identical FinFET units on the same nodes (the pump's one-fin
+current units, the bias cell's repeated diodes and copies) as one instance with `m` set, because the
+copies carry the same current and each copy would cost a model evaluation at every time point. The
+folder keeps the netlist with every unit in `cells.units.spice`, and the mismatch seeds vary each unit
+from it. A test of sixteen units against one instance with `m=16` gives the same drain current to
+six digits (`tests/test_spice.py`), and the benches' figures at tt moved in the third digit or less,
+apart from the model's lock time (doc/notes/ci-time.md).
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the project's machines
