@@ -18,6 +18,7 @@ UNITS = "cells.units.spice"
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 FINFET = re.compile(r"^\s*N\S*\s", re.I)
 MFACTOR = re.compile(r"\bm\s*=", re.I)
+MERGED_INCLUDE = re.compile(r"^(\.include\s+)cells\.spice[ \t]*$", re.I | re.M)
 FAILURE = re.compile(r"(error|failed|abort|timestep too small|singular matrix|no convergence|fatal)", re.I)
 
 # Harmless ngspice chatter that contains a failure word. Gmin and source stepping recover from a
@@ -223,7 +224,7 @@ def run(deck, folder, params=None, name="bench", timeout=None, may_fail=(), expe
     path = folder / f"{name}.sp"
     path.write_text(text)
     if share is None:
-        stdout = simulate(path, name, timeout)
+        stdout = simulate_units_on_failure(path, name, timeout, may_fail)
         return judge(stdout, folder, name, may_fail, expect)
 
     from spice import shared
@@ -242,7 +243,7 @@ def run(deck, folder, params=None, name="bench", timeout=None, may_fail=(), expe
             progress(f"{name}: read from the same run in {entry.path}")
             return judge(stdout, folder, name, may_fail, expect)
         entry.clear(folder)
-        stdout = simulate(path, name, timeout)
+        stdout = simulate_units_on_failure(path, name, timeout, may_fail)
         figures = judge(stdout, folder, name, may_fail, expect)
         # Keep the run for the other benches; a run that can't be kept still stands for this one.
         try:
@@ -250,6 +251,33 @@ def run(deck, folder, params=None, name="bench", timeout=None, may_fail=(), expe
         except OSError as error:
             progress(f"{name}: the run could not be kept in {entry.path}: {error}")
         return figures
+
+
+def simulate_units_on_failure(path, name, timeout=None, may_fail=()):
+    """simulate, and where the run on the merged units stops, the same deck once more on every unit.
+
+    The merged netlist is the same circuit, but its rounding differs, and one probe of the spur bench at
+    ff stopped on a time step too small that the units pass. The failed run's log is kept beside the
+    deck as NAME.merged.log.
+    """
+    folder = path.parent
+    text = path.read_text()
+    units = folder / UNITS
+    log = folder / f"{name}.log"
+    log.unlink(missing_ok=True)
+    try:
+        stdout = simulate(path, name, timeout)
+        check_log(log.read_text(), may_fail)
+        check_ends(parse_figures(stdout))
+        return stdout
+    except SpiceError as error:
+        if not (log.exists() and MERGED_INCLUDE.search(text) and units.exists()
+                and units.read_text() != (folder / "cells.spice").read_text()):
+            raise
+        shutil.copyfile(log, folder / f"{name}.merged.log")
+        progress(f"{name}: the run on merged units failed ({error}), running it on every unit")
+    path.write_text(MERGED_INCLUDE.sub(lambda match: match.group(1) + UNITS, text))
+    return simulate(path, name, timeout)
 
 
 def simulate(path, name, timeout=None):

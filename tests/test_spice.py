@@ -154,3 +154,36 @@ def test_merged_units_carry_the_units_current(tmp_path, monkeypatch):
         currents[cells] = spice.parse_figures(result.stdout)["id"]
     assert currents["cells.spice"] < -1e-5
     assert currents["cells.spice"] == pytest.approx(currents[spice.UNITS], rel=1e-6)
+
+
+def test_failed_merged_run_runs_again_on_every_unit(tmp_path, monkeypatch):
+    (tmp_path / "cells.spice").write_text("Na1 d g s s nmos_lvt nfin=1 l=42n m=2\n")
+    (tmp_path / spice.UNITS).write_text("Na1 d g s s nmos_lvt nfin=1 l=42n\nNa2 d g s s nmos_lvt nfin=1 l=42n\n")
+    decks = []
+
+    def fake(path, name, timeout=None):
+        decks.append(path.read_text())
+        (path.parent / f"{name}.log").write_text("ok\n" if len(decks) > 1 else "Timestep too small\n")
+        if len(decks) == 1:
+            raise spice.SpiceError(f"{name}: ngspice exited 1")
+        return "t_end = 1e-9\nt_stop = 1e-9\nx = 2\n"
+
+    monkeypatch.setattr(spice, "simulate", fake)
+    figures = spice.run("* t\n.include header.spice\n.include cells.spice\n", tmp_path, name="probe")
+    assert figures["x"] == 2
+    assert ".include cells.spice\n" in decks[0]
+    assert f".include {spice.UNITS}\n" in decks[1]
+    assert (tmp_path / "probe.merged.log").read_text() == "Timestep too small\n"
+
+
+def test_failed_run_without_merged_units_stands(tmp_path, monkeypatch):
+    (tmp_path / "cells.spice").write_text("Na1 d g s s nmos_lvt nfin=1 l=42n\n")
+    (tmp_path / spice.UNITS).write_text("Na1 d g s s nmos_lvt nfin=1 l=42n\n")
+
+    def fake(path, name, timeout=None):
+        (path.parent / f"{name}.log").write_text("Timestep too small\n")
+        raise spice.SpiceError(f"{name}: ngspice exited 1")
+
+    monkeypatch.setattr(spice, "simulate", fake)
+    with pytest.raises(spice.SpiceError):
+        spice.run("* t\n.include header.spice\n.include cells.spice\n", tmp_path, name="probe")

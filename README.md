@@ -168,7 +168,9 @@ copies carry the same current and each copy would cost a model evaluation at eve
 folder keeps the netlist with every unit in `cells.units.spice`, and the mismatch seeds vary each unit
 from it. A test of sixteen units against one instance with `m=16` gives the same drain current to
 six digits (`tests/test_spice.py`), and the benches' figures at tt moved in the third digit or less,
-apart from the model's lock time (doc/notes/ci-time.md).
+apart from the model's lock time (doc/notes/ci-time.md). The two netlists round differently, and one
+spur probe at ff stopped on a time step too small with the units merged, so a nominal run that fails
+runs once more on every unit and keeps the failed log as `NAME.merged.log`.
 
 ## Sign-off
 
