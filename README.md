@@ -41,7 +41,7 @@ runs of every block at the corner being judged, and the logic runs around it und
 ## Results
 
 Every figure below comes from one whole `signoff run signoff/crebs.toml` in a clean clone of commit
-87bad7c (the CI script, `bash .ci/run` with an empty HOME), unless a row says otherwise. Each figure
+e535166 (the CI script, `bash .ci/run` with an empty HOME), unless a row says otherwise. Each figure
 names its run: the model with the RTL after block fits at the corner (model), run A of the loop bench
 with the fitted ring and divider (run A), run B wholly on transistors (run B), or a bench of the
 schematic. There is no layout. Rows of the specification that are not met, and parts not built yet,
@@ -72,11 +72,11 @@ are listed in `signoff/pending`.
 | Up and down current mismatch (pump_match) | ≤ 2% | 0.42 | 1.01 | 0.28 | pump bench, schematic |
 | sigma(Icp) over eight seeds (pump_spread) | ≤ 5% | 3.25 | 3.13 | 3.34 | pump bench, schematic |
 | Worst up/down mismatch of a seed (pump_seed_match) | ≤ 20% | 9.3 | 10.9 | 9.8 | pump bench, schematic |
-| Worst pump DAC bit weight against 2^k units, 0.20 to 0.50 V (dac_bits) | ≤ 30% | 2.98 | 14.2 | 2.19 | dac bench, schematic, from the fits' pump runs |
-| Reference spur, worst of nominal and eight seeds, N = 12 and 20 (reference_spur) | ≤ -35 dBc | -72.4 | -76.0 | -67.8 | spur bench, schematic, ring gain from the ring's fit |
+| Worst pump DAC bit weight against 2^k units, 0.20 to 0.50 V (dac_bits) | ≤ 30% | 2.99 | 14.2 | 2.18 | dac bench, schematic, from the fits' pump runs |
+| Reference spur, worst of nominal and eight seeds, N = 12 and 20 (reference_spur) | ≤ -35 dBc | -72.3 | -76.0 | -67.8 | spur bench, schematic, ring gain from the ring's fit |
 | Integrated random jitter, 10 kHz to 125 MHz, estimate (jitter) | ≤ 5 ps | 1.39 | 1.71 | 1.13 | model, with schematic sensitivities and .noise |
-| Lock from reset, new mode, worst N and start phase (lock_new) | ≤ 1.5 µs | 1.278 | 1.366 | 1.326 | model |
-| Lock from reset, fallback mode, N = 12, 16, 20 (lock_fallback) | ≤ 4 µs | 3.550 | 3.550 | 3.630 | model |
+| Lock from reset, new mode, worst N and start phase (lock_new) | ≤ 1.5 µs | 1.306 | 1.366 | 1.326 | model |
+| Lock from reset, fallback mode, N = 12, 16, 20 (lock_fallback) | ≤ 4 µs | 3.550 | 3.550 | 3.626 | model |
 | Fallback lock's least margin in the tuning window (fallback_band) | ≥ 0 mV | 62 | 82 | 61 | model |
 | Least vtune margin in the tuning window after the ring's drift (drift_margin) | ≥ 0 mV | 57 | 68 | 39 | model, drift from the vco bench's decks |
 | Bandwidth after trim, N = 12 and 20 (bandwidth_low) | ≥ 5.6 MHz | 7.63 | 7.01 | 8.41 | model |
@@ -96,18 +96,17 @@ are listed in `signoff/pending`.
 | Failed logic bench cases (logic_bench), cases run (logic_cases) | 0, ≥ 8 | 0, 37 | | | logic bench, RTL around the model |
 | Outputs unknown after reset (logic_reset) | 0 | 0 | | | Icarus reset test |
 
-The run of commit 3537a77 just before it, on the same circuits, printed the same figures except at
-the search bench at tt, which stopped there because its two windows counted 81.005 and 80.988 and the
-bench took both next loads from their mean (`doc/notes/search-loads-straddle.md`). Each window now takes
-its next load from its own count.
+A nominal run simulates each group of identical units as one instance (see Quick start below).
+The CI run of commit 87bad7c, which simulated every unit, printed the same figures to the third digit
+or closer, except lock_new at tt, which was 1.278 µs there. That figure steps by 28 ns,
+seven reference cycles, with the last digits of the block fits (`doc/notes/ci-time.md`).
 
 The logic bench ran 37 cases. Eight of them, the slow closing at ss (R10) at N = 12 and 20, are
 listed misses: with the 40-cycle bias step they lock 1.426 to 1.498 µs after the start against the
 plan's 1.35 µs, and at N = 12 also 1.5 mV above the lock window. They are listed in
 `signoff/pending` and counted as listed misses, not failures. The stretch row for lock in the new
-mode (1.1 µs) is missed at every corner. The logic's flow is not built yet, the study with doubled
-wire loads has no whole run yet (`doc/wire-loads.md`), and the ring bias's precharge still ends at
-the level of the start-up boost's copies, not at the diode's own level (`doc/notes/ring-bias-boost-mismatch.md`).
+mode (1.1 µs) is missed at every corner. The logic's flow is not built yet. Every row measured with
+doubled wire loads is met (`doc/wire-loads.md`).
 
 The jitter figure is an estimate, not a simulation of noise in time. ngspice has no periodic noise
 analysis, so the estimate takes the ring's impulse sensitivity function from small charge kicks in one

@@ -1,5 +1,58 @@
 # CI time
 
+## Whole run of commit e535166
+
+`bash .ci/run` ran on a clean clone of commit e535166, with an empty HOME, CI=true and a read-only copy of the shared folder beside it, from 06:06 to 07:09 on 2026-12-22. It took 62.6 minutes of wall-clock time and 401 CPU-minutes (user and system time of the script and every process it waited for, from `/usr/bin/time -v`). The run ended SIGNOFF OPEN, exit 0. The spec check passed 48 of 52 items in 3279 s, the other four being the flow rows in signoff/pending, and the three faults were caught in 439 s. One flow run of the logic, on one or two cores, shared the machine for the last ten minutes, during the fault phase.
+
+| Bench | tt | ss | ff | minutes allowed |
+|---|---|---|---|---|
+| loop | 17.9 | 14.7 | 25.3 | 75 |
+| search (N = 20), ngspice only | 31.4 | 15.6 | 17.0 | 90 |
+| search_n12, ngspice only | 13.2 | 13.1 | 13.4 | 90 |
+| spur | 21.0 | 15.6 | 32.8 | 60 |
+| vco | 14.3 | 16.2 | 20.6 | 45 |
+| model | 9.0 | 11.8 | 7.9 | 45 |
+| pump | 7.1 | 6.6 | 6.9 | 30 |
+| divider_fast | 8.0 | 7.8 | 8.3 | 30 |
+| divider | 5.4 | 5.9 | 6.0 | 30 |
+| divider_hold | 3.8 | 1.8 | 4.3 | 20 |
+| ringnoise | 0.7 | 0.6 | 0.6 | 20 |
+| dac, its own runs | 0.0 | 0.0 | 0.0 | 15 |
+| rtl | 0.4 |  |  | 30 |
+
+The benches add up to 385 CPU-minutes, against 449 in the run of 87bad7c. Nominal runs now simulate each group of identical FinFET units on the same nodes as one instance with `m` set (README, Quick start), which took the loop from 79 to 58 CPU-minutes over the three corners, the model from 38 to 29, the pump from 30 to 21 and the search benches from 132 to 104. Nine nominal runs failed on the merged units and ran again on every unit (doc/notes/merged-units-timestep.md): the pfd and divider fits at ff in both the loop and the model bench, each then failing on every unit too and followed by the fit's own retry at a finer step cap, the bias start run of the model's drift figure at every corner (twice at ff, the second time after its own retry at a finer cap), and the spur probe at ff. The divider benches, which hold no repeated unit and whose method did not change, took from 7% less to 43% more than in the run of 87bad7c.
+
+The first run with the merged units, on commit 287a70d from 05:12 to 06:02, ended SIGNOFF FAIL because the spur probe at ff stopped on a time step too small. Its spec check took 2720 s. Its per-bench times were lost with its folder.
+
+### The 280 CPU-minute budget
+
+This was the third recorded attempt at the budget, after the shared runs and short fault benches (461 CPU-minutes on 87bad7c) and the bands fitted on demand with aimed probes (470 on 13c592a). The budget is not met, and the two largest costs can't be cut in their present form without dropping a figure, a seed or a corner:
+
+- The mismatch seeds take about 110 CPU-minutes over the three corners: the spur's sixteen null searches (18.4, 13.5 and 30.2 CPU-minutes at tt, ss and ff), the oscillator's eight bias seeds (10.9, 12.7 and 17.0) and the pump's seeds in the model and pump benches. Each unit of a seeded netlist draws its own threshold, so its units can't be merged, and a group drawn once with the sigma of the whole group would drop the mean shift that each unit's own draw gives in weak inversion.
+- The search windows take about 104 CPU-minutes. Each window is a 16-cycle count on transistors at a step of about 4 ps, because no looser step kept the counts within 0.02 (doc/notes/search-bench-time.md), and at tt the two counts straddle 81, so the windows run twice to test the loads a count either side (doc/notes/search-loads-straddle.md).
+
+These two alone come to about 214 of the 280, which leaves about 66 for the loop (58), the model (29), the three divider benches (51), the pump (21) and the nominal parts of the vco and spur benches (about 20). At 1.5 times the wall time measured here the run would take 94 minutes, inside CI's 120-minute limit. The row stays listed as unmet in signoff/pending with this run's 401 CPU-minutes.
+
+## Merged units at tt, before the whole run
+
+Each bench ran at tt on the tree of commit 5ac4d7d, in a copy of the working tree, as `/usr/bin/time python3 -m benches.BENCH --corner tt` (the search benches with `--targets 20` and `--targets 12`, the divider with `--part band`, `fast` or `hold`), eight benches at a time on the 8 cores. The loop and model benches shared their fits through build/shared as in CI. The CPU-minutes below set them against the CI run of 87bad7c, which has the same circuits with every unit simulated.
+
+| Bench | CI run of 87bad7c | units merged | figures at tt |
+|---|---|---|---|
+| loop | 22.4 | 15.3 | charge_dev_pct 18.49 (18.50), gain_error_pct 1.772 (1.756), the other figures the same to four digits |
+| search (N = 20), windows twice | 37.1 | 30.7 | the same |
+| search_n12 | 17.6 | 16.8 | the same |
+| spur | 20.5 | 20.9 | spur_dbc -72.34 (-72.35) |
+| vco | 17.3 | 16.7 | the same |
+| model | 15.7 | 11.3 | lock_new_us 1.306 (1.278), the others the same to four digits |
+| pump | 10.0 | 6.3 | the same to five digits |
+| divider_fast | 6.7 | 7.6 | the same |
+| divider | 5.8 | 6.2 | the same |
+| divider_hold | 3.4 | 3.8 | the same |
+| ringnoise | 1.4 | 0.6 | the same |
+
+The loop, model and pump benches, whose runs carry the pump and the bias cell, fell by 25 to 37%. The seeded runs (the spur's sixteen null searches, the oscillator's eight bias seeds and the pump seeds) still simulate every unit, because each unit draws its own threshold, so the spur and vco benches kept their times. The divider benches hold no repeated unit, and their rise is the load of eight benches at once. The model's lock time at tt moved by 28 ns, seven reference cycles, for a change of 4e-5 in the fitted bandwidth, so that figure steps between 1.278 and 1.306 µs with the last digits of the fits. It stays inside its 1.5 µs row either way.
+
 ## Whole run of commit 87bad7c
 
 `bash .ci/run` ran on a clean clone of commit 87bad7c, with an empty HOME, CI=true and a read-only copy of the shared folder beside it, from 01:02 to 02:12 on 2026-12-22, with nothing else running. It took 69.5 minutes of wall-clock time and 461 CPU-minutes (user and system time of the script and every process it waited for, from `/usr/bin/time -v`). The run ended SIGNOFF OPEN. The spec check took 3897 s, and the three faults were caught in 227 s: the counter's terminal decode gave hold_count errors at every corner, the swapped DAC bits gave dac_bits about 100%, and the unmarked retry failed one logic bench case.
