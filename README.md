@@ -165,8 +165,9 @@ A nominal run simulates each group of identical FinFET units on the same nodes (
 current units, the bias cell's repeated diodes and copies) as one instance with `m` set, because the
 copies carry the same current and each copy would cost a model evaluation at every time point. The
 folder keeps the netlist with every unit in `cells.units.spice`, and the mismatch seeds vary each unit
-from it. A test of sixteen units against one instance with `m=16` gives the same drain current to
-six digits (`tests/test_spice.py`), and the benches' figures at tt moved in the third digit or less,
+from it. The circuit files repeat every unit, and `m` is set only on a FinFET device in the simulated
+netlist, never on a subcircuit instance, where ngspice can drop it without a warning. A test of sixteen
+units against one FinFET with `m=16` gives the same drain current to six digits (`tests/test_spice.py`), and the benches' figures at tt moved in the third digit or less,
 apart from the model's lock time (doc/notes/ci-time.md). The two netlists round differently, and one
 spur probe at ff stopped on a time step too small with the units merged, so a nominal run that fails
 runs once more on every unit and keeps the failed log as `NAME.merged.log`.
