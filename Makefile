@@ -6,7 +6,7 @@ CONFIG := signoff/crebs.toml
 CORNERS := tt ss ff
 
 .PHONY: all calibrated-lock lock lock-all vco divider search pump dac spur loop model rtl ringnoise rtl-check \
-	plots check test signoff pending wire-loads clean
+	plots check test signoff pending wire-loads crossings clean
 
 all: check
 
@@ -67,3 +67,29 @@ pending:
 
 clean:
 	rm -rf build
+
+# Each block's shortest bench once at the crossings of the specification's ranges, outside CI
+CROSSING_FOLDER := build/crossings
+CROSSINGS := ss_cold ff_hot ss_passives ff_passives
+CROSSING_BENCHES := vco pump divider divider_hold ringnoise
+ss_cold_ENV := SIGNOFF_PROCESS=ss SIGNOFF_VDD=0.665 SIGNOFF_TEMP=-40 SIGNOFF_RSCALE=1.2 SIGNOFF_CSCALE=1.2
+ff_hot_ENV := SIGNOFF_PROCESS=ff SIGNOFF_VDD=0.665 SIGNOFF_TEMP=125 SIGNOFF_RSCALE=0.8 SIGNOFF_CSCALE=0.8
+ss_passives_ENV := SIGNOFF_PROCESS=ss SIGNOFF_VDD=0.665 SIGNOFF_TEMP=125 SIGNOFF_RSCALE=0.8 SIGNOFF_CSCALE=0.8
+ff_passives_ENV := SIGNOFF_PROCESS=ff SIGNOFF_VDD=0.735 SIGNOFF_TEMP=-40 SIGNOFF_RSCALE=1.2 SIGNOFF_CSCALE=1.2
+vco_COMMAND := vco
+pump_COMMAND := pump
+divider_COMMAND := divider --part band
+divider_hold_COMMAND := divider --part hold
+ringnoise_COMMAND := ringnoise
+
+# Keep a stopped run's log as .part, so that the table lists it and the next make runs it again
+define crossing_run
+$(CROSSING_FOLDER)/$(1)/$(2).log:
+	mkdir -p $(CROSSING_FOLDER)/$(1)/$(2)
+	if env SIGNOFF_CORNER=$(1) $($(1)_ENV) $(PYTHON) -m benches.$($(2)_COMMAND) --folder $(CROSSING_FOLDER)/$(1)/$(2) \
+		> $$@.part 2>&1; then mv $$@.part $$@; else tail -n 1 $$@.part; fi
+endef
+$(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),$(eval $(call crossing_run,$(crossing),$(bench)))))
+
+crossings: $(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),$(CROSSING_FOLDER)/$(crossing)/$(bench).log))
+	$(PYTHON) -m benches.crossings --folder $(CROSSING_FOLDER)

@@ -154,6 +154,7 @@ make test
 | `make lock-all` | the same at tt, ss and ff |
 | `make rtl-check` | Yosys reads the logic with read_slang and fails on any latch |
 | `make wire-loads` | the whole sign-off with every wire load doubled, and the table of `doc/wire-loads.md` |
+| `make crossings` | each block's shortest bench at the four crossings, outside CI, and the table of `doc/crossings.md` (`-j` runs them side by side) |
 
 Each bench prints its progress and its figures and keeps its runs in `build/run/BENCH/CORNER/`. A
 block fit's ring, pump, detector and divider runs are made once for every bench of the tree at a
