@@ -106,7 +106,9 @@ listed misses: with the 40-cycle bias step they lock 1.426 to 1.498 µs after th
 plan's 1.35 µs, and at N = 12 also 1.5 mV above the lock window. They are listed in
 `signoff/pending` and counted as listed misses, not failures. The stretch row for lock in the new
 mode (1.1 µs) is missed at every corner. The logic's flow is not built yet. Every row measured with
-doubled wire loads is met (`doc/wire-loads.md`).
+doubled wire loads is met (`doc/wire-loads.md`). At the four crossings of the specification's ranges,
+three bench runs stopped and five rows are missed (`doc/crossings.md`), and each is listed in
+`signoff/pending` until it is mended.
 
 The jitter figure is an estimate, not a simulation of noise in time. ngspice has no periodic noise
 analysis, so the estimate takes the ring's impulse sensitivity function from small charge kicks in one
