@@ -107,7 +107,7 @@ plan's 1.35 µs, and at N = 12 also 1.5 mV above the lock window. They are liste
 `signoff/pending` and counted as listed misses, not failures. The stretch row for lock in the new
 mode (1.1 µs) is missed at every corner. The logic's flow is not built yet. Every row measured with
 doubled wire loads is met (`doc/wire-loads.md`). At the four crossings of the specification's ranges,
-three bench runs stopped and five rows are missed (`doc/crossings.md`), and each is listed in
+three bench runs stopped and three rows are missed (`doc/crossings.md`), and each is listed in
 `signoff/pending` until it is mended.
 
 The jitter figure is an estimate, not a simulation of noise in time. ngspice has no periodic noise

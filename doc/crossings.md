@@ -23,7 +23,7 @@ The loop filter is passive and is scaled in every bench that holds it. The outpu
 
 ## Results
 
-Every run below was made by `make -k -j5 crossings` on commit 8a96a0d, whose circuits and benches are those of the CI run of e535166, from 07:18 to 07:52 on 2026-12-22 (schematic; the seeded rows over the eight mismatch seeds). Three runs stopped and five rows are missed, and none of them has been mended yet. Each stands in signoff/pending.
+Every run below was made by `make -k -j5 crossings` on commit 8a96a0d, whose circuits and benches are those of the CI run of e535166, from 07:18 to 07:52 on 2026-12-22 (schematic; the seeded rows over the eight mismatch seeds). Three runs stopped and three rows are missed, phase_flag at one crossing and bias_start_error and ring_current_noise at another. None of them has been mended yet. Each stands in signoff/pending.
 
 - **Slow and cold, oscillator.** The band sweep stopped at code 12: a run found only 2 rising edges of the ring where three or more are needed, after codes 0 to 11 ran (code 11 spans 1.916 to 3.270 GHz). The run was not examined further, so whether the ring stops at the bottom of the tuning window at -40 °C or runs too slowly for the sweep's window is not known. The bias rows and the coverage over seeds were not reached.
 - **Slow and cold, pump.** The phase flag transient found no operating point ("Transient op failed, timestep too small", node xbias.enb), on the merged netlist and on every unit alike. Runs of the same deck with rshunt = 1e11, with the gear method or with 1 fF more on the bias cell's enable node stopped in the same way. The pump's DC rows at this crossing ran, but the bench stops before it prints them.
