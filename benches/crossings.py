@@ -1,10 +1,10 @@
 """CREBS crossings table."""
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
+import spice
 from benches import wire_loads
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -14,7 +14,6 @@ BEGIN = "<!-- table written by python3 -m benches.crossings, do not edit by hand
 END = "<!-- end of the generated table -->"
 CROSSINGS = ("ss_cold", "ff_hot", "ss_passives", "ff_passives")
 BENCHES = ("vco", "pump", "divider", "divider_hold", "ringnoise")
-FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)$")
 
 
 def read_log(folder, crossing, bench):
@@ -27,11 +26,7 @@ def read_log(folder, crossing, bench):
         text, finished = part.read_text(), False
     else:
         raise wire_loads.TableError(f"no log of {bench} at {crossing} in {folder}")
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
+    figures = spice.parse_figures(text)
     failures = [line[len("-- failed:"):].strip() for line in text.splitlines() if line.lower().startswith("-- failed:")]
     if finished and failures:
         raise wire_loads.TableError(f"{done} finished but says {failures[0]}")
