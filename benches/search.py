@@ -202,9 +202,7 @@ class Bench:
             params.update(vstart=0, thold=f"{SETTLE_HOLD:g}", tstop=f"{SETTLE_STOP:g}")
         else:
             params.update(vstart=f"{self.tap:.6g}", thold="0.2n", tstop=f"{PROBE_STOP:g}")
-        # Share the probes with the other search bench, which starts from the same empty filter
-        spice.run(BAND_DECK, self.folder, params, name=f"search_band_{code}", expect=("t_end", "t_stop"),
-                  share=self.corner)
+        spice.run(BAND_DECK, self.folder, params, name=f"search_band_{code}", expect=("t_end", "t_stop"))
         waves = spice.read_wrdata(self.folder / "search_band_wave.txt", BAND_WAVES)
 
         time = waves["time"]

@@ -616,7 +616,7 @@ def ring_row(folder, corner, code, expected):
     # Run again at a finer step when the rail level has too few points a cycle.
     for _ in range(2):
         caps = Caps("tstep", (f"{step:.4g}", f"{step / 2:.4g}"))
-        run_stepped(DECKS / "ring.sp", folder, settings, "ring", caps, ("t_end", "t_stop"), share=corner)
+        run_stepped(DECKS / "ring.sp", folder, settings, "ring", caps, ("t_end", "t_stop"))
         waves = spice.read_wrdata(Path(folder) / "ring_wave.txt", ["ck"])
         row = segment_frequencies(waves["time"], waves["ck"], corner.vdd / 2, ends, RING_WINDOW)
         if 1 / (row[-1] * step) >= RING_LEAST_POINTS:
@@ -737,9 +737,9 @@ def read_sweep(path, grid, step=None):
     return data[::every, 1]
 
 
-def sweep_pump(folder, code, grid, steps=PUMP_SWEEP_STEPS, share=None):
+def sweep_pump(folder, code, grid, steps=PUMP_SWEEP_STEPS):
     """Up and down currents of one code on the grid; a sweep that aborts is run again at the next finer step,
-    any other failure is raised. share is passed to spice.run."""
+    any other failure is raised."""
     log, up, down = (Path(folder) / name for name in ("pump.log", "pump_up.txt", "pump_dn.txt"))
     for step in steps:
         for path in (log, up, down):
@@ -747,8 +747,7 @@ def sweep_pump(folder, code, grid, steps=PUMP_SWEEP_STEPS, share=None):
         try:
             spice.run(DECKS / "pump.sp", folder,
                       {"code": code, "vlow": f"{grid[0]:.4g}", "vhigh": f"{grid[-1]:.4g}", "vstep": f"{step:g}"},
-                      name="pump", may_fail=("gmin stepping failed", "source stepping failed"), expect=("t_end",),
-                      share=share)
+                      name="pump", may_fail=("gmin stepping failed", "source stepping failed"), expect=("t_end",))
         except spice.SpiceError:
             aborted = log.exists() and "dc simulation(s) aborted" in log.read_text().lower()
             if not aborted or step == steps[-1]:
@@ -764,7 +763,7 @@ def fit_pump(folder, corner):
     inside = (grid >= WINDOW[0] - 1e-9) & (grid <= WINDOW[1] + 1e-9)
     measured = {}
     for code in PUMP_WEIGHT_CODES + PUMP_SHARED_CODES + PUMP_CHECK_CODES:
-        up, down = sweep_pump(folder, code, grid, share=corner)
+        up, down = sweep_pump(folder, code, grid)
         if numpy.any(up[inside] <= 0) or numpy.any(down[inside] <= 0):
             raise FitError(f"pump code {code} gives no current somewhere from {WINDOW[0]} to {WINDOW[1]} V")
         measured[code] = (up, down)
@@ -854,7 +853,7 @@ def fit_pfd(folder, corner):
     (Path(folder) / "pfd_edges.spice").write_text(pfd_edges(errors))
     stop = PFD_FIRST_REF + len(errors) * 4e-9 + 2e-9
     run_stepped(DECKS / "pfd.sp", folder, {"tstop": f"{stop:g}"}, "pfd", Caps("tmax", PFD_STEP_CAPS),
-                ("pfd.t_end",), share=corner)
+                ("pfd.t_end",))
     waves = spice.read_wrdata(Path(folder) / "pfd.txt", ["ref", "fb", "up", "dn", "lk"])
     rows = measure.comparisons(waves["time"], waves["ref"], waves["fb"], waves["up"], waves["dn"], waves["lk"],
                             corner.vdd / 2)
@@ -940,8 +939,7 @@ def fit_divider(folder, corner):
     params = {"fck": f"{DIVIDER_HZ:g}", "search_load": SEARCH_LOAD, "count": DIVIDE_M, "swallow": DIVIDE_S,
               "trst": f"{reset:.4g}", "tswitch": f"{switch:.4g}", "trelease": f"{release:.4g}",
               "tstop": f"{stop:.4g}"}
-    run_stepped(DECKS / "divider.sp", folder, params, "divider", Caps("tstep", DIVIDER_STEPS), ("t_end", "t_stop"),
-                share=corner)
+    run_stepped(DECKS / "divider.sp", folder, params, "divider", Caps("tstep", DIVIDER_STEPS), ("t_end", "t_stop"))
     waves = spice.read_wrdata(Path(folder) / "divider_fit.txt", ["ck", "pck", "tc", "early", "rst"])
     result = divider_counts(waves, corner.vdd / 2, SEARCH_LOAD, DIVIDE_M, DIVIDE_S)
     spice.progress(f"first pck edge at ring edge {result['prescaler_first_edge']}, terminal lag "

@@ -12,7 +12,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "crebs.limits.toml"
 WIRE = ROOT / "circuits" / "crebs_wire.sp"
-SHARED = ROOT / "build" / "shared"
 UNITS = "cells.units.spice"
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
@@ -210,47 +209,19 @@ def check_ends(figures):
             raise SpiceError(f"run stopped at {figures[key]:.4g} s of {figures[stop]:.4g} s")
 
 
-def run(deck, folder, params=None, name="bench", timeout=None, may_fail=(), expect=(), share=None):
+def run(deck, folder, params=None, name="bench", timeout=None, may_fail=(), expect=()):
     """Run one deck (a path or text) in a prepared folder; return its printed figures.
 
     No time limit is set by default, so that a result never depends on the machine's load; the
-    bench as a whole is bounded by signoff's minutes. With share set to the run's corner, a run
-    whose inputs all equal those of a finished run of this tree is read from that run's files in
-    build/shared instead of being made again (spice.shared).
+    bench as a whole is bounded by signoff's minutes.
     """
     folder = Path(folder)
     text = Path(deck).read_text() if isinstance(deck, Path) else deck
     text = set_params(text, params or {})
     path = folder / f"{name}.sp"
     path.write_text(text)
-    if share is None:
-        stdout = simulate_units_on_failure(path, name, timeout, may_fail)
-        return judge(stdout, folder, name, may_fail, expect)
-
-    from spice import shared
-
-    try:
-        entry = shared.Entry(SHARED, share, text, folder)
-    except (OSError, shared.SharedError) as error:
-        raise SpiceError(f"{name}: the run's inputs can't be read for its key: {error}") from error
-    with entry.locked():
-        if entry.found():
-            try:
-                stdout, log = entry.restore(folder)
-            except OSError as error:
-                raise SpiceError(f"{name}: the shared run in {entry.path} can't be read: {error}") from error
-            (folder / f"{name}.log").write_text(log)
-            progress(f"{name}: read from the same run in {entry.path}")
-            return judge(stdout, folder, name, may_fail, expect)
-        entry.clear(folder)
-        stdout = simulate_units_on_failure(path, name, timeout, may_fail)
-        figures = judge(stdout, folder, name, may_fail, expect)
-        # Keep the run for the other benches; a run that can't be kept still stands for this one.
-        try:
-            entry.store(folder, stdout, (folder / f"{name}.log").read_text())
-        except OSError as error:
-            progress(f"{name}: the run could not be kept in {entry.path}: {error}")
-        return figures
+    stdout = simulate_units_on_failure(path, name, timeout, may_fail)
+    return judge(stdout, folder, name, may_fail, expect)
 
 
 def simulate_units_on_failure(path, name, timeout=None, may_fail=()):

@@ -1,10 +1,13 @@
 """Tests of the DAC bench's bit weights."""
 
+from pathlib import Path
+
 import numpy
 import pytest
 
 from benches import dac
 from model import fit
+import spice
 
 
 def weights(unit=1.25e-6, levels=13):
@@ -42,3 +45,33 @@ def test_dead_bit_or_wrong_shape_fails():
         dac.bit_errors(bits, volts)
     with pytest.raises(dac.BenchError):
         dac.bit_errors(weights(levels=volts.size - 1), volts)
+
+
+def test_bench_makes_every_run_it_reads(tmp_path, monkeypatch, capsys):
+    # Record every ngspice run and every file created under build/ while the bench runs
+    build = spice.ROOT / "build"
+    before = {path for path in build.rglob("*")} if build.exists() else set()
+    made = []
+    simulate = spice.simulate
+
+    def recorded(path, name, timeout=None):
+        made.append(Path(path).resolve())
+        return simulate(path, name, timeout)
+
+    monkeypatch.setattr(spice, "simulate", recorded)
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    folder = tmp_path / "dac"
+    assert dac.main(["--corner", "tt", "--folder", str(folder)]) == 0
+    printed = spice.parse_figures(capsys.readouterr().out)
+    print(f"{len(made)} ngspice runs, bit_error_pct {printed.get('bit_error_pct')}")
+
+    # Each pump code's sweep ran here, in the bench's own folder
+    codes = fit.PUMP_WEIGHT_CODES + fit.PUMP_SHARED_CODES + fit.PUMP_CHECK_CODES
+    assert "bit_error_pct" in printed
+    assert len(made) >= len(codes)
+    assert all(path.is_relative_to(folder.resolve()) for path in made)
+    assert (folder / "fit" / "pump" / "pump_up.txt").is_file()
+    after = {path for path in build.rglob("*")} if build.exists() else set()
+    assert after == before

@@ -141,7 +141,7 @@ class FakePump:
     def __init__(self, aborts=(), fails=(), silent=False):
         self.aborts, self.fails, self.silent, self.steps = aborts, fails, silent, []
 
-    def __call__(self, deck, folder, params, name, may_fail, expect, share=None):
+    def __call__(self, deck, folder, params, name, may_fail, expect):
         step = float(params["vstep"])
         self.steps.append(step)
         folder = Path(folder)

@@ -158,11 +158,11 @@ make test
 | `make wire-loads` | the whole sign-off with every wire load doubled, and the table of `doc/wire-loads.md` |
 | `make crossings` | each block's shortest bench at the four crossings, outside CI, and the table of `doc/crossings.md` (`-j` runs them side by side) |
 
-Each bench prints its progress and its figures and keeps its runs in `build/run/BENCH/CORNER/`. A
-block fit's ring, pump, detector and divider runs are made once for every bench of the tree at a
-corner and kept in `build/shared/CORNER/`. A bench that asks for a run with the same deck, cells,
-header, models and ngspice reads the kept result, and waits while another bench is still making it.
-`make clean` empties the folder.
+Each bench prints its progress and its figures and keeps its runs in `build/run/BENCH/CORNER/`
+(under `signoff run`, in the point's own folder). A bench makes every ngspice run that its figures
+come from, the block fits of the model, loop and dac benches included, and reads no run of another
+bench, so no bench waits on another and a fault's rerun in a copy makes all of its own runs.
+`make clean` empties `build/`.
 
 A nominal run simulates each group of identical FinFET units on the same nodes (the pump's one-fin
 current units, the bias cell's repeated diodes and copies) as one instance with `m` set, because the
@@ -199,7 +199,7 @@ the whole transistor loop takes about 58 CPU-minutes a corner. Per-bench CPU tim
 | `rtl/` | control logic, one module a file under `crebs_ctrl`, and its Yosys check |
 | `model/` | the edge-by-edge loop model, its block fits and decks, loop dynamics and comparisons |
 | `benches/` | bench drivers, ngspice decks in `decks/`, behavioural stand-ins in `behavioural/` |
-| `spice/` | the ngspice runner and its shared runs, the mismatch seeds and the waveform measurements that the benches and the model's fits share |
+| `spice/` | the ngspice runner, the mismatch seeds and the waveform measurements that the benches and the model's fits use |
 | `tests/` | pytest tests, the cocotb logic bench in `rtl/`, the reset test in `reset/`, planted faults in `faults/`, committed block fits in `cases/` |
 | `signoff/` | configuration, locked limits, pending list |
 | `doc/` | design review, design notes in `notes/`, plots |
