@@ -4,8 +4,10 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/crebs.toml
 CORNERS := tt ss ff
+LOCK_FOLDER := build/lock
+LOCK_CORNERS := $(addprefix lock-,$(CORNERS))
 
-.PHONY: all calibrated-lock lock lock-all vco divider search pump dac spur loop model rtl ringnoise rtl-check \
+.PHONY: all calibrated-lock lock lock-all $(LOCK_CORNERS) vco divider search pump dac spur loop model rtl ringnoise rtl-check \
 	plots check test signoff pending wire-loads crossings clean
 
 all: check
@@ -18,8 +20,16 @@ calibrated-lock:
 lock:
 	$(PYTHON) -m benches.loop --whole --corner $(CORNER) --plot
 
+# Run the three corners side by side, each on one core with its log in build/lock/CORNER.log
 lock-all:
-	for corner in $(CORNERS); do $(PYTHON) -m benches.loop --whole --corner $$corner || exit 1; done
+	$(MAKE) --no-print-directory -j3 $(LOCK_CORNERS)
+
+$(LOCK_CORNERS): lock-%:
+	mkdir -p $(LOCK_FOLDER)
+	@echo "lock at $*, log in $(LOCK_FOLDER)/$*.log"
+	if $(PYTHON) -m benches.loop --whole --corner $* > $(LOCK_FOLDER)/$*.log 2>&1; then \
+		grep -E '^[a-z_]+ = ' $(LOCK_FOLDER)/$*.log | sed 's/^/$*: /'; \
+	else tail -n 3 $(LOCK_FOLDER)/$*.log | sed 's/^/$*: /'; exit 1; fi
 
 vco divider search pump dac spur loop model ringnoise:
 	$(PYTHON) -m benches.$@ --corner $(CORNER)

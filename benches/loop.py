@@ -53,6 +53,9 @@ MODEL_CYCLES = 80
 AGREEMENT_CYCLES = 60
 CHARGE_THRESHOLD = 20e-12
 CHARGE_TOLERANCE = 0.30
+# Judge every settled cycle, since charge_offset needs a positive threshold and settled errors lie far
+# inside run B's 20 ps.
+SETTLED_THRESHOLD = 1e-15
 TABLE_SPAN = 0.1
 TABLE_STEP = 2e-3
 
@@ -175,6 +178,11 @@ def fitted_figures(waves, vdd, step_time, target_hz=TARGET_HZ):
     return result
 
 
+def charge_bounds(times):
+    """Bounds of the reference periods centred on each cycle's reference edge."""
+    return numpy.append(times - PERIOD / 2, times[-1] + PERIOD / 2)
+
+
 def cycle_figures(waves, vdd, step_time, divide, c1, c2, up, down, cycles=CYCLES_B):
     """Run B's cycles from the step: phase errors, ring edges per divider period, pump charge, power.
 
@@ -201,7 +209,7 @@ def cycle_figures(waves, vdd, step_time, divide, c1, c2, up, down, cycles=CYCLES
     ring = measure.crossings(time, waves["out"], vdd / 2, "rise")
     counts = measure.edge_counts(ring, numpy.array(edges))
 
-    bounds = numpy.append(times - PERIOD / 2, times[-1] + PERIOD / 2)
+    bounds = charge_bounds(times)
     charges = measure.cycle_charges(time, waves["vtune"], waves["vc1"], bounds, c1, c2)
     failures = measure.charge_failures(errors, charges, up, down, CHARGE_THRESHOLD, CHARGE_TOLERANCE)
     deviation, worst = measure.charge_deviation(errors, charges, up, down, CHARGE_THRESHOLD)
@@ -215,6 +223,28 @@ def cycle_figures(waves, vdd, step_time, divide, c1, c2, up, down, cycles=CYCLES
             "count_errors": sum(1 for count in counts if count != divide),
             "charge_errors": len(failures), "charge_failures": failures, "power": power,
             "charge_deviation": deviation, "charge_worst_cycle": worst, "charge_offset": offset}
+
+
+def settled_offset(waves, times, errors, settled_at, c1, c2, up, down):
+    """Charge offset (s) fitted over the settled cycles of a whole run, with run B's charge measurement.
+
+    In lock the net charge of a cycle is near zero, so the offset comes close to minus the settled
+    error. A cycle whose period runs past the end of the run is left out. Returns the offset and the
+    number of cycles fitted.
+    """
+    for key in ("time", "vtune", "vc1"):
+        if key not in waves:
+            raise measure.MeasureError(f"loop waveform has no {key}")
+    time = waves["time"]
+    times = numpy.asarray(times, dtype=float)
+    errors = numpy.asarray(errors, dtype=float)
+    keep = (times >= settled_at) & (times + PERIOD / 2 <= time[-1])
+    if not keep.any():
+        raise measure.MeasureError("no settled cycle closes before the end of the run")
+    times, errors = times[keep], errors[keep]
+    charges = measure.cycle_charges(time, waves["vtune"], waves["vc1"], charge_bounds(times), c1, c2)
+    offset = measure.charge_offset(errors, charges, up, down, SETTLED_THRESHOLD)
+    return offset, times.size
 
 
 def model_error_pct(model_errors, run_errors, cycles=AGREEMENT_CYCLES, run_settled=None):
@@ -524,10 +554,11 @@ def run_whole(folder, corner, code, vtune, kvco, pump, tstop, tmax, stand_ins=()
         deck = MODEL_DECK
         params = {"vpreset": vtune, "trst": 1e-9, "tref": 4e-9, "f0": TARGET_HZ, "v0": vtune, "kvco": kvco,
                   "icp": UNIT * pump * (vdd / 0.70) / corner.rscale}
-    waves, step_time, _ = loop.lock(params, kvco, tstop, tmax, deck)
+    waves, step_time, vpreset = loop.lock(params, kvco, tstop, tmax, deck)
     result = lock_figures(waves, vdd, step_time)
     result["waves"] = waves
     result["step_time"] = step_time
+    result["vpreset"] = vpreset
     return result
 
 
@@ -649,9 +680,19 @@ def whole_run(folder, corner, args, stand_ins):
         spice.progress(f"settle {result['settle'] * 1e9:.1f} ns, power {result['power'] * 1e3:.3f} mW "
                        "(stand-ins, no figures)")
         return {}
+
     model = model_response(fit, code, pump, vtune)
-    return {"settle_ns": result["settle"] * 1e9, "power_mw": result["power"] * 1e3,
-            "fout_ghz": result["fout"] / 1e9, "model_error_pct": model_error_pct(model, result["errors"])}
+    figures = {"settle_ns": result["settle"] * 1e9, "power_mw": result["power"] * 1e3,
+               "fout_ghz": result["fout"] / 1e9, "model_error_pct": model_error_pct(model, result["errors"])}
+
+    # fit the pump's charge offset as run B does, at run B's pump currents
+    up, down = fit.pump_current(pump, result["vpreset"])
+    offset, count = settled_offset(result["waves"], result["times"], result["errors"], result["settled_at"],
+                                   fit.c1_f, fit.c2_f, abs(up), abs(down))
+    spice.progress(f"charge offset fitted over the {count} settled cycles {offset * 1e12:+.2f} ps, "
+                   f"pump {abs(up) * 1e6:.2f} uA up, {abs(down) * 1e6:.2f} uA down")
+    figures["charge_offset_ps"] = offset * 1e12
+    return figures
 
 
 def cap_check(folder, corner):

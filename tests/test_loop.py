@@ -255,6 +255,54 @@ def test_run_b_missing_node_fails():
         loop.cycle_figures(waves, VDD, 8e-9, 20, 16e-12, 0.63e-12, 30e-6, 30e-6)
 
 
+
+# Whole run's settled cycles
+
+SETTLED = ERRORS + [-4e-12] * 30
+
+
+def settled_run(offset, up=30e-6):
+    """A whole run that settles at -4 ps, with a constant charge of up times offset added to each
+    settled cycle's comparison."""
+    waves = run_b_waves(SETTLED, up, up)
+    step = waves["time"][1] - waves["time"][0]
+    kick = numpy.zeros_like(waves["time"])
+    for edge in 8e-9 + loop.PERIOD * numpy.arange(len(ERRORS), len(SETTLED)):
+        kick[waves["time"] >= edge + 0.3e-9] += up * offset
+    return dict(waves, vtune=waves["vtune"] + kick / 0.63e-12)
+
+
+def test_settled_offset_fits_only_the_settled_cycles():
+    up = 30e-6
+    waves = settled_run(3e-12, up)
+    result = loop.lock_figures(waves, VDD, 8e-9)
+    assert result["settled_at"] == pytest.approx(8e-9 + len(ERRORS) * loop.PERIOD, abs=0.1e-9)
+    offset, count = loop.settled_offset(waves, result["times"], result["errors"], result["settled_at"],
+                                        16e-12, 0.63e-12, up, up)
+    assert count == len(SETTLED) - len(ERRORS)
+    assert offset == pytest.approx(3e-12, abs=0.1e-12)
+
+
+def test_settled_offset_of_a_balanced_lock_is_minus_the_error():
+    up = 30e-6
+    waves = settled_run(4e-12, up)
+    result = loop.lock_figures(waves, VDD, 8e-9)
+    offset, _ = loop.settled_offset(waves, result["times"], result["errors"], result["settled_at"],
+                                    16e-12, 0.63e-12, up, up)
+    assert offset == pytest.approx(-result["final_error"], abs=0.1e-12)
+
+
+def test_settled_offset_needs_a_settled_cycle_and_vc1():
+    waves = settled_run(4e-12)
+    result = loop.lock_figures(waves, VDD, 8e-9)
+    with pytest.raises(measure.MeasureError, match="no settled cycle"):
+        loop.settled_offset(waves, result["times"], result["errors"], waves["time"][-1], 16e-12, 0.63e-12,
+                            30e-6, 30e-6)
+    del waves["vc1"]
+    with pytest.raises(measure.MeasureError, match="no vc1"):
+        loop.settled_offset(waves, result["times"], result["errors"], result["settled_at"], 16e-12, 0.63e-12,
+                            30e-6, 30e-6)
+
 # Model comparisons
 
 def sampled_loop(gain=1.0, cycles=80, step=-250e-12, kvco=5.3e9, divide=20, offset=-2e-12):
