@@ -4,7 +4,8 @@ Design review
 The plan was reviewed against the specification before design work began, and again later from the
 plan and the specification alone. Rows R23 to R30 come from reading the notes and figures of the first
 attempt at the layout stage, which was taken out again, and from working the plan's changes after it
-through at the corners. Each row is a case worked through the plan that broke it, with its
+through at the corners. R31 and R32 come from the landing of the layout stage, its shared runs and its
+first runs at the crossings of the specification's ranges. Each row is a case worked through the plan that broke it, with its
 severity, the change made, and the test or run that covers it. The last column says whether that
 test exists yet. A test marked "not built" stands in ``signoff/pending``.
 
@@ -227,8 +228,8 @@ test exists yet. A test marked "not built" stands in ``signoff/pending``.
      - medium
      - The locked file lists the longest benches' rows first, which is done (the loop bench's rows
        lead it). Nominal runs simulate each group of identical FinFET units as one instance with m
-       set. Identical runs of a corner are made once and shared between benches (the model and
-       loop fits, the DAC bench's pump runs and the search benches' band probes), the search benches
+       set. Identical runs of a corner were shared between benches for a while and are no longer,
+       because each bench must make the runs it reads (R31). The search benches
        aim their band probes at the predicted band, each spur seed starts its second search from its
        own first null, and the pump DAC fault reruns the short DAC bench instead of the model bench.
        A start predicted from a seed's DC pump currents missed the null by 45 and 52 ps and was left
@@ -296,3 +297,29 @@ test exists yet. A test marked "not built" stands in ``signoff/pending``.
        which is done. Each landing records the CI's wall time with its CPU-minutes.
      - Clean-clone CI run with per-bench CPU time and the wall time, recorded in
        ``doc/notes/ci-time.md`` (exists for commits 0db5105, 13c592a, 87bad7c and e535166).
+   * - R31
+     - The model, loop, dac and both search benches read each other's ngspice runs from
+       ``build/shared``, keyed by the deck's text, and a bench waited on a file lock while another made
+       a run. Each bench point is judged as its own measurement, so a figure then depended on another
+       bench's run, its timing and its half-written files, and a fault's rerun in a copy could read
+       results that it did not make.
+     - high
+     - ``spice/shared.py`` and ``build/shared`` are removed. Every bench makes the runs it reads in
+       its own run folder, the block fits of the model, loop and dac benches and the band probes of
+       both search benches included. The merged FinFET units of nominal runs stay.
+     - pytest ``test_bench_makes_every_run_it_reads``: the dac bench on an empty folder runs each
+       pump sweep that its figures come from inside that folder and writes nothing else under
+       ``build/`` (exists). Clean-clone CI run recorded per bench in ``doc/notes/ci-time.md``.
+   * - R32
+     - At slow and cold (ss, 0.665 V, -40 °C) the oscillator bench stops at code 12 because a
+       2.5 ns segment of the tuning sweep holds two ring edges, so no figure of codes 12 to 15 exists
+       there. At the same crossing the pump's flag transient finds no operating point at
+       ``xbias.enb``, and with slow passives on fast transistors the bias run of seed 2 finds none at
+       ``en``. A stopped run is neither met nor missed.
+     - high
+     - Each stopped run is to be traced to the bench or the circuit and mended, for example by a
+       segment sized from the slowest band's period, an operating point reached by a ramped supply
+       or a held enable, or a circuit change. The case is then kept as a row or listed. Not done yet.
+     - ``make crossings``, recorded in ``doc/crossings.md``, with figures at every crossing and no
+       stopped run (not met yet: the three stopped runs stand as ``crossing-*`` rows in
+       ``signoff/pending`` until their mends land).

@@ -78,7 +78,7 @@ The pump delivers 0.2 to 0.25 fC a comparison more than Icp times the error (28.
 
 Once at each corner, outside CI, run A at its own settings is compared with run A at a uniform 2 ps cap (`python3 -m benches.loop --corner CORNER --check-cap --folder FOLDER`). Both runs use the same fit. The figure printed, cap_difference_ps, is the worst difference of the per-cycle phase errors over the whole run, which must stay within 1 ps.
 
-The table gives the runs with the step guard's present bounds (2 ps where the detector compares) on the revised ring (build/work/lead/cap_CORNER, schematic). They were made while the preset of ib_ring (see the note on the loop start with the ring's gate filter) was still being mended, which run A's stand-in does not use. The machine was shared, so CPU times scatter.
+The table gives the runs with the step guard's present bounds (2 ps where the detector compares) on the revised ring (a work folder a corner, schematic). They were made while the preset of ib_ring (see the note on the loop start with the ring's gate filter) was still being mended, which run A's stand-in does not use. The machine was shared, so CPU times scatter.
 
 | Corner | Run A (guard, 2, 4 and 50 ps) | Run A at 2 ps | Worst difference |
 |---|---|---|---|

@@ -48,7 +48,7 @@ doc/plots/lock_transient.png is the tt run of this section (schematic), drawn wi
 
 ## Results with the first pump
 
-Each column is one `python3 -m benches.loop --whole --corner CORNER --folder build/work/lead/whole_CORNER` (schematic, the first pump, the revised ring current path with the ring in the loop preset deck, the three corners run side by side at nice 10 on a machine that also ran the CI).
+Each column is one `python3 -m benches.loop --whole --corner CORNER` in a work folder of its own (schematic, the first pump, the revised ring current path with the ring in the loop preset deck, the three corners run side by side at nice 10 on a machine that also ran the CI).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
