@@ -124,10 +124,12 @@ ones, which halved the constant charge that the pump added to every comparison. 
 offset fitted over its judged cycles is +4.04, +3.60 and +1.77 ps at tt, ss and ff
 (`doc/notes/pump-charge-offset.md`, `doc/notes/pump-mismatch.md`).
 
-The whole transistor loop on the schematic, run once at each corner outside CI (`make lock CORNER=...`)
-with the first pump, settled in 176, 164 and 168 ns at tt, ss and ff and agreed with the model within
-2.6, 3.9 and 5.6% (`doc/notes/loop-whole-runs.md`). It has not been run with the degenerated pump.
-Run A agreed with runs at a uniform 2 ps step cap within 0.08 ps at every corner (schematic, first
+The whole transistor loop on the schematic of the present circuits (the degenerated pump and the ring
+bias with its filter bypass), run once at each corner outside CI by `make lock-all` on commit f3ef465,
+settled in 172, 168 and 164 ns at tt, ss and ff after the 0.25 ns step, agreed with the model within
+2.1, 3.9 and 4.9%, and drew 2.40 mW in lock at tt. Near lock the pump's charge offset fitted over the
+settled cycles is +0.59, +0.34 and -2.15 ps, far smaller at tt and ss than run B's figure during the
+step response (`doc/notes/loop-whole-runs.md`, which also keeps the first pump's runs). Run A agreed with runs at a uniform 2 ps step cap within 0.08 ps at every corner (schematic, first
 pump, `doc/notes/loop-two-run.md`).
 
 ## Quick start
@@ -152,8 +154,8 @@ make test
 |---|---|
 | `make vco`, `make divider`, `make search`, `make pump`, `make dac`, `make spur`, `make ringnoise`, `make model`, `make loop` | one bench at one corner (`CORNER=ss` or `CORNER=ff` for the others) |
 | `make rtl` | the logic bench and the Icarus reset test |
-| `make lock` | the whole loop on transistors for 340 ns, about 58 CPU-minutes, with `doc/plots/lock_transient.png` |
-| `make lock-all` | the same at tt, ss and ff |
+| `make lock` | the whole loop on transistors for 340 ns, 27 to 30 CPU-minutes with its fits, and `doc/plots/lock_transient.png` |
+| `make lock-all` | the same at tt, ss and ff side by side, one core each, without the plot |
 | `make rtl-check` | Yosys reads the logic with read_slang and fails on any latch |
 | `make wire-loads` | the whole sign-off with every wire load doubled, and the table of `doc/wire-loads.md` |
 | `make crossings` | each block's shortest bench at the four crossings, outside CI, and the table of `doc/crossings.md` (`-j` runs them side by side) |
@@ -188,7 +190,8 @@ each must turn a passing row into a failing one: the counter's terminal decode r
 the low-bit borrow (hold_count, from the divider bench's hold runs), the pump DAC's two top bits on each other's code lines
 (dac_bits), and the sequencer forgetting that it has retried a failed calibration
 (logic_bench). The closed loop on transistors is judged in the specification's two-run form, because
-the whole transistor loop takes about 58 CPU-minutes a corner. Per-bench CPU times are recorded in
+the whole transistor loop takes 27 to 30 CPU-minutes a corner with its fits (`make lock-all` on
+commit f3ef465). Per-bench CPU times are recorded in
 `doc/notes/ci-time.md`.
 
 ## Repository
