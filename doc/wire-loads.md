@@ -33,9 +33,9 @@ that move most are these:
 | mc_delay | ss | 133 ps | 182 ps | 118 ps |
 | reference_spur | ff | -67.8 dBc | -64.5 dBc | 29.5 dB |
 
-The charge deviation grows because the pump's static phase offset grows from +4.09, +3.12 and +2.10 ps
+The charge deviation grows because the charge offset that run B fits over its judged cycles of the step response grows from +4.09, +3.12 and +2.10 ps
 at tt, ss and ff to +5.86, +4.62 and +5.12 ps (loop.charge_offset_ps of both runs), and near 20 ps of
-error the deviation is about the offset over the error. The extra skew between the up and down paths has
+error the deviation is about the offset over the error. Near lock it differs: the whole transistor loop at 0.15 fF fits +0.59, +0.34 and -2.15 ps over its settled cycles (doc/notes/loop-whole-runs.md). The extra skew between the up and down paths has
 not been traced to a node. The unbuffered dump node of the pump is the likely place
 (doc/notes/pump-charge-offset.md), but no buffer was built, so the row keeps 4 points of margin at ff
 once the wires are drawn.
