@@ -41,7 +41,7 @@ runs of every block at the corner being judged, and the logic runs around it und
 ## Results
 
 Every figure below comes from one whole `signoff run signoff/crebs.toml` in a clean clone of commit
-e535166 (the CI script, `bash .ci/run` with an empty HOME), unless a row says otherwise. Each figure
+4d6d6e6 (the CI script, `bash .ci/run` with an empty HOME), unless a row says otherwise. Each figure
 names its run: the model with the RTL after block fits at the corner (model), run A of the loop bench
 with the fitted ring and divider (run A), run B wholly on transistors (run B), or a bench of the
 schematic. There is no layout. Rows of the specification that are not met, and parts not built yet,
@@ -121,8 +121,8 @@ at 1 MHz is 157.6, 158.0 and 157.1 dB at tt, ss and ff, against a thermal bound 
 
 The pump is the degenerated revision, and the detector's inverted outputs are matched to its direct
 ones, which halved the constant charge that the pump added to every comparison. Run B's charge
-offset fitted over its judged cycles is +4.04, +3.60 and +1.77 ps at tt, ss and ff
-(`doc/notes/pump-charge-offset.md`, `doc/notes/pump-mismatch.md`).
+offset fitted over its judged cycles of the step response is +4.09, +3.12 and +2.10 ps at tt, ss and
+ff (`loop.charge_offset_ps`, same run; `doc/notes/pump-charge-offset.md`, `doc/notes/pump-mismatch.md`).
 
 The whole transistor loop on the schematic of the present circuits (the degenerated pump and the ring
 bias with its filter bypass), run once at each corner outside CI by `make lock-all` on commit f3ef465,
@@ -191,7 +191,8 @@ the low-bit borrow (hold_count, from the divider bench's hold runs), the pump DA
 (dac_bits), and the sequencer forgetting that it has retried a failed calibration
 (logic_bench). The closed loop on transistors is judged in the specification's two-run form, because
 the whole transistor loop takes 27 to 30 CPU-minutes a corner with its fits (`make lock-all` on
-commit f3ef465). Per-bench CPU times are recorded in
+commit f3ef465). The whole CI of commit 4d6d6e6 took 28.7 minutes of wall time and 198.5
+CPU-minutes on an idle 8-core machine, and its per-bench CPU times are recorded in
 `doc/notes/ci-time.md`.
 
 ## Repository

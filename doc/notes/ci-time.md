@@ -1,5 +1,37 @@
 # CI time
 
+## Whole run of commit 4d6d6e6
+
+`bash .ci/run` ran on a clean clone of commit 4d6d6e6, with an empty HOME, CI=true and a read-only copy of the shared folder beside it, from 17:45 to 18:13 on 2026-12-22, with nothing else running on the 8-core machine. The load average was 0.00 at the start, 8.0 from the eighth minute to the twenty-sixth, 6.8 on average over the 29 one-minute samples, and 1.61 at the end. The run took 28.7 minutes of wall-clock time and 198.5 CPU-minutes (11907 CPU-s, user and system time of the script and every process it waited for, from `/usr/bin/time -v`). It ended SIGNOFF OPEN, exit 0. The spec check passed 48 of 52 items in 1544 s, the other four being the flow rows in signoff/pending, and the three faults were caught in 141 s. Every figure of the README's table came out the same to its printed digits as in the run of e535166.
+
+This is the first whole run in which no bench reads another's runs. The model and loop benches each make their own block fits, the dac bench makes its own pump runs, and the two search benches each make their own first band probe.
+
+| Bench | tt | ss | ff | minutes allowed |
+|---|---|---|---|---|
+| loop | 10.2 | 9.6 | 11.9 | 75 |
+| search (N = 20), ngspice only | 14.6 | 7.7 | 8.0 | 90 |
+| search_n12, ngspice only | 7.0 | 7.2 | 7.2 | 90 |
+| spur | 10.2 | 7.4 | 16.5 | 60 |
+| vco | 7.2 | 7.5 | 9.2 | 45 |
+| model | 6.1 | 5.8 | 7.7 | 45 |
+| pump | 2.8 | 2.7 | 3.0 | 30 |
+| divider_fast | 3.4 | 3.2 | 3.5 | 30 |
+| divider | 2.4 | 2.4 | 2.4 | 30 |
+| divider_hold | 1.7 | 0.9 | 1.7 | 20 |
+| ringnoise | 0.4 | 0.3 | 0.3 | 20 |
+| dac, its own pump runs | 0.2 | 0.2 | 0.3 | 15 |
+| rtl | 0.2 |  |  | 30 |
+
+| Fault | Bench rerun | tt | ss | ff |
+|---|---|---|---|---|
+| counter_terminal_decode | divider_hold | 1.6 | 0.8 | 1.6 |
+| pump_dac_bits_swapped | dac | 0.3 | 0.2 | 0.2 |
+| sequencer_retry_unmarked | rtl | 0.2 | | |
+
+The benches add up to 193 CPU-minutes and the faults to 5, against the 198.5 that the whole run measured. The whole CI is under the 280 CPU-minute budget, with 81 CPU-minutes to spare, and the ci-budget row is off signoff/pending. At 1.5 times this wall time the run would take 43 minutes, inside the 60 minutes that the plan allows with the logic's flow still to be added.
+
+The times here are about half of those of the run of e535166 below, bench by bench, because that run had a loaded machine and this one an idle machine. A clean-clone run of commit 8918f28, which still shared its runs, took 25.8 minutes and 170 CPU-minutes on an idle machine of the same kind, and its per-bench times were not kept. The 28 CPU-minutes between that run and this one were not broken down by bench. The runs that are no longer shared are their likely cause: a second set of block fits for the model and loop benches at each corner, the dac bench's pump runs and one more band probe for the search benches. The search bench at tt still runs its windows twice (doc/notes/search-loads-straddle.md), so it takes twice the time of its other points.
+
 ## Whole run of commit e535166
 
 `bash .ci/run` ran on a clean clone of commit e535166, with an empty HOME, CI=true and a read-only copy of the shared folder beside it, from 06:06 to 07:09 on 2026-12-22. It took 62.6 minutes of wall-clock time and 401 CPU-minutes (user and system time of the script and every process it waited for, from `/usr/bin/time -v`). The run ended SIGNOFF OPEN, exit 0. The spec check passed 48 of 52 items in 3279 s, the other four being the flow rows in signoff/pending, and the three faults were caught in 439 s. One flow run of the logic, on one or two cores, shared the machine for the last ten minutes, during the fault phase.
