@@ -50,7 +50,7 @@ def test_dead_bit_or_wrong_shape_fails():
 def test_bench_makes_every_run_it_reads(tmp_path, monkeypatch, capsys):
     # Record every ngspice run and every file created under build/ while the bench runs
     build = spice.ROOT / "build"
-    before = {path for path in build.rglob("*")} if build.exists() else set()
+    before = set(build.rglob("*"))
     made = []
     simulate = spice.simulate
 
@@ -73,5 +73,5 @@ def test_bench_makes_every_run_it_reads(tmp_path, monkeypatch, capsys):
     assert len(made) >= len(codes)
     assert all(path.is_relative_to(folder.resolve()) for path in made)
     assert (folder / "fit" / "pump" / "pump_up.txt").is_file()
-    after = {path for path in build.rglob("*")} if build.exists() else set()
+    after = set(build.rglob("*"))
     assert after == before

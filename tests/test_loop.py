@@ -255,7 +255,6 @@ def test_run_b_missing_node_fails():
         loop.cycle_figures(waves, VDD, 8e-9, 20, 16e-12, 0.63e-12, 30e-6, 30e-6)
 
 
-
 # Whole run's settled cycles
 
 SETTLED = ERRORS + [-4e-12] * 30
@@ -302,6 +301,7 @@ def test_settled_offset_needs_a_settled_cycle_and_vc1():
     with pytest.raises(measure.MeasureError, match="no vc1"):
         loop.settled_offset(waves, result["times"], result["errors"], result["settled_at"], 16e-12, 0.63e-12,
                             30e-6, 30e-6)
+
 
 # Model comparisons
 
