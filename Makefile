@@ -103,3 +103,17 @@ $(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),$(eval $(cal
 
 crossings: $(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),$(CROSSING_FOLDER)/$(crossing)/$(bench).log))
 	$(PYTHON) -m benches.crossings --folder $(CROSSING_FOLDER)
+
+# Both search modes at every corner, each corner with its own block fits, then their table in the datasheet
+SEARCH_FOLDER := build/search-modes
+SEARCH_CORNERS := $(addprefix search-modes-,$(CORNERS))
+.PHONY: search-modes $(SEARCH_CORNERS)
+search-modes: $(SEARCH_CORNERS)
+	$(PYTHON) -m benches.search_modes --table --folder $(SEARCH_FOLDER)
+
+$(SEARCH_CORNERS): search-modes-%:
+	mkdir -p $(SEARCH_FOLDER)
+	@echo "search modes at $*, log in $(SEARCH_FOLDER)/$*.log"
+	if $(PYTHON) -m benches.search_modes --corner $* --folder $(SEARCH_FOLDER) > $(SEARCH_FOLDER)/$*.log 2>&1; then \
+		grep -E '^[a-z_]+ = ' $(SEARCH_FOLDER)/$*.log | sed 's/^/$*: /'; \
+	else tail -n 3 $(SEARCH_FOLDER)/$*.log | sed 's/^/$*: /'; exit 1; fi
