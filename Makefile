@@ -42,6 +42,7 @@ plots:
 	$(PYTHON) -m benches.model --plot --corner tt
 	$(PYTHON) -m benches.model --noise-plot --corner ss
 	$(PYTHON) -m benches.loop --whole --plot --corner tt
+	$(MAKE) --no-print-directory bandwidth-seeds
 
 # Whole sign-off of the committed tree with every wire load doubled, then the table of both loads
 WIRE_FOLDER := build/wire
@@ -117,3 +118,17 @@ $(SEARCH_CORNERS): search-modes-%:
 	if $(PYTHON) -m benches.search_modes --corner $* --folder $(SEARCH_FOLDER) > $(SEARCH_FOLDER)/$*.log 2>&1; then \
 		grep -E '^[a-z_]+ = ' $(SEARCH_FOLDER)/$*.log | sed 's/^/$*: /'; \
 	else tail -n 3 $(SEARCH_FOLDER)/$*.log | sed 's/^/$*: /'; exit 1; fi
+
+# Bandwidth after trim over the pump's eight seeds at every corner, each with its own block fits, then the plot
+SEEDS_FOLDER := build/bandwidth-seeds
+SEEDS_CORNERS := $(addprefix bandwidth-seeds-,$(CORNERS))
+.PHONY: bandwidth-seeds $(SEEDS_CORNERS)
+bandwidth-seeds: $(SEEDS_CORNERS)
+	$(PYTHON) -m benches.bandwidth_seeds --plot --folder $(SEEDS_FOLDER)
+
+$(SEEDS_CORNERS): bandwidth-seeds-%:
+	mkdir -p $(SEEDS_FOLDER)
+	@echo "bandwidth over seeds at $*, log in $(SEEDS_FOLDER)/$*.log"
+	if $(PYTHON) -m benches.bandwidth_seeds --corner $* --folder $(SEEDS_FOLDER) > $(SEEDS_FOLDER)/$*.log 2>&1; then \
+		grep -E '^[a-z_]+ = ' $(SEEDS_FOLDER)/$*.log | sed 's/^/$*: /'; \
+	else tail -n 3 $(SEEDS_FOLDER)/$*.log | sed 's/^/$*: /'; exit 1; fi

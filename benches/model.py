@@ -131,14 +131,14 @@ def trimmed_settings(results):
     return settings
 
 
-def seed_bandwidth(fit, settings, currents, seeds=None):
-    """Least and greatest crossover in MHz and least phase margin with each mismatch seed's pump current at
-    each trim, and the fit's oscillator gain and filter; currents as {(seed, code, vtune): (up, down)}."""
+def seed_points(fit, settings, currents, seeds=None):
+    """Crossover (MHz) and phase margin with each mismatch seed's pump current at each trim, and the fit's
+    oscillator gain and filter, one record a seed and trim; currents as {(seed, code, vtune): (up, down)}."""
     from model import dynamics
     from spice import mismatch
 
     seeds = mismatch.SEEDS if seeds is None else seeds
-    crossings, margins = [], []
+    points = []
     for (n, band, code), vtune in sorted(settings.items()):
         gain = fit.ring_gain(band, vtune)
         up, down = fit.pump_current(code, vtune)
@@ -151,11 +151,18 @@ def seed_bandwidth(fit, settings, currents, seeds=None):
             crossover, margin = dynamics.crossover_hz(*arguments), dynamics.phase_margin_deg(*arguments)
             spice.progress(f"seed {seed}, N {n}: icp {(up + down) / 2 * 1e6:.2f} uA, crossover "
                            f"{crossover / 1e6:.2f} MHz, phase margin {margin:.1f} deg")
-            crossings.append(crossover / 1e6)
-            margins.append(margin)
-    if not crossings:
+            points.append({"n": n, "band": band, "code": code, "vtune": vtune, "seed": seed,
+                           "icp_ua": (up + down) / 2 * 1e6, "crossover_mhz": crossover / 1e6, "margin_deg": margin})
+    if not points:
         raise rtl.BenchError("no trim to judge over the seeds")
-    return min(crossings), max(crossings), min(margins)
+    return points
+
+
+def seed_bandwidth(fit, settings, currents, seeds=None):
+    """Least and greatest crossover in MHz and least phase margin over the seeds and trims of seed_points."""
+    points = seed_points(fit, settings, currents, seeds)
+    crossings = [point["crossover_mhz"] for point in points]
+    return min(crossings), max(crossings), min(point["margin_deg"] for point in points)
 
 
 def seed_figures(fit, corner, folder, results):
