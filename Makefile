@@ -132,3 +132,10 @@ $(SEEDS_CORNERS): bandwidth-seeds-%:
 	if $(PYTHON) -m benches.bandwidth_seeds --corner $* --folder $(SEEDS_FOLDER) > $(SEEDS_FOLDER)/$*.log 2>&1; then \
 		grep -E '^[a-z_]+ = ' $(SEEDS_FOLDER)/$*.log | sed 's/^/$*: /'; \
 	else tail -n 3 $(SEEDS_FOLDER)/$*.log | sed 's/^/$*: /'; exit 1; fi
+
+# Rows of the datasheet from a whole sign-off run's values.csv, named as DATASHEET_RUN says
+DATASHEET_VALUES ?= build/signoff/crebs/spec/values.csv
+.PHONY: datasheet
+datasheet:
+	@test -n "$(DATASHEET_RUN)" || { echo "name the run, e.g. make datasheet DATASHEET_RUN='CI run of commit 1234567'"; exit 1; }
+	$(PYTHON) -m benches.datasheet --values $(DATASHEET_VALUES) --run "$(DATASHEET_RUN)"

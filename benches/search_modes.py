@@ -172,9 +172,9 @@ def read_reports(folder):
 
 def spread(values, digits, signed=False):
     """One value, or the least and greatest of several, as text."""
-    low, high = min(values), max(values)
     form = f"{{:{'+' if signed else ''}.{digits}f}}"
-    return form.format(low) if low == high else f"{form.format(low)} to {form.format(high)}"
+    low, high = form.format(min(values)), form.format(max(values))
+    return low if low == high else f"{low} to {high}"
 
 
 def summary_row(corner, n, label, entries):
