@@ -208,5 +208,6 @@ CPU-minutes on an idle 8-core machine, and its per-bench CPU times are recorded 
 | `signoff/` | configuration, locked limits, pending list |
 | `doc/` | design review, design notes in `notes/`, plots |
 
+The CREBS clock synthesizer datasheet in `doc/` is the IP's user guide, with every row at tt, ss and ff and both search modes side by side.
 Design notes in `doc/notes/` record each failure met while designing, with its cause and fix.
 `doc/design_review.rst` keeps the review of the plan.

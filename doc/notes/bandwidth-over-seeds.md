@@ -31,7 +31,7 @@ The results below come from `signoff sim signoff/crebs.toml model --corner CORNE
 | CPU time of the seed runs, s | | 168 | 85 | 126 |
 | CPU time of the whole bench, s | | 892 | 708 | 922 |
 
-Every figure is met at every corner. Over the seeds the crossover moves by -5% to +5% of the nominal at each corner, as the seeds' currents do, and the phase margin by less than 0.6°. At tt, N = 12 has two trims, code 23 at start phases 0 and 75% and code 24 at 25% and 50%, and both are run.
+Every figure is met at every corner. The datasheet's plot of the bandwidth over seeds shows each seed and trim at N = 12 and 20, from `make bandwidth-seeds` on commit 738ece9, which gave the bandwidths of the CI run of commit 4d6d6e6. Over the seeds the crossover moves by -5% to +5% of the nominal at each corner, as the seeds' currents do, and the phase margin by less than 0.6°. At tt, N = 12 has two trims, code 23 at start phases 0 and 75% and code 24 at 25% and 50%, and both are run.
 
 At tt the fit's current at each trim agrees within 0.3% with a direct run of the same deck without mismatch (scratch runs on the cells of an earlier revision), so the mean of the seeds, 0.7% to 0.9% above the fit, is their sample mean and not an error of the fit.
 
