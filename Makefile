@@ -8,7 +8,7 @@ LOCK_FOLDER := build/lock
 LOCK_CORNERS := $(addprefix lock-,$(CORNERS))
 
 .PHONY: all calibrated-lock lock lock-all $(LOCK_CORNERS) vco divider search pump dac spur loop model rtl ringnoise rtl-check \
-	plots check test signoff pending wire-loads crossings clean
+	plots check test signoff pending wire-loads crossings flow clean
 
 all: check
 
@@ -103,3 +103,7 @@ $(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),$(eval $(cal
 
 crossings: $(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),$(CROSSING_FOLDER)/$(crossing)/$(bench).log))
 	$(PYTHON) -m benches.crossings --folder $(CROSSING_FOLDER)
+
+# Logic through the stock OpenROAD flow on three cores, run folder build/flow
+flow:
+	$(PYTHON) flow/flow.py --folder build/flow --cores 3
