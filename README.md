@@ -105,7 +105,9 @@ The logic bench ran 37 cases. Eight of them, the slow closing at ss (R10) at N =
 listed misses: with the 40-cycle bias step they lock 1.426 to 1.498 µs after the start against the
 plan's 1.35 µs, and at N = 12 also 1.5 mV above the lock window. They are listed in
 `signoff/pending` and counted as listed misses, not failures. The stretch row for lock in the new
-mode (1.1 µs) is missed at every corner. The logic's flow is not built yet. Every row measured with
+mode (1.1 µs) is missed at every corner. Through the kit's stock OpenROAD flow the routed logic meets
+its four flow rows, and its vectorless power of 1.35 mW at the fast corner is listed over the plan's
+0.3 mW (`doc/notes/flow.md`). Every row measured with
 doubled wire loads is met (`doc/wire-loads.md`). At the four crossings of the specification's ranges,
 three bench runs stopped and three rows are missed (`doc/crossings.md`), and each is listed in
 `signoff/pending` until it is mended.
@@ -201,6 +203,7 @@ CPU-minutes on an idle 8-core machine, and its per-bench CPU times are recorded 
 |---|---|
 | `circuits/` | one subcircuit a file, `crebs_top.sp`, and the wire-load parameter `crebs_wire.sp` |
 | `rtl/` | control logic, one module a file under `crebs_ctrl`, and its Yosys check |
+| `flow/` | the logic's OpenROAD flow: configuration, SDC and the flow bench |
 | `model/` | the edge-by-edge loop model, its block fits and decks, loop dynamics and comparisons |
 | `benches/` | bench drivers, ngspice decks in `decks/`, behavioural stand-ins in `behavioural/` |
 | `spice/` | the ngspice runner, the mismatch seeds and the waveform measurements that the benches and the model's fits use |
