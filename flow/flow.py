@@ -20,7 +20,7 @@ DESIGN = Path("asap7") / "crebs_ctrl" / "base"
 WORK_FOLDERS = ("logs", "objects", "reports", "results")
 SLACK_TOLERANCE_NS = 0.01
 
-# Report of each corner's worst slack, run by the final stage after its own reports
+# Report each corner's worst slack, run by the final stage after its own reports
 CORNER_TCL = """\
 set report [open $::env(REPORTS_DIR)/6_corners.rpt w]
 foreach corner $::env(CORNERS) {
