@@ -8,7 +8,7 @@ LOCK_FOLDER := build/lock
 LOCK_CORNERS := $(addprefix lock-,$(CORNERS))
 
 .PHONY: all calibrated-lock lock lock-all $(LOCK_CORNERS) vco divider search pump dac spur loop model rtl ringnoise rtl-check \
-	plots check test signoff pending wire-loads crossings clean
+	plots check test signoff pending wire-loads crossings flow clean
 
 all: check
 
@@ -139,3 +139,7 @@ DATASHEET_VALUES ?= build/signoff/crebs/spec/values.csv
 datasheet:
 	@test -n "$(DATASHEET_RUN)" || { echo "name the run, e.g. make datasheet DATASHEET_RUN='CI run of commit 1234567'"; exit 1; }
 	$(PYTHON) -m benches.datasheet --values $(DATASHEET_VALUES) --run "$(DATASHEET_RUN)"
+
+# Logic through the stock OpenROAD flow on three cores, run folder build/flow
+flow:
+	$(PYTHON) flow/flow.py --folder build/flow --cores 3
