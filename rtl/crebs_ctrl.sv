@@ -47,12 +47,15 @@ module crebs_ctrl #(
     logic       decide;
     logic       take_high;
     logic       take_low;
+    logic       boost_next;
     logic       closed;
     logic       locked;
     logic       last;
     logic       fail;
     logic [2:0] close_tap;
     logic [2:0] end_tap;
+    logic       faster;
+    logic       shift;
     logic       found;
     logic       lost;
     logic       early_sync;
@@ -115,6 +118,7 @@ module crebs_ctrl #(
         .fail         (fail),
         .close_tap    (close_tap),
         .end_tap      (end_tap),
+        .faster       (faster),
         .found        (found),
         .lost         (lost),
         .active       (active),
@@ -126,11 +130,13 @@ module crebs_ctrl #(
         .decide       (decide),
         .take_high    (take_high),
         .take_low     (take_low),
+        .shift        (shift),
         .closed       (closed),
         .locked       (locked),
         .hold         (hold),
         .tap          (tap),
         .pump_en      (pump_en),
+        .boost_next   (boost_next),
         .cnt_rst      (cnt_rst),
         .cnt_en       (cnt_en),
         .cnt_div      (cnt_div),
@@ -152,6 +158,7 @@ module crebs_ctrl #(
         .first   (first),
         .open    (open),
         .decide  (decide),
+        .shift   (shift),
         .fallback(fallback),
         .wide    (wide),
         .early   (early_sync),
@@ -161,16 +168,19 @@ module crebs_ctrl #(
     );
 
     crebs_trim #(.K_TRIM(K_TRIM)) trim (
-        .clk      (clk),
-        .rst_n    (rst_n),
-        .n        (n),
-        .state    (state_sync),
-        .take_high(take_high),
-        .take_low (take_low),
-        .icp      (icp),
-        .close_tap(close_tap),
-        .end_tap  (end_tap),
-        .fail     (fail)
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .n         (n),
+        .band      (band),
+        .state     (state_sync),
+        .take_high (take_high),
+        .take_low  (take_low),
+        .boost_next(boost_next),
+        .icp       (icp),
+        .close_tap (close_tap),
+        .end_tap   (end_tap),
+        .faster    (faster),
+        .fail      (fail)
     );
 
     crebs_lock lock_detect (

@@ -6,6 +6,7 @@ module crebs_search (
     input  logic       first,
     input  logic       open,
     input  logic       decide,
+    input  logic       shift,
     input  logic       fallback,
     input  logic       wide,
     input  logic       early,
@@ -39,6 +40,8 @@ module crebs_search (
             if (first) begin
                 band      <= 4'b1000;
                 bit_index <= 2'd3;
+            end else if (shift) begin
+                band <= band - 4'd1;
             end else if (decide) begin
                 band[bit_index] <= fast;
                 if (!last) begin

@@ -12,6 +12,7 @@ module crebs_sequencer (
     input  logic       fail,
     input  logic [2:0] close_tap,
     input  logic [2:0] end_tap,
+    input  logic       faster,
     input  logic       found,
     input  logic       lost,
     output logic       active,
@@ -23,11 +24,13 @@ module crebs_sequencer (
     output logic       decide,
     output logic       take_high,
     output logic       take_low,
+    output logic       shift,
     output logic       closed,
     output logic       locked,
     output logic       hold,
     output logic [2:0] tap,
     output logic       pump_en,
+    output logic       boost_next,
     output logic       cnt_rst,
     output logic       cnt_en,
     output logic       cnt_div,
@@ -49,7 +52,9 @@ module crebs_sequencer (
     localparam logic [7:0] SYNC_CYCLES   = 8'd2;
     localparam logic [7:0] TRIM_CYCLES   = 8'd64;
     localparam logic [7:0] READ_CYCLES   = 8'd3;
-    localparam logic [7:0] ARITH_CYCLES  = 8'd4;
+    // Run the pump at twice its code from closing to lock to shorten the acquisition, and end the boost
+    // after 96 cycles when lock is not found, as after cal_fail.
+    localparam logic [7:0] BOOST_CYCLES  = 8'd96;
     localparam logic [8:0] TRIM_LOAD     = 9'd511;
 
     typedef enum logic [3:0] {
@@ -62,7 +67,6 @@ module crebs_sequencer (
         COUNT,
         READ,
         LOW_TAP,
-        ARITH,
         SETTLE,
         LOOP,
         LOCKED
@@ -94,8 +98,9 @@ module crebs_sequencer (
     assign first     = state == HOLD && count == 8'd0 && !restart;
     assign open      = state == RESET && !restart;
     assign decide    = state == SYNC && count == 8'd0 && !restart;
-    assign take_high = state == READ && count == 8'd0 && !low && !restart;
+    assign take_high = state == LOW_TAP && count == SETTLE_CYCLES - READ_CYCLES && !restart;
     assign take_low  = state == READ && count == 8'd0 && low && !restart;
+    assign shift     = take_low && !fail && faster;
 
     // step through the sequence
     always_comb begin
@@ -147,27 +152,24 @@ module crebs_sequencer (
                 end else if (count == 8'd0) begin
                     state_next = RESET;
                 end
+            // read the tap 7 count while the divider moves to tap 0
             COUNT:
-                if (count == 8'd0) begin
-                    state_next = READ;
-                    count_next = READ_CYCLES - 8'd1;
-                end
-            READ:
                 if (count == 8'd0 && !low) begin
                     state_next = LOW_TAP;
                     count_next = SETTLE_CYCLES - 8'd1;
                     low_next   = 1'b1;
                     tap_next   = 3'd0;
                 end else if (count == 8'd0) begin
-                    state_next = ARITH;
-                    count_next = ARITH_CYCLES - 8'd1;
+                    state_next = READ;
+                    count_next = READ_CYCLES - 8'd1;
                 end
             LOW_TAP:
                 if (count == 8'd0) begin
                     state_next = COUNT;
                     count_next = TRIM_CYCLES - 8'd1;
                 end
-            ARITH:
+            // move to the closing tap on the edge that takes the tap 0 count
+            READ:
                 if (count == 8'd0) begin
                     // retry once from the search, then close at the nearer end tap
                     if (fail && !retried) begin
@@ -183,7 +185,10 @@ module crebs_sequencer (
                     end
                 end
             SETTLE:
-                if (count == 8'd0) state_next = LOOP;
+                if (count == 8'd0) begin
+                    state_next = LOOP;
+                    count_next = BOOST_CYCLES - 8'd1;
+                end
             LOOP:
                 if (found) state_next = LOCKED;
             LOCKED:
@@ -222,6 +227,7 @@ module crebs_sequencer (
     assign search_load = fallback_latch ? {6'd0, n_latch[4:2]} : {2'd0, n_latch, 2'd0};
     assign trim_load   = state_next == SYNC && last;
     assign divide      = state_next == SETTLE || state_next == LOOP || state_next == LOCKED;
+    assign boost_next  = state_next == LOOP && count_next != 8'd0;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -266,7 +272,8 @@ module crebs_sequencer (
             pump_en <= state_next == LOOP || state_next == LOCKED;
             pfd_clr <= !(state_next == LOOP || state_next == LOCKED);
             cnt_rst <= !(state_next == WINDOW || state_next == COUNT || state_next == READ ||
-                         state_next == LOOP || state_next == LOCKED);
+                         state_next == LOOP || state_next == LOCKED ||
+                         (state_next == LOW_TAP && count_next >= SETTLE_CYCLES - READ_CYCLES));
             cnt_en  <= state_next == WINDOW || state_next == COUNT || divide;
             win     <= state_next == WINDOW && !fallback_latch;
             win_clr <= !(state_next == WINDOW || state_next == SYNC);
