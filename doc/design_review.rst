@@ -101,8 +101,11 @@ test exists yet. A test marked "not built" stands in ``signoff/pending``.
        2.8%.
      - model bench ``lock_new_us`` at ss over four divider start phases (exists). Logic bench cases
        slow_close_ss with the bandwidth 24% low and the band one search count slow at tap 7, at
-       N = 12 and 20 and four restart phases (exist). N = 20 passes. N = 12 misses, locking 1.6 mV
-       above the lock window 1.378 to 1.390 µs after release, and is listed in signoff/pending.
+       N = 12 and 20 and four restart phases (exist). N = 20 passes, locking 1.330 to 1.342 µs
+       after release. At N = 12 the kept band would lock above the lock window, so the logic closes
+       on the next faster band at tap 5 and locks inside the window 1.270 to 1.290 µs after release.
+       The case requires tap 7, so it still misses and is listed in signoff/pending (logic bench on
+       commit 6e23fff, model with the RTL).
    * - R11
      - A TSPC counter stopped for the trim read holds its state on floating nodes. At the fast
        process and 125 °C a bit can leak over in 8 to 16 ns and corrupt the trim count.
@@ -271,9 +274,12 @@ test exists yet. A test marked "not built" stands in ``signoff/pending``.
        cycles would take the model's lock at ss to about 1.59 µs.
      - high
      - The bias step is capped at 40 cycles including the hold settling, and its accuracy comes from
-       the diode's conductance (R26). The sequencer has the 40-cycle step.
+       the diode's conductance (R26). The sequencer has the 40-cycle step. To win the time back, the
+       pump runs at twice its trimmed code from closing to lock, the tap 7 count is read while the
+       divider moves to tap 0, and the closing tap is taken on the edge that reads the tap 0 count.
      - Logic bench cases slow_close_ss and model bench ``lock_new_us`` at ss, with the 40-cycle step
-       (exist). The slow closing cases at N = 12 and 20 are listed misses against the plan's 1.35 µs.
+       (exist). The slow closing cases at N = 20 lock 1.330 to 1.342 µs after release and pass. The
+       cases at N = 12 are listed misses (see R10).
    * - R29
      - The per-cycle charge check fails a correct pump that carries a constant charge offset. Run B
        of the present pump carried 0.20 to 0.25 fC more than Icp times the error in every cycle at tt

@@ -13,7 +13,7 @@ window of 16 reference cycles, and a window flop records whether the terminal ed
 
 The control logic (rtl/, SystemVerilog) runs the search, measures the ring's gain with two
 64-cycle counts at taps 7 and 0, sets the pump code for an 8 MHz crossover, hands the loop over on
-one reference edge, and declares lock. An edge-by-edge Python model (model/) is fitted to ngspice
+one reference edge with the pump at twice that code until lock, and declares lock. An edge-by-edge Python model (model/) is fitted to ngspice
 runs of every block at the corner being judged, and the logic runs around it under cocotb.
 
 ```
@@ -75,8 +75,8 @@ are listed in `signoff/pending`.
 | Worst pump DAC bit weight against 2^k units, 0.20 to 0.50 V (dac_bits) | ≤ 30% | 2.99 | 14.2 | 2.18 | dac bench, schematic, from the fits' pump runs |
 | Reference spur, worst of nominal and eight seeds, N = 12 and 20 (reference_spur) | ≤ -35 dBc | -72.3 | -76.0 | -67.8 | spur bench, schematic, ring gain from the ring's fit |
 | Integrated random jitter, 10 kHz to 125 MHz, estimate (jitter) | ≤ 5 ps | 1.39 | 1.71 | 1.13 | model, with schematic sensitivities and .noise |
-| Lock from reset, new mode, worst N and start phase (lock_new) | ≤ 1.5 µs | 1.306 | 1.366 | 1.326 | model |
-| Lock from reset, fallback mode, N = 12, 16, 20 (lock_fallback) | ≤ 4 µs | 3.550 | 3.550 | 3.626 | model |
+| Lock from reset, new mode, worst N and start phase (lock_new) | ≤ 1.5 µs | 1.230 | 1.262 | 1.226 | model, committed fits, 6e23fff |
+| Lock from reset, fallback mode, N = 12, 16, 20 (lock_fallback) | ≤ 4 µs | 3.522 | 3.522 | 3.522 | model, committed fits, 6e23fff |
 | Fallback lock's least margin in the tuning window (fallback_band) | ≥ 0 mV | 62 | 82 | 61 | model |
 | Least vtune margin in the tuning window after the ring's drift (drift_margin) | ≥ 0 mV | 57 | 68 | 39 | model, drift from the vco bench's decks |
 | Bandwidth after trim, N = 12 and 20 (bandwidth_low) | ≥ 5.6 MHz | 7.63 | 7.01 | 8.41 | model |
@@ -101,11 +101,19 @@ The CI run of commit 87bad7c, which simulated every unit, printed the same figur
 or closer, except lock_new at tt, which was 1.278 µs there. That figure steps by 28 ns,
 seven reference cycles, with the last digits of the block fits (`doc/notes/ci-time.md`).
 
-The logic bench ran 37 cases. Eight of them, the slow closing at ss (R10) at N = 12 and 20, are
-listed misses: with the 40-cycle bias step they lock 1.426 to 1.498 µs after the start against the
-plan's 1.35 µs, and at N = 12 also 1.5 mV above the lock window. They are listed in
-`signoff/pending` and counted as listed misses, not failures. The stretch row for lock in the new
-mode (1.1 µs) is missed at every corner. The logic's flow is not built yet. Every row measured with
+The two lock rows come from the logic of commit 6e23fff, which runs the pump at twice its code
+until lock and shortens the trim's reads. They were run with the block fits committed in tests/cases
+(`python3 -m benches.model --corner CORNER --fit tests/cases/fit_CORNER.json`, model with the RTL,
+3.0 to 3.5 CPU-minutes a corner). That run printed the table's other model figures unchanged, and the
+same lock runs on the earlier logic gave 1.278, 1.366 and 1.326 µs for lock_new.
+
+The logic bench ran 37 cases on commit 6e23fff. Four of them, the slow closing at ss (R10) at
+N = 12, are listed misses. Their kept band would lock above the lock window, so the logic closes on
+the next faster band at tap 5 and locks inside the window 1.270 to 1.290 µs after the start, but the
+cases require closing at tap 7 (`doc/notes/slow-closing-ss.md`). They are listed in
+`signoff/pending` and counted as listed misses, not failures. The same cases at N = 20 pass, locking
+1.330 to 1.342 µs after the start against the plan's 1.35 µs. The stretch row for lock in the new
+mode (1.1 µs) is missed at every corner by 126 to 162 ns. The logic's flow is not built yet. Every row measured with
 doubled wire loads is met (`doc/wire-loads.md`). At the four crossings of the specification's ranges,
 three bench runs stopped and three rows are missed (`doc/crossings.md`), and each is listed in
 `signoff/pending` until it is mended.

@@ -50,7 +50,7 @@ A case that does not lock within its limit (800 reference cycles in the new mode
 | late_restart_ss_n20 | ss | the divider restarts one reference period (4 ns) after the closing edge, so the loop closes with about 3.75 ns of error (R3) |
 | slow_close_ss_n12_p0 to p75, slow_close_ss_n20_p0 to p75 | ss | the ring slowed as the trim starts, so the kept band runs one search count (1/(4N)) below the target at tap 7, and the pump scaled on closing for a crossover 24% below the trimmed one, at four ring phases of the divider restart (R10) |
 
-The four slow_close cases at N = 12 miss (see the note on slow closing at ss). They lock at 0.4481 V, 1.6 mV above the lock window, 1.378 to 1.390 µs after release. signoff/pending lists each of them under a key logic-miss-CASE, and the bench counts such a case as a listed miss (listed_misses) rather than a failure. A listed case that passes is reported so that its row can be taken off the list, and a key that names no case stops the bench.
+The four slow_close cases at N = 12 miss (see the note on slow closing at ss). Their kept band would lock above the lock window, so the logic closes on the next faster band at tap 5 and locks inside the window 1.270 to 1.290 µs after release, but the cases require closing at tap 7 (`python3 -m benches.rtl` on commit 6e23fff, model with the RTL). signoff/pending lists each of them under a key logic-miss-CASE, and the bench counts such a case as a listed miss (listed_misses) rather than a failure. A listed case that passes is reported so that its row can be taken off the list, and a key that names no case stops the bench.
 
 The fits are committed in tests/cases/fit_tt.json, fit_ss.json and fit_ff.json. Each file names the command that wrote it. Write them again after any change to a block that the model fits:
 
