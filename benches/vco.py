@@ -36,6 +36,11 @@ TSEG = 2.5e-9
 WINDOW = 1.5e-9
 CODES = range(16)
 
+# Open a window 0.5 ns earlier where it holds fewer than three rising edges, because code 15 runs near
+# 1.6 GHz at 0.20 V and a seed's code 15 near 1.35 GHz at 0.3286 vdd at ss and -40 C. A sweep window
+# then still opens 0.5 ns after the vtune step and a seed's window 0.5 ns after the ring's release.
+WIDEN = 0.5e-9
+
 # The band sweep stops just after its last window.
 SWEEP_STOP = TFIRST + (len(LEVELS) - 1) * TSEG + 10e-12
 
@@ -62,15 +67,26 @@ def segment_ends(count=len(LEVELS)):
     return [TFIRST + index * TSEG for index in range(count)]
 
 
+def segment_window(time, ck, level, end, window=WINDOW):
+    """The window that ends at end, opened WIDEN earlier where it holds fewer than three rising edges of ck."""
+    if time.size < 2 or end - window - WIDEN < time[0] or end > time[-1]:
+        return window
+    edges = measure.crossings(time, ck, level, "rise")
+    if numpy.count_nonzero((edges >= end - window) & (edges <= end)) >= 3:
+        return window
+    return window + WIDEN
+
+
 def measure_segments(waves, vdd, ends, window=WINDOW):
-    """Frequency of ck, ring-plus-buffer power and duty cycle of out over the last window of each segment."""
+    """Frequency of ck, ring-plus-buffer power and duty cycle of out over the last window of each segment,
+    opened earlier where the ring is too slow for the given one."""
     for key in ("time", "ck", "out", "iring"):
         if key not in waves:
             raise measure.MeasureError(f"waveform {key} is missing")
     time = numpy.asarray(waves["time"], dtype=float)
     rows = []
     for end in ends:
-        start = end - window
+        start = end - segment_window(time, numpy.asarray(waves["ck"], dtype=float), vdd / 2, end, window)
         if time.size == 0 or start < time[0] or end > time[-1]:
             raise measure.MeasureError(f"segment ending at {end:.3g} s lies outside the run")
         mask = (time >= start) & (time <= end)

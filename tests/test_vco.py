@@ -51,6 +51,56 @@ def test_segments_recover_each_frequency_in_order():
         assert duty == pytest.approx(0.3, abs=0.01)
 
 
+def test_slow_segments_are_read_over_the_wider_window():
+    print("-- segments near 1.6 GHz hold two edges in 1.5 ns and are read over 2 ns")
+    ends = vco.segment_ends()
+    frequencies = [1.6e9, 1.616e9, 2.1e9, 3.3e9, 4.0e9, 5.2e9]
+    time, ck = chirp(frequencies, ends)
+    edges = measure.crossings(time, ck, VDD / 2)
+    for end in ends[:2]:
+        assert numpy.count_nonzero((edges >= end - vco.WINDOW) & (edges <= end)) < 3
+    widened = vco.WINDOW + vco.WIDEN
+    assert [vco.segment_window(time, ck, VDD / 2, end) for end in ends] == [widened] * 2 + [vco.WINDOW] * 4
+
+    # Put a different current in each segment, so that a window reaching into the last one shows.
+    current = numpy.zeros(time.size)
+    for index, end in enumerate(ends):
+        current[(time > end - vco.TSEG) & (time <= end)] = -(index + 1) * 1e-3
+    rows = vco.measure_segments({"time": time, "ck": ck, "out": ck, "iring": current}, VDD, ends)
+    for index, (frequency, power, duty) in enumerate(rows):
+        assert frequency == pytest.approx(frequencies[index], rel=2e-3)
+        assert power == pytest.approx(VDD * (index + 1) * 1e-3, rel=1e-3)
+        assert duty == pytest.approx(0.5, abs=0.01)
+
+
+def test_stopped_or_too_slow_segment_still_fails():
+    print("-- a ring that stops, or runs at 0.9 GHz, in one segment fails the sweep")
+    ends = vco.segment_ends()
+    time, ck = chirp([0.9e9, 2.1e9, 3.3e9, 4.0e9, 5.2e9, 6.0e9], ends)
+    waves = {"time": time, "ck": ck, "out": ck, "iring": numpy.zeros(time.size)}
+    with pytest.raises(measure.MeasureError, match="rising edges"):
+        vco.measure_segments(waves, VDD, ends)
+    time, ck = chirp([2.1e9] * 6, ends)
+    ck[(time > ends[2] - vco.TSEG) & (time <= ends[2])] = VDD
+    waves = {"time": time, "ck": ck, "out": ck, "iring": numpy.zeros(time.size)}
+    with pytest.raises(measure.MeasureError, match="rising edges"):
+        vco.measure_segments(waves, VDD, ends)
+
+
+def test_slow_seed_is_read_over_the_wider_window():
+    print("-- a seed run of 3 ns at 1.3 GHz holds two edges in its last 2 ns and is read over 2.5 ns")
+    time, ck = chirp([1.3e9], [vco.SETTLED_STOP])
+    edges = measure.crossings(time, ck, VDD / 2)
+    assert numpy.count_nonzero(edges >= vco.SETTLED_STOP - vco.COVER_WINDOW) < 3
+    waves = {"time": time, "ck": ck, "out": ck, "iring": numpy.zeros(time.size)}
+    frequency = vco.measure_segments(waves, VDD, [vco.SETTLED_STOP], vco.COVER_WINDOW)[0][0]
+    assert frequency == pytest.approx(1.3e9, rel=2e-3)
+    time, ck = chirp([0.9e9], [vco.SETTLED_STOP])
+    waves = {"time": time, "ck": ck, "out": ck, "iring": numpy.zeros(time.size)}
+    with pytest.raises(measure.MeasureError, match="rising edges"):
+        vco.measure_segments(waves, VDD, [vco.SETTLED_STOP], vco.COVER_WINDOW)
+
+
 def test_gain_matches_known_slope_and_sign():
     print("-- fractional gain from two points")
     low, high = 0.3286 * VDD, 0.6714 * VDD
