@@ -338,6 +338,31 @@ def test_held_runs_pick_the_deck_and_window(monkeypatch):
                      ("vco_settled.sp", "3e-09", 3e-9, vco.WINDOW, "0.47", "0.47", "1", "0.3312345")]
 
 
+@pytest.mark.parametrize("message, retried", [("initial timepoint: trouble with node \"en\"", True),
+                                               ("Timestep too small; time = 1.2e-09", False)])
+def test_settled_run_starts_again_from_the_start_level(tmp_path, monkeypatch, message, retried):
+    print(f"-- a settled run that stops with {message!r} is {'' if retried else 'not '}run again")
+    calls = []
+
+    def run(folder, corner, code, params, name, deck, end, window, printed=None):
+        calls.append((name, params.get("force"), params.get("vforce")))
+        if len(calls) == 1:
+            (Path(folder) / f"{name}.log").write_text(f"doAnalyses: TRAN:  {message}\n")
+            raise spice.SpiceError(f"{name}: ngspice exited 1")
+        printed.update({"v_ring": 0.3204, "v_diode": 0.3198})
+        return [(1.36e9, 0.0, 0.5)]
+
+    monkeypatch.setattr(vco, "run_code", run)
+    corner = spice.Corner("ss_cold", "ss", 0.665, -40.0)
+    if not retried:
+        with pytest.raises(spice.SpiceError):
+            vco.settled_run(tmp_path, corner, 15, 0.2185, 0.3199061)
+        assert calls == [("settled_code15", None, None)]
+        return
+    assert vco.settled_run(tmp_path, corner, 15, 0.2185, 0.3199061) == (1.36e9, {"v_ring": 0.3204, "v_diode": 0.3198})
+    assert calls == [("settled_code15", None, None), ("settled_code15", None, "0.3199061")]
+
+
 def test_start_level_reads_the_first_window(monkeypatch):
     print("-- the start run ends at the bias step of 40 cycles and its level must be a bias voltage")
     calls = []
