@@ -224,19 +224,27 @@ def held_frequency(folder, corner, code, vtune, name, settled=False, window=WIND
     return held_run(folder, corner, code, vtune, name, settled, window, force)[0]
 
 
-def held_run(folder, corner, code, vtune, name, settled=False, window=WINDOW, force=None, guess=None):
-    """held_frequency and the levels that the settled deck prints (v_ring, v_diode). A settled run's
-    operating point search starts from ib_ring at guess volts if one is given."""
+def held_run(folder, corner, code, vtune, name, settled=False, window=WINDOW, force=None):
+    """held_frequency and the levels that the settled deck prints (v_ring, v_diode)."""
     stop = SETTLED_STOP if settled or force is not None else TFIRST
     levels = {f"vt{index}": f"{vtune:g}" for index in range(1, len(LEVELS) + 1)}
     levels["tstop"] = f"{stop:g}"
     if force is not None:
         levels.update({"force": "1", "vforce": f"{force:.7f}"})
-    elif guess is not None:
-        levels["vforce"] = f"{guess:.7f}"
     deck = SETTLED_DECK if settled or force is not None else DECK
     printed = {}
-    rows = run_code(folder, corner, code, levels, name, deck, stop, window, printed)
+    try:
+        rows = run_code(folder, corner, code, levels, name, deck, stop, window, printed)
+    except spice.SpiceError:
+        log = Path(folder) / f"{name}.log"
+        if deck != SETTLED_DECK or not (log.exists() and "initial timepoint" in log.read_text()):
+            raise
+
+        # Seed en's operating point too, because at ss and -40 C the search diverges to NaN from some
+        # starting points (seeds 6 and 7).
+        spice.progress(f"{name} found no operating point, running again with en set to vdd at the start")
+        levels["ennodeset"] = "1"
+        rows = run_code(folder, corner, code, levels, name, deck, stop, window, printed)
     return rows[0][0], printed
 
 
@@ -250,22 +258,6 @@ def start_level(folder, name="start"):
     if not 0 < level < 1.5:
         raise measure.MeasureError(f"{name}: ib_ring of {level:g} V at the first window is not a bias level")
     return level
-
-
-def settled_run(folder, corner, code, vtune, start):
-    """held_run of the settled bias at a code, run again from ib_ring at the start level where its
-    operating point search from the deck's 0.35 V fails."""
-    name = f"settled_code{code}"
-    try:
-        return held_run(folder, corner, code, vtune, name, settled=True, window=COVER_WINDOW)
-    except spice.SpiceError:
-        log = Path(folder) / f"{name}.log"
-        if not (log.exists() and "initial timepoint" in log.read_text()):
-            raise
-
-    # Start from the first window's level, because at ss and -40 C the search from 0.35 V diverges.
-    spice.progress(f"{name} found no operating point from ib_ring at 0.35 V, running again from {start:.4f} V")
-    return held_run(folder, corner, code, vtune, name, settled=True, window=COVER_WINDOW, guess=start)
 
 
 def ring_frequency(folder, corner, code, vtune):
@@ -293,7 +285,8 @@ def cover_over_seeds(folder, corner, seeds=mismatch.SEEDS):
         states = {state: [] for state in STATES}
         for code, level in COVER:
             vtune = LEVELS[level][1](corner.vdd)
-            settled, printed = settled_run(target, corner, code, vtune, start)
+            settled, printed = held_run(target, corner, code, vtune, f"settled_code{code}", settled=True,
+                                        window=COVER_WINDOW)
             if "v_diode" not in printed:
                 raise measure.MeasureError(f"seed {seed}: the settled run printed no v_diode")
             states["settled"].append(settled)

@@ -340,27 +340,45 @@ def test_held_runs_pick_the_deck_and_window(monkeypatch):
 
 @pytest.mark.parametrize("message, retried", [("initial timepoint: trouble with node \"en\"", True),
                                                ("Timestep too small; time = 1.2e-09", False)])
-def test_settled_run_starts_again_from_the_start_level(tmp_path, monkeypatch, message, retried):
-    print(f"-- a settled run that stops with {message!r} is {'' if retried else 'not '}run again")
+@pytest.mark.parametrize("force", [None, 0.3089680])
+def test_held_run_without_operating_point_runs_again(tmp_path, monkeypatch, message, retried, force):
+    print(f"-- a held run (force {force}) that stops with {message!r} is {'' if retried else 'not '}run again")
     calls = []
 
     def run(folder, corner, code, params, name, deck, end, window, printed=None):
-        calls.append((name, params.get("force"), params.get("vforce")))
+        calls.append((name, deck.name, params.get("vforce"), params.get("ennodeset")))
         if len(calls) == 1:
             (Path(folder) / f"{name}.log").write_text(f"doAnalyses: TRAN:  {message}\n")
             raise spice.SpiceError(f"{name}: ngspice exited 1")
-        printed.update({"v_ring": 0.3204, "v_diode": 0.3198})
-        return [(1.36e9, 0.0, 0.5)]
+        printed.update({"v_ring": 0.3097, "v_diode": 0.3090})
+        return [(5.2e9, 0.0, 0.5)]
 
     monkeypatch.setattr(vco, "run_code", run)
     corner = spice.Corner("ss_cold", "ss", 0.665, -40.0)
+    vforce = None if force is None else f"{force:.7f}"
     if not retried:
         with pytest.raises(spice.SpiceError):
-            vco.settled_run(tmp_path, corner, 15, 0.2185, 0.3199061)
-        assert calls == [("settled_code15", None, None)]
+            vco.held_run(tmp_path, corner, 0, 0.4465, "diode_code0", settled=True, force=force)
+        assert calls == [("diode_code0", "vco_settled.sp", vforce, None)]
         return
-    assert vco.settled_run(tmp_path, corner, 15, 0.2185, 0.3199061) == (1.36e9, {"v_ring": 0.3204, "v_diode": 0.3198})
-    assert calls == [("settled_code15", None, None), ("settled_code15", None, "0.3199061")]
+    assert vco.held_run(tmp_path, corner, 0, 0.4465, "diode_code0", settled=True, force=force) == (
+        5.2e9, {"v_ring": 0.3097, "v_diode": 0.3090})
+    assert calls == [("diode_code0", "vco_settled.sp", vforce, None), ("diode_code0", "vco_settled.sp", vforce, "1")]
+
+
+def test_boost_run_without_operating_point_stops(tmp_path, monkeypatch):
+    print("-- a run on the bench deck is not run again")
+    calls = []
+
+    def run(folder, corner, code, params, name, deck, end, window, printed=None):
+        calls.append(deck.name)
+        (Path(folder) / f"{name}.log").write_text("doAnalyses: TRAN:  initial timepoint: trouble with node \"en\"\n")
+        raise spice.SpiceError(f"{name}: ngspice exited 1")
+
+    monkeypatch.setattr(vco, "run_code", run)
+    with pytest.raises(spice.SpiceError):
+        vco.held_run(tmp_path, spice.Corner("tt", "tt", VDD, 25.0), 15, 0.23, "a")
+    assert calls == ["vco.sp"]
 
 
 def test_start_level_reads_the_first_window(monkeypatch):
