@@ -320,7 +320,16 @@ test exists yet. A test marked "not built" stands in ``signoff/pending``.
      - high
      - Each stopped run is to be traced to the bench or the circuit and mended, for example by a
        segment sized from the slowest band's period, an operating point reached by a ramped supply
-       or a held enable, or a circuit change. The case is then kept as a row or listed. Not done yet.
+       or a held enable, or a circuit change. The case is then kept as a row or listed. The
+       oscillator's stop was the bench's: the ring runs at 1.83 GHz in code 12 at 0.20 V, and a
+       1.5 ns window is sure of three edges only above 2 GHz. A window with fewer than three edges
+       now opens 0.5 ns earlier, and a seed's settled or forced run that finds no operating point
+       runs again with ``en`` set to vdd at the start. The pump's stop at slow and cold and the
+       oscillator's at slow passives on fast transistors are not mended yet.
      - ``make crossings``, recorded in ``doc/crossings.md``, with figures at every crossing and no
-       stopped run (not met yet: the three stopped runs stand as ``crossing-*`` rows in
-       ``signoff/pending`` until their mends land).
+       stopped run (not met yet: the two stopped runs left stand as ``crossing-*`` rows in
+       ``signoff/pending`` until their mends land). The oscillator bench at slow and cold on commit
+       c8f24d6 meets every row (``doc/notes/crossings-ring-cold.md``). pytest
+       ``test_slow_segments_are_read_over_the_wider_window``,
+       ``test_stopped_or_too_slow_segment_still_fails``, ``test_slow_seed_is_read_over_the_wider_window``
+       and ``test_held_run_without_operating_point_runs_again`` (exist).

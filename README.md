@@ -107,8 +107,9 @@ plan's 1.35 µs, and at N = 12 also 1.5 mV above the lock window. They are liste
 `signoff/pending` and counted as listed misses, not failures. The stretch row for lock in the new
 mode (1.1 µs) is missed at every corner. The logic's flow is not built yet. Every row measured with
 doubled wire loads is met (`doc/wire-loads.md`). At the four crossings of the specification's ranges,
-three bench runs stopped and three rows are missed (`doc/crossings.md`), and each is listed in
-`signoff/pending` until it is mended.
+two bench runs stopped and three rows are missed (`doc/crossings.md`), and each is listed in
+`signoff/pending` until it is mended. The oscillator bench's stop at slow and cold is mended, and
+every one of its rows is met there.
 
 The jitter figure is an estimate, not a simulation of noise in time. ngspice has no periodic noise
 analysis, so the estimate takes the ring's impulse sensitivity function from small charge kicks in one

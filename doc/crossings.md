@@ -23,13 +23,29 @@ The loop filter is passive and is scaled in every bench that holds it. The outpu
 
 ## Results
 
-Every run below was made by `make -k -j5 crossings` on commit 8a96a0d, whose circuits and benches are those of the CI run of e535166, from 07:18 to 07:52 on 2026-12-22 (schematic; the seeded rows over the eight mismatch seeds). Three runs stopped and three rows are missed, phase_flag at one crossing and bias_start_error and ring_current_noise at another. None of them has been mended yet. Each stands in signoff/pending.
+Every run below was made by `make -k -j5 crossings` on commit 8a96a0d, whose circuits and benches are those of the CI run of e535166, from 07:18 to 07:52 on 2026-12-22 (schematic; the seeded rows over the eight mismatch seeds). Three runs stopped and three rows are missed, phase_flag at one crossing and bias_start_error and ring_current_noise at another. The oscillator's stop at slow and cold has since been mended in the bench and rerun alone, as described below. The others have not been mended yet, and each stands in signoff/pending.
 
-- **Slow and cold, oscillator.** The band sweep stopped at code 12: a run found only 2 rising edges of the ring where three or more are needed, after codes 0 to 11 ran (code 11 spans 1.916 to 3.270 GHz). The run was not examined further, so whether the ring stops at the bottom of the tuning window at -40 °C or runs too slowly for the sweep's window is not known. The bias rows and the coverage over seeds were not reached.
+- **Slow and cold, oscillator.** The band sweep stopped at code 12: a run found only 2 rising edges of the ring where three or more are needed, after codes 0 to 11 ran (code 11 spans 1.916 to 3.270 GHz). The ring had not stopped. It ran at 1.83 GHz in code 12 at 0.20 V, and the sweep's 1.5 ns window holds three edges for certain only above 2 GHz. The seed runs then met the same limit in their 2 ns window and two operating points that ngspice did not find. The note Oscillator bench at slow and cold gives the causes and the mends in benches/vco.py. With them, the bench at this crossing meets every row (table below).
 - **Slow and cold, pump.** The phase flag transient found no operating point ("Transient op failed, timestep too small", node xbias.enb), on the merged netlist and on every unit alike. Runs of the same deck with rshunt = 1e11, with the gear method or with 1 fF more on the bias cell's enable node stopped in the same way. The pump's DC rows at this crossing ran, but the bench stops before it prints them.
 - **Slow passives on fast transistors, oscillator.** Seed 2's bias run at code 0 found no operating point (node en), after the first two start-run step caps had each stopped on a time step too small.
 - **Slow passives on fast transistors, pump.** phase_flag gives 4 errors. The lock flag stays low at errors of ±199 and -201 ps, which it flags at ff_hot, so the flag's threshold lies past about 200 ps here against the 150 ps that the bench judges.
 - **Fast passives on slow transistors.** bias_start_error is 0.527% against 0.5%, and ring_current_noise is 13.2 against 12 ppb/√Hz. At slow and cold the ring current noise is 11.65, 0.35 inside its row.
+
+The oscillator bench was run again alone at slow and cold on commit c8f24d6, with the environment of the Makefile's crossing rule (`env SIGNOFF_CORNER=ss_cold SIGNOFF_PROCESS=ss SIGNOFF_VDD=0.665 SIGNOFF_TEMP=-40 SIGNOFF_RSCALE=1.2 SIGNOFF_CSCALE=1.2 python3 -m benches.vco --folder DIR`, schematic, the seeded rows over the eight mismatch seeds). It took 556 CPU-s and 555 s of wall time, at a load average of 1 to 5 from other work on the 8-core machine. Its rows replace the stopped row of the generated table below, which still holds the run of 8a96a0d until `make crossings` is run again.
+
+| Row | Limit | Value | Margin |
+|---|---|---|---|
+| range_low | ≤ 3 GHz | 1.606 | 1.394 |
+| range_high | ≥ 5 GHz | 6.131 | 1.131 |
+| band_overlap | ≥ 20 % | 73.40 | 53.40 |
+| cover_low | ≤ 3 GHz | 1.621 | 1.379 |
+| cover_high | ≥ 5 GHz | 5.758 | 0.758 |
+| cover_low_seeds | ≤ 3 GHz | 1.834 | 1.166 |
+| cover_high_seeds | ≥ 5 GHz | 5.196 | 0.196 |
+| bias_start_error | ≤ 0.5 % | 0.240 | 0.260 |
+| bias_drift | ≤ 2.5 % | 0.625 | 1.875 |
+
+cover_high_seeds here, 5.196 GHz from seed 1 with the bias settled, is the oscillator's tightest row at any crossing. Against ss at 125 °C in the CI run of 4d6d6e6, code 0 at the top of the lock window runs 5% slower (5.758 against 6.08 GHz) and code 15 at its bottom 22% slower (1.621 against 2.09 GHz), because the ring's current falls at -40 °C, most of all at low vtune.
 
 Every other row at every crossing is met. The tightest are pump_match at fast passives on slow transistors (1.72% against 2%) and cover_high_seeds there (5.67 GHz against 5.0).
 
