@@ -241,7 +241,7 @@ def held_run(folder, corner, code, vtune, name, settled=False, window=WINDOW, fo
             raise
 
         # Seed en's operating point too, because at ss and -40 C the search diverges to NaN from some
-        # starting points (seeds 6 and 7).
+        # starting points (seeds 6, 7 and 8).
         spice.progress(f"{name} found no operating point, running again with en set to vdd at the start")
         levels["ennodeset"] = "1"
         rows = run_code(folder, corner, code, levels, name, deck, stop, window, printed)

@@ -46,6 +46,8 @@ rforce ibforced ibr {force > 0.5 ? 1 : 1e15}
 * Start the operating point's search from the forced level, because a forced run at ff (seed 6, code 0)
 * finds no operating point without it.
 .nodeset v(ibr)={vforce}
+
+* set en as well on the bench's second attempt
 .param ennodeset=0
 .if (ennodeset == 1)
 .nodeset v(en)={vdd}
