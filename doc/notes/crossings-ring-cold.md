@@ -14,7 +14,7 @@ The ring had not stopped. In the stopped run, code 12 ran with a steady period o
 
 ### Fix
 
-A window that holds fewer than three rising edges now opens 0.5 ns earlier. A sweep window then starts 0.5 ns after its vtune step. A ring that stops, or runs below 1.5 GHz, still fails the sweep.
+A window that holds fewer than three rising edges now opens 0.5 ns earlier. A sweep window then starts 0.5 ns after its vtune step. At slow and cold four points are read that way: code 12 at 0.20 V, code 13 at 0.3286 vdd and code 15 at both. Over the other 92 points, a 2 ns window read within 0.15% of the 1.5 ns window, the largest differences being at 0.20 V, where the bias is still settling from its start (ring runs of every code on commit c8f24d6 by a scratch script that reads both windows, 127 CPU-s). A ring that stops, or runs below 1.5 GHz, still fails the sweep.
 
 ## Slow seeds
 
@@ -66,3 +66,7 @@ The results below come from the oscillator bench at slow and cold on commit c8f2
 The band nearest 5 GHz at mid window is code 0 (4.72 GHz), with a gain of 7.11 GHz/V over the lock window.
 
 The ring's fixed current does not lean against temperature at this crossing. Compared with ss at 125 °C in the CI run of 4d6d6e6, code 0 at the top of the lock window runs 5% slower (5.758 against 6.08 GHz) and code 15 at the bottom 22% slower (1.621 against 2.09 GHz). The top of the plan keeps 3.9% of margin under mismatch (seed 1), which is the least of the oscillator's rows at any crossing. crebs_bias sets that current and was not changed here.
+
+## The corners of CI
+
+A window is opened earlier only where it would otherwise fail, and a run is repeated only where its first attempt stopped, so the figures at tt, ss and ff cannot move. `python3 -m benches.vco --corner CORNER --folder DIR` on commit c8f24d6 gave every figure of the README's table at tt, ss and ff to its printed digits, as in the CI run of 4d6d6e6 (schematic). No run was repeated. The runs took 464, 556 and 566 CPU-s one after another, at load averages of 1 to 6 from other work on the machine.
