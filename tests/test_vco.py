@@ -51,6 +51,56 @@ def test_segments_recover_each_frequency_in_order():
         assert duty == pytest.approx(0.3, abs=0.01)
 
 
+def test_slow_segments_are_read_over_the_wider_window():
+    print("-- segments near 1.6 GHz hold two edges in 1.5 ns and are read over 2 ns")
+    ends = vco.segment_ends()
+    frequencies = [1.6e9, 1.616e9, 2.1e9, 3.3e9, 4.0e9, 5.2e9]
+    time, ck = chirp(frequencies, ends)
+    edges = measure.crossings(time, ck, VDD / 2)
+    for end in ends[:2]:
+        assert numpy.count_nonzero((edges >= end - vco.WINDOW) & (edges <= end)) < 3
+    widened = vco.WINDOW + vco.WIDEN
+    assert [vco.segment_window(time, ck, VDD / 2, end) for end in ends] == [widened] * 2 + [vco.WINDOW] * 4
+
+    # Put a different current in each segment, so that a window reaching into the last one shows.
+    current = numpy.zeros(time.size)
+    for index, end in enumerate(ends):
+        current[(time > end - vco.TSEG) & (time <= end)] = -(index + 1) * 1e-3
+    rows = vco.measure_segments({"time": time, "ck": ck, "out": ck, "iring": current}, VDD, ends)
+    for index, (frequency, power, duty) in enumerate(rows):
+        assert frequency == pytest.approx(frequencies[index], rel=2e-3)
+        assert power == pytest.approx(VDD * (index + 1) * 1e-3, rel=1e-3)
+        assert duty == pytest.approx(0.5, abs=0.01)
+
+
+def test_stopped_or_too_slow_segment_still_fails():
+    print("-- a ring that stops, or runs at 0.9 GHz, in one segment fails the sweep")
+    ends = vco.segment_ends()
+    time, ck = chirp([0.9e9, 2.1e9, 3.3e9, 4.0e9, 5.2e9, 6.0e9], ends)
+    waves = {"time": time, "ck": ck, "out": ck, "iring": numpy.zeros(time.size)}
+    with pytest.raises(measure.MeasureError, match="rising edges"):
+        vco.measure_segments(waves, VDD, ends)
+    time, ck = chirp([2.1e9] * 6, ends)
+    ck[(time > ends[2] - vco.TSEG) & (time <= ends[2])] = VDD
+    waves = {"time": time, "ck": ck, "out": ck, "iring": numpy.zeros(time.size)}
+    with pytest.raises(measure.MeasureError, match="rising edges"):
+        vco.measure_segments(waves, VDD, ends)
+
+
+def test_slow_seed_is_read_over_the_wider_window():
+    print("-- a seed run of 3 ns at 1.3 GHz holds two edges in its last 2 ns and is read over 2.5 ns")
+    time, ck = chirp([1.3e9], [vco.SETTLED_STOP])
+    edges = measure.crossings(time, ck, VDD / 2)
+    assert numpy.count_nonzero(edges >= vco.SETTLED_STOP - vco.COVER_WINDOW) < 3
+    waves = {"time": time, "ck": ck, "out": ck, "iring": numpy.zeros(time.size)}
+    frequency = vco.measure_segments(waves, VDD, [vco.SETTLED_STOP], vco.COVER_WINDOW)[0][0]
+    assert frequency == pytest.approx(1.3e9, rel=2e-3)
+    time, ck = chirp([0.9e9], [vco.SETTLED_STOP])
+    waves = {"time": time, "ck": ck, "out": ck, "iring": numpy.zeros(time.size)}
+    with pytest.raises(measure.MeasureError, match="rising edges"):
+        vco.measure_segments(waves, VDD, [vco.SETTLED_STOP], vco.COVER_WINDOW)
+
+
 def test_gain_matches_known_slope_and_sign():
     print("-- fractional gain from two points")
     low, high = 0.3286 * VDD, 0.6714 * VDD
@@ -286,6 +336,49 @@ def test_held_runs_pick_the_deck_and_window(monkeypatch):
     assert calls == [("vco.sp", "8e-09", 8e-9, vco.WINDOW, "0.23", "0.23", None, None),
                      ("vco_settled.sp", "3e-09", 3e-9, 2e-9, "0.47", "0.47", None, None),
                      ("vco_settled.sp", "3e-09", 3e-9, vco.WINDOW, "0.47", "0.47", "1", "0.3312345")]
+
+
+@pytest.mark.parametrize("message, retried", [("initial timepoint: trouble with node \"en\"", True),
+                                               ("Timestep too small; time = 1.2e-09", False)])
+@pytest.mark.parametrize("force", [None, 0.3089680])
+def test_held_run_without_operating_point_runs_again(tmp_path, monkeypatch, message, retried, force):
+    print(f"-- a held run (force {force}) that stops with {message!r} is {'' if retried else 'not '}run again")
+    calls = []
+
+    def run(folder, corner, code, params, name, deck, end, window, printed=None):
+        calls.append((name, deck.name, params.get("vforce"), params.get("ennodeset")))
+        if len(calls) == 1:
+            (Path(folder) / f"{name}.log").write_text(f"doAnalyses: TRAN:  {message}\n")
+            raise spice.SpiceError(f"{name}: ngspice exited 1")
+        printed.update({"v_ring": 0.3097, "v_diode": 0.3090})
+        return [(5.2e9, 0.0, 0.5)]
+
+    monkeypatch.setattr(vco, "run_code", run)
+    corner = spice.Corner("ss_cold", "ss", 0.665, -40.0)
+    vforce = None if force is None else f"{force:.7f}"
+    if not retried:
+        with pytest.raises(spice.SpiceError):
+            vco.held_run(tmp_path, corner, 0, 0.4465, "diode_code0", settled=True, force=force)
+        assert calls == [("diode_code0", "vco_settled.sp", vforce, None)]
+        return
+    assert vco.held_run(tmp_path, corner, 0, 0.4465, "diode_code0", settled=True, force=force) == (
+        5.2e9, {"v_ring": 0.3097, "v_diode": 0.3090})
+    assert calls == [("diode_code0", "vco_settled.sp", vforce, None), ("diode_code0", "vco_settled.sp", vforce, "1")]
+
+
+def test_boost_run_without_operating_point_stops(tmp_path, monkeypatch):
+    print("-- a run on the bench deck is not run again")
+    calls = []
+
+    def run(folder, corner, code, params, name, deck, end, window, printed=None):
+        calls.append(deck.name)
+        (Path(folder) / f"{name}.log").write_text("doAnalyses: TRAN:  initial timepoint: trouble with node \"en\"\n")
+        raise spice.SpiceError(f"{name}: ngspice exited 1")
+
+    monkeypatch.setattr(vco, "run_code", run)
+    with pytest.raises(spice.SpiceError):
+        vco.held_run(tmp_path, spice.Corner("tt", "tt", VDD, 25.0), 15, 0.23, "a")
+    assert calls == ["vco.sp"]
 
 
 def test_start_level_reads_the_first_window(monkeypatch):

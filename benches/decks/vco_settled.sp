@@ -47,6 +47,12 @@ rforce ibforced ibr {force > 0.5 ? 1 : 1e15}
 * finds no operating point without it.
 .nodeset v(ibr)={vforce}
 
+* set en as well on the bench's second attempt
+.param ennodeset=0
+.if (ennodeset == 1)
+.nodeset v(en)={vdd}
+.endif
+
 * place the blocks
 xbias vddb 0 en ibp ibr crebs_bias
 xvco vddr 0 vtune ibr b0 b1 b2 b3 ck crebs_vco

@@ -117,8 +117,9 @@ mode (1.1 µs) is missed at every corner by 126 to 162 ns. Through the kit's sto
 its four flow rows, and its vectorless power of 1.35 mW at the fast corner is listed over the plan's
 0.3 mW (`doc/notes/flow.md`). Every row measured with
 doubled wire loads is met (`doc/wire-loads.md`). At the four crossings of the specification's ranges,
-three bench runs stopped and three rows are missed (`doc/crossings.md`), and each is listed in
-`signoff/pending` until it is mended.
+two bench runs stopped and three rows are missed (`doc/crossings.md`), and each is listed in
+`signoff/pending` until it is mended. The oscillator bench's stop at slow and cold is mended, and
+every one of its rows is met there.
 
 The jitter figure is an estimate, not a simulation of noise in time. ngspice has no periodic noise
 analysis, so the estimate takes the ring's impulse sensitivity function from small charge kicks in one
