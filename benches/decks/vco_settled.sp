@@ -43,9 +43,10 @@ rtn vts vtune 1k
 * force ib_ring to a given level when asked
 vforce ibforced 0 {vforce}
 rforce ibforced ibr {force > 0.5 ? 1 : 1e15}
-* Start the operating point's search from the forced level, because a forced run at ff (seed 6, code 0)
-* finds no operating point without it.
-.nodeset v(ibr)={vforce}
+* Start the operating point's search with ib_ring and the diode at the forced level, because forced
+* runs at ff found no operating point from ib_ring alone (seed 6, code 0) or from neither (seed 2,
+* code 0, at -40 C with slow passives). The forced level is the diode's own or within millivolts of it.
+.nodeset v(ibr)={vforce} v(xbias.diode)={vforce}
 
 * place the blocks
 xbias vddb 0 en ibp ibr crebs_bias
