@@ -43,10 +43,9 @@ rtn vts vtune 1k
 * force ib_ring to a given level when asked
 vforce ibforced 0 {vforce}
 rforce ibforced ibr {force > 0.5 ? 1 : 1e15}
-* Start the operating point's search with ib_ring and the diode at the forced level, because forced
-* runs at ff found no operating point from ib_ring alone (seed 6, code 0) or from neither (seed 2,
-* code 0, at -40 C with slow passives). The forced level is the diode's own or within millivolts of it.
-.nodeset v(ibr)={vforce} v(xbias.diode)={vforce}
+* Start the operating point's search from the forced level, because a forced run at ff (seed 6, code 0)
+* finds no operating point without it.
+.nodeset v(ibr)={vforce}
 
 * place the blocks
 xbias vddb 0 en ibp ibr crebs_bias
@@ -77,7 +76,9 @@ vstop tstopn 0 {tstop}
 * long after en, rather than where the boost copies leave it.
 .ic v(xvco.n1)=0.5 v(xvco.n2)=0 v(xvco.n3)=0
 
-.options method=trap
+* At -40 C with slow passives on fast transistors the forced runs of seeds 2 and 3 found no operating
+* point, each from a different starting guess, so the deck keeps rshunt as the pump's DC deck does.
+.options method=trap rshunt=1e11
 .tran {tstep} {tstop} 0 {tstep}
 
 .control
