@@ -76,9 +76,7 @@ vstop tstopn 0 {tstop}
 * long after en, rather than where the boost copies leave it.
 .ic v(xvco.n1)=0.5 v(xvco.n2)=0 v(xvco.n3)=0
 
-* At -40 C with slow passives on fast transistors the forced runs of seeds 2 and 3 found no operating
-* point, each from a different starting guess, so the deck keeps rshunt as the pump's DC deck does.
-.options method=trap rshunt=1e11
+.options method=trap
 .tran {tstep} {tstop} 0 {tstep}
 
 .control

@@ -31,6 +31,18 @@ Every run below was made by `make -k -j5 crossings` on commit 8a96a0d, whose cir
 - **Slow passives on fast transistors, pump.** phase_flag gives 4 errors. The lock flag stays low at errors of ±199 and -201 ps, which it flags at ff_hot, so the flag's threshold lies past about 200 ps here against the 150 ps that the bench judges.
 - **Fast passives on slow transistors.** bias_start_error is 0.527% against 0.5%, and ring_current_noise is 13.2 against 12 ppb/√Hz. At slow and cold the ring current noise is 11.65, 0.35 inside its row.
 
+### Later runs of the bias cell's rows
+
+The runs below are newer than the table, which still shows the crossings run of commit 8a96a0d. Each was made by hand with the crossing's environment from the Makefile (schematic). The note on the bias cell at the crossings gives their analysis.
+
+| Crossing | Bench | Commit | Result |
+|---|---|---|---|
+| ff_passives | vco | 2ec5dc0, with `rshunt=1e11` in the bias runs, since taken out | every row met: cover_low_seeds 2.545 GHz, cover_high_seeds 8.901 GHz, bias_start_error 0.060%, bias_drift 0.406%, range_low 2.365 GHz, range_high 9.348 GHz, band_overlap 51.2% (629 CPU-s) |
+| ss_cold | pump | 28d965f | still stopped at the flag transient, whose detector finds no operating point at -40 °C without the bias cell too |
+| ss_passives | ringnoise | 28d965f | 13.22 ppb/√Hz, missed as before (19 CPU-s) |
+
+The oscillator's run at slow passives on fast transistors ran through only with a shunt that also moves bias_drift at the ff corner, so the shunt was taken out again. All four rows still stand in signoff/pending.
+
 Every other row at every crossing is met. The tightest are pump_match at fast passives on slow transistors (1.72% against 2%) and cover_high_seeds there (5.67 GHz against 5.0).
 
 <!-- table written by python3 -m benches.crossings, do not edit by hand -->
