@@ -540,13 +540,13 @@ def fit_path(corner):
 class Simulator:
     """The logic built once in Icarus, and one simulation a case."""
 
-    def __init__(self, folder):
+    def __init__(self, folder, sources=None, build_args=()):
         self.folder = Path(folder).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
         from benches import rtl_reset
 
         try:
-            sources = rtl_reset.sources(RTL)
+            sources = sources or rtl_reset.sources(RTL)
             from cocotb_tools.runner import get_runner
         except rtl_reset.ResetTestError as error:
             raise BenchError(str(error)) from error
@@ -560,7 +560,7 @@ class Simulator:
         log = self.folder / "build.log"
         try:
             self.runner.build(sources=sources, hdl_toplevel=TOP, build_dir=self.build, always=True,
-                              timescale=("1ns", "1ps"), log_file=log)
+                              timescale=("1ns", "1ps"), build_args=list(build_args), log_file=log)
         except (SystemExit, Exception) as error:
             raise BenchError(f"Icarus could not build {TOP}: {error}, see {log}") from error
 

@@ -30,6 +30,50 @@ foreach corner $::env(CORNERS) {
 close $report
 """
 
+# Dump the logic's nets from the first lock on, so that the VCD holds the locked state alone
+DUMP_MODULE = """\
+module crebs_power_dump;
+  initial begin
+    wait (crebs_ctrl.lock === 1'b1);
+    $dumpfile("{vcd}");
+    $dumpvars(0, crebs_ctrl);
+  end
+endmodule
+"""
+
+# Report the routed logic's power at each corner with the simulated activity
+POWER_TCL = """\
+source $::env(SCRIPTS_DIR)/load.tcl
+load_design 6_final.odb 6_final.sdc
+set_propagated_clock [all_clocks]
+read_spef $::env(RESULTS_DIR)/6_final.spef
+read_vcd -scope crebs_ctrl {vcd}
+
+# Clock fdiv at the reference rate, as it runs in lock
+create_clock -name fdiv -period 4000 [get_ports fdiv]
+set_propagated_clock [get_clocks fdiv]
+sta::redirect_file_begin {report}
+puts "locked report_activity_annotation"
+puts "--------------------------------------------------------------------------"
+report_activity_annotation
+puts "=========================================================================="
+puts "locked report_power"
+puts "--------------------------------------------------------------------------"
+foreach corner $::env(CORNERS) {{
+  puts "Corner: $corner"
+  report_power -corner $corner
+}}
+puts "=========================================================================="
+sta::redirect_file_end
+"""
+
+# Cell functions for the gate-level simulation, from the platform's typical libraries
+CELL_LIBRARIES = ("asap7sc7p5t_AO_RVT_TT_nldm_211120.lib.gz", "asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib.gz",
+                  "asap7sc7p5t_OA_RVT_TT_nldm_211120.lib.gz", "asap7sc7p5t_SIMPLE_RVT_TT_nldm_211120.lib.gz",
+                  "asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib")
+LOCKED_CASE = "new_n16"
+LOCKED_CYCLES = 500
+
 FILES = {
     "metrics": Path("logs") / DESIGN / "6_report.json",
     "final": Path("reports") / DESIGN / "6_finish.rpt",
@@ -37,6 +81,7 @@ FILES = {
     "drc": Path("reports") / DESIGN / "5_route_drc.rpt",
     "route": Path("logs") / DESIGN / "5_2_route.log",
     "sdc": Path("results") / DESIGN / "6_final.sdc",
+    "locked": Path("reports") / DESIGN / "7_locked_power.rpt",
 }
 
 
@@ -63,13 +108,71 @@ def run_flow(folder, cores):
                 f"POST_FINAL_REPORT_TCL={hook}"]
     for stage in STAGES:
         print(f"-- {stage}", flush=True)
-        log = folder / f"make_{stage}.log"
-        with open(log, "w") as stream:
-            result = subprocess.run(["make", "-C", flow_home, *settings, stage], stdout=stream,
-                                    stderr=subprocess.STDOUT)
-        if result.returncode != 0:
-            tail = log.read_text(errors="replace").splitlines()[-15:]
-            raise FlowError(f"stage {stage} failed with exit {result.returncode}, log in {log}:\n" + "\n".join(tail))
+        make_flow(flow_home, settings, stage, folder / f"make_{stage}.log")
+
+
+def make_flow(flow_home, settings, target, log):
+    with open(log, "w") as stream:
+        result = subprocess.run(["make", "-C", flow_home, *settings, target], stdout=stream, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        tail = log.read_text(errors="replace").splitlines()[-15:]
+        raise FlowError(f"stage {target} failed with exit {result.returncode}, log in {log}:\n" + "\n".join(tail))
+
+
+def run_locked_power(folder):
+    """Simulate the routed netlist through reset, calibration and lock, and report its power in lock."""
+    flow_home = os.environ["FLOW_HOME"]
+    results = folder / "results" / DESIGN
+    work = folder / "locked"
+    shutil.rmtree(work, ignore_errors=True)
+    work.mkdir(parents=True)
+    netlist = results / "6_final.v"
+    for path in (netlist, results / "6_final.odb", results / "6_final.spef"):
+        if not path.is_file():
+            raise FlowError(f"missing flow result {path}")
+
+    # Write the cells' functions as Verilog
+    print("-- locked power: cell models", flush=True)
+    library = Path(flow_home) / "platforms" / "asap7" / "lib" / "NLDM"
+    script = "".join(f"read_liberty -ignore_miss_func {library / name}\n" for name in CELL_LIBRARIES)
+    (work / "cells.ys").write_text(script + f"write_verilog -noattr {work / 'cells.v'}\n")
+    result = subprocess.run(["yosys", "-q", "-l", str(work / "cells.log"), "-s", str(work / "cells.ys")],
+                            stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    if result.returncode != 0 or not (work / "cells.v").is_file():
+        raise FlowError(f"yosys could not write the cell models, log in {work / 'cells.log'}")
+
+    # Run the logic bench's case on the routed netlist
+    print(f"-- locked power: {LOCKED_CASE} on the routed netlist, {LOCKED_CYCLES} cycles in lock", flush=True)
+    sys.path.insert(0, str(ROOT))
+    from benches import rtl
+
+    vcd = work / "locked.vcd"
+    dump = work / "dump.v"
+    dump.write_text(DUMP_MODULE.format(vcd=vcd))
+    # Icarus takes the last dump format it is given, and the runner passes -none
+    os.environ["SIM_CMD_SUFFIX"] = "-vcd"
+    try:
+        simulator = rtl.Simulator(work, sources=[work / "cells.v", netlist, dump],
+                                  build_args=["-s", "crebs_power_dump"])
+        case = next(item for item in rtl.bench_cases() if item["name"] == LOCKED_CASE)
+        case.update(fit=str(rtl.fit_path(case["corner"])), held_cycles=LOCKED_CYCLES)
+        outcome = simulator.run([case], name="case")[0]
+    except rtl.BenchError as error:
+        raise FlowError(f"gate-level simulation: {error}")
+    if outcome["outcome"] != "pass" or outcome["lock_time_s"] is None:
+        raise FlowError(f"gate-level simulation of {LOCKED_CASE} did not lock: {'; '.join(outcome['failures'])}")
+    if not vcd.is_file() or vcd.stat().st_size == 0:
+        raise FlowError(f"the simulation wrote no VCD {vcd}")
+
+    # Read the activity into OpenSTA on the routed database
+    print("-- locked power: report_power with the VCD", flush=True)
+    report = folder / FILES["locked"]
+    report.unlink(missing_ok=True)
+    tcl = work / "power.tcl"
+    tcl.write_text(POWER_TCL.format(vcd=vcd, report=report))
+    settings = [f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={folder}", f"RUN_SCRIPT={tcl}",
+                "RUN_LOG_NAME_STEM=7_locked_power"]
+    make_flow(flow_home, settings, "run", folder / "make_locked.log")
 
 
 # Reports
@@ -81,18 +184,18 @@ def read(files, name):
     return path.read_text(errors="replace")
 
 
-def section(text, title):
-    """Lines of one section of the final report, between its rules."""
+def section(text, title, stage="finish"):
+    """Lines of one section of a report, between its rules."""
     lines = text.splitlines()
     for index, line in enumerate(lines):
-        if line.strip() == f"finish {title}":
+        if line.strip() == f"{stage} {title}":
             body = []
             for line in lines[index + 2:]:
                 if line.startswith("====="):
                     break
                 body.append(line)
             return body
-    raise FlowError(f"final report has no section '{title}'")
+    raise FlowError(f"{stage} report has no section '{title}'")
 
 
 def metric(metrics, key):
@@ -155,11 +258,11 @@ def route_violations(drc_text, route_text):
     return count
 
 
-def power_mw(text):
-    """Total power of each corner in mW, from the final report's power section."""
+def power_mw(text, stage="finish"):
+    """Total power of each corner in mW, from a report's power section."""
     powers = {}
     corner = None
-    for line in section(text, "report_power"):
+    for line in section(text, "report_power", stage):
         words = line.split()
         if not words:
             continue
@@ -173,6 +276,24 @@ def power_mw(text):
         if corner not in powers:
             raise FlowError(f"power report has no total at {corner}")
     return powers
+
+
+def annotated_pins(text):
+    """Pins that took their activity from the VCD; any pin left unannotated fails."""
+    counts = {}
+    for line in section(text, "report_activity_annotation", "locked"):
+        if not line.strip():
+            continue
+        match = re.fullmatch(r"\s*(vcd|unannotated|[\w ]+?)\s+(\d+)\s*", line)
+        if not match:
+            raise FlowError(f"activity annotation: unparsed line '{line}'")
+        counts[match[1]] = int(match[2])
+    if not counts.get("vcd"):
+        raise FlowError("no pin took its activity from the VCD")
+    unset = sum(count for source, count in counts.items() if source != "vcd")
+    if unset:
+        raise FlowError(f"{unset} pins have no activity from the VCD")
+    return counts["vcd"]
 
 
 def figures(files):
@@ -199,6 +320,11 @@ def figures(files):
     powers = power_mw(final)
     result["power_mw"] = round(powers[POWER_CORNER], 4)
     result["power_slow_mw"] = round(powers["slow"], 4)
+    locked = read(files, "locked")
+    result["locked_vcd_pins"] = annotated_pins(locked)
+    powers = power_mw(locked, "locked")
+    result["power_locked_mw"] = round(powers[POWER_CORNER], 4)
+    result["power_locked_slow_mw"] = round(powers["slow"], 4)
     result["cells"] = int(metric(metrics, "finish__design__instance__count__stdcell"))
     result["area_um2"] = round(metric(metrics, "finish__design__instance__area__stdcell"), 2)
     for corner in CORNERS:
@@ -224,6 +350,7 @@ def main(argv=None):
             print(f"-- running the flow of crebs_ctrl in {folder} on {args.cores} cores", flush=True)
             start = time.monotonic()
             run_flow(folder, args.cores)
+            run_locked_power(folder)
             usage = resource.getrusage(resource.RUSAGE_CHILDREN)
             print(f"-- flow took {(usage.ru_utime + usage.ru_stime) / 60:.1f} CPU-minutes, "
                   f"{(time.monotonic() - start) / 60:.1f} minutes wall, load {os.getloadavg()[0]:.1f}", flush=True)

@@ -26,7 +26,7 @@ def printed(stdout):
 
 
 def test_good_set():
-    print("-- good set: worst slack of both corners, derate, violations, power, cells")
+    print("-- good set: worst slack of both corners, derate, violations, power, locked power, cells")
     result = run_bench("good")
     assert result.returncode == 0, result.stderr
     values = printed(result.stdout)
@@ -37,6 +37,8 @@ def test_good_set():
     assert values["derate_pct"] == 5
     assert values["route_violations"] == 0
     assert values["power_mw"] > 0 and values["power_slow_mw"] > 0
+    assert 0 < values["power_locked_mw"] < values["power_mw"] and values["power_locked_slow_mw"] > 0
+    assert values["locked_vcd_pins"] > 0
     assert values["cells"] > 0 and values["area_um2"] > 0
 
 
@@ -89,4 +91,30 @@ def test_slack_disagreement_fails(tmp_path):
     (tmp_path / "6_corners.rpt").write_text("\n".join(corners) + "\n")
     files = {key: tmp_path / path.name for key, path in flow.FILES.items()}
     with pytest.raises(flow.FlowError, match="setup slack"):
+        flow.figures(files)
+
+
+def locked_report(tmp_path, text):
+    for name in flow.FILES.values():
+        (tmp_path / name.name).write_text((CASES / "good" / name.name).read_text())
+    (tmp_path / flow.FILES["locked"].name).write_text(text)
+    return {key: tmp_path / path.name for key, path in flow.FILES.items()}
+
+
+def test_locked_power_needs_every_pin_from_the_vcd(tmp_path):
+    print("-- a locked power report with pins left unannotated fails")
+    text = (CASES / "good" / flow.FILES["locked"].name).read_text()
+    files = locked_report(tmp_path, text.replace("unannotated     0", "unannotated    12"))
+    with pytest.raises(flow.FlowError, match="12 pins have no activity"):
+        flow.figures(files)
+
+
+def test_locked_power_without_annotation_fails(tmp_path):
+    print("-- a locked power report without its activity section fails, as does a missing one")
+    text = (CASES / "good" / flow.FILES["locked"].name).read_text()
+    files = locked_report(tmp_path, text.replace("locked report_activity_annotation", "locked"))
+    with pytest.raises(flow.FlowError, match="no section 'report_activity_annotation'"):
+        flow.figures(files)
+    files["locked"].unlink()
+    with pytest.raises(flow.FlowError, match="missing report"):
         flow.figures(files)

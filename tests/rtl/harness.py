@@ -161,15 +161,16 @@ class Harness:
         """Stop once the final lock has been held, cal_fail has stood long enough, or at the limit."""
         trace = self.trace
         start = self.marks["start"]
-        if cycle >= start + self.case["limit"] + rtl.HELD_CYCLES:
+        if cycle >= start + self.case["limit"] + self.case.get("held_cycles", rtl.HELD_CYCLES):
             return True
         if self.waiting or self.due:
             return False
         if self.case["expect"] == "cal_fail":
             flags = trace["cal_fail"][start:]
             return len(flags) > CAL_FAIL_CYCLES and all(flags[-CAL_FAIL_CYCLES:])
+        held = self.case.get("held_cycles", rtl.HELD_CYCLES)
         lock = trace["lock"][start:]
-        return len(lock) > rtl.HELD_CYCLES and all(lock[-rtl.HELD_CYCLES:])
+        return len(lock) > held and all(lock[-held:])
 
     async def run(self):
         """Run the case from a reference edge after the present time, which is the model's time zero."""
