@@ -33,7 +33,7 @@ The core is square at 50% utilisation with a 1 um margin, and the placement dens
 
 ## Running it
 
-You run the flow by hand with `make flow`, which calls `python3 flow/flow.py --folder build/flow --cores 3`. The script empties the flow's work folders, runs synth, floorplan, place, cts, route and finish with one make call each, reports each stage as it starts, and keeps each stage's log as make_STAGE.log in the run folder. Under signoff it runs in $SIGNOFF_DIR as the bench flow. `python3 flow/flow.py --reports DIR` reads a folder of reports, named as the flow names them, and runs no flow (tests/test_flow.py uses it).
+You run the flow by hand with `make flow`, which calls `python3 flow/flow.py --folder build/flow --cores 3`. The script empties the flow's work folders, runs synth, floorplan, place, cts, route and finish with one make call each, reports each stage as it starts, and keeps each stage's log as make_STAGE.log in the run folder. It then measures the power in lock (see Power below), which adds about 15 seconds. Under signoff it runs in $SIGNOFF_DIR as the bench flow. `python3 flow/flow.py --reports DIR` reads a folder of reports, named as the flow names them, and runs no flow (tests/test_flow.py uses it).
 
 Each figure is read from the flow's own output, and any missing report, section or line that can't be read makes the script exit non-zero:
 
@@ -43,30 +43,44 @@ Each figure is read from the flow's own output, and any missing report, section 
 | setup_slack_CORNER_ns, hold_slack_CORNER_ns | the corner report written by the final stage |
 | derate_pct | the smaller of the early and late derate in the SDC that the flow wrote out (6_final.sdc), 0 where one is missing |
 | route_violations | entries of the routed database's DRC report (5_route_drc.rpt), which must equal the router's own final count |
-| power_mw, power_slow_mw | total of the final report's power section at the fast and the slow corner |
+| power_mw, power_slow_mw | total of the final report's power section at the fast and the slow corner, vectorless |
+| power_locked_mw, power_locked_slow_mw | total of the locked power report (7_locked_power.rpt) at the fast and the slow corner |
+| locked_vcd_pins | pins that took their activity from the VCD, which must be every pin |
 | cells, area_um2 | standard cells (taps and ties included, fill left out) and their area, from the final metrics |
 
 The flow's `make lvs` fails as installed, so the bench leaves it out. The routed GDS is written, but no DRC deck of the kit is run on it.
 
 ## Results
 
-These come from `signoff sim signoff/crebs.toml flow -j 1` on the flow files of commit cc0380f (layout, vectorless power). The same figures came from `python3 flow/flow.py --folder build/flow1` on the same files.
+These come from `python3 flow/flow.py --folder build/flow-power --cores 3` on commit 08e51a1 (layout). `signoff sim signoff/crebs.toml flow -j 1` on the same flow files gave the same figures and met the four flow rows, and the flow files of 172150c gave the same timing, cells and vectorless power.
 
 | Figure | slow | fast | Row |
 |---|---|---|---|
-| Worst setup slack | 0.465 ns | 0.805 ns | flow_setup, met |
-| Worst hold slack | 0.051 ns | 0.023 ns | flow_hold, met |
+| Worst setup slack | 0.316 ns | 0.804 ns | flow_setup, met |
+| Worst hold slack | 0.053 ns | 0.023 ns | flow_hold, met |
 | Derate | 5% | 5% | flow_derate, met |
 | Violations after detailed routing | 0 | | flow_routing, met |
-| Total power | 0.836 mW | 1.350 mW | over the plan's 0.3 mW |
+| Power in lock | 0.113 mW | 0.174 mW | plan's 0.3 mW, met |
+| Vectorless power | 4.96 mW | 7.98 mW | |
 
-The logic has 3,230 cells (237 registers, 237 ties, 233 tap and end cells) on 350.1 um2 of cell area, in a core of 633 um2. The worst setup path is the Gray count from fdiv to its synchroniser under its 1150 ps bound. The worst hold path is at the fast corner.
+The logic has 3,663 cells (229 registers, 229 ties, 248 tap cells) on 394.7 um2 of cell area, in a core of 722 um2. The clock tree stage inserted 99 hold buffers and global routing one more. The worst hold path is at the fast corner.
 
-Under signoff the run took 12.0 CPU-minutes and 6.2 minutes of wall-clock time at 3 cores, with a load average of 4.5 to 7.3 on the shared 8-core machine. The run by hand took 9.1 CPU-minutes and 4.9 minutes at a load average of 2.9 to 4.6. Routing takes about two thirds of the CPU time. Note that the bench runs the flow on 3 threads while signoff counts one core for each bench point. In CI the bench runs once for its rows and once more for its fault, so it adds 18 to 24 CPU-minutes to the 198.5 of the last whole run, and the fault's phase grows by about 6 minutes of wall-clock time. The bench allows 15 minutes.
+The run took 10.3 CPU-minutes and 5.5 minutes of wall-clock time at 3 cores, with a load average of 2.1 to 4.7 on the shared 8-core machine. Under signoff it took 11.8 CPU-minutes and 6.3 minutes at a load average of 2.5 to 3.6, and the run without the power stage on 172150c took 12.1 CPU-minutes and 6.0 minutes at a load average of 4.9. Note that the bench runs the flow on 3 threads while signoff counts one core for each bench point. In CI the bench runs once for its rows and once more for its fault, so it adds about 20 to 24 CPU-minutes to the whole run, and the fault's phase grows by about 6 minutes of wall-clock time. The bench allows 15 minutes.
+
+Compared with the run of cc0380f (3,230 cells, 350.1 um2, 0.465 ns of setup slack at slow), the sequencer of 6e23fff, with its doubled pump code and its closing on the next faster band, added 433 cells and cost 0.149 ns of setup slack.
 
 ## Power
 
-The power figure is vectorless: OpenSTA's default activity on the inputs, propagated through the logic, with fdiv at its constrained 870 MHz. About 85% of it is combinational. After lock the search, trim and register logic idle, so the real figure is expected to be lower, but no simulated workload has been run through the routed netlist to show it. The figure stands in signoff/pending as logic-power. No design change has been tried yet. The platform leaves its integrated clock-gating cells out of the flow (ICG* in DONT_USE_CELLS), so gating the registers that idle after lock would need gating from standard cells, timed by hand.
+The power that counts against the plan's 0.3 mW is the power in lock, because the logic spends almost all its time there. The flow bench measures it on the routed database as follows:
+
+1. Yosys writes the function of every cell of the platform's typical libraries as Verilog.
+2. Icarus runs the logic bench's new_n16 case (N = 16, new mode, tt fit) on the routed netlist (6_final.v) with those cells, through reset, calibration and lock, and holds lock for 500 reference cycles (2 us). The case must lock.
+3. A dump module opens the VCD on the first rise of lock, so the VCD holds the locked state alone.
+4. OpenROAD loads 6_final.odb with the flow's extracted parasitics (6_final.spef), reads the VCD with `read_vcd -scope crebs_ctrl`, redefines fdiv at the reference period of 4000 ps (its rate in lock) and runs report_power at each corner.
+
+The bench fails if the netlist, the database, the parasitics or the VCD is missing, if the case does not lock, or if any pin is left without activity from the VCD. In lock the registers and their clock tree draw most of the power (56% sequential and 39% clock at the fast corner), while the combinational logic, idle in lock, draws 5%. Note that the power during the 1.2 us of calibration after reset is not measured.
+
+The vectorless figure is kept as a printed figure. It takes OpenSTA's default activity on every input, propagates it through the logic and clocks fdiv at its constrained 870 MHz, so 98% of it is combinational logic that is idle in lock. It rose from 1.35 mW on cc0380f to 7.98 mW with the sequencer of 6e23fff, and it describes no operating state of the logic. The platform leaves its integrated clock-gating cells out of the flow (ICG* in DONT_USE_CELLS), so gating the registers would need gating from standard cells, timed by hand. No design change was needed to meet the budget.
 
 ## Planted fault
 
