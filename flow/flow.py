@@ -149,7 +149,7 @@ def run_locked_power(folder):
     vcd = work / "locked.vcd"
     dump = work / "dump.v"
     dump.write_text(DUMP_MODULE.format(vcd=vcd))
-    # Icarus takes the last dump format it is given, and the runner passes -none
+    # Ask vvp for VCD after the runner's own -none, because Icarus takes the last dump format it is given
     os.environ["SIM_CMD_SUFFIX"] = "-vcd"
     try:
         simulator = rtl.Simulator(work, sources=[work / "cells.v", netlist, dump],
