@@ -59,6 +59,11 @@ cw_s s vss {cwire}
 cw_sf sf vss {cwire}
 .ends crebs_pfd_dff
 
+.subckt crebs_pfd_lag vdd vss a y
+Np y a vdd vdd pmos_lvt nfin=1 l=84n $ long channel, about 17 ps a stage at tt
+Nn y a vss vss nmos_lvt nfin=1 l=84n $ long channel, about 17 ps a stage at tt
+.ends crebs_pfd_lag
+
 .subckt crebs_pfd vdd vss ref fb clr up upb dn dnb lk
 
 * reference flop, yu low while up
@@ -130,6 +135,34 @@ rtime runb tn {72k*rscale}
 Ntln tload tn vss vss nmos_lvt nfin=10 l=42n $ gate capacitance for the timer
 Ntlp tload tn vdd vdd pmos_lvt nfin=10 l=42n $ gate capacitance for the timer
 xt1 vdd vss tn tick crebs_pfd_inv
+Nhold tick hold vss vss nmos_lvt nfin=2 l=21n $ overrides xt1 until the early bound
+
+* bound the timer with gate delays
+* R and the gate capacitance cancel only where passives and transistors move together. Slow
+* passives on fast transistors put the threshold past 200 ps and fast passives on slow ones near
+* 110 ps, so the tick is held until an early tap of this chain and forced at a late one. Neither
+* bound acts at tt, ss or ff.
+xlag1 vdd vss run lag1 crebs_pfd_lag
+xlag2 vdd vss lag1 lag2 crebs_pfd_lag
+xlag3 vdd vss lag2 lag3 crebs_pfd_lag
+xlag4 vdd vss lag3 lag4 crebs_pfd_lag
+xlag5 vdd vss lag4 lag5 crebs_pfd_lag
+xlag6 vdd vss lag5 lag6 crebs_pfd_lag
+xlag7 vdd vss lag6 lag7 crebs_pfd_lag
+xlag8 vdd vss lag7 lag8 crebs_pfd_lag
+xlag9 vdd vss lag8 lag9 crebs_pfd_lag
+xlag10 vdd vss lag9 lag10 crebs_pfd_lag
+xlag11 vdd vss lag10 lag11 crebs_pfd_lag
+xlag12 vdd vss lag11 lag12 crebs_pfd_lag
+xlag13 vdd vss lag12 lag13 crebs_pfd_lag
+xholdb vdd vss lag5 holdb crebs_pfd_inv
+xhold vdd vss holdb hold crebs_pfd_inv
+xlate vdd vss lag13 late crebs_pfd_inv
+
+* force the timer at the late bound
+* The switch returns tn to runb, so it is open again once the start flop clears and runb rises,
+* and a late tap that arrives after the tick cannot tick twice.
+Ncut tn late runb vss nmos_lvt nfin=2 l=21n $ discharges tn in about 10 ps
 
 * clear the start flop after the tick, or while clr is held
 xtc1 vdd vss tick clr tclrb crebs_pfd_nor
@@ -175,5 +208,21 @@ cw_tload tload vss {cwire}
 cw_tclrb tclrb vss {cwire}
 cw_tclr tclr vss {cwire}
 cw_long long vss {cwire}
+cw_lag1 lag1 vss {cwire}
+cw_lag2 lag2 vss {cwire}
+cw_lag3 lag3 vss {cwire}
+cw_lag4 lag4 vss {cwire}
+cw_lag5 lag5 vss {cwire}
+cw_lag6 lag6 vss {cwire}
+cw_lag7 lag7 vss {cwire}
+cw_lag8 lag8 vss {cwire}
+cw_lag9 lag9 vss {cwire}
+cw_lag10 lag10 vss {cwire}
+cw_lag11 lag11 vss {cwire}
+cw_lag12 lag12 vss {cwire}
+cw_lag13 lag13 vss {cwire}
+cw_holdb holdb vss {cwire}
+cw_hold hold vss {cwire}
+cw_late late vss {cwire}
 cw_refb refb vss {cwire}
 .ends crebs_pfd
