@@ -23,12 +23,12 @@ The loop filter is passive and is scaled in every bench that holds it. The outpu
 
 ## Results
 
-Every run below was made by `make -k -j5 crossings` on commit 8a96a0d, whose circuits and benches are those of the CI run of e535166, from 07:18 to 07:52 on 2026-12-22 (schematic; the seeded rows over the eight mismatch seeds). Three runs stopped and three rows are missed, phase_flag at one crossing and bias_start_error and ring_current_noise at another. None of them has been mended yet. Each stands in signoff/pending.
+Every run below was made by `make -k -j5 crossings` on commit 8a96a0d, whose circuits and benches are those of the CI run of e535166, from 07:18 to 07:52 on 2026-12-22 (schematic; the seeded rows over the eight mismatch seeds). Three runs stopped and three rows are missed, phase_flag at one crossing and bias_start_error and ring_current_noise at another. Only the phase_flag row has been mended since, as described below. Each of the others stands in signoff/pending.
 
 - **Slow and cold, oscillator.** The band sweep stopped at code 12: a run found only 2 rising edges of the ring where three or more are needed, after codes 0 to 11 ran (code 11 spans 1.916 to 3.270 GHz). The run was not examined further, so whether the ring stops at the bottom of the tuning window at -40 °C or runs too slowly for the sweep's window is not known. The bias rows and the coverage over seeds were not reached.
 - **Slow and cold, pump.** The phase flag transient found no operating point ("Transient op failed, timestep too small", node xbias.enb), on the merged netlist and on every unit alike. Runs of the same deck with rshunt = 1e11, with the gear method or with 1 fF more on the bias cell's enable node stopped in the same way. The pump's DC rows at this crossing ran, but the bench stops before it prints them.
 - **Slow passives on fast transistors, oscillator.** Seed 2's bias run at code 0 found no operating point (node en), after the first two start-run step caps had each stopped on a time step too small.
-- **Slow passives on fast transistors, pump.** phase_flag gives 4 errors. The lock flag stays low at errors of ±199 and -201 ps, which it flags at ff_hot, so the flag's threshold lies past about 200 ps here against the 150 ps that the bench judges.
+- **Slow passives on fast transistors, pump.** phase_flag gave 4 errors in this run. The lock flag stayed low at errors of ±199 and -201 ps, which it flags at ff_hot, so the flag's threshold lay past about 200 ps here against the 150 ps that the bench judges. The detector's flag timer is now clamped between two taps of a gate-delay chain (doc/notes/crossings-phase-flag.md). On commit fc48379 the pump bench (`python3 -m benches.pump` with the crossing's environment, schematic) gives phase_flag 0 here and at ff_hot and ss_passives, with every other pump row equal to the table's. At slow and cold it still stops on the bias cell. The table below is not rewritten until `make crossings` runs again.
 - **Fast passives on slow transistors.** bias_start_error is 0.527% against 0.5%, and ring_current_noise is 13.2 against 12 ppb/√Hz. At slow and cold the ring current noise is 11.65, 0.35 inside its row.
 
 Every other row at every crossing is met. The tightest are pump_match at fast passives on slow transistors (1.72% against 2%) and cover_high_seeds there (5.67 GHz against 5.0).

@@ -20,6 +20,10 @@ The timer is therefore an RC delay made of a resistor {72k*rscale} and the gate 
 | ss | 150 to 160 ps |
 | ff | 140 to 150 ps |
 
+## Bounds at the crossings
+
+The RC timer holds only where passives and transistors move together, as they do at the three corners. At the crossings of the specification's ranges the threshold moved to about 205 ps with slow passives on fast transistors and to about 115 ps with fast passives on slow ones. The timer is therefore clamped between two taps of a gate-delay chain, which do not act at tt, ss or ff. If you resize the RC timer, keep the early tap below its tick at ss and the late tap above it at ff (doc/notes/crossings-phase-flag.md).
+
 ## Singular thermal node
 
 The first RC timer loaded its node with FinFETs whose drain and source were both tied to a rail. At tt and ss the operating point of the phase flag deck then printed "singular matrix: check node n.xpfd.ntcn#di" (or #t) during gmin stepping, which the bench runner treats as a failure. A FinFET with drain and source shorted leaves the model's internal and thermal nodes without a conductance at the start of the solution.
