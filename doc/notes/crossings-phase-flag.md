@@ -52,7 +52,7 @@ Each run below is `python3 -m benches.pump` on commit fc48379 (schematic), one a
 | ff_passives | 0 | 0.11% | 3.50% | 10.60% | 370 s |
 | ss_cold | stopped | | | | 31 s |
 
-Every figure at tt, ss and ff equals that of the CI run of commit 4d6d6e6 to its printed digits, and every figure at ff_hot, ss_passives and ff_passives equals that of the crossings run of commit 8a96a0d, except phase_flag at ff_passives, which is now met. Every comparison at every crossing that ran was judged right, the errors of ±99 to ±101 ps quiet and those of ±199 to ±201 ps flagged. At ss_cold the flag transient still finds no operating point at xbias.enb, as before the change. The spur, loop and model benches were not rerun on this commit except the spur bench at tt (below).
+Every figure at tt, ss and ff equals that of the CI run of commit 4d6d6e6 to its printed digits, and every figure at ff_hot, ss_passives and ff_passives equals that of the crossings run of commit 8a96a0d, except phase_flag at ff_passives, which is now met. Every comparison at every crossing that ran was judged right, the errors of ±99 to ±101 ps quiet and those of ±199 to ±201 ps flagged. At ss_cold the flag transient still finds no operating point at xbias.enb, as before the change. The spur bench at tt (`python3 -m benches.spur --corner tt`, same commit, schematic) gives a reference spur of -72.4 dBc, the worst of the nominal sample (-82.7 dBc) and eight seeds, against -72.3 dBc in the CI run of commit 4d6d6e6, in 679 CPU-s. The spur bench at ss and ff and the loop and model benches were not rerun on this commit.
 
 ## Operating point at -40 °C
 
