@@ -28,7 +28,7 @@ Every run below was made by `make -k -j5 crossings` on commit 8a96a0d, whose cir
 - **Slow and cold, oscillator.** The band sweep stopped at code 12: a run found only 2 rising edges of the ring where three or more are needed, after codes 0 to 11 ran (code 11 spans 1.916 to 3.270 GHz). The ring had not stopped. It ran at 1.83 GHz in code 12 at 0.20 V, and the sweep's 1.5 ns window holds three edges for certain only above 2 GHz. The seed runs then met the same limit in their 2 ns window and two operating points that ngspice did not find. The note Oscillator bench at slow and cold gives the causes and the mends in benches/vco.py. With them, the bench at this crossing meets every row (table below).
 - **Slow and cold, pump.** The phase flag transient found no operating point ("Transient op failed, timestep too small", node xbias.enb), on the merged netlist and on every unit alike. Runs of the same deck with rshunt = 1e11, with the gear method or with 1 fF more on the bias cell's enable node stopped in the same way. The pump's DC rows at this crossing ran, but the bench stops before it prints them.
 - **Slow passives on fast transistors, oscillator.** Seed 2's bias run at code 0 found no operating point (node en), after the first two start-run step caps had each stopped on a time step too small.
-- **Slow passives on fast transistors, pump.** phase_flag gives 4 errors. The lock flag stays low at errors of ±199 and -201 ps, which it flags at ff_hot, so the flag's threshold lies past about 200 ps here against the 150 ps that the bench judges.
+- **Slow passives on fast transistors, pump.** phase_flag gave 4 errors in this run. The lock flag stayed low at errors of ±199 and -201 ps, which it flags at ff_hot, so the flag's threshold lay past about 200 ps here against the 150 ps that the bench judges. A third design attempt clamped the detector's flag timer between two taps of a gate-delay chain (commit fc48379, doc/notes/crossings-phase-flag.md). The pump bench then gave phase_flag 0 here and at ff_hot and ss_passives, but run A of the loop bench found no operating point at tt and ff on that detector, so the change was taken out and the row stays missed.
 - **Fast passives on slow transistors.** bias_start_error is 0.527% against 0.5%, and ring_current_noise is 13.2 against 12 ppb/√Hz. At slow and cold the ring current noise is 11.65, 0.35 inside its row.
 
 The oscillator bench was run again alone at slow and cold on commit c8f24d6, with the environment of the Makefile's crossing rule (`env SIGNOFF_CORNER=ss_cold SIGNOFF_PROCESS=ss SIGNOFF_VDD=0.665 SIGNOFF_TEMP=-40 SIGNOFF_RSCALE=1.2 SIGNOFF_CSCALE=1.2 python3 -m benches.vco --folder DIR`, schematic, the seeded rows over the eight mismatch seeds). It took 556 CPU-s and 555 s of wall time, at a load average of 1 to 5 from other work on the 8-core machine. Its rows replace the stopped row of the generated table below, which still holds the run of 8a96a0d until `make crossings` is run again.
@@ -54,10 +54,11 @@ The runs below are newer than the table, which still shows the crossings run of 
 | Crossing | Bench | Commit | Result |
 |---|---|---|---|
 | ff_passives | vco | 2ec5dc0, with `rshunt=1e11` in the bias runs, since taken out | every row met: cover_low_seeds 2.545 GHz, cover_high_seeds 8.901 GHz, bias_start_error 0.060%, bias_drift 0.406%, range_low 2.365 GHz, range_high 9.348 GHz, band_overlap 51.2% (629 CPU-s) |
+| ff_passives | vco | e8ea428, with the oscillator bench's repeat of a run from en preset to vdd (see the note Oscillator bench at slow and cold) | every row met: range_low 2.365 GHz, range_high 9.348 GHz, band_overlap 51.2%, cover_low_seeds 2.545 GHz, cover_high_seeds 8.900 GHz, bias_start_error 0.060%, bias_drift 0.430% (602 CPU-s, 10.1 minutes of wall time at a load average of 1 to 4) |
 | ss_cold | pump | 28d965f | still stopped at the flag transient, whose detector finds no operating point at -40 °C without the bias cell too |
 | ss_passives | ringnoise | 28d965f | 13.22 ppb/√Hz, missed as before (19 CPU-s) |
 
-The oscillator's run at slow passives on fast transistors ran through only with a shunt that also moves bias_drift at the ff corner, so the shunt was taken out again. All four rows still stand in signoff/pending.
+The oscillator's run at slow passives on fast transistors first ran through only with a shunt that also moves bias_drift at the ff corner, so the shunt was taken out again. The oscillator bench's own repeat of a run whose operating point is lost, with en preset to vdd, which came with the mends at slow and cold, then met every row there without a shunt (run of e8ea428 above), so that row is off signoff/pending. The pump at slow and cold, bias_start_error and ring_current_noise at fast passives on slow transistors stay in signoff/pending.
 
 Every other row at every crossing is met. The tightest are pump_match at fast passives on slow transistors (1.72% against 2%) and cover_high_seeds there (5.67 GHz against 5.0).
 
