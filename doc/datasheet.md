@@ -168,48 +168,48 @@ The table sets the new mode and the fallback mode with both windows side by side
 <!-- search modes written by python3 -m benches.search_modes --table, do not edit by hand -->
 | Corner | N | Mode | Band | Centre band | Band error | Locked vtune (V) | Search ends (µs) | Lock (µs) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 12 | new | 12 | 11 | +1 | 0.407 | 0.474 | 1.278 |
-| tt | 12 | fallback 80 | 12 | 11 | +1 | 0.407 | 1.498 | 2.306 |
-| tt | 12 | fallback 160 | 12 | 11 | +1 | 0.407 | 2.778 | 3.582 |
-| tt | 16 | new | 7 | 6 | +1 | 0.422 | 0.474 | 1.306 |
-| tt | 16 | fallback 80 | 7 | 6 | +1 | 0.422 | 1.498 | 2.326 |
-| tt | 16 | fallback 160 | 7 | 6 | +1 | 0.422 | 2.778 | 3.550 |
-| tt | 20 | new | 4 | 3 | +1 | 0.438 | 0.474 | 1.246 |
-| tt | 20 | fallback 80 | 4 | 3 | +1 | 0.438 | 1.498 | 2.270 |
-| tt | 20 | fallback 160 | 4 | 3 | +1 | 0.438 | 2.778 | 3.550 |
-| ss | 12 | new | 10 | 9 | +1 | 0.409 | 0.474 | 1.366 |
-| ss | 12 | fallback 80 | 10 | 9 | +1 | 0.409 | 1.498 | 2.390 |
-| ss | 12 | fallback 160 | 10 | 9 | +1 | 0.409 | 2.778 | 3.674 |
-| ss | 16 | new | 4 to 5 | 4 | +0 to +1 | 0.338 to 0.418 | 0.474 | 1.246 |
-| ss | 16 | fallback 80 | 5 | 4 | +1 | 0.418 | 1.498 | 2.270 |
-| ss | 16 | fallback 160 | 5 | 4 | +1 | 0.418 | 2.778 | 3.550 |
-| ss | 20 | new | 1 | 1 | +0 | 0.324 | 0.474 | 1.246 |
-| ss | 20 | fallback 80 | 1 | 1 | +0 | 0.324 | 1.498 | 2.270 |
-| ss | 20 | fallback 160 | 1 | 1 | +0 | 0.324 | 2.778 | 3.550 |
-| ff | 12 | new | 15 | 13 | +2 | 0.433 | 0.474 | 1.262 |
-| ff | 12 | fallback 80 | 15 | 13 | +2 | 0.433 | 1.498 | 2.282 |
-| ff | 12 | fallback 160 | 15 | 13 | +2 | 0.433 | 2.778 | 3.566 |
-| ff | 16 | new | 9 | 8 | +1 | 0.419 | 0.474 | 1.326 |
-| ff | 16 | fallback 80 | 9 | 8 | +1 | 0.419 | 1.498 | 2.350 |
-| ff | 16 | fallback 160 | 9 | 8 | +1 | 0.419 | 2.778 | 3.630 |
-| ff | 20 | new | 6 | 5 | +1 | 0.439 | 0.474 | 1.246 |
-| ff | 20 | fallback 80 | 6 | 5 | +1 | 0.439 | 1.498 | 2.270 |
-| ff | 20 | fallback 160 | 6 | 5 | +1 | 0.439 | 2.778 | 3.550 |
+| tt | 12 | new | 12 | 11 | +1 | 0.407 | 0.474 | 1.230 |
+| tt | 12 | fallback 80 | 12 | 11 | +1 | 0.407 | 1.498 | 2.254 |
+| tt | 12 | fallback 160 | 12 | 11 | +1 | 0.407 | 2.778 | 3.534 |
+| tt | 16 | new | 7 | 6 | +1 | 0.422 | 0.474 | 1.218 |
+| tt | 16 | fallback 80 | 7 | 6 | +1 | 0.422 | 1.498 | 2.242 |
+| tt | 16 | fallback 160 | 7 | 6 | +1 | 0.422 | 2.778 | 3.526 |
+| tt | 20 | new | 4 | 3 | +1 | 0.438 | 0.474 | 1.218 |
+| tt | 20 | fallback 80 | 4 | 3 | +1 | 0.438 | 1.498 | 2.242 |
+| tt | 20 | fallback 160 | 4 | 3 | +1 | 0.438 | 2.778 | 3.522 |
+| ss | 12 | new | 10 | 9 | +1 | 0.409 | 0.474 | 1.262 |
+| ss | 12 | fallback 80 | 10 | 9 | +1 | 0.409 | 1.498 | 2.282 |
+| ss | 12 | fallback 160 | 10 | 9 | +1 | 0.409 | 2.778 | 3.566 |
+| ss | 16 | new | 4 to 5 | 4 | +0 to +1 | 0.338 to 0.418 | 0.474 | 1.218 |
+| ss | 16 | fallback 80 | 5 | 4 | +1 | 0.418 | 1.498 | 2.246 |
+| ss | 16 | fallback 160 | 5 | 4 | +1 | 0.418 | 2.778 | 3.522 |
+| ss | 20 | new | 1 | 1 | +0 | 0.324 | 0.474 | 1.218 |
+| ss | 20 | fallback 80 | 1 | 1 | +0 | 0.324 | 1.498 | 2.242 |
+| ss | 20 | fallback 160 | 1 | 1 | +0 | 0.324 | 2.778 | 3.522 |
+| ff | 12 | new | 15 | 13 | +2 | 0.433 | 0.474 | 1.226 |
+| ff | 12 | fallback 80 | 15 | 13 | +2 | 0.433 | 1.498 | 2.250 |
+| ff | 12 | fallback 160 | 15 | 13 | +2 | 0.433 | 2.778 | 3.530 |
+| ff | 16 | new | 9 | 8 | +1 | 0.419 | 0.474 | 1.222 |
+| ff | 16 | fallback 80 | 9 | 8 | +1 | 0.419 | 1.498 | 2.242 |
+| ff | 16 | fallback 160 | 9 | 8 | +1 | 0.419 | 2.778 | 3.522 |
+| ff | 20 | new | 6 | 5 | +1 | 0.439 | 0.474 | 1.218 |
+| ff | 20 | fallback 80 | 6 | 5 | +1 | 0.439 | 1.498 | 2.242 |
+| ff | 20 | fallback 160 | 6 | 5 | +1 | 0.439 | 2.778 | 3.522 |
 
 | Corner | Block fits (CPU-s) | Logic runs (CPU-s) | Whole run (CPU-s) | Wall (s) |
 |---|---|---|---|---|
-| tt | 203 | 10 | 213 | 213 |
-| ss | 181 | 10 | 191 | 191 |
-| ff | 295 | 11 | 306 | 306 |
+| tt | 216 | 11 | 227 | 227 |
+| ss | 196 | 11 | 208 | 208 |
+| ff | 280 | 11 | 291 | 292 |
 
-Run: `make search-modes` on commit 6d37ceb, model with the RTL on block fits of the schematic at each corner. Search end and lock are the latest of the four start phases.
+Run: `make search-modes` on commit caa1243, model with the RTL on block fits of the schematic at each corner. Search end and lock are the latest of the four start phases.
 <!-- end of the search modes -->
 
 Both modes choose the same band at every corner and N, except at ss and N = 16, where the new mode chose band 4 at one start phase of four and band 5 at the others. Band 4 there locks at 0.339 V and band 5 at 0.418 V, so the target lies on the edge of one search count. The chosen band is mostly one code slower than the band nearest the centre. This is expected, because the search holds the divider at tap 7 (0.8 of the tuning window) and keeps the slowest band that still reaches the target there, so the loop locks in the upper part of the window. At ff and N = 12 the search chose code 15, the slowest band, two codes from the centre. Every locked vtune stays inside the lock window.
 
-The search time does not depend on the corner or N, because every window is a fixed count of reference cycles. The new mode ends its search 1.02 µs before the fallback mode with 80-cycle windows and 2.30 µs before it with 160-cycle windows. The trim, closing and lock detection then take 0.77 to 0.90 µs in every mode. The new mode's worst lock, 1.366 µs at ss and N = 12, is within the 1.5 µs row, and the fallback mode's worst, 3.674 µs with 160-cycle windows at ss and N = 12, is within the 4 µs row. The lock_fallback row runs the fallback mode at one start phase only, so its 3.550 to 3.626 µs lie below the worst over four phases given here.
+The search time does not depend on the corner or N, because every window is a fixed count of reference cycles. The new mode ends its search 1.02 µs before the fallback mode with 80-cycle windows and 2.30 µs before it with 160-cycle windows. The trim, closing and lock detection then take 0.74 to 0.79 µs in every mode. The new mode's worst lock, 1.262 µs at ss and N = 12, is within the 1.5 µs row, and the fallback mode's worst, 3.566 µs with 160-cycle windows at ss and N = 12, is within the 4 µs row. The lock_fallback row runs the fallback mode at one start phase only, so its figure can lie below the worst over four phases given here.
 
-You run the table with `make search-modes` (`-j2` runs two corners side by side). Each corner makes its own block fits in `build/search-modes/CORNER/` and runs the 36 cases there, and the last step writes the table above. Its cost goes on the block fits, 181 to 295 CPU-s a corner, against about 10 CPU-s for the logic runs. The run above used commit 6d37ceb, whose circuits, model and logic are those of commit 4d6d6e6. It took 8.3 minutes of wall time with two corners at a time, on an 8-core machine shared with other simulations at a one-minute load average of 3.1 to 5.0 (3.9 on average, its own two jobs included).
+You run the table with `make search-modes` (`-j2` runs two corners side by side). Each corner makes its own block fits in `build/search-modes/CORNER/` and runs the 36 cases there, and the last step writes the table above. Its cost goes on the block fits, 196 to 280 CPU-s a corner, against about 11 CPU-s for the logic runs. The run above used commit caa1243, whose logic runs the pump at twice its code until lock and reads the trim counts sooner. It took 12.2 CPU-minutes and 8.4 minutes of wall time with two corners at a time, on an 8-core machine shared with other simulations at a one-minute load average of about 3 to 6.
 
 ## Power
 
