@@ -330,12 +330,14 @@ test exists yet. A test marked "not built" stands in ``signoff/pending``.
        oscillator's stop was the bench's: the ring runs at 1.83 GHz in code 12 at 0.20 V, and a
        1.5 ns window is sure of three edges only above 2 GHz. A window with fewer than three edges
        now opens 0.5 ns earlier, and a seed's settled or forced run that finds no operating point
-       runs again with ``en`` set to vdd at the start. The pump's stop at slow and cold and the
-       oscillator's at slow passives on fast transistors are not mended yet.
+       runs again with ``en`` set to vdd at the start. The same repeat carries the oscillator's run
+       at slow passives on fast transistors through. The pump's stop at slow and cold is not mended:
+       the detector alone finds no operating point at -40 °C, with or without the bias cell.
      - ``make crossings``, recorded in ``doc/crossings.md``, with figures at every crossing and no
-       stopped run (not met yet: the two stopped runs left stand as ``crossing-*`` rows in
-       ``signoff/pending`` until their mends land). The oscillator bench at slow and cold on commit
-       c8f24d6 meets every row (``doc/notes/crossings-ring-cold.md``). pytest
+       stopped run (not met yet: the pump's stopped run at slow and cold stands as a ``crossing-*``
+       row in ``signoff/pending``). The oscillator bench at slow and cold on commit c8f24d6 and at
+       slow passives on fast transistors on commit e8ea428 meets every row
+       (``doc/notes/crossings-ring-cold.md``, ``doc/crossings.md``). pytest
        ``test_slow_segments_are_read_over_the_wider_window``,
        ``test_stopped_or_too_slow_segment_still_fails``, ``test_slow_seed_is_read_over_the_wider_window``
        and ``test_held_run_without_operating_point_runs_again`` (exist).

@@ -98,7 +98,7 @@ Every row below is judged at three corners. Resistors and capacitors are scaled 
 
 The table gives every row of the specification and the project's own rows at tt, ss and ff, with the least margin over the corners. A row marked model comes from the edge-by-edge model with the RTL, fitted to ngspice runs of every block's schematic at the corner. Run A of the loop bench has every block on transistors except the ring and divider, which are fitted. Run B is the whole crebs_top on transistors for ten reference cycles. A row judged at tt alone has no value at ss and ff. The four rows of the logic's OpenROAD flow are not yet measured in this run, because the flow bench is not part of it.
 
-The logic bench ran 37 cases, and its eight slow closing cases at ss are listed misses (see the design note Slow closing at ss and N = 12). They lock 1.426 to 1.498 µs after reset release against the sequence's budget of 1.35 µs, and at N = 12 also 1.7 mV above the lock window. The row of the new mode's stretch lock time (1.1 µs) is missed at every corner. The random jitter is an estimate from .noise and the ring's impulse sensitivity function, not a simulation of noise in time (see the design note Jitter estimate).
+The logic bench ran 37 cases, and four of its slow closing cases at ss, those at N = 12, are listed misses (see the design note Slow closing at ss and N = 12). Their kept band would lock above the lock window, so the logic closes on the next faster band at tap 5 and locks inside the window 1.270 to 1.290 µs after reset release, but the cases ask for closing at tap 7. The row of the new mode's stretch lock time (1.1 µs) is missed at every corner. The random jitter is an estimate from .noise and the ring's impulse sensitivity function, not a simulation of noise in time (see the design note Jitter estimate).
 
 <!-- rows written by python3 -m benches.datasheet, do not edit by hand -->
 | Row | Limit | tt | ss | ff | Least margin | Status | Run |
@@ -222,7 +222,7 @@ The budget is given at 5 GHz. No run measures the analog blocks one by one, so t
 | Prescaler | 0.3 | not measured alone | |
 | Programmable counter | 0.2 | not measured alone | |
 | PFD, pump and bias | 0.1 | not measured alone | |
-| Control logic | 0.3 | not yet measured | the flow bench's power report |
+| Control logic | 0.3 | 0.174 in lock at the flow's fast corner (0.113 at its slow one) | flow bench, routed layout with its parasitics, activity from a gate-level simulation of the locked logic (doc/notes/flow.md) |
 | Whole IP | 2.7 (limit 12) | 2.36 without the logic | run B of the loop bench, schematic, CI run of commit 4d6d6e6 |
 
 Run B drew 1.51 mW at ss and 3.69 mW at ff in the same CI run. The power row's limit applies at tt only.
