@@ -115,7 +115,8 @@ cases require closing at tap 7 (`doc/notes/slow-closing-ss.md`). They are listed
 1.330 to 1.342 µs after the start against the plan's 1.35 µs. The stretch row for lock in the new
 mode (1.1 µs) is missed at every corner by 126 to 162 ns. Through the kit's stock OpenROAD flow the routed logic meets
 its four flow rows, and in lock, with the activity of a gate-level simulation, it draws 0.174 mW at the fast
-corner against the plan's 0.3 mW (`doc/notes/flow.md`). Every row measured with
+corner against the plan's 0.3 mW (`doc/notes/flow.md`). The flow's own `make lvs` fails as installed on
+this machine, so it is not run, and no LVS of the logic's layout is claimed. Every row measured with
 doubled wire loads is met (`doc/wire-loads.md`). At the four crossings of the specification's ranges,
 two bench runs stopped and three rows are missed (`doc/crossings.md`), and each is listed in
 `signoff/pending` until it is mended. The oscillator bench's stop at slow and cold is mended, and
