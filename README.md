@@ -41,11 +41,11 @@ runs of every block at the corner being judged, and the logic runs around it und
 ## Results
 
 Every figure below comes from one whole `signoff run signoff/crebs.toml` in a clean clone of commit
-4d6d6e6 (the CI script, `bash .ci/run` with an empty HOME), unless a row says otherwise. Each figure
+00cbf63 (the CI script, `bash .ci/run` with an empty HOME), unless a row says otherwise. Each figure
 names its run: the model with the RTL after block fits at the corner (model), run A of the loop bench
 with the fitted ring and divider (run A), run B wholly on transistors (run B), or a bench of the
-schematic. There is no layout. Rows of the specification that are not met, and parts not built yet,
-are listed in `signoff/pending`.
+schematic. The only layout is the logic's, routed by the flow bench. Figures that are not met yet are
+listed in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -75,8 +75,8 @@ are listed in `signoff/pending`.
 | Worst pump DAC bit weight against 2^k units, 0.20 to 0.50 V (dac_bits) | ≤ 30% | 2.99 | 14.2 | 2.18 | dac bench, schematic, from the fits' pump runs |
 | Reference spur, worst of nominal and eight seeds, N = 12 and 20 (reference_spur) | ≤ -35 dBc | -72.3 | -76.0 | -67.8 | spur bench, schematic, ring gain from the ring's fit |
 | Integrated random jitter, 10 kHz to 125 MHz, estimate (jitter) | ≤ 5 ps | 1.39 | 1.71 | 1.13 | model, with schematic sensitivities and .noise |
-| Lock from reset, new mode, worst N and start phase (lock_new) | ≤ 1.5 µs | 1.230 | 1.262 | 1.226 | model, committed fits, 6e23fff |
-| Lock from reset, fallback mode, N = 12, 16, 20 (lock_fallback) | ≤ 4 µs | 3.522 | 3.522 | 3.522 | model, committed fits, 6e23fff |
+| Lock from reset, new mode, worst N and start phase (lock_new) | ≤ 1.5 µs | 1.230 | 1.262 | 1.226 | model |
+| Lock from reset, fallback mode, N = 12, 16, 20 (lock_fallback) | ≤ 4 µs | 3.522 | 3.522 | 3.522 | model |
 | Fallback lock's least margin in the tuning window (fallback_band) | ≥ 0 mV | 62 | 82 | 61 | model |
 | Least vtune margin in the tuning window after the ring's drift (drift_margin) | ≥ 0 mV | 57 | 68 | 39 | model, drift from the vco bench's decks |
 | Bandwidth after trim, N = 12 and 20 (bandwidth_low) | ≥ 5.6 MHz | 7.63 | 7.01 | 8.41 | model |
@@ -95,19 +95,22 @@ are listed in `signoff/pending`.
 | Loop gain of run B against the model (gain_error) | ≤ 10% | 1.8 | 3.2 | 3.4 | model against run B |
 | Failed logic bench cases (logic_bench), cases run (logic_cases) | 0, ≥ 8 | 0, 37 | | | logic bench, RTL around the model |
 | Outputs unknown after reset (logic_reset) | 0 | 0 | | | Icarus reset test |
+| Worst setup slack at the flow's slow and fast corners, 5% derate (flow_setup) | ≥ 0 ns | 0.316 | | | flow bench, routed layout (slow corner worst) |
+| Worst hold slack there (flow_hold) | ≥ 0 ns | 0.023 | | | flow bench, routed layout (fast corner worst) |
+| Derate applied early and late (flow_derate) | ≥ 5% | 5 | | | flow bench, from the SDC the flow wrote |
+| Violations after detailed routing (flow_routing) | 0 | 0 | | | flow bench, routed layout |
 
 A nominal run simulates each group of identical units as one instance (see Quick start below).
 The CI run of commit 87bad7c, which simulated every unit, printed the same figures to the third digit
 or closer, except lock_new at tt, which was 1.278 µs there. That figure steps by 28 ns,
 seven reference cycles, with the last digits of the block fits (`doc/notes/ci-time.md`).
 
-The two lock rows come from the logic of commit 6e23fff, which runs the pump at twice its code
-until lock and shortens the trim's reads. They were run with the block fits committed in tests/cases
-(`python3 -m benches.model --corner CORNER --fit tests/cases/fit_CORNER.json`, model with the RTL,
-3.0 to 3.5 CPU-minutes a corner). That run printed the table's other model figures unchanged, and the
-same lock runs on the earlier logic gave 1.278, 1.366 and 1.326 µs for lock_new.
+The logic of commit 6e23fff runs the pump at twice its code until lock and reads the trim counts
+sooner, which took lock_new from 1.306, 1.366 and 1.326 µs in the CI run of 4d6d6e6 to 1.230, 1.262
+and 1.226 µs at tt, ss and ff. The flow bench times the logic at the flow's own slow and fast library
+corners in one run, so its four rows have a figure at tt only.
 
-The logic bench ran 37 cases on commit 6e23fff. Four of them, the slow closing at ss (R10) at
+The logic bench ran 37 cases. Four of them, the slow closing at ss (R10) at
 N = 12, are listed misses. Their kept band would lock above the lock window, so the logic closes on
 the next faster band at tap 5 and locks inside the window 1.270 to 1.290 µs after the start, but the
 cases require closing at tap 7 (`doc/notes/slow-closing-ss.md`). They are listed in
@@ -118,9 +121,11 @@ its four flow rows, and in lock, with the activity of a gate-level simulation, i
 corner against the plan's 0.3 mW (`doc/notes/flow.md`). The flow's own `make lvs` fails as installed on
 this machine, so it is not run, and no LVS of the logic's layout is claimed. Every row measured with
 doubled wire loads is met (`doc/wire-loads.md`). At the four crossings of the specification's ranges,
-two bench runs stopped and three rows are missed (`doc/crossings.md`), and each is listed in
-`signoff/pending` until it is mended. The oscillator bench's stop at slow and cold is mended, and
-every one of its rows is met there.
+the oscillator bench's stops at slow and cold and at slow passives on fast transistors were mended in
+the bench, and its rows are met there. The pump's phase flag transient still finds no operating point
+at slow and cold, and three rows are missed: phase_flag with slow passives on fast transistors, and
+bias_start_error and ring_current_noise with fast passives on slow transistors (`doc/crossings.md`).
+Each is listed in `signoff/pending`.
 
 The jitter figure is an estimate, not a simulation of noise in time. ngspice has no periodic noise
 analysis, so the estimate takes the ring's impulse sensitivity function from small charge kicks in one
@@ -197,14 +202,14 @@ and declares the benches. `make test` runs `signoff run signoff/crebs.toml` whol
 The last line of its output is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every failing item stands in `signoff/pending` with its reason, and no release is cut while one does.
 
-The sign-off run also applies three planted faults in `tests/faults/` to copies of the project, and
+The sign-off run also applies four planted faults in `tests/faults/` to copies of the project, and
 each must turn a passing row into a failing one: the counter's terminal decode reading q1 in place of
 the low-bit borrow (hold_count, from the divider bench's hold runs), the pump DAC's two top bits on each other's code lines
-(dac_bits), and the sequencer forgetting that it has retried a failed calibration
-(logic_bench). The closed loop on transistors is judged in the specification's two-run form, because
+(dac_bits), the sequencer forgetting that it has retried a failed calibration
+(logic_bench), and the logic's early derate written as the late factor in the flow's SDC (flow_derate). The closed loop on transistors is judged in the specification's two-run form, because
 the whole transistor loop takes 27 to 30 CPU-minutes a corner with its fits (`make lock-all` on
-commit f3ef465). The whole CI of commit 4d6d6e6 took 28.7 minutes of wall time and 198.5
-CPU-minutes on an idle 8-core machine, and its per-bench CPU times are recorded in
+commit f3ef465). The whole CI of commit 00cbf63 took 31.3 minutes of wall time and 209.1
+CPU-minutes on an otherwise idle 8-core machine, and its per-bench CPU times are recorded in
 `doc/notes/ci-time.md`.
 
 ## Repository

@@ -1,5 +1,35 @@
 # CI time
 
+## Whole run of commit 00cbf63
+
+`bash .ci/run` ran on a clean clone of commit 00cbf63, with an empty HOME, CI=true and a read-only copy of the shared folder beside it, from 21:46 to 22:17 on 2026-12-22, with nothing else running on the 8-core machine. The load average was 0.37 at the start, 6.8 on average over the 32 one-minute samples, 9.9 at its highest and 2.1 at the end. The run took 31.3 minutes of wall-clock time and 209.1 CPU-minutes (12544 CPU-s, user and system time from `/usr/bin/time -v`). It ended SIGNOFF PASS, exit 0. The spec check passed 52 of 52 items in 1535 s, and the four faults were caught in 311 s. It is the first whole run with the logic's flow bench and its fault.
+
+| Bench | tt | ss | ff | minutes allowed |
+|---|---|---|---|---|
+| loop | 9.7 | 9.2 | 11.2 | 75 |
+| flow (no corner, 3 threads, 6.6 minutes of wall time) | 10.7 | | | 15 |
+| search (N = 20), ngspice only | 13.3 | 6.9 | 7.5 | 90 |
+| search_n12, ngspice only | 6.7 | 7.0 | 7.3 | 90 |
+| spur | 9.6 | 7.1 | 15.7 | 60 |
+| vco | 7.2 | 7.2 | 8.8 | 45 |
+| model | 6.0 | 5.4 | 7.3 | 45 |
+| pump | 2.7 | 2.6 | 2.8 | 30 |
+| divider_fast | 3.1 | 3.0 | 3.2 | 30 |
+| divider | 2.5 | 2.5 | 2.3 | 30 |
+| divider_hold | 1.6 | 0.8 | 1.6 | 20 |
+| ringnoise | 0.3 | 0.3 | 0.3 | 20 |
+| dac, its own pump runs | 0.2 | 0.2 | 0.2 | 15 |
+| rtl | 0.2 |  |  | 30 |
+
+| Fault | Bench rerun | tt | ss | ff |
+|---|---|---|---|---|
+| flow_early_derate_sign | flow (5.1 minutes of wall time) | 9.8 | | |
+| counter_terminal_decode | divider_hold | 1.5 | 0.7 | 1.5 |
+| pump_dac_bits_swapped | dac | 0.2 | 0.2 | 0.2 |
+| sequencer_retry_unmarked | rtl | 0.2 | | |
+
+The benches add up to about 194 CPU-minutes and the faults to 14, against the 209.1 that the whole run measured. The flow bench and its fault took 20.5 CPU-minutes, while the other benches took about 10 CPU-minutes less than in the run of 4d6d6e6, so the whole run grew by 10.6 CPU-minutes. Its wall time grew by 2.6 minutes, mostly in the fault phase, whose longest rerun is now the flow (311 s against 141 s). The whole CI is under the 280 CPU-minute budget with 71 CPU-minutes to spare, and under the plan's 60 minutes of wall time. The flow's own log gives the load it saw (9.0 during the rows, 1.8 during the fault).
+
 ## Whole run of commit 4d6d6e6
 
 `bash .ci/run` ran on a clean clone of commit 4d6d6e6, with an empty HOME, CI=true and a read-only copy of the shared folder beside it, from 17:45 to 18:13 on 2026-12-22, with nothing else running on the 8-core machine. The load average was 0.00 at the start, 8.0 from the eighth minute to the twenty-sixth, 6.8 on average over the 29 one-minute samples, and 1.61 at the end. The run took 28.7 minutes of wall-clock time and 198.5 CPU-minutes (11907 CPU-s, user and system time of the script and every process it waited for, from `/usr/bin/time -v`). It ended SIGNOFF OPEN, exit 0. The spec check passed 48 of 52 items in 1544 s, the other four being the flow rows in signoff/pending, and the three faults were caught in 141 s. Every figure of the README's table came out the same to its printed digits as in the run of e535166.
