@@ -202,6 +202,30 @@ and declares the benches. `make test` runs `signoff run signoff/crebs.toml` whol
 The last line of its output is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every failing item stands in `signoff/pending` with its reason, and no release is cut while one does.
 
+### Release check
+
+`signoff run signoff/crebs.toml --release` ran once on a clean clone of commit 00cbf63, after its CI
+run, from 22:21 to 22:53 on 2026-12-22 (32.3 minutes of wall time, 216.6 CPU-minutes). Its verdict
+was SIGNOFF PASS, with release bars applied and no check left unrun. The items it listed:
+
+| Check | Result |
+|---|---|
+| lock | passed, 2 of 2 items |
+| spec | passed, 52 of 52 items, in 1578 s |
+| faults | passed, 4 of 4 items, in 360 s |
+| logic, arcs, reference, liberty | not applicable: no Liberty is given, and the specification's rows judge the model |
+| rebuilt | not applicable: no rebuilt view is listed |
+| goals | not applicable: no goal has a bound |
+
+Its notes say that every analog block is simulated from its SPICE netlist with no layout extracted,
+that the power row is stated at the typical corner, and that the flow rows and the logic bench
+simulate no corner of their own. They also say that the stretch row lock_new_stretch is missed (1.262 µs
+at ss against 1.1 µs) and jitter_stretch is met (1.707 ps at ss against 4 ps), and that the project's
+own command benches are taken as printed. The run judges no row of
+`signoff/pending`, whose keys are the project's own: the crossing rows come from runs outside CI,
+and the logic bench counts its slow closing cases at N = 12 as listed misses. Those rows stay open
+whatever the verdict.
+
 The sign-off run also applies four planted faults in `tests/faults/` to copies of the project, and
 each must turn a passing row into a failing one: the counter's terminal decode reading q1 in place of
 the low-bit borrow (hold_count, from the divider bench's hold runs), the pump DAC's two top bits on each other's code lines
