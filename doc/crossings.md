@@ -57,6 +57,7 @@ The runs below are newer than the table, which still shows the crossings run of 
 | ff_passives | vco | e8ea428, with the oscillator bench's repeat of a run from en preset to vdd (see the note Oscillator bench at slow and cold) | every row met: range_low 2.365 GHz, range_high 9.348 GHz, band_overlap 51.2%, cover_low_seeds 2.545 GHz, cover_high_seeds 8.900 GHz, bias_start_error 0.060%, bias_drift 0.430% (602 CPU-s, 10.1 minutes of wall time at a load average of 1 to 4) |
 | ss_cold | pump | 28d965f | still stopped at the flag transient, whose detector finds no operating point at -40 °C without the bias cell too |
 | ss_passives | ringnoise | 28d965f | 13.22 ppb/√Hz, missed as before (19 CPU-s) |
+| ss_passives | ringnoise | 0b8773d with a larger cfilt, then also more header and diode degeneration, each taken out | 12.34 and 12.09 ppb/√Hz, missed (the note on the bias cell at the crossings) |
 
 The oscillator's run at slow passives on fast transistors first ran through only with a shunt that also moves bias_drift at the ff corner, so the shunt was taken out again. The oscillator bench's own repeat of a run whose operating point is lost, with en preset to vdd, which came with the mends at slow and cold, then met every row there without a shunt (run of e8ea428 above), so that row is off signoff/pending. The pump at slow and cold, bias_start_error and ring_current_noise at fast passives on slow transistors stay in signoff/pending.
 

@@ -11,7 +11,7 @@ env SIGNOFF_CORNER=ss_passives SIGNOFF_PROCESS=ss SIGNOFF_VDD=0.665 SIGNOFF_TEMP
 |---|---|---|---|
 | crossing-ff_passives-vco | ff, 0.735 V, -40 °C, rscale = cscale = 1.2 | two bench mends tried and taken out | every row met with `rshunt=1e11`, which moves bias_drift |
 | crossing-ss_cold-pump | ss, 0.665 V, -40 °C, rscale = cscale = 1.2 | cause found in crebs_pfd, not mended | stopped |
-| crossing-ss_passives-ringnoise | ss, 0.665 V, 125 °C, rscale = cscale = 0.8 | one design attempt, missed | 12.77 ppb/√Hz against 12 |
+| crossing-ss_passives-ringnoise | ss, 0.665 V, 125 °C, rscale = cscale = 0.8 | three design attempts, missed | best 12.09 ppb/√Hz against 12 |
 | crossing-ss_passives-bias_start | same crossing | not examined | 0.527% against 0.5% (commit 8a96a0d) |
 
 ## Forced bias run at slow passives on fast transistors
@@ -84,7 +84,17 @@ With rscale = 0.8 the degeneration resistors of the fixed header and of the tuni
 
 rfilt was raised from 3.5 MΩ to 5 MΩ (times rscale), which lowers the noise of rfilt on the 15 pF by 1.2 times and the residue of the diode and units by 1.4 times. The bench gave 12.77 ppb/√Hz at the crossing (20 CPU-s), still missed, and the change was taken out. It confirms that the filter is not the main part at this crossing, and a larger resistor also raises the drift that the header's gate leakage causes across it.
 
-The remaining parts (the headers and their resistors) belong to crebs_vco. No further attempt was made in the time available, so two of the three attempts remain.
+### Attempt 2: a larger filter capacitor
+
+cfilt in crebs_vco was raised from 15 pF to 20 pF (times cscale), which lowers the noise that rfilt leaves on the header's gate by 1.33 times at 1 MHz. The ringnoise bench at the crossing on commit 0b8773d with that change gave 12.34 ppb/√Hz (20 CPU-s), still missed. The change was taken out.
+
+### Attempt 3: the larger capacitor and more degeneration
+
+With cfilt at 20 pF, the fixed header's source resistor (rheadsource) was raised from 30.8 to 38.5 Ω (times rscale) and the diode's (rdiosource) from 607 to 759 Ω, 1.25 times each, so the diode still matches the header. The ringnoise bench gave 12.09 ppb/√Hz at the crossing (27 CPU-s) and 10.81 at the ss corner (against 11.21 in the CI run of commit 00cbf63), so the row is still missed by 0.7%. The ring's supply node vp fell from 0.418 to 0.411 V at the crossing, which is the headroom that more degeneration costs. The change was taken out, and none of the benches at tt, ss and ff was run on it.
+
+### Analysis
+
+After three attempts the row stays missed, with 12.09 ppb/√Hz as its best figure. With passives 0.8 times their tt value at 125 °C, every degeneration resistor of the current path is a third smaller than at the ss corner, so each device's gm/I is higher at the same current. Meeting 12 ppb/√Hz here would take about 1.4 times the degeneration of the present design in the headers and the tuning pair, which the 0.25 V of headroom at ss does not leave (note on ring current noise, Thermal floor), or a larger filter capacitor than 20 pF together with it. The tuning pair's resistors, which set the other large part, were not changed in any attempt.
 
 ## Start error with fast passives on slow transistors
 
