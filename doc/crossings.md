@@ -56,6 +56,7 @@ The runs below are newer than the table, which still shows the crossings run of 
 | ff_passives | vco | 2ec5dc0, with `rshunt=1e11` in the bias runs, since taken out | every row met: cover_low_seeds 2.545 GHz, cover_high_seeds 8.901 GHz, bias_start_error 0.060%, bias_drift 0.406%, range_low 2.365 GHz, range_high 9.348 GHz, band_overlap 51.2% (629 CPU-s) |
 | ff_passives | vco | e8ea428, with the oscillator bench's repeat of a run from en preset to vdd (see the note Oscillator bench at slow and cold) | every row met: range_low 2.365 GHz, range_high 9.348 GHz, band_overlap 51.2%, cover_low_seeds 2.545 GHz, cover_high_seeds 8.900 GHz, bias_start_error 0.060%, bias_drift 0.430% (602 CPU-s, 10.1 minutes of wall time at a load average of 1 to 4) |
 | ss_cold | pump | 28d965f | still stopped at the flag transient, whose detector finds no operating point at -40 °C without the bias cell too |
+| ss_cold | pump | 6633011 with every detector device slvt, taken out | ran through without the seeds: lk_errors 0, pump_match 1.14%, reset 58.1 ps (301 CPU-s); not landed, because the reset width at tt, ss and ff falls by 11 to 16% |
 | ss_passives | ringnoise | 28d965f | 13.22 ppb/√Hz, missed as before (19 CPU-s) |
 | ss_passives | ringnoise | 0b8773d with a larger cfilt, then also more header and diode degeneration, each taken out | 12.34 and 12.09 ppb/√Hz, missed (the note on the bias cell at the crossings) |
 

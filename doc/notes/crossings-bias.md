@@ -9,8 +9,8 @@ env SIGNOFF_CORNER=ss_passives SIGNOFF_PROCESS=ss SIGNOFF_VDD=0.665 SIGNOFF_TEMP
 
 | Row | Crossing | State | Best figure |
 |---|---|---|---|
-| crossing-ff_passives-vco | ff, 0.735 V, -40 °C, rscale = cscale = 1.2 | two bench mends tried and taken out | every row met with `rshunt=1e11`, which moves bias_drift |
-| crossing-ss_cold-pump | ss, 0.665 V, -40 °C, rscale = cscale = 1.2 | cause found in crebs_pfd, not mended | stopped |
+| crossing-ff_passives-vco | ff, 0.735 V, -40 °C, rscale = cscale = 1.2 | two bench mends tried and taken out; mended by the oscillator bench's repeat with en preset (doc/crossings.md, run of e8ea428) | every row met |
+| crossing-ss_cold-pump | ss, 0.665 V, -40 °C, rscale = cscale = 1.2 | cause found in crebs_pfd; one design attempt (slvt detector) runs through but is not landed | stopped |
 | crossing-ss_passives-ringnoise | ss, 0.665 V, 125 °C, rscale = cscale = 0.8 | three design attempts, missed | best 12.09 ppb/√Hz against 12 |
 | crossing-ss_passives-bias_start | same crossing | not examined | 0.527% against 0.5% (commit 8a96a0d) |
 
@@ -69,6 +69,10 @@ The detector is built of lvt devices, including two-high stacks in its NAND and 
 ### State
 
 The fault lies in crebs_pfd, whose fix (slvt devices in the gates that hold such nodes, as the hold divider took) moves its reset width and the flag's 150 ps timer, so it was not made in the bias cell's work. The row stays listed. Setting `rshunt=1e10` in the flag deck would hide a stiff node of the circuit and was not done.
+
+### Attempt 1: slvt devices in the detector
+
+Every lvt device of crebs_pfd (17 nmos and 17 pmos) was changed to slvt, on a scratch copy of commit 6633011. The pump bench without its mismatch seeds (`python3 -m benches.pump --no-mismatch`, schematic, one core each) then ran through at slow and cold, with lk_errors 0, icp 33.57 µA, pump_match 1.14% and a reset width of 58.1 ps (301 CPU-s). At tt, ss and ff the same bench gave lk_errors 0 and the pump_match of the CI run of commit 00cbf63 (0.42, 1.01 and 0.28%), but the reset width fell from 61.1, 84.4 and 46.0 ps to 52.4, 70.6 and 40.9 ps. A shorter reset moves the spur bench, run B's charge rows and the model's detector fit, so the change needs a whole CI run before it can land. None was left in the time available, so the change was taken out and the row stays listed. This attempt is the first candidate for the next one: run the pump bench with its seeds, the spur bench and the loop bench at tt, ss and ff on it, and the pump bench at every crossing, since the flag's timer moves with the inverter that reads it.
 
 ## Ring current noise with fast passives on slow transistors
 
