@@ -34,10 +34,7 @@ def run_corner(corner_name, folder):
     tree = search_modes.commit()
     spice.progress(f"bandwidth over the pump's seeds at {corner.name} in {folder} on commit {tree}")
 
-    # Fit the blocks at the corner
-    fit = fitting.fit_corner(folder / "fit", corner)
-    fit_file = folder / "fit.json"
-    fit.to_json(fit_file)
+    fit, fit_file = search_modes.fit_blocks(corner, folder)
     fit_cpu = rtl.cpu_seconds() - start_cpu
     spice.progress(f"fit written to {fit_file}, {fit_cpu:.0f} CPU-s")
 

@@ -70,6 +70,17 @@ def table(spec_rows, values):
     return lines, unmeasured
 
 
+def write_block(document, begin, end, lines):
+    """Put the lines between the document's begin and end markers in place of what stood there."""
+    document = Path(document)
+    text = document.read_text()
+    if begin not in text or end not in text:
+        raise DatasheetError(f"{document} has no markers '{begin}' and '{end}'")
+    head, rest = text.split(begin, 1)
+    tail = rest.split(end, 1)[1]
+    document.write_text(head + begin + "\n" + "\n".join(lines) + "\n" + end + tail)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--values", type=Path, default=VALUES, help="values.csv of a whole sign-off run")
@@ -81,12 +92,7 @@ def main(argv=None):
         lines += ["", f"Run: {args.run}."]
         if unmeasured:
             lines[-1] += f" Not yet measured in this run: {', '.join(unmeasured)}."
-        text = args.document.read_text()
-        if BEGIN not in text or END not in text:
-            raise DatasheetError(f"{args.document} has no row markers")
-        head, rest = text.split(BEGIN, 1)
-        tail = rest.split(END, 1)[1]
-        args.document.write_text(head + BEGIN + "\n" + "\n".join(lines) + "\n" + END + tail)
+        write_block(args.document, BEGIN, END, lines)
     except (OSError, DatasheetError, wire_loads.TableError, tomllib.TOMLDecodeError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -8,7 +8,7 @@ import time
 from pathlib import Path
 
 import spice
-from benches import rtl
+from benches import datasheet, rtl
 from model import fit as fitting
 
 FOLDER = spice.ROOT / "build" / "search-modes"
@@ -96,6 +96,19 @@ def record(fit, run, result):
     return entry
 
 
+def fit_blocks(corner, folder, fit_file=None):
+    """The corner's block fits, made in the folder and kept as its fit.json, or read from fit_file."""
+    if fit_file:
+        fit = fitting.Fit.from_json(fit_file)
+        spice.progress(f"fit read from {fit_file} ({fit.corner})")
+        return fit, fit_file
+    spice.progress("fitting the blocks")
+    fit = fitting.fit_corner(folder / "fit", corner)
+    fit_file = folder / "fit.json"
+    fit.to_json(fit_file)
+    return fit, fit_file
+
+
 def run_corner(corner_name, folder, fit_file=None):
     corner = spice.corner_from_env(corner_name)
     folder = Path(folder)
@@ -105,15 +118,7 @@ def run_corner(corner_name, folder, fit_file=None):
     tree = commit()
     spice.progress(f"search modes at {corner.name} in {folder} on commit {tree}")
 
-    # Fit the blocks at the corner
-    if fit_file:
-        fit = fitting.Fit.from_json(fit_file)
-        spice.progress(f"fit read from {fit_file} ({fit.corner})")
-    else:
-        spice.progress("fitting the blocks")
-        fit = fitting.fit_corner(folder / "fit", corner)
-        fit_file = folder / "fit.json"
-        fit.to_json(fit_file)
+    fit, fit_file = fit_blocks(corner, folder, fit_file)
     fit_cpu = rtl.cpu_seconds() - start_cpu
     spice.progress(f"fit written to {fit_file}, {fit_cpu:.0f} CPU-s")
 
@@ -213,13 +218,7 @@ def table(reports):
 
 def write_table(folder, document):
     lines = table(read_reports(folder))
-    document = Path(document)
-    text = document.read_text()
-    if BEGIN not in text or END not in text:
-        raise SearchError(f"{document} has no search mode markers")
-    head, rest = text.split(BEGIN, 1)
-    tail = rest.split(END, 1)[1]
-    document.write_text(head + BEGIN + "\n" + "\n".join(lines) + "\n" + END + tail)
+    datasheet.write_block(document, BEGIN, END, lines)
     return len(lines)
 
 
@@ -237,7 +236,8 @@ def main(argv=None):
             print(f"search_modes: {count} lines written to {args.document}")
             return 0
         return run_corner(args.corner, args.folder / args.corner, args.fit)
-    except (SearchError, rtl.BenchError, spice.SpiceError, fitting.FitError, OSError) as error:
+    except (SearchError, datasheet.DatasheetError, rtl.BenchError, spice.SpiceError, fitting.FitError,
+            OSError) as error:
         spice.progress(f"FAILED: {error}")
         return 1
 
