@@ -233,8 +233,8 @@ the low-bit borrow (hold_count, from the divider bench's hold runs), the pump DA
 (logic_bench), and the logic's early derate written as the late factor in the flow's SDC (flow_derate). The closed loop on transistors is judged in the specification's two-run form, because
 the whole transistor loop takes 27 to 30 CPU-minutes a corner with its fits (`make lock-all` on
 commit f3ef465). The whole CI of commit 00cbf63 took 31.3 minutes of wall time and 209.1
-CPU-minutes on an otherwise idle 8-core machine, and its per-bench CPU times are recorded in
-`doc/notes/ci-time.md`.
+CPU-minutes on an otherwise idle 8-core machine, and that of commit fdc0f80, with the same figures,
+34.1 minutes and 228.9 CPU-minutes. Their per-bench CPU times are recorded in `doc/notes/ci-time.md`.
 
 ## Repository
 

@@ -1,5 +1,28 @@
 # CI time
 
+## Whole run of commit fdc0f80
+
+`bash .ci/run` ran again on a clean clone of commit fdc0f80, which shares the datasheet's block writer and the search and seed tables' fit step between those make targets and changes nothing that a bench of the CI runs. The run went from 23:09 to 23:43 on 2026-12-22, the same way as the run below, with nothing else running. The load average was 6.8 on average over the 35 one-minute samples and 9.8 at its highest. The run took 34.1 minutes of wall-clock time and 228.9 CPU-minutes (13733 CPU-s from `/usr/bin/time -v`). It ended SIGNOFF PASS, exit 0, with lock 2 of 2, spec 52 of 52 in 1672 s and faults 4 of 4 in 341 s. Every figure of values.csv equals that of the run of 00cbf63.
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| loop | 10.7 | 10.0 | 12.7 |
+| flow (no corner) | 11.3 | | |
+| search (N = 20), ngspice only | 14.9 | 7.9 | 8.7 |
+| search_n12, ngspice only | 7.9 | 7.3 | 7.7 |
+| spur | 10.3 | 7.6 | 17.3 |
+| vco | 7.6 | 7.8 | 9.3 |
+| model | 6.4 | 6.5 | 8.2 |
+| pump | 2.8 | 2.7 | 2.9 |
+| divider_fast | 3.4 | 3.4 | 3.4 |
+| divider | 2.6 | 2.6 | 2.6 |
+| divider_hold | 1.7 | 0.9 | 1.7 |
+| ringnoise | 0.3 | 0.3 | 0.3 |
+| dac | 0.3 | 0.2 | 0.2 |
+| rtl | 0.2 | | |
+
+The flow's fault took 10.8 CPU-minutes and 5.6 minutes of wall time. Every bench took 5 to 15% more CPU time than in the run of 00cbf63 on the same benches, so this is the spread of one machine between runs, and the whole CI stays under its 280 CPU-minute budget with 51 to spare.
+
 ## Whole run of commit 00cbf63
 
 `bash .ci/run` ran on a clean clone of commit 00cbf63, with an empty HOME, CI=true and a read-only copy of the shared folder beside it, from 21:46 to 22:17 on 2026-12-22, with nothing else running on the 8-core machine. The load average was 0.37 at the start, 6.8 on average over the 32 one-minute samples, 9.9 at its highest and 2.1 at the end. The run took 31.3 minutes of wall-clock time and 209.1 CPU-minutes (12544 CPU-s, user and system time from `/usr/bin/time -v`). It ended SIGNOFF PASS, exit 0. The spec check passed 52 of 52 items in 1535 s, and the four faults were caught in 311 s. It is the first whole run with the logic's flow bench and its fault.
