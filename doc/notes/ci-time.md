@@ -21,7 +21,7 @@
 | dac | 0.3 | 0.2 | 0.2 |
 | rtl | 0.2 | | |
 
-The flow's fault took 10.8 CPU-minutes and 5.6 minutes of wall time. Every bench took 5 to 15% more CPU time than in the run of 00cbf63 on the same benches, so this is the spread of one machine between runs, and the whole CI stays under its 280 CPU-minute budget with 51 to spare.
+The flow's fault took 10.8 CPU-minutes and 5.6 minutes of wall time. Every bench took about 5 to 20% more CPU time than in the run of 00cbf63 on the same benches, so this is the spread of one machine between runs, and the whole CI stays under its 280 CPU-minute budget with 51 to spare.
 
 ## Whole run of commit 00cbf63
 
