@@ -1,34 +1,37 @@
 * CREBS phase-frequency detector
 
+* Every device is slvt. With lvt devices the two-high stacks and the dynamic flops' inner
+* nodes leak so little at ss and -40 C that the operating point finds no DC level for them.
+
 .subckt crebs_pfd_inv vdd vss a y
-Np y a vdd vdd pmos_lvt nfin=1 l=21n $ minimum gate
-Nn y a vss vss nmos_lvt nfin=1 l=21n $ minimum gate
+Np y a vdd vdd pmos_slvt nfin=1 l=21n $ minimum gate
+Nn y a vss vss nmos_slvt nfin=1 l=21n $ minimum gate
 .ends crebs_pfd_inv
 
 .subckt crebs_pfd_drv vdd vss a y
-Np y a vdd vdd pmos_lvt nfin=3 l=21n $ drives an 8-fin steering switch, or the driver after it
-Nn y a vss vss nmos_lvt nfin=2 l=21n $ drives an 8-fin steering switch, or the driver after it
+Np y a vdd vdd pmos_slvt nfin=3 l=21n $ drives an 8-fin steering switch, or the driver after it
+Nn y a vss vss nmos_slvt nfin=2 l=21n $ drives an 8-fin steering switch, or the driver after it
 .ends crebs_pfd_drv
 
 .subckt crebs_pfd_nand vdd vss a b y
-Npa y a vdd vdd pmos_lvt nfin=1 l=21n $ minimum gate
-Npb y b vdd vdd pmos_lvt nfin=1 l=21n $ minimum gate
-Nna y a mid vss nmos_lvt nfin=2 l=21n $ two in series
-Nnb mid b vss vss nmos_lvt nfin=2 l=21n $ two in series
+Npa y a vdd vdd pmos_slvt nfin=1 l=21n $ minimum gate
+Npb y b vdd vdd pmos_slvt nfin=1 l=21n $ minimum gate
+Nna y a mid vss nmos_slvt nfin=2 l=21n $ two in series
+Nnb mid b vss vss nmos_slvt nfin=2 l=21n $ two in series
 cw_mid mid vss {cwire}
 .ends crebs_pfd_nand
 
 .subckt crebs_pfd_nor vdd vss a b y
-Npa mid a vdd vdd pmos_lvt nfin=2 l=21n $ two in series
-Npb y b mid vdd pmos_lvt nfin=2 l=21n $ two in series
-Nna y a vss vss nmos_lvt nfin=1 l=21n $ minimum gate
-Nnb y b vss vss nmos_lvt nfin=1 l=21n $ minimum gate
+Npa mid a vdd vdd pmos_slvt nfin=2 l=21n $ two in series
+Npb y b mid vdd pmos_slvt nfin=2 l=21n $ two in series
+Nna y a vss vss nmos_slvt nfin=1 l=21n $ minimum gate
+Nnb y b vss vss nmos_slvt nfin=1 l=21n $ minimum gate
 cw_mid mid vss {cwire}
 .ends crebs_pfd_nor
 
 .subckt crebs_pfd_tg vdd vss a y n p
-Nn a n y vss nmos_lvt nfin=1 l=21n $ minimum pass pair
-Np a p y vdd pmos_lvt nfin=1 l=21n $ minimum pass pair
+Nn a n y vss nmos_slvt nfin=1 l=21n $ minimum pass pair
+Np a p y vdd pmos_slvt nfin=1 l=21n $ minimum pass pair
 .ends crebs_pfd_tg
 
 .subckt crebs_pfd_dff vdd vss d ck rst q
@@ -64,20 +67,20 @@ cw_sf sf vss {cwire}
 * reference flop, yu low while up
 * The two flops are dynamic for one phase (under 2 ns at 250 MHz) and static while
 * clr is held.
-Nua ua rst vdd vdd pmos_lvt nfin=1 l=21n $ minimum, precharge path
-Nub xu ref ua vdd pmos_lvt nfin=1 l=21n $ minimum, one phase dynamic
-Nuc xu rst vss vss nmos_lvt nfin=1 l=21n $ minimum, one phase dynamic
-Nud yu xu vdd vdd pmos_lvt nfin=1 l=21n $ minimum, one phase dynamic
-Nue yu ref uc vss nmos_lvt nfin=2 l=21n $ two in series
-Nuf uc xu vss vss nmos_lvt nfin=2 l=21n $ two in series
+Nua ua rst vdd vdd pmos_slvt nfin=1 l=21n $ minimum, precharge path
+Nub xu ref ua vdd pmos_slvt nfin=1 l=21n $ minimum, one phase dynamic
+Nuc xu rst vss vss nmos_slvt nfin=1 l=21n $ minimum, one phase dynamic
+Nud yu xu vdd vdd pmos_slvt nfin=1 l=21n $ minimum, one phase dynamic
+Nue yu ref uc vss nmos_slvt nfin=2 l=21n $ two in series
+Nuf uc xu vss vss nmos_slvt nfin=2 l=21n $ two in series
 
 * divider flop, yd low while dn
-Nda da rst vdd vdd pmos_lvt nfin=1 l=21n $ twin of the reference flop
-Ndb xd fb da vdd pmos_lvt nfin=1 l=21n $ minimum, one phase dynamic
-Ndc xd rst vss vss nmos_lvt nfin=1 l=21n $ minimum, one phase dynamic
-Ndd yd xd vdd vdd pmos_lvt nfin=1 l=21n $ minimum, one phase dynamic
-Nde yd fb dc vss nmos_lvt nfin=2 l=21n $ two in series
-Ndf dc xd vss vss nmos_lvt nfin=2 l=21n $ two in series
+Nda da rst vdd vdd pmos_slvt nfin=1 l=21n $ twin of the reference flop
+Ndb xd fb da vdd pmos_slvt nfin=1 l=21n $ minimum, one phase dynamic
+Ndc xd rst vss vss nmos_slvt nfin=1 l=21n $ minimum, one phase dynamic
+Ndd yd xd vdd vdd pmos_slvt nfin=1 l=21n $ minimum, one phase dynamic
+Nde yd fb dc vss nmos_slvt nfin=2 l=21n $ two in series
+Ndf dc xd vss vss nmos_slvt nfin=2 l=21n $ two in series
 
 * reset after both are up
 * The delay keeps both pump outputs on for 45 to 81 ps (pump_flag.sp, ff to ss), so that
@@ -112,12 +115,12 @@ xerr vdd vss actb rd2 err crebs_pfd_nor
 * start the timer on the first edge
 * A comparison can end after 60 ps, too soon for the timer, so its start is held in a
 * flop of its own until the timer has run and clears it.
-Nsa sa tclr vdd vdd pmos_lvt nfin=1 l=21n $ twin of the reference flop
-Nsb xs act sa vdd pmos_lvt nfin=1 l=21n $ minimum, one phase dynamic
-Nsc xs tclr vss vss nmos_lvt nfin=1 l=21n $ minimum, one phase dynamic
-Nsd ys xs vdd vdd pmos_lvt nfin=1 l=21n $ minimum, one phase dynamic
-Nse ys act sc vss nmos_lvt nfin=2 l=21n $ two in series
-Nsf sc xs vss vss nmos_lvt nfin=2 l=21n $ two in series
+Nsa sa tclr vdd vdd pmos_slvt nfin=1 l=21n $ twin of the reference flop
+Nsb xs act sa vdd pmos_slvt nfin=1 l=21n $ minimum, one phase dynamic
+Nsc xs tclr vss vss nmos_slvt nfin=1 l=21n $ minimum, one phase dynamic
+Nsd ys xs vdd vdd pmos_slvt nfin=1 l=21n $ minimum, one phase dynamic
+Nse ys act sc vss nmos_slvt nfin=2 l=21n $ two in series
+Nsf sc xs vss vss nmos_slvt nfin=2 l=21n $ two in series
 xs1 vdd vss ys run crebs_pfd_inv
 xs2 vdd vss run runb crebs_pfd_inv
 
@@ -127,8 +130,8 @@ xs2 vdd vss run runb crebs_pfd_inv
 rtime runb tn {72k*rscale}
 * The load is an inverter with a spare output, because a FinFET with drain and source
 * tied leaves a singular thermal node in the operating point.
-Ntln tload tn vss vss nmos_lvt nfin=10 l=42n $ gate capacitance for the timer
-Ntlp tload tn vdd vdd pmos_lvt nfin=10 l=42n $ gate capacitance for the timer
+Ntln tload tn vss vss nmos_slvt nfin=10 l=42n $ gate capacitance for the timer
+Ntlp tload tn vdd vdd pmos_slvt nfin=10 l=42n $ gate capacitance for the timer
 xt1 vdd vss tn tick crebs_pfd_inv
 
 * clear the start flop after the tick, or while clr is held
