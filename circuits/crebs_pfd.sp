@@ -1,11 +1,13 @@
 * CREBS phase-frequency detector
 
-* Every device is slvt. With lvt devices the two-high stacks and the dynamic flops' inner
-* nodes leak so little at ss and -40 C that the operating point finds no DC level for them.
+* The NAND gates, the output drivers, the timer's start flop and its load are slvt. With lvt
+* devices throughout, the operating point at ss and -40 C finds no DC level for the off stacks
+* and dynamic nodes. The reset path stays lvt to hold the reset width, and slvt in every gate
+* stopped the reference spur's transient at ff when clr is released.
 
 .subckt crebs_pfd_inv vdd vss a y
-Np y a vdd vdd pmos_slvt nfin=1 l=21n $ minimum gate
-Nn y a vss vss nmos_slvt nfin=1 l=21n $ minimum gate
+Np y a vdd vdd pmos_lvt nfin=1 l=21n $ minimum gate
+Nn y a vss vss nmos_lvt nfin=1 l=21n $ minimum gate
 .ends crebs_pfd_inv
 
 .subckt crebs_pfd_drv vdd vss a y
@@ -22,16 +24,16 @@ cw_mid mid vss {cwire}
 .ends crebs_pfd_nand
 
 .subckt crebs_pfd_nor vdd vss a b y
-Npa mid a vdd vdd pmos_slvt nfin=2 l=21n $ two in series
-Npb y b mid vdd pmos_slvt nfin=2 l=21n $ two in series
-Nna y a vss vss nmos_slvt nfin=1 l=21n $ minimum gate
-Nnb y b vss vss nmos_slvt nfin=1 l=21n $ minimum gate
+Npa mid a vdd vdd pmos_lvt nfin=2 l=21n $ two in series
+Npb y b mid vdd pmos_lvt nfin=2 l=21n $ two in series
+Nna y a vss vss nmos_lvt nfin=1 l=21n $ minimum gate
+Nnb y b vss vss nmos_lvt nfin=1 l=21n $ minimum gate
 cw_mid mid vss {cwire}
 .ends crebs_pfd_nor
 
 .subckt crebs_pfd_tg vdd vss a y n p
-Nn a n y vss nmos_slvt nfin=1 l=21n $ minimum pass pair
-Np a p y vdd pmos_slvt nfin=1 l=21n $ minimum pass pair
+Nn a n y vss nmos_lvt nfin=1 l=21n $ minimum pass pair
+Np a p y vdd pmos_lvt nfin=1 l=21n $ minimum pass pair
 .ends crebs_pfd_tg
 
 .subckt crebs_pfd_dff vdd vss d ck rst q
@@ -67,20 +69,20 @@ cw_sf sf vss {cwire}
 * reference flop, yu low while up
 * The two flops are dynamic for one phase (under 2 ns at 250 MHz) and static while
 * clr is held.
-Nua ua rst vdd vdd pmos_slvt nfin=1 l=21n $ minimum, precharge path
-Nub xu ref ua vdd pmos_slvt nfin=1 l=21n $ minimum, one phase dynamic
-Nuc xu rst vss vss nmos_slvt nfin=1 l=21n $ minimum, one phase dynamic
-Nud yu xu vdd vdd pmos_slvt nfin=1 l=21n $ minimum, one phase dynamic
-Nue yu ref uc vss nmos_slvt nfin=2 l=21n $ two in series
-Nuf uc xu vss vss nmos_slvt nfin=2 l=21n $ two in series
+Nua ua rst vdd vdd pmos_lvt nfin=1 l=21n $ minimum, precharge path
+Nub xu ref ua vdd pmos_lvt nfin=1 l=21n $ minimum, one phase dynamic
+Nuc xu rst vss vss nmos_lvt nfin=1 l=21n $ minimum, one phase dynamic
+Nud yu xu vdd vdd pmos_lvt nfin=1 l=21n $ minimum, one phase dynamic
+Nue yu ref uc vss nmos_lvt nfin=2 l=21n $ two in series
+Nuf uc xu vss vss nmos_lvt nfin=2 l=21n $ two in series
 
 * divider flop, yd low while dn
-Nda da rst vdd vdd pmos_slvt nfin=1 l=21n $ twin of the reference flop
-Ndb xd fb da vdd pmos_slvt nfin=1 l=21n $ minimum, one phase dynamic
-Ndc xd rst vss vss nmos_slvt nfin=1 l=21n $ minimum, one phase dynamic
-Ndd yd xd vdd vdd pmos_slvt nfin=1 l=21n $ minimum, one phase dynamic
-Nde yd fb dc vss nmos_slvt nfin=2 l=21n $ two in series
-Ndf dc xd vss vss nmos_slvt nfin=2 l=21n $ two in series
+Nda da rst vdd vdd pmos_lvt nfin=1 l=21n $ twin of the reference flop
+Ndb xd fb da vdd pmos_lvt nfin=1 l=21n $ minimum, one phase dynamic
+Ndc xd rst vss vss nmos_lvt nfin=1 l=21n $ minimum, one phase dynamic
+Ndd yd xd vdd vdd pmos_lvt nfin=1 l=21n $ minimum, one phase dynamic
+Nde yd fb dc vss nmos_lvt nfin=2 l=21n $ two in series
+Ndf dc xd vss vss nmos_lvt nfin=2 l=21n $ two in series
 
 * reset after both are up
 * The delay keeps both pump outputs on for 45 to 81 ps (pump_flag.sp, ff to ss), so that
