@@ -85,7 +85,7 @@ Nde yd fb dc vss nmos_lvt nfin=2 l=21n $ two in series
 Ndf dc xd vss vss nmos_lvt nfin=2 l=21n $ two in series
 
 * reset after both are up
-* The delay keeps both pump outputs on for 45 to 81 ps (pump_flag.sp, ff to ss), so that
+* The delay keeps both pump outputs on for 47 to 85 ps (pump_flag.sp, ff to ss), so that
 * the steering switches turn fully on and small errors still move charge.
 xboth vdd vss yu yd both crebs_pfd_nor
 xrd1 vdd vss both rd1 crebs_pfd_inv

@@ -331,8 +331,9 @@ test exists yet. A test marked "not built" stands in ``signoff/pending``.
        1.5 ns window is sure of three edges only above 2 GHz. A window with fewer than three edges
        now opens 0.5 ns earlier, and a seed's settled or forced run that finds no operating point
        runs again with ``en`` set to vdd at the start. The same repeat carries the oscillator's run
-       at slow passives on fast transistors through. The pump's stop at slow and cold is not mended:
-       the detector alone finds no operating point at -40 °C, with or without the bias cell.
+       at slow passives on fast transistors through. The detector's stop at slow and cold is mended
+       with slvt devices outside its reset path. The pump bench there now stops at seed 5's trim DC
+       run, which holds the bias cell and the pump without the detector.
      - ``make crossings``, recorded in ``doc/crossings.md``, with figures at every crossing and no
        stopped run (not met yet: the pump's stopped run at slow and cold stands as a ``crossing-*``
        row in ``signoff/pending``). The oscillator bench at slow and cold on commit c8f24d6 and at

@@ -122,8 +122,9 @@ corner against the plan's 0.3 mW (`doc/notes/flow.md`). The flow's own `make lvs
 this machine, so it is not run, and no LVS of the logic's layout is claimed. Every row measured with
 doubled wire loads is met (`doc/wire-loads.md`). At the four crossings of the specification's ranges,
 the oscillator bench's stops at slow and cold and at slow passives on fast transistors were mended in
-the bench, and its rows are met there. The pump's phase flag transient still finds no operating point
-at slow and cold, and three rows are missed: phase_flag with slow passives on fast transistors, and
+the bench, and its rows are met there. The detector's stop at slow and cold is mended with slvt devices
+outside its reset path, but the pump bench there now stops at the DC run of its fifth mismatch seed,
+and three rows are missed: phase_flag with slow passives on fast transistors, and
 bias_start_error and ring_current_noise with fast passives on slow transistors (`doc/crossings.md`).
 Each is listed in `signoff/pending`.
 

@@ -57,6 +57,9 @@ The runs below are newer than the table, which still shows the crossings run of 
 | ff_passives | vco | e8ea428, with the oscillator bench's repeat of a run from en preset to vdd (see the note Oscillator bench at slow and cold) | every row met: range_low 2.365 GHz, range_high 9.348 GHz, band_overlap 51.2%, cover_low_seeds 2.545 GHz, cover_high_seeds 8.900 GHz, bias_start_error 0.060%, bias_drift 0.430% (602 CPU-s, 10.1 minutes of wall time at a load average of 1 to 4) |
 | ss_cold | pump | 28d965f | still stopped at the flag transient, whose detector finds no operating point at -40 °C without the bias cell too |
 | ss_cold | pump | 6633011 with every detector device slvt, taken out | ran through without the seeds: lk_errors 0, pump_match 1.14%, reset 58.1 ps (301 CPU-s); not landed, because the reset width at tt, ss and ff falls by 11 to 16% |
+| ss_cold | pump | 08bd610 with every detector device slvt, taken out | flag transient right at all 23 comparisons, reset 57.1 to 59.1 ps, then stopped at seed 5's trim DC run (419 CPU-s); taken out because the spur bench at ff stopped on it |
+| ss_cold | pump | dd8059a with slvt outside the detector's reset path | flag transient right at all 23 comparisons on the merged units, reset 70.3 to 73.0 ps, seeds 1 to 4 run, then stopped at seed 5's trim DC run, which holds no detector (289 CPU-s) |
+| ff_hot, ss_passives, ff_passives | pump | dd8059a | phase_flag 0, 0 and 6, every other figure as in the table (174, 180 and 175 CPU-s) |
 | ss_passives | ringnoise | 28d965f | 13.22 ppb/√Hz, missed as before (19 CPU-s) |
 | ss_passives | ringnoise | 0b8773d with a larger cfilt, then also more header and diode degeneration, each taken out | 12.34 and 12.09 ppb/√Hz, missed (the note on the bias cell at the crossings) |
 

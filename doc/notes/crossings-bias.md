@@ -10,7 +10,7 @@ env SIGNOFF_CORNER=ss_passives SIGNOFF_PROCESS=ss SIGNOFF_VDD=0.665 SIGNOFF_TEMP
 | Row | Crossing | State | Best figure |
 |---|---|---|---|
 | crossing-ff_passives-vco | ff, 0.735 V, -40 °C, rscale = cscale = 1.2 | two bench mends tried and taken out; mended by the oscillator bench's repeat with en preset (doc/crossings.md, run of e8ea428) | every row met |
-| crossing-ss_cold-pump | ss, 0.665 V, -40 °C, rscale = cscale = 1.2 | cause found in crebs_pfd; one design attempt (slvt detector) runs through but is not landed | stopped |
+| crossing-ss_cold-pump | ss, 0.665 V, -40 °C, rscale = cscale = 1.2 | detector mended by slvt outside its reset path (commit dd8059a); the bench now stops at seed 5's trim DC run, not traced | stopped at seed 5 |
 | crossing-ss_passives-ringnoise | ss, 0.665 V, 125 °C, rscale = cscale = 0.8 | three design attempts, missed | best 12.09 ppb/√Hz against 12 |
 | crossing-ss_passives-bias_start | same crossing | not examined | 0.527% against 0.5% (commit 8a96a0d) |
 
@@ -66,13 +66,107 @@ The bias cell is not involved. The node named in the message is only the first n
 
 The detector is built of lvt devices, including two-high stacks in its NAND and NOR gates and dynamic flops whose inner nodes sit between two off devices. At -40 °C these nodes leak so little that the solver finds no DC level, as the hold divider's decode did (see the note on the hold divider's operating point at -40 C, where `rshunt=1e10` also converged and `1e11` did not). The ff crossings at -40 °C passed this transient, so the margin is small and process dependent.
 
-### State
+### Attempt 1: slvt devices throughout the detector
 
-The fault lies in crebs_pfd, whose fix (slvt devices in the gates that hold such nodes, as the hold divider took) moves its reset width and the flag's 150 ps timer, so it was not made in the bias cell's work. The row stays listed. Setting `rshunt=1e10` in the flag deck would hide a stiff node of the circuit and was not done.
+Every lvt device of crebs_pfd (17 nmos and 17 pmos) was made slvt. On a scratch copy of commit 6633011 the pump bench without its mismatch seeds (`python3 -m benches.pump --no-mismatch`, schematic) ran through at slow and cold, with lk_errors 0, icp 33.57 µA, pump_match 1.14% and a reset width of 58.1 ps (301 CPU-s). At tt, ss and ff the same bench gave lk_errors 0 and the pump_match of the CI run of commit 00cbf63 (0.42, 1.01 and 0.28%), but the reset width fell from 61.1, 84.4 and 46.0 ps to 52.4, 70.6 and 40.9 ps.
 
-### Attempt 1: slvt devices in the detector
+The change was then committed alone (commit 08bd610) and these benches were run on it, schematic, one thread each, at a load average of 1.0 to 4.4:
 
-Every lvt device of crebs_pfd (17 nmos and 17 pmos) was changed to slvt, on a scratch copy of commit 6633011. The pump bench without its mismatch seeds (`python3 -m benches.pump --no-mismatch`, schematic, one core each) then ran through at slow and cold, with lk_errors 0, icp 33.57 µA, pump_match 1.14% and a reset width of 58.1 ps (301 CPU-s). At tt, ss and ff the same bench gave lk_errors 0 and the pump_match of the CI run of commit 00cbf63 (0.42, 1.01 and 0.28%), but the reset width fell from 61.1, 84.4 and 46.0 ps to 52.4, 70.6 and 40.9 ps. A shorter reset moves the spur bench, run B's charge rows and the model's detector fit, so the change needs a whole CI run before it can land. None was left in the time available, so the change was taken out and the row stays listed. This attempt is the first candidate for the next one: run the pump bench with its seeds, the spur bench and the loop bench at tt, ss and ff on it, and the pump bench at every crossing, since the flag's timer moves with the inverter that reads it.
+| Run | Result | CPU-s |
+|---|---|---|
+| pump at slow and cold, with its seeds | flag transient stopped on the merged units and ran on every unit, 23 comparisons judged right, reset 57.1 to 59.1 ps; the bench then stopped at seed 5 (see below) | 419 |
+| `python3 -m benches.spur --corner ff` | stopped in its first probe transient at 0.52 ns, as clr is released ("Timestep too small"), on the merged units and on every unit | 55 |
+| `python3 -m benches.spur --corner tt` | reference_spur -73.86 dBc | 638 |
+| `python3 -m benches.loop --corner tt` and `--corner ff` | every row met, charge_deviation 17.65 and 9.79%, gain_error 2.42 and 3.95% | 540, 613 |
+
+The spur bench's stop at ff breaks a met row, so attempt 1 was taken out. The same probe deck, with the detector of commit 3cc2859 swapped back in and nothing else changed, ran to its end (12 CPU-s).
+
+### Attempt 2, the mend: slvt outside the reset path
+
+The reset path (the reference and divider flops, the NOR gates and the inverters) stays lvt, so that the reset width holds. The detector alone at slow and cold (clr asserted, ref and fb low, `op`) was run with slvt in sets of its other parts:
+
+| slvt in | Operating point |
+|---|---|
+| none | failed |
+| every device | converged |
+| any one of the NAND gates, the output drivers, the transmission gates, the timer's start flop or its load | failed |
+| every pair and triple of those five | failed |
+| NAND gates, output drivers, start flop and timer load | converged |
+| the other four sets of four of those five, and all five | failed |
+| every part but the start flop, reference and divider flops | converged |
+
+The operating point is not monotonic in the set, so the set was chosen by these runs and checked by the benches below, rather than derived node by node. With it the spur bench's probe at ff ran to its end, and the pump bench's flag transient at slow and cold converged on the merged units at the first try. The NAND gates, output drivers, start flop and timer load are slvt in commit dd8059a, with the reason beside them in circuits/crebs_pfd.sp.
+
+These runs were made on commit dd8059a, schematic, with `python3 -m benches.BENCH --corner C --folder DIR` and one thread each, four at a time, between 00:49 and 01:16 UTC on 2026-12-23, at a load average of 3.5 to 7.3 with other work on the 8-core machine. The CI values are those of the CI run of commit fdc0f80.
+
+| Row | Limit | tt | ss | ff | CI tt | CI ss | CI ff |
+|---|---|---|---|---|---|---|---|
+| phase_flag | ≤ 0  | 0 | 0 | 0 | 0 | 0 | 0 |
+| pump_match | ≤ 2 % | 0.4227 | 1.007 | 0.2838 | 0.4227 | 1.007 | 0.2838 |
+| pump_spread | ≤ 5 % | 3.246 | 3.131 | 3.345 | 3.246 | 3.131 | 3.345 |
+| pump_seed_match | ≤ 20 % | 9.333 | 10.89 | 9.83 | 9.333 | 10.89 | 9.83 |
+| reference_spur | ≤ -35 dBc | -72.28 | -76.54 | -67.41 | -72.34 | -75.98 | -67.81 |
+| count_errors | ≤ 0  | 0 | 0 | 0 | 0 | 0 | 0 |
+| charge_errors | ≤ 0  | 0 | 0 | 0 | 0 | 0 | 0 |
+| charge_deviation | ≤ 30 % | 14.72 | 9.866 | 7.144 | 18.49 | 11.25 | 7.889 |
+| gain_error | ≤ 10 % | 1.657 | 2.342 | 2.722 | 1.772 | 3.157 | 3.414 |
+| lock_transistors_typical | ≤ 300 ns | 180 |  |  | 180 |  |  |
+| lock_transistors | ≤ 300 ns | 180 | 168 | 168 | 180 | 164 | 164 |
+| model_agreement | ≤ 20 % | 2.85 | 3.237 | 3.753 | 2.789 | 2.949 | 3.159 |
+| power | ≤ 12 mW | 2.362 |  |  | 2.36 |  |  |
+| step_settle_gain | ≤ 300 ns | 236 | 280 | 184 | 236 | 280 | 184 |
+| bandwidth_seeds_low | ≥ 5.6 MHz | 7.401 | 6.771 | 8.082 | 7.401 | 6.771 | 8.082 |
+| bandwidth_seeds_high | ≤ 10.4 MHz | 9.272 | 8.349 | 8.971 | 9.271 | 8.349 | 8.971 |
+| phase_margin_seeds | ≥ 55 deg | 61.12 | 60.42 | 60.13 | 61.12 | 60.42 | 60.13 |
+| drift_margin | ≥ 0 mV | 56.64 | 67.6 | 38.8 | 56.64 | 67.6 | 38.8 |
+| lock_new | ≤ 1.5 us | 1.23 | 1.258 | 1.226 | 1.23 | 1.262 | 1.226 |
+| lock_new_stretch (stretch) | ≤ 1.1 us | 1.23 | 1.258 | 1.226 | 1.23 | 1.262 | 1.226 |
+| lock_fallback | ≤ 4.0 us | 3.522 | 3.522 | 3.522 | 3.522 | 3.522 | 3.522 |
+| fallback_band | ≥ 0 mV | 61.75 | 82.36 | 60.84 | 61.74 | 82.32 | 60.84 |
+| bandwidth_low | ≥ 5.6 MHz | 7.635 | 7.01 | 8.41 | 7.635 | 7.011 | 8.41 |
+| bandwidth_high | ≤ 10.4 MHz | 8.762 | 7.958 | 8.465 | 8.762 | 7.958 | 8.465 |
+| phase_margin | ≥ 55 deg | 61.6 | 61.05 | 60.24 | 61.6 | 61.05 | 60.24 |
+| jitter | ≤ 5.0 ps | 1.387 | 1.708 | 1.133 | 1.386 | 1.707 | 1.132 |
+| jitter_stretch (stretch) | ≤ 4.0 ps | 1.387 | 1.708 | 1.133 | 1.386 | 1.707 | 1.132 |
+
+Every row that was met stays met. The tightest are step_settle_gain at ss (280 ns, 20 ns of margin, as in CI), phase_margin_seeds at ff (60.13 deg, 5.13 of margin, as in CI), reference_spur at ff (-67.41 dBc against -67.81 in CI) and lock_transistors at ss and ff (168 ns against 164 in CI, 132 ns of margin). The reset width is 61.9, 85.0 and 47.0 ps at tt, ss and ff, against 61.1, 84.4 and 46.0 ps with lvt devices throughout.
+
+The runs took these CPU times, in seconds:
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| pump | 165 | 159 | 179 |
+| spur | 562 | 412 | 817 |
+| loop | 632 | 531 | 691 |
+| model | 352 | 342 | 418 |
+
+At the crossings the pump bench was run with the environment of the Makefile's crossing rule on the same commit:
+
+| Crossing | phase_flag | pump_match | pump_spread | pump_seed_match | Reset | CPU-s |
+|---|---|---|---|---|---|---|
+| ss_cold | 0 errors in the flag transient, counted from its printed comparisons by the bench's rule | stopped at seed 5 | stopped | stopped | 70.3 to 73.0 ps | 289 |
+| ff_hot | 0 | 1.152% | 3.151% | 10.41% | 61.0 ps | 174 |
+| ss_passives | 0 | 1.722% | 2.987% | 12.27% | 85.0 ps | 180 |
+| ff_passives | 6 | 0.1136% | 3.500% | 10.60% | 47.0 ps | 175 |
+
+At ff_hot and ss_passives every figure equals that of the crossings run of commit 8a96a0d to its printed digits. At ff_passives the flag stays low at every comparison of +199 and -201 ps, six where the crossings run of commit 8a96a0d had four. The flag's threshold there already lay near 205 ps, and the slvt load and start flop move the timer a little further out (note on the phase flag with passives against transistors). That row stays listed with 6 errors.
+
+### Committed fits
+
+The committed block fits in tests/cases were written again on the detector of commit dd8059a, with its comment on the reset width brought up to date, by `python3 -m model.fit --corner CORNER --write tests/cases/fit_CORNER.json` (schematic, 209, 184 and 261 CPU-s at tt, ss and ff). Their detector figures move as follows. The pump's bit currents differ from those of the replaced files by at most 3.3 nA, against up to 55 µA, and the ring's table by at most 0.01%. The replaced files were written on commit de0d454.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Reset width | 63.6 to 64.2 ps | 86.9 to 87.0 ps | 47.5 to 48.2 ps |
+| Skew (up longer) | -0.74 to -0.40 ps | 0.56 to 1.43 ps | -1.89 to -1.43 ps |
+| Flag threshold, divider late | 144.2 to 154.2 ps | 154.1 ps | 144.3 ps |
+| Flag threshold, divider early | 145.8 ps | 155.9 ps | 145.7 ps |
+
+The flag thresholds are known to 10 ps, the spacing of the errors swept, so the late threshold at tt moved by one step past 150 ps. The pump bench judges errors of about ±100 and ±200 ps, and its phase_flag row is 0 at tt, ss and ff. The logic bench on these fits (`python3 -m benches.rtl`, 9 CPU-s, model with the RTL) gives failures 0 and listed_misses 4 of 37 cases, as before.
+
+### Pump bench at slow and cold with seeds
+
+With the detector mended, the pump bench at slow and cold runs its DC rows and the flag transient, and the mismatch seeds 1 to 4 (icp 33.11, 33.75, 32.45 and 33.77 µA, up/down 3.93, 8.65, 12.33 and 4.86%). Seed 5's trim DC run (seed5/dc_trim.sp) then finds no operating point ("trouble with node xbias.enb", gmin and source stepping failed). That deck holds the bias cell and the pump with static up and down levels and no detector, so the stop is in crebs_bias or crebs_cp with seed 5's draw at -40 °C. It was not traced, and the row stays listed.
 
 ## Ring current noise with fast passives on slow transistors
 

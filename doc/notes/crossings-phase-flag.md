@@ -64,3 +64,7 @@ At ff and at ff_passives the flag transient on the merged units stopped with "Tr
 
 Run A of the loop bench was run on a merge of commit fc48379 with the tree of commit e8ea428 (`python3 -m benches.loop --corner tt` and `--corner ff`, schematic with the ring and divider fitted, one core each). Both stopped at the start of run A with "Timestep too small" at node ref, about 30 ps into the closing run, first on the merged units and then on every unit, after 217 and 285 CPU-s. The model bench at ff on the same tree ran through (lock_new_us 1.226, bw_seed_min_mhz 8.08, step_settle_ns 184, as without the change). The loop rows at tt and ff are met with the plain RC timer, so the detector went back to that design and the phase_flag row at slow passives on fast transistors stays missed at 4 errors, its best figure in CI's design. A fourth attempt would first find why the clamp's switch across rtime leaves node ref without a solution in the closed loop's start. It was not made.
 
+
+## With slvt outside the detector's reset path
+
+The detector of commit dd8059a has slvt devices in its NAND gates, output drivers, the timer's start flop and the timer's load, so that its operating point converges at slow and cold (note on the bias cell at the crossings). The pump bench at slow passives on fast transistors on that commit (schematic, 175 CPU-s) gives phase_flag 6, the flag staying low at every comparison of +199 and -201 ps, where the plain RC timer with lvt devices gave 4. The threshold at this crossing already lay near 205 ps, and the slvt load and start flop move the timer a little further out. Which of the two moves it was not isolated by a run. The row stays listed, now at 6 errors. At ff_hot and ss_passives the same bench gives phase_flag 0.
