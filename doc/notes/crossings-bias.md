@@ -166,7 +166,15 @@ The flag thresholds are known to 10 ps, the spacing of the errors swept, so the 
 
 ### Pump bench at slow and cold with seeds
 
-With the detector mended, the pump bench at slow and cold runs its DC rows and the flag transient, and the mismatch seeds 1 to 4 (icp 33.11, 33.75, 32.45 and 33.77 µA, up/down 3.93, 8.65, 12.33 and 4.86%). Seed 5's trim DC run (seed5/dc_trim.sp) then finds no operating point ("trouble with node xbias.enb", gmin and source stepping failed). That deck holds the bias cell and the pump with static up and down levels and no detector, so the stop is in crebs_bias or crebs_cp with seed 5's draw at -40 °C. It was not traced, and the row stays listed.
+With the detector mended, the pump bench at slow and cold runs its DC rows and the flag transient, and the mismatch seeds 1 to 4 (icp 33.11, 33.75, 32.45 and 33.77 µA, up/down 3.93, 8.65, 12.33 and 4.86%). Seed 5's trim DC run (seed5/dc_trim.sp) then finds no operating point ("trouble with node xbias.enb", gmin and source stepping failed). That deck holds the bias cell and the pump with static up and down levels and no detector, so the stop is in crebs_bias or crebs_cp with seed 5's draw at -40 °C. Scratch copies of that deck from the bench's folder show a weak DC level of the same kind as the detector's:
+
+| Deck | Operating point |
+|---|---|
+| as the bench ran it | failed in both sweeps (122 CPU-s) |
+| with `.temp 0` | converged (under 45 CPU-s) |
+| with `rshunt=1e10` in place of `1e11` | converged (under 45 CPU-s) |
+
+The node was not traced further, and the row stays listed.
 
 ## Ring current noise with fast passives on slow transistors
 
