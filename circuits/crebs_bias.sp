@@ -86,8 +86,8 @@ Nboostdn boostd boostb vss vss nmos_slvt nfin=16 l=21n $ drives the 1600-fin swi
 * step. It is also on while en is low, where it joins two nodes that are both pulled to vdd.
 rlate en late {160k*rscale}
 clate late vss {1p*cscale}
-Nlatep bypass late vdd vdd pmos_slvt nfin=1 l=21n $ logic level only; a slow edge opens the bypass gently
-Nlaten bypass late vss vss nmos_slvt nfin=1 l=21n $ logic level only
+Nlatep lateb late vdd vdd pmos_slvt nfin=1 l=21n $ logic level only
+Nlaten lateb late vss vss nmos_slvt nfin=1 l=21n $ logic level only
 
 * boost the diode while the filter's capacitor charges
 * The boost diode and sink copy the diode and units at 67 times their size, so they hold nearly the
@@ -222,6 +222,14 @@ Nstack15 x ib_pump stacksrc vdd pmos_lvt nfin=1 l=42n $ the DAC unit at 1.3 uA; 
 Nstack16 x ib_pump stacksrc vdd pmos_lvt nfin=1 l=42n $ the DAC unit at 1.3 uA; sixteen average its threshold
 rpump x vss {16.47k*rscale} $ 21 uA at half the supply, so that code 33 gives 42.4 uA at tt
 
+* square the bypass edge
+* Two more inverters keep the bypass fully on until the timer trips, so the diode settles ib_ring up
+* to the moment it opens. They sit last in the cell, so every other device keeps its mismatch draw.
+Nlatedp lated lateb vdd vdd pmos_slvt nfin=1 l=21n $ logic level only
+Nlatedn lated lateb vss vss nmos_slvt nfin=1 l=21n $ logic level only
+Nbypassp bypass lated vdd vdd pmos_slvt nfin=2 l=21n $ drives the 128-fin bypass
+Nbypassn bypass lated vss vss nmos_slvt nfin=2 l=21n $ drives the 128-fin bypass
+
 * add wire loads
 cw1 enb vss {cwire}
 cw2 dv vss {cwire}
@@ -262,4 +270,6 @@ cw36 stacksrc vss {cwire}
 cw37 loadfoot vss {cwire}
 cw38 late vss {cwire}
 cw39 bypass vss {cwire}
+cw40 lateb vss {cwire}
+cw41 lated vss {cwire}
 .ends crebs_bias
