@@ -12,7 +12,8 @@ env SIGNOFF_CORNER=ss_passives SIGNOFF_PROCESS=ss SIGNOFF_VDD=0.665 SIGNOFF_TEMP
 | crossing-ff_passives-vco | ff, 0.735 V, -40 °C, rscale = cscale = 1.2 | two bench mends tried and taken out; mended by the oscillator bench's repeat with en preset (doc/crossings.md, run of e8ea428) | every row met |
 | crossing-ss_cold-pump | ss, 0.665 V, -40 °C, rscale = cscale = 1.2 | cause found in crebs_pfd; one design attempt (slvt detector) runs through but is not landed | stopped |
 | crossing-ss_passives-ringnoise | ss, 0.665 V, 125 °C, rscale = cscale = 0.8 | three design attempts, missed | best 12.09 ppb/√Hz against 12 |
-| crossing-ss_passives-bias_start | same crossing | not examined | 0.527% against 0.5% (commit 8a96a0d) |
+| crossing-ss_passives-bias_start | same crossing | mended by a squared bypass edge (commits beb5be3 and 914d11f) | 0.414% against 0.5% |
+| bias-bypass-ss_cold | ss, 0.665 V, -40 °C, rscale = cscale = 1.2 | found with the mend above, no design attempt yet | seed 5's bypass opens 0.5 ns into the first search window |
 
 ## Forced bias run at slow passives on fast transistors
 
@@ -102,4 +103,65 @@ After three attempts the row stays missed, with 12.09 ppb/√Hz as its best figu
 
 ## Start error with fast passives on slow transistors
 
-bias_start_error was 0.527% against 0.5% in the crossings run on commit 8a96a0d, with bias_drift 1.33% there. The bypass of the filter opens on a 160 kΩ, 1 pF timer, whose delay falls to about 0.64 of its tt value with fast passives, while at the ss corner it grows to 1.44 of it. The diode then has less time to settle the filter's capacitor through the bypass before the filter holds ib_ring for the first search window. This is the likely cause, but it was not checked with a run, and no design attempt was made.
+### What failed
+
+bias_start_error was 0.527% against 0.5% in the crossings run on commit 8a96a0d, with bias_drift 1.33%. The oscillator bench at this crossing on commit 3cc2859 gave the same figures (0.527% and 1.33%, 442 CPU-s), with the worst error in seed 8 at code 15. Seed 8's ib_ring sat at 0.3556 V at the first window against 0.3542 V at its diode.
+
+### Cause
+
+Scratch copies of the bench's start deck on commit 3cc2859, with the timer's and the bypass's nodes saved and the run taken past the bias step, show how ib_ring reaches the first window. When the boost lets go, 5 to 6 ns after en, ib_ring is up to 16 mV away from the diode's final level in seed 8. The diode then settles the 15 pF through the bypass with a time constant of about 25 ns, which is no shorter than at tt, because the diode's conductance at ss and 125 °C is low. The timer scales with both passives, however, and trips between 64 and 72 ns after en over the eight seeds, against about 105 ns at tt. Seed 8 is still 1.5 mV off when the bypass opens, and ib_ring then holds that error for the rest of the step.
+
+The bypass also let go early. The timer's inverter drove the bypass's gate with its own slow ramp, which fell from 0.6 to 0.1 V between 50 and 80 ns after en. The switch turns off once its gate is less than a threshold above ib_ring (about 0.35 V), so ib_ring stopped following the diode about 5 ns before the gate reached half the supply.
+
+The same scratch runs give the timing at every corner and crossing (seed 8, circuit of commit 3cc2859). The opening time is where the bypass's gate crosses half the supply.
+
+| Corner | Bypass opens | Settling time constant | ib_ring against the diode's final level at 160 ns |
+|---|---|---|---|
+| tt | 108.5 ns | 24 ns | +0.29 mV |
+| ss | 157.5 ns | 44 ns | +0.79 mV |
+| ff | 69.2 ns | 13 ns | +0.03 mV |
+| ss_cold | 157.5 ns | 34 ns | +0.33 mV |
+| ff_hot | 70.0 ns | 18 ns | +0.46 mV |
+| ss_passives | 70.7 ns | 25 ns | +1.38 mV |
+| ff_passives | 154.4 ns | 26 ns | +0.04 mV |
+
+A longer timer is not possible, because at ss its slowest seeds already reach half the supply close to the first window (seed 5 at 159.8 ns, seed 8 at 157.5 ns). A timer that does not scale with the passives was also ruled out in scratch runs. A 1 pF capacitor charged from a one-fin copy of the diode opened the bypass 97 ns after en at this crossing, but 143 ns after en at ss without mismatch and not within 200 ns at slow and cold, where the units' current falls. The gate capacitance of the kit's FinFETs moves with the process corner (0.8 times its tt value at ss and 1.35 times at ff, from an AC probe of a 100-fin pmos_slvt), so a FinFET capacitor in the timer would spread its delay further.
+
+### Attempt 1: a squared bypass edge
+
+Two more inverters were placed between the timer's inverter and the bypass's gate (commit beb5be3), so that the bypass stays fully on until the timer trips and its gate then falls from 0.6 to 0.1 V in about 0.3 ns. The diode therefore settles ib_ring up to the moment the bypass opens. The new devices are placed last in crebs_bias, so every other device of the cell keeps its mismatch draw. The blocks that follow crebs_bias in a netlist (crebs_vco in the oscillator bench, crebs_pfd and crebs_cp in the pump bench) draw new offsets, so the seeded rows of those benches move.
+
+The oscillator bench gave 0.395% at this crossing and met every row at tt, ss, ff and the other three crossings, and the pump and ringnoise benches kept their rows (table below). In the scratch start deck, however, seed 5 at ss now opened the bypass 160.7 ns after en, 0.7 ns into the first search window, and seed 8 at 158.4 ns. The slow edge had turned the switch off several nanoseconds before its gate reached half the supply, and the squared edge gave that time back to the slowest seeds at ss as well. The bench reads ib_ring at 160 ns, so a bypass that is still on then reads as no error, and the bench can't see this. The change was kept and amended by attempt 2.
+
+### Attempt 2: the squared edge tripping higher
+
+The first added inverter's pmos has two fins instead of one (commit 914d11f), so it trips higher on the timer's slow ramp and the bypass opens earlier. The ramp is 2.25 times slower at ss than at this crossing, so the same step in voltage costs 2.25 times more time at ss. In the scratch start deck, seed 5 at ss opened at 157.7 ns and seed 8 at this crossing at 69.9 ns (70.7 ns before attempt 1). Over the eight seeds the bypass then opened between 141.4 and 157.7 ns after en at ss. At slow and cold seed 5 opened at 160.5 ns, 0.5 ns into the first search window, and at slow passives on fast transistors it opened at 157.5 ns (seeds 5, 7 and 8 run there, the three slowest at ss). Before attempt 1 the slow edge of seed 5 crossed half the supply at 160.9 ns at slow and cold, and was below 0.45 V from 156.2 ns. The bypass of seed 5 at slow and cold therefore opens about 2 ns later than before, and inside the first window. Its opening there moved ib_ring by 0.08 mV in that run, far less than the 0.5% row allows, but the bias step no longer covers it. This stays listed in signoff/pending.
+
+Attempt 2 keeps every row met and is in the tree. The sequencer still waits 40 reference cycles (30 bias and 10 hold cycles, 160 ns at 250 MHz) before the first search window, the oscillator bench reads ib_ring after the same 40 cycles, and the model takes the bias step from the same RTL, so none of them changed.
+
+### Results
+
+Every figure below is from the schematic, from `python3 -m benches.vco`, `python3 -m benches.ringnoise` and `python3 -m benches.pump`, each with `--folder DIR`. The corners were run with `SIGNOFF_CORNER` set and the crossings with the environment of the Makefile's crossing rule. The runs of attempt 1 were made on commit beb5be3 from 00:36 to 00:58 and those of attempt 2 on commit 914d11f from 01:06 to 01:30 on 2026-12-23, three at a time with one core each, at a load average of 2 to 7 on the 8-core machine. The figures before the change are those of the CI run of commit fdc0f80 at tt, ss and ff, of the run of 3cc2859 above at this crossing, and of the Crossings document's later runs and table at the other crossings (commits c8f24d6, 8a96a0d and e8ea428).
+
+| Corner | bias_start_error before, attempt 1, attempt 2 | bias_drift before, attempt 1, attempt 2 | vco bench CPU time, attempt 2 |
+|---|---|---|---|
+| tt | 0.162, 0.145, 0.149% | 0.736, 0.689, 0.693% | 451 s |
+| ss | 0.237, 0.171, 0.183% | 1.411, 1.403, 1.403% | 441 s |
+| ff | 0.141, 0.151, 0.153% | 0.249, 0.273, 0.271% | 637 s |
+| ss_cold | 0.240, 0.200, 0.202% | 0.625, 0.573, 0.576% | 476 s |
+| ff_hot | 0.203, 0.183, 0.187% | 1.041, 1.068, 1.073% | 407 s |
+| ss_passives | 0.527, 0.395, 0.414% | 1.329, 1.236, 1.252% | 482 s |
+| ff_passives | 0.060, 0.080, 0.081% | 0.430, 0.449, 0.449% | 551 s |
+
+Every other row that these benches print was met in both attempts. The unseeded rows of the oscillator bench (range, overlap and cover rows) and the pump's match and phase flag rows equal those before within one unit of their last printed digit, and ring_current_noise is unchanged (9.248, 11.21 and 7.718 ppb/√Hz at tt, ss and ff, and 13.22 at this crossing, which stays listed). The seeded rows moved with the new draws of the blocks after crebs_bias, and stay met:
+
+| Row | Limit | tt before, attempt 2 | ss before, attempt 2 | ff before, attempt 2 |
+|---|---|---|---|---|
+| cover_low_seeds | ≤ 3 GHz | 2.336, 2.370 | 2.217, 2.229 | 2.548, 2.584 |
+| cover_high_seeds | ≥ 5 GHz | 6.963, 7.256 | 5.730, 5.909 | 8.785, 9.189 |
+| pump_spread | ≤ 5% | 3.246, 2.639 | 3.131, 2.603 | 3.345, 2.696 |
+| pump_seed_match | ≤ 20% | 9.333, 9.863 | 10.885, 11.00 | 9.830, 9.731 |
+
+At the crossings cover_high_seeds rose to 5.587 GHz at slow and cold (from 5.196) and to 5.893 GHz at this crossing (from 5.671). The pump bench took 171, 150 and 182 CPU-s at tt, ss and ff, and the ringnoise bench about 20 CPU-s a run. The pump's figures of both attempts are the same, as its decks hold en high.
+
+The new draws also reach every other seeded run that places crebs_bias ahead of other blocks, namely the model bench's seed rows (bandwidth_seeds_low, bandwidth_seeds_high, phase_margin_seeds) and the spur bench's seeds. The search benches, which run the bias cell's start ahead of the band search, were not run either. These benches wait for the next whole CI run.
