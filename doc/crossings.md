@@ -60,6 +60,9 @@ The runs below are newer than the table, which still shows the crossings run of 
 | ss_cold | pump | 08bd610 with every detector device slvt, taken out | flag transient right at all 23 comparisons, reset 57.1 to 59.1 ps, then stopped at seed 5's trim DC run (419 CPU-s); taken out because the spur bench at ff stopped on it |
 | ss_cold | pump | dd8059a with slvt outside the detector's reset path | flag transient right at all 23 comparisons on the merged units, reset 70.3 to 73.0 ps, seeds 1 to 4 run, then stopped at seed 5's trim DC run, which holds no detector (289 CPU-s) |
 | ff_hot, ss_passives, ff_passives | pump | dd8059a | phase_flag 0, 0 and 6, every other figure as in the table (174, 180 and 175 CPU-s) |
+| ss_cold | pump | 6486be1 | stopped again at seed 5's trim DC run after seeds 1 to 4 (256 CPU-s); traced to vbne in crebs_cp, passed from vbn by an nmos switch with 0.23 V of drive |
+| ss_cold | pump | 991a0da with pmos halves on the pump's down-side bias switches, taken out | every row met: phase_flag 0, pump_match 1.133%, pump_spread 2.637%, pump_seed_match 9.331%, reset 71.3 ps (166 CPU-s); taken out because the spur bench at ss stopped in seed 1's final transient on the moved mismatch draw |
+| ff_hot, ss_passives, ff_passives | pump | 991a0da, taken out | phase_flag 0, 0 and 6, pump_match 1.058, 1.570 and 0.1133%, pump_spread 2.528, 2.471 and 2.534%, pump_seed_match 8.313, 9.747 and 6.964% (160, 160 and 164 CPU-s) |
 | ss_passives | ringnoise | 28d965f | 13.22 ppb/√Hz, missed as before (19 CPU-s) |
 | ss_passives | ringnoise | 0b8773d with a larger cfilt, then also more header and diode degeneration, each taken out | 12.34 and 12.09 ppb/√Hz, missed (the note on the bias cell at the crossings) |
 

@@ -10,7 +10,7 @@ env SIGNOFF_CORNER=ss_passives SIGNOFF_PROCESS=ss SIGNOFF_VDD=0.665 SIGNOFF_TEMP
 | Row | Crossing | State | Best figure |
 |---|---|---|---|
 | crossing-ff_passives-vco | ff, 0.735 V, -40 °C, rscale = cscale = 1.2 | two bench mends tried and taken out; mended by the oscillator bench's repeat with en preset (doc/crossings.md, run of e8ea428) | every row met |
-| crossing-ss_cold-pump | ss, 0.665 V, -40 °C, rscale = cscale = 1.2 | detector mended by slvt outside its reset path (commit dd8059a); the bench now stops at seed 5's trim DC run, not traced | stopped at seed 5 |
+| crossing-ss_cold-pump | ss, 0.665 V, -40 °C, rscale = cscale = 1.2 | detector mended by slvt outside its reset path (commit dd8059a); seed 5's stop traced to vbne in crebs_cp; attempt 3, pmos halves on the down side's bias switches, taken out because the spur bench at ss stopped at seed 1 | every pump row met with attempt 3 (pump_match 1.13%, pump_seed_match 9.33%) |
 | crossing-ss_passives-ringnoise | ss, 0.665 V, 125 °C, rscale = cscale = 0.8 | three design attempts, missed | best 12.09 ppb/√Hz against 12 |
 | crossing-ss_passives-bias_start | same crossing | not examined | 0.527% against 0.5% (commit 8a96a0d) |
 
@@ -174,7 +174,104 @@ With the detector mended, the pump bench at slow and cold runs its DC rows and t
 | with `.temp 0` | converged (under 45 CPU-s) |
 | with `rshunt=1e10` in place of `1e11` | converged (under 45 CPU-s) |
 
-The node was not traced further, and the row stays listed.
+The node was not traced at that point.
+
+### Seed 5's trim DC run traced
+
+The bench was run again on commit 6486be1 and stopped at the same run (256 CPU-s, schematic):
+
+```
+env SIGNOFF_CORNER=ss_cold SIGNOFF_PROCESS=ss SIGNOFF_VDD=0.665 SIGNOFF_TEMP=-40 \
+    SIGNOFF_RSCALE=1.2 SIGNOFF_CSCALE=1.2 python3 -m benches.pump --folder build/x/ss_cold/pump
+```
+
+Seed 5's folder was then built again in a scratch folder with the bench's own mismatch function, and its deck is identical to the bench's. These scratch runs, at slow and cold with seed 5's draw, show where the weak level lies:
+
+| Deck | Result |
+|---|---|
+| `op` with up or down alone, at vtune = 0.2, 0.35 and 0.5 V | converged after dynamic gmin stepping, about 2 CPU-s each |
+| the first sweep as the bench runs it | no operating point at vtune = 0.2 V (60 CPU-s) |
+| the pump alone, ib_pump from a 0.2508 V source | converged |
+| the bias cell alone with its ring load | converged |
+| a pmos half beside Nnpass and beside each Ngnp switch, with no mismatch on the added devices | converged |
+| a pmos half beside Nnpass alone | converged |
+| pmos halves beside the six Ngnp switches alone | no operating point |
+| nmos halves beside the up side's Npass and Ngpp switches | no operating point |
+
+An AC impedance probe of every one of the 127 named nodes, 1 A at 1 Hz from the converged operating point at -40 °C, found none above 4.2 MΩ (ib_ring, through rfilt), so no node floats at the solution. The operating point exists, and the sweep's first point does not reach it from its own start.
+
+The weak node is vbne in crebs_cp. Nnpass is an lvt nmos with its gate at vdd that passes vbn, which sits at 0.434 V here, so it has only 0.23 V of gate drive. The other device on vbne, Nnoff, is off. vbne then sits between a device in weak inversion and an off device, the same kind of node as in the detector and the hold divider's decode. The gate lines gn0 and gn5 of the enabled bits are passed from vbne by nmos switches of the same kind. The bias cell and the bench's deck are not involved.
+
+### Attempt 3: pmos halves on the down side's bias switches
+
+Each nmos switch that passes vbn (Nnpass and the six Ngnp switches) was given a one-fin lvt pmos in parallel, driven by enb and by the bit's inverted code, so that these switches became transmission gates. The change was made in circuits/crebs_cp.sp alone (commit 991a0da). It adds seven FinFETs, so every later mismatch draw of every seed moves, and the seeded figures below are those of new draws.
+
+These runs were made on the circuit of commit 991a0da, schematic, with `python3 -m benches.BENCH --corner C --folder DIR` and one thread each, at most four at a time, between 01:48 and 02:19 UTC on 2026-12-23, at a load average of 1.7 to 6.9 with other work on the 8-core machine. The CI values are those of the CI run of commit fdc0f80.
+
+| Row | Limit | tt | ss | ff | CI tt | CI ss | CI ff |
+|---|---|---|---|---|---|---|---|
+| phase_flag | ≤ 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| pump_match | ≤ 2 % | 0.4168 | 0.9283 | 0.2835 | 0.4227 | 1.007 | 0.2838 |
+| pump_spread | ≤ 5 % | 2.431 | 2.514 | 2.45 | 3.246 | 3.131 | 3.345 |
+| pump_seed_match | ≤ 20 % | 6.482 | 8.7 | 6.22 | 9.333 | 10.89 | 9.83 |
+| reference_spur | ≤ -35 dBc | -75.96 | stopped | -72.57 | -72.34 | -75.98 | -67.81 |
+| count_errors | ≤ 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| charge_errors | ≤ 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| charge_deviation | ≤ 30 % | 13.86 | 6.244 | 6.646 | 18.49 | 11.25 | 7.889 |
+| gain_error | ≤ 10 % | 1.475 | 2.09 | 2.866 | 1.772 | 3.157 | 3.414 |
+| lock_transistors | ≤ 300 ns | 180 | 164 | 164 | 180 | 164 | 164 |
+| model_agreement | ≤ 20 % | 2.63 | 3.169 | 3.342 | 2.789 | 2.949 | 3.159 |
+| power | ≤ 12 mW | 2.362 |  |  | 2.36 |  |  |
+| step_settle_gain | ≤ 300 ns | 236 | 280 | 184 | 236 | 280 | 184 |
+| bandwidth_seeds_low | ≥ 5.6 MHz | 7.611 | 6.863 | 8.255 | 7.401 | 6.771 | 8.082 |
+| bandwidth_seeds_high | ≤ 10.4 MHz | 9.315 | 8.408 | 9.112 | 9.271 | 8.349 | 8.971 |
+| phase_margin_seeds | ≥ 55 deg | 61.07 | 60.32 | 60.19 | 61.12 | 60.42 | 60.13 |
+| drift_margin | ≥ 0 mV | 56.64 | 67.6 | 38.8 | 56.64 | 67.6 | 38.8 |
+| lock_new | ≤ 1.5 us | 1.23 | 1.258 | 1.226 | 1.23 | 1.262 | 1.226 |
+| lock_fallback | ≤ 4.0 us | 3.522 | 3.522 | 3.522 | 3.522 | 3.522 | 3.522 |
+| fallback_band | ≥ 0 mV | 61.75 | 82.35 | 60.84 | 61.74 | 82.32 | 60.84 |
+| bandwidth_low | ≥ 5.6 MHz | 7.635 | 7.014 | 8.41 | 7.635 | 7.011 | 8.41 |
+| bandwidth_high | ≤ 10.4 MHz | 8.763 | 7.962 | 8.465 | 8.762 | 7.958 | 8.465 |
+| phase_margin | ≥ 55 deg | 61.6 | 61.05 | 60.24 | 61.6 | 61.05 | 60.24 |
+| jitter | ≤ 5.0 ps | 1.362 | 1.66 | 1.118 | 1.386 | 1.707 | 1.132 |
+
+lock_transistors_typical was 180 ns at tt, as in CI. The spur bench at ss stopped in seed 1's final transient ("Timestep too small" at 4.371 ns) after its nominal runs had given -90.9 and -102.5 dBc at N = 12 and 20 (65 CPU-s). Every other row that was met stays met, and the reset width is 61.8, 85.0 and 46.9 ps at tt, ss and ff.
+
+The runs took these user CPU times, in seconds:
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| pump | 166 | 152 | 169 |
+| spur | 524 | 66, stopped | 635 |
+| loop | 563 | 525 | 617 |
+| model | 337 | 317 | 397 |
+
+At the crossings the pump bench was run with the environment of the Makefile's crossing rule on the same circuit:
+
+| Crossing | phase_flag | pump_match | pump_spread | pump_seed_match | Reset | CPU-s |
+|---|---|---|---|---|---|---|
+| ss_cold | 0 | 1.133% | 2.637% | 9.331% | 71.3 ps | 166 |
+| ff_hot | 0 | 1.058% | 2.528% | 8.313% | 61.0 ps | 160 |
+| ss_passives | 0 | 1.570% | 2.471% | 9.747% | 85.0 ps | 160 |
+| ff_passives | 6, the listed miss | 0.1133% | 2.534% | 6.964% | 47.0 ps | 164 |
+
+At slow and cold the bench ran through with every row met. Its DC figures are those of the stopped run within one unit of their last printed digit (33.57 µA at 0.35 V, DAC step 1.008 µA), and seeds 1 to 8 gave 33.90, 33.85, 32.72, 33.31, 35.81, 34.41, 34.23 and 33.99 µA. At ff_passives the flag stays low at +199 and -201 ps, the six errors of the listed row, as with commit dd8059a. The committed fits were not written again on this circuit.
+
+### Why attempt 3 was taken out
+
+The spur bench's stop at ss breaks a met row, so the change was taken out alone (commit 590f4a9). Scratch copies of the stopped deck (seed1/final.sp) show that the stop comes with the new draw, not with the pmos halves:
+
+| Deck of seed 1, spur bench at ss | Result |
+|---|---|
+| as the bench ran it | stopped at 4.371 ns |
+| pmos halves present without mismatch, so every other device keeps the draw of the committed circuit | ran to its end (9 CPU-s) |
+| the new draw, with the seven added devices tied to vdd at every terminal | stopped at 4.371 ns (8 CPU-s) |
+
+The last deck is in effect the committed circuit with another seed 1 draw, so the spur bench's seed transient at ss has a weak time step of its own that the committed draw does not meet. It was not traced.
+
+### Analysis
+
+After three attempts the row stays listed. Its best figure is attempt 3's run at slow and cold, in which every pump row is met. The cause is traced to vbne in crebs_cp, and the pmos half beside Nnpass lets seed 5's run converge. It can land once the spur bench's seed 1 transient at ss runs through with the draw that the added devices give, which needs its own trace of that transient. Any FinFET added to the detector or the pump moves every later draw in the same way.
 
 ## Ring current noise with fast passives on slow transistors
 
