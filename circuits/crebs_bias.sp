@@ -86,8 +86,8 @@ Nboostdn boostd boostb vss vss nmos_slvt nfin=16 l=21n $ drives the 1600-fin swi
 * step. It is also on while en is low, where it joins two nodes that are both pulled to vdd.
 rlate en late {160k*rscale}
 clate late vss {1p*cscale}
-Nlatep lateb late vdd vdd pmos_slvt nfin=1 l=21n $ logic level only
-Nlaten lateb late vss vss nmos_slvt nfin=1 l=21n $ logic level only
+Nlatep lateb late vdd vdd pmos_lvt nfin=3 l=21n $ lvt against slvt, so the trip falls most where the ramp is slowest (slow and cold)
+Nlaten lateb late vss vss nmos_slvt nfin=2 l=21n $ trips low on the ramp, so that the bypass opens inside the bias step at slow and cold
 
 * boost the diode while the filter's capacitor charges
 * The boost diode and sink copy the diode and units at 67 times their size, so they hold nearly the
