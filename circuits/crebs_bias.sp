@@ -82,8 +82,9 @@ Nboostdp boostd boostb vdd vdd pmos_slvt nfin=16 l=21n $ drives the 1600-fin swi
 Nboostdn boostd boostb vss vss nmos_slvt nfin=16 l=21n $ drives the 1600-fin switch
 
 * time the bypass
-* The bypass opens about 105 ns after en at tt, 145 ns at ss and 70 ns at ff, inside the 160 ns bias
-* step. It is also on while en is low, where it joins two nodes that are both pulled to vdd.
+* The bypass must open inside the 160 ns bias step. Over the mismatch seeds it opens by 155 ns after
+* en at ss and by 151 ns at -40 C with slow transistors and slow passives. It is also on while en is
+* low, where it joins two nodes that are both pulled to vdd.
 rlate en late {160k*rscale}
 clate late vss {1p*cscale}
 Nlatep lateb late vdd vdd pmos_lvt nfin=3 l=21n $ lvt against slvt, so the trip falls most where the ramp is slowest (slow and cold)

@@ -68,9 +68,14 @@ The runs below are newer than the table, which still shows the crossings run of 
 | ss_cold | vco | 914d11f | every row met: range_low 1.606 GHz, range_high 6.131 GHz, band_overlap 73.4%, cover_low_seeds 1.837 GHz, cover_high_seeds 5.587 GHz, bias_start_error 0.202%, bias_drift 0.58% (476 CPU-s) |
 | ff_hot | vco | 914d11f | every row met: range_low 2.283 GHz, range_high 8.007 GHz, band_overlap 36.1%, cover_low_seeds 2.453 GHz, cover_high_seeds 7.622 GHz, bias_start_error 0.187%, bias_drift 1.07% (407 CPU-s) |
 | ff_passives | vco | 914d11f | every row met: range_low 2.365 GHz, range_high 9.348 GHz, band_overlap 51.2%, cover_low_seeds 2.607 GHz, cover_high_seeds 9.129 GHz, bias_start_error 0.081%, bias_drift 0.45% (551 CPU-s) |
+| ss_passives | vco | 5a08734, with the bypass timer tripping lower | every row met: bias_start_error 0.441%, bias_drift 1.26%, other rows as on 914d11f (458 CPU-s) |
+| ss_passives | vco | b924593, with more skew in the squaring inverter | every row met: range_low 2.048 GHz, range_high 6.246 GHz, band_overlap 54.1%, cover_low_seeds 2.212 GHz, cover_high_seeds 5.893 GHz, bias_start_error 0.460%, bias_drift 1.27% (468 CPU-s) |
+| ss_cold | vco | b924593 | every row met: range_low 1.606 GHz, range_high 6.131 GHz, band_overlap 73.4%, cover_low_seeds 1.837 GHz, cover_high_seeds 5.587 GHz, bias_start_error 0.246%, bias_drift 0.62% (471 CPU-s) |
+| ff_hot | vco | b924593 | every row met: range_low 2.283 GHz, range_high 8.007 GHz, band_overlap 36.1%, cover_low_seeds 2.453 GHz, cover_high_seeds 7.622 GHz, bias_start_error 0.197%, bias_drift 1.08% (415 CPU-s) |
+| ff_passives | vco | b924593 | every row met: range_low 2.365 GHz, range_high 9.348 GHz, band_overlap 51.2%, cover_low_seeds 2.607 GHz, cover_high_seeds 9.129 GHz, bias_start_error 0.086%, bias_drift 0.44% (618 CPU-s) |
 | ss_passives | ringnoise | 914d11f | 13.22 ppb/√Hz, missed as before (22 CPU-s) |
 
-The oscillator's run at slow passives on fast transistors first ran through only with a shunt that also moves bias_drift at the ff corner, so the shunt was taken out again. The oscillator bench's own repeat of a run whose operating point is lost, with en preset to vdd, which came with the mends at slow and cold, then met every row there without a shunt (run of e8ea428 above), so that row is off signoff/pending. bias_start_error at fast passives on slow transistors is met since the bias cell's bypass edge was squared (runs of 914d11f above), so that row is off signoff/pending too. The pump at slow and cold and ring_current_noise at fast passives on slow transistors stay in signoff/pending.
+The oscillator's run at slow passives on fast transistors first ran through only with a shunt that also moves bias_drift at the ff corner, so the shunt was taken out again. The oscillator bench's own repeat of a run whose operating point is lost, with en preset to vdd, which came with the mends at slow and cold, then met every row there without a shunt (run of e8ea428 above), so that row is off signoff/pending. bias_start_error at fast passives on slow transistors is met since the bias cell's bypass edge was squared (runs of 914d11f above), so that row is off signoff/pending too. Since commit b924593 the bypass opens at least 5.5 ns ahead of the first search window over the eight seeds at ss, at slow and cold and at slow passives on fast transistors, and bias_start_error here is 0.460%. The pump at slow and cold and ring_current_noise at fast passives on slow transistors stay in signoff/pending.
 
 Every other row at every crossing is met. The tightest are pump_match at fast passives on slow transistors (1.72% against 2%) and cover_high_seeds there (5.67 GHz against 5.0).
 

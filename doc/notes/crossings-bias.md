@@ -12,8 +12,8 @@ env SIGNOFF_CORNER=ss_passives SIGNOFF_PROCESS=ss SIGNOFF_VDD=0.665 SIGNOFF_TEMP
 | crossing-ff_passives-vco | ff, 0.735 V, -40 °C, rscale = cscale = 1.2 | two bench mends tried and taken out; mended by the oscillator bench's repeat with en preset (doc/crossings.md, run of e8ea428) | every row met |
 | crossing-ss_cold-pump | ss, 0.665 V, -40 °C, rscale = cscale = 1.2 | detector mended by slvt outside its reset path (commit dd8059a); the bench now stops at seed 5's trim DC run, not traced | stopped at seed 5 |
 | crossing-ss_passives-ringnoise | ss, 0.665 V, 125 °C, rscale = cscale = 0.8 | three design attempts, missed | best 12.09 ppb/√Hz against 12 |
-| crossing-ss_passives-bias_start | same crossing | mended by a squared bypass edge (commits beb5be3 and 914d11f) | 0.414% against 0.5% |
-| bias-bypass-ss_cold | ss, 0.665 V, -40 °C, rscale = cscale = 1.2 | found with the mend above, no design attempt yet | seed 5's bypass opens 0.5 ns into the first search window |
+| crossing-ss_passives-bias_start | same crossing | mended by a squared bypass edge (commits beb5be3 and 914d11f), 0.460% since the mend below | 0.414% against 0.5% |
+| bias-bypass-ss_cold | ss, 0.665 V, -40 °C, rscale = cscale = 1.2 | mended by a lower timer trip and more skew in the squaring inverter (commits 5a08734 and b924593) | slowest seed opens 150.9 ns after en here and 154.5 ns at ss |
 
 ## Forced bias run at slow passives on fast transistors
 
@@ -267,3 +267,65 @@ Every other row that these benches print was met in both attempts. The unseeded 
 At the crossings cover_high_seeds rose to 5.587 GHz at slow and cold (from 5.196) and to 5.893 GHz at this crossing (from 5.671). The pump bench took 171, 150 and 182 CPU-s at tt, ss and ff, and the ringnoise bench about 20 CPU-s a run. The pump's figures of both attempts are the same, as its decks hold en high.
 
 The new draws also reach every other seeded run that places crebs_bias ahead of other blocks, namely the model bench's seed rows (bandwidth_seeds_low, bandwidth_seeds_high, phase_margin_seeds) and the spur bench's seeds. The search benches, which run the bias cell's start ahead of the band search, were not run either. These benches wait for the next whole CI run.
+
+## Late bypass at slow and cold
+
+### What failed
+
+With the squared edge of commit 914d11f, seed 5's bypass at slow and cold opened 160.5 ns after en, 0.5 ns into the first search window, and at ss every seed opened by 157.7 ns. The oscillator bench reads ib_ring at 160 ns, so it can't see an opening this late.
+
+### How the opening was timed
+
+The opening times come from a scratch copy of the oscillator bench's start deck, run in a build folder for each mismatch seed (schematic). The copy saves late, lateb, lated and bypass inside crebs_bias, runs 200 ns past en instead of 160 ns, and takes the bench's step caps of 20, 10 and then 5 ps. The opening time is where the bypass's gate falls through half the supply, counted from the start of en's edge. Each seed takes 20 to 45 CPU-s. On commit 914d11f this deck gave seed 5 at slow and cold 160.45 ns and seed 8 at fast passives on slow transistors 69.85 ns, as found before.
+
+### Cause
+
+The timer is an RC ramp on late that the first inverter (Nlatep, Nlaten) trips near half the supply at every corner. Its delay therefore scales with rscale times cscale, which is 1.44 at ss, at slow and cold and at slow passives on fast transistors, and 0.64 at fast passives on slow transistors. A faster timer helps the slow corners and costs bias_start_error at fast passives on slow transistors, where the diode settles ib_ring through the bypass with a time constant of about 25 ns. A trip change that moves the opening more at -40 °C than at 125 °C therefore helps the worst case at the least cost.
+
+Single runs of seed 5 at slow and cold and seed 8 at fast passives on slow transistors (the slowest and the worst start error) compared these trip changes before an attempt was chosen:
+
+| Nlatep | Nlaten | Nlatedp | Seed 5 at slow and cold | Seed 8 at fast passives |
+|---|---|---|---|---|
+| slvt, 1 fin | slvt, 1 fin | 2 fins | 160.45 ns | 69.85 ns |
+| slvt, 1 fin | slvt, 2 fins | 2 fins | 138.97 ns | 57.42 ns |
+| slvt, 2 fins | slvt, 3 fins | 2 fins | 147.39 ns | 62.23 ns |
+| slvt, 3 fins | slvt, 4 fins | 2 fins | 151.04 ns | 64.34 ns |
+| lvt, 1 fin | slvt, 1 fin | 2 fins | 141.31 ns | 61.97 ns |
+| lvt, 2 fins | slvt, 1 fin | 2 fins | 159.17 ns | not run |
+| lvt, 3 fins | slvt, 2 fins | 2 fins | 151.51 ns | 68.58 ns |
+
+A stronger nmos alone moves fast passives on slow transistors by a larger share of its delay than slow and cold. An lvt pmos against a slvt nmos moved the opening much more at -40 °C than at 125 °C in these runs, and the 3-fin lvt pmos against the 2-fin nmos gives slow and cold 9 ns for 1.3 ns at fast passives on slow transistors.
+
+### Attempt 1: an lvt pmos against a 2-fin nmos
+
+Nlatep became a 3-fin pmos_lvt and Nlaten a 2-fin nmos_slvt (commit 5a08734). Both keep their place in the cell, so every device keeps its mismatch draw. Over the eight seeds the bypass opened between 132.6 and 151.5 ns after en at slow and cold, and by 152.2 ns with slow passives on fast transistors. At ss, however, it opened between 138.7 and 157.0 ns, because at 125 °C the lvt pmos moves the trip little. The oscillator bench at fast passives on slow transistors gave bias_start_error 0.441% (seed 8, code 15) and bias_drift 1.256%, and every other row as on commit 914d11f (458 CPU-s). The attempt holds every row, but seed 5 at ss opens only 3 ns ahead of the window, so attempt 2 was built on it.
+
+### Attempt 2, the mend: more skew in the squaring inverter
+
+On top of attempt 1, Nlatedp, the pmos of the first squaring inverter, has 4 fins instead of 2 (commit b924593), so that inverter trips higher on lateb's falling ramp. The opening times over the eight seeds are these:
+
+| Corner | Seed 1 | Seed 2 | Seed 3 | Seed 4 | Seed 5 | Seed 6 | Seed 7 | Seed 8 |
+|---|---|---|---|---|---|---|---|---|
+| ss | 141.52 | 140.82 | 138.04 | 144.78 | 154.45 | 136.87 | 147.10 | 150.87 |
+| ss_cold | 137.30 | 137.30 | 133.82 | 140.82 | 150.92 | 132.18 | 142.29 | 146.13 |
+| ff_passives | 138.39 | 138.49 | 134.73 | 141.08 | 151.17 | 133.39 | 142.52 | 145.97 |
+
+Times are in ns after en. Seed 8 at fast passives on slow transistors opens at 67.62 ns (69.85 ns on commit 914d11f). The slowest seed at each slow corner now opens at least 5.5 ns ahead of the first search window. The cost is bias_start_error at fast passives on slow transistors, which rose from 0.414% to 0.460% (seed 8, code 15), inside its 0.5% row.
+
+### Results of the bypass attempts
+
+Every figure below is from the schematic, from `python3 -m benches.vco --folder DIR` with `SIGNOFF_CORNER` set at the corners and the environment of the Makefile's crossing rule at the crossings, one thread each, three runs at a time, from 02:05 to 02:48 UTC on 2026-12-23 at a load average of 3 to 6 on the 8-core machine. The opening scans above took 198, 114 and 262 CPU-s (attempt 1, slow and cold, ss, fast passives) and 176, 186 and 345 CPU-s (attempt 2, ss, slow and cold, fast passives), two seeds at a time.
+
+| Corner | bias_start_error on 914d11f, 5a08734, b924593 | bias_drift on 914d11f, 5a08734, b924593 | vco bench CPU time on b924593 |
+|---|---|---|---|
+| tt | 0.149, not run, 0.164% | 0.693, not run, 0.708% | 445 s |
+| ss | 0.183, not run, 0.210% | 1.403, not run, 1.414% | 451 s |
+| ff | 0.153, not run, 0.163% | 0.271, not run, 0.270% | 596 s |
+| ss_cold | 0.202, not run, 0.246% | 0.576, not run, 0.619% | 471 s |
+| ff_hot | 0.187, not run, 0.197% | 1.073, not run, 1.083% | 415 s |
+| ss_passives | 0.414, 0.441, 0.460% | 1.252, 1.256, 1.271% | 468 s (458 s on 5a08734) |
+| ff_passives | 0.081, not run, 0.086% | 0.449, not run, 0.442% | 618 s |
+
+Every other row of the oscillator bench was met in every run, and the unseeded rows and the seeded cover rows equal those on commit 914d11f within one unit of their last printed digit, because both changes keep every mismatch draw. At tt, ss and ff cover_low_seeds is 2.370, 2.229 and 2.583 GHz and cover_high_seeds 7.256, 5.909 and 9.189 GHz. The ringnoise bench on b924593 gives 9.248, 11.21 and 7.718 ppb/√Hz at tt, ss and ff (26, 22 and 22 CPU-s), unchanged. The pump bench on b924593 gives phase_flag 0, pump_match 0.4227, 1.007 and 0.2838%, pump_spread 2.639, 2.603 and 2.696% and pump_seed_match 9.863, 11.00 and 9.731% at tt, ss and ff (177, 179 and 201 CPU-s), the figures of commit 914d11f, as its decks hold en high.
+
+The rise of bias_start_error at every corner follows from the earlier opening, which leaves the diode less time to settle ib_ring through the bypass. The tightest figure is 0.460% at fast passives on slow transistors, 0.04% inside its row, against 0.414% before. Attempt 1 alone would keep 0.441% there, but its slowest seed at ss opens only 3 ns ahead of the first search window. The model, spur, loop and search benches were not run on these commits and wait for the next whole CI run.
