@@ -82,12 +82,13 @@ Nboostdp boostd boostb vdd vdd pmos_slvt nfin=16 l=21n $ drives the 1600-fin swi
 Nboostdn boostd boostb vss vss nmos_slvt nfin=16 l=21n $ drives the 1600-fin switch
 
 * time the bypass
-* The bypass opens about 105 ns after en at tt, 145 ns at ss and 70 ns at ff, inside the 160 ns bias
-* step. It is also on while en is low, where it joins two nodes that are both pulled to vdd.
+* The bypass must open inside the 160 ns bias step. Over the mismatch seeds it opens by 155 ns after
+* en at ss and by 151 ns at -40 C with slow transistors and slow passives. It is also on while en is
+* low, where it joins two nodes that are both pulled to vdd.
 rlate en late {160k*rscale}
 clate late vss {1p*cscale}
-Nlatep lateb late vdd vdd pmos_slvt nfin=1 l=21n $ logic level only
-Nlaten lateb late vss vss nmos_slvt nfin=1 l=21n $ logic level only
+Nlatep lateb late vdd vdd pmos_lvt nfin=3 l=21n $ lvt against slvt, so the trip falls most where the ramp is slowest (slow and cold)
+Nlaten lateb late vss vss nmos_slvt nfin=2 l=21n $ trips low on the ramp, so that the bypass opens inside the bias step at slow and cold
 
 * boost the diode while the filter's capacitor charges
 * The boost diode and sink copy the diode and units at 67 times their size, so they hold nearly the
@@ -225,7 +226,7 @@ rpump x vss {16.47k*rscale} $ 21 uA at half the supply, so that code 33 gives 42
 * square the bypass edge
 * Two more inverters keep the bypass fully on until the timer trips, so the diode settles ib_ring up
 * to the moment it opens. They sit last in the cell, so every other device keeps its mismatch draw.
-Nlatedp lated lateb vdd vdd pmos_slvt nfin=2 l=21n $ trips high on the slow ramp, so that the bypass opens inside the bias step at ss
+Nlatedp lated lateb vdd vdd pmos_slvt nfin=4 l=21n $ trips high on the slow ramp, so that the bypass opens inside the bias step at ss
 Nlatedn lated lateb vss vss nmos_slvt nfin=1 l=21n $ logic level only
 Nbypassp bypass lated vdd vdd pmos_slvt nfin=2 l=21n $ drives the 128-fin bypass
 Nbypassn bypass lated vss vss nmos_slvt nfin=2 l=21n $ drives the 128-fin bypass
