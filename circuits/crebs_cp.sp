@@ -20,10 +20,7 @@ Ncn5 cb5 c5 vss vss nmos_lvt nfin=1 l=21n $ static control, minimum size
 * gate the bias lines with en
 Npass vbpe enb ib_pump vdd pmos_lvt nfin=1 l=21n $ passes vbp and vdd fully, no DC current
 Npoff vbpe en vdd vdd pmos_lvt nfin=1 l=21n $ pull-up only
-* The n switches of the down side get a p half, because vbn sits near 0.43 V and leaves an n switch
-* alone 0.23 V of drive at ss and -40 C, too little for the solver to find the gate lines' DC level.
 Nnpass vbne en vbn vss nmos_lvt nfin=1 l=21n $ passes vbn and vss fully, no DC current
-Nnpassp vbne enb vbn vdd pmos_lvt nfin=1 l=21n $ p half of Nnpass, passes vbn near the middle of the supply
 Nnoff vbne enb vss vss nmos_lvt nfin=1 l=21n $ pull-down only
 
 * bit gate switches
@@ -32,32 +29,26 @@ Nnoff vbne enb vss vss nmos_lvt nfin=1 l=21n $ pull-down only
 Ngpp0 gp0 cb0 vbpe vdd pmos_lvt nfin=1 l=21n $ gate line only, no DC current
 Ngpo0 gp0 c0 vdd vdd pmos_lvt nfin=1 l=21n $ gate line only, no DC current
 Ngnp0 gn0 c0 vbne vss nmos_lvt nfin=1 l=21n $ gate line only, no DC current
-Ngnpp0 gn0 cb0 vbne vdd pmos_lvt nfin=1 l=21n $ p half of Ngnp0
 Ngno0 gn0 cb0 vss vss nmos_lvt nfin=1 l=21n $ gate line only, no DC current
 Ngpp1 gp1 cb1 vbpe vdd pmos_lvt nfin=1 l=21n $ gate line only, no DC current
 Ngpo1 gp1 c1 vdd vdd pmos_lvt nfin=1 l=21n $ gate line only, no DC current
 Ngnp1 gn1 c1 vbne vss nmos_lvt nfin=1 l=21n $ gate line only, no DC current
-Ngnpp1 gn1 cb1 vbne vdd pmos_lvt nfin=1 l=21n $ p half of Ngnp1
 Ngno1 gn1 cb1 vss vss nmos_lvt nfin=1 l=21n $ gate line only, no DC current
 Ngpp2 gp2 cb2 vbpe vdd pmos_lvt nfin=1 l=21n $ gate line only, no DC current
 Ngpo2 gp2 c2 vdd vdd pmos_lvt nfin=1 l=21n $ gate line only, no DC current
 Ngnp2 gn2 c2 vbne vss nmos_lvt nfin=1 l=21n $ gate line only, no DC current
-Ngnpp2 gn2 cb2 vbne vdd pmos_lvt nfin=1 l=21n $ p half of Ngnp2
 Ngno2 gn2 cb2 vss vss nmos_lvt nfin=1 l=21n $ gate line only, no DC current
 Ngpp3 gp3 cb3 vbpe vdd pmos_lvt nfin=1 l=21n $ gate line only, no DC current
 Ngpo3 gp3 c3 vdd vdd pmos_lvt nfin=1 l=21n $ gate line only, no DC current
 Ngnp3 gn3 c3 vbne vss nmos_lvt nfin=1 l=21n $ gate line only, no DC current
-Ngnpp3 gn3 cb3 vbne vdd pmos_lvt nfin=1 l=21n $ p half of Ngnp3
 Ngno3 gn3 cb3 vss vss nmos_lvt nfin=1 l=21n $ gate line only, no DC current
 Ngpp4 gp4 cb4 vbpe vdd pmos_lvt nfin=1 l=21n $ gate line only, no DC current
 Ngpo4 gp4 c4 vdd vdd pmos_lvt nfin=1 l=21n $ gate line only, no DC current
 Ngnp4 gn4 c4 vbne vss nmos_lvt nfin=1 l=21n $ gate line only, no DC current
-Ngnpp4 gn4 cb4 vbne vdd pmos_lvt nfin=1 l=21n $ p half of Ngnp4
 Ngno4 gn4 cb4 vss vss nmos_lvt nfin=1 l=21n $ gate line only, no DC current
 Ngpp5 gp5 cb5 vbpe vdd pmos_lvt nfin=1 l=21n $ gate line only, no DC current
 Ngpo5 gp5 c5 vdd vdd pmos_lvt nfin=1 l=21n $ gate line only, no DC current
 Ngnp5 gn5 c5 vbne vss nmos_lvt nfin=1 l=21n $ gate line only, no DC current
-Ngnpp5 gn5 cb5 vbne vdd pmos_lvt nfin=1 l=21n $ p half of Ngnp5
 Ngno5 gn5 cb5 vss vss nmos_lvt nfin=1 l=21n $ gate line only, no DC current
 
 * up DAC, bit k is 2^k units on one source resistor of 60 kOhm / 2^k
