@@ -63,6 +63,9 @@ The runs below are newer than the table, which still shows the crossings run of 
 | ss_cold | pump | 6486be1 | stopped again at seed 5's trim DC run after seeds 1 to 4 (256 CPU-s); traced to vbne in crebs_cp, passed from vbn by an nmos switch with 0.23 V of drive |
 | ss_cold | pump | 991a0da with pmos halves on the pump's down-side bias switches, taken out | every row met: phase_flag 0, pump_match 1.133%, pump_spread 2.637%, pump_seed_match 9.331%, reset 71.3 ps (166 CPU-s); taken out because the spur bench at ss stopped in seed 1's final transient on the moved mismatch draw |
 | ff_hot, ss_passives, ff_passives | pump | 991a0da, taken out | phase_flag 0, 0 and 6, pump_match 1.058, 1.570 and 0.1133%, pump_spread 2.528, 2.471 and 2.534%, pump_seed_match 8.313, 9.747 and 6.964% (160, 160 and 164 CPU-s) |
+| ss_cold | pump | ca812c4 with the pmos halves and a keeper on the detector's timer start node, taken out | stopped at the flag transient, whose operating point is not found with Nlatedp of the bias cell's squared bypass edge at two fins, also without the keeper and the pmos halves (64 CPU-s) |
+| ss_cold | pump | ca812c4 with Nlatedp at one fin, scratch tree | phase_flag 0, pump_match 1.132%, reset 71.3 ps, pump_seed_match 20.32% (seed 1), missed (184 CPU-s) |
+| ff_hot, ss_passives, ff_passives | pump | ca812c4, taken out | phase_flag 0, 0 and 6, pump_match 1.058, 1.570 and 0.1133%, pump_spread 1.316, 1.225 and 1.659%, pump_seed_match 11.73, 12.90 and 6.250% (209, 223 and 201 CPU-s) |
 | ss_passives | ringnoise | 28d965f | 13.22 ppb/√Hz, missed as before (19 CPU-s) |
 | ss_passives | ringnoise | 0b8773d with a larger cfilt, then also more header and diode degeneration, each taken out | 12.34 and 12.09 ppb/√Hz, missed (the note on the bias cell at the crossings) |
 | ss_passives | vco | 3cc2859 | bias_start_error 0.527% (seed 8, code 15), missed as before, bias_drift 1.33% (442 CPU-s) |

@@ -270,9 +270,65 @@ The spur bench's stop at ss breaks a met row, so the change was taken out alone 
 
 The last deck is in effect the committed circuit with another seed 1 draw, so the spur bench's seed transient at ss has a weak time step of its own that the committed draw does not meet. It was not traced.
 
+### Spur transient at ss traced
+
+Attempt 3 was applied again (commit 8a65752) on a tree that holds the bias cell's squared bypass edge (commit 914d11f), whose four added devices move every later draw again. With these draws the spur bench at ss ran the nominal sample and seed 1 through and stopped in seed 2's first final run at N = 12 ("Timestep too small" at 4.171 ns, node xbias.enb, 121 CPU-s). A scratch copy of that deck (seed2/final.sp) was run to 4.17 ns with every node saved. The bias cell is static in this deck, and the moving nodes are those of the detector's flag timer:
+
+| Time | act | xs | ys | run | tn | tclr |
+|---|---|---|---|---|---|---|
+| 1.05 ns, comparison | 0.63 V | 0.68 V | 0.03 V | 0.45 V | 0.66 V | 0.00 V |
+| 1.40 ns, timer cleared | 0.01 V | 0.27 V | 0.68 V | 0.00 V | 0.44 V | 0.01 V |
+| 2.94 ns | 0.00 V | 0.66 V | 0.44 V | 0.01 V | 0.67 V | 0.00 V |
+| 3.77 ns | 0.00 V | 0.66 V | 0.35 V | 0.13 V | 0.66 V | 0.00 V |
+| 4.17 ns, stop | 0.00 V | 0.66 V | 0.32 V | 0.46 V | 0.35 V | 0.00 V |
+
+The timer's start flop (Nsa to Nsf) leaves ys floating high once tclr has fallen and act is low, which lasts for the rest of the reference period, up to about 3.6 ns. At ss and 125 °C with seed 2's draw, the leakage of the start stack pulled ys from 0.68 V to 0.32 V within 2.8 ns. As ys passed the threshold of the inverter after it, run rose slowly and the timer started without a comparison, in the quiet part of the period where the step guard allows 100 ps steps, and the solver stopped on that slow edge. This is a weakness of the circuit, since the flop is meant to hold its state for the idle phase, and the deck has no part in it. The nominal and seed 1 draws stay above the threshold by margin alone.
+
+### Attempt 4: the pmos halves with a keeper on the timer's start node
+
+A one-fin lvt pmos with l = 42 nm (Nskeep) was added from vdd to ys with its gate on run, last in crebs_pfd (commit ca812c4), so that ys is held high through the idle phase. The start stack still pulls ys low at a comparison. In the scratch copy of seed 2's deck the keeper held ys at 0.664 V through the idle phase, ys fell to 0.02 V within 30 ps of act as before, and the deck ran to its end (8.7 CPU-s). In the spur bench the keeper keeps the draws of the bias cell and the pump, because the pump comes before the detector there.
+
+These runs were made on commit ca812c4, schematic, with `python3 -m benches.BENCH --corner C --folder DIR` and one thread each, at most four at a time, between 02:28 and 02:55 UTC on 2026-12-23, at a load average of 2.5 to 7.5 with other work on the 8-core machine. The CI values are those of the CI run of commit fdc0f80.
+
+| Row | Limit | tt | ss | ff | Attempt 3 tt | Attempt 3 ss | Attempt 3 ff | CI tt | CI ss | CI ff |
+|---|---|---|---|---|---|---|---|---|---|---|
+| reference_spur | ≤ -35 dBc | -76.88 | -75.75 | -74.07 | -75.96 | stopped | -72.57 | -72.34 | -75.98 | -67.81 |
+| phase_flag | ≤ 0 | 0 | 0 | stopped | 0 | 0 | 0 | 0 | 0 | 0 |
+| pump_match | ≤ 2 % | 0.4168 | 0.9283 | stopped | 0.4168 | 0.9283 | 0.2835 | 0.4227 | 1.007 | 0.2838 |
+| pump_spread | ≤ 5 % | 1.438 | 1.314 | stopped | 2.431 | 2.514 | 2.45 | 3.246 | 3.131 | 3.345 |
+| pump_seed_match | ≤ 20 % | 6.561 | 10.74 | stopped | 6.482 | 8.7 | 6.22 | 9.333 | 10.89 | 9.83 |
+
+The spur bench took 467, 398 and 585 CPU-s at tt, ss and ff, and every seed ran through. The pump bench took 181 and 165 CPU-s at tt and ss, with a reset width of 61.8 and 85.0 ps. At ff it ran its DC rows and the flag transient and then stopped at seed 4's trim DC run, which found no operating point after gmin and source stepping (229 CPU-s). That run holds no detector. A scratch copy of that deck with the seven added devices tied to vdd at every terminal, so that they keep their draws and do nothing, stopped in the same way (90 CPU-s), so the stop comes with the moved draw, as the spur bench's did, and not with the pmos halves themselves. The loop and model benches were not run.
+
+The pump bench at slow and cold, with the environment of the Makefile's crossing rule, ran its DC rows and stopped at the phase flag transient, whose operating point was not found on the merged netlist or on every unit ("Transient op failed, timestep too small", node xbias.enb, 64 CPU-s). Scratch copies of that deck (flag.sp, every unit) show that the stop comes with the bias cell's squared bypass edge, not with the keeper or the pmos halves:
+
+| Flag deck at slow and cold | Operating point |
+|---|---|
+| as the bench ran it | not found (13 CPU-s) |
+| keeper slvt in place of lvt | not found |
+| keeper left out | not found |
+| keeper and pmos halves left out, the circuits of commit 60cfb02 | not found |
+| at 0 °C in place of -40 °C, keeper left out | not found |
+| keeper left out, bypass driven by the single inverter of before commit beb5be3 | found |
+| keeper left out, Nlatedp at one fin as in commit beb5be3 | found |
+
+The last row's circuit holds the same number of devices, so it keeps every draw. The pump bench on a scratch copy of commit ca812c4 with Nlatedp at one fin, keeper and pmos halves present, ran through at slow and cold (184 CPU-s): phase_flag 0, pump_match 1.132%, pump_spread 1.611%, reset 71.3 ps, seeds 1 to 8 at 33.92 to 35.30 µA, but pump_seed_match 20.32% against 20% (seed 1, and seed 8 at 18.61%) on the draw that the squared edge and the pmos halves give.
+
+### Why the keeper and attempt 3 were taken out again
+
+The pump bench's stop at ff breaks a met row, the loop and model benches were not run on commit ca812c4, and the pump bench at slow and cold still stops. Both changes were therefore taken out together (commit 073b4dc), and the tree's circuits are those of commit 60cfb02. At the other crossings the pump bench on commit ca812c4 gave these figures:
+
+| Crossing | phase_flag | pump_match | pump_spread | pump_seed_match | Reset | CPU-s |
+|---|---|---|---|---|---|---|
+| ff_hot | 0 | 1.058% | 1.316% | 11.73% | 61.0 ps | 209 |
+| ss_passives | 0 | 1.570% | 1.225% | 12.90% | 85.0 ps | 223 |
+| ff_passives | 6, the listed miss | 0.1133% | 1.659% | 6.250% | 47.0 ps | 201 |
+
+Three things now stand in the way of this row. The flag transient at slow and cold finds no operating point on the tree as it is, with Nlatedp at two fins (commit 914d11f), whether or not the pump has its pmos halves. The detector's start node floats for most of a period in the spur bench's seed transients at ss, which the keeper mends. And the seeded trim DC runs of the pump bench meet draws on which no operating point is found, at ff on the draw that the pmos halves give, as at slow and cold on seed 5's draw of the committed circuit, so the weak DC level of the pump's gate lines is not yet mended for every draw.
+
 ### Analysis
 
-After three attempts the row stays listed. Its best figure is attempt 3's run at slow and cold, in which every pump row is met. The cause is traced to vbne in crebs_cp, and the pmos half beside Nnpass lets seed 5's run converge. It can land once the spur bench's seed 1 transient at ss runs through with the draw that the added devices give, which needs its own trace of that transient. Any FinFET added to the detector or the pump moves every later draw in the same way.
+After four attempts the row stays listed. Its best figure is attempt 3's run at slow and cold on commit 991a0da, in which every pump row is met. The cause of seed 5's stop is traced to vbne in crebs_cp, and the pmos half beside Nnpass lets that run converge, but the same halves meet another draw at ff on which the trim DC run finds no operating point. The spur bench's stop at ss is traced to the detector's start node, and the keeper mends it. On the present tree the flag transient at slow and cold also needs the bypass edge's Nlatedp at one fin. Any FinFET added to the bias cell or the pump moves every later draw, so each of these mends must be run through every seeded bench together.
 
 ## Ring current noise with fast passives on slow transistors
 
