@@ -147,6 +147,13 @@ xdet vdd vss err tick clr long crebs_pfd_dff
 xrefb vdd vss ref refb crebs_pfd_inv
 xlk vdd vss long refb clr lk crebs_pfd_dff
 
+* keep the timer's start level
+* The start flop leaves ys floating high for the rest of the period once the timer has cleared it,
+* and at ss and 125 C its leakage pulled it through the inverter's threshold within 3 ns, which
+* started the timer without a comparison. The keeper sits last in the cell, so every other device
+* keeps its mismatch draw.
+Nskeep ys run vdd vdd pmos_lvt nfin=1 l=42n $ weak keeper, the start stack overdrives it
+
 * wire loads
 cw_ua ua vss {cwire}
 cw_xu xu vss {cwire}
