@@ -326,9 +326,21 @@ The pump bench's stop at ff breaks a met row, the loop and model benches were no
 
 Three things now stand in the way of this row. The flag transient at slow and cold finds no operating point on the tree as it is, with Nlatedp at two fins (commit 914d11f), whether or not the pump has its pmos halves. The detector's start node floats for most of a period in the spur bench's seed transients at ss, which the keeper mends. And the seeded trim DC runs of the pump bench meet draws on which no operating point is found, at ff on the draw that the pmos halves give, as at slow and cold on seed 5's draw of the committed circuit, so the weak DC level of the pump's gate lines is not yet mended for every draw.
 
+### The keeper landed alone
+
+The keeper mends a weakness of the detector at every draw, since ys floats for most of a period at ss whatever the pump's draw, so it was run again without the pmos halves, on the tree of commit 87e5b6d with the bypass edge of commit b924593. These runs were made with `python3 -m benches.BENCH --corner CORNER --folder DIR` (schematic, one thread each, eight at a time, 02:57 to 03:09 UTC on 2026-12-23, at a load average of 5 to 6 with nothing else running).
+
+| Bench | tt | ss | ff | CPU-s (tt, ss, ff) |
+|---|---|---|---|---|
+| pump: phase_flag, pump_spread, pump_seed_match | 0, 2.639%, 9.863% | 0, 2.603%, 10.997% | 0, 2.696%, 9.731% | 214, 193, 216 |
+| spur: reference_spur | -75.70 dBc | -75.92 dBc | -75.71 dBc | 540, 488, 677 |
+| model: step_settle_gain, phase_margin_seeds, lock_new | 236 ns, 61.04°, 1.226 µs | 280 ns, 60.31°, 1.254 µs | not run | 442, 424 |
+
+The pump's figures equal those of the bypass edge's runs without the keeper, because the detector follows the pump in that bench's netlist. Every printed row is met. The keeper is therefore in the tree, while the pmos halves stay out. The pump bench at slow and cold on the same tree stopped at the phase flag transient, as the table above shows for the bypass edge's Nlatedp at two or more fins (43 CPU-s). The whole CI run recorded in the note on CI time runs every other bench on it.
+
 ### Analysis
 
-After four attempts the row stays listed. Its best figure is attempt 3's run at slow and cold on commit 991a0da, in which every pump row is met. The cause of seed 5's stop is traced to vbne in crebs_cp, and the pmos half beside Nnpass lets that run converge, but the same halves meet another draw at ff on which the trim DC run finds no operating point. The spur bench's stop at ss is traced to the detector's start node, and the keeper mends it. On the present tree the flag transient at slow and cold also needs the bypass edge's Nlatedp at one fin. Any FinFET added to the bias cell or the pump moves every later draw, so each of these mends must be run through every seeded bench together.
+After four attempts the row stays listed. Its best figure is attempt 3's run at slow and cold on commit 991a0da, in which every pump row is met. The cause of seed 5's stop is traced to vbne in crebs_cp, and the pmos half beside Nnpass lets that run converge, but the same halves meet another draw at ff on which the trim DC run finds no operating point. The spur bench's stop at ss is traced to the detector's start node, and the keeper, now in the tree, mends it. On the present tree the flag transient at slow and cold also needs the bypass edge's Nlatedp at one fin. Any FinFET added to the bias cell or the pump moves every later draw, so each of these mends must be run through every seeded bench together.
 
 ## Ring current noise with fast passives on slow transistors
 
