@@ -255,7 +255,9 @@ test exists yet. A test marked "not built" stands in ``signoff/pending``.
        many instances as the parts they copy.
      - vco bench figure of the ring's error at the first window against the diode's own level, worst
        of eight seeds, at most 0.5%, the project row ``bias_start_error`` at every corner (exists,
-       0.16%, 0.24% and 0.14% at tt, ss and ff on the schematic, vco bench runs of the bypass).
+       0.16%, 0.21% and 0.16% at tt, ss and ff on the schematic, CI run of commit 47ba1ea with the
+       squared bypass edge, and 0.460% with fast passives on slow transistors,
+       ``doc/notes/crossings-bias.md``).
    * - R27
      - After the bypass opens, the header's gate leakage through 3.5 MΩ lifts ib_ring by 1.4 mV at
        tt and up to 3.7 mV at ss. Even nominal devices then drift 0.7% (tt) and 1.4% (ss) from the
@@ -265,8 +267,8 @@ test exists yet. A test marked "not built" stands in ``signoff/pending``.
        drift to settled, with the locked vtune still inside the tuning window after that drift at the
        worst trim.
      - vco bench figures for both bounds and the model bench figure of the least vtune margin after
-       the drift, project row ``drift_margin`` (exist; drift 0.74%, 1.41% and 0.25%, margin 57 and
-       39 mV at tt and ff, schematic and model).
+       the drift, project row ``drift_margin`` (exist; drift 0.71%, 1.41% and 0.27%, margin 57 and
+       39 mV at tt and ff, CI run of commit 47ba1ea, schematic and model).
    * - R28
      - The slowest closing measured (ss, N = 12, crossover 24% low, band one search count slow)
        took 1.378 to 1.390 µs with 16 cycles of bias and hold. A 40-cycle bias step brings it to

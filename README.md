@@ -41,7 +41,7 @@ runs of every block at the corner being judged, and the logic runs around it und
 ## Results
 
 Every figure below comes from one whole `signoff run signoff/crebs.toml` in a clean clone of commit
-00cbf63 (the CI script, `bash .ci/run` with an empty HOME), unless a row says otherwise. Each figure
+47ba1ea (the CI script, `bash .ci/run` with an empty HOME), unless a row says otherwise. Each figure
 names its run: the model with the RTL after block fits at the corner (model), run A of the loop bench
 with the fitted ring and divider (run A), run B wholly on transistors (run B), or a bench of the
 schematic. The only layout is the logic's, routed by the flow bench. Figures that are not met yet are
@@ -54,10 +54,10 @@ listed in `signoff/pending`.
 | Least overlap of adjacent bands (band_overlap) | ≥ 20% | 56.8 | 52.3 | 54.3 | vco bench, schematic |
 | Code 15 at 0.3286 vdd (cover_low) | ≤ 3.0 GHz | 2.18 | 2.09 | 2.37 | vco bench, schematic |
 | Code 0 at 0.6714 vdd (cover_high) | ≥ 5.0 GHz | 7.43 | 6.08 | 9.35 | vco bench, schematic |
-| Code 15 at 0.3286 vdd, worst of eight seeds (cover_low_seeds) | ≤ 3.0 GHz | 2.34 | 2.22 | 2.55 | vco bench, schematic |
-| Code 0 at 0.6714 vdd, worst of eight seeds (cover_high_seeds) | ≥ 5.0 GHz | 6.96 | 5.73 | 8.78 | vco bench, schematic |
-| Ring at the first search window against the bias diode's own level, worst of eight seeds (bias_start_error) | ≤ 0.5% | 0.16 | 0.24 | 0.14 | vco bench, schematic |
-| Ring's drift from the first search window to settled, worst of eight seeds (bias_drift) | ≤ 2.5% | 0.74 | 1.41 | 0.25 | vco bench, schematic |
+| Code 15 at 0.3286 vdd, worst of eight seeds (cover_low_seeds) | ≤ 3.0 GHz | 2.37 | 2.23 | 2.58 | vco bench, schematic |
+| Code 0 at 0.6714 vdd, worst of eight seeds (cover_high_seeds) | ≥ 5.0 GHz | 7.26 | 5.91 | 9.19 | vco bench, schematic |
+| Ring at the first search window against the bias diode's own level, worst of eight seeds (bias_start_error) | ≤ 0.5% | 0.16 | 0.21 | 0.16 | vco bench, schematic |
+| Ring's drift from the first search window to settled, worst of eight seeds (bias_drift) | ≤ 2.5% | 0.71 | 1.41 | 0.27 | vco bench, schematic |
 | Fractional noise of the ring's current, 1 to 125 MHz (ring_current_noise) | ≤ 12 ppb/√Hz | 9.25 | 11.21 | 7.72 | ringnoise bench, schematic (.noise) |
 | Wrong divide ratios at 5 GHz, N = 12 to 20 (divide_errors) | 0 | 0 | 0 | 0 | divider bench, schematic |
 | Modulus control delay at 5 GHz (mc_delay) | ≤ 300 ps | 104 | 133 | 93 | divider bench, schematic |
@@ -70,29 +70,29 @@ listed in `signoff/pending`.
 | Hold divider settling to 1 mV (hold_settle) | ≤ 40 ns | 22.7 | 35.0 | 13.6 | search bench, schematic |
 | Wrong phase flags (phase_flag) | 0 | 0 | 0 | 0 | pump bench, schematic |
 | Up and down current mismatch (pump_match) | ≤ 2% | 0.42 | 1.01 | 0.28 | pump bench, schematic |
-| sigma(Icp) over eight seeds (pump_spread) | ≤ 5% | 3.25 | 3.13 | 3.34 | pump bench, schematic |
-| Worst up/down mismatch of a seed (pump_seed_match) | ≤ 20% | 9.3 | 10.9 | 9.8 | pump bench, schematic |
+| sigma(Icp) over eight seeds (pump_spread) | ≤ 5% | 2.64 | 2.60 | 2.70 | pump bench, schematic |
+| Worst up/down mismatch of a seed (pump_seed_match) | ≤ 20% | 9.9 | 11.0 | 9.7 | pump bench, schematic |
 | Worst pump DAC bit weight against 2^k units, 0.20 to 0.50 V (dac_bits) | ≤ 30% | 2.99 | 14.2 | 2.18 | dac bench, schematic, from the fits' pump runs |
-| Reference spur, worst of nominal and eight seeds, N = 12 and 20 (reference_spur) | ≤ -35 dBc | -72.3 | -76.0 | -67.8 | spur bench, schematic, ring gain from the ring's fit |
+| Reference spur, worst of nominal and eight seeds, N = 12 and 20 (reference_spur) | ≤ -35 dBc | -75.7 | -75.9 | -75.7 | spur bench, schematic, ring gain from the ring's fit |
 | Integrated random jitter, 10 kHz to 125 MHz, estimate (jitter) | ≤ 5 ps | 1.39 | 1.71 | 1.13 | model, with schematic sensitivities and .noise |
-| Lock from reset, new mode, worst N and start phase (lock_new) | ≤ 1.5 µs | 1.230 | 1.262 | 1.226 | model |
+| Lock from reset, new mode, worst N and start phase (lock_new) | ≤ 1.5 µs | 1.226 | 1.254 | 1.226 | model |
 | Lock from reset, fallback mode, N = 12, 16, 20 (lock_fallback) | ≤ 4 µs | 3.522 | 3.522 | 3.522 | model |
 | Fallback lock's least margin in the tuning window (fallback_band) | ≥ 0 mV | 62 | 82 | 61 | model |
-| Least vtune margin in the tuning window after the ring's drift (drift_margin) | ≥ 0 mV | 57 | 68 | 39 | model, drift from the vco bench's decks |
+| Least vtune margin in the tuning window after the ring's drift (drift_margin) | ≥ 0 mV | 57 | 67 | 39 | model, drift from the vco bench's decks |
 | Bandwidth after trim, N = 12 and 20 (bandwidth_low) | ≥ 5.6 MHz | 7.63 | 7.01 | 8.41 | model |
 | Bandwidth after trim, N = 12 and 20 (bandwidth_high) | ≤ 10.4 MHz | 8.76 | 7.96 | 8.47 | model |
 | Phase margin after trim (phase_margin) | ≥ 55° | 61.6 | 61.1 | 60.2 | model |
-| Bandwidth over the pump's eight seeds (bandwidth_seeds_low) | ≥ 5.6 MHz | 7.40 | 6.77 | 8.08 | model, seeds' pump currents from the schematic |
-| Bandwidth over the pump's eight seeds (bandwidth_seeds_high) | ≤ 10.4 MHz | 9.27 | 8.35 | 8.97 | model, seeds' pump currents from the schematic |
-| Phase margin over the pump's eight seeds (phase_margin_seeds) | ≥ 55° | 61.1 | 60.4 | 60.1 | model, seeds' pump currents from the schematic |
+| Bandwidth over the pump's eight seeds (bandwidth_seeds_low) | ≥ 5.6 MHz | 7.60 | 6.79 | 8.28 | model, seeds' pump currents from the schematic |
+| Bandwidth over the pump's eight seeds (bandwidth_seeds_high) | ≤ 10.4 MHz | 9.35 | 8.41 | 9.01 | model, seeds' pump currents from the schematic |
+| Phase margin over the pump's eight seeds (phase_margin_seeds) | ≥ 55° | 61.0 | 60.3 | 60.2 | model, seeds' pump currents from the schematic |
 | Settling after a 0.25 ns step at the trimmed gain and ±30% (step_settle_gain) | ≤ 300 ns | 236 | 280 | 184 | model |
-| Settling after a 0.25 ns step, N = 20 (lock_transistors) | ≤ 300 ns | 180 | 164 | 164 | run A |
-| Model against the loop, phase step (model_agreement) | ≤ 20% | 2.8 | 2.9 | 3.2 | model against run A |
-| Supply power at 5 GHz (power) | ≤ 12 mW | 2.36 | 1.51 | 3.69 | run B (limit at tt only) |
+| Settling after a 0.25 ns step, N = 20 (lock_transistors) | ≤ 300 ns | 180 | 168 | 168 | run A |
+| Model against the loop, phase step (model_agreement) | ≤ 20% | 2.9 | 3.2 | 3.8 | model against run A |
+| Supply power at 5 GHz (power) | ≤ 12 mW | 2.36 | 1.54 | 3.76 | run B (limit at tt only) |
 | Cycles without N ring edges a divider period (count_errors) | 0 | 0 | 0 | 0 | run B |
 | Cycles whose pump charge misses (charge_errors) | 0 | 0 | 0 | 0 | run B |
-| Worst charge deviation of a judged cycle (charge_deviation) | ≤ 30% | 18.5 | 11.3 | 7.9 | run B |
-| Loop gain of run B against the model (gain_error) | ≤ 10% | 1.8 | 3.2 | 3.4 | model against run B |
+| Worst charge deviation of a judged cycle (charge_deviation) | ≤ 30% | 14.8 | 9.9 | 7.1 | run B |
+| Loop gain of run B against the model (gain_error) | ≤ 10% | 1.6 | 2.4 | 2.7 | model against run B |
 | Failed logic bench cases (logic_bench), cases run (logic_cases) | 0, ≥ 8 | 0, 37 | | | logic bench, RTL around the model |
 | Outputs unknown after reset (logic_reset) | 0 | 0 | | | Icarus reset test |
 | Worst setup slack at the flow's slow and fast corners, 5% derate (flow_setup) | ≥ 0 ns | 0.316 | | | flow bench, routed layout (slow corner worst) |
@@ -107,7 +107,8 @@ seven reference cycles, with the last digits of the block fits (`doc/notes/ci-ti
 
 The logic of commit 6e23fff runs the pump at twice its code until lock and reads the trim counts
 sooner, which took lock_new from 1.306, 1.366 and 1.326 µs in the CI run of 4d6d6e6 to 1.230, 1.262
-and 1.226 µs at tt, ss and ff. The flow bench times the logic at the flow's own slow and fast library
+and 1.226 µs at tt, ss and ff in that of 00cbf63 (1.226, 1.254 and 1.226 µs in that of 47ba1ea, whose
+detector and bias cell moved the block fits). The flow bench times the logic at the flow's own slow and fast library
 corners in one run, so its four rows have a figure at tt only.
 
 The logic bench ran 37 cases. Four of them, the slow closing at ss (R10) at
@@ -116,7 +117,7 @@ the next faster band at tap 5 and locks inside the window 1.270 to 1.290 µs aft
 cases require closing at tap 7 (`doc/notes/slow-closing-ss.md`). They are listed in
 `signoff/pending` and counted as listed misses, not failures. The same cases at N = 20 pass, locking
 1.330 to 1.342 µs after the start against the plan's 1.35 µs. The stretch row for lock in the new
-mode (1.1 µs) is missed at every corner by 126 to 162 ns. Through the kit's stock OpenROAD flow the routed logic meets
+mode (1.1 µs) is missed at every corner by 126 to 154 ns. Through the kit's stock OpenROAD flow the routed logic meets
 its four flow rows, and in lock, with the activity of a gate-level simulation, it draws 0.174 mW at the fast
 corner against the plan's 0.3 mW (`doc/notes/flow.md`). The flow's own `make lvs` fails as installed on
 this machine, so it is not run, and no LVS of the logic's layout is claimed. Every row measured with
@@ -139,7 +140,7 @@ at 1 MHz is 157.6, 158.0 and 157.1 dB at tt, ss and ff, against a thermal bound 
 
 The pump is the degenerated revision, and the detector's inverted outputs are matched to its direct
 ones, which halved the constant charge that the pump added to every comparison. Run B's charge
-offset fitted over its judged cycles of the step response is +4.09, +3.12 and +2.10 ps at tt, ss and
+offset fitted over its judged cycles of the step response is +4.14, +2.72 and +1.41 ps at tt, ss and
 ff (`loop.charge_offset_ps`, same run; `doc/notes/pump-charge-offset.md`, `doc/notes/pump-mismatch.md`).
 
 The whole transistor loop on the schematic of the present circuits (the degenerated pump and the ring
@@ -233,9 +234,9 @@ the low-bit borrow (hold_count, from the divider bench's hold runs), the pump DA
 (dac_bits), the sequencer forgetting that it has retried a failed calibration
 (logic_bench), and the logic's early derate written as the late factor in the flow's SDC (flow_derate). The closed loop on transistors is judged in the specification's two-run form, because
 the whole transistor loop takes 27 to 30 CPU-minutes a corner with its fits (`make lock-all` on
-commit f3ef465). The whole CI of commit 00cbf63 took 31.3 minutes of wall time and 209.1
-CPU-minutes on an otherwise idle 8-core machine, and that of commit fdc0f80, with the same figures,
-34.1 minutes and 228.9 CPU-minutes. Their per-bench CPU times are recorded in `doc/notes/ci-time.md`.
+commit f3ef465). The whole CI of commit 47ba1ea took 33.9 minutes of wall time and 221.9
+CPU-minutes on an otherwise idle 8-core machine, against 31.3 minutes and 209.1 CPU-minutes for that
+of commit 00cbf63. Their per-bench CPU times are recorded in `doc/notes/ci-time.md`.
 
 ## Repository
 

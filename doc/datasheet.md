@@ -98,52 +98,52 @@ Every row below is judged at three corners. Resistors and capacitors are scaled 
 
 The table gives every row of the specification and the project's own rows at tt, ss and ff, with the least margin over the corners. A row marked model comes from the edge-by-edge model with the RTL, fitted to ngspice runs of every block's schematic at the corner. Run A of the loop bench has every block on transistors except the ring and divider, which are fitted. Run B is the whole crebs_top on transistors for ten reference cycles. A row judged at tt alone has no value at ss and ff. The four rows of the logic's OpenROAD flow come from its routed layout, timed at the flow's own slow and fast library corners in one run, so they stand in the tt column.
 
-The logic bench ran 37 cases, and four of its slow closing cases at ss, those at N = 12, are listed misses (see the design note Slow closing at ss and N = 12). Their kept band would lock above the lock window, so the logic closes on the next faster band at tap 5 and locks inside the window 1.270 to 1.290 µs after reset release, but the cases ask for closing at tap 7. The row of the new mode's stretch lock time (1.1 µs) is missed at every corner, by 126 to 162 ns. The random jitter is an estimate from .noise and the ring's impulse sensitivity function, not a simulation of noise in time (see the design note Jitter estimate).
+The logic bench ran 37 cases, and four of its slow closing cases at ss, those at N = 12, are listed misses (see the design note Slow closing at ss and N = 12). Their kept band would lock above the lock window, so the logic closes on the next faster band at tap 5 and locks inside the window 1.270 to 1.290 µs after reset release, but the cases ask for closing at tap 7. The row of the new mode's stretch lock time (1.1 µs) is missed at every corner, by 126 to 154 ns. The random jitter is an estimate from .noise and the ring's impulse sensitivity function, not a simulation of noise in time (see the design note Jitter estimate).
 
 <!-- rows written by python3 -m benches.datasheet, do not edit by hand -->
 | Row | Limit | tt | ss | ff | Least margin | Status | Run |
 |---|---|---|---|---|---|---|---|
 | Closed loop on transistors at N of 20 from preset codes and a 0.25 ns phase step: settled within 10 ps and held (typical corner) (`lock_transistors_typical`) | ≤ 300 ns | 180 |  |  | 120 (tt) | met | run A of the loop bench, schematic with the ring and divider fitted |
-| Closed loop on transistors at N of 20 from preset codes and a 0.25 ns phase step: settled within 10 ps and held (every corner) (`lock_transistors`) | ≤ 300 ns | 180 | 164 | 164 | 120 (tt) | met | run A of the loop bench, schematic with the ring and divider fitted |
-| Model against transistors on the response to a phase step (`model_agreement`) | ≤ 20 % | 2.789 | 2.949 | 3.159 | 16.84 (ff) | met | model against run A |
-| Supply power at 5 GHz, locked (transistor loop run) (`power`) | ≤ 12 mW | 2.36 |  |  | 9.64 (tt) | met | run B of the loop bench, schematic |
+| Closed loop on transistors at N of 20 from preset codes and a 0.25 ns phase step: settled within 10 ps and held (every corner) (`lock_transistors`) | ≤ 300 ns | 180 | 168 | 168 | 120 (tt) | met | run A of the loop bench, schematic with the ring and divider fitted |
+| Model against transistors on the response to a phase step (`model_agreement`) | ≤ 20 % | 2.85 | 3.238 | 3.76 | 16.24 (ff) | met | model against run A |
+| Supply power at 5 GHz, locked (transistor loop run) (`power`) | ≤ 12 mW | 2.362 |  |  | 9.638 (tt) | met | run B of the loop bench, schematic |
 | Worst setup slack at the slow and fast corners, 5% derate (OpenROAD flow) (`flow_setup`) | ≥ 0 ns | 0.316 |  |  | 0.316 (tt) | met | flow bench of the logic |
 | Worst hold slack at the slow and fast corners, 5% derate (OpenROAD flow) (`flow_hold`) | ≥ 0 ns | 0.0234 |  |  | 0.0234 (tt) | met | flow bench of the logic |
 | On-chip variation derate applied early and late (OpenROAD flow) (`flow_derate`) | ≥ 5 % | 5 |  |  | 0 (tt) | met | flow bench of the logic |
 | Violations after detailed routing (OpenROAD flow) (`flow_routing`) | ≤ 0 | 0 |  |  | 0 (tt) | met | flow bench of the logic |
-| Reference spur after trim, worst of nominal and mismatch seeds (detector and pump bench with the oscillator gain, transistors) (`reference_spur`) | ≤ -35 dBc | -72.34 | -75.98 | -67.81 | 32.81 (ff) | met | spur bench, schematic, ring gain from the ring's fit |
-| Lock from reset with search and trim, new mode, every N from 12 to 20 (model) (`lock_new`) | ≤ 1.5 us | 1.23 | 1.262 | 1.226 | 0.238 (ss) | met | model with the RTL on block fits of the schematic |
-| Lock from reset with search and trim, new mode, stretch (model) (`lock_new_stretch`) | ≤ 1.1 us | 1.23 | 1.262 | 1.226 | -0.162 (ss) | missed (stretch) | model with the RTL on block fits of the schematic |
+| Reference spur after trim, worst of nominal and mismatch seeds (detector and pump bench with the oscillator gain, transistors) (`reference_spur`) | ≤ -35 dBc | -75.7 | -75.92 | -75.71 | 40.7 (tt) | met | spur bench, schematic, ring gain from the ring's fit |
+| Lock from reset with search and trim, new mode, every N from 12 to 20 (model) (`lock_new`) | ≤ 1.5 us | 1.226 | 1.254 | 1.226 | 0.246 (ss) | met | model with the RTL on block fits of the schematic |
+| Lock from reset with search and trim, new mode, stretch (model) (`lock_new_stretch`) | ≤ 1.1 us | 1.226 | 1.254 | 1.226 | -0.154 (ss) | missed (stretch) | model with the RTL on block fits of the schematic |
 | Lock from reset, fallback mode, N of 12, 16 and 20 (model) (`lock_fallback`) | ≤ 4 us | 3.522 | 3.522 | 3.522 | 0.478 (tt) | met | model with the RTL on block fits of the schematic |
-| Fallback lock in a band covering the target: least margin of the locked tuning voltage inside the tuning window (model) (`fallback_band`) | ≥ 0 mV | 61.74 | 82.32 | 60.84 | 60.84 (ff) | met | model with the RTL on block fits of the schematic |
-| Loop bandwidth after trim, least over N of 12 and 20 (model) (`bandwidth_low`) | ≥ 5.6 MHz | 7.635 | 7.011 | 8.41 | 1.411 (ss) | met | model with the RTL on block fits of the schematic |
+| Fallback lock in a band covering the target: least margin of the locked tuning voltage inside the tuning window (model) (`fallback_band`) | ≥ 0 mV | 61.75 | 82.32 | 60.84 | 60.84 (ff) | met | model with the RTL on block fits of the schematic |
+| Loop bandwidth after trim, least over N of 12 and 20 (model) (`bandwidth_low`) | ≥ 5.6 MHz | 7.634 | 7.012 | 8.41 | 1.412 (ss) | met | model with the RTL on block fits of the schematic |
 | Loop bandwidth after trim, greatest over N of 12 and 20 (model) (`bandwidth_high`) | ≤ 10.4 MHz | 8.762 | 7.958 | 8.465 | 1.638 (tt) | met | model with the RTL on block fits of the schematic |
 | Phase margin after trim, least over N (model) (`phase_margin`) | ≥ 55 deg | 61.6 | 61.05 | 60.24 | 5.237 (ff) | met | model with the RTL on block fits of the schematic |
-| Integrated random jitter, 10 kHz to 125 MHz, estimate from .noise and the ring's impulse sensitivity function (model) (`jitter`) | ≤ 5 ps | 1.386 | 1.707 | 1.132 | 3.293 (ss) | met | model, with the schematic's .noise and impulse sensitivity (estimate) |
-| Integrated random jitter, stretch (model) (`jitter_stretch`) | ≤ 4 ps | 1.386 | 1.707 | 1.132 | 2.293 (ss) | met | model, with the schematic's .noise and impulse sensitivity (estimate) |
+| Integrated random jitter, 10 kHz to 125 MHz, estimate from .noise and the ring's impulse sensitivity function (model) (`jitter`) | ≤ 5 ps | 1.387 | 1.708 | 1.134 | 3.292 (ss) | met | model, with the schematic's .noise and impulse sensitivity (estimate) |
+| Integrated random jitter, stretch (model) (`jitter_stretch`) | ≤ 4 ps | 1.387 | 1.708 | 1.134 | 2.292 (ss) | met | model, with the schematic's .noise and impulse sensitivity (estimate) |
 | Wrong window decisions with the target count one or more counts either side of the count measured in the same run, N of 20 (search bench, transistors) (`search_window`) | ≤ 0 | 0 | 0 | 0 | 0 (tt) | met | search bench, schematic |
 | Wrong window decisions with the target count one or more counts either side of the count measured in the same run, N of 12 (search bench at N of 12, transistors) (`search_window_n12`) | ≤ 0 | 0 | 0 | 0 | 0 (tt) | met | search_n12 bench, schematic |
 | Lowest band, bottom of the tuning window (oscillator bench, transistors) (`range_low`) | ≤ 3 GHz | 2.159 | 2.066 | 2.329 | 0.671 (ff) | met | vco bench, schematic |
 | Highest band, top of the tuning window (oscillator bench, transistors) (`range_high`) | ≥ 5 GHz | 7.585 | 6.249 | 9.392 | 1.249 (ss) | met | vco bench, schematic |
-| Least overlap of adjacent bands, as a share of the band's width (oscillator bench, transistors) (`band_overlap`) | ≥ 20 % | 56.84 | 52.32 | 54.28 | 32.32 (ss) | met | vco bench, schematic |
+| Least overlap of adjacent bands, as a share of the band's width (oscillator bench, transistors) (`band_overlap`) | ≥ 20 % | 56.84 | 52.32 | 54.29 | 32.32 (ss) | met | vco bench, schematic |
 | Failed cases of the self-checking logic bench around the model (`logic_bench`) | ≤ 0 | 0 |  |  | 0 (tt) | met | logic bench (RTL around the model) and Icarus reset test |
 | Cases run by the logic bench, one where calibration can't succeed among them (`logic_cases`) | ≥ 8 | 37 |  |  | 29 (tt) | met | logic bench (RTL around the model) and Icarus reset test |
 | Outputs left unknown after reset (Icarus) (`logic_reset`) | ≤ 0 | 0 |  |  | 0 (tt) | met | logic bench (RTL around the model) and Icarus reset test |
 | Run B on transistors: reference cycles without exactly N ring edges per divider period, ten cycles after the step (`count_errors`) | ≤ 0 | 0 | 0 | 0 | 0 (tt) | met | run B of the loop bench, schematic |
 | Run B on transistors: cycles over 20 ps of error whose net pump charge pulls the wrong way or misses Icp times the error by more than 30% (`charge_errors`) | ≤ 0 | 0 | 0 | 0 | 0 (tt) | met | run B of the loop bench, schematic |
-| Run B on transistors: worst |charge / (Icp times the error) - 1| over the cycles beyond 20 ps of error, printed with the charge offset fitted over them (loop.charge_offset_ps) (`charge_deviation`) | ≤ 30 % | 18.49 | 11.25 | 7.889 | 11.51 (tt) | met | run B of the loop bench, schematic |
-| Loop gain fitted to run B against the model's (`gain_error`) | ≤ 10 % | 1.772 | 3.157 | 3.414 | 6.586 (ff) | met | model against run B |
+| Run B on transistors: worst |charge / (Icp times the error) - 1| over the cycles beyond 20 ps of error, printed with the charge offset fitted over them (loop.charge_offset_ps) (`charge_deviation`) | ≤ 30 % | 14.78 | 9.904 | 7.114 | 15.22 (tt) | met | run B of the loop bench, schematic |
+| Loop gain fitted to run B against the model's (`gain_error`) | ≤ 10 % | 1.637 | 2.351 | 2.711 | 7.289 (ff) | met | model against run B |
 | Model: settling into 10 ps after a 0.25 ns step at N = 12 and 20, with the trimmed pump current and 0.7 and 1.3 times it (`step_settle_gain`) | ≤ 300 ns | 236 | 280 | 184 | 20 (ss) | met | model with the RTL on block fits of the schematic |
-| Model: loop bandwidth after trim at N = 12 and 20 with the pump current of each of eight mismatch seeds, least (`bandwidth_seeds_low`) | ≥ 5.6 MHz | 7.401 | 6.771 | 8.082 | 1.171 (ss) | met | model, the seeds' pump currents from the schematic |
-| Model: loop bandwidth after trim at N = 12 and 20 with the pump current of each of eight mismatch seeds, greatest (`bandwidth_seeds_high`) | ≤ 10.4 MHz | 9.271 | 8.349 | 8.971 | 1.129 (tt) | met | model, the seeds' pump currents from the schematic |
-| Model: phase margin after trim at N = 12 and 20 with the pump current of each of eight mismatch seeds, least (`phase_margin_seeds`) | ≥ 55 deg | 61.12 | 60.42 | 60.13 | 5.132 (ff) | met | model, the seeds' pump currents from the schematic |
-| Model: least distance of every locked vtune from the 0.20 to 0.50 V tuning window once the ring has drifted from the first search window to settled (nominal drift of codes 0 and 15 from the oscillator decks) (`drift_margin`) | ≥ 0 mV | 56.64 | 67.6 | 38.8 | 38.8 (ff) | met | model, drift from the vco bench's decks on the schematic |
+| Model: loop bandwidth after trim at N = 12 and 20 with the pump current of each of eight mismatch seeds, least (`bandwidth_seeds_low`) | ≥ 5.6 MHz | 7.595 | 6.791 | 8.28 | 1.191 (ss) | met | model, the seeds' pump currents from the schematic |
+| Model: loop bandwidth after trim at N = 12 and 20 with the pump current of each of eight mismatch seeds, greatest (`bandwidth_seeds_high`) | ≤ 10.4 MHz | 9.349 | 8.415 | 9.01 | 1.051 (tt) | met | model, the seeds' pump currents from the schematic |
+| Model: phase margin after trim at N = 12 and 20 with the pump current of each of eight mismatch seeds, least (`phase_margin_seeds`) | ≥ 55 deg | 61.04 | 60.31 | 60.2 | 5.201 (ff) | met | model, the seeds' pump currents from the schematic |
+| Model: least distance of every locked vtune from the 0.20 to 0.50 V tuning window once the ring has drifted from the first search window to settled (nominal drift of codes 0 and 15 from the oscillator decks) (`drift_margin`) | ≥ 0 mV | 56.5 | 67.45 | 38.58 | 38.58 (ff) | met | model, drift from the vco bench's decks on the schematic |
 | Code 15 at the bottom of the lock window (0.3286 vdd): the band plan's coverage of 3.0 GHz (`cover_low`) | ≤ 3 GHz | 2.185 | 2.088 | 2.37 | 0.6303 (ff) | met | vco bench, schematic |
 | Code 0 at the top of the lock window (0.6714 vdd): the band plan's coverage of 5.0 GHz (`cover_high`) | ≥ 5 GHz | 7.433 | 6.085 | 9.346 | 1.085 (ss) | met | vco bench, schematic |
-| Code 15 at the bottom of the lock window, highest of eight mismatch seeds (15 mV on every FinFET) (`cover_low_seeds`) | ≤ 3 GHz | 2.336 | 2.217 | 2.548 | 0.4517 (ff) | met | vco bench, schematic |
-| Code 0 at the top of the lock window, lowest of eight mismatch seeds (15 mV on every FinFET) (`cover_high_seeds`) | ≥ 5 GHz | 6.963 | 5.73 | 8.785 | 0.7298 (ss) | met | vco bench, schematic |
-| Ring at the first search window (ib_ring 40 reference cycles after en) against the ring at the bias diode's own level, codes 0 and 15 at the lock window's ends, worst of eight mismatch seeds (`bias_start_error`) | ≤ 0.5 % | 0.1625 | 0.2371 | 0.1407 | 0.2629 (ss) | met | vco bench, schematic |
-| Ring's drift from the first search window to the settled bias (the header's gate leakage through the filter resistor), codes 0 and 15 at the lock window's ends, worst of eight mismatch seeds (`bias_drift`) | ≤ 2.5 % | 0.7356 | 1.411 | 0.2494 | 1.089 (ss) | met | vco bench, schematic |
+| Code 15 at the bottom of the lock window, highest of eight mismatch seeds (15 mV on every FinFET) (`cover_low_seeds`) | ≤ 3 GHz | 2.37 | 2.229 | 2.583 | 0.4168 (ff) | met | vco bench, schematic |
+| Code 0 at the top of the lock window, lowest of eight mismatch seeds (15 mV on every FinFET) (`cover_high_seeds`) | ≥ 5 GHz | 7.256 | 5.909 | 9.189 | 0.9089 (ss) | met | vco bench, schematic |
+| Ring at the first search window (ib_ring 40 reference cycles after en) against the ring at the bias diode's own level, codes 0 and 15 at the lock window's ends, worst of eight mismatch seeds (`bias_start_error`) | ≤ 0.5 % | 0.1635 | 0.2098 | 0.1628 | 0.2902 (ss) | met | vco bench, schematic |
+| Ring's drift from the first search window to the settled bias (the header's gate leakage through the filter resistor), codes 0 and 15 at the lock window's ends, worst of eight mismatch seeds (`bias_drift`) | ≤ 2.5 % | 0.7077 | 1.414 | 0.2701 | 1.086 (ss) | met | vco bench, schematic |
 | Fractional noise of the ring's current, worst from 1 to 125 MHz, ring held at its operating point (.noise) (`ring_current_noise`) | ≤ 12 ppb/rtHz | 9.248 | 11.21 | 7.718 | 0.7872 (ss) | met | ringnoise bench, schematic |
 | Wrong divide ratios, N of 12 to 20, at the top in-band frequency (`divide_errors`) | ≤ 0 | 0 | 0 | 0 | 0 (tt) | met | divider bench, schematic |
 | Prescaler modulus control from the pck edge, at the top in-band frequency (`mc_delay`) | ≤ 300 ps | 103.6 | 132.6 | 93.24 | 167.4 (ss) | met | divider bench, schematic |
@@ -153,12 +153,12 @@ The logic bench ran 37 cases, and four of its slow closing cases at ss, those at
 | Wrong counts before and after the reload in the hold runs (`hold_count`) | ≤ 0 | 0 | 0 | 0 | 0 (tt) | met | divider_hold bench, schematic |
 | Hold divider from hold rising to tap 7 within 1 mV, into the loop filter (`hold_settle`) | ≤ 40 ns | 22.66 | 35 | 13.6 | 5.002 (ss) | met | search bench, schematic |
 | Phase flag wrong at the next reference edge, errors of both signs above and below 150 ps (`phase_flag`) | ≤ 0 | 0 | 0 | 0 | 0 (tt) | met | pump bench, schematic |
-| Up and down current mismatch, vtune from 0.2 to 0.5 V, trimmed code (`pump_match`) | ≤ 2 % | 0.4227 | 1.007 | 0.2838 | 0.9933 (ss) | met | pump bench, schematic |
-| Spread (sigma) of the pump current at code 33 over eight mismatch seeds, 15 mV on every FinFET of the bias cell, detector and pump (`pump_spread`) | ≤ 5 % | 3.246 | 3.131 | 3.345 | 1.655 (ff) | met | pump bench, schematic |
-| Worst up/down mismatch of a mismatch seed at code 33; the spur bench's worst seed stays far below the reference_spur row at half this (`pump_seed_match`) | ≤ 20 % | 9.333 | 10.89 | 9.83 | 9.115 (ss) | met | pump bench, schematic |
+| Up and down current mismatch, vtune from 0.2 to 0.5 V, trimmed code (`pump_match`) | ≤ 2 % | 0.4227 | 1.007 | 0.2838 | 0.9929 (ss) | met | pump bench, schematic |
+| Spread (sigma) of the pump current at code 33 over eight mismatch seeds, 15 mV on every FinFET of the bias cell, detector and pump (`pump_spread`) | ≤ 5 % | 2.639 | 2.603 | 2.696 | 2.304 (ff) | met | pump bench, schematic |
+| Worst up/down mismatch of a mismatch seed at code 33; the spur bench's worst seed stays far below the reference_spur row at half this (`pump_seed_match`) | ≤ 20 % | 9.863 | 11 | 9.731 | 9.003 (ss) | met | pump bench, schematic |
 | Worst up or down bit weight against 2^k units, the unit being the sum of the six bits over 63, vtune from 0.20 to 0.50 V (`dac_bits`) | ≤ 30 % | 2.99 | 14.2 | 2.184 | 15.8 (ss) | met | dac bench, schematic, from its own pump runs |
 
-Run: CI run of commit 00cbf63.
+Run: CI run of commit 47ba1ea.
 <!-- end of the rows -->
 
 ## Search modes
@@ -223,9 +223,9 @@ The budget is given at 5 GHz. No run measures the analog blocks one by one, so t
 | Programmable counter | 0.2 | not measured alone | |
 | PFD, pump and bias | 0.1 | not measured alone | |
 | Control logic | 0.3 | 0.174 in lock at the flow's fast corner (0.113 at its slow one) | flow bench, routed layout with its parasitics, activity from a gate-level simulation of the locked logic (doc/notes/flow.md) |
-| Whole IP | 2.7 (limit 12) | 2.36 without the logic, 2.53 with the logic's power in lock at the flow's fast corner | run B of the loop bench, schematic, CI run of commit 00cbf63, and the flow bench of the same run |
+| Whole IP | 2.7 (limit 12) | 2.36 without the logic, 2.53 with the logic's power in lock at the flow's fast corner | run B of the loop bench, schematic, CI run of commit 47ba1ea, and the flow bench of the same run |
 
-Run B drew 1.51 mW at ss and 3.69 mW at ff in the same CI run. The power row's limit applies at tt only.
+Run B drew 1.54 mW at ss and 3.76 mW at ff in the same CI run. The power row's limit applies at tt only.
 
 ## Plots
 

@@ -1,5 +1,28 @@
 # CI time
 
+## Whole run of commit 47ba1ea
+
+`bash .ci/run` ran on a clean clone of commit 47ba1ea, the same way as the runs below, from 03:10 to 03:43 on 2026-12-23, with nothing else running. Against commit fdc0f80 it holds the detector's slvt gates outside its reset path, the keeper on the flag timer's start node and the bias cell's squared bypass edge (doc/notes/crossings-bias.md). The load average was 6.8 on average over the 34 one-minute samples and 10.1 at its highest. The run took 33.9 minutes of wall-clock time and 221.9 CPU-minutes (13313 CPU-s from `/usr/bin/time -v`). It ended SIGNOFF PASS, exit 0, with lock 2 of 2, spec 52 of 52 in 1647 s and faults 4 of 4 in 348 s.
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| loop | 10.1 | 9.5 | 12.8 |
+| flow (no corner) | 10.9 | | |
+| search (N = 20), ngspice only | 15.3 | 8.5 | 9.1 |
+| search_n12, ngspice only | 7.9 | 7.8 | 7.9 |
+| spur | 8.2 | 7.3 | 10.5 |
+| vco | 7.7 | 7.9 | 10.1 |
+| model | 6.6 | 6.6 | 7.7 |
+| pump | 2.8 | 2.7 | 3.2 |
+| divider_fast | 3.2 | 3.1 | 3.3 |
+| divider | 2.6 | 2.5 | 2.6 |
+| divider_hold | 1.7 | 0.9 | 1.6 |
+| ringnoise | 0.4 | 0.3 | 0.3 |
+| dac | 0.3 | 0.2 | 0.3 |
+| rtl | 0.2 | | |
+
+The faults' reruns took 10.9 CPU-minutes for the flow, 1.6, 0.8 and 1.9 for divider_hold, 0.3, 0.2 and 0.3 for dac, and 0.2 for rtl. The spur bench at ff took 10.5 CPU-minutes against 17.3 in the run of fdc0f80, on the new mismatch draws. The cause of that drop was not looked into. The whole CI stays under its 280 CPU-minute budget with 58 to spare.
+
 ## Whole run of commit fdc0f80
 
 `bash .ci/run` ran again on a clean clone of commit fdc0f80, which shares the datasheet's block writer and the search and seed tables' fit step between those make targets and changes nothing that a bench of the CI runs. The run went from 23:09 to 23:43 on 2026-12-22, the same way as the run below, with nothing else running. The load average was 6.8 on average over the 35 one-minute samples and 9.8 at its highest. The run took 34.1 minutes of wall-clock time and 228.9 CPU-minutes (13733 CPU-s from `/usr/bin/time -v`). It ended SIGNOFF PASS, exit 0, with lock 2 of 2, spec 52 of 52 in 1672 s and faults 4 of 4 in 341 s. Every figure of values.csv equals that of the run of 00cbf63.
