@@ -334,11 +334,14 @@ test exists yet. A test marked "not built" stands in ``signoff/pending``.
        now opens 0.5 ns earlier, and a seed's settled or forced run that finds no operating point
        runs again with ``en`` set to vdd at the start. The same repeat carries the oscillator's run
        at slow passives on fast transistors through. The detector's stop at slow and cold is mended
-       with slvt devices outside its reset path. The pump bench there now stops at seed 5's trim DC
-       run, which holds the bias cell and the pump without the detector.
+       with slvt devices outside its reset path, and a keeper now holds its timer's start node. The
+       pump bench there stops at the flag transient again with the bias cell's squared bypass edge,
+       and with slow passives on fast transistors at seed 3's trim DC run (weak node vbne in
+       crebs_cp, not mended in the tree).
      - ``make crossings``, recorded in ``doc/crossings.md``, with figures at every crossing and no
-       stopped run (not met yet: the pump's stopped run at slow and cold stands as a ``crossing-*``
-       row in ``signoff/pending``). The oscillator bench at slow and cold on commit c8f24d6 and at
+       stopped run (not met yet in the run of commit 47ba1ea: the pump's stopped runs at slow and cold
+       and with slow passives on fast transistors stand as ``crossing-*`` rows in
+       ``signoff/pending``). The oscillator bench at slow and cold on commit c8f24d6 and at
        slow passives on fast transistors on commit e8ea428 meets every row
        (``doc/notes/crossings-ring-cold.md``, ``doc/crossings.md``). pytest
        ``test_slow_segments_are_read_over_the_wider_window``,

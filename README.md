@@ -121,13 +121,12 @@ mode (1.1 µs) is missed at every corner by 126 to 154 ns. Through the kit's sto
 its four flow rows, and in lock, with the activity of a gate-level simulation, it draws 0.174 mW at the fast
 corner against the plan's 0.3 mW (`doc/notes/flow.md`). The flow's own `make lvs` fails as installed on
 this machine, so it is not run, and no LVS of the logic's layout is claimed. Every row measured with
-doubled wire loads is met (`doc/wire-loads.md`). At the four crossings of the specification's ranges,
-the oscillator bench's stops at slow and cold and at slow passives on fast transistors were mended in
-the bench, and its rows are met there. The detector's stop at slow and cold is mended with slvt devices
-outside its reset path, but the pump bench there now stops at the DC run of its fifth mismatch seed,
-and three rows are missed: phase_flag with slow passives on fast transistors, and
-bias_start_error and ring_current_noise with fast passives on slow transistors (`doc/crossings.md`).
-Each is listed in `signoff/pending`.
+doubled wire loads is met (`doc/wire-loads.md`). At the four crossings of the specification's ranges (`make crossings` on commit 47ba1ea), the oscillator's
+rows are met, with bias_start_error at 0.460% against 0.5% with fast passives on slow transistors since
+the bias cell's bypass edge was squared. The pump bench stops at slow and cold (phase flag transient)
+and with slow passives on fast transistors (seed 3's trim DC run), phase_flag gives 6 wrong reads with
+slow passives on fast transistors, and ring_current_noise is missed with fast passives on slow
+transistors (13.22 against 12 ppb/√Hz, `doc/crossings.md`). Each is listed in `signoff/pending`.
 
 The jitter figure is an estimate, not a simulation of noise in time. ngspice has no periodic noise
 analysis, so the estimate takes the ring's impulse sensitivity function from small charge kicks in one

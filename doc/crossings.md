@@ -23,6 +23,16 @@ The loop filter is passive and is scaled in every bench that holds it. The outpu
 
 ## Results
 
+Every run in the table below was made by `make -k -j4 crossings` on commit 47ba1ea, whose circuits and benches are those of its CI run, from 03:46 to 04:20 on 2026-12-23 (schematic; the seeded rows over the eight mismatch seeds). The release check ran on the same machine at the same time, so the load average was 10 to 13. Two runs stopped, and the table holds one missed row.
+
+- **Slow and cold, pump.** The phase flag transient finds no operating point ("Transient op failed", node xbias.enb), on the merged units and on every unit. The detector's own stop here is mended by slvt gates outside its reset path, but the flag deck converges only with the bias cell's first squaring inverter at one fin, where the mend of the bypass timing needs four (note on the bias cell at the crossings). Four design attempts are recorded, and the row stays listed.
+- **Slow passives on fast transistors, pump.** The flag transient ran and gave 6 wrong reads, the flag staying low at every comparison of +199 and -201 ps, as in the hand runs since commit dd8059a. Seeds 1 and 2 ran, and seed 3's trim DC run then found no operating point. That deck holds only the bias cell and the pump, so the stop came with the bias cell's squared bypass edge (commits 914d11f and b924593), which changed the timer's devices and moved the pump's mismatch draws. It was not traced. The weak node found at slow and cold (vbne in crebs_cp) is its likely cause, and the pmos halves that mend it there are not in the tree. Both the stop and phase_flag stay listed.
+- **Fast passives on slow transistors, ring noise.** ring_current_noise is 13.22 against 12 ppb/√Hz, after three recorded attempts (note on the bias cell at the crossings). It stays listed.
+
+Every other row in the table is met. The tightest are bias_start_error with fast passives on slow transistors (0.460% against 0.5%, since the squared bypass edge), pump_match there (1.72% against 2%) and ring_current_noise at slow and cold (11.65 against 12 ppb/√Hz).
+
+### Crossings run of commit 8a96a0d
+
 Every run below was made by `make -k -j5 crossings` on commit 8a96a0d, whose circuits and benches are those of the CI run of e535166, from 07:18 to 07:52 on 2026-12-22 (schematic; the seeded rows over the eight mismatch seeds). Three runs stopped and three rows are missed, phase_flag at one crossing and bias_start_error and ring_current_noise at another. The oscillator's stop at slow and cold has since been mended in the bench and rerun alone, as described below. The others have not been mended yet, and each stands in signoff/pending.
 
 - **Slow and cold, oscillator.** The band sweep stopped at code 12: a run found only 2 rising edges of the ring where three or more are needed, after codes 0 to 11 ran (code 11 spans 1.916 to 3.270 GHz). The ring had not stopped. It ran at 1.83 GHz in code 12 at 0.20 V, and the sweep's 1.5 ns window holds three edges for certain only above 2 GHz. The seed runs then met the same limit in their 2 ns window and two operating points that ngspice did not find. The note Oscillator bench at slow and cold gives the causes and the mends in benches/vco.py. With them, the bench at this crossing meets every row (table below).
@@ -31,7 +41,7 @@ Every run below was made by `make -k -j5 crossings` on commit 8a96a0d, whose cir
 - **Slow passives on fast transistors, pump.** phase_flag gave 4 errors in this run. The lock flag stayed low at errors of ±199 and -201 ps, which it flags at ff_hot, so the flag's threshold lay past about 200 ps here against the 150 ps that the bench judges. A third design attempt clamped the detector's flag timer between two taps of a gate-delay chain (commit fc48379, doc/notes/crossings-phase-flag.md). The pump bench then gave phase_flag 0 here and at ff_hot and ss_passives, but run A of the loop bench found no operating point at tt and ff on that detector, so the change was taken out and the row stays missed.
 - **Fast passives on slow transistors.** bias_start_error is 0.527% against 0.5%, and ring_current_noise is 13.2 against 12 ppb/√Hz. At slow and cold the ring current noise is 11.65, 0.35 inside its row.
 
-The oscillator bench was run again alone at slow and cold on commit c8f24d6, with the environment of the Makefile's crossing rule (`env SIGNOFF_CORNER=ss_cold SIGNOFF_PROCESS=ss SIGNOFF_VDD=0.665 SIGNOFF_TEMP=-40 SIGNOFF_RSCALE=1.2 SIGNOFF_CSCALE=1.2 python3 -m benches.vco --folder DIR`, schematic, the seeded rows over the eight mismatch seeds). It took 556 CPU-s and 555 s of wall time, at a load average of 1 to 5 from other work on the 8-core machine. Its rows replace the stopped row of the generated table below, which still holds the run of 8a96a0d until `make crossings` is run again.
+The oscillator bench was run again alone at slow and cold on commit c8f24d6, with the environment of the Makefile's crossing rule (`env SIGNOFF_CORNER=ss_cold SIGNOFF_PROCESS=ss SIGNOFF_VDD=0.665 SIGNOFF_TEMP=-40 SIGNOFF_RSCALE=1.2 SIGNOFF_CSCALE=1.2 python3 -m benches.vco --folder DIR`, schematic, the seeded rows over the eight mismatch seeds). It took 556 CPU-s and 555 s of wall time, at a load average of 1 to 5 from other work on the 8-core machine. Its rows replaced the stopped row of that run's table.
 
 | Row | Limit | Value | Margin |
 |---|---|---|---|
@@ -47,9 +57,10 @@ The oscillator bench was run again alone at slow and cold on commit c8f24d6, wit
 
 cover_high_seeds here, 5.196 GHz from seed 1 with the bias settled, is the oscillator's tightest row at any crossing. Against ss at 125 °C in the CI run of 4d6d6e6, code 0 at the top of the lock window runs 5% slower (5.758 against 6.08 GHz) and code 15 at its bottom 22% slower (1.621 against 2.09 GHz), because the ring's current falls at -40 °C, most of all at low vtune.
 
-### Later runs of the bias cell's rows
 
-The runs below are newer than the table, which still shows the crossings run of commit 8a96a0d. Each was made by hand with the crossing's environment from the Makefile (schematic). The note on the bias cell at the crossings gives their analysis.
+### Runs by hand between the two crossings runs
+
+The runs below were made between the crossings run of commit 8a96a0d and that of the present table. Each was made by hand with the crossing's environment from the Makefile (schematic). The note on the bias cell at the crossings gives their analysis.
 
 | Crossing | Bench | Commit | Result |
 |---|---|---|---|
@@ -83,12 +94,20 @@ The runs below are newer than the table, which still shows the crossings run of 
 
 The oscillator's run at slow passives on fast transistors first ran through only with a shunt that also moves bias_drift at the ff corner, so the shunt was taken out again. The oscillator bench's own repeat of a run whose operating point is lost, with en preset to vdd, which came with the mends at slow and cold, then met every row there without a shunt (run of e8ea428 above), so that row is off signoff/pending. bias_start_error at fast passives on slow transistors is met since the bias cell's bypass edge was squared (runs of 914d11f above), so that row is off signoff/pending too. Since commit b924593 the bypass opens at least 5.5 ns ahead of the first search window over the eight seeds at ss, at slow and cold and at slow passives on fast transistors, and bias_start_error here is 0.460%. The pump at slow and cold and ring_current_noise at fast passives on slow transistors stay in signoff/pending.
 
-Every other row at every crossing is met. The tightest are pump_match at fast passives on slow transistors (1.72% against 2%) and cover_high_seeds there (5.67 GHz against 5.0).
+
 
 <!-- table written by python3 -m benches.crossings, do not edit by hand -->
 | Crossing | Bench | Row | Limit | Value | Margin |
 |---|---|---|---|---|---|
-| ss_cold | vco | stopped | | only 2 rising edges found, three or more needed | |
+| ss_cold | vco | range_low | ≤ 3 GHz | 1.606 | 1.394 |
+| ss_cold | vco | range_high | ≥ 5 GHz | 6.131 | 1.131 |
+| ss_cold | vco | band_overlap | ≥ 20 % | 73.39 | 53.39 |
+| ss_cold | vco | cover_low | ≤ 3 GHz | 1.621 | 1.379 |
+| ss_cold | vco | cover_high | ≥ 5 GHz | 5.758 | 0.758 |
+| ss_cold | vco | cover_low_seeds | ≤ 3 GHz | 1.837 | 1.163 |
+| ss_cold | vco | cover_high_seeds | ≥ 5 GHz | 5.587 | 0.5874 |
+| ss_cold | vco | bias_start_error | ≤ 0.5 % | 0.2464 | 0.2536 |
+| ss_cold | vco | bias_drift | ≤ 2.5 % | 0.6193 | 1.881 |
 | ss_cold | pump | stopped | | flag: ngspice exited 1, see build/crossings/ss_cold/pump/flag.log | |
 | ss_cold | divider | divide_errors | ≤ 0 | 0 | 0 |
 | ss_cold | divider | mc_delay | ≤ 300 ps | 116.5 | 183.5 |
@@ -97,17 +116,17 @@ Every other row at every crossing is met. The tightest are pump_match at fast pa
 | ss_cold | ringnoise | ring_current_noise | ≤ 12 ppb/rtHz | 11.65 | 0.3517 |
 | ff_hot | vco | range_low | ≤ 3 GHz | 2.283 | 0.7166 |
 | ff_hot | vco | range_high | ≥ 5 GHz | 8.007 | 3.007 |
-| ff_hot | vco | band_overlap | ≥ 20 % | 36.08 | 16.08 |
+| ff_hot | vco | band_overlap | ≥ 20 % | 36.09 | 16.09 |
 | ff_hot | vco | cover_low | ≤ 3 GHz | 2.304 | 0.6956 |
 | ff_hot | vco | cover_high | ≥ 5 GHz | 7.822 | 2.822 |
-| ff_hot | vco | cover_low_seeds | ≤ 3 GHz | 2.429 | 0.5705 |
-| ff_hot | vco | cover_high_seeds | ≥ 5 GHz | 7.403 | 2.403 |
-| ff_hot | vco | bias_start_error | ≤ 0.5 % | 0.203 | 0.297 |
-| ff_hot | vco | bias_drift | ≤ 2.5 % | 1.041 | 1.459 |
+| ff_hot | vco | cover_low_seeds | ≤ 3 GHz | 2.453 | 0.5473 |
+| ff_hot | vco | cover_high_seeds | ≥ 5 GHz | 7.622 | 2.622 |
+| ff_hot | vco | bias_start_error | ≤ 0.5 % | 0.1971 | 0.3029 |
+| ff_hot | vco | bias_drift | ≤ 2.5 % | 1.083 | 1.417 |
 | ff_hot | pump | phase_flag | ≤ 0 | 0 | 0 |
 | ff_hot | pump | pump_match | ≤ 2 % | 1.152 | 0.8478 |
-| ff_hot | pump | pump_spread | ≤ 5 % | 3.151 | 1.849 |
-| ff_hot | pump | pump_seed_match | ≤ 20 % | 10.41 | 9.586 |
+| ff_hot | pump | pump_spread | ≤ 5 % | 2.616 | 2.384 |
+| ff_hot | pump | pump_seed_match | ≤ 20 % | 11.05 | 8.946 |
 | ff_hot | divider | divide_errors | ≤ 0 | 0 | 0 |
 | ff_hot | divider | mc_delay | ≤ 300 ps | 103.4 | 196.6 |
 | ff_hot | divider_hold | count_hold | ≤ 0 | 0 | 0 |
@@ -118,24 +137,29 @@ Every other row at every crossing is met. The tightest are pump_match at fast pa
 | ss_passives | vco | band_overlap | ≥ 20 % | 54.06 | 34.06 |
 | ss_passives | vco | cover_low | ≤ 3 GHz | 2.068 | 0.9324 |
 | ss_passives | vco | cover_high | ≥ 5 GHz | 6.067 | 1.067 |
-| ss_passives | vco | cover_low_seeds | ≤ 3 GHz | 2.203 | 0.7969 |
-| ss_passives | vco | cover_high_seeds | ≥ 5 GHz | 5.671 | 0.671 |
-| ss_passives | vco | bias_start_error | ≤ 0.5 % | 0.5268 | -0.02677 |
-| ss_passives | vco | bias_drift | ≤ 2.5 % | 1.329 | 1.171 |
+| ss_passives | vco | cover_low_seeds | ≤ 3 GHz | 2.212 | 0.7885 |
+| ss_passives | vco | cover_high_seeds | ≥ 5 GHz | 5.893 | 0.8931 |
+| ss_passives | vco | bias_start_error | ≤ 0.5 % | 0.4604 | 0.0396 |
+| ss_passives | vco | bias_drift | ≤ 2.5 % | 1.271 | 1.229 |
 | ss_passives | pump | phase_flag | ≤ 0 | 0 | 0 |
 | ss_passives | pump | pump_match | ≤ 2 % | 1.722 | 0.2783 |
-| ss_passives | pump | pump_spread | ≤ 5 % | 2.987 | 2.013 |
-| ss_passives | pump | pump_seed_match | ≤ 20 % | 12.27 | 7.733 |
+| ss_passives | pump | pump_spread | ≤ 5 % | 2.506 | 2.494 |
+| ss_passives | pump | pump_seed_match | ≤ 20 % | 11.57 | 8.427 |
 | ss_passives | divider | divide_errors | ≤ 0 | 0 | 0 |
 | ss_passives | divider | mc_delay | ≤ 300 ps | 132.6 | 167.4 |
 | ss_passives | divider_hold | count_hold | ≤ 0 | 0 | 0 |
 | ss_passives | divider_hold | hold_count | ≤ 0 | 0 | 0 |
 | ss_passives | ringnoise | ring_current_noise | ≤ 12 ppb/rtHz | 13.22 | -1.225 |
-| ff_passives | vco | stopped | | diode_code0: ngspice exited 1, see build/crossings/ff_passives/vco/cover/seed2/diode_code0.log | |
-| ff_passives | pump | phase_flag | ≤ 0 | 4 | -4 |
-| ff_passives | pump | pump_match | ≤ 2 % | 0.1136 | 1.886 |
-| ff_passives | pump | pump_spread | ≤ 5 % | 3.5 | 1.5 |
-| ff_passives | pump | pump_seed_match | ≤ 20 % | 10.6 | 9.403 |
+| ff_passives | vco | range_low | ≤ 3 GHz | 2.365 | 0.6348 |
+| ff_passives | vco | range_high | ≥ 5 GHz | 9.348 | 4.348 |
+| ff_passives | vco | band_overlap | ≥ 20 % | 51.17 | 31.17 |
+| ff_passives | vco | cover_low | ≤ 3 GHz | 2.405 | 0.5953 |
+| ff_passives | vco | cover_high | ≥ 5 GHz | 9.309 | 4.309 |
+| ff_passives | vco | cover_low_seeds | ≤ 3 GHz | 2.607 | 0.3929 |
+| ff_passives | vco | cover_high_seeds | ≥ 5 GHz | 9.129 | 4.129 |
+| ff_passives | vco | bias_start_error | ≤ 0.5 % | 0.08586 | 0.4141 |
+| ff_passives | vco | bias_drift | ≤ 2.5 % | 0.4417 | 2.058 |
+| ff_passives | pump | stopped | | dc_trim: ngspice exited 1, see build/crossings/ff_passives/pump/seed3/dc_trim.log | |
 | ff_passives | divider | divide_errors | ≤ 0 | 0 | 0 |
 | ff_passives | divider | mc_delay | ≤ 300 ps | 93.24 | 206.8 |
 | ff_passives | divider_hold | count_hold | ≤ 0 | 0 | 0 |
