@@ -494,3 +494,17 @@ Every figure below is from the schematic, from `python3 -m benches.vco --folder 
 Every other row of the oscillator bench was met in every run, and the unseeded rows and the seeded cover rows equal those on commit 914d11f within one unit of their last printed digit, because both changes keep every mismatch draw. At tt, ss and ff cover_low_seeds is 2.370, 2.229 and 2.583 GHz and cover_high_seeds 7.256, 5.909 and 9.189 GHz. The ringnoise bench on b924593 gives 9.248, 11.21 and 7.718 ppb/√Hz at tt, ss and ff (26, 22 and 22 CPU-s), unchanged. The pump bench on b924593 gives phase_flag 0, pump_match 0.4227, 1.007 and 0.2838%, pump_spread 2.639, 2.603 and 2.696% and pump_seed_match 9.863, 11.00 and 9.731% at tt, ss and ff (177, 179 and 201 CPU-s), the figures of commit 914d11f, as its decks hold en high.
 
 The rise of bias_start_error at every corner follows from the earlier opening, which leaves the diode less time to settle ib_ring through the bypass. The tightest figure is 0.460% at fast passives on slow transistors, 0.04% inside its row, against 0.414% before. Attempt 1 alone would keep 0.441% there, but its slowest seed at ss opens only 3 ns ahead of the first search window. The model, spur, loop and search benches were not run on these commits and wait for the next whole CI run.
+
+## Pump's trim DC run with slow passives on fast transistors
+
+### What failed
+
+In the crossings run of commit 47ba1ea (`make -k -j4 crossings`, schematic) the pump bench with slow passives on fast transistors ran its flag transient (6 wrong reads, the listed phase_flag row) and seeds 1 and 2, and then stopped at seed 3's trim DC run, which found no operating point (build/crossings/ff_passives/pump/seed3/dc_trim.log). The pump bench at this crossing had run through on commits dd8059a and ca812c4.
+
+### Cause
+
+The trim DC deck holds only the bias cell and the pump, so neither the detector's slvt gates nor its keeper is in it. Between those runs and this one the bias cell's squared bypass edge came in (commits 914d11f and b924593). It changed the timer's devices and, with its four added devices, moved the mismatch draws of the pump. The run of commit ca812c4 also held the pmos halves beside the pump's down-side bias switches, which mend the weak node vbne at slow and cold. The likely cause is therefore the same weak DC level of vbne on the new draw. It was not traced, and no design attempt was made on it. The row crossing-ff_passives-pump in signoff/pending records it.
+
+### Fix
+
+Not made yet. The pmos halves of attempt 3 above are the first candidate, run through every seeded bench together with the draws that they give.
