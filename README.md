@@ -205,23 +205,24 @@ every failing item stands in `signoff/pending` with its reason, and no release i
 
 ### Release check
 
-`signoff run signoff/crebs.toml --release` ran once on a clean clone of commit 00cbf63, after its CI
-run, from 22:21 to 22:53 on 2026-12-22 (32.3 minutes of wall time, 216.6 CPU-minutes). Its verdict
-was SIGNOFF PASS, with release bars applied and no check left unrun. The items it listed:
+`signoff run signoff/crebs.toml --release` ran once on a clean clone of commit 47ba1ea, after its CI
+run, from 03:46 to 04:31 on 2026-12-23 (45.2 minutes of wall time, 244.7 CPU-minutes, with the
+crossings run of the same commit on four more cores beside it). Its verdict was SIGNOFF PASS, with
+release bars applied and no check left unrun. The items it listed:
 
 | Check | Result |
 |---|---|
 | lock | passed, 2 of 2 items |
-| spec | passed, 52 of 52 items, in 1578 s |
-| faults | passed, 4 of 4 items, in 360 s |
+| spec | passed, 52 of 52 items, in 2323 s |
+| faults | passed, 4 of 4 items, in 385 s |
 | logic, arcs, reference, liberty | not applicable: no Liberty is given, and the specification's rows judge the model |
 | rebuilt | not applicable: no rebuilt view is listed |
 | goals | not applicable: no goal has a bound |
 
 Its notes say that every analog block is simulated from its SPICE netlist with no layout extracted,
 that the power row is stated at the typical corner, and that the flow rows and the logic bench
-simulate no corner of their own. They also say that the stretch row lock_new_stretch is missed (1.262 µs
-at ss against 1.1 µs) and jitter_stretch is met (1.707 ps at ss against 4 ps), and that the project's
+simulate no corner of their own. They also say that the stretch row lock_new_stretch is missed (1.254 µs
+at ss against 1.1 µs) and jitter_stretch is met (1.708 ps at ss against 4 ps), and that the project's
 own command benches are taken as printed. The run judges no row of
 `signoff/pending`, whose keys are the project's own: the crossing rows come from runs outside CI,
 and the logic bench counts its slow closing cases at N = 12 as listed misses. Those rows stay open
