@@ -503,8 +503,17 @@ In the crossings run of commit 47ba1ea (`make -k -j4 crossings`, schematic) the 
 
 ### Cause
 
-The trim DC deck holds only the bias cell and the pump, so neither the detector's slvt gates nor its keeper is in it. Between those runs and this one the bias cell's squared bypass edge came in (commits 914d11f and b924593). It changed the timer's devices and, with its four added devices, moved the mismatch draws of the pump. The run of commit ca812c4 also held the pmos halves beside the pump's down-side bias switches, which mend the weak node vbne at slow and cold. The likely cause is therefore the same weak DC level of vbne on the new draw. It was not traced, and no design attempt was made on it. The row crossing-ff_passives-pump in signoff/pending records it.
+The trim DC deck holds only the bias cell and the pump, so neither the detector's slvt gates nor its keeper is in it. Between those runs and this one the bias cell's squared bypass edge came in (commits 914d11f and b924593). It changed the timer's devices and, with its four added devices, moved the mismatch draws of the pump. The run of commit ca812c4 also held the pmos halves beside the pump's down-side bias switches, which mend the weak node vbne at slow and cold. The likely cause is therefore the same weak DC level of vbne on the new draw. It was not traced further. The row crossing-ff_passives-pump in signoff/pending records it.
 
-### Fix
+### Attempt 1: the pmos halves on the present tree
 
-Not made yet. The pmos halves of attempt 3 above are the first candidate, run through every seeded bench together with the draws that they give.
+The pmos halves of commit 991a0da (attempt 3 on the pump at slow and cold) were applied to a scratch copy of commit 28ec20a, whose circuits are those of commit 47ba1ea, and these benches were run with `python3 -m benches.BENCH --folder DIR`, `--corner` or the crossing's environment from the Makefile (schematic, one thread each, eight at a time, 04:32 to 04:45 UTC on 2026-12-23, at a load average of 3 to 6 with nothing else running).
+
+| Bench | Corner | Figures | CPU-s |
+|---|---|---|---|
+| pump | ff_passives | ran through: lk_errors 6 (the listed phase_flag row), pump_match 0.113%, pump_spread 1.659%, pump_seed_match 6.250%, reset 47.0 ps | 184 |
+| pump | ss_cold | stopped at the flag transient, as without the halves | |
+| pump | tt, ss, ff | lk_errors 0, pump_match 0.417, 0.928 and 0.283%, pump_spread 1.438, 1.314 and 1.533%, pump_seed_match 6.561, 10.74 and 6.479% | 171, 181, 182 |
+| spur | tt, ss, ff | reference_spur -76.89, -75.75 and -74.06 dBc | 478, 396, 618 |
+
+Every row these benches print is met at tt, ss and ff, and the pump's stop at this crossing is mended. The halves move the mismatch draws of every block after the pump, so the loop, model and search benches, and a whole CI run, must pass on them before they land. None of those was run in the time available, so the change is not in the tree and the row stays listed with this attempt.
