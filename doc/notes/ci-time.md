@@ -4,6 +4,8 @@
 
 `bash .ci/run` ran on a clean clone of commit 47ba1ea, the same way as the runs below, from 03:10 to 03:43 on 2026-12-23, with nothing else running. Against commit fdc0f80 it holds the detector's slvt gates outside its reset path, the keeper on the flag timer's start node and the bias cell's squared bypass edge (doc/notes/crossings-bias.md). The load average was 6.8 on average over the 34 one-minute samples and 10.1 at its highest. The run took 33.9 minutes of wall-clock time and 221.9 CPU-minutes (13313 CPU-s from `/usr/bin/time -v`). It ended SIGNOFF PASS, exit 0, with lock 2 of 2, spec 52 of 52 in 1647 s and faults 4 of 4 in 348 s.
 
+The report (build/signoff/crebs/report.json) gives each check's time but no bench's own, so the CPU-minutes below are those that each bench printed at the end of its command.log under build/signoff/crebs/spec (cpu_s, its closing CPU line, the search benches' ngspice CPU time, or the flow's own total).
+
 | Bench | tt | ss | ff |
 |---|---|---|---|
 | loop | 10.1 | 9.5 | 12.8 |

@@ -156,6 +156,8 @@ At ff_hot and ss_passives every figure equals that of the crossings run of commi
 
 The committed block fits in tests/cases were written again on the detector of commit dd8059a, with its comment on the reset width brought up to date, by `python3 -m model.fit --corner CORNER --write tests/cases/fit_CORNER.json` (schematic, 209, 184 and 261 CPU-s at tt, ss and ff). Their detector figures move as follows. The pump's bit currents differ from those of the replaced files by at most 3.3 nA, against up to 55 µA, and the ring's table by at most 0.01%. The replaced files were written on commit de0d454.
 
+These fits were not written again after the keeper on the timer's start node (commit 9c0a2a9) and the bias cell's squared bypass edge (commits 914d11f and b924593), so their `netlist_sha1` is that of the netlist of commit dd8059a, not of the tree. The logic bench, which reads them, passed in the CI run of commit 47ba1ea. The model and loop benches make their own fits and do not read them. Rewriting them takes `python3 -m model.fit --corner CORNER --write tests/cases/fit_CORNER.json` at each corner, then the logic bench and a whole CI run.
+
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Reset width | 63.6 to 64.2 ps | 86.9 to 87.0 ps | 47.5 to 48.2 ps |
