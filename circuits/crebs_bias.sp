@@ -225,7 +225,7 @@ rpump x vss {16.47k*rscale} $ 21 uA at half the supply, so that code 33 gives 42
 
 * square the bypass edge
 * Two more inverters keep the bypass fully on until the timer trips, so the diode settles ib_ring up
-* to the moment it opens. They sit last in the cell, so every other device keeps its mismatch draw.
+* to the moment it opens.
 Nlatedp lated lateb vdd vdd pmos_slvt nfin=4 l=21n $ trips high on the slow ramp, so that the bypass opens inside the bias step at ss
 Nlatedn lated lateb vss vss nmos_slvt nfin=1 l=21n $ logic level only
 Nbypassp bypass lated vdd vdd pmos_slvt nfin=2 l=21n $ drives the 128-fin bypass

@@ -218,6 +218,12 @@ def run(deck, folder, params=None, name="bench", timeout=None, may_fail=(), expe
     folder = Path(folder)
     text = Path(deck).read_text() if isinstance(deck, Path) else deck
     text = set_params(text, params or {})
+
+    # Give a seed folder's cells their threshold draws, each from the seed and its instance path
+    from spice import mismatch
+    seeded = mismatch.folder_seed(folder)
+    if seeded:
+        text = mismatch.drawn_deck(text, folder, *seeded)
     path = folder / f"{name}.sp"
     path.write_text(text)
     stdout = simulate_units_on_failure(path, name, timeout, may_fail)

@@ -204,6 +204,7 @@ def test_seed_currents_vary_the_netlist_and_read_the_trimmed_voltage(tmp_path, m
     print("-- each seed's DC runs on its own varied netlist, starting at the locked vtune on a 0.1 mV step")
     import spice
     from model import fit as fitting
+    from spice import mismatch
 
     def prepare(folder, cells, corner=None):
         folder.mkdir(parents=True, exist_ok=True)
@@ -214,7 +215,7 @@ def test_seed_currents_vary_the_netlist_and_read_the_trimmed_voltage(tmp_path, m
     calls = []
 
     def sweep(folder, code, grid):
-        calls.append((folder.name, code, list(grid), (folder / "cells.spice").read_text().splitlines()[0]))
+        calls.append((folder.name, code, list(grid), mismatch.folder_seed(folder)))
         return numpy.array([code * 1.2e-6, 0.0]), numpy.array([code * 1.1e-6, 0.0])
 
     monkeypatch.setattr(spice, "prepare", prepare)
@@ -224,7 +225,7 @@ def test_seed_currents_vary_the_netlist_and_read_the_trimmed_voltage(tmp_path, m
     assert sorted(found) == sorted((seed, code, vtune) for seed in (3, 5) for code, vtune in ((27, 0.301234), (33, 0.35)))
     assert [(call[0], call[1]) for call in calls] == [("seed3", 27), ("seed3", 33), ("seed5", 27), ("seed5", 33)]
     assert calls[0][2] == pytest.approx([0.3012, 0.3112])
-    assert [call[3] for call in calls] == [".option seed=3"] * 2 + [".option seed=5"] * 2
+    assert [call[3] for call in calls] == [(3, mismatch.SIGMA_VT)] * 2 + [(5, mismatch.SIGMA_VT)] * 2
 
 
 def drifted_vtune(n, drift):

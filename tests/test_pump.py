@@ -153,32 +153,10 @@ def test_spread():
         pump.spread_pct([41e-6])
 
 
-def test_mismatch_netlist_varies_every_finfet_and_keeps_comments():
-    netlist = "* cell\n.subckt a d g s\nN1 d g s s nmos_lvt nfin=1 l=21n $ reason\nr1 d s 1k\nNp2 d g s s pmos_lvt nfin=2\n.ends a\n"
-    varied = mismatch.with_mismatch(netlist, seed=3)
-    lines = varied.splitlines()
-    assert lines[0] == ".option seed=3"
-    assert "N1 d g s s nmos_lvt nfin=1 l=21n delvtrand={agauss(0,0.015,1)} $ reason" in lines
-    assert "Np2 d g s s pmos_lvt nfin=2 delvtrand={agauss(0,0.015,1)}" in lines
-    assert "r1 d s 1k" in lines
-    with pytest.raises(spice.SpiceError):
-        mismatch.with_mismatch("r1 a b 1k\n", seed=1)
-
-
 def test_bias_cell_is_required():
     assert "crebs_bias" in pump.bias_lines(".subckt crebs_bias vdd vss en ib_pump ib_ring\n.ends\n")
     with pytest.raises(pump.BenchError):
         pump.bias_lines("* nothing\n")
-
-
-def test_mismatch_folder_replaces_the_header_seed(tmp_path):
-    (tmp_path / "header.spice").write_text("* tt\n.include models.pm\n.option seed=1 \n.temp 25\n")
-    (tmp_path / "cells.spice").write_text("N1 d g s s nmos_lvt nfin=1\n")
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    (tmp_path / "bias.spice").write_text("ibias ib_pump 0 10u\n")
-    target = mismatch.mismatch_folder(tmp_path, 4)
-    assert "seed" not in (target / "header.spice").read_text()
-    assert (target / "cells.spice").read_text().startswith(".option seed=4\n")
 
 
 def test_headroom_is_each_end_against_mid_window():

@@ -123,8 +123,9 @@ def test_seeds_vary_every_unit(tmp_path, monkeypatch):
     spice.prepare(tmp_path, [], spice.corners()["tt"], extra=[_write(tmp_path / "u.sp", UNITS)])
     assert (tmp_path / "cells.spice").read_text().count("delvtrand") == 0
     (tmp_path / "bias.spice").write_text("* none\n")
-    seeded = mismatch.mismatch_folder(tmp_path, 2) / "cells.spice"
-    assert seeded.read_text().count("delvtrand") == 9
+    seeded = mismatch.mismatch_folder(tmp_path, 2)
+    deck = "* bench\n.include cells.spice\nxu d g 0 crebs_u\nxv d g 0 crebs_v\n.end\n"
+    assert mismatch.drawn_deck(deck, seeded, 2).count("delvtrand") == 9
 
 
 def _write(path, text):

@@ -8,7 +8,7 @@ import pytest
 
 import spice
 from benches import vco
-from spice import measure
+from spice import measure, mismatch
 
 VDD = 0.70
 
@@ -291,8 +291,8 @@ def test_cover_runs_each_end_in_its_seed_folder(tmp_path, monkeypatch):
         return 0.331 if folder.name == "seed2" else 0.335
 
     def held(folder, corner, code, vtune, name, settled=False, window=vco.WINDOW, force=None):
-        cells = (folder / "cells.spice").read_text()
-        calls.append((folder.name, code, settled, force, vtune, window, cells.splitlines()[0], "delvtrand" in cells))
+        calls.append((folder.name, code, settled, force, vtune, window, mismatch.folder_seed(folder),
+                      "Na a b b b" in (folder / "cells.spice").read_text()))
         frequency = (2.3e9 if code == 15 else 6.9e9) * (1.02 if settled else 1.0 + (force or 0.0) - 0.33)
         return frequency, {"v_ring": 0.336, "v_diode": 0.333}
 
@@ -313,7 +313,7 @@ def test_cover_runs_each_end_in_its_seed_folder(tmp_path, monkeypatch):
                                                                   (False, 0.331 if seed == 2 else 0.335))]
     assert [call[4] for call in runs] == pytest.approx(([0.3286 * VDD] * 3 + [0.6714 * VDD] * 3) * 2)
     assert all(call[5] == vco.COVER_WINDOW for call in runs)
-    assert [call[6] for call in runs] == [".option seed=2"] * 6 + [".option seed=7"] * 6
+    assert [call[6] for call in runs] == [(2, mismatch.SIGMA_VT)] * 6 + [(7, mismatch.SIGMA_VT)] * 6
     assert all(call[7] for call in runs)
     assert "seed" not in (tmp_path / "seed7" / "header.spice").read_text()
 

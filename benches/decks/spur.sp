@@ -55,8 +55,8 @@ vcode5 c5src 0 {vdd*(floor(code/32)-2*floor(code/64))}
 rc5 c5src c5 1k
 
 * pump, detector and filter
-* The pump comes before the detector, so that a seed draws the bias and pump devices in the
-* same order as in the pump bench.
+* The bias cell and the pump keep the pump bench's instance names, so that a seed gives their
+* devices the same threshold draws in both benches.
 xcp vdd 0 ib_pump en up upb dn dnb c0 c1 c2 c3 c4 c5 vtune crebs_cp
 xpfd vdd 0 ref fb clr up upb dn dnb lk crebs_pfd
 xlf vtune vc1 0 crebs_lf
