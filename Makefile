@@ -82,7 +82,7 @@ clean:
 # Each block's shortest bench once at the crossings of the specification's ranges, outside CI
 CROSSING_FOLDER := build/crossings
 CROSSINGS := ss_cold ff_hot ss_passives ff_passives
-CROSSING_BENCHES := vco pump divider divider_hold ringnoise
+CROSSING_BENCHES := vco pump dac divider divider_hold search search_n12 ringnoise
 ss_cold_ENV := SIGNOFF_PROCESS=ss SIGNOFF_VDD=0.665 SIGNOFF_TEMP=-40 SIGNOFF_RSCALE=1.2 SIGNOFF_CSCALE=1.2
 ff_hot_ENV := SIGNOFF_PROCESS=ff SIGNOFF_VDD=0.665 SIGNOFF_TEMP=125 SIGNOFF_RSCALE=0.8 SIGNOFF_CSCALE=0.8
 ss_passives_ENV := SIGNOFF_PROCESS=ss SIGNOFF_VDD=0.665 SIGNOFF_TEMP=125 SIGNOFF_RSCALE=0.8 SIGNOFF_CSCALE=0.8
@@ -91,14 +91,20 @@ vco_COMMAND := vco
 pump_COMMAND := pump
 divider_COMMAND := divider --part band
 divider_hold_COMMAND := divider --part hold
+search_COMMAND := search --targets 20
+search_n12_COMMAND := search --targets 12
+dac_COMMAND := dac
 ringnoise_COMMAND := ringnoise
 
-# Keep a stopped run's log as .part, so that the table lists it and the next make runs it again
+# Keep a stopped run's log as .part, so that the table lists it and the next make runs it again.
+# Each log ends with the machine's load at the start and the CPU time of the run (the shell's times).
 define crossing_run
 $(CROSSING_FOLDER)/$(1)/$(2).log:
 	mkdir -p $(CROSSING_FOLDER)/$(1)/$(2)
-	if env SIGNOFF_CORNER=$(1) $($(1)_ENV) $(PYTHON) -m benches.$($(2)_COMMAND) --folder $(CROSSING_FOLDER)/$(1)/$(2) \
-		> $$@.part 2>&1; then mv $$@.part $$@; else tail -n 1 $$@.part; fi
+	if ( load="$$$$(cut -d' ' -f1-3 /proc/loadavg)"; \
+		env SIGNOFF_CORNER=$(1) $($(1)_ENV) $(PYTHON) -m benches.$($(2)_COMMAND) --folder $(CROSSING_FOLDER)/$(1)/$(2); \
+		code=$$$$?; echo "-- load at start $$$$load"; echo "-- times"; times; exit $$$$code ) > $$@.part 2>&1; \
+	then mv $$@.part $$@; else tail -n 4 $$@.part; fi
 endef
 $(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),$(eval $(call crossing_run,$(crossing),$(bench)))))
 

@@ -1,6 +1,7 @@
 """CREBS crossings table."""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -13,11 +14,13 @@ DOCUMENT = ROOT / "doc" / "crossings.md"
 BEGIN = "<!-- table written by python3 -m benches.crossings, do not edit by hand -->"
 END = "<!-- end of the generated table -->"
 CROSSINGS = ("ss_cold", "ff_hot", "ss_passives", "ff_passives")
-BENCHES = ("vco", "pump", "divider", "divider_hold", "ringnoise")
+TIMES = re.compile(r"(\d+)m([\d.]+)s")
+BENCHES = ("vco", "pump", "dac", "divider", "divider_hold", "search", "search_n12", "ringnoise")
 
 
 def read_log(folder, crossing, bench):
-    """(figures, failure) of one bench run: a finished log, or the partial log of a run that stopped."""
+    """(figures, failure, run) of one bench run: a finished log, or the partial log of a run that stopped,
+    where run is the text of its CPU time and the machine's load at its start."""
     done = Path(folder) / crossing / f"{bench}.log"
     part = Path(folder) / crossing / f"{bench}.log.part"
     if done.is_file():
@@ -30,18 +33,33 @@ def read_log(folder, crossing, bench):
     failures = [line[len("-- failed:"):].strip() for line in text.splitlines() if line.lower().startswith("-- failed:")]
     if finished and failures:
         raise wire_loads.TableError(f"{done} finished but says {failures[0]}")
+    run = run_text(text, done if finished else part)
     if not finished:
-        return figures, failures[0] if failures else "the run did not finish"
-    return figures, None
+        return figures, failures[0] if failures else "the run did not finish", run
+    return figures, None, run
+
+
+def run_text(text, path):
+    """'CPU s, load' of a crossing log, from the shell's times of the run and the load at its start."""
+    lines = text.splitlines()
+    load = [line.split()[-3] for line in lines if line.startswith("-- load at start ")]
+    if "-- times" not in lines or not load:
+        raise wire_loads.TableError(f"{path} has no CPU time or load")
+    position = lines.index("-- times")
+    children = TIMES.findall(lines[position + 2]) if position + 2 < len(lines) else []
+    if len(children) != 2:
+        raise wire_loads.TableError(f"{path} has garbled times")
+    seconds = sum(60 * float(minutes) + float(part) for minutes, part in children)
+    return f"{seconds:.0f} CPU-s, load {float(load[-1]):.1f}"
 
 
 def table(folder, rows):
-    lines = ["| Crossing | Bench | Row | Limit | Value | Margin |", "|---|---|---|---|---|---|"]
+    lines = ["| Crossing | Bench | Row | Limit | Value | Margin | Run |", "|---|---|---|---|---|---|---|"]
     for crossing in CROSSINGS:
         for bench in BENCHES:
-            figures, failure = read_log(folder, crossing, bench)
+            figures, failure, run = read_log(folder, crossing, bench)
             if failure:
-                lines.append(f"| {crossing} | {bench} | stopped | | {failure} | |")
+                lines.append(f"| {crossing} | {bench} | stopped | | {failure} | | {run} |")
                 continue
             for row in rows:
                 owner, _, name = row["figure"].partition(".")
@@ -49,7 +67,7 @@ def table(folder, rows):
                     continue
                 value = figures[name]
                 lines.append(f"| {crossing} | {bench} | {row['name']} | {wire_loads.limit_text(row)} | "
-                             f"{value:.4g} | {wire_loads.margin(row, value):.4g} |")
+                             f"{value:.4g} | {wire_loads.margin(row, value):.4g} | {run} |")
     return lines
 
 
