@@ -152,8 +152,8 @@ def main(argv=None):
 
         # run the phase flag transient
         spice.progress("phase flag transient, 96 ns")
-        spice.run(DECKS / "pump_flag.sp", folder, name="flag", expect=("flag.t_end",))
-        waves = spice.read_wrdata(folder / "flag.txt", FLAG_WAVES)
+        spice.run(DECKS / "pump_flag.sp", folder, spice.held_start(), name="flag", expect=("flag.t_end",))
+        waves = spice.from_start(spice.read_wrdata(folder / "flag.txt", FLAG_WAVES))
         rows = measure.comparisons(waves["time"], waves["ref"], waves["fb"], waves["up"], waves["dn"],
                            waves["lk"], corner.vdd / 2)
         if len(rows) != COMPARISONS:

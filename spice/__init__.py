@@ -14,6 +14,13 @@ LIMITS = ROOT / "signoff" / "crebs.limits.toml"
 WIRE = ROOT / "circuits" / "crebs_wire.sp"
 UNITS = "cells.units.spice"
 
+# Held start of every transient: the supply ramps from 0 V over RAMP with the logic held in reset,
+# and the bench's own schedule begins at START (doc/notes/held-start.md).
+RAMP = 2e-9
+START = 3e-9
+# Instances whose nodes a bench presets itself, or which hold no logic state
+ANALOG = ("xbias", "xcp", "xvco", "xlf", "xringdiv")
+
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 FINFET = re.compile(r"^\s*N\S*\s", re.I)
 MFACTOR = re.compile(r"\bm\s*=", re.I)
@@ -298,6 +305,71 @@ def read_wrdata(path, names):
     for index, key in enumerate(names):
         waves[key] = data[:, 2 * index + 1]
     return waves
+
+
+def held_start():
+    """Deck parameters of the held start."""
+    return {"tramp": f"{RAMP:g}", "tstart": f"{START:g}"}
+
+
+def from_start(waves, start=START):
+    """Waves on the bench's own time, counted from the end of the held start, and nothing before it."""
+    keep = waves["time"] >= start
+    return {key: value[keep] - start if key == "time" else value[keep] for key, value in waves.items()}
+
+
+def read_raw_point(path, last=True):
+    """Node voltages at the last (or first) point of an ngspice ASCII raw file, by node name."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"raw file {path} is missing")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + index].split()[1] for index in range(count)]
+        first = lines.index("Values:") + 1
+        rows = [index for index in range(first, len(lines))
+                if len(lines[index].split()) == 2 and lines[index].split()[0].isdigit()]
+        row = rows[-1] if last else rows[0]
+        values = [float(lines[row].split()[1])] + [float(lines[row + index]) for index in range(1, count)]
+    except (StopIteration, ValueError, IndexError) as error:
+        raise SpiceError(f"raw file {path} is garbled: {error}") from error
+    found = {}
+    for name, value in zip(names, values):
+        if name.startswith("v(") and name.endswith(")"):
+            found[name[2:-1]] = value
+    if not found:
+        raise SpiceError(f"raw file {path} holds no node voltage")
+    return found
+
+
+def held_state(voltages, skip=()):
+    """The logic's nodes at the end of a held start, as .ic lines.
+
+    Every node inside an instance is kept, except the devices' own internal nodes, the nodes of the
+    analog instances (which the bench presets or which start from their operating point) and the
+    nodes in skip, which the deck or the bench sets itself.
+    """
+    lines = []
+    for name, value in sorted(voltages.items()):
+        path = name.lower().split(".")
+        if len(path) < 2 or "#" in name or name.lower() in skip:
+            continue
+        if any(part in ANALOG for part in path[:-1]):
+            continue
+        lines.append(f".ic v({name})={value:.6g}\n")
+    return "".join(lines)
+
+
+def ic_nodes(text):
+    """Nodes that .ic lines of a deck or an include set, in lower case."""
+    joined = re.sub(r"\n\+", " ", text)
+    nodes = set()
+    for line in joined.splitlines():
+        if line.strip().lower().startswith(".ic"):
+            nodes.update(match.lower() for match in re.findall(r"v\(([^)]+)\)", line, re.I))
+    return nodes
 
 
 def bench_folder(bench, corner, folder=None, subfolder=None):

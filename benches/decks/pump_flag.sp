@@ -4,6 +4,8 @@
 .include bias.spice
 
 .param tstop=96n
+.param tramp=2n
+.param tstart=3n
 .param tmax=2p
 .param vstart=0.35
 .param c0=1
@@ -12,7 +14,7 @@
 .param c3=0
 .param c4=0
 .param c5=1
-.csparam tstop={tstop}
+.csparam tstop={tstart+tstop}
 
 * bench inverter for clock edges
 .subckt pump_bench_inv vdd vss a y
@@ -20,10 +22,11 @@ Np y a vdd vdd pmos_lvt nfin=2 l=21n
 Nn y a vss vss nmos_lvt nfin=2 l=21n
 .ends pump_bench_inv
 
-vsupply vdd 0 {vdd}
+* ramp the supply from 0 V with the clear held, then start the bench at tstart
+vsupply vdd 0 pwl(0 0 {tramp} {vdd})
 
-* reference, 250 MHz, rising at the detector 2 ns + 4k ns
-vrefsrc refsrc 0 pulse({vdd} 0 2n 25p 25p 1.975n 4n)
+* reference, 250 MHz, rising at the detector 2 ns + 4k ns after tstart
+vrefsrc refsrc 0 pulse({vdd} 0 {tstart+2n} 25p 25p 1.975n 4n)
 xrefin vdd 0 refsrc ref pump_bench_inv
 
 * divider edges, one comparison a reference cycle
@@ -52,12 +55,12 @@ vfbsrc fbsrc 0 pwl(
 + 77.900n {vdd} 77.925n 0 78.900n 0 78.925n {vdd}
 + 81.800n {vdd} 81.825n 0 82.800n 0 82.825n {vdd}
 + 85.000n {vdd} 85.025n 0 86.000n 0 86.025n {vdd}
-+ 90.000n {vdd} 90.025n 0 91.000n 0 91.025n {vdd} )
++ 90.000n {vdd} 90.025n 0 91.000n 0 91.025n {vdd} ) td={tstart}
 xfbin vdd 0 fbsrc fb pump_bench_inv
 
 * clear released between the first reference edge and the first divider edge
 * Both first edges arrive together, so the clear is released 1 ns ahead of them.
-vclrsrc clrsrc 0 pwl(0 {vdd} 1n {vdd} 1.025n 0)
+vclrsrc clrsrc 0 pwl(0 0 {tramp} {vdd} {tstart+1n} {vdd} {tstart+1.025n} 0)
 rclr clrsrc clr 1k
 
 * static controls through 1 kOhm
@@ -83,11 +86,13 @@ xlf vtune vc1 0 crebs_lf
 * logic input on lk
 clk lk 0 1f
 
+* Start every node at 0 V with uic, the filter at vstart, so that no operating point is solved
+* through the detector's dynamic nodes.
 .ic v(vtune)={vstart} v(vc1)={vstart}
 * Merge source breakpoints closer than 10 fs, because the zero-error divider edges fall
 * on the reference edges and ngspice stalls on the pair.
 .option method=trap minbreak=1e-14
-.tran {tmax} {tstop} 0 {tmax}
+.tran {tmax} {tstart+tstop} 0 {tmax} uic
 
 .control
 run
