@@ -141,8 +141,8 @@ def divide_case(folder, corner, frequency, ratio, count, swallow):
     params = {"fck": f"{frequency:.6g}", "first": 1, "load": count, "swallow": swallow, "div": 1,
               "tstop": f"{stop:.4g}", "tstep": f"{step:.3g}", "trst": f"{release:.4g}",
               "tld": f"{release + 0.1e-9:.4g}"}
-    spice.run(DECK, folder, params, name="divider", expect=("t_end", "t_stop"))
-    waves = spice.read_wrdata(Path(folder) / "divider_wave.txt", WAVES)
+    spice.run(DECK, folder, dict(params, **spice.held_start()), name="divider", expect=("t_end", "t_stop"))
+    waves = spice.from_start(spice.read_wrdata(Path(folder) / "divider_wave.txt", WAVES))
     level = corner.vdd / 2
     counts = period_counts(waves["time"], waves["ck"], waves["tc"], level, after=release)
     wrong = wrong_periods(counts, ratio)
@@ -178,8 +178,8 @@ def search_case(folder, corner, frequency, temp, load, counts, hold):
     params = {"fck": f"{frequency:.6g}", "hold_temp": f"{temp:g}", "first": FIRST, "load": load,
               "trst": f"{release:.4g}", "treload": f"{reload:.4g}", "trelease": f"{second:.4g}",
               "tlow": f"{low:.4g}", "tstop": f"{stop:.4g}", "tstep": f"{step:.3g}"}
-    spice.run(HOLD_DECK, folder, params, name="divider_hold", expect=("t_end", "t_stop"))
-    waves = spice.read_wrdata(Path(folder) / "divider_hold_wave.txt", HOLD_WAVES)
+    spice.run(HOLD_DECK, folder, dict(params, **spice.held_start()), name="divider_hold", expect=("t_end", "t_stop"))
+    waves = spice.from_start(spice.read_wrdata(Path(folder) / "divider_hold_wave.txt", HOLD_WAVES))
     time, level = waves["time"], corner.vdd / 2
     start = low + SETTLE
 

@@ -349,6 +349,35 @@ class Loop:
                 handle.write(f"osdi {path}\n")
         (self.folder / "top.spice").write_text(top if top is not None else TOP.read_text())
         (self.folder / "preset.spice").write_text("")
+        (self.folder / "reset.spice").write_text("")
+
+    def hold_logic(self, params, deck, tmax):
+        """Take the logic's reset state from the held start: the supply and the bench's drive ramp from
+        0 V with the detector's clear and the divider's reset held, the pump off and the reference still.
+
+        Every later run starts at full supply with these nodes set, so that ngspice never solves them
+        through the detector's flops or the prescaler's and counter's dynamic stages.
+        """
+        text = Path(deck).read_text()
+        preset = self.folder / "preset.spice"
+        kept = preset.read_text()
+        preset.write_text("")
+        (self.folder / "reset.spice").write_text("")
+        later = 2 * spice.START
+        held = {"reset": 1, "tramp": spice.RAMP, "tstop": spice.START, "tmax": tmax, "pump_on": 0,
+                "tref": later, "tclr": later, "trst": later}
+        held = {key: value for key, value in dict(params, **held).items()
+                if re.search(rf"^\.param\s+{key}\s*=", text, re.M | re.I)}
+        spice.run(deck, self.folder, {key: f"{value:.9g}" for key, value in held.items()}, name="held",
+                  expect=("t_end", "t_stop"))
+        preset.write_text(kept)
+        state = spice.held_state(spice.read_raw_point(self.folder / "reset.raw"),
+                                 spice.ic_nodes(text) | spice.ic_nodes(kept))
+        if not state:
+            raise LoopError("the held start left no logic node to set")
+        (self.folder / "reset.spice").write_text(state)
+        spice.progress(f"logic held in reset through a {spice.RAMP * 1e9:g} ns supply ramp, "
+                       f"{state.count(chr(10))} nodes set")
 
     def preset_pump(self, params):
         """Start the pump and bias at their operating point with vtune at the preset.
@@ -403,6 +432,7 @@ class Loop:
         """Calibrate, step and close the loop; tstop is counted from the step when it is negative."""
         if deck == DECK:
             self.preset_pump(params)
+        self.hold_logic(params, deck, tmax)
         vpreset, first_edge, ref_delay = self.calibrate(dict(params, tmax=tmax), kvco, deck)
         timing = step_timing(first_edge, ref_delay)
         step_time = timing["tref"] + PERIOD
@@ -416,6 +446,7 @@ class Loop:
     def fitted(self, params, tstop, tmax, calibration=12e-9):
         """Run A: an open-loop piece to place the reference, then the step and the closed loop."""
         self.preset_pump(params)
+        self.hold_logic(params, FITTED_DECK, tmax)
         open_params = dict(params, pump_on=0, tclr=2 * calibration, tstop=calibration, tmax=tmax)
         _, waves = self.run(open_params, "calibrate_a", FITTED_DECK, FITTED_WAVES, "loop_a.txt")
         vdd = self.corner.vdd

@@ -202,8 +202,9 @@ class Bench:
             params.update(vstart=0, thold=f"{SETTLE_HOLD:g}", tstop=f"{SETTLE_STOP:g}")
         else:
             params.update(vstart=f"{self.tap:.6g}", thold="0.2n", tstop=f"{PROBE_STOP:g}")
-        spice.run(BAND_DECK, self.folder, params, name=f"search_band_{code}", expect=("t_end", "t_stop"))
-        waves = spice.read_wrdata(self.folder / "search_band_wave.txt", BAND_WAVES)
+        spice.run(BAND_DECK, self.folder, dict(params, **spice.held_start()), name=f"search_band_{code}",
+                  expect=("t_end", "t_stop"))
+        waves = spice.from_start(spice.read_wrdata(self.folder / "search_band_wave.txt", BAND_WAVES))
 
         time = waves["time"]
         span = time >= time[-1] - FREQUENCY_SPAN
@@ -223,8 +224,8 @@ class Bench:
         stop = opens[1] + TWINDOW + TREAD
         params = {"code": code, "load1": low, "load2": high, "vstart": f"{self.tap:.6g}",
                   "tpre": f"{TPRE:g}", "tstop": f"{stop:g}", "tstep": f"{time_step(frequency):.4g}"}
-        spice.run(DECK, self.folder, params, name=f"search_n{n}", expect=("t_end", "t_stop"))
-        waves = spice.read_wrdata(self.folder / "search_wave.txt", WAVES)
+        spice.run(DECK, self.folder, dict(params, **spice.held_start()), name=f"search_n{n}", expect=("t_end", "t_stop"))
+        waves = spice.from_start(spice.read_wrdata(self.folder / "search_wave.txt", WAVES))
         time = waves["time"]
 
         results = []

@@ -299,6 +299,19 @@ def preset(folder, settings, corner):
     folder = Path(folder)
     (folder / "held.spice").write_text("")
     (folder / "edges.spice").write_text(edges_text([0.0], DIVIDER_HIGH_CYCLES * PERIOD / settings["n"]))
+
+    # hold the detector in its reset state, from the supply ramp with the clear held
+    params = {"code": settings["code"], "vlock": f"{settings['vtune']:.6f}", "cycles": 0, "reset": 1,
+              "tramp": f"{spice.RAMP:g}", "tfirst": f"{2 * spice.START:g}", "tref": f"{PERIOD:g}",
+              "tstop": f"{spice.START:g}"}
+    spice.run(DECKS / "spur.sp", folder, params, name="held", expect=("t_end", "t_stop"))
+    reset = spice.held_state(spice.read_raw_point(folder / "reset.raw"),
+                             spice.ic_nodes((DECKS / "spur.sp").read_text()))
+    if DETECTOR not in reset:
+        raise BenchError("the held start left no node of the detector")
+    (folder / "held.spice").write_text(reset)
+
+    # solve the operating point of the bias, pump and filter around it
     params = {"code": settings["code"], "vlock": f"{settings['vtune']:.6f}", "cycles": 0, "preset": 1,
               "tfirst": f"{FIRST_EDGE:g}", "tref": f"{PERIOD:g}"}
     spice.run(DECKS / "spur.sp", folder, params, name="preset", expect=("t_end", "t_stop"))

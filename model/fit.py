@@ -820,7 +820,7 @@ def pfd_edges(errors, first=PFD_FIRST_REF, period=4e-9, edge=25e-12):
         start = first + index * period + error
         points.append(f"{start:.6e} {{vdd}} {start + edge:.6e} 0 {start + period / 4:.6e} 0 "
                       f"{start + period / 4 + edge:.6e} {{vdd}}")
-    return "vfbsrc fbsrc 0 pwl(" + "\n+ ".join(points) + ")\n"
+    return "vfbsrc fbsrc 0 pwl(" + "\n+ ".join(points) + ") td={tstart}\n"
 
 
 def flag_thresholds(rows):
@@ -852,9 +852,9 @@ def fit_pfd(folder, corner):
     errors = pfd_errors()
     (Path(folder) / "pfd_edges.spice").write_text(pfd_edges(errors))
     stop = PFD_FIRST_REF + len(errors) * 4e-9 + 2e-9
-    run_stepped(DECKS / "pfd.sp", folder, {"tstop": f"{stop:g}"}, "pfd", Caps("tmax", PFD_STEP_CAPS),
-                ("pfd.t_end",))
-    waves = spice.read_wrdata(Path(folder) / "pfd.txt", ["ref", "fb", "up", "dn", "lk"])
+    run_stepped(DECKS / "pfd.sp", folder, {"tstop": f"{stop:g}", **spice.held_start()}, "pfd",
+                Caps("tmax", PFD_STEP_CAPS), ("pfd.t_end",))
+    waves = spice.from_start(spice.read_wrdata(Path(folder) / "pfd.txt", ["ref", "fb", "up", "dn", "lk"]))
     rows = measure.comparisons(waves["time"], waves["ref"], waves["fb"], waves["up"], waves["dn"], waves["lk"],
                             corner.vdd / 2)
     if len(rows) != len(errors):
@@ -939,8 +939,9 @@ def fit_divider(folder, corner):
     params = {"fck": f"{DIVIDER_HZ:g}", "search_load": SEARCH_LOAD, "count": DIVIDE_M, "swallow": DIVIDE_S,
               "trst": f"{reset:.4g}", "tswitch": f"{switch:.4g}", "trelease": f"{release:.4g}",
               "tstop": f"{stop:.4g}"}
-    run_stepped(DECKS / "divider.sp", folder, params, "divider", Caps("tstep", DIVIDER_STEPS), ("t_end", "t_stop"))
-    waves = spice.read_wrdata(Path(folder) / "divider_fit.txt", ["ck", "pck", "tc", "early", "rst"])
+    run_stepped(DECKS / "divider.sp", folder, dict(params, **spice.held_start()), "divider",
+                Caps("tstep", DIVIDER_STEPS), ("t_end", "t_stop"))
+    waves = spice.from_start(spice.read_wrdata(Path(folder) / "divider_fit.txt", ["ck", "pck", "tc", "early", "rst"]))
     result = divider_counts(waves, corner.vdd / 2, SEARCH_LOAD, DIVIDE_M, DIVIDE_S)
     spice.progress(f"first pck edge at ring edge {result['prescaler_first_edge']}, terminal lag "
                    f"{result['terminal_lag_edges']} edges, divide offset {result['divide_offset_edges']} edges")

@@ -188,3 +188,64 @@ def test_failed_run_without_merged_units_stands(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "simulate", fake)
     with pytest.raises(spice.SpiceError):
         spice.run("* t\n.include header.spice\n.include cells.spice\n", tmp_path, name="probe")
+
+
+HELD_DECKS = ["benches/decks/pump_flag.sp", "benches/decks/divider.sp", "benches/decks/divider_hold.sp",
+              "benches/decks/search.sp", "benches/decks/search_band.sp", "model/decks/pfd.sp",
+              "model/decks/divider.sp"]
+HELD_START_DECKS = ["benches/decks/loop.sp", "benches/decks/loop_a.sp", "benches/decks/spur.sp",
+                    "benches/behavioural/loop.sp"]
+
+
+def deck_seconds(text, name):
+    import re
+
+    value = re.search(rf"^\.param\s+{name}\s*=\s*(\S+)", text, re.M).group(1)
+    scale = {"n": 1e-9, "p": 1e-12}
+    return float(value[:-1]) * scale[value[-1]] if value[-1] in scale else float(value)
+
+
+@pytest.mark.parametrize("name", HELD_DECKS)
+def test_transients_start_from_a_supply_ramp(name):
+    print(f"checking the held start of {name}")
+    text = (spice.ROOT / name).read_text()
+    assert deck_seconds(text, "tramp") == pytest.approx(spice.RAMP)
+    assert deck_seconds(text, "tstart") == pytest.approx(spice.START)
+    assert "pwl(0 0 {tramp} {vdd})" in text
+    transient = [line for line in text.splitlines() if line.lower().startswith(".tran")]
+    assert transient and all(line.rstrip().endswith("uic") and "{tstart+tstop}" in line for line in transient)
+
+
+@pytest.mark.parametrize("name", HELD_START_DECKS)
+def test_held_start_decks_ramp_the_supply(name):
+    print(f"checking the held start run of {name}")
+    text = (spice.ROOT / name).read_text()
+    assert spice.set_params(text, {"reset": 1, "tramp": f"{spice.RAMP:g}"}) != text
+    assert "pwl(0 0 {tramp} {vdd})" in text
+    assert "write reset.raw" in text
+
+
+def test_waves_are_taken_from_the_start():
+    import numpy
+
+    waves = {"time": numpy.array([0.0, 1e-9, 3e-9, 4e-9]), "a": numpy.array([1.0, 2.0, 3.0, 4.0])}
+    shifted = spice.from_start(waves, start=3e-9)
+    assert numpy.allclose(shifted["time"], [0.0, 1e-9])
+    assert list(shifted["a"]) == [3.0, 4.0]
+
+
+def test_held_state_keeps_the_logic_alone():
+    voltages = {"xtop.xpfd.xu": 0.7, "xtop.xpfd.n.xnd#di": 0.1, "xtop.xcp.vbn": 0.29, "xtop.xbias.x": 0.3,
+                "xtop.xringdiv.excess": 0.01, "xtop.vc1": 0.35, "xtop.up": 0.0, "vtune": 0.35, "ref": 0.0}
+    text = spice.held_state(voltages, skip={"xtop.vc1"})
+    assert text == ".ic v(xtop.up)=0\n.ic v(xtop.xpfd.xu)=0.7\n"
+
+
+def test_last_point_of_a_raw_file(tmp_path):
+    path = tmp_path / "reset.raw"
+    path.write_text("Title: t\nNo. Variables: 3\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n"
+                    "\t1\tv(a)\tvoltage\n\t2\tv(x.b)\tvoltage\nValues:\n 0\t0.0\n\t0.1\n\t0.2\n\n"
+                    " 1\t1e-9\n\t0.3\n\t0.4\n\n")
+    assert spice.read_raw_point(path) == {"a": 0.3, "x.b": 0.4}
+    assert spice.read_raw_point(path, last=False) == {"a": 0.1, "x.b": 0.2}
+    assert spice.ic_nodes(".ic v(a)=1 v(X.B)=2\n+ v(c)=0\n.nodeset v(d)=1\n") == {"a", "x.b", "c"}

@@ -14,11 +14,22 @@
 .param kvco=4g
 .param icp=41.25u
 .param treset=80p
+.param reset=0
+.param tramp=2n
 .csparam tstop={tstop}
+.csparam reset={reset}
 
 * supply the IP alone
+* The held start (reset = 1) ramps both from 0 V with every reset and clear held, and the bench takes
+* the logic's nodes at its end as reset.spice. Every other run holds them there while ngspice solves
+* its operating point.
+.if (reset == 1)
+vsupply vdd 0 pwl(0 0 {tramp} {vdd})
+vbench drive 0 pwl(0 0 {tramp} {vdd})
+.else
 vsupply vdd 0 {vdd}
 vbench drive 0 {vdd}
+.endif
 
 * drive reference, reset, clear and controls through 1 kOhm
 vref refsrc 0 pulse(0 {vdd} {tref} 25p 25p 1.975n 4n)
@@ -49,8 +60,13 @@ xhold vdd 0 low low low low vtune vc1 crebs_hold_model
 xlf vtune vc1 0 crebs_lf
 
 .ic v(vtune)={vpreset} v(vc1)={vpreset}
+.include reset.spice
 .option method=trap
+.if (reset == 1)
+.tran {tmax} {tstop} 0 {tmax} uic
+.else
 .tran {tmax} {tstop} 0 {tmax}
+.endif
 
 .control
 run
@@ -58,6 +74,10 @@ let t_end = time[length(time)-1]
 let t_stop = tstop
 echo "t_end = $&t_end"
 echo "t_stop = $&t_stop"
+if reset > 0
+  set filetype=ascii
+  write reset.raw
+end
 wrdata loop.txt v(ref) v(fdiv) v(vtune) v(out) i(vsupply) v(vc1)
 .endc
 .end

@@ -20,11 +20,21 @@
 .param c3=0
 .param c4=0
 .param c5=1
+.param reset=0
+.param tramp=2n
 .csparam tstop={tstop}
+.csparam reset={reset}
 
 * supply the IP alone, the stimulus from its own supply
+* The held start (reset = 1) ramps both from 0 V with every reset and clear held, and the bench takes
+* the logic's nodes at its end as reset.spice. Every other run starts there at full supply.
+.if (reset == 1)
+vsupply vdd 0 pwl(0 0 {tramp} {vdd})
+vbench drive 0 pwl(0 0 {tramp} {vdd})
+.else
 vsupply vdd 0 {vdd}
 vbench drive 0 {vdd}
+.endif
 
 * drive the 250 MHz reference with 25 ps edges
 vref refsrc 0 pulse(0 {vdd} {tref} 25p 25p 1.975n 4n)
@@ -76,11 +86,16 @@ cearly early 0 1f
 * preset the filter and kick the ring, starting with uic
 * The whole loop has no operating point that ngspice can solve (the ring sits at its metastable point
 * and the gate-capacitor devices have floating internal nodes). The pump and the bias start from their
-* own operating point in preset.spice, which the bench writes, and every other node starts at 0 V.
+* own operating point in preset.spice and the logic from its reset state in reset.spice, which the
+* bench writes. The ring and every other node start at 0 V.
 * The supply is given too, because uic charges the ring's gate filter (ib_ring to vdd) from the nodes'
 * initial values, and a supply at 0 V would leave ib_ring a whole vdd above its preset.
-.ic v(vdd)={vdd} v(vtune)={vpreset} v(xtop.vc1)={vpreset} v(xtop.xvco.n1)={0.7*vdd} v(xtop.xvco.n2)=0
+.ic v(vtune)={vpreset} v(xtop.vc1)={vpreset} v(xtop.xvco.n1)={0.7*vdd} v(xtop.xvco.n2)=0
 + v(xtop.xvco.n3)=0
+.if (reset == 0)
+.ic v(vdd)={vdd}
+.endif
+.include reset.spice
 .include preset.spice
 .option method=trap
 .tran {tmax} {tstop} 0 {tmax} uic
@@ -91,6 +106,10 @@ let t_end = time[length(time)-1]
 let t_stop = tstop
 echo "t_end = $&t_end"
 echo "t_stop = $&t_stop"
+if reset > 0
+  set filetype=ascii
+  write reset.raw
+end
 wrdata loop.txt v(ref) v(fdiv) v(vtune) v(out) i(vsupply) v(xtop.vc1)
 .endc
 .end

@@ -26,11 +26,21 @@
 .param c3=0
 .param c4=0
 .param c5=1
+.param reset=0
+.param tramp=2n
 .csparam tstop={tstop}
+.csparam reset={reset}
 
 * supply the IP alone, the stimulus from its own supply
+* The held start (reset = 1) ramps both from 0 V with every reset and clear held, and the bench takes
+* the logic's nodes at its end as reset.spice. Every other run starts there at full supply.
+.if (reset == 1)
+vsupply vdd 0 pwl(0 0 {tramp} {vdd})
+vbench drive 0 pwl(0 0 {tramp} {vdd})
+.else
 vsupply vdd 0 {vdd}
 vbench drive 0 {vdd}
+.endif
 
 * drive the 250 MHz reference with 25 ps edges
 vref refsrc 0 pulse(0 {vdd} {tref} 25p 25p 1.975n 4n)
@@ -86,8 +96,12 @@ rq6 q6 0 1meg
 rq7 q7 0 1meg
 rq8 q8 0 1meg
 
-* preset the filter, the pump and the bias, starting with uic
-.ic v(vdd)={vdd} v(vtune)={vpreset} v(xtop.vc1)={vpreset}
+* preset the filter, the pump and the bias, and the logic in its reset state, starting with uic
+.ic v(vtune)={vpreset} v(xtop.vc1)={vpreset}
+.if (reset == 0)
+.ic v(vdd)={vdd}
+.endif
+.include reset.spice
 .include preset.spice
 .option method=trap
 .tran {tmax} {tstop} 0 {tmax} uic
@@ -98,6 +112,10 @@ let t_end = time[length(time)-1]
 let t_stop = tstop
 echo "t_end = $&t_end"
 echo "t_stop = $&t_stop"
+if reset > 0
+  set filetype=ascii
+  write reset.raw
+end
 wrdata loop_a.txt v(ref) v(fdiv) v(vtune) v(xtop.vc1) xtop.xringdiv.freq
 .endc
 .end

@@ -9,6 +9,8 @@
 .param thold=0.2n
 .param tpre=8n
 .param tstop=152n
+.param tramp=2n
+.param tstart=3n
 .param tstep=4p
 .param tref=4n
 .param tcq=100p
@@ -22,12 +24,13 @@
 .param open2={reset2+treset}
 .param close2={open2+twindow}
 
-vdd vdd 0 {vdd}
+* ramp the supply from 0 V with the resets held, then start the bench at tstart
+vdd vdd 0 pwl(0 0 {tramp} {vdd})
 
 * drive the bias enable, hold, tap and band code through 1 kOhm
-ven ens 0 pwl(0 0 0.5n 0 {0.5n+redge} {vdd})
+ven ens 0 pwl(0 0 0.5n 0 {0.5n+redge} {vdd}) td={tstart}
 ren ens en 1k
-vhold holds 0 pwl(0 0 {thold} 0 {thold+redge} {vdd})
+vhold holds 0 pwl(0 0 {thold} 0 {thold+redge} {vdd}) td={tstart}
 rhold holds hold 1k
 vt0 t0s 0 {vdd}
 rt0 t0s t0 1k
@@ -47,13 +50,13 @@ rb3 b3s b3 1k
 * Step the counter controls one clock-to-output delay after a 250 MHz reference edge, as the logic will.
 * rst and clr are high until the window opens and again for one cycle before the second window.
 vrst rsts 0 pwl(0 {vdd} {open1+tcq} {vdd} {open1+tcq+redge} 0 {reset2+tcq} 0 {reset2+tcq+redge} {vdd}
-+ {open2+tcq} {vdd} {open2+tcq+redge} 0)
++ {open2+tcq} {vdd} {open2+tcq+redge} 0) td={tstart}
 rrst rsts rst 1k
 vclr clrs 0 pwl(0 {vdd} {open1+tcq} {vdd} {open1+tcq+redge} 0 {reset2+tcq} 0 {reset2+tcq+redge} {vdd}
-+ {open2+tcq} {vdd} {open2+tcq+redge} 0)
++ {open2+tcq} {vdd} {open2+tcq+redge} 0) td={tstart}
 rclr clrs clr 1k
 vwin wins 0 pwl(0 0 {open1+tcq} 0 {open1+tcq+redge} {vdd} {close1+tcq} {vdd} {close1+tcq+redge} 0
-+ {open2+tcq} 0 {open2+tcq+redge} {vdd} {close2+tcq} {vdd} {close2+tcq+redge} 0)
++ {open2+tcq} 0 {open2+tcq+redge} {vdd} {close2+tcq} {vdd} {close2+tcq+redge} 0) td={tstart}
 rwin wins win 1k
 vcnten cntens 0 {vdd}
 rcnten cntens cnt_en 1k
@@ -65,23 +68,23 @@ vs1 s1s 0 0
 rs1 s1s s1 1k
 
 * load the first value, then the second one during the second reset
-vld0 ld0s 0 pwl(0 {vdd*(floor(load1/1)-2*floor(load1/2))} {reset2+tcq} {vdd*(floor(load1/1)-2*floor(load1/2))} {reset2+tcq+redge} {vdd*(floor(load2/1)-2*floor(load2/2))})
+vld0 ld0s 0 pwl(0 {vdd*(floor(load1/1)-2*floor(load1/2))} {reset2+tcq} {vdd*(floor(load1/1)-2*floor(load1/2))} {reset2+tcq+redge} {vdd*(floor(load2/1)-2*floor(load2/2))}) td={tstart}
 rld0 ld0s ld0 1k
-vld1 ld1s 0 pwl(0 {vdd*(floor(load1/2)-2*floor(load1/4))} {reset2+tcq} {vdd*(floor(load1/2)-2*floor(load1/4))} {reset2+tcq+redge} {vdd*(floor(load2/2)-2*floor(load2/4))})
+vld1 ld1s 0 pwl(0 {vdd*(floor(load1/2)-2*floor(load1/4))} {reset2+tcq} {vdd*(floor(load1/2)-2*floor(load1/4))} {reset2+tcq+redge} {vdd*(floor(load2/2)-2*floor(load2/4))}) td={tstart}
 rld1 ld1s ld1 1k
-vld2 ld2s 0 pwl(0 {vdd*(floor(load1/4)-2*floor(load1/8))} {reset2+tcq} {vdd*(floor(load1/4)-2*floor(load1/8))} {reset2+tcq+redge} {vdd*(floor(load2/4)-2*floor(load2/8))})
+vld2 ld2s 0 pwl(0 {vdd*(floor(load1/4)-2*floor(load1/8))} {reset2+tcq} {vdd*(floor(load1/4)-2*floor(load1/8))} {reset2+tcq+redge} {vdd*(floor(load2/4)-2*floor(load2/8))}) td={tstart}
 rld2 ld2s ld2 1k
-vld3 ld3s 0 pwl(0 {vdd*(floor(load1/8)-2*floor(load1/16))} {reset2+tcq} {vdd*(floor(load1/8)-2*floor(load1/16))} {reset2+tcq+redge} {vdd*(floor(load2/8)-2*floor(load2/16))})
+vld3 ld3s 0 pwl(0 {vdd*(floor(load1/8)-2*floor(load1/16))} {reset2+tcq} {vdd*(floor(load1/8)-2*floor(load1/16))} {reset2+tcq+redge} {vdd*(floor(load2/8)-2*floor(load2/16))}) td={tstart}
 rld3 ld3s ld3 1k
-vld4 ld4s 0 pwl(0 {vdd*(floor(load1/16)-2*floor(load1/32))} {reset2+tcq} {vdd*(floor(load1/16)-2*floor(load1/32))} {reset2+tcq+redge} {vdd*(floor(load2/16)-2*floor(load2/32))})
+vld4 ld4s 0 pwl(0 {vdd*(floor(load1/16)-2*floor(load1/32))} {reset2+tcq} {vdd*(floor(load1/16)-2*floor(load1/32))} {reset2+tcq+redge} {vdd*(floor(load2/16)-2*floor(load2/32))}) td={tstart}
 rld4 ld4s ld4 1k
-vld5 ld5s 0 pwl(0 {vdd*(floor(load1/32)-2*floor(load1/64))} {reset2+tcq} {vdd*(floor(load1/32)-2*floor(load1/64))} {reset2+tcq+redge} {vdd*(floor(load2/32)-2*floor(load2/64))})
+vld5 ld5s 0 pwl(0 {vdd*(floor(load1/32)-2*floor(load1/64))} {reset2+tcq} {vdd*(floor(load1/32)-2*floor(load1/64))} {reset2+tcq+redge} {vdd*(floor(load2/32)-2*floor(load2/64))}) td={tstart}
 rld5 ld5s ld5 1k
-vld6 ld6s 0 pwl(0 {vdd*(floor(load1/64)-2*floor(load1/128))} {reset2+tcq} {vdd*(floor(load1/64)-2*floor(load1/128))} {reset2+tcq+redge} {vdd*(floor(load2/64)-2*floor(load2/128))})
+vld6 ld6s 0 pwl(0 {vdd*(floor(load1/64)-2*floor(load1/128))} {reset2+tcq} {vdd*(floor(load1/64)-2*floor(load1/128))} {reset2+tcq+redge} {vdd*(floor(load2/64)-2*floor(load2/128))}) td={tstart}
 rld6 ld6s ld6 1k
-vld7 ld7s 0 pwl(0 {vdd*(floor(load1/128)-2*floor(load1/256))} {reset2+tcq} {vdd*(floor(load1/128)-2*floor(load1/256))} {reset2+tcq+redge} {vdd*(floor(load2/128)-2*floor(load2/256))})
+vld7 ld7s 0 pwl(0 {vdd*(floor(load1/128)-2*floor(load1/256))} {reset2+tcq} {vdd*(floor(load1/128)-2*floor(load1/256))} {reset2+tcq+redge} {vdd*(floor(load2/128)-2*floor(load2/256))}) td={tstart}
 rld7 ld7s ld7 1k
-vld8 ld8s 0 pwl(0 {vdd*(floor(load1/256)-2*floor(load1/512))} {reset2+tcq} {vdd*(floor(load1/256)-2*floor(load1/512))} {reset2+tcq+redge} {vdd*(floor(load2/256)-2*floor(load2/512))})
+vld8 ld8s 0 pwl(0 {vdd*(floor(load1/256)-2*floor(load1/512))} {reset2+tcq} {vdd*(floor(load1/256)-2*floor(load1/512))} {reset2+tcq+redge} {vdd*(floor(load2/256)-2*floor(load2/512))}) td={tstart}
 rld8 ld8s ld8 1k
 
 * place the blocks as in the loop during the search
@@ -125,14 +128,14 @@ cq7 q7 0 0.5f
 cq8 q8 0 0.5f
 
 * carry the stop time into the control block
-vstop tstopn 0 {tstop}
+vstop tstopn 0 {tstart+tstop}
 
 * Start from zero with uic, since neither the ring nor the TSPC nodes have a usable operating point.
 * The ring gets a lopsided start. vstart presets the filter for the short band probes.
 .ic v(xvco.n1)=0.5 v(xvco.n2)=0 v(xvco.n3)=0 v(vtune)={vstart} v(vc1)={vstart}
 
 .options method=trap rshunt=1e11
-.tran {tstep} {tstop} 0 {tstep} uic
+.tran {tstep} {tstart+tstop} 0 {tstep} uic
 
 .control
 run

@@ -6,15 +6,18 @@
 .param vstart=0
 .param thold=1n
 .param tstop=12n
+.param tramp=2n
+.param tstart=3n
 .param tstep=4p
 .param redge=25p
 
-vdd vdd 0 {vdd}
+* ramp the supply from 0 V with the resets held, then start the bench at tstart
+vdd vdd 0 pwl(0 0 {tramp} {vdd})
 
 * drive the bias enable, hold, tap and band code through 1 kOhm
-ven ens 0 pwl(0 0 0.5n 0 {0.5n+redge} {vdd})
+ven ens 0 pwl(0 0 0.5n 0 {0.5n+redge} {vdd}) td={tstart}
 ren ens en 1k
-vhold holds 0 pwl(0 0 {thold} 0 {thold+redge} {vdd})
+vhold holds 0 pwl(0 0 {thold} 0 {thold+redge} {vdd}) td={tstart}
 rhold holds hold 1k
 vt0 t0s 0 {vdd}
 rt0 t0s t0 1k
@@ -30,7 +33,7 @@ vb2 b2s 0 {vdd*(floor(code/4)-2*floor(code/8))}
 rb2 b2s b2 1k
 vb3 b3s 0 {vdd*(floor(code/8)-2*floor(code/16))}
 rb3 b3s b3 1k
-vrst rsts 0 pwl(0 {vdd} 1n {vdd} {1n+redge} 0)
+vrst rsts 0 pwl(0 {vdd} 1n {vdd} {1n+redge} 0) td={tstart}
 rrst rsts rst 1k
 vmc mcs 0 0
 rmc mcs mc 1k
@@ -63,13 +66,13 @@ cbuf bufin 0 1f
 cpck pck 0 2f
 
 * carry the stop time into the control block
-vstop tstopn 0 {tstop}
+vstop tstopn 0 {tstart+tstop}
 
 * Start from zero with uic and a lopsided ring. vstart presets the filter.
 .ic v(xvco.n1)=0.5 v(xvco.n2)=0 v(xvco.n3)=0 v(vtune)={vstart} v(vc1)={vstart}
 
 .options method=trap rshunt=1e11
-.tran {tstep} {tstop} 0 {tstep} uic
+.tran {tstep} {tstart+tstop} 0 {tstep} uic
 
 .control
 run

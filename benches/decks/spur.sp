@@ -16,6 +16,9 @@
 .param tlead=20p
 .param preset=0
 .csparam preset={preset}
+.param reset=0
+.param tramp=2n
+.csparam reset={reset}
 .param duty=0.25
 .param redge=25p
 * end just past the last quiet instant, a quarter period ahead of the next edge
@@ -28,7 +31,13 @@ Np y a vdd vdd pmos_lvt nfin=2 l=21n
 Nn y a vss vss nmos_lvt nfin=2 l=21n
 .ends spur_bench_inv
 
+* The held start (reset = 1) ramps the supply from 0 V with the clear held, and the bench takes the
+* detector's nodes at its end as held.spice for the operating point of every later run.
+.if (reset == 1)
+vsupply vdd 0 pwl(0 0 {tramp} {vdd})
+.else
 vsupply vdd 0 {vdd}
+.endif
 
 * reference at 250 MHz, the divider's edges from edges.spice
 vrefsrc refsrc 0 pulse({vdd} 0 {tfirst} {redge} {redge} {tref/2-redge} {tref})
@@ -75,7 +84,11 @@ Nguard phase spur_guard
 
 * Merge source breakpoints closer than 10 fs, since the divider's edges can fall on the reference's.
 .option method=trap minbreak=1e-14
+.if (reset == 1)
+.tran {tmax} {tstop} 0 {tmax} uic
+.else
 .tran {tmax} {tstop} 0 {tmax}
+.endif
 
 .control
 run
@@ -88,6 +101,10 @@ wrdata spur.txt v(ref) v(fb) v(vtune) v(vc1)
 if preset > 0
   set filetype=ascii
   write preset.raw
+end
+if reset > 0
+  set filetype=ascii
+  write reset.raw
 end
 .endc
 .end

@@ -4,7 +4,9 @@
 
 .param tstop=100n
 .param tmax=5p
-.csparam tstop={tstop}
+.param tramp=2n
+.param tstart=3n
+.csparam tstop={tstart+tstop}
 
 * bench inverter for clock edges
 .subckt pfd_fit_inv vdd vss a y
@@ -24,20 +26,21 @@ Nn y a vss vss nmos_slvt nfin=8 l=21n
 cy y vss 1f
 .ends pfd_fit_nload
 
-vsupply vdd 0 {vdd}
+* ramp the supply from 0 V with the clear held, then start the fit at tstart
+vsupply vdd 0 pwl(0 0 {tramp} {vdd})
 
-* reference, 250 MHz, rising at the detector 2 ns + 4k ns
-vrefsrc refsrc 0 pulse({vdd} 0 2n 25p 25p 1.975n 4n)
+* reference, 250 MHz, rising at the detector 2 ns + 4k ns after tstart
+vrefsrc refsrc 0 pulse({vdd} 0 {tstart+2n} 25p 25p 1.975n 4n)
 xrefin vdd 0 refsrc ref pfd_fit_inv
 cref ref 0 {cwire}
 
-* divider edges, written by the driver
+* divider edges, written by the driver from tstart on
 .include pfd_edges.spice
 xfbin vdd 0 fbsrc fb pfd_fit_inv
 cfb fb 0 {cwire}
 
 * clear released 1 ns ahead of the first comparison
-vclrsrc clrsrc 0 pwl(0 {vdd} 1n {vdd} 1.025n 0)
+vclrsrc clrsrc 0 pwl(0 0 {tramp} {vdd} {tstart+1n} {vdd} {tstart+1.025n} 0)
 rclr clrsrc clr 1k
 
 * detector, loaded by the pump's steering switches and a logic input
@@ -52,10 +55,9 @@ clk lk 0 1f
 * the reference edges and ngspice stalls on the pair.
 .option method=trap minbreak=1e-14
 
-* Start the inputs and the clear where the sources hold them at 0 s. With the inverted outputs'
-* first stage at the driver's size, the operating point otherwise fails at ff (initial timepoint, node ref).
-.nodeset v(ref)=0 v(fb)=0 v(clr)={vdd}
-.tran {tmax} {tstop} 0 {tmax}
+* Start every node at 0 V with uic, so that no operating point is solved through the detector's
+* dynamic nodes.
+.tran {tmax} {tstart+tstop} 0 {tmax} uic
 
 .control
 run
