@@ -297,12 +297,14 @@ def held_text(held):
 def preset(folder, settings, corner):
     """Operating point of the nominal sample at one trim, and the nodes that the later runs hold at it."""
     folder = Path(folder)
+    high = DIVIDER_HIGH_CYCLES * PERIOD / settings["n"]
     (folder / "held.spice").write_text("")
-    (folder / "edges.spice").write_text(edges_text([0.0], DIVIDER_HIGH_CYCLES * PERIOD / settings["n"]))
 
-    # hold the detector in its reset state, from the supply ramp with the clear held
+    # hold the detector in its reset state, from the supply ramp with the clear held and both inputs still
+    later = 2 * spice.START
+    (folder / "edges.spice").write_text(edges_text([0.0], high, first=later))
     params = {"code": settings["code"], "vlock": f"{settings['vtune']:.6f}", "cycles": 0, "reset": 1,
-              "tramp": f"{spice.RAMP:g}", "tfirst": f"{2 * spice.START:g}", "tref": f"{PERIOD:g}",
+              "tramp": f"{spice.RAMP:g}", "tfirst": f"{later:g}", "tref": f"{PERIOD:g}",
               "tstop": f"{spice.START:g}"}
     spice.run(DECKS / "spur.sp", folder, params, name="held", expect=("t_end", "t_stop"))
     reset = spice.held_state(spice.read_raw_point(folder / "reset.raw"),
@@ -312,6 +314,7 @@ def preset(folder, settings, corner):
     (folder / "held.spice").write_text(reset)
 
     # solve the operating point of the bias, pump and filter around it
+    (folder / "edges.spice").write_text(edges_text([0.0], high))
     params = {"code": settings["code"], "vlock": f"{settings['vtune']:.6f}", "cycles": 0, "preset": 1,
               "tfirst": f"{FIRST_EDGE:g}", "tref": f"{PERIOD:g}"}
     spice.run(DECKS / "spur.sp", folder, params, name="preset", expect=("t_end", "t_stop"))

@@ -19,3 +19,5 @@ Three things add up:
 The loop deck starts with `uic`, as the oscillator bench does. The `.ic` line sets vtune and vc1 to the preset and gives the ring (xtop.xvco.n1 to n3) a lopsided start. The pump and the bias start from their own operating point (see the note on the pump's start-up). Every other node starts at 0 V. The ring takes about 10 ns to settle, which the calibration run covers, because the divider is released at 1 ns in both runs and the frequency is read only after 8 ns. The ring reached 4.989 GHz over 1 to 3 ns and 4.9997 GHz over 10 to 20 ns in a 20 ns open-loop piece at tt, before the pump preset (schematic).
 
 Note that the `.ic` line names the ring's internal nodes. If you rename them in crebs_vco, change the loop deck too.
+
+Since the held start (note Held start of the transients), the logic of crebs_top no longer starts at 0 V with the supply up. The bench first ramps the supply from 0 V over 2 ns with the detector's clear and the divider's reset held, and every loop run then starts with the logic's nodes at the end of that run.

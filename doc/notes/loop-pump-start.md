@@ -15,3 +15,5 @@ In the chip the pump's bias runs for the whole band search and trim before the l
 Before the calibration run, the bench solves the operating point of crebs_bias and crebs_cp alone with vtune held at the preset and the detector idle (benches/decks/loop_preset.sp). It writes every node of both blocks into preset.spice as `.ic` lines under their crebs_top names, and the loop deck includes that file. The pump and bias then start settled, and only the ring and the logic start from 0 V.
 
 With the preset, the same run with every block on transistors settles in 172 ns, and the phase error falls from the first cycle on (-250 ps, then -217 ps and -174 ps).
+
+The held start (note Held start of the transients) keeps this preset. A supply ramp in the run itself would start the pump from 0 V again, and in a copy of run A's deck ib_pump and vbn then took 140 ns and dump more than 250 ns to settle.
