@@ -18,7 +18,7 @@ The ramp and the start are `spice.RAMP` and `spice.START`, which the benches pas
 | benches/decks/loop.sp | loop, run B and the whole loop | held run, then every run from its end state at full supply |
 | benches/behavioural/loop.sp | loop, behavioural whole run | held run, then the operating point with the logic at its reset state |
 
-The other decks hold no dynamic node and keep their start. The oscillator and ring-noise transients (vco.sp, vco_ring.sp, vco_bias.sp, ringnoise_op.sp) already start with `uic` from 0 V with the bias cell's enable low. The settled and forced bias runs, the ring's fit and jitter decks, the hold divider's fit, the pump's DC sweeps and the loop's pump preset solve operating points of static blocks and the ring, which no dynamic node enters.
+The other decks hold no dynamic node and keep their start. The oscillator and ring-noise transients (vco.sp, vco_ring.sp, vco_bias.sp, ringnoise_op.sp) already start with `uic` from 0 V, with the bias cell's enable low where the cell is in the deck. The settled and forced bias runs, the ring's fit and jitter decks, the hold divider's fit, the pump's DC sweeps and the loop's pump preset solve operating points of static blocks and the ring, which no dynamic node enters.
 
 ## Ramp length
 
@@ -44,13 +44,13 @@ Both known stops run through on the rule.
 
 ## Runs
 
-Every figure below is from the schematic, `python3 -m benches.BENCH --folder DIR` at tt on commit b79a59e with the spur bench's still inputs added (the commit of this note), one thread each, two at a time, from 07:53 to 08:45 UTC on 2026-12-23 at a load average of 7 to 10 from other work on the 8-core machine. The tree holds the per-instance mismatch draws of commit 6256c34. The column before is the README's tt column (CI run of commit 47ba1ea), except where a run of commit c92fc23, the same tree without this change, is named.
+Every figure below is from the schematic, `python3 -m benches.BENCH --folder DIR` at tt on commit b79a59e, and for the spur bench on commit a244236, which holds its divider input still in the held run (below), one thread each, two at a time, from 07:53 to 08:45 UTC on 2026-12-23 at a load average of 7 to 10 from other work on the 8-core machine. The tree holds the per-instance mismatch draws of commit 6256c34. The column before is the README's tt column (CI run of commit 47ba1ea), except where a run of commit c92fc23, the same tree without this change, is named.
 
 | Bench | Row | Before | Held start | CPU-s |
 |---|---|---|---|---|
 | pump | phase_flag (lk_errors) | 0 | 0 | 186 |
 | pump | pump_match | 0.42% | 0.4227% | |
-| pump | reset width | RESETOLD ps (c92fc23) | 62.22 ps | |
+| pump | reset width | 61.89 ps (c92fc23) | 62.22 ps | |
 | pump | pump_spread, pump_seed_match | 2.64%, 9.9% | 4.107%, 10.99% | |
 | divider, band part | divide_errors, mc_delay | 0, 104 ps | 0, 103.6 ps | 193 |
 | divider, hold part | count_hold, hold_count | 0, 0 | 0, 0 | 129 |
@@ -58,11 +58,15 @@ Every figure below is from the schematic, `python3 -m benches.BENCH --folder DIR
 | spur, nominal only | spur at N = 12 and 20 | -88.3, -83.07 dBc (c92fc23) | -88.1, -83.13 dBc | 65 |
 | loop | lock_transistors, model_agreement | 180 ns, 2.9% | 180.0 ns, 2.72% | 614 |
 | loop | power, count_errors, charge_errors | 2.36 mW, 0, 0 | 2.362 mW, 0, 0 | |
-| loop | charge_deviation, gain_error, charge offset | CHARGEOLD | 18.48%, 1.13%, +3.98 ps | |
+| loop | charge_deviation, gain_error, charge offset | 14.78%, 1.64%, +4.14 ps (c92fc23) | 18.48%, 1.13%, +3.98 ps | |
 | model | lock_new, lock_fallback, fallback_band | 1.226 µs, 3.522 µs, 62 mV | 1.226 µs, 3.522 µs, 61.7 mV | 397 |
 | model | bandwidth_low, bandwidth_high, phase_margin | 7.63, 8.76 MHz, 61.6° | 7.634, 8.762 MHz, 61.60° | |
 | model | step_settle_gain, drift_margin, jitter | 236 ns, 57 mV, 1.39 ps | 236 ns, 56.5 mV, 1.387 ps | |
 | model | bandwidth_seeds_low, bandwidth_seeds_high, phase_margin_seeds | 7.60, 9.35 MHz, 61.0° | 7.098, 9.191 MHz, 61.20° | |
+
+Run B's charge_deviation rose from 14.78% to 18.48%, both in cycle 7, inside the 30% row. Its error there is 25.7 ps against 26.7 ps before and its charge 0.59 fC against 0.64 fC, so the cycle sits nearer the 20 ps threshold, where the deviation is the pump's charge offset over the error. The pump and bias start from the same preset in both runs. What differs is the logic's start. Before the change the detector's and divider's nodes started at 0 V with the supply up, and on the held start they start at their reset levels. Which node moves the charge was not isolated by a run.
+
+The behavioural whole loop (`python3 -m benches.loop --whole --behavioural`, every block a stand-in, tt) ran through its held run and settled in 168.0 ns (43 CPU-s). It prints no figure and was not run before the change.
 
 The detector's fit (23 comparisons, flag and reset of each to 0.1 ps) and the divider's fit (edge counts and the delays of 60.6, 59.3 and 51.7 ps) print the same digits as the run of the decks before this change in the loop bench at tt. The seeded rows moved with the per-instance draws of commit 6256c34, which this change does not touch, because the pump's seeds are DC runs and the model's seed rows come from them. The spur bench was run without its seeds. The oscillator and ring-noise benches hold no changed deck and were not run.
 
