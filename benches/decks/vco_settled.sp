@@ -82,7 +82,10 @@ vstop tstopn 0 {tstop}
 * long after en, rather than where the boost copies leave it.
 .ic v(xvco.n1)=0.5 v(xvco.n2)=0 v(xvco.n3)=0
 
-.options method=trap
+* Tie every node to ground through 100 GOhm, as the pump decks do, because at ff and -40 C the
+* filter node ib_ring and the off stacks of the bias cell leak so little that the operating point's
+* search fails on some draws (seed 1, code 0). The shunt moves ib_ring by about 0.04 mV.
+.options method=trap rshunt=1e11
 .tran {tstep} {tstop} 0 {tstep}
 
 .control
