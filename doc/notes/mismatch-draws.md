@@ -28,4 +28,4 @@ Two runs at ff stopped on the new draws, each on an operating point:
 - The oscillator bench's settled run of seed 1 at code 0 found no transient operating point (trouble with node en), after the repeat with en at vdd. This is the start of the run through dynamic nodes, not the ring.
 - The pump bench's trim DC run of seed 8 found no operating point (trouble with node xbias.enb) after seeds 1 to 7 had run. It is the same kind of stop as seed 3's run with slow passives on fast transistors, which the pump's mid-rail switches caused (design review R33).
 
-The oscillator's stop was traced in copies of the failing deck (ff, seed 1, code 0, schematic). The same deck ran with `rshunt=1e11` and with `uic`, and stopped with more gmin and source steps and with the gear method. An operating point of the same deck found no solution with a 1 TOhm shunt, and between 10 and 100 GOhm only ib_ring and the bias cell's amplifier nodes moved (0.40 mV and 0.15 mV). At ff and -40 °C the filter node and the bias cell's off stacks leak so little that their levels are nearly undefined, and the search for an operating point then turns on the draw. The settled deck now ties every node to ground through 100 GOhm, as the pump's DC decks already did, which moves ib_ring by about 0.04 mV (from the 10-to-100 GOhm step). With it, the oscillator bench at ff on the merged tree (commit ecad519 with the pump's, hold divider's and detector's branches, schematic) met every row: cover_low_seeds 2.73 GHz, cover_high_seeds 9.10 GHz, bias_start_error 0.119% and bias_drift 0.265%. The pump bench at ff ran through on that tree with the pump's transmission gates (pump_spread 4.18%, pump_seed_match 10.73%). The moves of pump_spread (2.6 to 4.1%) and of the spur are within what eight seeds show: with eight draws the spread's own estimate has a relative standard error of about 27%.
+The oscillator's stop was traced in copies of the failing deck (ff, seed 1, code 0, schematic). The same deck ran with `rshunt=1e11` and with `uic`, and stopped with more gmin and source steps and with the gear method. An operating point of the same deck found no solution with a 1 TOhm shunt, and between 10 and 100 GOhm only ib_ring and the bias cell's amplifier nodes moved (0.40 mV and 0.15 mV). At ff and -40 °C the filter node and the bias cell's off stacks leak so little that their levels are nearly undefined, and the search for an operating point then turns on the draw. The settled deck now ties every node to ground through 100 GOhm, as the pump's DC decks already did, which moves ib_ring by about 0.04 mV (from the 10-to-100 GOhm step). With it, the oscillator bench at ff on commit 1d7528e merged with the pump, hold divider, detector and held-start changes and this mend (schematic) met every row: cover_low_seeds 2.73 GHz, cover_high_seeds 9.10 GHz, bias_start_error 0.119% and bias_drift 0.265%. The pump bench at ff ran through on that tree with the pump's transmission gates (pump_spread 4.18%, pump_seed_match 10.73%). The moves of pump_spread (2.6 to 4.1%) and of the spur are within what eight seeds show: with eight draws the spread's own estimate has a relative standard error of about 27%.
