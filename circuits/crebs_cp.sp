@@ -18,38 +18,57 @@ Ncp5 cb5 c5 vdd vdd pmos_lvt nfin=1 l=21n $ static control, minimum size
 Ncn5 cb5 c5 vss vss nmos_lvt nfin=1 l=21n $ static control, minimum size
 
 * gate the bias lines with en
-Npass vbpe enb ib_pump vdd pmos_lvt nfin=1 l=21n $ passes vbp and vdd fully, no DC current
-Npoff vbpe en vdd vdd pmos_lvt nfin=1 l=21n $ pull-up only
-Nnpass vbne en vbn vss nmos_lvt nfin=1 l=21n $ passes vbn and vss fully, no DC current
-Nnoff vbne enb vss vss nmos_lvt nfin=1 l=21n $ pull-down only
+* Every switch that passes ib_pump or vbn is a transmission gate. At ss and -40 C ib_pump sits near
+* 0.25 V and vbn at 0.40 to 0.43 V, which leaves the lvt half 0.23 to 0.27 V of drive, below its
+* 0.30 V threshold, so the gate line's level would be a leakage ratio. The slvt half is the one in
+* strong inversion there, 0.12 to 0.15 V above its threshold after 45 mV of mismatch.
+Npass vbpe enb ib_pump vdd pmos_lvt nfin=1 l=21n $ p half of a transmission gate, strong above mid-rail
+Npassn vbpe en ib_pump vss nmos_slvt nfin=1 l=21n $ n half, strong inversion at ib_pump's 0.25 V at ss and -40 C
+Npoff vbpe en vdd vdd pmos_lvt nfin=1 l=21n $ pull-up only, passes vdd
+Nnpass vbne en vbn vss nmos_lvt nfin=1 l=21n $ n half of a transmission gate, strong below mid-rail
+Nnpassp vbne enb vbn vdd pmos_slvt nfin=1 l=21n $ p half, strong inversion at vbn's 0.43 V at ss and -40 C
+Nnoff vbne enb vss vss nmos_lvt nfin=1 l=21n $ pull-down only, passes vss
 
 * bit gate switches
 * Switching the unit gates keeps every series device out of the current path, so the
-* units keep their full headroom at the ends of the tuning window.
-Ngpp0 gp0 cb0 vbpe vdd pmos_lvt nfin=1 l=21n $ gate line only, no DC current
-Ngpo0 gp0 c0 vdd vdd pmos_lvt nfin=1 l=21n $ gate line only, no DC current
-Ngnp0 gn0 c0 vbne vss nmos_lvt nfin=1 l=21n $ gate line only, no DC current
-Ngno0 gn0 cb0 vss vss nmos_lvt nfin=1 l=21n $ gate line only, no DC current
-Ngpp1 gp1 cb1 vbpe vdd pmos_lvt nfin=1 l=21n $ gate line only, no DC current
-Ngpo1 gp1 c1 vdd vdd pmos_lvt nfin=1 l=21n $ gate line only, no DC current
-Ngnp1 gn1 c1 vbne vss nmos_lvt nfin=1 l=21n $ gate line only, no DC current
-Ngno1 gn1 cb1 vss vss nmos_lvt nfin=1 l=21n $ gate line only, no DC current
-Ngpp2 gp2 cb2 vbpe vdd pmos_lvt nfin=1 l=21n $ gate line only, no DC current
-Ngpo2 gp2 c2 vdd vdd pmos_lvt nfin=1 l=21n $ gate line only, no DC current
-Ngnp2 gn2 c2 vbne vss nmos_lvt nfin=1 l=21n $ gate line only, no DC current
-Ngno2 gn2 cb2 vss vss nmos_lvt nfin=1 l=21n $ gate line only, no DC current
-Ngpp3 gp3 cb3 vbpe vdd pmos_lvt nfin=1 l=21n $ gate line only, no DC current
-Ngpo3 gp3 c3 vdd vdd pmos_lvt nfin=1 l=21n $ gate line only, no DC current
-Ngnp3 gn3 c3 vbne vss nmos_lvt nfin=1 l=21n $ gate line only, no DC current
-Ngno3 gn3 cb3 vss vss nmos_lvt nfin=1 l=21n $ gate line only, no DC current
-Ngpp4 gp4 cb4 vbpe vdd pmos_lvt nfin=1 l=21n $ gate line only, no DC current
-Ngpo4 gp4 c4 vdd vdd pmos_lvt nfin=1 l=21n $ gate line only, no DC current
-Ngnp4 gn4 c4 vbne vss nmos_lvt nfin=1 l=21n $ gate line only, no DC current
-Ngno4 gn4 cb4 vss vss nmos_lvt nfin=1 l=21n $ gate line only, no DC current
-Ngpp5 gp5 cb5 vbpe vdd pmos_lvt nfin=1 l=21n $ gate line only, no DC current
-Ngpo5 gp5 c5 vdd vdd pmos_lvt nfin=1 l=21n $ gate line only, no DC current
-Ngnp5 gn5 c5 vbne vss nmos_lvt nfin=1 l=21n $ gate line only, no DC current
-Ngno5 gn5 cb5 vss vss nmos_lvt nfin=1 l=21n $ gate line only, no DC current
+* units keep their full headroom at the ends of the tuning window. The switches that pass
+* vbpe and vbne are transmission gates, as above.
+Ngpp0 gp0 cb0 vbpe vdd pmos_lvt nfin=1 l=21n $ p half of a transmission gate, as Npass
+Ngppn0 gp0 c0 vbpe vss nmos_slvt nfin=1 l=21n $ n half, as Npassn
+Ngpo0 gp0 c0 vdd vdd pmos_lvt nfin=1 l=21n $ pull-up only, passes vdd
+Ngnp0 gn0 c0 vbne vss nmos_lvt nfin=1 l=21n $ n half of a transmission gate, as Nnpass
+Ngnpp0 gn0 cb0 vbne vdd pmos_slvt nfin=1 l=21n $ p half, as Nnpassp
+Ngno0 gn0 cb0 vss vss nmos_lvt nfin=1 l=21n $ pull-down only, passes vss
+Ngpp1 gp1 cb1 vbpe vdd pmos_lvt nfin=1 l=21n $ p half of a transmission gate, as Npass
+Ngppn1 gp1 c1 vbpe vss nmos_slvt nfin=1 l=21n $ n half, as Npassn
+Ngpo1 gp1 c1 vdd vdd pmos_lvt nfin=1 l=21n $ pull-up only, passes vdd
+Ngnp1 gn1 c1 vbne vss nmos_lvt nfin=1 l=21n $ n half of a transmission gate, as Nnpass
+Ngnpp1 gn1 cb1 vbne vdd pmos_slvt nfin=1 l=21n $ p half, as Nnpassp
+Ngno1 gn1 cb1 vss vss nmos_lvt nfin=1 l=21n $ pull-down only, passes vss
+Ngpp2 gp2 cb2 vbpe vdd pmos_lvt nfin=1 l=21n $ p half of a transmission gate, as Npass
+Ngppn2 gp2 c2 vbpe vss nmos_slvt nfin=1 l=21n $ n half, as Npassn
+Ngpo2 gp2 c2 vdd vdd pmos_lvt nfin=1 l=21n $ pull-up only, passes vdd
+Ngnp2 gn2 c2 vbne vss nmos_lvt nfin=1 l=21n $ n half of a transmission gate, as Nnpass
+Ngnpp2 gn2 cb2 vbne vdd pmos_slvt nfin=1 l=21n $ p half, as Nnpassp
+Ngno2 gn2 cb2 vss vss nmos_lvt nfin=1 l=21n $ pull-down only, passes vss
+Ngpp3 gp3 cb3 vbpe vdd pmos_lvt nfin=1 l=21n $ p half of a transmission gate, as Npass
+Ngppn3 gp3 c3 vbpe vss nmos_slvt nfin=1 l=21n $ n half, as Npassn
+Ngpo3 gp3 c3 vdd vdd pmos_lvt nfin=1 l=21n $ pull-up only, passes vdd
+Ngnp3 gn3 c3 vbne vss nmos_lvt nfin=1 l=21n $ n half of a transmission gate, as Nnpass
+Ngnpp3 gn3 cb3 vbne vdd pmos_slvt nfin=1 l=21n $ p half, as Nnpassp
+Ngno3 gn3 cb3 vss vss nmos_lvt nfin=1 l=21n $ pull-down only, passes vss
+Ngpp4 gp4 cb4 vbpe vdd pmos_lvt nfin=1 l=21n $ p half of a transmission gate, as Npass
+Ngppn4 gp4 c4 vbpe vss nmos_slvt nfin=1 l=21n $ n half, as Npassn
+Ngpo4 gp4 c4 vdd vdd pmos_lvt nfin=1 l=21n $ pull-up only, passes vdd
+Ngnp4 gn4 c4 vbne vss nmos_lvt nfin=1 l=21n $ n half of a transmission gate, as Nnpass
+Ngnpp4 gn4 cb4 vbne vdd pmos_slvt nfin=1 l=21n $ p half, as Nnpassp
+Ngno4 gn4 cb4 vss vss nmos_lvt nfin=1 l=21n $ pull-down only, passes vss
+Ngpp5 gp5 cb5 vbpe vdd pmos_lvt nfin=1 l=21n $ p half of a transmission gate, as Npass
+Ngppn5 gp5 c5 vbpe vss nmos_slvt nfin=1 l=21n $ n half, as Npassn
+Ngpo5 gp5 c5 vdd vdd pmos_lvt nfin=1 l=21n $ pull-up only, passes vdd
+Ngnp5 gn5 c5 vbne vss nmos_lvt nfin=1 l=21n $ n half of a transmission gate, as Nnpass
+Ngnpp5 gn5 cb5 vbne vdd pmos_slvt nfin=1 l=21n $ p half, as Nnpassp
+Ngno5 gn5 cb5 vss vss nmos_lvt nfin=1 l=21n $ pull-down only, passes vss
 
 * up DAC, bit k is 2^k units on one source resistor of 60 kOhm / 2^k
 * The resistors drop the same voltage at every bit, so the ratios hold whatever their spread.
