@@ -278,6 +278,9 @@ Nbn1 nb0 nb0 vss vss nmos_lvt nfin=1 l=42n $ 1.25 uA units
 * Every device is a group of one-fin units, and every mirror is degenerated, because the
 * offset of x against vtune moves the down current by several percent near the window's
 * ends, where the units leave saturation. One-fin single devices gave 28 mV of offset.
+* Each output copy has the length of its diode. Outputs twice as long set x 1 to 5 mV above
+* vtune over the corners, since their mirrors were not one to one, and up ran 2.2% above down
+* at 0.2 V with fast passives on slow transistors.
 * The tail keeps its source on vss, because at the bottom of the input range tn falls to
 * about 20 mV, and a degenerated tail would sit there with no current at all.
 Nnt0 tn nb0 vss vss nmos_lvt nfin=1 l=42n $ 2.5 uA tail
@@ -304,10 +307,10 @@ Nnda1 na na snda vdd pmos_lvt nfin=1 l=42n $ diode load
 Nnda2 na na snda vdd pmos_lvt nfin=1 l=42n $ diode load
 Nnda3 na na snda vdd pmos_lvt nfin=1 l=42n $ diode load
 rnoa vdd snoa {40k*rscale} $ 50 mV at 1.25 uA
-Nnoa0 vbn na snoa vdd pmos_lvt nfin=1 l=84n $ long outputs for gain
-Nnoa1 vbn na snoa vdd pmos_lvt nfin=1 l=84n $ long outputs for gain
-Nnoa2 vbn na snoa vdd pmos_lvt nfin=1 l=84n $ long outputs for gain
-Nnoa3 vbn na snoa vdd pmos_lvt nfin=1 l=84n $ long outputs for gain
+Nnoa0 vbn na snoa vdd pmos_lvt nfin=1 l=42n $ as long as its diode, so the mirror is one to one
+Nnoa1 vbn na snoa vdd pmos_lvt nfin=1 l=42n $ as long as its diode, so the mirror is one to one
+Nnoa2 vbn na snoa vdd pmos_lvt nfin=1 l=42n $ as long as its diode, so the mirror is one to one
+Nnoa3 vbn na snoa vdd pmos_lvt nfin=1 l=42n $ as long as its diode, so the mirror is one to one
 rndb vdd sndb {40k*rscale} $ 50 mV at 1.25 uA
 Nndb0 nb nb sndb vdd pmos_lvt nfin=1 l=42n $ diode load
 Nndb1 nb nb sndb vdd pmos_lvt nfin=1 l=42n $ diode load
@@ -324,10 +327,10 @@ Nndc0 nc nc sndc vss nmos_lvt nfin=1 l=42n $ mirror diode
 Nndc1 nc nc sndc vss nmos_lvt nfin=1 l=42n $ mirror diode
 Nndc2 nc nc sndc vss nmos_lvt nfin=1 l=42n $ mirror diode
 Nndc3 nc nc sndc vss nmos_lvt nfin=1 l=42n $ mirror diode
-Nnoc0 vbn nc snoc vss nmos_lvt nfin=1 l=84n $ long outputs for gain
-Nnoc1 vbn nc snoc vss nmos_lvt nfin=1 l=84n $ long outputs for gain
-Nnoc2 vbn nc snoc vss nmos_lvt nfin=1 l=84n $ long outputs for gain
-Nnoc3 vbn nc snoc vss nmos_lvt nfin=1 l=84n $ long outputs for gain
+Nnoc0 vbn nc snoc vss nmos_lvt nfin=1 l=42n $ as long as its diode, so the mirror is one to one
+Nnoc1 vbn nc snoc vss nmos_lvt nfin=1 l=42n $ as long as its diode, so the mirror is one to one
+Nnoc2 vbn nc snoc vss nmos_lvt nfin=1 l=42n $ as long as its diode, so the mirror is one to one
+Nnoc3 vbn nc snoc vss nmos_lvt nfin=1 l=42n $ as long as its diode, so the mirror is one to one
 
 * replica amplifier, p input half
 rpt vdd spt {30k*rscale} $ as rbp
@@ -355,10 +358,10 @@ Npda1 pa pa spda vss nmos_lvt nfin=1 l=42n $ diode load
 Npda2 pa pa spda vss nmos_lvt nfin=1 l=42n $ diode load
 Npda3 pa pa spda vss nmos_lvt nfin=1 l=42n $ diode load
 rpoa spoa vss {40k*rscale} $ as the n half's
-Npoa0 vbn pa spoa vss nmos_lvt nfin=1 l=84n $ long outputs for gain
-Npoa1 vbn pa spoa vss nmos_lvt nfin=1 l=84n $ long outputs for gain
-Npoa2 vbn pa spoa vss nmos_lvt nfin=1 l=84n $ long outputs for gain
-Npoa3 vbn pa spoa vss nmos_lvt nfin=1 l=84n $ long outputs for gain
+Npoa0 vbn pa spoa vss nmos_lvt nfin=1 l=42n $ as long as its diode, so the mirror is one to one
+Npoa1 vbn pa spoa vss nmos_lvt nfin=1 l=42n $ as long as its diode, so the mirror is one to one
+Npoa2 vbn pa spoa vss nmos_lvt nfin=1 l=42n $ as long as its diode, so the mirror is one to one
+Npoa3 vbn pa spoa vss nmos_lvt nfin=1 l=42n $ as long as its diode, so the mirror is one to one
 rpdb spdb vss {40k*rscale} $ as the n half's
 Npdb0 pb pb spdb vss nmos_lvt nfin=1 l=42n $ diode load
 Npdb1 pb pb spdb vss nmos_lvt nfin=1 l=42n $ diode load
@@ -375,10 +378,10 @@ Npdc0 pc pc spdc vdd pmos_lvt nfin=1 l=42n $ mirror diode
 Npdc1 pc pc spdc vdd pmos_lvt nfin=1 l=42n $ mirror diode
 Npdc2 pc pc spdc vdd pmos_lvt nfin=1 l=42n $ mirror diode
 Npdc3 pc pc spdc vdd pmos_lvt nfin=1 l=42n $ mirror diode
-Npoc0 vbn pc spoc vdd pmos_lvt nfin=1 l=84n $ long outputs for gain
-Npoc1 vbn pc spoc vdd pmos_lvt nfin=1 l=84n $ long outputs for gain
-Npoc2 vbn pc spoc vdd pmos_lvt nfin=1 l=84n $ long outputs for gain
-Npoc3 vbn pc spoc vdd pmos_lvt nfin=1 l=84n $ long outputs for gain
+Npoc0 vbn pc spoc vdd pmos_lvt nfin=1 l=42n $ as long as its diode, so the mirror is one to one
+Npoc1 vbn pc spoc vdd pmos_lvt nfin=1 l=42n $ as long as its diode, so the mirror is one to one
+Npoc2 vbn pc spoc vdd pmos_lvt nfin=1 l=42n $ as long as its diode, so the mirror is one to one
+Npoc3 vbn pc spoc vdd pmos_lvt nfin=1 l=42n $ as long as its diode, so the mirror is one to one
 
 * loop compensation
 ccomp vbn vss {0.5p*cscale}
