@@ -19,7 +19,7 @@ Ncn5 cb5 c5 vss vss nmos_lvt nfin=1 l=21n $ static control, minimum size
 
 * gate the bias lines with en
 * Every switch that passes ib_pump or vbn is a transmission gate. At ss and -40 C ib_pump sits near
-* 0.25 V and vbn at 0.40 to 0.43 V, which leaves the lvt half 0.23 to 0.27 V of drive, below its
+* 0.25 V and vbn at 0.40 to 0.43 V, which leaves the lvt half 0.24 to 0.27 V of drive, below its
 * 0.30 V threshold, so the gate line's level would be a leakage ratio. The slvt half is the one in
 * strong inversion there, 0.12 to 0.15 V above its threshold after 45 mV of mismatch.
 Npass vbpe enb ib_pump vdd pmos_lvt nfin=1 l=21n $ p half of a transmission gate, strong above mid-rail
