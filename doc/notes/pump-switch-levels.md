@@ -71,6 +71,8 @@ The limits are 0 wrong reads, 2%, 5% and 20%. At ff_passives the flag stays low 
 
 The spur bench's worst figure came from seed 5 at N = 20, and every seed ran through.
 
+The same bench without its flag transient, in a scratch tree of commit 6d2d733 with the crebs_cp of commit cab839b, stopped at ff at seed 8's trim DC run, which found no operating point after gmin and source stepping, once seeds 1 to 7 had run. With the transmission gates alone (the crebs_cp of commit d36d6af) the same run went through every seed, with seed 8 at 58.47 µA and 10.02% up/down (58 CPU-s). On these draws the single switches therefore stop the bench at ff, as they stopped seed 5 at slow and cold and seed 3 with slow passives on fast transistors on the old draws.
+
 pump_spread lies at 3.5 to 4.5%, against 2.6 to 2.7% at tt, ss and ff in the CI run of commit 47ba1ea, because the new draws are another sample of the same mismatch. The same scratch tree with the circuit of commit cab839b gives 4.480% at slow and cold, 4.107% at tt and 3.447% with fast passives on slow transistors, so the spread does not come with these changes. On the same draws that circuit gave seed 1 an up/down mismatch of 19.34% at slow and cold, and the transmission gates alone 19.35%. The one-to-one outputs bring that seed to 7.62%.
 
 ## Phase flag transient at slow and cold
@@ -86,6 +88,27 @@ The pump bench at slow and cold runs its DC rows (33.58 µA at 0.35 V, DAC step 
 
 The stop therefore lies in the transient's start, as found before for the detector at -40 °C (note on the bias cell at the crossings), and not in the pump's switches. The pump's seeded rows at this crossing were judged with a scratch copy of the bench that leaves out only the flag transient. That copy is not part of the tree.
 
+## Loop and model benches
+
+The transmission gates tie the gate lines to ib_pump and vbn through about 10 kΩ, and the shorter outputs lower the replica amplifier's gain, so the loop and model benches were run at tt and ss on commit dc55fb7, whose circuits are those of commit 6d2d733 (schematic, `python3 -m benches.BENCH --corner C --folder DIR`, two at a time, 08:29 to 08:46 UTC, at a load average of 5.8 to 9.1). Every row they print is met. The figures in parentheses are those of the CI run of commit 47ba1ea.
+
+| Row | Limit | tt | ss |
+|---|---|---|---|
+| lock_transistors | ≤ 300 ns | 176 (180) | 160 (168) |
+| charge_deviation | ≤ 30% | 12.40 (14.8) | 8.32 (9.9) |
+| gain_error | ≤ 10% | 0.78 (1.6) | 2.25 (2.4) |
+| model_agreement | ≤ 20% | 2.75 (2.9) | 2.69 (3.2) |
+| count_errors, charge_errors | 0 | 0, 0 | 0, 0 |
+| power | ≤ 12 mW | 2.36 (2.36) | |
+| step_settle_gain | ≤ 300 ns | 236 (236) | 276 (280) |
+| lock_new | ≤ 1.5 µs | 1.226 (1.226) | 1.254 (1.254) |
+| bandwidth_seeds_low | ≥ 5.6 MHz | 7.10 (7.60) | 6.53 (6.79) |
+| bandwidth_seeds_high | ≤ 10.4 MHz | 9.19 (9.35) | 8.24 (8.41) |
+| phase_margin_seeds | ≥ 55° | 61.20 (61.0) | 60.60 (60.3) |
+| jitter | ≤ 5 ps | 1.31 (1.39) | 1.59 (1.71) |
+
+The loop bench took 606 and 586 CPU-s and the model bench 362 and 341 CPU-s at tt and ss. In the model bench at ss the ring's drift start run failed on the merged units and ran through on every unit, as the runner provides.
+
 ## Not run
 
-The loop, model and search benches were not run on these changes. The transmission gates tie the gate lines to ib_pump and vbn through about 10 kΩ, and the shorter outputs lower the replica amplifier's gain, so the pump's transient behaviour in those benches can move. The committed block fits in tests/cases were not written again. The spur bench ran at ss alone, and the dac bench was not run at the crossings.
+The loop and model benches were not run at ff, and the search benches not at all. The committed block fits in tests/cases were not written again. The spur bench ran at ss alone, and the dac bench was not run at the crossings.
