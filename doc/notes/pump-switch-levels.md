@@ -90,25 +90,26 @@ The stop therefore lies in the transient's start, as found before for the detect
 
 ## Loop and model benches
 
-The transmission gates tie the gate lines to ib_pump and vbn through about 10 kΩ, and the shorter outputs lower the replica amplifier's gain, so the loop and model benches were run at tt and ss on commit dc55fb7, whose circuits are those of commit 6d2d733 (schematic, `python3 -m benches.BENCH --corner C --folder DIR`, two at a time, 08:29 to 08:46 UTC, at a load average of 5.8 to 9.1). Every row they print is met. The figures in parentheses are those of the CI run of commit 47ba1ea.
+The transmission gates tie the gate lines to ib_pump and vbn through about 10 kΩ, and the shorter outputs lower the replica amplifier's gain, so the loop and model benches were run at tt, ss and ff on commits dc55fb7 and 373b1d9, whose circuits are those of commit 6d2d733 (schematic, `python3 -m benches.BENCH --corner C --folder DIR`, two at a time, 08:29 to 09:04 UTC, at a load average of 3.1 to 9.1). Every row they print is met. The figures in parentheses are those of the CI run of commit 47ba1ea.
 
-| Row | Limit | tt | ss |
-|---|---|---|---|
-| lock_transistors | ≤ 300 ns | 176 (180) | 160 (168) |
-| charge_deviation | ≤ 30% | 12.40 (14.8) | 8.32 (9.9) |
-| gain_error | ≤ 10% | 0.78 (1.6) | 2.25 (2.4) |
-| model_agreement | ≤ 20% | 2.75 (2.9) | 2.69 (3.2) |
-| count_errors, charge_errors | 0 | 0, 0 | 0, 0 |
-| power | ≤ 12 mW | 2.36 (2.36) | |
-| step_settle_gain | ≤ 300 ns | 236 (236) | 276 (280) |
-| lock_new | ≤ 1.5 µs | 1.226 (1.226) | 1.254 (1.254) |
-| bandwidth_seeds_low | ≥ 5.6 MHz | 7.10 (7.60) | 6.53 (6.79) |
-| bandwidth_seeds_high | ≤ 10.4 MHz | 9.19 (9.35) | 8.24 (8.41) |
-| phase_margin_seeds | ≥ 55° | 61.20 (61.0) | 60.60 (60.3) |
-| jitter | ≤ 5 ps | 1.31 (1.39) | 1.59 (1.71) |
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| lock_transistors | ≤ 300 ns | 176 (180) | 160 (168) | 160 (168) |
+| charge_deviation | ≤ 30% | 12.40 (14.8) | 8.32 (9.9) | 1.72 (7.1) |
+| gain_error | ≤ 10% | 0.78 (1.6) | 2.25 (2.4) | 1.68 (2.7) |
+| model_agreement | ≤ 20% | 2.75 (2.9) | 2.69 (3.2) | 3.43 (3.8) |
+| count_errors, charge_errors | 0 | 0, 0 | 0, 0 | 0, 0 |
+| power | ≤ 12 mW | 2.36 (2.36) | | |
+| step_settle_gain | ≤ 300 ns | 236 (236) | 276 (280) | 184 (184) |
+| lock_new | ≤ 1.5 µs | 1.226 (1.226) | 1.254 (1.254) | 1.226 (1.226) |
+| bandwidth_seeds_low | ≥ 5.6 MHz | 7.10 (7.60) | 6.53 (6.79) | 7.71 (8.28) |
+| bandwidth_seeds_high | ≤ 10.4 MHz | 9.19 (9.35) | 8.24 (8.41) | 8.93 (9.01) |
+| phase_margin_seeds | ≥ 55° | 61.20 (61.0) | 60.60 (60.3) | 59.95 (60.2) |
+| drift_margin | ≥ 0 mV | 56.5 (57) | 67.4 (67) | 38.6 (39) |
+| jitter | ≤ 5 ps | 1.31 (1.39) | 1.59 (1.71) | 1.07 (1.13) |
 
-The loop bench took 606 and 586 CPU-s and the model bench 362 and 341 CPU-s at tt and ss. In the model bench at ss the ring's drift start run failed on the merged units and ran through on every unit, as the runner provides.
+The loop bench took 606, 586 and 629 CPU-s and the model bench 362, 341 and 426 CPU-s at tt, ss and ff. At ff both benches' block fits failed on the merged units and ran through on every unit, as the runner provides. The ring fit, which holds no pump, did the same, so this does not come with the pump. In the model bench at ss the ring's drift start run did the same.
 
 ## Not run
 
-The loop and model benches were not run at ff, and the search benches not at all. The committed block fits in tests/cases were not written again. The spur bench ran at ss alone, and the dac bench was not run at the crossings.
+The search benches were not run. The committed block fits in tests/cases were not written again. The spur bench ran at ss alone, and the dac bench was not run at the crossings.
