@@ -18,38 +18,57 @@ Ncp5 cb5 c5 vdd vdd pmos_lvt nfin=1 l=21n $ static control, minimum size
 Ncn5 cb5 c5 vss vss nmos_lvt nfin=1 l=21n $ static control, minimum size
 
 * gate the bias lines with en
-Npass vbpe enb ib_pump vdd pmos_lvt nfin=1 l=21n $ passes vbp and vdd fully, no DC current
-Npoff vbpe en vdd vdd pmos_lvt nfin=1 l=21n $ pull-up only
-Nnpass vbne en vbn vss nmos_lvt nfin=1 l=21n $ passes vbn and vss fully, no DC current
-Nnoff vbne enb vss vss nmos_lvt nfin=1 l=21n $ pull-down only
+* Every switch that passes ib_pump or vbn is a transmission gate. At ss and -40 C ib_pump sits near
+* 0.25 V and vbn at 0.40 to 0.43 V, which leaves the lvt half 0.24 to 0.27 V of drive, below its
+* 0.30 V threshold, so the gate line's level would be a leakage ratio. The slvt half is the one in
+* strong inversion there, 0.12 to 0.15 V above its threshold after 45 mV of mismatch.
+Npass vbpe enb ib_pump vdd pmos_lvt nfin=1 l=21n $ p half of a transmission gate, strong above mid-rail
+Npassn vbpe en ib_pump vss nmos_slvt nfin=1 l=21n $ n half, strong inversion at ib_pump's 0.25 V at ss and -40 C
+Npoff vbpe en vdd vdd pmos_lvt nfin=1 l=21n $ pull-up only, passes vdd
+Nnpass vbne en vbn vss nmos_lvt nfin=1 l=21n $ n half of a transmission gate, strong below mid-rail
+Nnpassp vbne enb vbn vdd pmos_slvt nfin=1 l=21n $ p half, strong inversion at vbn's 0.43 V at ss and -40 C
+Nnoff vbne enb vss vss nmos_lvt nfin=1 l=21n $ pull-down only, passes vss
 
 * bit gate switches
 * Switching the unit gates keeps every series device out of the current path, so the
-* units keep their full headroom at the ends of the tuning window.
-Ngpp0 gp0 cb0 vbpe vdd pmos_lvt nfin=1 l=21n $ gate line only, no DC current
-Ngpo0 gp0 c0 vdd vdd pmos_lvt nfin=1 l=21n $ gate line only, no DC current
-Ngnp0 gn0 c0 vbne vss nmos_lvt nfin=1 l=21n $ gate line only, no DC current
-Ngno0 gn0 cb0 vss vss nmos_lvt nfin=1 l=21n $ gate line only, no DC current
-Ngpp1 gp1 cb1 vbpe vdd pmos_lvt nfin=1 l=21n $ gate line only, no DC current
-Ngpo1 gp1 c1 vdd vdd pmos_lvt nfin=1 l=21n $ gate line only, no DC current
-Ngnp1 gn1 c1 vbne vss nmos_lvt nfin=1 l=21n $ gate line only, no DC current
-Ngno1 gn1 cb1 vss vss nmos_lvt nfin=1 l=21n $ gate line only, no DC current
-Ngpp2 gp2 cb2 vbpe vdd pmos_lvt nfin=1 l=21n $ gate line only, no DC current
-Ngpo2 gp2 c2 vdd vdd pmos_lvt nfin=1 l=21n $ gate line only, no DC current
-Ngnp2 gn2 c2 vbne vss nmos_lvt nfin=1 l=21n $ gate line only, no DC current
-Ngno2 gn2 cb2 vss vss nmos_lvt nfin=1 l=21n $ gate line only, no DC current
-Ngpp3 gp3 cb3 vbpe vdd pmos_lvt nfin=1 l=21n $ gate line only, no DC current
-Ngpo3 gp3 c3 vdd vdd pmos_lvt nfin=1 l=21n $ gate line only, no DC current
-Ngnp3 gn3 c3 vbne vss nmos_lvt nfin=1 l=21n $ gate line only, no DC current
-Ngno3 gn3 cb3 vss vss nmos_lvt nfin=1 l=21n $ gate line only, no DC current
-Ngpp4 gp4 cb4 vbpe vdd pmos_lvt nfin=1 l=21n $ gate line only, no DC current
-Ngpo4 gp4 c4 vdd vdd pmos_lvt nfin=1 l=21n $ gate line only, no DC current
-Ngnp4 gn4 c4 vbne vss nmos_lvt nfin=1 l=21n $ gate line only, no DC current
-Ngno4 gn4 cb4 vss vss nmos_lvt nfin=1 l=21n $ gate line only, no DC current
-Ngpp5 gp5 cb5 vbpe vdd pmos_lvt nfin=1 l=21n $ gate line only, no DC current
-Ngpo5 gp5 c5 vdd vdd pmos_lvt nfin=1 l=21n $ gate line only, no DC current
-Ngnp5 gn5 c5 vbne vss nmos_lvt nfin=1 l=21n $ gate line only, no DC current
-Ngno5 gn5 cb5 vss vss nmos_lvt nfin=1 l=21n $ gate line only, no DC current
+* units keep their full headroom at the ends of the tuning window. The switches that pass
+* vbpe and vbne are transmission gates, as above.
+Ngpp0 gp0 cb0 vbpe vdd pmos_lvt nfin=1 l=21n $ p half of a transmission gate, as Npass
+Ngppn0 gp0 c0 vbpe vss nmos_slvt nfin=1 l=21n $ n half, as Npassn
+Ngpo0 gp0 c0 vdd vdd pmos_lvt nfin=1 l=21n $ pull-up only, passes vdd
+Ngnp0 gn0 c0 vbne vss nmos_lvt nfin=1 l=21n $ n half of a transmission gate, as Nnpass
+Ngnpp0 gn0 cb0 vbne vdd pmos_slvt nfin=1 l=21n $ p half, as Nnpassp
+Ngno0 gn0 cb0 vss vss nmos_lvt nfin=1 l=21n $ pull-down only, passes vss
+Ngpp1 gp1 cb1 vbpe vdd pmos_lvt nfin=1 l=21n $ p half of a transmission gate, as Npass
+Ngppn1 gp1 c1 vbpe vss nmos_slvt nfin=1 l=21n $ n half, as Npassn
+Ngpo1 gp1 c1 vdd vdd pmos_lvt nfin=1 l=21n $ pull-up only, passes vdd
+Ngnp1 gn1 c1 vbne vss nmos_lvt nfin=1 l=21n $ n half of a transmission gate, as Nnpass
+Ngnpp1 gn1 cb1 vbne vdd pmos_slvt nfin=1 l=21n $ p half, as Nnpassp
+Ngno1 gn1 cb1 vss vss nmos_lvt nfin=1 l=21n $ pull-down only, passes vss
+Ngpp2 gp2 cb2 vbpe vdd pmos_lvt nfin=1 l=21n $ p half of a transmission gate, as Npass
+Ngppn2 gp2 c2 vbpe vss nmos_slvt nfin=1 l=21n $ n half, as Npassn
+Ngpo2 gp2 c2 vdd vdd pmos_lvt nfin=1 l=21n $ pull-up only, passes vdd
+Ngnp2 gn2 c2 vbne vss nmos_lvt nfin=1 l=21n $ n half of a transmission gate, as Nnpass
+Ngnpp2 gn2 cb2 vbne vdd pmos_slvt nfin=1 l=21n $ p half, as Nnpassp
+Ngno2 gn2 cb2 vss vss nmos_lvt nfin=1 l=21n $ pull-down only, passes vss
+Ngpp3 gp3 cb3 vbpe vdd pmos_lvt nfin=1 l=21n $ p half of a transmission gate, as Npass
+Ngppn3 gp3 c3 vbpe vss nmos_slvt nfin=1 l=21n $ n half, as Npassn
+Ngpo3 gp3 c3 vdd vdd pmos_lvt nfin=1 l=21n $ pull-up only, passes vdd
+Ngnp3 gn3 c3 vbne vss nmos_lvt nfin=1 l=21n $ n half of a transmission gate, as Nnpass
+Ngnpp3 gn3 cb3 vbne vdd pmos_slvt nfin=1 l=21n $ p half, as Nnpassp
+Ngno3 gn3 cb3 vss vss nmos_lvt nfin=1 l=21n $ pull-down only, passes vss
+Ngpp4 gp4 cb4 vbpe vdd pmos_lvt nfin=1 l=21n $ p half of a transmission gate, as Npass
+Ngppn4 gp4 c4 vbpe vss nmos_slvt nfin=1 l=21n $ n half, as Npassn
+Ngpo4 gp4 c4 vdd vdd pmos_lvt nfin=1 l=21n $ pull-up only, passes vdd
+Ngnp4 gn4 c4 vbne vss nmos_lvt nfin=1 l=21n $ n half of a transmission gate, as Nnpass
+Ngnpp4 gn4 cb4 vbne vdd pmos_slvt nfin=1 l=21n $ p half, as Nnpassp
+Ngno4 gn4 cb4 vss vss nmos_lvt nfin=1 l=21n $ pull-down only, passes vss
+Ngpp5 gp5 cb5 vbpe vdd pmos_lvt nfin=1 l=21n $ p half of a transmission gate, as Npass
+Ngppn5 gp5 c5 vbpe vss nmos_slvt nfin=1 l=21n $ n half, as Npassn
+Ngpo5 gp5 c5 vdd vdd pmos_lvt nfin=1 l=21n $ pull-up only, passes vdd
+Ngnp5 gn5 c5 vbne vss nmos_lvt nfin=1 l=21n $ n half of a transmission gate, as Nnpass
+Ngnpp5 gn5 cb5 vbne vdd pmos_slvt nfin=1 l=21n $ p half, as Nnpassp
+Ngno5 gn5 cb5 vss vss nmos_lvt nfin=1 l=21n $ pull-down only, passes vss
 
 * up DAC, bit k is 2^k units on one source resistor of 60 kOhm / 2^k
 * The resistors drop the same voltage at every bit, so the ratios hold whatever their spread.
@@ -259,6 +278,9 @@ Nbn1 nb0 nb0 vss vss nmos_lvt nfin=1 l=42n $ 1.25 uA units
 * Every device is a group of one-fin units, and every mirror is degenerated, because the
 * offset of x against vtune moves the down current by several percent near the window's
 * ends, where the units leave saturation. One-fin single devices gave 28 mV of offset.
+* Each output copy has the length of its diode. Outputs twice as long set x 1 to 5 mV above
+* vtune over the corners, since their mirrors were not one to one, and up ran 2.2% above down
+* at 0.2 V with fast passives on slow transistors.
 * The tail keeps its source on vss, because at the bottom of the input range tn falls to
 * about 20 mV, and a degenerated tail would sit there with no current at all.
 Nnt0 tn nb0 vss vss nmos_lvt nfin=1 l=42n $ 2.5 uA tail
@@ -285,10 +307,10 @@ Nnda1 na na snda vdd pmos_lvt nfin=1 l=42n $ diode load
 Nnda2 na na snda vdd pmos_lvt nfin=1 l=42n $ diode load
 Nnda3 na na snda vdd pmos_lvt nfin=1 l=42n $ diode load
 rnoa vdd snoa {40k*rscale} $ 50 mV at 1.25 uA
-Nnoa0 vbn na snoa vdd pmos_lvt nfin=1 l=84n $ long outputs for gain
-Nnoa1 vbn na snoa vdd pmos_lvt nfin=1 l=84n $ long outputs for gain
-Nnoa2 vbn na snoa vdd pmos_lvt nfin=1 l=84n $ long outputs for gain
-Nnoa3 vbn na snoa vdd pmos_lvt nfin=1 l=84n $ long outputs for gain
+Nnoa0 vbn na snoa vdd pmos_lvt nfin=1 l=42n $ as long as its diode, so the mirror is one to one
+Nnoa1 vbn na snoa vdd pmos_lvt nfin=1 l=42n $ as long as its diode, so the mirror is one to one
+Nnoa2 vbn na snoa vdd pmos_lvt nfin=1 l=42n $ as long as its diode, so the mirror is one to one
+Nnoa3 vbn na snoa vdd pmos_lvt nfin=1 l=42n $ as long as its diode, so the mirror is one to one
 rndb vdd sndb {40k*rscale} $ 50 mV at 1.25 uA
 Nndb0 nb nb sndb vdd pmos_lvt nfin=1 l=42n $ diode load
 Nndb1 nb nb sndb vdd pmos_lvt nfin=1 l=42n $ diode load
@@ -305,10 +327,10 @@ Nndc0 nc nc sndc vss nmos_lvt nfin=1 l=42n $ mirror diode
 Nndc1 nc nc sndc vss nmos_lvt nfin=1 l=42n $ mirror diode
 Nndc2 nc nc sndc vss nmos_lvt nfin=1 l=42n $ mirror diode
 Nndc3 nc nc sndc vss nmos_lvt nfin=1 l=42n $ mirror diode
-Nnoc0 vbn nc snoc vss nmos_lvt nfin=1 l=84n $ long outputs for gain
-Nnoc1 vbn nc snoc vss nmos_lvt nfin=1 l=84n $ long outputs for gain
-Nnoc2 vbn nc snoc vss nmos_lvt nfin=1 l=84n $ long outputs for gain
-Nnoc3 vbn nc snoc vss nmos_lvt nfin=1 l=84n $ long outputs for gain
+Nnoc0 vbn nc snoc vss nmos_lvt nfin=1 l=42n $ as long as its diode, so the mirror is one to one
+Nnoc1 vbn nc snoc vss nmos_lvt nfin=1 l=42n $ as long as its diode, so the mirror is one to one
+Nnoc2 vbn nc snoc vss nmos_lvt nfin=1 l=42n $ as long as its diode, so the mirror is one to one
+Nnoc3 vbn nc snoc vss nmos_lvt nfin=1 l=42n $ as long as its diode, so the mirror is one to one
 
 * replica amplifier, p input half
 rpt vdd spt {30k*rscale} $ as rbp
@@ -336,10 +358,10 @@ Npda1 pa pa spda vss nmos_lvt nfin=1 l=42n $ diode load
 Npda2 pa pa spda vss nmos_lvt nfin=1 l=42n $ diode load
 Npda3 pa pa spda vss nmos_lvt nfin=1 l=42n $ diode load
 rpoa spoa vss {40k*rscale} $ as the n half's
-Npoa0 vbn pa spoa vss nmos_lvt nfin=1 l=84n $ long outputs for gain
-Npoa1 vbn pa spoa vss nmos_lvt nfin=1 l=84n $ long outputs for gain
-Npoa2 vbn pa spoa vss nmos_lvt nfin=1 l=84n $ long outputs for gain
-Npoa3 vbn pa spoa vss nmos_lvt nfin=1 l=84n $ long outputs for gain
+Npoa0 vbn pa spoa vss nmos_lvt nfin=1 l=42n $ as long as its diode, so the mirror is one to one
+Npoa1 vbn pa spoa vss nmos_lvt nfin=1 l=42n $ as long as its diode, so the mirror is one to one
+Npoa2 vbn pa spoa vss nmos_lvt nfin=1 l=42n $ as long as its diode, so the mirror is one to one
+Npoa3 vbn pa spoa vss nmos_lvt nfin=1 l=42n $ as long as its diode, so the mirror is one to one
 rpdb spdb vss {40k*rscale} $ as the n half's
 Npdb0 pb pb spdb vss nmos_lvt nfin=1 l=42n $ diode load
 Npdb1 pb pb spdb vss nmos_lvt nfin=1 l=42n $ diode load
@@ -356,10 +378,10 @@ Npdc0 pc pc spdc vdd pmos_lvt nfin=1 l=42n $ mirror diode
 Npdc1 pc pc spdc vdd pmos_lvt nfin=1 l=42n $ mirror diode
 Npdc2 pc pc spdc vdd pmos_lvt nfin=1 l=42n $ mirror diode
 Npdc3 pc pc spdc vdd pmos_lvt nfin=1 l=42n $ mirror diode
-Npoc0 vbn pc spoc vdd pmos_lvt nfin=1 l=84n $ long outputs for gain
-Npoc1 vbn pc spoc vdd pmos_lvt nfin=1 l=84n $ long outputs for gain
-Npoc2 vbn pc spoc vdd pmos_lvt nfin=1 l=84n $ long outputs for gain
-Npoc3 vbn pc spoc vdd pmos_lvt nfin=1 l=84n $ long outputs for gain
+Npoc0 vbn pc spoc vdd pmos_lvt nfin=1 l=42n $ as long as its diode, so the mirror is one to one
+Npoc1 vbn pc spoc vdd pmos_lvt nfin=1 l=42n $ as long as its diode, so the mirror is one to one
+Npoc2 vbn pc spoc vdd pmos_lvt nfin=1 l=42n $ as long as its diode, so the mirror is one to one
+Npoc3 vbn pc spoc vdd pmos_lvt nfin=1 l=42n $ as long as its diode, so the mirror is one to one
 
 * loop compensation
 ccomp vbn vss {0.5p*cscale}
