@@ -11,14 +11,19 @@ Ncode1p t1b t1 vdd vdd pmos_slvt nfin=2 l=21n $ four gate inputs
 Ncode2n t2b t2 vss vss nmos_slvt nfin=2 l=21n $ four gate inputs
 Ncode2p t2b t2 vdd vdd pmos_slvt nfin=2 l=21n $ four gate inputs
 
-* Delay the ladder enable by two stages more than the tap gates. On release the tap
-* switch then opens before the ladder floats up to vdd, so vc1 gets no kick.
+* Delay the ladder enable by two stages more than the slowest tap gate, the pmos
+* halves behind their select inverters. On release every tap switch then opens
+* before the ladder floats up to vdd, so vc1 gets no kick.
 Ndelay1n delay1 holdb vss vss nmos_slvt nfin=1 l=21n $ minimum, delay only
 Ndelay1p delay1 holdb vdd vdd pmos_slvt nfin=1 l=21n $ minimum, delay only
 Ndelay2n delay2 delay1 vss vss nmos_slvt nfin=1 l=21n $ minimum, delay only
 Ndelay2p delay2 delay1 vdd vdd pmos_slvt nfin=1 l=21n $ minimum, delay only
-Nenablen enable delay2 vss vss nmos_slvt nfin=4 l=21n $ drives the 1200-fin enable gate in about 0.3 ns
-Nenablep enable delay2 vdd vdd pmos_slvt nfin=4 l=21n $ drives the 1200-fin enable gate in about 0.3 ns
+Ndelay3n delay3 delay2 vss vss nmos_slvt nfin=1 l=21n $ minimum, delay only
+Ndelay3p delay3 delay2 vdd vdd pmos_slvt nfin=1 l=21n $ minimum, delay only
+Ndelay4n delay4 delay3 vss vss nmos_slvt nfin=1 l=21n $ minimum, delay only
+Ndelay4p delay4 delay3 vdd vdd pmos_slvt nfin=1 l=21n $ minimum, delay only
+Nenablen enable delay4 vss vss nmos_slvt nfin=4 l=21n $ drives the 1200-fin enable gate in about 0.3 ns
+Nenablep enable delay4 vdd vdd pmos_slvt nfin=4 l=21n $ drives the 1200-fin enable gate in about 0.3 ns
 
 * Ladder from vdd, switched at the foot only. Released, it rests at vdd, so every
 * off tap switch sits with its gate at least vc1 below its source and leaks little.
@@ -100,16 +105,44 @@ Nsel7f sel7_1 t0b sel7_2 vdd pmos_slvt nfin=3 l=21n $ four-high stack charges th
 Nsel7g sel7_2 t1b sel7_3 vdd pmos_slvt nfin=3 l=21n $ four-high stack charges the switch gate in under 1 ns
 Nsel7h sel7_3 t2b vdd vdd pmos_slvt nfin=3 l=21n $ four-high stack charges the switch gate in under 1 ns
 
-* Tap switches, NMOS alone. Each is sized for about 170 ohm at ss at its own tap,
-* so the higher taps, with less gate drive, get more fins.
-Ntap0 tap0 sel0 vc1 vss nmos_slvt nfin=60 l=21n $ 170 ohm at 0.247 V, ss
-Ntap1 tap1 sel1 vc1 vss nmos_slvt nfin=64 l=21n $ 170 ohm at 0.271 V, ss
-Ntap2 tap2 sel2 vc1 vss nmos_slvt nfin=68 l=21n $ 170 ohm at 0.296 V, ss
-Ntap3 tap3 sel3 vc1 vss nmos_slvt nfin=74 l=21n $ 170 ohm at 0.320 V, ss
-Ntap4 tap4 sel4 vc1 vss nmos_slvt nfin=82 l=21n $ 170 ohm at 0.345 V, ss
-Ntap5 tap5 sel5 vc1 vss nmos_slvt nfin=94 l=21n $ 170 ohm at 0.369 V, ss
-Ntap6 tap6 sel6 vc1 vss nmos_slvt nfin=110 l=21n $ 170 ohm at 0.394 V, ss
-Ntap7 tap7 sel7 vc1 vss nmos_slvt nfin=136 l=21n $ 170 ohm at 0.418 V, ss
+* Tap switches. Each nmos is sized for about 170 ohm at ss and 125 C at its own tap,
+* so the higher taps, with less gate drive, get more fins. Overdrives are over the
+* threshold at ss, 0.665 V and -40 C with 3 sigma (45 mV) of mismatch, 0.239 V.
+Ntap0 tap0 sel0 vc1 vss nmos_slvt nfin=60 l=21n $ nmos alone, 179 mV of overdrive at tap 0 (0.247 V), 155 ohm there
+Ntap1 tap1 sel1 vc1 vss nmos_slvt nfin=64 l=21n $ nmos alone, 155 mV of overdrive at tap 1 (0.271 V), 163 ohm there
+Ntap2 tap2 sel2 vc1 vss nmos_slvt nfin=68 l=21n $ nmos alone, 130 mV of overdrive at tap 2 (0.296 V), 177 ohm there
+Ntap3 tap3 sel3 vc1 vss nmos_slvt nfin=74 l=21n $ nmos alone, 106 mV of overdrive at tap 3 (0.320 V), 197 ohm there
+
+* Taps 4 to 7 are transmission gates, because the nmos falls out of strong inversion
+* there. Each pmos half is two devices in series, and released their midpoint is
+* clamped to vss. The device on vc1 then has its gate at least 0.165 V above its
+* source, because a single pmos would leak from the ladder, resting at vdd, into the
+* filter (27 nA a fin for slvt at ss and 125 C). Each gate is sized for 170 ohm at
+* ss, 0.665 V and -40 C with 3 sigma on every device.
+Ntap4 tap4 sel4 vc1 vss nmos_slvt nfin=82 l=21n $ nmos half, 170 ohm at ss and 125 C, only 81 mV of overdrive at 0.665 V and -40 C
+Nselb4n selb4 sel4 vss vss nmos_slvt nfin=2 l=21n $ turns the pmos half on inside the nmos half's own rise
+Nselb4p selb4 sel4 vdd vdd pmos_slvt nfin=4 l=21n $ opens the pmos half ahead of the delayed enable
+Nptap4 tap4 selb4 mid4 vdd pmos_slvt nfin=64 l=21n $ ladder side, slvt for the least series resistance, its leakage goes to vss through the clamp
+Npass4 mid4 selb4 vc1 vdd pmos_lvt nfin=92 l=21n $ filter side, lvt because its leakage reaches vc1 when released
+Nclamp4 mid4 selb4 vss vss nmos_slvt nfin=2 l=21n $ holds the midpoint within a few mV of vss against the ladder side's leakage
+Ntap5 tap5 sel5 vc1 vss nmos_slvt nfin=94 l=21n $ nmos half, 170 ohm at ss and 125 C, only 57 mV of overdrive at 0.665 V and -40 C
+Nselb5n selb5 sel5 vss vss nmos_slvt nfin=2 l=21n $ turns the pmos half on inside the nmos half's own rise
+Nselb5p selb5 sel5 vdd vdd pmos_slvt nfin=4 l=21n $ opens the pmos half ahead of the delayed enable
+Nptap5 tap5 selb5 mid5 vdd pmos_slvt nfin=88 l=21n $ ladder side, slvt for the least series resistance, its leakage goes to vss through the clamp
+Npass5 mid5 selb5 vc1 vdd pmos_lvt nfin=120 l=21n $ filter side, lvt because its leakage reaches vc1 when released
+Nclamp5 mid5 selb5 vss vss nmos_slvt nfin=2 l=21n $ holds the midpoint within a few mV of vss against the ladder side's leakage
+Ntap6 tap6 sel6 vc1 vss nmos_slvt nfin=110 l=21n $ nmos half, 170 ohm at ss and 125 C, only 32 mV of overdrive at 0.665 V and -40 C
+Nselb6n selb6 sel6 vss vss nmos_slvt nfin=2 l=21n $ turns the pmos half on inside the nmos half's own rise
+Nselb6p selb6 sel6 vdd vdd pmos_slvt nfin=4 l=21n $ opens the pmos half ahead of the delayed enable
+Nptap6 tap6 selb6 mid6 vdd pmos_slvt nfin=114 l=21n $ ladder side, slvt for the least series resistance, its leakage goes to vss through the clamp
+Npass6 mid6 selb6 vc1 vdd pmos_lvt nfin=146 l=21n $ filter side, lvt because its leakage reaches vc1 when released
+Nclamp6 mid6 selb6 vss vss nmos_slvt nfin=2 l=21n $ holds the midpoint within a few mV of vss against the ladder side's leakage
+Ntap7 tap7 sel7 vc1 vss nmos_slvt nfin=136 l=21n $ nmos half, 170 ohm at ss and 125 C, only 8 mV of overdrive at 0.665 V and -40 C
+Nselb7n selb7 sel7 vss vss nmos_slvt nfin=2 l=21n $ turns the pmos half on inside the nmos half's own rise
+Nselb7p selb7 sel7 vdd vdd pmos_slvt nfin=4 l=21n $ opens the pmos half ahead of the delayed enable
+Nptap7 tap7 selb7 mid7 vdd pmos_slvt nfin=130 l=21n $ ladder side, slvt for the least series resistance, its leakage goes to vss through the clamp
+Npass7 mid7 selb7 vc1 vdd pmos_lvt nfin=160 l=21n $ filter side, lvt because its leakage reaches vc1 when released
+Nclamp7 mid7 selb7 vss vss nmos_slvt nfin=2 l=21n $ holds the midpoint within a few mV of vss against the ladder side's leakage
 
 * vtune follows vc1
 Nfollown vtune enable vc1 vss nmos_lvt nfin=4 l=21n $ 2 kohm against C2, settles well inside the vc1 time constant
@@ -122,6 +155,8 @@ cw_t1b t1b vss {cwire}
 cw_t2b t2b vss {cwire}
 cw_delay1 delay1 vss {cwire}
 cw_delay2 delay2 vss {cwire}
+cw_delay3 delay3 vss {cwire}
+cw_delay4 delay4 vss {cwire}
 cw_enable enable vss {cwire}
 cw_foot foot vss {cwire}
 cw_tap0 tap0 vss {cwire}
@@ -164,4 +199,12 @@ cw_sel7 sel7 vss {cwire}
 cw_sel7_1 sel7_1 vss {cwire}
 cw_sel7_2 sel7_2 vss {cwire}
 cw_sel7_3 sel7_3 vss {cwire}
+cw_selb4 selb4 vss {cwire}
+cw_mid4 mid4 vss {cwire}
+cw_selb5 selb5 vss {cwire}
+cw_mid5 mid5 vss {cwire}
+cw_selb6 selb6 vss {cwire}
+cw_mid6 mid6 vss {cwire}
+cw_selb7 selb7 vss {cwire}
+cw_mid7 mid7 vss {cwire}
 .ends crebs_hold
