@@ -106,43 +106,45 @@ Nsel7g sel7_2 t1b sel7_3 vdd pmos_slvt nfin=3 l=21n $ four-high stack charges th
 Nsel7h sel7_3 t2b vdd vdd pmos_slvt nfin=3 l=21n $ four-high stack charges the switch gate in under 1 ns
 
 * Tap switches. Each nmos is sized for about 170 ohm at ss and 125 C at its own tap,
-* so the higher taps, with less gate drive, get more fins. Overdrives are over the
-* threshold at ss, 0.665 V and -40 C with 3 sigma (45 mV) of mismatch, 0.239 V.
-Ntap0 tap0 sel0 vc1 vss nmos_slvt nfin=60 l=21n $ nmos alone, 179 mV of overdrive at tap 0 (0.247 V), 155 ohm there
-Ntap1 tap1 sel1 vc1 vss nmos_slvt nfin=64 l=21n $ nmos alone, 155 mV of overdrive at tap 1 (0.271 V), 163 ohm there
-Ntap2 tap2 sel2 vc1 vss nmos_slvt nfin=68 l=21n $ nmos alone, 130 mV of overdrive at tap 2 (0.296 V), 177 ohm there
-Ntap3 tap3 sel3 vc1 vss nmos_slvt nfin=74 l=21n $ nmos alone, 106 mV of overdrive at tap 3 (0.320 V), 197 ohm there
+* so the higher taps, with less gate drive, get more fins. Overdrives below are over
+* the nmos_slvt threshold at ss, 0.665 V and -40 C less 3 sigma (45 mV) of mismatch,
+* 0.239 V, and each resistance is the whole switch's there.
+Ntap0 tap0 sel0 vc1 vss nmos_slvt nfin=60 l=21n $ nmos alone, strong inversion with 179 mV of overdrive at 0.247 V, 136 ohm
+Ntap1 tap1 sel1 vc1 vss nmos_slvt nfin=64 l=21n $ nmos alone, strong inversion with 155 mV of overdrive at 0.271 V, 143 ohm
+Ntap2 tap2 sel2 vc1 vss nmos_slvt nfin=68 l=21n $ nmos alone, strong inversion with 130 mV of overdrive at 0.296 V, 156 ohm
+Ntap3 tap3 sel3 vc1 vss nmos_slvt nfin=74 l=21n $ nmos alone, strong inversion with 106 mV of overdrive at 0.320 V, 173 ohm
 
-* Taps 4 to 7 are transmission gates, because the nmos falls out of strong inversion
-* there. Each pmos half is two devices in series, and released their midpoint is
-* clamped to vss. The device on vc1 then has its gate at least 0.165 V above its
-* source, because a single pmos would leak from the ladder, resting at vdd, into the
-* filter (27 nA a fin for slvt at ss and 125 C). Each gate is sized for 170 ohm at
-* ss, 0.665 V and -40 C with 3 sigma on every device.
-Ntap4 tap4 sel4 vc1 vss nmos_slvt nfin=82 l=21n $ nmos half, 170 ohm at ss and 125 C, only 81 mV of overdrive at 0.665 V and -40 C
-Nselb4n selb4 sel4 vss vss nmos_slvt nfin=2 l=21n $ turns the pmos half on inside the nmos half's own rise
+* Taps 4 to 7 are transmission gates, because their nmos has less than 100 mV of
+* overdrive. Each pmos half is two devices in series whose midpoint is clamped to vss
+* while the tap is off. A single pmos would leak from the ladder, which rests at vdd
+* when released, into the filter (27 nA a fin for slvt at ss), whereas the clamped
+* device on vc1 keeps its gate 0.165 V or more above its source. Each gate is sized
+* for about 165 ohm at ss, 0.665 V and -40 C with 3 sigma on each of its devices.
+* The pmos overdrives are over 0.237 V (slvt) and 0.298 V (lvt) there.
+Ntap4 tap4 sel4 vc1 vss nmos_slvt nfin=82 l=21n $ nmos half, 81 mV of overdrive, about 170 ohm alone at ss and 125 C, 164 ohm with the pmos half
+Nselb4n selb4 sel4 vss vss nmos_slvt nfin=2 l=21n $ turns the pmos half on within the nmos half's own rise
 Nselb4p selb4 sel4 vdd vdd pmos_slvt nfin=4 l=21n $ opens the pmos half ahead of the delayed enable
-Nptap4 tap4 selb4 mid4 vdd pmos_slvt nfin=64 l=21n $ ladder side, slvt for the least series resistance, its leakage goes to vss through the clamp
-Npass4 mid4 selb4 vc1 vdd pmos_lvt nfin=92 l=21n $ filter side, lvt because its leakage reaches vc1 when released
-Nclamp4 mid4 selb4 vss vss nmos_slvt nfin=2 l=21n $ holds the midpoint within a few mV of vss against the ladder side's leakage
-Ntap5 tap5 sel5 vc1 vss nmos_slvt nfin=94 l=21n $ nmos half, 170 ohm at ss and 125 C, only 57 mV of overdrive at 0.665 V and -40 C
-Nselb5n selb5 sel5 vss vss nmos_slvt nfin=2 l=21n $ turns the pmos half on inside the nmos half's own rise
+Nptap4 tap4 selb4 mid4 vdd pmos_slvt nfin=64 l=21n $ ladder side, slvt for the least series resistance, 108 mV of overdrive, leaks to vss through the clamp when off
+Npass4 mid4 selb4 vc1 vdd pmos_lvt nfin=92 l=21n $ filter side, lvt because its leakage reaches vc1 when released, 47 mV of overdrive
+Nclamp4 mid4 selb4 vss vss nmos_slvt nfin=2 l=21n $ holds the midpoint near vss against the ladder side's leakage
+Ntap5 tap5 sel5 vc1 vss nmos_slvt nfin=94 l=21n $ nmos half, 57 mV of overdrive, about 170 ohm alone at ss and 125 C, 165 ohm with the pmos half
+Nselb5n selb5 sel5 vss vss nmos_slvt nfin=2 l=21n $ turns the pmos half on within the nmos half's own rise
 Nselb5p selb5 sel5 vdd vdd pmos_slvt nfin=4 l=21n $ opens the pmos half ahead of the delayed enable
-Nptap5 tap5 selb5 mid5 vdd pmos_slvt nfin=88 l=21n $ ladder side, slvt for the least series resistance, its leakage goes to vss through the clamp
-Npass5 mid5 selb5 vc1 vdd pmos_lvt nfin=120 l=21n $ filter side, lvt because its leakage reaches vc1 when released
-Nclamp5 mid5 selb5 vss vss nmos_slvt nfin=2 l=21n $ holds the midpoint within a few mV of vss against the ladder side's leakage
-Ntap6 tap6 sel6 vc1 vss nmos_slvt nfin=110 l=21n $ nmos half, 170 ohm at ss and 125 C, only 32 mV of overdrive at 0.665 V and -40 C
-Nselb6n selb6 sel6 vss vss nmos_slvt nfin=2 l=21n $ turns the pmos half on inside the nmos half's own rise
+Nptap5 tap5 selb5 mid5 vdd pmos_slvt nfin=88 l=21n $ ladder side, slvt for the least series resistance, 132 mV of overdrive, leaks to vss through the clamp when off
+Npass5 mid5 selb5 vc1 vdd pmos_lvt nfin=120 l=21n $ filter side, lvt because its leakage reaches vc1 when released, 71 mV of overdrive
+Nclamp5 mid5 selb5 vss vss nmos_slvt nfin=2 l=21n $ holds the midpoint near vss against the ladder side's leakage
+Ntap6 tap6 sel6 vc1 vss nmos_slvt nfin=110 l=21n $ nmos half, 32 mV of overdrive, about 170 ohm alone at ss and 125 C, 164 ohm with the pmos half
+Nselb6n selb6 sel6 vss vss nmos_slvt nfin=2 l=21n $ turns the pmos half on within the nmos half's own rise
 Nselb6p selb6 sel6 vdd vdd pmos_slvt nfin=4 l=21n $ opens the pmos half ahead of the delayed enable
-Nptap6 tap6 selb6 mid6 vdd pmos_slvt nfin=114 l=21n $ ladder side, slvt for the least series resistance, its leakage goes to vss through the clamp
-Npass6 mid6 selb6 vc1 vdd pmos_lvt nfin=146 l=21n $ filter side, lvt because its leakage reaches vc1 when released
-Nclamp6 mid6 selb6 vss vss nmos_slvt nfin=2 l=21n $ holds the midpoint within a few mV of vss against the ladder side's leakage
-Ntap7 tap7 sel7 vc1 vss nmos_slvt nfin=136 l=21n $ nmos half, 170 ohm at ss and 125 C, only 8 mV of overdrive at 0.665 V and -40 C
-Nselb7n selb7 sel7 vss vss nmos_slvt nfin=2 l=21n $ turns the pmos half on inside the nmos half's own rise
+Nptap6 tap6 selb6 mid6 vdd pmos_slvt nfin=114 l=21n $ ladder side, slvt for the least series resistance, 157 mV of overdrive, leaks to vss through the clamp when off
+Npass6 mid6 selb6 vc1 vdd pmos_lvt nfin=146 l=21n $ filter side, lvt because its leakage reaches vc1 when released, 96 mV of overdrive
+Nclamp6 mid6 selb6 vss vss nmos_slvt nfin=2 l=21n $ holds the midpoint near vss against the ladder side's leakage
+Ntap7 tap7 sel7 vc1 vss nmos_slvt nfin=136 l=21n $ nmos half, 8 mV of overdrive, about 170 ohm alone at ss and 125 C, 165 ohm with the pmos half
+Nselb7n selb7 sel7 vss vss nmos_slvt nfin=2 l=21n $ turns the pmos half on within the nmos half's own rise
 Nselb7p selb7 sel7 vdd vdd pmos_slvt nfin=4 l=21n $ opens the pmos half ahead of the delayed enable
-Nptap7 tap7 selb7 mid7 vdd pmos_slvt nfin=130 l=21n $ ladder side, slvt for the least series resistance, its leakage goes to vss through the clamp
-Npass7 mid7 selb7 vc1 vdd pmos_lvt nfin=160 l=21n $ filter side, lvt because its leakage reaches vc1 when released
-Nclamp7 mid7 selb7 vss vss nmos_slvt nfin=2 l=21n $ holds the midpoint within a few mV of vss against the ladder side's leakage
+Nptap7 tap7 selb7 mid7 vdd pmos_slvt nfin=130 l=21n $ ladder side, slvt for the least series resistance, 181 mV of overdrive, leaks to vss through the clamp when off
+Npass7 mid7 selb7 vc1 vdd pmos_lvt nfin=160 l=21n $ filter side, lvt because its leakage reaches vc1 when released, 120 mV of overdrive
+Nclamp7 mid7 selb7 vss vss nmos_slvt nfin=2 l=21n $ holds the midpoint near vss against the ladder side's leakage
 
 * vtune follows vc1
 Nfollown vtune enable vc1 vss nmos_lvt nfin=4 l=21n $ 2 kohm against C2, settles well inside the vc1 time constant
