@@ -19,3 +19,5 @@ The ladder now hangs from vdd and is switched at its foot alone, by a 1200-fin r
 | ff | -0.38 to -0.22 mV | 13.5 ns | 0.00 mV | -0.02 and -0.11 mV | -0.11 mV |
 
 The ladder draws 1.43 mA at tt while hold is high. Released, the divider draws 59 nA at tt and 1.04 uA at ss, which is the enable switch's leakage.
+
+Taps 4 to 7 have since become transmission gates, because their nmos falls out of strong inversion at slow and cold (note Hold divider tap switches).
