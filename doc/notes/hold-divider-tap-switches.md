@@ -18,7 +18,7 @@ Each pmos half has its own select inverter (Nselb). The ladder enable's delay ch
 
 ## Drive at slow and cold
 
-The table gives each switch's drive at ss, 0.665 V and -40 °C, where the gates see the least overdrive. The thresholds were extrapolated from the peak transconductance of a one-fin device at 5 mV of drain bias, with the threshold raised by 45 mV (3 sigma of the specification's 15 mV). They are 0.239 V for nmos_slvt, 0.237 V for pmos_slvt and 0.298 V for pmos_lvt (0.194, 0.192 and 0.253 V without mismatch). Strong inversion is taken as 100 mV or more of overdrive.
+The table gives each switch's drive at ss, 0.665 V and -40 °C, where the gates see the least overdrive. The thresholds were extrapolated from the peak transconductance of a one-fin device at 5 mV of drain bias in a scratch deck, with the threshold raised by 45 mV (3 sigma of the specification's 15 mV). They are 0.239 V for nmos_slvt, 0.237 V for pmos_slvt and 0.298 V for pmos_lvt (0.194, 0.192 and 0.253 V without mismatch). Strong inversion is taken as 100 mV or more of overdrive.
 
 | Tap | Level | nmos overdrive | slvt pmos overdrive | lvt pmos overdrive | Switch |
 |---|---|---|---|---|---|
@@ -57,7 +57,7 @@ A scratch deck of the hold divider and the loop filter alone, from an empty filt
 | at ff | 13.5 ns | 11.8 ns |
 | at ss, 0.665 V, -40 °C | 36.2 ns | 29.6 ns |
 | at ss, 0.665 V, -40 °C, tap 7's devices 45 mV slow | 49.2 ns | 36.3 ns |
-| at ss, tap 7's devices 45 mV slow | 41.7 ns | |
+| at ss, tap 7's devices 45 mV slow | 41.7 ns | 33.6 ns |
 | Step on vc1 at release from tap 7, ss | -0.060 mV | +0.076 mV |
 | the same at ss, 0.665 V, -40 °C, and at ff, 0.665 V, 125 °C | | +0.046 and +0.151 mV |
 | Drift of vc1 over 1 µs after that release, ss | -0.022 mV | -0.132 mV |
@@ -94,7 +94,7 @@ Each run below is one bench run of the schematic, in its own folder under build/
 | search, slow passives on fast transistors, N = 20 | 7ed0a1f | 0 | 82.737, 82.477 | 25.8 ns in the deck | 23.29 ns | 8.0 min, 6.5 to 6.1 |
 | search, slow passives on fast transistors, N = 12 | 7ed0a1f | 0 | 50.330, 50.238 | 25.8 ns in the deck | 23.29 ns | 7.1 min, 6.1 to 3.4 |
 
-The figures before come from the CI run of commit 47ba1ea (tt, ss and ff) and from one run of the search bench at slow and cold on nominal devices. The search bench had not run at the other three crossings, so their figures before come from the scratch deck of the previous section on the old circuit, which gives 12.94, 16.28 and 23.21 ns on the new one against the bench's 13.00, 16.33 and 23.29 ns. Each crossing ran with the environment of the Makefile's crossing rule. At tt and N = 20 the two counts straddled 81 again, so the bench ran its windows a second time with loads 80 and 82, as the note on search bench loads describes, and both runs decided right.
+The figures before come from the CI run of commit 47ba1ea (tt, ss and ff) and from an earlier run of the search bench at slow and cold on nominal devices, recorded in the design review (R34). The search bench had not run at the other three crossings, so their figures before come from the scratch deck of the previous section on the old circuit, which gives 12.94, 16.28 and 23.21 ns on the new one against the bench's 13.00, 16.33 and 23.29 ns. Each crossing ran with the environment of the Makefile's crossing rule. At tt and N = 20 the two counts straddled 81 again, so the bench ran its windows a second time with loads 80 and 82, as the note on search bench loads describes, and both runs decided right.
 
 The bench's own first probe was also run once at slow and cold with the three devices of tap 7's gate given delvtrand = -0.045 in the run folder's netlist (build/run/search_probe3s, commit 7ed0a1f, 50 CPU-s). It gave hold_settle 36.33 ns against 40 ns.
 
@@ -104,6 +104,6 @@ The model bench ran once at tt on commit 7ed0a1f (345 CPU-s, load 3.9 to 7.0), s
 
 ## Not run
 
-The search bench has no mismatch seeds, so every search figure above is on nominal devices, and the only run with 3 sigma is the first probe with tap 7's gate moved by hand. The lower taps were not run with 3 sigma in any bench. The 3 sigma shifts of this note move every device of a switch the same way, which is harsher than independent draws. The seeded benches were not run on this circuit.
+The search bench has no mismatch seeds, so every search figure above is on nominal devices, and the only run with 3 sigma is the first probe with tap 7's gate moved by hand. The lower taps were not run with 3 sigma in any bench. The 3 sigma shifts of this note move every device of a switch the same way, which is harsher than independent draws. No bench with mismatch seeds holds crebs_hold.
 
 At the two crossings with passives of the other process, the ladder's tap 7 sits 2.1 mV high (fast passives on slow transistors) and 1.1 mV low (slow passives on fast transistors) of its ratio, in the scratch deck on both circuits alike. The foot resistor is short by the enable switch's on-resistance at tt, and that switch does not scale with the resistors. These errors were not changed here.
