@@ -102,6 +102,18 @@ The hold part of the divider bench (`python3 -m benches.divider --part hold`) ra
 
 The model bench ran once at tt on commit 7ed0a1f (345 CPU-s, load 3.9 to 7.0), so its hold divider fit was made on the new circuit. The fit gave taps of 0.2600 to 0.4400 V and settling time constants of 3.86 ns towards a lower tap and 3.08 ns towards a higher tap, against 3.85 and 3.84 ns in the committed fit of tests/cases. The step to a lower tap ends at tap 0, whose switch did not change. The model's figures at tt then came to lock_new 1.230 µs, lock_fallback 3.522 µs, bandwidth 7.63 to 8.76 MHz, phase margin 61.6°, step_settle 236 ns and jitter 1.375 ps.
 
+The loop bench (`python3 -m benches.loop`, run A and run B) carries crebs_hold released, so its operating points now solve through the new devices and its filter sees their leakage. It ran at tt and ss on commit 7ed0a1f and at ff on commit d521090, which has the same netlist. The figures of the CI run of 47ba1ea are in parentheses.
+
+| Row | tt | ss | ff |
+|---|---|---|---|
+| lock_transistors (run A) | 176 ns (180) | 164 ns (168) | 164 ns (168) |
+| model_agreement | 2.72% (2.9) | 2.97% (3.2) | 3.58% (3.8) |
+| power (run B) | 2.362 mW (2.36) | 1.548 mW (1.54) | 3.761 mW (3.76) |
+| count_errors, charge_errors | 0, 0 | 0, 0 | 0, 0 |
+| charge_deviation | 14.66% (14.8) | 10.11% (9.9) | 5.75% (7.1) |
+| gain_error | 1.77% (1.6) | 2.47% (2.4) | 3.27% (2.7) |
+| CPU, load | 566 s, 3.7 to 6.0 | 525 s, 3.3 to 4.6 | 648 s, 5.2 to 5.7 |
+
 ## Not run
 
 The search bench has no mismatch seeds, so every search figure above is on nominal devices, and the only run with 3 sigma is the first probe with tap 7's gate moved by hand. The lower taps were not run with 3 sigma in any bench. The 3 sigma shifts of this note move every device of a switch the same way, which is harsher than independent draws. No bench with mismatch seeds holds crebs_hold.
