@@ -5,7 +5,8 @@ The plan was reviewed against the specification before design work began, and ag
 plan and the specification alone. Rows R23 to R30 come from reading the notes and figures of the first
 attempt at the layout stage, which was taken out again, and from working the plan's changes after it
 through at the corners. R31 and R32 come from the landing of the layout stage, its shared runs and its
-first runs at the crossings of the specification's ranges. Each row is a case worked through the plan that broke it, with its
+first runs at the crossings of the specification's ranges. R33 to R39 come from reading every netlist
+against the crossings, after three crossing mends had been taken out on moved mismatch draws. Each row is a case worked through the plan that broke it, with its
 severity, the change made, and the test or run that covers it. The last column says whether that
 test exists yet. A test marked "not built" stands in ``signoff/pending``.
 
@@ -347,3 +348,100 @@ test exists yet. A test marked "not built" stands in ``signoff/pending``.
        ``test_slow_segments_are_read_over_the_wider_window``,
        ``test_stopped_or_too_slow_segment_still_fails``, ``test_slow_seed_is_read_over_the_wider_window``
        and ``test_held_run_without_operating_point_runs_again`` (exist).
+   * - R33
+     - The pump's gate-line switches passed mid-rail bias levels through one device: vbn (0.434 V at
+       ss and -40 °C) through two nmos_lvt switches in series with 0.23 V of drive, and ib_pump
+       (0.254 V) through pmos_lvt switches with 0.254 V. Both sat in weak inversion beside an off
+       pull-down, so each gate line's level was a leakage ratio, and seeded trim DC runs at slow and
+       cold, at ff and with slow passives on fast transistors found no operating point on vbne.
+     - high
+     - Every switch that passes ib_pump or vbn is a transmission gate: the lvt device stays as one
+       half and a one-fin slvt device of the other type is the second half, which stays above
+       threshold by 0.12 to 0.15 V at 0.665 V and -40 °C with 3σ of mismatch. On-resistance there
+       fell from 0.4 to 1.3 MΩ to under 18 kΩ. The firm gate lines showed a 1 to 5 mV offset of the
+       replica's x against vtune from unequal mirror lengths, so the replica amplifier's outputs now
+       have the length of their diodes (``doc/notes/pump-switch-levels.md``).
+     - pump bench at tt, ss, ff and the four crossings over eight seeds, and the dac bench at tt, ss
+       and ff (exist, ``doc/crossings.md``). The old switches on the new draws stopped at seed 8's
+       trim DC run at ff, and the transmission gates run all eight seeds there.
+   * - R34
+     - The hold divider's tap switches were nmos_slvt alone, sized for 170 Ω at ss and 125 °C. At tap 7
+       (0.418 V at 0.665 V) the gate drive was 0.247 V, hold_settle at ss was 35.0 ns against 40 ns,
+       and at slow and cold 36.3 ns on nominal devices, with no seed run there.
+     - medium
+     - Taps 4 to 7, whose nmos overdrive at slow and cold with 3σ of mismatch is 8 to 81 mV, are
+       transmission gates. Each pmos half is two devices in series (slvt on the ladder side, lvt on
+       the vc1 side) with an nmos clamp on their midpoint while the tap is off, because one pmos would
+       leak from the released ladder into the filter. Taps 0 to 3 keep 106 to 179 mV of overdrive and
+       stay nmos alone. Each upper tap measures 164 Ω at slow and cold with every device 45 mV slow,
+       against 198 to 493 Ω before (``doc/notes/hold-divider-tap-switches.md``).
+     - search bench ``hold_settle`` and both search rows at tt, ss, ff and every crossing (exist):
+       hold_settle 29.7 ns at slow and cold, 30.0 ns at ss (search bench on the branch's commits
+       36f0105 and 699073c, schematic). A first probe at slow and cold with tap 7's devices 45 mV slow
+       gave 36.3 ns (design run, recorded in the note).
+   * - R35
+     - The ring bias's filter bypass opens on an RC timer of 160 ns times rscale times cscale, which
+       spreads 0.64 to 1.44 times, against a deadline of 40 reference cycles. At ss the eight seeds
+       opened at 137 to 155 ns, and with fast passives on slow transistors bias_start_error was
+       0.460% against 0.5% on eight seeds.
+     - medium
+     - The bypass is to open on a control from the sequencer (bias_run) at a fixed count of reference
+       cycles into the bias step, so that its timing no longer moves with the passives. Not built
+       yet: the bias cell still times the bypass itself.
+     - The oscillator bench's bias rows at every corner and crossing, and logic bench cases on
+       bias_run's timing (not built, listed in ``signoff/pending``).
+   * - R36
+     - The lock flag's threshold was a resistor against a gate (72 kΩ times rscale), so it held near
+       150 ps only where the corners pair passives with transistors. At the crossings it ran from
+       114 ps (fast passives on slow transistors) to 206 ps (slow passives on fast transistors),
+       where errors of ±199 ps passed unflagged.
+     - medium
+     - The flag's timer is a chain of gates (nine slvt inverters of 84 nm, one of 42 nm that trims tt
+       and the minimum lvt inverter that drives tick), with no passive in it. Its threshold follows
+       the transistors alone, 107 ps at ff to 193 ps at ss, set for equal margins to the bench's quiet
+       errors (±100 ps) and flagged errors (±200 ps), and a crossing that moves only the passives
+       gives its process corner's threshold (``doc/notes/detector-keepers-and-flag.md``).
+     - pump bench ``phase_flag`` at every corner and crossing, with the threshold printed as
+       ``pump.flag_threshold_ps`` from a 5 ps sweep of both signs (exist). pytest tests of the
+       threshold's measurement (exist).
+   * - R37
+     - The detector's flop nodes yu and yd are dynamic while their input is high, and fdiv is high for
+       one prescaler cycle in N/4, so yd floats for 2.7 to 3.2 ns (up to 4 ns at N = 20), not the
+       "under 2 ns" of the comment. The twin node ys lost 0.36 V in 2.8 ns at ss and 125 °C on one
+       seed and needed a keeper, and yu and yd had none.
+     - medium
+     - yu and yd carry the same weak keeper as ys, a one-fin lvt pmos of 42 nm gated by the node's own
+       inverse. With a 3σ leakiest device at ff and 125 °C over a 4.5 ns float, yu held 0.638 V at
+       0.735 V (0.363 V without the keeper, which started a false pulse).
+     - A detector-alone transient at ff and 125 °C with 3σ devices (a design run recorded in
+       ``doc/notes/detector-keepers-and-flag.md``, not a bench), and the pump and spur benches at
+       ff_hot and ss over eight seeds (exist).
+   * - R38
+     - Transient benches solved their operating point through dynamic nodes (the detector's flops, the
+       TSPC stages). Whether the solve succeeded at slow and cold flipped with the fin count of a
+       bias-cell inverter that is static while en is high, and run A stopped 30 ps in at the reference
+       node with the transistor flag timer of the third attempt.
+     - high
+     - Every transient whose deck holds the detector, the prescaler, the counter or the window flop
+       starts with ``uic`` from 0 V, with the supply ramped to vdd over 2 ns and every reset and clear
+       held, and the bench's schedule shifted to start at 3 ns. The loop and spur benches run that ramp
+       alone first and start every later run from its end state, keeping their own presets. The
+       oscillator's settled deck, which solves the bias cell and ring and no dynamic node, ties every
+       node to ground through 100 GΩ, because at ff and -40 °C its operating point failed on one draw
+       (``doc/notes/held-start.md``, ``doc/notes/mismatch-draws.md``).
+     - The pump bench's flag transient at slow and cold and run A at tt on the detector of the third
+       attempt both run through (recorded in ``doc/notes/held-start.md``), and every bench at every
+       corner in CI and at the crossings (``doc/crossings.md``).
+   * - R39
+     - Mismatch draws were taken in netlist order by ngspice's agauss, so adding a device moved every
+       later device's draw. Three crossing mends were taken out or reworked because a seed of another
+       bench then stopped, and were judged on a new draw rather than on the circuit.
+     - high
+     - Each FinFET's threshold shift is the inverse normal of a hash of the seed and its own instance
+       path, hierarchy included, written into the netlist as a number. Each instance of a shared
+       subcircuit gets a copy of its own with its draws. New devices no longer need to sit last in
+       their cells (``doc/notes/mismatch-draws.md``).
+     - pytest ``tests/test_mismatch.py``: a device added to one cell leaves every other draw
+       unchanged, two instances of one subcircuit draw apart, a seed repeats exactly, and the draws
+       have the stated sigma (exist). Every seeded row run once at tt, ss and ff on the new draws,
+       with the moves recorded in ``doc/notes/mismatch-draws.md`` (exists).
