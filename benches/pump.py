@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy
 
 import spice
+from model import fit
 from spice import measure, mismatch
 
 CELLS = ["crebs_bias", "crebs_pfd", "crebs_cp", "crebs_lf"]
@@ -21,6 +22,7 @@ SWEEP_CODES = (1, 2, 4, 8, 16, 32, 33, 63)
 WINDOW = (0.3286, 0.6714)
 
 FLAG_WAVES = ["ref", "fb", "up", "dn", "lk", "vtune"]
+THRESHOLD_ERRORS = tuple(sign * value * 1e-12 for value in range(100, 205, 5) for sign in (1, -1))
 
 
 class BenchError(RuntimeError):
@@ -32,6 +34,29 @@ def flag_errors(rows, limit=FLAG_ERROR, quiet=FLAG_QUIET):
     if not rows:
         raise BenchError("no completed comparison to judge")
     return sum(1 for row in rows if row["flag"] != (abs(row["error"]) > limit) or row["quiet"] < quiet)
+
+
+def flag_threshold(rows, limit=FLAG_ERROR):
+    """Late and early flag thresholds (s) of a sweep, and the one of the two farthest from the limit."""
+    try:
+        late, early = fit.flag_thresholds(rows)
+    except fit.FitError as error:
+        raise BenchError(f"flag threshold: {error}") from error
+    return late, early, max((late, early), key=lambda value: (abs(value - limit), value))
+
+
+def threshold_sweep(folder, corner):
+    """Flag thresholds of the detector from one transient of the errors in THRESHOLD_ERRORS."""
+    (Path(folder) / "pfd_edges.spice").write_text(fit.pfd_edges(THRESHOLD_ERRORS))
+    stop = fit.PFD_FIRST_REF + len(THRESHOLD_ERRORS) * 4e-9 + 2e-9
+    spice.run(fit.DECKS / "pfd.sp", folder, {"tstop": f"{stop:g}"}, name="threshold", expect=("pfd.t_end",))
+    waves = spice.read_wrdata(Path(folder) / "pfd.txt", ["ref", "fb", "up", "dn", "lk"])
+    rows = measure.comparisons(waves["time"], waves["ref"], waves["fb"], waves["up"], waves["dn"], waves["lk"],
+                               corner.vdd / 2)
+    if len(rows) != len(THRESHOLD_ERRORS):
+        raise BenchError(f"threshold sweep: {len(rows)} comparisons completed, {len(THRESHOLD_ERRORS)} programmed")
+    spice.progress("threshold sweep " + " ".join(f"{row['error'] * 1e12:.0f}:{int(row['flag'])}" for row in rows))
+    return flag_threshold(rows)
 
 
 def mismatch_pct(up, down):
@@ -164,6 +189,11 @@ def main(argv=None):
         wrong = flag_errors(rows)
         reset = float(numpy.mean([row["reset"] for row in rows]))
 
+        # sweep the error for the flag's threshold
+        spice.progress(f"flag threshold sweep, {len(THRESHOLD_ERRORS)} comparisons")
+        late, early, threshold = threshold_sweep(folder, corner)
+        spice.progress(f"flag threshold {late * 1e12:.1f} ps late, {early * 1e12:.1f} ps early")
+
         # repeat the trimmed code over the mismatch seeds
         spread = None
         if not args.no_mismatch:
@@ -188,6 +218,9 @@ def main(argv=None):
     spice.figure("unit_ua", unit * 1e6)
     spice.figure("lk_errors", wrong)
     spice.figure("reset_ps", reset * 1e12)
+    spice.figure("flag_threshold_ps", threshold * 1e12)
+    spice.figure("flag_threshold_late_ps", late * 1e12)
+    spice.figure("flag_threshold_early_ps", early * 1e12)
     if spread is not None:
         spice.figure("icp_sigma_pct", spread)
         spice.figure("seed_match_pct", worst)

@@ -1,6 +1,6 @@
 * CREBS phase-frequency detector
 
-* The NAND gates, the output drivers, the timer's start flop and its load are slvt. With lvt
+* The NAND gates, the output drivers, the timer's start flop and its delay chain are slvt. With lvt
 * devices throughout, the operating point at ss and -40 C finds no DC level for the off stacks
 * and dynamic nodes. The reset path stays lvt to hold the reset width, and slvt in every gate
 * stopped the reference spur's transient at ff when clr is released.
@@ -64,17 +64,30 @@ cw_s s vss {cwire}
 cw_sf sf vss {cwire}
 .ends crebs_pfd_dff
 
+.subckt crebs_pfd_lag vdd vss a y
+Np y a vdd vdd pmos_slvt nfin=1 l=84n $ long channel, about 13 ps a stage at tt
+Nn y a vss vss nmos_slvt nfin=1 l=84n $ long channel, about 13 ps a stage at tt
+.ends crebs_pfd_lag
+
+.subckt crebs_pfd_lagtrim vdd vss a y
+Np y a vdd vdd pmos_slvt nfin=1 l=42n $ half a stage, trims the threshold at tt
+Nn y a vss vss nmos_slvt nfin=1 l=42n $ half a stage, trims the threshold at tt
+.ends crebs_pfd_lagtrim
+
 .subckt crebs_pfd vdd vss ref fb clr up upb dn dnb lk
 
 * reference flop, yu low while up
-* The two flops are dynamic for one phase (under 2 ns at 250 MHz) and static while
-* clr is held.
+* Each flop's nodes float while its input holds a level, yu high while ref is low and xu low while
+* ref is high after the reset. fdiv stays high for 2.7 to 3.2 ns and for up to 4 ns at N = 20 and
+* 5 GHz, so yu and yd carry weak keepers, as ys does. Without them a single 3 sigma device at ff and
+* 125 C let a 4 ns float pull yu to a third of vdd and start a false up pulse.
 Nua ua rst vdd vdd pmos_lvt nfin=1 l=21n $ minimum, precharge path
 Nub xu ref ua vdd pmos_lvt nfin=1 l=21n $ minimum, one phase dynamic
 Nuc xu rst vss vss nmos_lvt nfin=1 l=21n $ minimum, one phase dynamic
 Nud yu xu vdd vdd pmos_lvt nfin=1 l=21n $ minimum, one phase dynamic
 Nue yu ref uc vss nmos_lvt nfin=2 l=21n $ two in series
 Nuf uc xu vss vss nmos_lvt nfin=2 l=21n $ two in series
+Nukeep yu ub1 vdd vdd pmos_lvt nfin=1 l=42n $ weak keeper, the stack overdrives it
 
 * divider flop, yd low while dn
 Nda da rst vdd vdd pmos_lvt nfin=1 l=21n $ twin of the reference flop
@@ -83,6 +96,7 @@ Ndc xd rst vss vss nmos_lvt nfin=1 l=21n $ minimum, one phase dynamic
 Ndd yd xd vdd vdd pmos_lvt nfin=1 l=21n $ minimum, one phase dynamic
 Nde yd fb dc vss nmos_lvt nfin=2 l=21n $ two in series
 Ndf dc xd vss vss nmos_lvt nfin=2 l=21n $ two in series
+Ndkeep yd db1 vdd vdd pmos_lvt nfin=1 l=42n $ weak keeper, the stack overdrives it
 
 * reset after both are up
 * The delay keeps both pump outputs on for 47 to 85 ps (pump_flag.sp, ff to ss), so that
@@ -116,25 +130,34 @@ xerr vdd vss actb rd2 err crebs_pfd_nor
 
 * start the timer on the first edge
 * A comparison can end after 60 ps, too soon for the timer, so its start is held in a
-* flop of its own until the timer has run and clears it.
+* flop of its own until the timer has run and clears it. The start flop leaves ys floating high
+* for the rest of the period once the timer has cleared it, and at ss and 125 C its leakage
+* pulled it through the inverter's threshold within 3 ns, so ys is kept.
 Nsa sa tclr vdd vdd pmos_slvt nfin=1 l=21n $ twin of the reference flop
 Nsb xs act sa vdd pmos_slvt nfin=1 l=21n $ minimum, one phase dynamic
 Nsc xs tclr vss vss nmos_slvt nfin=1 l=21n $ minimum, one phase dynamic
 Nsd ys xs vdd vdd pmos_slvt nfin=1 l=21n $ minimum, one phase dynamic
 Nse ys act sc vss nmos_slvt nfin=2 l=21n $ two in series
 Nsf sc xs vss vss nmos_slvt nfin=2 l=21n $ two in series
+Nskeep ys run vdd vdd pmos_lvt nfin=1 l=42n $ weak keeper, the start stack overdrives it
 xs1 vdd vss ys run crebs_pfd_inv
 xs2 vdd vss run runb crebs_pfd_inv
 
-* time 150 ps with R and gate capacitance
-* The gate capacitance falls at ss and rises at ff against rscale, so R times C holds
-* within a few percent over the corners where an inverter chain would move by 40%.
-rtime runb tn {72k*rscale}
-* The load is an inverter with a spare output, because a FinFET with drain and source
-* tied leaves a singular thermal node in the operating point.
-Ntln tload tn vss vss nmos_slvt nfin=10 l=42n $ gate capacitance for the timer
-Ntlp tload tn vdd vdd pmos_slvt nfin=10 l=42n $ gate capacitance for the timer
-xt1 vdd vss tn tick crebs_pfd_inv
+* time the comparison with gate delays
+* The threshold is this chain's delay less that of the reset path, so it follows the transistors
+* alone and no passive enters it. Of the kit's devices slvt moves least with process, supply and
+* temperature, and the half stage sets tt so that ss and ff keep equal margins to 100 and 200 ps.
+xlag1 vdd vss runb lag1 crebs_pfd_lag
+xlag2 vdd vss lag1 lag2 crebs_pfd_lag
+xlag3 vdd vss lag2 lag3 crebs_pfd_lag
+xlag4 vdd vss lag3 lag4 crebs_pfd_lag
+xlag5 vdd vss lag4 lag5 crebs_pfd_lag
+xlag6 vdd vss lag5 lag6 crebs_pfd_lag
+xlag7 vdd vss lag6 lag7 crebs_pfd_lag
+xlag8 vdd vss lag7 lag8 crebs_pfd_lag
+xlag9 vdd vss lag8 lag9 crebs_pfd_lag
+xlag10 vdd vss lag9 lag10 crebs_pfd_lagtrim
+xt1 vdd vss lag10 tick crebs_pfd_inv
 
 * clear the start flop after the tick, or while clr is held
 xtc1 vdd vss tick clr tclrb crebs_pfd_nor
@@ -146,13 +169,6 @@ xdet vdd vss err tick clr long crebs_pfd_dff
 * to +3.7 ns, and the flag then changes half a period away from the edge that samples it.
 xrefb vdd vss ref refb crebs_pfd_inv
 xlk vdd vss long refb clr lk crebs_pfd_dff
-
-* keep the timer's start level
-* The start flop leaves ys floating high for the rest of the period once the timer has cleared it,
-* and at ss and 125 C its leakage pulled it through the inverter's threshold within 3 ns, which
-* started the timer without a comparison. The keeper sits last in the cell, so every other device
-* keeps its mismatch draw.
-Nskeep ys run vdd vdd pmos_lvt nfin=1 l=42n $ weak keeper, the start stack overdrives it
 
 * wire loads
 cw_ua ua vss {cwire}
@@ -181,9 +197,17 @@ cw_ys ys vss {cwire}
 cw_sc sc vss {cwire}
 cw_run run vss {cwire}
 cw_runb runb vss {cwire}
-cw_tn tn vss {cwire}
+cw_lag1 lag1 vss {cwire}
+cw_lag2 lag2 vss {cwire}
+cw_lag3 lag3 vss {cwire}
+cw_lag4 lag4 vss {cwire}
+cw_lag5 lag5 vss {cwire}
+cw_lag6 lag6 vss {cwire}
+cw_lag7 lag7 vss {cwire}
+cw_lag8 lag8 vss {cwire}
+cw_lag9 lag9 vss {cwire}
+cw_lag10 lag10 vss {cwire}
 cw_tick tick vss {cwire}
-cw_tload tload vss {cwire}
 cw_tclrb tclrb vss {cwire}
 cw_tclr tclr vss {cwire}
 cw_long long vss {cwire}

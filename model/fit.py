@@ -58,7 +58,7 @@ WINDOW = (0.20, 0.50)
 
 # Detector: divider edges late (positive) and early (negative) of the reference
 PFD_QUIET_ERRORS = (50e-12, -50e-12)
-PFD_SWEEP = tuple(value * 1e-12 for value in range(110, 200, 10))
+PFD_SWEEP = tuple(value * 1e-12 for value in range(100, 210, 10))
 # Trap at a 10 ps cap rings after a source edge and stops the run, so the cap is 5 ps, then 3 ps.
 PFD_STEP_CAPS = ("5p", "3p")
 PFD_FIRST_REF = 2e-9

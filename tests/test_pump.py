@@ -101,6 +101,41 @@ def test_flag_threshold_at_150_ps():
     assert pump.flag_errors(rows, limit=170e-12) == 1
 
 
+def sweep_rows(late, early):
+    """Rows of the bench's threshold sweep for an ideal flag with the given late and early thresholds."""
+    return [{"error": error, "flag": error > late if error > 0 else -error > early, "reset": 60e-12}
+            for error in pump.THRESHOLD_ERRORS]
+
+
+def test_threshold_sweep_finds_both_sides_and_the_worst():
+    print("-- late 153 ps, early 137 ps: 152.5 and 137.5 ps, the early side farthest from 150 ps")
+    for rows in (sweep_rows(153e-12, 137e-12), list(reversed(sweep_rows(153e-12, 137e-12)))):
+        late, early, worst = pump.flag_threshold(rows)
+        assert late == pytest.approx(152.5e-12)
+        assert early == pytest.approx(137.5e-12)
+        assert worst == early
+
+
+def test_threshold_worst_in_either_order():
+    print("-- the late side worst, then the early side, then a tie taken at the higher threshold")
+    assert pump.flag_threshold(sweep_rows(188e-12, 147e-12))[2] == pytest.approx(187.5e-12)
+    assert pump.flag_threshold(sweep_rows(147e-12, 188e-12))[2] == pytest.approx(187.5e-12)
+    assert pump.flag_threshold(sweep_rows(153e-12, 148e-12))[2] == pytest.approx(152.5e-12)
+    assert pump.flag_threshold(sweep_rows(148e-12, 153e-12))[2] == pytest.approx(152.5e-12)
+
+
+def test_threshold_sweep_rejects_garbled_rows():
+    print("-- a flag that falls with the error, a flag never set and no rows each fail")
+    rows = sweep_rows(153e-12, 137e-12)
+    rows[0]["flag"] = True
+    with pytest.raises(pump.BenchError, match="does not rise"):
+        pump.flag_threshold(rows)
+    with pytest.raises(pump.BenchError, match="outside"):
+        pump.flag_threshold(sweep_rows(250e-12, 137e-12))
+    with pytest.raises(pump.BenchError):
+        pump.flag_threshold([])
+
+
 def test_no_comparison_fails():
     time = numpy.arange(0, 10e-9, STEP)
     flat = numpy.zeros_like(time)
