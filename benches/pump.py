@@ -49,7 +49,8 @@ def threshold_sweep(folder, corner):
     """Flag thresholds of the detector from one transient of the errors in THRESHOLD_ERRORS."""
     (Path(folder) / "pfd_edges.spice").write_text(fit.pfd_edges(THRESHOLD_ERRORS))
     stop = fit.PFD_FIRST_REF + len(THRESHOLD_ERRORS) * 4e-9 + 2e-9
-    spice.run(fit.DECKS / "pfd.sp", folder, {"tstop": f"{stop:g}"}, name="threshold", expect=("pfd.t_end",))
+    fit.run_stepped(fit.DECKS / "pfd.sp", folder, {"tstop": f"{stop:g}"}, "threshold",
+                    fit.Caps("tmax", fit.PFD_STEP_CAPS), ("pfd.t_end",))
     waves = spice.read_wrdata(Path(folder) / "pfd.txt", ["ref", "fb", "up", "dn", "lk"])
     rows = measure.comparisons(waves["time"], waves["ref"], waves["fb"], waves["up"], waves["dn"], waves["lk"],
                                corner.vdd / 2)
