@@ -68,3 +68,7 @@ Run A of the loop bench was run on a merge of commit fc48379 with the tree of co
 ## With slvt outside the detector's reset path
 
 The detector of commit dd8059a has slvt devices in its NAND gates, output drivers, the timer's start flop and the timer's load, so that its operating point converges at slow and cold (note on the bias cell at the crossings). The pump bench at slow passives on fast transistors on that commit (schematic, 175 CPU-s) gives phase_flag 6, the flag staying low at every comparison of +199 and -201 ps, where the plain RC timer with lvt devices gave 4. The threshold at this crossing already lay near 205 ps, and the slvt load and start flop move the timer a little further out. Which of the two moves it was not isolated by a run. The row stays listed, now at 6 errors. At ff_hot and ss_passives the same bench gives phase_flag 0.
+
+## Gate-delay timer
+
+The RC timer has since been replaced by a plain chain of slvt gates without the clamp, and yu and yd now carry keepers. Its thresholds at every corner and crossing, and the stops that the fit deck's start meets at -40 °C with it, are in the note Detector keepers and the lock flag's gate-delay timer.

@@ -22,7 +22,7 @@ The timer is therefore an RC delay made of a resistor {72k*rscale} and the gate 
 
 ## Bounds at the crossings
 
-The RC timer holds only where passives and transistors move together, as they do at the three corners. At the crossings of the specification's ranges the threshold moved to about 205 ps with slow passives on fast transistors and to about 115 ps with fast passives on slow ones. A timer clamped between two taps of a gate-delay chain held the threshold at every crossing, but it stopped the loop bench's run A at tt and ff, so the detector keeps the plain RC timer and the row at slow passives on fast transistors stays missed (doc/notes/crossings-phase-flag.md).
+The RC timer holds only where passives and transistors move together, as they do at the three corners. At the crossings of the specification's ranges the threshold moved to about 205 ps with slow passives on fast transistors and to about 115 ps with fast passives on slow ones. A timer clamped between two taps of a gate-delay chain held the threshold at every crossing, but it stopped the loop bench's run A at tt and ff, so it was taken out (note Phase flag with passives against transistors). The RC timer has since been replaced by a plain chain of slvt gates, whose threshold follows the transistors alone (note Detector keepers and the lock flag's gate-delay timer).
 
 ## Singular thermal node
 
