@@ -80,7 +80,7 @@ Nn y a vss vss nmos_slvt nfin=1 l=42n $ half a stage, trims the threshold at tt
 * Each flop's nodes float while its input holds a level, yu high while ref is low and xu low while
 * ref is high after the reset. fdiv stays high for 2.7 to 3.2 ns and for up to 4 ns at N = 20 and
 * 5 GHz, so yu and yd carry weak keepers, as ys does. Without them a single 3 sigma device at ff and
-* 125 C let a 4 ns float pull yu to a third of vdd and start a false up pulse.
+* 125 C let a 4.5 ns float start a false up pulse.
 Nua ua rst vdd vdd pmos_lvt nfin=1 l=21n $ minimum, precharge path
 Nub xu ref ua vdd pmos_lvt nfin=1 l=21n $ minimum, one phase dynamic
 Nuc xu rst vss vss nmos_lvt nfin=1 l=21n $ minimum, one phase dynamic
