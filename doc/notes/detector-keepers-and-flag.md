@@ -58,7 +58,7 @@ At ff, at slow and cold and at slow passives on fast transistors, the runs on th
 
 The flag transient at slow and cold stopped in the same way before this change (section Crossings, the pump at slow and cold). Whether the operating point at -40 °C is found turns on devices that take no part in it. In 2 ns starts of the fit deck at ff (scratch, schematic), the present detector without its keepers stopped, and so did the RC timer with the keepers, while the RC timer alone and an untrimmed chain of 21 nm stages without keepers started. The failing starts share a set of nodes that sit between two off devices while clr is held: uc and dc in the input flops' pull-down stacks, sc in the start flop's stack, and the middle of the both-up NOR's pmos stack. Their level is set by leakage alone, which is smallest at -40 °C. In a 2 ns start of the flag deck at ff on every unit, which stopped as it was, a `.nodeset` of these four nodes let it start, and uc and dc without the other two did not. The fit deck at ff still stopped with the same nodeset, and with the same values as `.ic`. It started with the supply ramped from 0 V to vdd in 0.3 ns, with clr held high and `uic`, which is the start that the held runs above use in both decks. Each held run then ran its flag transient and its threshold sweep through.
 
-The stop therefore comes from the deck's start through the detector's floating nodes, not from the detector, and the supply ramp with clr held mends it. The ramp is not in the committed decks, because the transient decks' held start is set by one rule for every deck. Until that rule is in the flag deck and the detector fit deck, the pump bench stops at ff, at slow and cold and at slow passives on fast transistors, and the detector fits of the model and loop benches at ff can be expected to stop as the threshold sweep did. Those two benches were not run at ff on the tree as committed.
+The stop therefore comes from the deck's start through the detector's floating nodes, not from the detector, and the supply ramp with clr held mends it. The ramp is not in the committed decks, because the transient decks' held start is set by one rule for every deck. Until that rule is in the flag deck and the detector fit deck, the pump bench stops at ff, at slow and cold and at slow passives on fast transistors. The loop bench's run A at ff on commit 269656c stopped in the same way in its detector fit, at both step caps and on both netlists (initial timepoint, node ref, 196 CPU-s at a load average of 3.7 to 4.4), and the model bench, which fits the detector on the same deck, was not run at ff.
 
 ## Closed loop and spur
 
