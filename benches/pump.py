@@ -46,16 +46,11 @@ def flag_threshold(rows, limit=FLAG_ERROR):
 
 
 def threshold_sweep(folder, corner):
-    """Flag thresholds of the detector from one transient of the errors in THRESHOLD_ERRORS."""
-    (Path(folder) / "pfd_edges.spice").write_text(fit.pfd_edges(THRESHOLD_ERRORS))
-    stop = fit.PFD_FIRST_REF + len(THRESHOLD_ERRORS) * 4e-9 + 2e-9
-    fit.run_stepped(fit.DECKS / "pfd.sp", folder, {"tstop": f"{stop:g}"}, "threshold",
-                    fit.Caps("tmax", fit.PFD_STEP_CAPS), ("pfd.t_end",))
-    waves = spice.read_wrdata(Path(folder) / "pfd.txt", ["ref", "fb", "up", "dn", "lk"])
-    rows = measure.comparisons(waves["time"], waves["ref"], waves["fb"], waves["up"], waves["dn"], waves["lk"],
-                               corner.vdd / 2)
-    if len(rows) != len(THRESHOLD_ERRORS):
-        raise BenchError(f"threshold sweep: {len(rows)} comparisons completed, {len(THRESHOLD_ERRORS)} programmed")
+    """Flag thresholds of the detector from one transient of the detector fit's deck over THRESHOLD_ERRORS."""
+    try:
+        rows = fit.pfd_rows(folder, corner, THRESHOLD_ERRORS, "threshold")
+    except fit.FitError as error:
+        raise BenchError(f"threshold sweep: {error}") from error
     spice.progress("threshold sweep " + " ".join(f"{row['error'] * 1e12:.0f}:{int(row['flag'])}" for row in rows))
     return flag_threshold(rows)
 

@@ -847,18 +847,23 @@ def pfd_timing(rows):
     return (numpy.mean(late) + numpy.mean(early)) / 2, numpy.mean(early) - numpy.mean(late)
 
 
-def fit_pfd(folder, corner):
-    """Reset width, skew and flag thresholds of the detector from one transient of programmed errors."""
-    errors = pfd_errors()
+def pfd_rows(folder, corner, errors, name="pfd"):
+    """One comparison row for each programmed error, from one transient of the detector deck."""
     (Path(folder) / "pfd_edges.spice").write_text(pfd_edges(errors))
     stop = PFD_FIRST_REF + len(errors) * 4e-9 + 2e-9
-    run_stepped(DECKS / "pfd.sp", folder, {"tstop": f"{stop:g}"}, "pfd", Caps("tmax", PFD_STEP_CAPS),
+    run_stepped(DECKS / "pfd.sp", folder, {"tstop": f"{stop:g}"}, name, Caps("tmax", PFD_STEP_CAPS),
                 ("pfd.t_end",))
     waves = spice.read_wrdata(Path(folder) / "pfd.txt", ["ref", "fb", "up", "dn", "lk"])
     rows = measure.comparisons(waves["time"], waves["ref"], waves["fb"], waves["up"], waves["dn"], waves["lk"],
                             corner.vdd / 2)
     if len(rows) != len(errors):
         raise FitError(f"{len(rows)} comparisons completed, {len(errors)} programmed")
+    return rows
+
+
+def fit_pfd(folder, corner):
+    """Reset width, skew and flag thresholds of the detector from one transient of programmed errors."""
+    rows = pfd_rows(folder, corner, pfd_errors())
     for row in rows:
         spice.progress(f"error {row['error'] * 1e12:7.1f} ps: flag {int(row['flag'])}, "
                        f"reset {row['reset'] * 1e12:.1f} ps")
