@@ -23,7 +23,7 @@ The start flop, the sampling flop and the flag's output flop are unchanged. A ch
 
 ## Threshold at each corner and crossing
 
-The pump bench now sweeps the error from 100 to 200 ps in 5 ps steps, both signs, in one transient of the detector fit deck (the detector loaded by the steering switch gates), and prints the threshold of a late divider (pump.flag_threshold_late_ps), that of an early one (pump.flag_threshold_early_ps), and the one of the two farthest from 150 ps (pump.flag_threshold_ps). Each threshold is the middle of the last quiet and the first flagged error, so it is known to ±2.5 ps. The detector fit's own sweep now runs from 100 to 200 ps, since the threshold at ss lies above its former last error of 190 ps.
+The pump bench now sweeps the error from 100 to 200 ps in 5 ps steps, both signs, in one transient of the detector fit deck (the detector loaded by the steering switch gates), and prints the threshold of a late divider (pump.flag_threshold_late_ps), that of an early one (pump.flag_threshold_early_ps), and the one of the two farthest from 150 ps (pump.flag_threshold_ps). Each threshold is the middle of the last quiet and the first flagged error, so it is known to ±2.5 ps. The sweep runs the deck and reads its comparisons through the detector fit's own code, so that the two start the deck alike. The fit's own sweep now runs from 100 to 200 ps, since the threshold at ss lies above its former last error of 190 ps.
 
 Each run below is `python3 -m benches.pump` (schematic, seeded rows on the draws from the seed and the instance path), at a corner with `--corner` and at a crossing with the environment of the Makefile's crossing rule, one bench at a time beside one other. Runs on commit 7095fc6 are on the tree as committed. Runs marked held are on a scratch copy of commit 269656c in which the flag deck and the detector fit deck start from a supply ramp with clr held (below), and which measures from the release of clr at 1 ns. Commit 269656c differs from 7095fc6 only in running the threshold sweep again at a 3 ps step cap when it stops on a time step too small, which none of the runs on 7095fc6 met.
 
@@ -40,7 +40,7 @@ Each run below is `python3 -m benches.pump` (schematic, seeded rows on the draws
 | ff_passives | stopped | | | | | 39 s | 6.2 to 6.7 |
 | ff_passives, held | 0, from the printed reads | 106.8 and 108.2 ps | 0.10% | stopped at seed 1 | | 328 s | 6.2 to 6.5 |
 
-A held run at tt (scratch, commit 269656c, 226 s) gave every figure of the run on commit 7095fc6 except the mean reset width, 62.88 against 62.60 ps, so the held start leaves the reads unchanged where both start.
+The sweep alone on commit 24a4bf2, which shares the fit's code, gave the same thresholds at tt (141.7 and 143.3 ps, 54 CPU-s). A held run at tt (scratch, commit 269656c, 226 s) gave every figure of the run on commit 7095fc6 except the mean reset width, 62.88 against 62.60 ps, so the held start leaves the reads unchanged where both start.
 
 The threshold lies between 106.8 and 193.4 ps over every corner and crossing, so the bench's errors of ±99 to ±101 ps stay quiet and those of ±199 to ±201 ps are flagged by at least 6 ps. The crossings that move only the passives give the thresholds of their process corners to the digit, as a timer without passives must. The spread is the transistors' own, from ff at 0.735 V and -40 °C to ss at 0.665 V and 125 °C, and a threshold at exactly 150 ps would need a timer locked to the reference, which the detector does not have.
 
