@@ -60,6 +60,20 @@ The flag transient at slow and cold stopped in the same way before this change (
 
 The stop therefore comes from the deck's start through the detector's floating nodes, not from the detector, and the supply ramp with clr held mends it. The ramp is not in the committed decks, because the transient decks' held start is set by one rule for every deck. Until that rule is in the flag deck and the detector fit deck, the pump bench stops at ff, at slow and cold and at slow passives on fast transistors. The loop bench's run A at ff on commit 269656c stopped in the same way in its detector fit, at both step caps and on both netlists (initial timepoint, node ref, 196 CPU-s at a load average of 3.7 to 4.4), and the model bench, which fits the detector on the same deck, was not run at ff.
 
+## With the held start of the transient decks
+
+The held start of the note Held start of the transients (a supply ramp from 0 V over 2 ns with every reset and clear asserted, `uic`, and the bench's schedule from 3 ns) was applied to a scratch copy of commit 24a4bf2, with the threshold sweep taking the held start as the detector fit does. The pump bench on it, at the same corners and crossings as the held runs above (schematic), gave:
+
+| Run | phase_flag | Threshold, late and early | Other rows | CPU | Load average |
+|---|---|---|---|---|---|
+| ff | 0, from the printed reads | 106.8 and 108.2 ps | seed 8's trim DC run stopped, as on the draws by instance path without this change (note Mismatch draws by instance path) | 348 s | 3.8 to 5.6 |
+| ss_cold | 0 | 141.7 and 148.3 ps | pump_match 1.14%, pump_spread 4.48%, pump_seed_match 19.34% | 238 s | 3.8 to 6.0 |
+| ff_passives | 0, from the printed reads | 106.8 and 108.2 ps | seed 1's trim DC run stopped | 298 s | 4.1 to 5.9 |
+
+Each flag transient and each threshold sweep started and ran through, with the same reads and thresholds as the held runs above.
+
+Run A of the loop bench at ff on the same scratch copy, whose loop decks carry the held state into the closing run, settled in 164.0 ns and agreed with the model within 3.29%, in 451 CPU-s at a load average of 4.5 to 5.4.
+
 ## Closed loop and spur
 
 Run A of the loop bench at tt (`python3 -m benches.loop --corner tt --runs a`, commit 7095fc6, schematic with the ring and divider fitted) started and ran through on the tree as committed. It settled in 180.0 ns after the 0.25 ns step and agreed with the model within 2.67%, against 180 ns and 2.9% in the CI run of commit 47ba1ea, in 435 CPU-s at a load average of 8.3 to 9.5. Its detector fit placed the flag between 139.2 and 149.2 ps late and between 140.8 and 150.8 ps early. The timer clamped between two taps of a gate-delay chain (commit fc48379) had stopped this run 30 ps into the closing run. The plain chain leaves no switch across a timer node, and run A's own start (`uic` with the supply at vdd) passes with it.
