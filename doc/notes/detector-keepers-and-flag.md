@@ -58,7 +58,7 @@ At ff, at slow and cold and at slow passives on fast transistors, the runs on th
 
 The flag transient at slow and cold stopped in the same way before this change (section Crossings, the pump at slow and cold). Whether the operating point at -40 °C is found turns on devices that take no part in it. In 2 ns starts of the fit deck at ff (scratch, schematic), the present detector without its keepers stopped, and so did the RC timer with the keepers, while the RC timer alone and an untrimmed chain of 21 nm stages without keepers started. The failing starts share a set of nodes that sit between two off devices while clr is held: uc and dc in the input flops' pull-down stacks, sc in the start flop's stack, and the middle of the both-up NOR's pmos stack. Their level is set by leakage alone, which is smallest at -40 °C. In a 2 ns start of the flag deck at ff on every unit, which stopped as it was, a `.nodeset` of these four nodes let it start, and uc and dc without the other two did not. The fit deck at ff still stopped with the same nodeset, and with the same values as `.ic`. It started with the supply ramped from 0 V to vdd in 0.3 ns, with clr held high and `uic`, which is the start that the held runs above use in both decks. Each held run then ran its flag transient and its threshold sweep through.
 
-The stop therefore comes from the deck's start through the detector's floating nodes, not from the detector, and the supply ramp with clr held mends it. The ramp is not in the committed decks, because the transient decks' held start is set by one rule for every deck. Until that rule is in the flag deck and the detector fit deck, the pump bench stops at ff, at slow and cold and at slow passives on fast transistors. The loop bench's run A at ff on commit 269656c stopped in the same way in its detector fit, at both step caps and on both netlists (initial timepoint, node ref, 196 CPU-s at a load average of 3.7 to 4.4), and the model bench, which fits the detector on the same deck, was not run at ff.
+The stop therefore comes from the deck's start through the detector's floating nodes, not from the detector, and a supply ramp with clr held mends it. On the tree as committed before the held start of the transient decks was merged (commit 24a4bf2 and earlier), the pump bench stops at ff, at slow and cold and at slow passives on fast transistors. The loop bench's run A at ff on commit 269656c stopped in the same way in its detector fit, at both step caps and on both netlists (initial timepoint, node ref, 196 CPU-s at a load average of 3.7 to 4.4), and the model bench, which fits the detector on the same deck, was not run at ff. Since commit b8ac9e1 every deck starts held (next section).
 
 ## With the held start of the transient decks
 
@@ -73,6 +73,19 @@ The held start of the note Held start of the transients (a supply ramp from 0 V 
 Each flag transient and each threshold sweep started and ran through, with the same reads and thresholds as the held runs above.
 
 Run A of the loop bench at ff on the same scratch copy, whose loop decks carry the held state into the closing run, settled in 164.0 ns and agreed with the model within 3.29%, in 451 CPU-s at a load average of 4.5 to 5.4.
+
+## On the merged tree
+
+On commit b8ac9e1, which carries the held start of every deck and the pump's transmission gates, the pump bench ran through (schematic, seeded rows on the draws by instance path, two benches side by side):
+
+| Run | phase_flag | Threshold, late and early | pump_match | pump_spread | pump_seed_match | CPU | Load average |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 141.7 and 143.3 ps | 0.29% | 4.11% | 10.80% | 230 s | 6.0 to 7.0 |
+| ff | 0 | 106.8 and 108.2 ps | 0.22% | 4.18% | 10.73% | 285 s | 5.6 to 5.4 |
+| ss_cold | 0 | 141.7 and 148.3 ps | 0.20% | 4.48% | 10.98% | 225 s | 6.0 to 7.0 |
+| ff_passives | 0 | 106.8 and 108.2 ps | 0.075% | 4.27% | 10.48% | 285 s | 5.6 to 5.4 |
+
+The thresholds equal those of the runs above. The pump rows moved with the pump's own change. ss, ff_hot and ss_passives, the spur bench and the loop bench were not run again on this commit.
 
 ## Closed loop and spur
 
