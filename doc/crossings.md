@@ -18,18 +18,22 @@ Where the crossing does not name the passives, they are those of its process cor
 | divider (band part) | crebs_presc, crebs_pcnt | divide errors and modulus-control delay in band |
 | divider_hold | crebs_hold, crebs_pcnt | hold divider and count errors |
 | ringnoise | crebs_bias, crebs_vco | ring current noise |
+| dac | crebs_bias, crebs_cp | the pump DAC's bit weights |
+| search, search_n12 | crebs_hold, crebs_vco, crebs_presc, crebs_pcnt, crebs_wflop | search decisions at N = 20 and 12 and the hold divider's settling |
 
-The loop filter is passive and is scaled in every bench that holds it. The output buffer crebs_buf is simulated only in the closed loop, and the search and loop benches, which carry every block together, were not run at the crossings.
+The loop filter is passive and is scaled in every bench that holds it. The output buffer crebs_buf is simulated only in the closed loop, and the spur and loop benches were not run at the crossings.
 
 ## Results
 
-Every run in the table below was made by `make -k -j4 crossings` on commit 47ba1ea, whose circuits and benches are those of its CI run, from 03:46 to 04:20 on 2026-12-23 (schematic; the seeded rows over the eight mismatch seeds). The release check ran on the same machine at the same time, so the load average was 10 to 13. Two runs stopped, and the table holds one missed row.
+The table below comes from `make crossings` runs of three commits of the same circuits, on the draws from the seed and the instance path and the held start of the transient decks (schematic, the seeded rows over eight mismatch seeds, 23 December 2026). The vco, ringnoise, divider and dac runs were made on commit 24ef7e5, the search, search_n12 and divider_hold runs on commit 9008883, and the pump runs on commit d3a5321. The later commits change none of the files that the earlier runs read (the detector and hold divider enter neither the oscillator, divider, dac nor search decks). Each row gives its run's CPU time and the load average at its start. No run stopped, and every row is met except one, which stays listed in `signoff/pending` after three recorded attempts:
 
-- **Slow and cold, pump.** The phase flag transient finds no operating point ("Transient op failed", node xbias.enb), on the merged units and on every unit. The detector's own stop here is mended by slvt gates outside its reset path, but the flag deck converges only with the bias cell's first squaring inverter at one fin, where the mend of the bypass timing needs four (note on the bias cell at the crossings). Four design attempts are recorded, and the row stays listed.
-- **Slow passives on fast transistors, pump.** The flag transient ran and gave 6 wrong reads, the flag staying low at every comparison of +199 and -201 ps, as in the hand runs since commit dd8059a. Seeds 1 and 2 ran, and seed 3's trim DC run then found no operating point. That deck holds only the bias cell and the pump, so the stop came with the bias cell's squared bypass edge (commits 914d11f and b924593), which changed the timer's devices and moved the pump's mismatch draws. It was not traced. The weak node found at slow and cold (vbne in crebs_cp) is its likely cause, and the pmos halves that mend it there are not in the tree. Both the stop and phase_flag stay listed.
-- **Fast passives on slow transistors, ring noise.** ring_current_noise is 13.22 against 12 ppb/√Hz, after three recorded attempts (note on the bias cell at the crossings). It stays listed.
+- **Fast passives on slow transistors, ring noise.** ring_current_noise is 13.22 against 12 ppb/√Hz (note on the bias cell at the crossings).
 
-Every other row in the table is met. The tightest are bias_start_error with fast passives on slow transistors (0.460% against 0.5%, since the squared bypass edge), pump_match there (1.72% against 2%) and ring_current_noise at slow and cold (11.65 against 12 ppb/√Hz).
+The stops and misses of the run of commit 47ba1ea are mended. The pump's flag transient at slow and cold runs from the held start (`doc/notes/held-start.md`), the pump's trim DC runs with slow passives on fast transistors run on its transmission gates (`doc/notes/pump-switch-levels.md`), and the gate-chain flag timer gives phase_flag 0 at every crossing, with thresholds of 106.8 to 193.4 ps (`doc/notes/detector-keepers-and-flag.md`). The dac and both search benches were run at the crossings for the first time, and hold_settle is at most 29.7 ns (slow and cold). The tightest rows are pump_spread at slow and cold (4.48% against 5%), bias_start_error with fast passives on slow transistors (0.328% against 0.5%) and ring_current_noise at slow and cold (11.65 against 12 ppb/√Hz). The spur bench and run A of the loop bench were not run at the crossings.
+
+### Crossings run of commit 47ba1ea
+
+The runs of commit 47ba1ea (`make -k -j4 crossings`, schematic, draws in netlist order) found the pump bench stopped at slow and cold (flag transient, node xbias.enb) and with slow passives on fast transistors (seed 3's trim DC run), phase_flag missed with slow passives on fast transistors (6 wrong reads) and ring_current_noise at 13.22 ppb/√Hz with fast passives on slow transistors.
 
 ### Crossings run of commit 8a96a0d
 
@@ -97,72 +101,94 @@ The oscillator's run at slow passives on fast transistors first ran through only
 
 
 <!-- table written by python3 -m benches.crossings, do not edit by hand -->
-| Crossing | Bench | Row | Limit | Value | Margin |
-|---|---|---|---|---|---|
-| ss_cold | vco | range_low | ≤ 3 GHz | 1.606 | 1.394 |
-| ss_cold | vco | range_high | ≥ 5 GHz | 6.131 | 1.131 |
-| ss_cold | vco | band_overlap | ≥ 20 % | 73.39 | 53.39 |
-| ss_cold | vco | cover_low | ≤ 3 GHz | 1.621 | 1.379 |
-| ss_cold | vco | cover_high | ≥ 5 GHz | 5.758 | 0.758 |
-| ss_cold | vco | cover_low_seeds | ≤ 3 GHz | 1.837 | 1.163 |
-| ss_cold | vco | cover_high_seeds | ≥ 5 GHz | 5.587 | 0.5874 |
-| ss_cold | vco | bias_start_error | ≤ 0.5 % | 0.2464 | 0.2536 |
-| ss_cold | vco | bias_drift | ≤ 2.5 % | 0.6193 | 1.881 |
-| ss_cold | pump | stopped | | flag: ngspice exited 1, see build/crossings/ss_cold/pump/flag.log | |
-| ss_cold | divider | divide_errors | ≤ 0 | 0 | 0 |
-| ss_cold | divider | mc_delay | ≤ 300 ps | 116.5 | 183.5 |
-| ss_cold | divider_hold | count_hold | ≤ 0 | 0 | 0 |
-| ss_cold | divider_hold | hold_count | ≤ 0 | 0 | 0 |
-| ss_cold | ringnoise | ring_current_noise | ≤ 12 ppb/rtHz | 11.65 | 0.3517 |
-| ff_hot | vco | range_low | ≤ 3 GHz | 2.283 | 0.7166 |
-| ff_hot | vco | range_high | ≥ 5 GHz | 8.007 | 3.007 |
-| ff_hot | vco | band_overlap | ≥ 20 % | 36.09 | 16.09 |
-| ff_hot | vco | cover_low | ≤ 3 GHz | 2.304 | 0.6956 |
-| ff_hot | vco | cover_high | ≥ 5 GHz | 7.822 | 2.822 |
-| ff_hot | vco | cover_low_seeds | ≤ 3 GHz | 2.453 | 0.5473 |
-| ff_hot | vco | cover_high_seeds | ≥ 5 GHz | 7.622 | 2.622 |
-| ff_hot | vco | bias_start_error | ≤ 0.5 % | 0.1971 | 0.3029 |
-| ff_hot | vco | bias_drift | ≤ 2.5 % | 1.083 | 1.417 |
-| ff_hot | pump | phase_flag | ≤ 0 | 0 | 0 |
-| ff_hot | pump | pump_match | ≤ 2 % | 1.152 | 0.8478 |
-| ff_hot | pump | pump_spread | ≤ 5 % | 2.616 | 2.384 |
-| ff_hot | pump | pump_seed_match | ≤ 20 % | 11.05 | 8.946 |
-| ff_hot | divider | divide_errors | ≤ 0 | 0 | 0 |
-| ff_hot | divider | mc_delay | ≤ 300 ps | 103.4 | 196.6 |
-| ff_hot | divider_hold | count_hold | ≤ 0 | 0 | 0 |
-| ff_hot | divider_hold | hold_count | ≤ 0 | 0 | 0 |
-| ff_hot | ringnoise | ring_current_noise | ≤ 12 ppb/rtHz | 10.04 | 1.964 |
-| ss_passives | vco | range_low | ≤ 3 GHz | 2.048 | 0.9521 |
-| ss_passives | vco | range_high | ≥ 5 GHz | 6.246 | 1.246 |
-| ss_passives | vco | band_overlap | ≥ 20 % | 54.06 | 34.06 |
-| ss_passives | vco | cover_low | ≤ 3 GHz | 2.068 | 0.9324 |
-| ss_passives | vco | cover_high | ≥ 5 GHz | 6.067 | 1.067 |
-| ss_passives | vco | cover_low_seeds | ≤ 3 GHz | 2.212 | 0.7885 |
-| ss_passives | vco | cover_high_seeds | ≥ 5 GHz | 5.893 | 0.8931 |
-| ss_passives | vco | bias_start_error | ≤ 0.5 % | 0.4604 | 0.0396 |
-| ss_passives | vco | bias_drift | ≤ 2.5 % | 1.271 | 1.229 |
-| ss_passives | pump | phase_flag | ≤ 0 | 0 | 0 |
-| ss_passives | pump | pump_match | ≤ 2 % | 1.722 | 0.2783 |
-| ss_passives | pump | pump_spread | ≤ 5 % | 2.506 | 2.494 |
-| ss_passives | pump | pump_seed_match | ≤ 20 % | 11.57 | 8.427 |
-| ss_passives | divider | divide_errors | ≤ 0 | 0 | 0 |
-| ss_passives | divider | mc_delay | ≤ 300 ps | 132.6 | 167.4 |
-| ss_passives | divider_hold | count_hold | ≤ 0 | 0 | 0 |
-| ss_passives | divider_hold | hold_count | ≤ 0 | 0 | 0 |
-| ss_passives | ringnoise | ring_current_noise | ≤ 12 ppb/rtHz | 13.22 | -1.225 |
-| ff_passives | vco | range_low | ≤ 3 GHz | 2.365 | 0.6348 |
-| ff_passives | vco | range_high | ≥ 5 GHz | 9.348 | 4.348 |
-| ff_passives | vco | band_overlap | ≥ 20 % | 51.17 | 31.17 |
-| ff_passives | vco | cover_low | ≤ 3 GHz | 2.405 | 0.5953 |
-| ff_passives | vco | cover_high | ≥ 5 GHz | 9.309 | 4.309 |
-| ff_passives | vco | cover_low_seeds | ≤ 3 GHz | 2.607 | 0.3929 |
-| ff_passives | vco | cover_high_seeds | ≥ 5 GHz | 9.129 | 4.129 |
-| ff_passives | vco | bias_start_error | ≤ 0.5 % | 0.08586 | 0.4141 |
-| ff_passives | vco | bias_drift | ≤ 2.5 % | 0.4417 | 2.058 |
-| ff_passives | pump | stopped | | dc_trim: ngspice exited 1, see build/crossings/ff_passives/pump/seed3/dc_trim.log | |
-| ff_passives | divider | divide_errors | ≤ 0 | 0 | 0 |
-| ff_passives | divider | mc_delay | ≤ 300 ps | 93.24 | 206.8 |
-| ff_passives | divider_hold | count_hold | ≤ 0 | 0 | 0 |
-| ff_passives | divider_hold | hold_count | ≤ 0 | 0 | 0 |
-| ff_passives | ringnoise | ring_current_noise | ≤ 12 ppb/rtHz | 6.032 | 5.968 |
+| Crossing | Bench | Row | Limit | Value | Margin | Run |
+|---|---|---|---|---|---|---|
+| ss_cold | vco | range_low | ≤ 3 GHz | 1.606 | 1.394 | 408 CPU-s, load 2.1 |
+| ss_cold | vco | range_high | ≥ 5 GHz | 6.131 | 1.131 | 408 CPU-s, load 2.1 |
+| ss_cold | vco | band_overlap | ≥ 20 % | 73.39 | 53.39 | 408 CPU-s, load 2.1 |
+| ss_cold | vco | cover_low | ≤ 3 GHz | 1.621 | 1.379 | 408 CPU-s, load 2.1 |
+| ss_cold | vco | cover_high | ≥ 5 GHz | 5.758 | 0.758 | 408 CPU-s, load 2.1 |
+| ss_cold | vco | cover_low_seeds | ≤ 3 GHz | 2.016 | 0.984 | 408 CPU-s, load 2.1 |
+| ss_cold | vco | cover_high_seeds | ≥ 5 GHz | 5.526 | 0.5265 | 408 CPU-s, load 2.1 |
+| ss_cold | vco | bias_start_error | ≤ 0.5 % | 0.1872 | 0.3128 | 408 CPU-s, load 2.1 |
+| ss_cold | vco | bias_drift | ≤ 2.5 % | 0.487 | 2.013 | 408 CPU-s, load 2.1 |
+| ss_cold | pump | phase_flag | ≤ 0 | 0 | 0 | 267 CPU-s, load 0.0 |
+| ss_cold | pump | pump_match | ≤ 2 % | 0.2007 | 1.799 | 267 CPU-s, load 0.0 |
+| ss_cold | pump | pump_spread | ≤ 5 % | 4.48 | 0.5197 | 267 CPU-s, load 0.0 |
+| ss_cold | pump | pump_seed_match | ≤ 20 % | 10.98 | 9.018 | 267 CPU-s, load 0.0 |
+| ss_cold | dac | dac_bits | ≤ 30 % | 4.116 | 25.88 | 20 CPU-s, load 2.1 |
+| ss_cold | divider | divide_errors | ≤ 0 | 0 | 0 | 158 CPU-s, load 2.1 |
+| ss_cold | divider | mc_delay | ≤ 300 ps | 116.5 | 183.5 | 158 CPU-s, load 2.1 |
+| ss_cold | divider_hold | count_hold | ≤ 0 | 0 | 0 | 92 CPU-s, load 6.9 |
+| ss_cold | divider_hold | hold_count | ≤ 0 | 0 | 0 | 92 CPU-s, load 6.9 |
+| ss_cold | search | search_window | ≤ 0 | 0 | 0 | 438 CPU-s, load 2.3 |
+| ss_cold | search | hold_settle | ≤ 40 ns | 29.69 | 10.31 | 438 CPU-s, load 2.3 |
+| ss_cold | search_n12 | search_window_n12 | ≤ 0 | 0 | 0 | 396 CPU-s, load 2.3 |
+| ss_cold | ringnoise | ring_current_noise | ≤ 12 ppb/rtHz | 11.65 | 0.3517 | 23 CPU-s, load 2.1 |
+| ff_hot | vco | range_low | ≤ 3 GHz | 2.283 | 0.7166 | 422 CPU-s, load 3.2 |
+| ff_hot | vco | range_high | ≥ 5 GHz | 8.007 | 3.007 | 422 CPU-s, load 3.2 |
+| ff_hot | vco | band_overlap | ≥ 20 % | 36.09 | 16.09 | 422 CPU-s, load 3.2 |
+| ff_hot | vco | cover_low | ≤ 3 GHz | 2.304 | 0.6956 | 422 CPU-s, load 3.2 |
+| ff_hot | vco | cover_high | ≥ 5 GHz | 7.822 | 2.822 | 422 CPU-s, load 3.2 |
+| ff_hot | vco | cover_low_seeds | ≤ 3 GHz | 2.526 | 0.4739 | 422 CPU-s, load 3.2 |
+| ff_hot | vco | cover_high_seeds | ≥ 5 GHz | 7.653 | 2.653 | 422 CPU-s, load 3.2 |
+| ff_hot | vco | bias_start_error | ≤ 0.5 % | 0.1228 | 0.3772 | 422 CPU-s, load 3.2 |
+| ff_hot | vco | bias_drift | ≤ 2.5 % | 0.9903 | 1.51 | 422 CPU-s, load 3.2 |
+| ff_hot | pump | phase_flag | ≤ 0 | 0 | 0 | 239 CPU-s, load 0.0 |
+| ff_hot | pump | pump_match | ≤ 2 % | 0.9 | 1.1 | 239 CPU-s, load 0.0 |
+| ff_hot | pump | pump_spread | ≤ 5 % | 3.539 | 1.461 | 239 CPU-s, load 0.0 |
+| ff_hot | pump | pump_seed_match | ≤ 20 % | 12.16 | 7.844 | 239 CPU-s, load 0.0 |
+| ff_hot | dac | dac_bits | ≤ 30 % | 10.1 | 19.9 | 14 CPU-s, load 5.3 |
+| ff_hot | divider | divide_errors | ≤ 0 | 0 | 0 | 155 CPU-s, load 4.2 |
+| ff_hot | divider | mc_delay | ≤ 300 ps | 103.4 | 196.6 | 155 CPU-s, load 4.2 |
+| ff_hot | divider_hold | count_hold | ≤ 0 | 0 | 0 | 45 CPU-s, load 6.9 |
+| ff_hot | divider_hold | hold_count | ≤ 0 | 0 | 0 | 45 CPU-s, load 6.9 |
+| ff_hot | search | search_window | ≤ 0 | 0 | 0 | 439 CPU-s, load 2.3 |
+| ff_hot | search | hold_settle | ≤ 40 ns | 12.99 | 27.01 | 439 CPU-s, load 2.3 |
+| ff_hot | search_n12 | search_window_n12 | ≤ 0 | 0 | 0 | 410 CPU-s, load 6.8 |
+| ff_hot | ringnoise | ring_current_noise | ≤ 12 ppb/rtHz | 10.04 | 1.964 | 18 CPU-s, load 3.4 |
+| ss_passives | vco | range_low | ≤ 3 GHz | 2.048 | 0.9521 | 385 CPU-s, load 5.2 |
+| ss_passives | vco | range_high | ≥ 5 GHz | 6.246 | 1.246 | 385 CPU-s, load 5.2 |
+| ss_passives | vco | band_overlap | ≥ 20 % | 54.06 | 34.06 | 385 CPU-s, load 5.2 |
+| ss_passives | vco | cover_low | ≤ 3 GHz | 2.068 | 0.9324 | 385 CPU-s, load 5.2 |
+| ss_passives | vco | cover_high | ≥ 5 GHz | 6.067 | 1.067 | 385 CPU-s, load 5.2 |
+| ss_passives | vco | cover_low_seeds | ≤ 3 GHz | 2.309 | 0.6914 | 385 CPU-s, load 5.2 |
+| ss_passives | vco | cover_high_seeds | ≥ 5 GHz | 5.906 | 0.9056 | 385 CPU-s, load 5.2 |
+| ss_passives | vco | bias_start_error | ≤ 0.5 % | 0.3279 | 0.1721 | 385 CPU-s, load 5.2 |
+| ss_passives | vco | bias_drift | ≤ 2.5 % | 1.041 | 1.459 | 385 CPU-s, load 5.2 |
+| ss_passives | pump | phase_flag | ≤ 0 | 0 | 0 | 264 CPU-s, load 0.0 |
+| ss_passives | pump | pump_match | ≤ 2 % | 1.577 | 0.4231 | 264 CPU-s, load 0.0 |
+| ss_passives | pump | pump_spread | ≤ 5 % | 3.502 | 1.498 | 264 CPU-s, load 0.0 |
+| ss_passives | pump | pump_seed_match | ≤ 20 % | 12.71 | 7.286 | 264 CPU-s, load 0.0 |
+| ss_passives | dac | dac_bits | ≤ 30 % | 18.29 | 11.71 | 10 CPU-s, load 6.0 |
+| ss_passives | divider | divide_errors | ≤ 0 | 0 | 0 | 156 CPU-s, load 5.7 |
+| ss_passives | divider | mc_delay | ≤ 300 ps | 132.6 | 167.4 | 156 CPU-s, load 5.7 |
+| ss_passives | divider_hold | count_hold | ≤ 0 | 0 | 0 | 46 CPU-s, load 7.0 |
+| ss_passives | divider_hold | hold_count | ≤ 0 | 0 | 0 | 46 CPU-s, load 7.0 |
+| ss_passives | search | search_window | ≤ 0 | 0 | 0 | 443 CPU-s, load 2.3 |
+| ss_passives | search | hold_settle | ≤ 40 ns | 16.34 | 23.66 | 443 CPU-s, load 2.3 |
+| ss_passives | search_n12 | search_window_n12 | ≤ 0 | 0 | 0 | 409 CPU-s, load 6.9 |
+| ss_passives | ringnoise | ring_current_noise | ≤ 12 ppb/rtHz | 13.22 | -1.225 | 18 CPU-s, load 5.3 |
+| ff_passives | vco | range_low | ≤ 3 GHz | 2.365 | 0.6348 | 537 CPU-s, load 6.1 |
+| ff_passives | vco | range_high | ≥ 5 GHz | 9.348 | 4.348 | 537 CPU-s, load 6.1 |
+| ff_passives | vco | band_overlap | ≥ 20 % | 51.17 | 31.17 | 537 CPU-s, load 6.1 |
+| ff_passives | vco | cover_low | ≤ 3 GHz | 2.405 | 0.5953 | 537 CPU-s, load 6.1 |
+| ff_passives | vco | cover_high | ≥ 5 GHz | 9.309 | 4.309 | 537 CPU-s, load 6.1 |
+| ff_passives | vco | cover_low_seeds | ≤ 3 GHz | 2.662 | 0.3377 | 537 CPU-s, load 6.1 |
+| ff_passives | vco | cover_high_seeds | ≥ 5 GHz | 9.173 | 4.173 | 537 CPU-s, load 6.1 |
+| ff_passives | vco | bias_start_error | ≤ 0.5 % | 0.07209 | 0.4279 | 537 CPU-s, load 6.1 |
+| ff_passives | vco | bias_drift | ≤ 2.5 % | 0.449 | 2.051 | 537 CPU-s, load 6.1 |
+| ff_passives | pump | phase_flag | ≤ 0 | 0 | 0 | 324 CPU-s, load 0.0 |
+| ff_passives | pump | pump_match | ≤ 2 % | 0.07543 | 1.925 | 324 CPU-s, load 0.0 |
+| ff_passives | pump | pump_spread | ≤ 5 % | 4.271 | 0.7289 | 324 CPU-s, load 0.0 |
+| ff_passives | pump | pump_seed_match | ≤ 20 % | 10.48 | 9.52 | 324 CPU-s, load 0.0 |
+| ff_passives | dac | dac_bits | ≤ 30 % | 0.8871 | 29.11 | 18 CPU-s, load 6.0 |
+| ff_passives | divider | divide_errors | ≤ 0 | 0 | 0 | 156 CPU-s, load 6.0 |
+| ff_passives | divider | mc_delay | ≤ 300 ps | 93.24 | 206.8 | 156 CPU-s, load 6.0 |
+| ff_passives | divider_hold | count_hold | ≤ 0 | 0 | 0 | 91 CPU-s, load 6.4 |
+| ff_passives | divider_hold | hold_count | ≤ 0 | 0 | 0 | 91 CPU-s, load 6.4 |
+| ff_passives | search | search_window | ≤ 0 | 0 | 0 | 455 CPU-s, load 2.3 |
+| ff_passives | search | hold_settle | ≤ 40 ns | 23.27 | 16.73 | 455 CPU-s, load 2.3 |
+| ff_passives | search_n12 | search_window_n12 | ≤ 0 | 0 | 0 | 419 CPU-s, load 6.9 |
+| ff_passives | ringnoise | ring_current_noise | ≤ 12 ppb/rtHz | 6.032 | 5.968 | 18 CPU-s, load 6.1 |
 <!-- end of the generated table -->
