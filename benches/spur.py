@@ -301,11 +301,13 @@ def preset(folder, settings, corner):
     (folder / "held.spice").write_text("")
 
     # hold the detector in its reset state, from the supply ramp with the clear held and both inputs still
+    # Cap the step at 10 ps through the ramp, because at 100 ps the run at tt and ff stopped 0.77 ns in
+    # on a time step too small at the bias cell's enable.
     later = 2 * spice.START
     (folder / "edges.spice").write_text(edges_text([0.0], high, first=later))
     params = {"code": settings["code"], "vlock": f"{settings['vtune']:.6f}", "cycles": 0, "reset": 1,
               "tramp": f"{spice.RAMP:g}", "tfirst": f"{later:g}", "tref": f"{PERIOD:g}",
-              "tstop": f"{spice.START:g}"}
+              "tstop": f"{spice.START:g}", "tmax": "10p"}
     spice.run(DECKS / "spur.sp", folder, params, name="held", expect=("t_end", "t_stop"))
     reset = spice.held_state(spice.read_raw_point(folder / "reset.raw"),
                              spice.ic_nodes((DECKS / "spur.sp").read_text()))
