@@ -121,12 +121,7 @@ mode (1.1 µs) is missed at every corner by 126 to 154 ns. Through the kit's sto
 its four flow rows, and in lock, with the activity of a gate-level simulation, it draws 0.174 mW at the fast
 corner against the plan's 0.3 mW (`doc/notes/flow.md`). The flow's own `make lvs` fails as installed on
 this machine, so it is not run, and no LVS of the logic's layout is claimed. Every row measured with
-doubled wire loads is met (`doc/wire-loads.md`). At the four crossings of the specification's ranges (`make crossings` on commit 47ba1ea), the oscillator's
-rows are met, with bias_start_error at 0.460% against 0.5% with fast passives on slow transistors since
-the bias cell's bypass edge was squared. The pump bench stops at slow and cold (phase flag transient)
-and with slow passives on fast transistors (seed 3's trim DC run), phase_flag gives 6 wrong reads with
-slow passives on fast transistors, and ring_current_noise is missed with fast passives on slow
-transistors (13.22 against 12 ppb/√Hz, `doc/crossings.md`). Each is listed in `signoff/pending`.
+doubled wire loads is met (`doc/wire-loads.md`). At the four crossings of the specification's ranges, every block's bench (vco, pump, dac, divider, divider_hold, both search benches and ringnoise) runs through with no stopped run (`make crossings` on commits 24ef7e5, 9008883 and d3a5321, schematic, `doc/crossings.md`). Every row there is met except ring_current_noise with fast passives on slow transistors (13.22 against 12 ppb/√Hz), which is listed in `signoff/pending` with three recorded attempts. The spur and loop benches have not been run at the crossings.
 
 The jitter figure is an estimate, not a simulation of noise in time. ngspice has no periodic noise
 analysis, so the estimate takes the ring's impulse sensitivity function from small charge kicks in one
@@ -135,12 +130,12 @@ current path, the pump, the filter resistor and the reference (a clean crystal w
 from .noise at lock, and passes each through the loop's transfer function at the trimmed gain
 (`doc/notes/jitter-estimate.md`, `doc/plots/phase_noise.png`). The free-running ring's figure of merit
 at 1 MHz is 157.6, 158.0 and 157.1 dB at tt, ss and ff, against a thermal bound of 165.2, 163.9 and
-166.3 dB for a three-stage ring at each corner's temperature (model, same run).
+166.3 dB for a three-stage ring at each corner's temperature (model, CI run of commit 47ba1ea).
 
 The pump is the degenerated revision, and the detector's inverted outputs are matched to its direct
 ones, which halved the constant charge that the pump added to every comparison. Run B's charge
 offset fitted over its judged cycles of the step response is +4.14, +2.72 and +1.41 ps at tt, ss and
-ff (`loop.charge_offset_ps`, same run; `doc/notes/pump-charge-offset.md`, `doc/notes/pump-mismatch.md`).
+ff (`loop.charge_offset_ps`, CI run of commit 47ba1ea; `doc/notes/pump-charge-offset.md`, `doc/notes/pump-mismatch.md`).
 
 The whole transistor loop on the schematic of the present circuits (the degenerated pump and the ring
 bias with its filter bypass), run once at each corner outside CI by `make lock-all` on commit f3ef465,
@@ -188,7 +183,11 @@ A nominal run simulates each group of identical FinFET units on the same nodes (
 current units, the bias cell's repeated diodes and copies) as one instance with `m` set, because the
 copies carry the same current and each copy would cost a model evaluation at every time point. The
 folder keeps the netlist with every unit in `cells.units.spice`, and the mismatch seeds vary each unit
-from it. The circuit files repeat every unit, and `m` is set only on a FinFET device in the simulated
+from it. Each FinFET's threshold draw is computed from the seed and its own instance path and written
+into the seed's netlist as a number, so adding or moving a device changes no other device's draw
+(`doc/notes/mismatch-draws.md`). Every transient that holds the detector, the prescaler, the counter or
+the window flop starts from a supply ramp of 2 ns from 0 V with the logic held in reset
+(`doc/notes/held-start.md`). The circuit files repeat every unit, and `m` is set only on a FinFET device in the simulated
 netlist, never on a subcircuit instance, where ngspice can drop it without a warning. A test of sixteen
 units against one FinFET with `m=16` gives the same drain current to six digits (`tests/test_spice.py`), and the benches' figures at tt moved in the third digit or less,
 apart from the model's lock time (doc/notes/ci-time.md). The two netlists round differently, and one

@@ -82,3 +82,5 @@ The stop with slow passives on fast transistors is the listed stop of the pump's
 ## Spur bench's held run
 
 The first spur run on the rule stopped in its first probe at 0.54 ns, as the clear is released ("Timestep too small", node xbias.enb, on the merged units and on every unit). The held run had left the divider's first edge at 1 ns, so fb rose while the clear was held, and the divider flop's stack node dc kept 0.50 V from it where the free operating point had put 0.026 V. With only that node changed back the probe ran to its end, and with any one of the eight other differing floating nodes changed it still stopped. The held run now keeps both inputs still, with the divider's first edge after its end, so the detector is held exactly as the rule says.
+
+In the CI run of commit 19324fa the spur bench's held run itself then stopped 0.77 ns into the supply ramp at tt and at ff ("Timestep too small", node xbias.enb), at its step cap of 100 ps, while it ran at ss. A copy of the tt run ran through with the cap at 10 ps or 5 ps, and stopped at the same instant with a 100 GOhm shunt on every node, so the stop was the step across the bias cell's enable as the ramping supply passes its threshold. The held run now takes a 10 ps cap, which costs nothing in a 3 ns run, and the spur bench at tt and ff then passed its held runs (commit ffb6d45, schematic).
