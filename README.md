@@ -41,7 +41,7 @@ runs of every block at the corner being judged, and the logic runs around it und
 ## Results
 
 Every figure below comes from one whole `signoff run signoff/crebs.toml` in a clean clone of commit
-47ba1ea (the CI script, `bash .ci/run` with an empty HOME), unless a row says otherwise. Each figure
+ffb6d45 (the CI script, `bash .ci/run` with an empty HOME), unless a row says otherwise. Each figure
 names its run: the model with the RTL after block fits at the corner (model), run A of the loop bench
 with the fitted ring and divider (run A), run B wholly on transistors (run B), or a bench of the
 schematic. The only layout is the logic's, routed by the flow bench. Figures that are not met yet are
@@ -54,10 +54,10 @@ listed in `signoff/pending`.
 | Least overlap of adjacent bands (band_overlap) | ≥ 20% | 56.8 | 52.3 | 54.3 | vco bench, schematic |
 | Code 15 at 0.3286 vdd (cover_low) | ≤ 3.0 GHz | 2.18 | 2.09 | 2.37 | vco bench, schematic |
 | Code 0 at 0.6714 vdd (cover_high) | ≥ 5.0 GHz | 7.43 | 6.08 | 9.35 | vco bench, schematic |
-| Code 15 at 0.3286 vdd, worst of eight seeds (cover_low_seeds) | ≤ 3.0 GHz | 2.37 | 2.23 | 2.58 | vco bench, schematic |
-| Code 0 at 0.6714 vdd, worst of eight seeds (cover_high_seeds) | ≥ 5.0 GHz | 7.26 | 5.91 | 9.19 | vco bench, schematic |
-| Ring at the first search window against the bias diode's own level, worst of eight seeds (bias_start_error) | ≤ 0.5% | 0.16 | 0.21 | 0.16 | vco bench, schematic |
-| Ring's drift from the first search window to settled, worst of eight seeds (bias_drift) | ≤ 2.5% | 0.71 | 1.41 | 0.27 | vco bench, schematic |
+| Code 15 at 0.3286 vdd, worst of eight seeds (cover_low_seeds) | ≤ 3.0 GHz | 2.48 | 2.30 | 2.73 | vco bench, schematic |
+| Code 0 at 0.6714 vdd, worst of eight seeds (cover_high_seeds) | ≥ 5.0 GHz | 7.23 | 5.95 | 9.10 | vco bench, schematic |
+| Ring at the first search window against the bias diode's own level, worst of eight seeds (bias_start_error) | ≤ 0.5% | 0.09 | 0.16 | 0.12 | vco bench, schematic |
+| Ring's drift from the first search window to settled, worst of eight seeds (bias_drift) | ≤ 2.5% | 0.65 | 1.35 | 0.26 | vco bench, schematic |
 | Fractional noise of the ring's current, 1 to 125 MHz (ring_current_noise) | ≤ 12 ppb/√Hz | 9.25 | 11.21 | 7.72 | ringnoise bench, schematic (.noise) |
 | Wrong divide ratios at 5 GHz, N = 12 to 20 (divide_errors) | 0 | 0 | 0 | 0 | divider bench, schematic |
 | Modulus control delay at 5 GHz (mc_delay) | ≤ 300 ps | 104 | 133 | 93 | divider bench, schematic |
@@ -67,32 +67,32 @@ listed in `signoff/pending`.
 | Wrong counts in the hold runs (hold_count) | 0 | 0 | 0 | 0 | divider_hold bench, schematic |
 | Wrong search decisions, N = 20 (search_window) | 0 | 0 | 0 | 0 | search bench, schematic |
 | Wrong search decisions, N = 12 (search_window_n12) | 0 | 0 | 0 | 0 | search_n12 bench, schematic |
-| Hold divider settling to 1 mV (hold_settle) | ≤ 40 ns | 22.7 | 35.0 | 13.6 | search bench, schematic |
+| Hold divider settling to 1 mV (hold_settle) | ≤ 40 ns | 19.5 | 30.0 | 11.9 | search bench, schematic |
 | Wrong phase flags (phase_flag) | 0 | 0 | 0 | 0 | pump bench, schematic |
-| Up and down current mismatch (pump_match) | ≤ 2% | 0.42 | 1.01 | 0.28 | pump bench, schematic |
-| sigma(Icp) over eight seeds (pump_spread) | ≤ 5% | 2.64 | 2.60 | 2.70 | pump bench, schematic |
-| Worst up/down mismatch of a seed (pump_seed_match) | ≤ 20% | 9.9 | 11.0 | 9.7 | pump bench, schematic |
-| Worst pump DAC bit weight against 2^k units, 0.20 to 0.50 V (dac_bits) | ≤ 30% | 2.99 | 14.2 | 2.18 | dac bench, schematic, from the fits' pump runs |
-| Reference spur, worst of nominal and eight seeds, N = 12 and 20 (reference_spur) | ≤ -35 dBc | -75.7 | -75.9 | -75.7 | spur bench, schematic, ring gain from the ring's fit |
-| Integrated random jitter, 10 kHz to 125 MHz, estimate (jitter) | ≤ 5 ps | 1.39 | 1.71 | 1.13 | model, with schematic sensitivities and .noise |
-| Lock from reset, new mode, worst N and start phase (lock_new) | ≤ 1.5 µs | 1.226 | 1.254 | 1.226 | model |
-| Lock from reset, fallback mode, N = 12, 16, 20 (lock_fallback) | ≤ 4 µs | 3.522 | 3.522 | 3.522 | model |
+| Up and down current mismatch (pump_match) | ≤ 2% | 0.29 | 0.95 | 0.22 | pump bench, schematic |
+| sigma(Icp) over eight seeds (pump_spread) | ≤ 5% | 4.11 | 3.53 | 4.18 | pump bench, schematic |
+| Worst up/down mismatch of a seed (pump_seed_match) | ≤ 20% | 10.8 | 12.0 | 10.7 | pump bench, schematic |
+| Worst pump DAC bit weight against 2^k units, 0.20 to 0.50 V (dac_bits) | ≤ 30% | 2.99 | 14.3 | 2.20 | dac bench, schematic, from the fits' pump runs |
+| Reference spur, worst of nominal and eight seeds, N = 12 and 20 (reference_spur) | ≤ -35 dBc | -76.1 | -75.4 | -72.9 | spur bench, schematic, ring gain from the ring's fit |
+| Integrated random jitter, 10 kHz to 125 MHz, estimate (jitter) | ≤ 5 ps | 1.29 | 1.59 | 1.07 | model, with schematic sensitivities and .noise |
+| Lock from reset, new mode, worst N and start phase (lock_new) | ≤ 1.5 µs | 1.230 | 1.226 | 1.262 | model |
+| Lock from reset, fallback mode, N = 12, 16, 20 (lock_fallback) | ≤ 4 µs | 3.522 | 3.530 | 3.554 | model |
 | Fallback lock's least margin in the tuning window (fallback_band) | ≥ 0 mV | 62 | 82 | 61 | model |
-| Least vtune margin in the tuning window after the ring's drift (drift_margin) | ≥ 0 mV | 57 | 67 | 39 | model, drift from the vco bench's decks |
-| Bandwidth after trim, N = 12 and 20 (bandwidth_low) | ≥ 5.6 MHz | 7.63 | 7.01 | 8.41 | model |
-| Bandwidth after trim, N = 12 and 20 (bandwidth_high) | ≤ 10.4 MHz | 8.76 | 7.96 | 8.47 | model |
-| Phase margin after trim (phase_margin) | ≥ 55° | 61.6 | 61.1 | 60.2 | model |
-| Bandwidth over the pump's eight seeds (bandwidth_seeds_low) | ≥ 5.6 MHz | 7.60 | 6.79 | 8.28 | model, seeds' pump currents from the schematic |
-| Bandwidth over the pump's eight seeds (bandwidth_seeds_high) | ≤ 10.4 MHz | 9.35 | 8.41 | 9.01 | model, seeds' pump currents from the schematic |
-| Phase margin over the pump's eight seeds (phase_margin_seeds) | ≥ 55° | 61.0 | 60.3 | 60.2 | model, seeds' pump currents from the schematic |
+| Least vtune margin in the tuning window after the ring's drift (drift_margin) | ≥ 0 mV | 57 | 68 | 39 | model, drift from the vco bench's decks |
+| Bandwidth after trim, N = 12 and 20 (bandwidth_low) | ≥ 5.6 MHz | 7.64 | 7.04 | 8.41 | model |
+| Bandwidth after trim, N = 12 and 20 (bandwidth_high) | ≤ 10.4 MHz | 8.77 | 7.98 | 8.47 | model |
+| Phase margin after trim (phase_margin) | ≥ 55° | 61.6 | 61.0 | 60.2 | model |
+| Bandwidth over the pump's eight seeds (bandwidth_seeds_low) | ≥ 5.6 MHz | 7.10 | 6.53 | 7.71 | model, seeds' pump currents from the schematic |
+| Bandwidth over the pump's eight seeds (bandwidth_seeds_high) | ≤ 10.4 MHz | 9.19 | 8.24 | 8.93 | model, seeds' pump currents from the schematic |
+| Phase margin over the pump's eight seeds (phase_margin_seeds) | ≥ 55° | 61.2 | 60.6 | 60.0 | model, seeds' pump currents from the schematic |
 | Settling after a 0.25 ns step at the trimmed gain and ±30% (step_settle_gain) | ≤ 300 ns | 236 | 280 | 184 | model |
-| Settling after a 0.25 ns step, N = 20 (lock_transistors) | ≤ 300 ns | 180 | 168 | 168 | run A |
-| Model against the loop, phase step (model_agreement) | ≤ 20% | 2.9 | 3.2 | 3.8 | model against run A |
+| Settling after a 0.25 ns step, N = 20 (lock_transistors) | ≤ 300 ns | 180 | 164 | 160 | run A |
+| Model against the loop, phase step (model_agreement) | ≤ 20% | 3.9 | 3.1 | 5.4 | model against run A |
 | Supply power at 5 GHz (power) | ≤ 12 mW | 2.36 | 1.54 | 3.76 | run B (limit at tt only) |
 | Cycles without N ring edges a divider period (count_errors) | 0 | 0 | 0 | 0 | run B |
 | Cycles whose pump charge misses (charge_errors) | 0 | 0 | 0 | 0 | run B |
-| Worst charge deviation of a judged cycle (charge_deviation) | ≤ 30% | 14.8 | 9.9 | 7.1 | run B |
-| Loop gain of run B against the model (gain_error) | ≤ 10% | 1.6 | 2.4 | 2.7 | model against run B |
+| Worst charge deviation of a judged cycle (charge_deviation) | ≤ 30% | 9.8 | 17.5 | 8.6 | run B |
+| Loop gain of run B against the model (gain_error) | ≤ 10% | 1.5 | 3.8 | 4.7 | model against run B |
 | Failed logic bench cases (logic_bench), cases run (logic_cases) | 0, ≥ 8 | 0, 37 | | | logic bench, RTL around the model |
 | Outputs unknown after reset (logic_reset) | 0 | 0 | | | Icarus reset test |
 | Worst setup slack at the flow's slow and fast corners, 5% derate (flow_setup) | ≥ 0 ns | 0.316 | | | flow bench, routed layout (slow corner worst) |

@@ -104,23 +104,23 @@ The logic bench ran 37 cases, and four of its slow closing cases at ss, those at
 | Row | Limit | tt | ss | ff | Least margin | Status | Run |
 |---|---|---|---|---|---|---|---|
 | Closed loop on transistors at N of 20 from preset codes and a 0.25 ns phase step: settled within 10 ps and held (typical corner) (`lock_transistors_typical`) | ≤ 300 ns | 180 |  |  | 120 (tt) | met | run A of the loop bench, schematic with the ring and divider fitted |
-| Closed loop on transistors at N of 20 from preset codes and a 0.25 ns phase step: settled within 10 ps and held (every corner) (`lock_transistors`) | ≤ 300 ns | 180 | 168 | 168 | 120 (tt) | met | run A of the loop bench, schematic with the ring and divider fitted |
-| Model against transistors on the response to a phase step (`model_agreement`) | ≤ 20 % | 2.85 | 3.238 | 3.76 | 16.24 (ff) | met | model against run A |
-| Supply power at 5 GHz, locked (transistor loop run) (`power`) | ≤ 12 mW | 2.362 |  |  | 9.638 (tt) | met | run B of the loop bench, schematic |
+| Closed loop on transistors at N of 20 from preset codes and a 0.25 ns phase step: settled within 10 ps and held (every corner) (`lock_transistors`) | ≤ 300 ns | 180 | 164 | 160 | 120 (tt) | met | run A of the loop bench, schematic with the ring and divider fitted |
+| Model against transistors on the response to a phase step (`model_agreement`) | ≤ 20 % | 3.871 | 3.131 | 5.4 | 14.6 (ff) | met | model against run A |
+| Supply power at 5 GHz, locked (transistor loop run) (`power`) | ≤ 12 mW | 2.361 |  |  | 9.639 (tt) | met | run B of the loop bench, schematic |
 | Worst setup slack at the slow and fast corners, 5% derate (OpenROAD flow) (`flow_setup`) | ≥ 0 ns | 0.316 |  |  | 0.316 (tt) | met | flow bench of the logic |
 | Worst hold slack at the slow and fast corners, 5% derate (OpenROAD flow) (`flow_hold`) | ≥ 0 ns | 0.0234 |  |  | 0.0234 (tt) | met | flow bench of the logic |
 | On-chip variation derate applied early and late (OpenROAD flow) (`flow_derate`) | ≥ 5 % | 5 |  |  | 0 (tt) | met | flow bench of the logic |
 | Violations after detailed routing (OpenROAD flow) (`flow_routing`) | ≤ 0 | 0 |  |  | 0 (tt) | met | flow bench of the logic |
-| Reference spur after trim, worst of nominal and mismatch seeds (detector and pump bench with the oscillator gain, transistors) (`reference_spur`) | ≤ -35 dBc | -75.7 | -75.92 | -75.71 | 40.7 (tt) | met | spur bench, schematic, ring gain from the ring's fit |
-| Lock from reset with search and trim, new mode, every N from 12 to 20 (model) (`lock_new`) | ≤ 1.5 us | 1.226 | 1.254 | 1.226 | 0.246 (ss) | met | model with the RTL on block fits of the schematic |
-| Lock from reset with search and trim, new mode, stretch (model) (`lock_new_stretch`) | ≤ 1.1 us | 1.226 | 1.254 | 1.226 | -0.154 (ss) | missed (stretch) | model with the RTL on block fits of the schematic |
-| Lock from reset, fallback mode, N of 12, 16 and 20 (model) (`lock_fallback`) | ≤ 4 us | 3.522 | 3.522 | 3.522 | 0.478 (tt) | met | model with the RTL on block fits of the schematic |
-| Fallback lock in a band covering the target: least margin of the locked tuning voltage inside the tuning window (model) (`fallback_band`) | ≥ 0 mV | 61.75 | 82.32 | 60.84 | 60.84 (ff) | met | model with the RTL on block fits of the schematic |
-| Loop bandwidth after trim, least over N of 12 and 20 (model) (`bandwidth_low`) | ≥ 5.6 MHz | 7.634 | 7.012 | 8.41 | 1.412 (ss) | met | model with the RTL on block fits of the schematic |
-| Loop bandwidth after trim, greatest over N of 12 and 20 (model) (`bandwidth_high`) | ≤ 10.4 MHz | 8.762 | 7.958 | 8.465 | 1.638 (tt) | met | model with the RTL on block fits of the schematic |
-| Phase margin after trim, least over N (model) (`phase_margin`) | ≥ 55 deg | 61.6 | 61.05 | 60.24 | 5.237 (ff) | met | model with the RTL on block fits of the schematic |
-| Integrated random jitter, 10 kHz to 125 MHz, estimate from .noise and the ring's impulse sensitivity function (model) (`jitter`) | ≤ 5 ps | 1.387 | 1.708 | 1.134 | 3.292 (ss) | met | model, with the schematic's .noise and impulse sensitivity (estimate) |
-| Integrated random jitter, stretch (model) (`jitter_stretch`) | ≤ 4 ps | 1.387 | 1.708 | 1.134 | 2.292 (ss) | met | model, with the schematic's .noise and impulse sensitivity (estimate) |
+| Reference spur after trim, worst of nominal and mismatch seeds (detector and pump bench with the oscillator gain, transistors) (`reference_spur`) | ≤ -35 dBc | -76.1 | -75.41 | -72.93 | 37.93 (ff) | met | spur bench, schematic, ring gain from the ring's fit |
+| Lock from reset with search and trim, new mode, every N from 12 to 20 (model) (`lock_new`) | ≤ 1.5 us | 1.23 | 1.226 | 1.262 | 0.238 (ff) | met | model with the RTL on block fits of the schematic |
+| Lock from reset with search and trim, new mode, stretch (model) (`lock_new_stretch`) | ≤ 1.1 us | 1.23 | 1.226 | 1.262 | -0.162 (ff) | missed (stretch) | model with the RTL on block fits of the schematic |
+| Lock from reset, fallback mode, N of 12, 16 and 20 (model) (`lock_fallback`) | ≤ 4 us | 3.522 | 3.53 | 3.554 | 0.446 (ff) | met | model with the RTL on block fits of the schematic |
+| Fallback lock in a band covering the target: least margin of the locked tuning voltage inside the tuning window (model) (`fallback_band`) | ≥ 0 mV | 61.75 | 82.3 | 60.84 | 60.84 (ff) | met | model with the RTL on block fits of the schematic |
+| Loop bandwidth after trim, least over N of 12 and 20 (model) (`bandwidth_low`) | ≥ 5.6 MHz | 7.638 | 7.038 | 8.411 | 1.438 (ss) | met | model with the RTL on block fits of the schematic |
+| Loop bandwidth after trim, greatest over N of 12 and 20 (model) (`bandwidth_high`) | ≤ 10.4 MHz | 8.765 | 7.985 | 8.466 | 1.635 (tt) | met | model with the RTL on block fits of the schematic |
+| Phase margin after trim, least over N (model) (`phase_margin`) | ≥ 55 deg | 61.6 | 61.01 | 60.24 | 5.238 (ff) | met | model with the RTL on block fits of the schematic |
+| Integrated random jitter, 10 kHz to 125 MHz, estimate from .noise and the ring's impulse sensitivity function (model) (`jitter`) | ≤ 5 ps | 1.291 | 1.589 | 1.068 | 3.411 (ss) | met | model, with the schematic's .noise and impulse sensitivity (estimate) |
+| Integrated random jitter, stretch (model) (`jitter_stretch`) | ≤ 4 ps | 1.291 | 1.589 | 1.068 | 2.411 (ss) | met | model, with the schematic's .noise and impulse sensitivity (estimate) |
 | Wrong window decisions with the target count one or more counts either side of the count measured in the same run, N of 20 (search bench, transistors) (`search_window`) | ≤ 0 | 0 | 0 | 0 | 0 (tt) | met | search bench, schematic |
 | Wrong window decisions with the target count one or more counts either side of the count measured in the same run, N of 12 (search bench at N of 12, transistors) (`search_window_n12`) | ≤ 0 | 0 | 0 | 0 | 0 (tt) | met | search_n12 bench, schematic |
 | Lowest band, bottom of the tuning window (oscillator bench, transistors) (`range_low`) | ≤ 3 GHz | 2.159 | 2.066 | 2.329 | 0.671 (ff) | met | vco bench, schematic |
@@ -131,19 +131,19 @@ The logic bench ran 37 cases, and four of its slow closing cases at ss, those at
 | Outputs left unknown after reset (Icarus) (`logic_reset`) | ≤ 0 | 0 |  |  | 0 (tt) | met | logic bench (RTL around the model) and Icarus reset test |
 | Run B on transistors: reference cycles without exactly N ring edges per divider period, ten cycles after the step (`count_errors`) | ≤ 0 | 0 | 0 | 0 | 0 (tt) | met | run B of the loop bench, schematic |
 | Run B on transistors: cycles over 20 ps of error whose net pump charge pulls the wrong way or misses Icp times the error by more than 30% (`charge_errors`) | ≤ 0 | 0 | 0 | 0 | 0 (tt) | met | run B of the loop bench, schematic |
-| Run B on transistors: worst |charge / (Icp times the error) - 1| over the cycles beyond 20 ps of error, printed with the charge offset fitted over them (loop.charge_offset_ps) (`charge_deviation`) | ≤ 30 % | 14.78 | 9.904 | 7.114 | 15.22 (tt) | met | run B of the loop bench, schematic |
-| Loop gain fitted to run B against the model's (`gain_error`) | ≤ 10 % | 1.637 | 2.351 | 2.711 | 7.289 (ff) | met | model against run B |
+| Run B on transistors: worst |charge / (Icp times the error) - 1| over the cycles beyond 20 ps of error, printed with the charge offset fitted over them (loop.charge_offset_ps) (`charge_deviation`) | ≤ 30 % | 9.848 | 17.55 | 8.642 | 12.45 (ss) | met | run B of the loop bench, schematic |
+| Loop gain fitted to run B against the model's (`gain_error`) | ≤ 10 % | 1.506 | 3.791 | 4.667 | 5.333 (ff) | met | model against run B |
 | Model: settling into 10 ps after a 0.25 ns step at N = 12 and 20, with the trimmed pump current and 0.7 and 1.3 times it (`step_settle_gain`) | ≤ 300 ns | 236 | 280 | 184 | 20 (ss) | met | model with the RTL on block fits of the schematic |
-| Model: loop bandwidth after trim at N = 12 and 20 with the pump current of each of eight mismatch seeds, least (`bandwidth_seeds_low`) | ≥ 5.6 MHz | 7.595 | 6.791 | 8.28 | 1.191 (ss) | met | model, the seeds' pump currents from the schematic |
-| Model: loop bandwidth after trim at N = 12 and 20 with the pump current of each of eight mismatch seeds, greatest (`bandwidth_seeds_high`) | ≤ 10.4 MHz | 9.349 | 8.415 | 9.01 | 1.051 (tt) | met | model, the seeds' pump currents from the schematic |
-| Model: phase margin after trim at N = 12 and 20 with the pump current of each of eight mismatch seeds, least (`phase_margin_seeds`) | ≥ 55 deg | 61.04 | 60.31 | 60.2 | 5.201 (ff) | met | model, the seeds' pump currents from the schematic |
-| Model: least distance of every locked vtune from the 0.20 to 0.50 V tuning window once the ring has drifted from the first search window to settled (nominal drift of codes 0 and 15 from the oscillator decks) (`drift_margin`) | ≥ 0 mV | 56.5 | 67.45 | 38.58 | 38.58 (ff) | met | model, drift from the vco bench's decks on the schematic |
+| Model: loop bandwidth after trim at N = 12 and 20 with the pump current of each of eight mismatch seeds, least (`bandwidth_seeds_low`) | ≥ 5.6 MHz | 7.103 | 6.533 | 7.709 | 0.9334 (ss) | met | model, the seeds' pump currents from the schematic |
+| Model: loop bandwidth after trim at N = 12 and 20 with the pump current of each of eight mismatch seeds, greatest (`bandwidth_seeds_high`) | ≤ 10.4 MHz | 9.194 | 8.239 | 8.933 | 1.206 (tt) | met | model, the seeds' pump currents from the schematic |
+| Model: phase margin after trim at N = 12 and 20 with the pump current of each of eight mismatch seeds, least (`phase_margin_seeds`) | ≥ 55 deg | 61.2 | 60.6 | 59.95 | 4.953 (ff) | met | model, the seeds' pump currents from the schematic |
+| Model: least distance of every locked vtune from the 0.20 to 0.50 V tuning window once the ring has drifted from the first search window to settled (nominal drift of codes 0 and 15 from the oscillator decks) (`drift_margin`) | ≥ 0 mV | 56.71 | 67.58 | 38.72 | 38.72 (ff) | met | model, drift from the vco bench's decks on the schematic |
 | Code 15 at the bottom of the lock window (0.3286 vdd): the band plan's coverage of 3.0 GHz (`cover_low`) | ≤ 3 GHz | 2.185 | 2.088 | 2.37 | 0.6303 (ff) | met | vco bench, schematic |
 | Code 0 at the top of the lock window (0.6714 vdd): the band plan's coverage of 5.0 GHz (`cover_high`) | ≥ 5 GHz | 7.433 | 6.085 | 9.346 | 1.085 (ss) | met | vco bench, schematic |
-| Code 15 at the bottom of the lock window, highest of eight mismatch seeds (15 mV on every FinFET) (`cover_low_seeds`) | ≤ 3 GHz | 2.37 | 2.229 | 2.583 | 0.4168 (ff) | met | vco bench, schematic |
-| Code 0 at the top of the lock window, lowest of eight mismatch seeds (15 mV on every FinFET) (`cover_high_seeds`) | ≥ 5 GHz | 7.256 | 5.909 | 9.189 | 0.9089 (ss) | met | vco bench, schematic |
-| Ring at the first search window (ib_ring 40 reference cycles after en) against the ring at the bias diode's own level, codes 0 and 15 at the lock window's ends, worst of eight mismatch seeds (`bias_start_error`) | ≤ 0.5 % | 0.1635 | 0.2098 | 0.1628 | 0.2902 (ss) | met | vco bench, schematic |
-| Ring's drift from the first search window to the settled bias (the header's gate leakage through the filter resistor), codes 0 and 15 at the lock window's ends, worst of eight mismatch seeds (`bias_drift`) | ≤ 2.5 % | 0.7077 | 1.414 | 0.2701 | 1.086 (ss) | met | vco bench, schematic |
+| Code 15 at the bottom of the lock window, highest of eight mismatch seeds (15 mV on every FinFET) (`cover_low_seeds`) | ≤ 3 GHz | 2.48 | 2.3 | 2.728 | 0.2722 (ff) | met | vco bench, schematic |
+| Code 0 at the top of the lock window, lowest of eight mismatch seeds (15 mV on every FinFET) (`cover_high_seeds`) | ≥ 5 GHz | 7.231 | 5.95 | 9.104 | 0.9502 (ss) | met | vco bench, schematic |
+| Ring at the first search window (ib_ring 40 reference cycles after en) against the ring at the bias diode's own level, codes 0 and 15 at the lock window's ends, worst of eight mismatch seeds (`bias_start_error`) | ≤ 0.5 % | 0.09297 | 0.1563 | 0.1194 | 0.3437 (ss) | met | vco bench, schematic |
+| Ring's drift from the first search window to the settled bias (the header's gate leakage through the filter resistor), codes 0 and 15 at the lock window's ends, worst of eight mismatch seeds (`bias_drift`) | ≤ 2.5 % | 0.651 | 1.354 | 0.2647 | 1.146 (ss) | met | vco bench, schematic |
 | Fractional noise of the ring's current, worst from 1 to 125 MHz, ring held at its operating point (.noise) (`ring_current_noise`) | ≤ 12 ppb/rtHz | 9.248 | 11.21 | 7.718 | 0.7872 (ss) | met | ringnoise bench, schematic |
 | Wrong divide ratios, N of 12 to 20, at the top in-band frequency (`divide_errors`) | ≤ 0 | 0 | 0 | 0 | 0 (tt) | met | divider bench, schematic |
 | Prescaler modulus control from the pck edge, at the top in-band frequency (`mc_delay`) | ≤ 300 ps | 103.6 | 132.6 | 93.24 | 167.4 (ss) | met | divider bench, schematic |
@@ -151,14 +151,14 @@ The logic bench ran 37 cases, and four of its slow closing cases at ss, those at
 | Prescaler modulus control from the pck edge, at the ring's highest frequency (`mc_delay_fast`) | ≤ 300 ps | 102.9 | 132 | 92.79 | 168 (ss) | met | divider_fast bench, schematic |
 | Counter bits or window flop that change while the clock is stopped for 16 ns, at the corner and at 125 C (`count_hold`) | ≤ 0 | 0 | 0 | 0 | 0 (tt) | met | divider_hold bench, schematic |
 | Wrong counts before and after the reload in the hold runs (`hold_count`) | ≤ 0 | 0 | 0 | 0 | 0 (tt) | met | divider_hold bench, schematic |
-| Hold divider from hold rising to tap 7 within 1 mV, into the loop filter (`hold_settle`) | ≤ 40 ns | 22.66 | 35 | 13.6 | 5.002 (ss) | met | search bench, schematic |
+| Hold divider from hold rising to tap 7 within 1 mV, into the loop filter (`hold_settle`) | ≤ 40 ns | 19.5 | 30.03 | 11.85 | 9.97 (ss) | met | search bench, schematic |
 | Phase flag wrong at the next reference edge, errors of both signs above and below 150 ps (`phase_flag`) | ≤ 0 | 0 | 0 | 0 | 0 (tt) | met | pump bench, schematic |
-| Up and down current mismatch, vtune from 0.2 to 0.5 V, trimmed code (`pump_match`) | ≤ 2 % | 0.4227 | 1.007 | 0.2838 | 0.9929 (ss) | met | pump bench, schematic |
-| Spread (sigma) of the pump current at code 33 over eight mismatch seeds, 15 mV on every FinFET of the bias cell, detector and pump (`pump_spread`) | ≤ 5 % | 2.639 | 2.603 | 2.696 | 2.304 (ff) | met | pump bench, schematic |
-| Worst up/down mismatch of a mismatch seed at code 33; the spur bench's worst seed stays far below the reference_spur row at half this (`pump_seed_match`) | ≤ 20 % | 9.863 | 11 | 9.731 | 9.003 (ss) | met | pump bench, schematic |
-| Worst up or down bit weight against 2^k units, the unit being the sum of the six bits over 63, vtune from 0.20 to 0.50 V (`dac_bits`) | ≤ 30 % | 2.99 | 14.2 | 2.184 | 15.8 (ss) | met | dac bench, schematic, from its own pump runs |
+| Up and down current mismatch, vtune from 0.2 to 0.5 V, trimmed code (`pump_match`) | ≤ 2 % | 0.2884 | 0.947 | 0.223 | 1.053 (ss) | met | pump bench, schematic |
+| Spread (sigma) of the pump current at code 33 over eight mismatch seeds, 15 mV on every FinFET of the bias cell, detector and pump (`pump_spread`) | ≤ 5 % | 4.107 | 3.528 | 4.18 | 0.8197 (ff) | met | pump bench, schematic |
+| Worst up/down mismatch of a mismatch seed at code 33; the spur bench's worst seed stays far below the reference_spur row at half this (`pump_seed_match`) | ≤ 20 % | 10.8 | 12.04 | 10.73 | 7.956 (ss) | met | pump bench, schematic |
+| Worst up or down bit weight against 2^k units, the unit being the sum of the six bits over 63, vtune from 0.20 to 0.50 V (`dac_bits`) | ≤ 30 % | 2.991 | 14.26 | 2.199 | 15.74 (ss) | met | dac bench, schematic, from its own pump runs |
 
-Run: CI run of commit 47ba1ea.
+Run: CI run of commit ffb6d45.
 <!-- end of the rows -->
 
 ## Search modes

@@ -1,5 +1,9 @@
 # CI time
 
+## Whole run of commit ffb6d45
+
+`bash .ci/run` ran on a clean clone of commit ffb6d45 with an empty HOME, CI=true and a read-only copy of the shared folder beside it, from 12:48 to 13:24 on 2026-12-23, with nothing else running. Against commit 47ba1ea it holds the mismatch draws by instance path, the held start of the transient decks, the pump's and hold divider's transmission gates and the detector's keepers and gate-chain flag timer. It took 35.5 minutes of wall-clock time and ended SIGNOFF PASS, exit 0, with lock 2 of 2, spec 52 of 52 in 1775 s and faults 4 of 4 in 315 s. Its CPU time was not measured (the run was not wrapped in `/usr/bin/time`), and the per-bench table below was not rewritten for it. The run of commit 19324fa before it ended SIGNOFF FAIL, because the spur bench's held run stopped at tt and ff and the DAC fault's patch no longer applied to the pump (doc/notes/held-start.md).
+
 ## Whole run of commit 47ba1ea
 
 `bash .ci/run` ran on a clean clone of commit 47ba1ea, the same way as the runs below, from 03:10 to 03:43 on 2026-12-23, with nothing else running. Against commit fdc0f80 it holds the detector's slvt gates outside its reset path, the keeper on the flag timer's start node and the bias cell's squared bypass edge (doc/notes/crossings-bias.md). The load average was 6.8 on average over the 34 one-minute samples and 10.1 at its highest. The run took 33.9 minutes of wall-clock time and 221.9 CPU-minutes (13313 CPU-s from `/usr/bin/time -v`). It ended SIGNOFF PASS, exit 0, with lock 2 of 2, spec 52 of 52 in 1647 s and faults 4 of 4 in 348 s.
