@@ -256,25 +256,10 @@ def worst(values):
 
 def read_operating_point(path):
     """Node voltages at the first point of an ngspice ASCII raw file, by node name."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"raw file {path} is missing")
-    lines = path.read_text().splitlines()
     try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        start = lines.index("Variables:") + 1
-        names = [lines[start + index].split()[1] for index in range(count)]
-        first = lines.index("Values:") + 1
-        values = [float(lines[first].split()[1])] + [float(lines[first + index]) for index in range(1, count)]
-    except (StopIteration, ValueError, IndexError) as error:
-        raise BenchError(f"raw file {path} is garbled: {error}") from error
-    found = {}
-    for name, value in zip(names, values):
-        if name.startswith("v(") and name.endswith(")"):
-            found[name[2:-1]] = value
-    if not found:
-        raise BenchError(f"raw file {path} holds no node voltage")
-    return found
+        return spice.read_raw_point(path, last=False)
+    except spice.SpiceError as error:
+        raise BenchError(str(error)) from error
 
 
 def held_nodes(voltages, vdd, share=RAIL_SHARE):
