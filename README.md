@@ -233,9 +233,9 @@ the low-bit borrow (hold_count, from the divider bench's hold runs), the pump DA
 (dac_bits), the sequencer forgetting that it has retried a failed calibration
 (logic_bench), and the logic's early derate written as the late factor in the flow's SDC (flow_derate). The closed loop on transistors is judged in the specification's two-run form, because
 the whole transistor loop takes 27 to 30 CPU-minutes a corner with its fits (`make lock-all` on
-commit f3ef465). The whole CI of commit 47ba1ea took 33.9 minutes of wall time and 221.9
-CPU-minutes on an otherwise idle 8-core machine, against 31.3 minutes and 209.1 CPU-minutes for that
-of commit 00cbf63. Their per-bench CPU times are recorded in `doc/notes/ci-time.md`.
+commit f3ef465). The whole CI of commit e7eb80f took 33.9 minutes of wall time and 216.9
+CPU-minutes on an otherwise idle 8-core machine, and printed the same figures as that of commit
+ffb6d45, against 33.9 minutes and 221.9 CPU-minutes for that of commit 47ba1ea. Their per-bench CPU times are recorded in `doc/notes/ci-time.md`.
 
 ## Repository
 

@@ -1,8 +1,31 @@
 # CI time
 
-## Whole run of commit ffb6d45
+## Whole run of commit e7eb80f
 
-`bash .ci/run` ran on a clean clone of commit ffb6d45 with an empty HOME, CI=true and a read-only copy of the shared folder beside it, from 12:48 to 13:24 on 2026-12-23, with nothing else running. Against commit 47ba1ea it holds the mismatch draws by instance path, the held start of the transient decks, the pump's and hold divider's transmission gates and the detector's keepers and gate-chain flag timer. It took 35.5 minutes of wall-clock time and ended SIGNOFF PASS, exit 0, with lock 2 of 2, spec 52 of 52 in 1775 s and faults 4 of 4 in 315 s. Its CPU time was not measured (the run was not wrapped in `/usr/bin/time`), and the per-bench table below was not rewritten for it. The run of commit 19324fa before it ended SIGNOFF FAIL, because the spur bench's held run stopped at tt and ff and the DAC fault's patch no longer applied to the pump (doc/notes/held-start.md).
+`bash .ci/run` ran on a clean clone of commit e7eb80f with an empty HOME, CI=true and a read-only copy of the shared folder beside it, from 13:28 to 14:02 on 2026-12-23, with nothing else running. Against commit 47ba1ea it holds the mismatch draws by instance path, the held start of the transient decks, the pump's and hold divider's transmission gates and the detector's keepers and gate-chain flag timer. The load average was 6.6 on average over the 34 one-minute samples and 9.6 at its highest. The run took 33.9 minutes of wall-clock time and 216.9 CPU-minutes (13012 CPU-s from `/usr/bin/time -v`). It ended SIGNOFF PASS, exit 0, with lock 2 of 2, spec 52 of 52 in 1689 s and faults 4 of 4 in 310 s. Every figure of values.csv equals that of the run of commit ffb6d45 (12:48 to 13:24, 35.5 minutes, SIGNOFF PASS, CPU time not measured), which the README's table quotes.
+
+The CPU-minutes below are taken from each bench's command.log under build/signoff/crebs/spec, as for the run of 47ba1ea, because report.json gives only each check's seconds (spec 1689 s, faults 310 s).
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| loop | 10.2 | 9.9 | 12.0 |
+| flow (no corner) | 9.6 |  |  |
+| search (N = 20), ngspice only | 14.1 | 7.6 | 8.1 |
+| search_n12, ngspice only | 7.1 | 7.1 | 7.5 |
+| spur | 7.6 | 7.1 | 10.6 |
+| vco | 7.7 | 8.1 | 8.3 |
+| model | 5.6 | 5.8 | 7.7 |
+| pump | 4.2 | 3.9 | 5.2 |
+| divider_fast | 3.7 | 3.5 | 4.1 |
+| divider | 2.8 | 2.7 | 2.8 |
+| divider_hold | 1.6 | 0.8 | 1.6 |
+| ringnoise | 0.3 | 0.3 | 0.3 |
+| dac | 0.3 | 0.3 | 0.8 |
+| rtl | 0.1 |  |  |
+
+The faults' reruns took 9.8 CPU-minutes for the flow, 1.6, 0.8 and 1.6 for divider_hold, 0.3, 0.2 and 0.3 for dac, and 0.1 for rtl. The pump bench grew from 2.7 to 3.2 CPU-minutes to 3.9 to 5.2 with its flag threshold sweep. The whole CI stays under its 280 CPU-minute budget with 63 to spare.
+
+The run of commit 19324fa before these ended SIGNOFF FAIL, because the spur bench's held run stopped at tt and ff and the DAC fault's patch no longer applied to the pump (doc/notes/held-start.md). Commit ffb6d45 mends both.
 
 ## Whole run of commit 47ba1ea
 
