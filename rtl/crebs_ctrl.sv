@@ -57,6 +57,7 @@ module crebs_ctrl #(
     logic       faster;
     logic       shift;
     logic       found;
+    logic       steady;
     logic       lost;
     logic       early_sync;
     logic       lk_sync;
@@ -120,6 +121,7 @@ module crebs_ctrl #(
         .end_tap      (end_tap),
         .faster       (faster),
         .found        (found),
+        .steady       (steady),
         .lost         (lost),
         .active       (active),
         .fallback     (fallback),
@@ -191,6 +193,7 @@ module crebs_ctrl #(
         .lk    (lk_sync),
         .edges (edges),
         .found (found),
+        .steady(steady),
         .lost  (lost)
     );
 

@@ -14,6 +14,7 @@ module crebs_sequencer (
     input  logic [2:0] end_tap,
     input  logic       faster,
     input  logic       found,
+    input  logic       steady,
     input  logic       lost,
     output logic       active,
     output logic       fallback,
@@ -52,8 +53,8 @@ module crebs_sequencer (
     localparam logic [7:0] SYNC_CYCLES   = 8'd2;
     localparam logic [7:0] TRIM_CYCLES   = 8'd64;
     localparam logic [7:0] READ_CYCLES   = 8'd3;
-    // Run the pump at twice its code from closing to lock to shorten the acquisition, and end the boost
-    // after 96 cycles when lock is not found, as after cal_fail.
+    // Run the pump at twice its code from closing to shorten the acquisition, until the lock detector has
+    // seen eight clean cycles, or for 96 cycles when it does not, as after cal_fail.
     localparam logic [7:0] BOOST_CYCLES  = 8'd96;
     localparam logic [8:0] TRIM_LOAD     = 9'd511;
 
@@ -189,8 +190,10 @@ module crebs_sequencer (
                     state_next = LOOP;
                     count_next = BOOST_CYCLES - 8'd1;
                 end
-            LOOP:
+            LOOP: begin
+                if (steady) count_next = 8'd0;
                 if (found) state_next = LOCKED;
+            end
             LOCKED:
                 if (lost) begin
                     state_next    = HOLD;

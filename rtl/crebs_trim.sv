@@ -152,7 +152,7 @@ module crebs_trim #(
                 else code <= {quotient, bit_high, bit_low};
             end
 
-            // double the pump code from closing until lock
+            // double the pump code while the sequencer boosts it
             if (boost_next) icp <= code[5] ? 6'd63 : {code[4:0], 1'b0};
             else icp <= code;
         end
