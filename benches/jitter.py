@@ -37,6 +37,12 @@ FREQUENCY_TOLERANCE = 0.02
 BIAS_POINTS = 16
 FLICKER_FLOOR = 1e-6
 
+# The operating point at a held bias point can end on a singular matrix inside a bank capacitor and
+# leave a solution with no physical current (3.7e45 A at ss, N = 20, band 1). Such a point is solved
+# again with gmin stepping from the start, and fails if that gives no physical current either.
+STAGE_SOLVES = ("rshunt=1e11", "rshunt=1e11 noopiter")
+STAGE_CURRENT_LIMIT = 10.0
+
 # Analysis grid over the integration band
 GRID_PER_DECADE = 40
 
@@ -206,6 +212,19 @@ def split_noise(total, flicker):
     return numpy.maximum(total ** 2 - flicker_power, 0.0), flicker_power
 
 
+def stage_run(folder, params, index, limit):
+    """One stage noise run, solved again when its operating point carries more than limit (A) into n2."""
+    for attempt, options in enumerate(STAGE_SOLVES):
+        (Path(folder) / "stage_options.spice").write_text(f".options {options}\n")
+        (Path(folder) / "jitter_stage.raw").unlink(missing_ok=True)
+        figures = spice.run(STAGE_DECK, folder, params, name="jitter_stage", expect=("idc", "points"))
+        if abs(figures["idc"]) <= limit:
+            return figures
+        spice.progress(f"bias point {index}: the operating point with options {options} drives "
+                       f"{figures['idc']:.3g} A into n2, more than {limit * 1e3:.3g} mA")
+    raise measure.MeasureError(f"bias point {index}: no operating point with a physical current into n2")
+
+
 def stage_noise(folder, band, vtune, run):
     """White density and each device's flicker density into n2 at every bias point of the cycle."""
     spectra, whites = [], []
@@ -213,8 +232,7 @@ def stage_noise(folder, band, vtune, run):
     for index, point in enumerate(run.bias):
         params = {"code": band, "vt": f"{vtune:.6g}", "vib": f"{run.ib:.6g}", "vpop": f"{point['vp']:.6g}",
                   "vn1": f"{point['n1']:.6g}", "vn2": f"{point['n2']:.6g}", "vn3": f"{point['n3']:.6g}"}
-        (Path(folder) / "jitter_stage.raw").unlink(missing_ok=True)
-        figures = spice.run(STAGE_DECK, folder, params, name="jitter_stage", expect=("idc", "points"))
+        figures = stage_run(folder, params, index, STAGE_CURRENT_LIMIT * run.supply_a)
         found, total, flicker = read_noise_raw(Path(folder) / "jitter_stage.raw")
         if int(figures["points"]) != found.size:
             raise measure.MeasureError(f"stage noise run reports {figures['points']:g} points, the file holds {found.size}")

@@ -498,3 +498,34 @@ def test_model_bench_gives_no_jitter_when_a_step_fails(monkeypatch):
     monkeypatch.setattr(jitter_bench, "estimates", lambda folder, corner, fit, settings: [
         estimate_with_total(n, 1e-12 * n) for (n, _, _) in settings])
     assert jitter.worst(model.jitter_estimate("folder", "tt", None, results)).n == 20
+
+
+def stage_runs(monkeypatch, currents):
+    """Replace the stage deck's run with one that returns the given currents in turn, and log the options."""
+    seen = []
+
+    def run(deck, folder, params, name, expect):
+        seen.append((folder / "stage_options.spice").read_text())
+        return {"idc": currents[len(seen) - 1], "points": 51.0}
+
+    monkeypatch.setattr(jitter_bench.spice, "run", run)
+    return seen
+
+
+def test_stage_run_solves_again_past_the_limit(tmp_path, monkeypatch):
+    seen = stage_runs(monkeypatch, [3.7e45, -1.5e-3])
+    figures = jitter_bench.stage_run(tmp_path, {}, 10, 20e-3)
+    assert figures["idc"] == -1.5e-3
+    assert len(seen) == 2 and "noopiter" not in seen[0] and "noopiter" in seen[1]
+
+
+def test_stage_run_keeps_a_physical_first_solve(tmp_path, monkeypatch):
+    seen = stage_runs(monkeypatch, [2e-3, 1.0])
+    assert jitter_bench.stage_run(tmp_path, {}, 0, 20e-3)["idc"] == 2e-3
+    assert len(seen) == 1
+
+
+def test_stage_run_without_a_physical_solve_fails(tmp_path, monkeypatch):
+    stage_runs(monkeypatch, [-3.7e45, 0.5])
+    with pytest.raises(measure.MeasureError):
+        jitter_bench.stage_run(tmp_path, {}, 3, 20e-3)

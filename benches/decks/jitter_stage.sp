@@ -34,8 +34,8 @@ vn2 n2hold 0 dc {vn2}
 vsense xvco.n2 n2hold dc 0
 hsense iout 0 vsense 1
 
-* Leave KLU off, because it breaks .noise.
-.options rshunt=1e11
+* Leave KLU off, because it breaks .noise. The bench writes the solver's options.
+.include stage_options.spice
 
 .control
 op
