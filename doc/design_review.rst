@@ -400,10 +400,15 @@ test exists yet. A test marked "not built" stands in ``signoff/pending``.
        and the minimum lvt inverter that drives tick), with no passive in it. Its threshold follows
        the transistors alone, 107 ps at ff to 193 ps at ss, set for equal margins to the bench's quiet
        errors (±100 ps) and flagged errors (±200 ps), and a crossing that moves only the passives
-       gives its process corner's threshold (``doc/notes/detector-keepers-and-flag.md``).
+       gives its process corner's threshold (``doc/notes/detector-keepers-and-flag.md``). On the
+       refitted blocks the threshold of 195 ps at ss let the logic claim lock 9 cycles sooner after a
+       late closing, on the same edge where it halved the pump, and the step left the ring 0.123% off
+       64 cycles later. The pump's boost now ends on the detector's twelfth clean cycle, so lock is
+       judged over at least 20 cycles at the final pump current (``doc/notes/logic-fits-refit.md``).
      - pump bench ``phase_flag`` at every corner and crossing, with the threshold printed as
        ``pump.flag_threshold_ps`` from a 5 ps sweep of both signs (exist). pytest tests of the
-       threshold's measurement (exist).
+       threshold's measurement (exist). Logic bench case late_restart_ss_n20 on block fits of the
+       present circuits (exists).
    * - R37
      - The detector's flop nodes yu and yd are dynamic while their input is high, and fdiv is high for
        one prescaler cycle in N/4, so yd floats for 2.7 to 3.2 ns (up to 4 ns at N = 20), not the

@@ -53,10 +53,10 @@ module crebs_lock (
     assign clean = !lk && one_edge;
     assign found = sample && !locked && clean && run == 6'd31;
 
-    // End the pump's boost on the eighth clean cycle. Halving the pump steps vtune by the phase error's
+    // End the pump's boost on the twelfth clean cycle. Halving the pump steps vtune by the phase error's
     // share of the pump current through R (0.14% of frequency at 75 ps, ss and N = 20), so lock is judged
-    // over 24 cycles or more of the final loop gain, never on the edge of that step.
-    assign steady = sample && !locked && clean && run == 6'd7;
+    // over 20 cycles or more of the final loop gain, never on the edge of that step.
+    assign steady = sample && !locked && clean && run == 6'd11;
 
     // count flags over the last 8 cycles and divider edges over each 32-cycle window
     assign flags_next   = {flags, lk};

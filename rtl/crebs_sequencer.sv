@@ -54,7 +54,7 @@ module crebs_sequencer (
     localparam logic [7:0] TRIM_CYCLES   = 8'd64;
     localparam logic [7:0] READ_CYCLES   = 8'd3;
     // Run the pump at twice its code from closing to shorten the acquisition, until the lock detector has
-    // seen eight clean cycles, or for 96 cycles when it does not, as after cal_fail.
+    // seen twelve clean cycles, or for 96 cycles when it does not, as after cal_fail.
     localparam logic [7:0] BOOST_CYCLES  = 8'd96;
     localparam logic [8:0] TRIM_LOAD     = 9'd511;
 

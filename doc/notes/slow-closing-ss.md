@@ -38,3 +38,7 @@ Attempt 3 is commit 6e23fff. The whole logic bench on it passes every other case
 ## Stretch row
 
 The same changes bring the new mode's worst lock from reset to 1.230, 1.262 and 1.226 µs at tt, ss and ff (`python3 -m benches.model --corner CORNER --fit tests/cases/fit_CORNER.json` on commit 6e23fff, model with the RTL), where the model bench's lock runs alone, with the same fits, gave 1.278, 1.366 and 1.326 µs on commit 28d965f. The stretch row of 1.1 µs is still missed by 126 to 162 ns. Most cases now lock on the first clear run of the detector, so the figure is close to the sequence's floor. The bias step (40 cycles), four search windows (76), the two trim counts with the move to tap 0 (141), the move to the closing tap (10) and the detector (35 after closing) add up to 302 cycles, 1.208 µs, before any settling. Meeting 1.1 µs would take shorter trim counts or detector runs than the plan allows.
+
+## Boost after attempt 3
+
+The boost of attempt 1b ended on the edge where lock was declared, and that step moved the ring by the phase error's share of the pump current through R. After a closing one period late at ss it left the ring 0.123% off 64 cycles after lock on the block fits of the present circuits. The boost now ends on the lock detector's twelfth clean cycle, and lock still needs 32 clean cycles in a row. The slow closing cases at N = 20 lock 1.298 to 1.310 µs after release on those fits, and the N = 12 cases still close at tap 5 (note Logic bench on refitted blocks).
