@@ -108,15 +108,20 @@ seven reference cycles, with the last digits of the block fits (`doc/notes/ci-ti
 The logic of commit 6e23fff runs the pump at twice its code until lock and reads the trim counts
 sooner, which took lock_new from 1.306, 1.366 and 1.326 µs in the CI run of 4d6d6e6 to 1.230, 1.262
 and 1.226 µs at tt, ss and ff in that of 00cbf63 (1.226, 1.254 and 1.226 µs in that of 47ba1ea, whose
-detector and bias cell moved the block fits). The flow bench times the logic at the flow's own slow and fast library
+detector and bias cell moved the block fits). The boost now ends on the lock detector's twelfth
+clean cycle, not on the edge that claims lock, so that the step in loop gain comes before the
+detector's judgement. That left every lock time of the logic bench and of the model's lock cases
+unchanged and mended a late closing at ss that the refitted blocks had failed
+(`doc/notes/logic-fits-refit.md`). The flow bench times the logic at the flow's own slow and fast library
 corners in one run, so its four rows have a figure at tt only.
 
-The logic bench ran 37 cases. Four of them, the slow closing at ss (R10) at
+The logic bench ran 37 cases on the committed block fits of the present circuits (tests/cases,
+made on commit d3a5321). Four of them, the slow closing at ss (R10) at
 N = 12, are listed misses. Their kept band would lock above the lock window, so the logic closes on
-the next faster band at tap 5 and locks inside the window 1.270 to 1.290 µs after the start, but the
+the next faster band at tap 5 and locks inside the window 1.218 to 1.338 µs after the start, but the
 cases require closing at tap 7 (`doc/notes/slow-closing-ss.md`). They are listed in
 `signoff/pending` and counted as listed misses, not failures. The same cases at N = 20 pass, locking
-1.330 to 1.342 µs after the start against the plan's 1.35 µs. The stretch row for lock in the new
+1.298 to 1.310 µs after the start against the plan's 1.35 µs. The stretch row for lock in the new
 mode (1.1 µs) is missed at every corner by 126 to 154 ns. Through the kit's stock OpenROAD flow the routed logic meets
 its four flow rows, and in lock, with the activity of a gate-level simulation, it draws 0.174 mW at the fast
 corner against the plan's 0.3 mW (`doc/notes/flow.md`). The flow's own `make lvs` fails as installed on
@@ -156,6 +161,9 @@ figures, and writes its plot to `doc/plots/calibrated_lock.png`:
 ```
 python3 -m pip install -r requirements.txt && make calibrated-lock
 ```
+
+The committed plot comes from that run at tt on commit a8570aa (model with the RTL on block fits of
+the schematic, 411 CPU-s), which locked at N = 20 1.218 µs after reset release.
 
 Run the tests and the whole sign-off (this is what CI runs):
 

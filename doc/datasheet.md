@@ -98,7 +98,7 @@ Every row below is judged at three corners. Resistors and capacitors are scaled 
 
 The table gives every row of the specification and the project's own rows at tt, ss and ff, with the least margin over the corners. A row marked model comes from the edge-by-edge model with the RTL, fitted to ngspice runs of every block's schematic at the corner. Run A of the loop bench has every block on transistors except the ring and divider, which are fitted. Run B is the whole crebs_top on transistors for ten reference cycles. A row judged at tt alone has no value at ss and ff. The four rows of the logic's OpenROAD flow come from its routed layout, timed at the flow's own slow and fast library corners in one run, so they stand in the tt column.
 
-The logic bench ran 37 cases, and four of its slow closing cases at ss, those at N = 12, are listed misses (see the design note Slow closing at ss and N = 12). Their kept band would lock above the lock window, so the logic closes on the next faster band at tap 5 and locks inside the window 1.270 to 1.290 µs after reset release, but the cases ask for closing at tap 7. The row of the new mode's stretch lock time (1.1 µs) is missed at every corner, by 126 to 154 ns. The random jitter is an estimate from .noise and the ring's impulse sensitivity function, not a simulation of noise in time (see the design note Jitter estimate).
+The logic bench ran 37 cases, and four of its slow closing cases at ss, those at N = 12, are listed misses (see the design note Slow closing at ss and N = 12). Their kept band would lock above the lock window, so the logic closes on the next faster band at tap 5 and locks inside the window 1.218 to 1.338 µs after reset release (logic bench on the block fits of the present circuits), but the cases ask for closing at tap 7. The row of the new mode's stretch lock time (1.1 µs) is missed at every corner, by 126 to 154 ns. The random jitter is an estimate from .noise and the ring's impulse sensitivity function, not a simulation of noise in time (see the design note Jitter estimate).
 
 <!-- rows written by python3 -m benches.datasheet, do not edit by hand -->
 | Row | Limit | tt | ss | ff | Least margin | Status | Run |
@@ -173,43 +173,43 @@ The table sets the new mode and the fallback mode with both windows side by side
 | tt | 12 | fallback 160 | 12 | 11 | +1 | 0.407 | 2.778 | 3.534 |
 | tt | 16 | new | 7 | 6 | +1 | 0.422 | 0.474 | 1.218 |
 | tt | 16 | fallback 80 | 7 | 6 | +1 | 0.422 | 1.498 | 2.242 |
-| tt | 16 | fallback 160 | 7 | 6 | +1 | 0.422 | 2.778 | 3.526 |
+| tt | 16 | fallback 160 | 7 | 6 | +1 | 0.422 | 2.778 | 3.522 |
 | tt | 20 | new | 4 | 3 | +1 | 0.438 | 0.474 | 1.218 |
 | tt | 20 | fallback 80 | 4 | 3 | +1 | 0.438 | 1.498 | 2.242 |
 | tt | 20 | fallback 160 | 4 | 3 | +1 | 0.438 | 2.778 | 3.522 |
-| ss | 12 | new | 10 | 9 | +1 | 0.409 | 0.474 | 1.262 |
-| ss | 12 | fallback 80 | 10 | 9 | +1 | 0.409 | 1.498 | 2.282 |
-| ss | 12 | fallback 160 | 10 | 9 | +1 | 0.409 | 2.778 | 3.566 |
+| ss | 12 | new | 10 | 9 | +1 | 0.409 | 0.474 | 1.222 |
+| ss | 12 | fallback 80 | 10 | 9 | +1 | 0.409 | 1.498 | 2.250 |
+| ss | 12 | fallback 160 | 10 | 9 | +1 | 0.409 | 2.778 | 3.530 |
 | ss | 16 | new | 4 to 5 | 4 | +0 to +1 | 0.338 to 0.418 | 0.474 | 1.218 |
-| ss | 16 | fallback 80 | 5 | 4 | +1 | 0.418 | 1.498 | 2.246 |
+| ss | 16 | fallback 80 | 5 | 4 | +1 | 0.418 | 1.498 | 2.242 |
 | ss | 16 | fallback 160 | 5 | 4 | +1 | 0.418 | 2.778 | 3.522 |
 | ss | 20 | new | 1 | 1 | +0 | 0.324 | 0.474 | 1.218 |
 | ss | 20 | fallback 80 | 1 | 1 | +0 | 0.324 | 1.498 | 2.242 |
 | ss | 20 | fallback 160 | 1 | 1 | +0 | 0.324 | 2.778 | 3.522 |
-| ff | 12 | new | 15 | 13 | +2 | 0.433 | 0.474 | 1.226 |
-| ff | 12 | fallback 80 | 15 | 13 | +2 | 0.433 | 1.498 | 2.250 |
-| ff | 12 | fallback 160 | 15 | 13 | +2 | 0.433 | 2.778 | 3.530 |
-| ff | 16 | new | 9 | 8 | +1 | 0.419 | 0.474 | 1.222 |
-| ff | 16 | fallback 80 | 9 | 8 | +1 | 0.419 | 1.498 | 2.242 |
-| ff | 16 | fallback 160 | 9 | 8 | +1 | 0.419 | 2.778 | 3.522 |
+| ff | 12 | new | 15 | 13 | +2 | 0.433 | 0.474 | 1.230 |
+| ff | 12 | fallback 80 | 15 | 13 | +2 | 0.433 | 1.498 | 2.254 |
+| ff | 12 | fallback 160 | 15 | 13 | +2 | 0.433 | 2.778 | 3.534 |
+| ff | 16 | new | 9 | 8 | +1 | 0.419 | 0.474 | 1.262 |
+| ff | 16 | fallback 80 | 9 | 8 | +1 | 0.419 | 1.498 | 2.286 |
+| ff | 16 | fallback 160 | 9 | 8 | +1 | 0.419 | 2.778 | 3.566 |
 | ff | 20 | new | 6 | 5 | +1 | 0.439 | 0.474 | 1.218 |
-| ff | 20 | fallback 80 | 6 | 5 | +1 | 0.439 | 1.498 | 2.242 |
-| ff | 20 | fallback 160 | 6 | 5 | +1 | 0.439 | 2.778 | 3.522 |
+| ff | 20 | fallback 80 | 6 | 5 | +1 | 0.439 | 1.498 | 2.246 |
+| ff | 20 | fallback 160 | 6 | 5 | +1 | 0.439 | 2.778 | 3.526 |
 
 | Corner | Block fits (CPU-s) | Logic runs (CPU-s) | Whole run (CPU-s) | Wall (s) |
 |---|---|---|---|---|
-| tt | 216 | 11 | 227 | 227 |
-| ss | 196 | 11 | 208 | 208 |
-| ff | 280 | 11 | 291 | 292 |
+| tt | 280 | 9 | 288 | 288 |
+| ss | 231 | 11 | 242 | 242 |
+| ff | 392 | 11 | 403 | 403 |
 
-Run: `make search-modes` on commit caa1243, model with the RTL on block fits of the schematic at each corner. Search end and lock are the latest of the four start phases.
+Run: `make search-modes` on commit a8570aa with local changes, model with the RTL on block fits of the schematic at each corner. Search end and lock are the latest of the four start phases.
 <!-- end of the search modes -->
 
 Both modes choose the same band at every corner and N, except at ss and N = 16, where the new mode chose band 4 at one start phase of four and band 5 at the others. Band 4 there locks at 0.339 V and band 5 at 0.418 V, so the target lies on the edge of one search count. The chosen band is mostly one code slower than the band nearest the centre. This is expected, because the search holds the divider at tap 7 (0.8 of the tuning window) and keeps the slowest band that still reaches the target there, so the loop locks in the upper part of the window. At ff and N = 12 the search chose code 15, the slowest band, two codes from the centre. Every locked vtune stays inside the lock window.
 
-The search time does not depend on the corner or N, because every window is a fixed count of reference cycles. The new mode ends its search 1.02 µs before the fallback mode with 80-cycle windows and 2.30 µs before it with 160-cycle windows. The trim, closing and lock detection then take 0.74 to 0.79 µs in every mode. The new mode's worst lock, 1.262 µs at ss and N = 12, is within the 1.5 µs row, and the fallback mode's worst, 3.566 µs with 160-cycle windows at ss and N = 12, is within the 4 µs row. The lock_fallback row runs the fallback mode at one start phase only, so its figure can lie below the worst over four phases given here.
+The search time does not depend on the corner or N, because every window is a fixed count of reference cycles. The new mode ends its search 1.02 µs before the fallback mode with 80-cycle windows and 2.30 µs before it with 160-cycle windows. The trim, closing and lock detection then take 0.74 to 0.79 µs in every mode. The new mode's worst lock, 1.262 µs at ff and N = 16, is within the 1.5 µs row, and the fallback mode's worst, 3.566 µs with 160-cycle windows at ff and N = 16, is within the 4 µs row. The lock_fallback row runs the fallback mode at one start phase only, so its figure can lie below the worst over four phases given here.
 
-You run the table with `make search-modes` (`-j2` runs two corners side by side). Each corner makes its own block fits in `build/search-modes/CORNER/` and runs the 36 cases there, and the last step writes the table above. Its cost goes on the block fits, 196 to 280 CPU-s a corner, against about 11 CPU-s for the logic runs. The run above used commit caa1243, whose logic runs the pump at twice its code until lock and reads the trim counts sooner. It took 12.2 CPU-minutes and 8.4 minutes of wall time with two corners at a time, on an 8-core machine shared with other simulations at a one-minute load average of about 3 to 6.
+You run the table with `make search-modes` (`-j2` runs two corners side by side). Each corner makes its own block fits in `build/search-modes/CORNER/` and runs the 36 cases there, and the last step writes the table above. Its cost goes on the block fits, 231 to 392 CPU-s a corner, against 9 to 11 CPU-s for the logic runs. The run above used the circuits, logic and benches of commit a8570aa, whose logic runs the pump at twice its code from the closing until the lock detector's twelfth clean cycle. Its local changes were in documents only. It took 15.7 CPU-minutes and 6.8 minutes of wall time with three corners at a time (`-j3`), beside one model bench run, on an idle 8-core machine at a one-minute load average of 0.1 to 2.3.
 
 ## Power
 

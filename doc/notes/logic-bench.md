@@ -52,7 +52,7 @@ A case that does not lock within its limit (800 reference cycles in the new mode
 
 The four slow_close cases at N = 12 miss (see the note on slow closing at ss). Their kept band would lock above the lock window, so the logic closes on the next faster band at tap 5 and locks inside the window 1.270 to 1.290 µs after release, but the cases require closing at tap 7 (`python3 -m benches.rtl` on commit 6e23fff, model with the RTL). signoff/pending lists each of them under a key logic-miss-CASE, and the bench counts such a case as a listed miss (listed_misses) rather than a failure. A listed case that passes is reported so that its row can be taken off the list, and a key that names no case stops the bench.
 
-The fits are committed in tests/cases/fit_tt.json, fit_ss.json and fit_ff.json. Each file names the command that wrote it. Write them again after any change to a block that the model fits:
+The fits are committed in tests/cases/fit_tt.json, fit_ss.json and fit_ff.json. Each file names the command that wrote it. The present files were written on commit d3a5321 (note Logic bench on refitted blocks). Write them again after any change to a block that the model fits:
 
 ```
 python3 -m model.fit --corner tt --write tests/cases/fit_tt.json

@@ -16,7 +16,7 @@ The flag threshold is the transistors' own (107 ps at ff to 193 ps at ss, note D
 
 ## Attempts
 
-Each row is the whole logic bench (`python3 -m benches.rtl`, model with the RTL, 8 to 17 CPU-s) on the new fits, and in the last two rows also on the old ones. The last two rows also ran the model bench's 36 lock cases of the new mode (N = 12 to 20, four restart phases) through the same harness on the block fits of each corner, the ss fit being that of a model bench run on this logic.
+Each row is the whole logic bench (`python3 -m benches.rtl`, model with the RTL, 8 to 17 CPU-s) on the new fits, and in rows 3, 5 and 6 also on the old ones. The last two rows also ran the model bench's 36 lock cases of the new mode (N = 12 to 20, four restart phases) through the same harness on the block fits of each corner, the ss fit being that of a model bench run on this logic.
 
 | Attempt | Change | late_restart_ss_n20 | Other cases |
 |---|---|---|---|
