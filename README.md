@@ -41,7 +41,7 @@ runs of every block at the corner being judged, and the logic runs around it und
 ## Results
 
 Every figure below comes from one whole `signoff run signoff/crebs.toml` in a clean clone of commit
-ffb6d45 (the CI script, `bash .ci/run` with an empty HOME), unless a row says otherwise. Each figure
+c7e00bd (the CI script, `bash .ci/run` with an empty HOME), unless a row says otherwise. Each figure
 names its run: the model with the RTL after block fits at the corner (model), run A of the loop bench
 with the fitted ring and divider (run A), run B wholly on transistors (run B), or a bench of the
 schematic. The only layout is the logic's, routed by the flow bench. Figures that are not met yet are
@@ -80,7 +80,7 @@ listed in `signoff/pending`.
 | Fallback lock's least margin in the tuning window (fallback_band) | ≥ 0 mV | 62 | 82 | 61 | model |
 | Least vtune margin in the tuning window after the ring's drift (drift_margin) | ≥ 0 mV | 57 | 68 | 39 | model, drift from the vco bench's decks |
 | Bandwidth after trim, N = 12 and 20 (bandwidth_low) | ≥ 5.6 MHz | 7.64 | 7.04 | 8.41 | model |
-| Bandwidth after trim, N = 12 and 20 (bandwidth_high) | ≤ 10.4 MHz | 8.77 | 7.98 | 8.47 | model |
+| Bandwidth after trim, N = 12 and 20 (bandwidth_high) | ≤ 10.4 MHz | 8.76 | 7.98 | 8.47 | model |
 | Phase margin after trim (phase_margin) | ≥ 55° | 61.6 | 61.0 | 60.2 | model |
 | Bandwidth over the pump's eight seeds (bandwidth_seeds_low) | ≥ 5.6 MHz | 7.10 | 6.53 | 7.71 | model, seeds' pump currents from the schematic |
 | Bandwidth over the pump's eight seeds (bandwidth_seeds_high) | ≤ 10.4 MHz | 9.19 | 8.24 | 8.93 | model, seeds' pump currents from the schematic |
@@ -95,8 +95,8 @@ listed in `signoff/pending`.
 | Loop gain of run B against the model (gain_error) | ≤ 10% | 1.5 | 3.8 | 4.7 | model against run B |
 | Failed logic bench cases (logic_bench), cases run (logic_cases) | 0, ≥ 8 | 0, 37 | | | logic bench, RTL around the model |
 | Outputs unknown after reset (logic_reset) | 0 | 0 | | | Icarus reset test |
-| Worst setup slack at the flow's slow and fast corners, 5% derate (flow_setup) | ≥ 0 ns | 0.316 | | | flow bench, routed layout (slow corner worst) |
-| Worst hold slack there (flow_hold) | ≥ 0 ns | 0.023 | | | flow bench, routed layout (fast corner worst) |
+| Worst setup slack at the flow's slow and fast corners, 5% derate (flow_setup) | ≥ 0 ns | 0.294 | | | flow bench, routed layout (slow corner worst) |
+| Worst hold slack there (flow_hold) | ≥ 0 ns | 0.024 | | | flow bench, routed layout (fast corner worst) |
 | Derate applied early and late (flow_derate) | ≥ 5% | 5 | | | flow bench, from the SDC the flow wrote |
 | Violations after detailed routing (flow_routing) | 0 | 0 | | | flow bench, routed layout |
 
@@ -241,9 +241,9 @@ the low-bit borrow (hold_count, from the divider bench's hold runs), the pump DA
 (dac_bits), the sequencer forgetting that it has retried a failed calibration
 (logic_bench), and the logic's early derate written as the late factor in the flow's SDC (flow_derate). The closed loop on transistors is judged in the specification's two-run form, because
 the whole transistor loop takes 27 to 30 CPU-minutes a corner with its fits (`make lock-all` on
-commit f3ef465). The whole CI of commit e7eb80f took 33.9 minutes of wall time and 216.9
-CPU-minutes on an otherwise idle 8-core machine, and printed the same figures as that of commit
-ffb6d45, against 33.9 minutes and 221.9 CPU-minutes for that of commit 47ba1ea. Their per-bench CPU times are recorded in `doc/notes/ci-time.md`.
+commit f3ef465). The whole CI of commit c7e00bd took 35.1 minutes of wall time and 226.6
+CPU-minutes on an otherwise idle 8-core machine, against 33.9 minutes and 216.9 CPU-minutes for that
+of commit e7eb80f. Their per-bench CPU times are recorded in `doc/notes/ci-time.md`.
 
 ## Repository
 

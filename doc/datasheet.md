@@ -107,8 +107,8 @@ The logic bench ran 37 cases, and four of its slow closing cases at ss, those at
 | Closed loop on transistors at N of 20 from preset codes and a 0.25 ns phase step: settled within 10 ps and held (every corner) (`lock_transistors`) | ≤ 300 ns | 180 | 164 | 160 | 120 (tt) | met | run A of the loop bench, schematic with the ring and divider fitted |
 | Model against transistors on the response to a phase step (`model_agreement`) | ≤ 20 % | 3.871 | 3.131 | 5.4 | 14.6 (ff) | met | model against run A |
 | Supply power at 5 GHz, locked (transistor loop run) (`power`) | ≤ 12 mW | 2.361 |  |  | 9.639 (tt) | met | run B of the loop bench, schematic |
-| Worst setup slack at the slow and fast corners, 5% derate (OpenROAD flow) (`flow_setup`) | ≥ 0 ns | 0.316 |  |  | 0.316 (tt) | met | flow bench of the logic |
-| Worst hold slack at the slow and fast corners, 5% derate (OpenROAD flow) (`flow_hold`) | ≥ 0 ns | 0.0234 |  |  | 0.0234 (tt) | met | flow bench of the logic |
+| Worst setup slack at the slow and fast corners, 5% derate (OpenROAD flow) (`flow_setup`) | ≥ 0 ns | 0.2941 |  |  | 0.2941 (tt) | met | flow bench of the logic |
+| Worst hold slack at the slow and fast corners, 5% derate (OpenROAD flow) (`flow_hold`) | ≥ 0 ns | 0.0238 |  |  | 0.0238 (tt) | met | flow bench of the logic |
 | On-chip variation derate applied early and late (OpenROAD flow) (`flow_derate`) | ≥ 5 % | 5 |  |  | 0 (tt) | met | flow bench of the logic |
 | Violations after detailed routing (OpenROAD flow) (`flow_routing`) | ≤ 0 | 0 |  |  | 0 (tt) | met | flow bench of the logic |
 | Reference spur after trim, worst of nominal and mismatch seeds (detector and pump bench with the oscillator gain, transistors) (`reference_spur`) | ≤ -35 dBc | -76.1 | -75.41 | -72.93 | 37.93 (ff) | met | spur bench, schematic, ring gain from the ring's fit |
@@ -134,8 +134,8 @@ The logic bench ran 37 cases, and four of its slow closing cases at ss, those at
 | Run B on transistors: worst |charge / (Icp times the error) - 1| over the cycles beyond 20 ps of error, printed with the charge offset fitted over them (loop.charge_offset_ps) (`charge_deviation`) | ≤ 30 % | 9.848 | 17.55 | 8.642 | 12.45 (ss) | met | run B of the loop bench, schematic |
 | Loop gain fitted to run B against the model's (`gain_error`) | ≤ 10 % | 1.506 | 3.791 | 4.667 | 5.333 (ff) | met | model against run B |
 | Model: settling into 10 ps after a 0.25 ns step at N = 12 and 20, with the trimmed pump current and 0.7 and 1.3 times it (`step_settle_gain`) | ≤ 300 ns | 236 | 280 | 184 | 20 (ss) | met | model with the RTL on block fits of the schematic |
-| Model: loop bandwidth after trim at N = 12 and 20 with the pump current of each of eight mismatch seeds, least (`bandwidth_seeds_low`) | ≥ 5.6 MHz | 7.103 | 6.533 | 7.709 | 0.9334 (ss) | met | model, the seeds' pump currents from the schematic |
-| Model: loop bandwidth after trim at N = 12 and 20 with the pump current of each of eight mismatch seeds, greatest (`bandwidth_seeds_high`) | ≤ 10.4 MHz | 9.194 | 8.239 | 8.933 | 1.206 (tt) | met | model, the seeds' pump currents from the schematic |
+| Model: loop bandwidth after trim at N = 12 and 20 with the pump current of each of eight mismatch seeds, least (`bandwidth_seeds_low`) | ≥ 5.6 MHz | 7.103 | 6.533 | 7.709 | 0.9331 (ss) | met | model, the seeds' pump currents from the schematic |
+| Model: loop bandwidth after trim at N = 12 and 20 with the pump current of each of eight mismatch seeds, greatest (`bandwidth_seeds_high`) | ≤ 10.4 MHz | 9.193 | 8.239 | 8.933 | 1.207 (tt) | met | model, the seeds' pump currents from the schematic |
 | Model: phase margin after trim at N = 12 and 20 with the pump current of each of eight mismatch seeds, least (`phase_margin_seeds`) | ≥ 55 deg | 61.2 | 60.6 | 59.95 | 4.953 (ff) | met | model, the seeds' pump currents from the schematic |
 | Model: least distance of every locked vtune from the 0.20 to 0.50 V tuning window once the ring has drifted from the first search window to settled (nominal drift of codes 0 and 15 from the oscillator decks) (`drift_margin`) | ≥ 0 mV | 56.71 | 67.58 | 38.72 | 38.72 (ff) | met | model, drift from the vco bench's decks on the schematic |
 | Code 15 at the bottom of the lock window (0.3286 vdd): the band plan's coverage of 3.0 GHz (`cover_low`) | ≤ 3 GHz | 2.185 | 2.088 | 2.37 | 0.6303 (ff) | met | vco bench, schematic |
@@ -158,7 +158,7 @@ The logic bench ran 37 cases, and four of its slow closing cases at ss, those at
 | Worst up/down mismatch of a mismatch seed at code 33; the spur bench's worst seed stays far below the reference_spur row at half this (`pump_seed_match`) | ≤ 20 % | 10.8 | 12.04 | 10.73 | 7.956 (ss) | met | pump bench, schematic |
 | Worst up or down bit weight against 2^k units, the unit being the sum of the six bits over 63, vtune from 0.20 to 0.50 V (`dac_bits`) | ≤ 30 % | 2.991 | 14.26 | 2.199 | 15.74 (ss) | met | dac bench, schematic, from its own pump runs |
 
-Run: CI run of commit ffb6d45.
+Run: CI run of commit c7e00bd.
 <!-- end of the rows -->
 
 ## Search modes

@@ -1,5 +1,30 @@
 # CI time
 
+## Whole run of commit c7e00bd
+
+`bash .ci/run` ran on a clean clone of commit c7e00bd with an empty HOME, CI=true and a read-only copy of the shared folder beside it, from 16:50 to 17:25 on 2026-12-23, with nothing else running. Against commit e7eb80f it holds the refitted block fits of the logic bench, the pump's boost ending on the lock detector's twelfth clean cycle, and the jitter bench's second solve of a stage noise point. The load average was 6.5 on average over the 36 one-minute samples and 9.7 at its highest. The run took 35.1 minutes of wall-clock time and 226.6 CPU-minutes (13596 CPU-s from `/usr/bin/time -v`). It ended SIGNOFF PASS, exit 0, with lock 2 of 2, spec 52 of 52 in 1745 s and faults 4 of 4 in 319 s. Its values.csv differs from that of commit e7eb80f only in the last digits of the model's loop figures and in the flow's slack (setup 0.2941 against 0.316 ns, hold 0.0238 against 0.0234 ns), which the logic's change moved.
+
+The CPU-minutes below are taken from each bench's command.log under build/signoff/crebs/spec.
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| loop | 10.8 | 10.5 | 12.8 |
+| flow (no corner) | 10.9 |  |  |
+| search (N = 20), ngspice only | 14.2 | 8.0 | 8.4 |
+| search_n12, ngspice only | 7.3 | 7.2 | 7.6 |
+| spur | 8.3 | 8.0 | 11.2 |
+| vco | 8.0 | 8.6 | 8.8 |
+| model | 6.2 | 5.9 | 7.8 |
+| pump | 4.0 | 3.7 | 4.9 |
+| divider_fast | 4.1 | 3.6 | 4.0 |
+| divider | 3.0 | 2.9 | 3.0 |
+| divider_hold | 1.7 | 0.8 | 1.7 |
+| ringnoise | 0.3 | 0.3 | 0.3 |
+| dac | 0.3 | 0.3 | 0.7 |
+| rtl | 0.1 |  |  |
+
+The faults' reruns took 10.3 CPU-minutes for the flow, 1.6, 0.8 and 1.6 for divider_hold, 0.3, 0.2 and 0.3 for dac, and 0.1 for rtl. Every bench took 0 to 13% more than in the run of e7eb80f, at about the same load. No stage noise point of the jitter estimate needed its second solve in this run (note Stage noise on a garbage operating point). The whole CI stays under its 280 CPU-minute budget with 53 to spare.
+
 ## Whole run of commit e7eb80f
 
 `bash .ci/run` ran on a clean clone of commit e7eb80f with an empty HOME, CI=true and a read-only copy of the shared folder beside it, from 13:28 to 14:02 on 2026-12-23, with nothing else running. Against commit 47ba1ea it holds the mismatch draws by instance path, the held start of the transient decks, the pump's and hold divider's transmission gates and the detector's keepers and gate-chain flag timer. The load average was 6.6 on average over the 34 one-minute samples and 9.6 at its highest. The run took 33.9 minutes of wall-clock time and 216.9 CPU-minutes (13012 CPU-s from `/usr/bin/time -v`). It ended SIGNOFF PASS, exit 0, with lock 2 of 2, spec 52 of 52 in 1689 s and faults 4 of 4 in 310 s. Every figure of values.csv equals that of the run of commit ffb6d45 (12:48 to 13:24, 35.5 minutes, SIGNOFF PASS, CPU time not measured), which the README's table quotes.

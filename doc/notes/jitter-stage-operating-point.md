@@ -1,6 +1,6 @@
 # Stage noise on a garbage operating point
 
-The model bench at ss on the logic with the shorter pump boost (`python3 -m benches.model --corner ss`, schematic block fits, 452 CPU-s at a load average of 0.0 to 1.0) estimated 219.4 ps of random jitter at N = 20, with 219.43 ps from the ring's stages and a free-running L(1 MHz) of -40.7 dBc/Hz. The CI run of commit e7eb80f had given 1.589 ps at the same trim (band 1, pump code 32, vtune 0.3242 V), with 0.844 ps from the ring.
+The model bench at ss on an interim form of the logic, whose pump boost ended on the eighth clean cycle (`python3 -m benches.model --corner ss`, schematic block fits, 452 CPU-s at a load average of 0.0 to 1.0) estimated 219.4 ps of random jitter at N = 20, with 219.43 ps from the ring's stages and a free-running L(1 MHz) of -40.7 dBc/Hz. The CI run of commit e7eb80f had given 1.589 ps at the same trim (band 1, pump code 32, vtune 0.3242 V), with 0.844 ps from the ring.
 
 ## Cause
 
