@@ -214,7 +214,7 @@ def split_noise(total, flicker):
 
 def stage_run(folder, params, index, limit):
     """One stage noise run, solved again when its operating point carries more than limit (A) into n2."""
-    for attempt, options in enumerate(STAGE_SOLVES):
+    for options in STAGE_SOLVES:
         (Path(folder) / "stage_options.spice").write_text(f".options {options}\n")
         (Path(folder) / "jitter_stage.raw").unlink(missing_ok=True)
         figures = spice.run(STAGE_DECK, folder, params, name="jitter_stage", expect=("idc", "points"))

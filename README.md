@@ -116,7 +116,7 @@ unchanged and mended a late closing at ss that the refitted blocks had failed
 corners in one run, so its four rows have a figure at tt only.
 
 The logic bench ran 37 cases on the committed block fits of the present circuits (tests/cases,
-made on commit d3a5321). Four of them, the slow closing at ss (R10) at
+made on commit d3a5321, CI run of commit c7e00bd). Four of them, the slow closing at ss (R10) at
 N = 12, are listed misses. Their kept band would lock above the lock window, so the logic closes on
 the next faster band at tap 5 and locks inside the window 1.218 to 1.338 µs after the start, but the
 cases require closing at tap 7 (`doc/notes/slow-closing-ss.md`). They are listed in
