@@ -1,5 +1,28 @@
 # CI time
 
+## Whole run of commit 8a314a5
+
+`bash .ci/run` ran on a clean clone of commit 8a314a5 in the same way, from 17:51 to 18:36 on 2026-12-23, with nothing else running. It differs from commit c7e00bd below only in an unused loop index of the jitter bench and in documents. It ended SIGNOFF PASS, exit 0, with lock 2 of 2, spec 52 of 52 in 2226 s and faults 4 of 4 in 419 s, and its values.csv equals that of c7e00bd in every figure. The run took 45.1 minutes of wall-clock time and 291.5 CPU-minutes (17490 CPU-s from `/usr/bin/time -v`), at a load average of 6.7 on average over 45 one-minute samples and 9.9 at its highest.
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| loop | 14.6 | 13.7 | 17.1 |
+| flow (no corner) | 13.2 |  |  |
+| search (N = 20), ngspice only | 18.6 | 10.5 | 10.7 |
+| search_n12, ngspice only | 9.4 | 8.9 | 9.0 |
+| spur | 10.3 | 10.1 | 14.4 |
+| vco | 9.7 | 9.9 | 10.5 |
+| model | 8.2 | 8.4 | 10.3 |
+| pump | 5.3 | 5.0 | 6.8 |
+| divider_fast | 4.6 | 4.7 | 5.1 |
+| divider | 3.5 | 3.4 | 3.5 |
+| divider_hold | 2.3 | 1.3 | 2.0 |
+| ringnoise | 0.4 | 0.4 | 0.4 |
+| dac | 0.4 | 0.3 | 1.0 |
+| rtl | 0.1 |  |  |
+
+The faults' reruns took 13.2 CPU-minutes for the flow, 2.7, 1.5 and 2.3 for divider_hold, 0.6, 0.4 and 0.6 for dac, and 0.2 for rtl. Every bench took 1.2 to 1.5 times its CPU time in the run of c7e00bd, on the same work and at about the same load average, so the machine itself ran slower during this run. The cause is not visible from inside it. On this run the whole CI is over the 280 CPU-minute budget by 11.5 CPU-minutes, and on that of c7e00bd it is under by 53.
+
 ## Whole run of commit c7e00bd
 
 `bash .ci/run` ran on a clean clone of commit c7e00bd with an empty HOME, CI=true and a read-only copy of the shared folder beside it, from 16:50 to 17:25 on 2026-12-23, with nothing else running. Against commit e7eb80f it holds the refitted block fits of the logic bench, the pump's boost ending on the lock detector's twelfth clean cycle, and the jitter bench's second solve of a stage noise point. The load average was 6.5 on average over the 36 one-minute samples and 9.7 at its highest. The run took 35.1 minutes of wall-clock time and 226.6 CPU-minutes (13596 CPU-s from `/usr/bin/time -v`). It ended SIGNOFF PASS, exit 0, with lock 2 of 2, spec 52 of 52 in 1745 s and faults 4 of 4 in 319 s. Its values.csv differs from that of commit e7eb80f only in the last digits of the model's loop figures and in the flow's slack (setup 0.2941 against 0.316 ns, hold 0.0238 against 0.0234 ns), which the logic's change moved.
