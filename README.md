@@ -244,7 +244,7 @@ the whole transistor loop takes 27 to 30 CPU-minutes a corner with its fits (`ma
 commit f3ef465). The whole CI of commit c7e00bd took 35.1 minutes of wall time and 226.6
 CPU-minutes on an otherwise idle 8-core machine, against 33.9 minutes and 216.9 CPU-minutes for that
 of commit e7eb80f. That of commit 8a314a5, with the same figures, took 45.1 minutes and 291.5
-CPU-minutes, every bench 1.2 to 1.5 times slower at the same load. Their per-bench CPU times are recorded in `doc/notes/ci-time.md`.
+CPU-minutes, every bench 1.2 to 1.6 times slower at the same load. Their per-bench CPU times are recorded in `doc/notes/ci-time.md`.
 
 ## Repository
 

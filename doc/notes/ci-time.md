@@ -21,7 +21,7 @@
 | dac | 0.4 | 0.3 | 1.0 |
 | rtl | 0.1 |  |  |
 
-The faults' reruns took 13.2 CPU-minutes for the flow, 2.7, 1.5 and 2.3 for divider_hold, 0.6, 0.4 and 0.6 for dac, and 0.2 for rtl. Every bench took 1.2 to 1.5 times its CPU time in the run of c7e00bd, on the same work and at about the same load average, so the machine itself ran slower during this run. The cause is not visible from inside it. On this run the whole CI is over the 280 CPU-minute budget by 11.5 CPU-minutes, and on that of c7e00bd it is under by 53.
+The faults' reruns took 13.2 CPU-minutes for the flow, 2.7, 1.5 and 2.3 for divider_hold, 0.6, 0.4 and 0.6 for dac, and 0.2 for rtl. Every bench took 1.2 to 1.6 times its CPU time in the run of c7e00bd, on the same work and at about the same load average, so the machine itself ran slower during this run. The cause is not visible from inside it. On this run the whole CI is over the 280 CPU-minute budget by 11.5 CPU-minutes, and on that of c7e00bd it is under by 53.
 
 ## Whole run of commit c7e00bd
 
