@@ -79,10 +79,11 @@ pending:
 clean:
 	rm -rf build
 
-# Each block's shortest bench once at the crossings of the specification's ranges, outside CI
+# Each block's shortest bench once at the crossings of the specification's ranges, with the spur bench and
+# run A of the loop bench for the blocks together, outside CI
 CROSSING_FOLDER := build/crossings
 CROSSINGS := ss_cold ff_hot ss_passives ff_passives
-CROSSING_BENCHES := vco pump dac divider divider_hold search search_n12 ringnoise
+CROSSING_BENCHES := vco pump dac divider divider_hold search search_n12 ringnoise spur loop_a
 ss_cold_ENV := SIGNOFF_PROCESS=ss SIGNOFF_VDD=0.665 SIGNOFF_TEMP=-40 SIGNOFF_RSCALE=1.2 SIGNOFF_CSCALE=1.2
 ff_hot_ENV := SIGNOFF_PROCESS=ff SIGNOFF_VDD=0.665 SIGNOFF_TEMP=125 SIGNOFF_RSCALE=0.8 SIGNOFF_CSCALE=0.8
 ss_passives_ENV := SIGNOFF_PROCESS=ss SIGNOFF_VDD=0.665 SIGNOFF_TEMP=125 SIGNOFF_RSCALE=0.8 SIGNOFF_CSCALE=0.8
@@ -95,6 +96,8 @@ search_COMMAND := search --targets 20
 search_n12_COMMAND := search --targets 12
 dac_COMMAND := dac
 ringnoise_COMMAND := ringnoise
+spur_COMMAND := spur
+loop_a_COMMAND := loop --runs a
 
 # Keep a stopped run's log as .part, so that the table lists it and the next make runs it again.
 # Each log ends with the machine's load at the start and the CPU time of the run (the shell's times).

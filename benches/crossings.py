@@ -15,7 +15,10 @@ BEGIN = "<!-- table written by python3 -m benches.crossings, do not edit by hand
 END = "<!-- end of the generated table -->"
 CROSSINGS = ("ss_cold", "ff_hot", "ss_passives", "ff_passives")
 TIMES = re.compile(r"(\d+)m([\d.]+)s")
-BENCHES = ("vco", "pump", "dac", "divider", "divider_hold", "search", "search_n12", "ringnoise")
+BENCHES = ("vco", "pump", "dac", "divider", "divider_hold", "search", "search_n12", "ringnoise", "spur", "loop_a")
+
+# name the bench whose figures a crossing run prints, where the run is only part of it
+OWNERS = {"loop_a": "loop"}
 
 
 def read_log(folder, crossing, bench):
@@ -63,7 +66,7 @@ def table(folder, rows):
                 continue
             for row in rows:
                 owner, _, name = row["figure"].partition(".")
-                if owner != bench or name not in figures:
+                if owner != OWNERS.get(bench, bench) or name not in figures:
                     continue
                 value = figures[name]
                 lines.append(f"| {crossing} | {bench} | {row['name']} | {wire_loads.limit_text(row)} | "

@@ -60,7 +60,7 @@ def ring_drift(folder, corner):
     from benches import vco
 
     spice.prepare(folder, vco.CELLS, corner)
-    start = vco.start_level(folder)
+    start, _ = vco.start_level(folder)
     drifts = []
     for code in DRIFT_CODES:
         settled = vco.held_frequency(folder, corner, code, corner.vdd / 2, f"settled_code{code}", settled=True)

@@ -111,7 +111,7 @@ def bias_lines(cells_text):
     """The bias cell's instance, which drives the pump's gate line ib_pump."""
     if not re.search(r"^\s*\.subckt\s+crebs_bias\s", cells_text, re.I | re.M):
         raise BenchError("crebs_bias is not in the netlist, and the pump's units have no gate bias without it")
-    return ("xbias vdd 0 vdd ib_pump ib_ring crebs_bias\n"
+    return ("xbias vdd 0 vdd vdd ib_pump ib_ring crebs_bias\n"
             "cringload ib_ring vdd {15p*cscale}\n")
 
 

@@ -57,7 +57,9 @@ SETTLED_STOP = 3e-9
 START_CAPS = ("20p", "10p", "5p")
 
 # The first search window opens after the bias step of 40 reference cycles, so ib_ring is read there.
+# The sequencer raises bias_run, which opens the filter's bypass, 36 cycles into the step.
 BIAS_STEP = 40 / 250e6
+BIAS_RUN = 36 / 250e6
 
 # Measure the seeds over 2 ns, so that a band that mismatch slows to 1.5 GHz still gives three edges.
 COVER_WINDOW = 2e-9
@@ -249,15 +251,21 @@ def held_run(folder, corner, code, vtune, name, settled=False, window=WINDOW, fo
 
 
 def start_level(folder, name="start"):
-    """ib_ring in volts at the end of the bias step, from en rising with the ring held still."""
+    """ib_ring in volts at the end of the bias step, from en rising with the ring held still, and the
+    time in seconds from en at which the filter's bypass opened."""
     from model import fit as fitting
 
-    figures = fitting.run_stepped(START_DECK, folder, {"tbias": f"{BIAS_STEP:g}"}, name,
-                                  fitting.Caps("tmax", START_CAPS), ("t_end", "t_stop", "v_start", "v_diode_start"))
+    figures = fitting.run_stepped(START_DECK, folder, {"tbias": f"{BIAS_STEP:g}", "trun": f"{BIAS_RUN:g}"}, name,
+                                  fitting.Caps("tmax", START_CAPS),
+                                  ("t_end", "t_stop", "v_start", "v_diode_start", "t_open"))
     level = figures["v_start"]
     if not 0 < level < 1.5:
         raise measure.MeasureError(f"{name}: ib_ring of {level:g} V at the first window is not a bias level")
-    return level
+    opened = figures["t_open"]
+    if not BIAS_RUN <= opened < BIAS_STEP:
+        raise measure.MeasureError(f"{name}: the bypass opened {opened * 1e9:.2f} ns after en, outside "
+                                   f"{BIAS_RUN * 1e9:g} to {BIAS_STEP * 1e9:g} ns")
+    return level, opened
 
 
 def ring_frequency(folder, corner, code, vtune):
@@ -281,7 +289,7 @@ def cover_over_seeds(folder, corner, seeds=mismatch.SEEDS):
     found = {}
     for seed in seeds:
         target = mismatch.mismatch_folder(folder, seed)
-        start = start_level(target)
+        start, opened = start_level(target)
         states = {state: [] for state in STATES}
         for code, level in COVER:
             vtune = LEVELS[level][1](corner.vdd)
@@ -297,6 +305,8 @@ def cover_over_seeds(folder, corner, seeds=mismatch.SEEDS):
         found[seed] = {state: tuple(values) for state, values in states.items()}
         low = " ".join(f"{found[seed][state][0] / 1e9:.4f}" for state in STATES)
         high = " ".join(f"{found[seed][state][1] / 1e9:.4f}" for state in STATES)
+        spice.progress(f"seed {seed}: bypass open {opened * 1e9:.2f} ns after en, "
+                       f"{(BIAS_STEP - opened) * 1e9:.2f} ns before the first search window")
         spice.progress(f"seed {seed}: ib_ring {start:.4f} V at the first window, {printed['v_diode']:.4f} V at "
                        f"the diode, {printed['v_ring']:.4f} V settled; code 15 at 0.3286 vdd {low} GHz, "
                        f"code 0 at 0.6714 vdd {high} GHz")

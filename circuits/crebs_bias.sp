@@ -1,5 +1,5 @@
 * CREBS bias cell
-.subckt crebs_bias vdd vss en ib_pump ib_ring
+.subckt crebs_bias vdd vss en run ib_pump ib_ring
 
 * invert enable
 Nenp enb en vdd vdd pmos_lvt nfin=1 l=21n $ logic level only
@@ -80,15 +80,6 @@ Nboostbp boostb startd vdd vdd pmos_slvt nfin=8 l=21n $ one stage later, so the 
 Nboostbn boostb startd vss vss nmos_slvt nfin=8 l=21n $ one stage later, so the boost stops after the gate opens
 Nboostdp boostd boostb vdd vdd pmos_slvt nfin=16 l=21n $ drives the 1600-fin switch
 Nboostdn boostd boostb vss vss nmos_slvt nfin=16 l=21n $ drives the 1600-fin switch
-
-* time the bypass
-* The bypass must open inside the 160 ns bias step. Over the mismatch seeds it opens by 155 ns after
-* en at ss and by 151 ns at -40 C with slow transistors and slow passives. It is also on while en is
-* low, where it joins two nodes that are both pulled to vdd.
-rlate en late {160k*rscale}
-clate late vss {1p*cscale}
-Nlatep lateb late vdd vdd pmos_lvt nfin=3 l=21n $ lvt against slvt, so the trip falls most where the ramp is slowest (slow and cold)
-Nlaten lateb late vss vss nmos_slvt nfin=2 l=21n $ trips low on the ramp, so that the bypass opens inside the bias step at slow and cold
 
 * boost the diode while the filter's capacitor charges
 * The boost diode and sink copy the diode and units at 67 times their size, so they hold nearly the
@@ -223,13 +214,11 @@ Nstack15 x ib_pump stacksrc vdd pmos_lvt nfin=1 l=42n $ the DAC unit at 1.3 uA; 
 Nstack16 x ib_pump stacksrc vdd pmos_lvt nfin=1 l=42n $ the DAC unit at 1.3 uA; sixteen average its threshold
 rpump x vss {16.47k*rscale} $ 21 uA at half the supply, so that code 33 gives 42.4 uA at tt
 
-* square the bypass edge
-* Two more inverters keep the bypass fully on until the timer trips, so the diode settles ib_ring up
-* to the moment it opens.
-Nlatedp lated lateb vdd vdd pmos_slvt nfin=4 l=21n $ trips high on the slow ramp, so that the bypass opens inside the bias step at ss
-Nlatedn lated lateb vss vss nmos_slvt nfin=1 l=21n $ logic level only
-Nbypassp bypass lated vdd vdd pmos_slvt nfin=2 l=21n $ drives the 128-fin bypass
-Nbypassn bypass lated vss vss nmos_slvt nfin=2 l=21n $ drives the 128-fin bypass
+* drive the bypass from the sequencer
+* run rises at a fixed count of reference cycles into the bias step, so the bypass opens at the same
+* time at every corner. It is low while en is low, where the bypass joins two nodes that are both at vdd.
+Nbypassp bypass run vdd vdd pmos_slvt nfin=2 l=21n $ drives the 128-fin bypass
+Nbypassn bypass run vss vss nmos_slvt nfin=2 l=21n $ drives the 128-fin bypass
 
 * add wire loads
 cw1 enb vss {cwire}
@@ -269,8 +258,5 @@ cw34 loada vss {cwire}
 cw35 loadb vss {cwire}
 cw36 stacksrc vss {cwire}
 cw37 loadfoot vss {cwire}
-cw38 late vss {cwire}
 cw39 bypass vss {cwire}
-cw40 lateb vss {cwire}
-cw41 lated vss {cwire}
 .ends crebs_bias

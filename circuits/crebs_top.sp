@@ -1,10 +1,10 @@
 * CREBS synthesizer top level
-.subckt crebs_top vdd vss ref en pump_en b0 b1 b2 b3 c0 c1 c2 c3 c4 c5 hold t0 t1 t2
+.subckt crebs_top vdd vss ref en bias_run pump_en b0 b1 b2 b3 c0 c1 c2 c3 c4 c5 hold t0 t1 t2
 + rst cnt_en div ld0 ld1 ld2 ld3 ld4 ld5 ld6 ld7 ld8 s0 s1 win clr pfd_clr
 + out fdiv lk early q0 q1 q2 q3 q4 q5 q6 q7 q8 vtune
 
 * bias the pump and ring
-xbias vdd vss en ib_pump ib_ring crebs_bias
+xbias vdd vss en bias_run ib_pump ib_ring crebs_bias
 
 * run the ring and buffer
 xvco vdd vss vtune ib_ring b0 b1 b2 b3 ck crebs_vco

@@ -5,7 +5,8 @@ import pytest
 from benches import crossings, wire_loads
 
 ROWS = [{"name": "pump_match", "figure": "pump.match_pct", "max": 5, "unit": "%"},
-        {"name": "hold_count", "figure": "divider_hold.hold_count_errors", "max": 0}]
+        {"name": "hold_count", "figure": "divider_hold.hold_count_errors", "max": 0},
+        {"name": "settle", "figure": "loop.settle_ns", "max": 400, "unit": "ns"}]
 
 
 RUN = "-- load at start 6.10 5.20 4.00\n-- times\n0m0.01s 0m0.00s\n2m3.50s 0m1.50s\n"
@@ -18,7 +19,8 @@ def write_runs(folder, stopped=None):
             if (crossing, bench) == stopped:
                 (folder / crossing / f"{bench}.log.part").write_text("-- FAILED: flag: ngspice exited 1\n" + RUN)
             else:
-                (folder / crossing / f"{bench}.log").write_text("-- progress\nmatch_pct = 1.5\nhold_count_errors = 0\n" + RUN)
+                (folder / crossing / f"{bench}.log").write_text("-- progress\nmatch_pct = 1.5\nhold_count_errors = 0\n"
+                                                                 "settle_ns = 180\n" + RUN)
 
 
 def test_every_run_gives_its_rows(tmp_path):
@@ -26,6 +28,9 @@ def test_every_run_gives_its_rows(tmp_path):
     lines = crossings.table(tmp_path, ROWS)
     assert "| ss_cold | pump | pump_match | ≤ 5 % | 1.5 | 3.5 | 125 CPU-s, load 6.1 |" in lines
     assert sum("hold_count" in line for line in lines) == len(crossings.CROSSINGS)
+    print("-- run A of the loop bench gives the loop's rows under its own name")
+    assert "| ff_hot | loop_a | settle | ≤ 400 ns | 180 | 220 | 125 CPU-s, load 6.1 |" in lines
+    assert sum("| settle |" in line for line in lines) == len(crossings.CROSSINGS)
 
 
 def test_stopped_run_is_listed_with_its_failure(tmp_path):

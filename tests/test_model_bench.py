@@ -267,7 +267,7 @@ def test_ring_drift_runs_the_oscillator_decks(tmp_path, monkeypatch):
 
     calls = []
     monkeypatch.setattr(spice, "prepare", lambda folder, cells, corner: calls.append(("prepare", cells)))
-    monkeypatch.setattr(vco, "start_level", lambda folder: calls.append(("start",)) or 0.331)
+    monkeypatch.setattr(vco, "start_level", lambda folder: calls.append(("start",)) or (0.331, 1.445e-7))
 
     def held(folder, corner, code, vtune, name, settled=False, window=vco.WINDOW, force=None):
         calls.append((code, vtune, settled, force))

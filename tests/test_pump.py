@@ -189,7 +189,7 @@ def test_spread():
 
 
 def test_bias_cell_is_required():
-    assert "crebs_bias" in pump.bias_lines(".subckt crebs_bias vdd vss en ib_pump ib_ring\n.ends\n")
+    assert "crebs_bias" in pump.bias_lines(".subckt crebs_bias vdd vss en run ib_pump ib_ring\n.ends\n")
     with pytest.raises(pump.BenchError):
         pump.bias_lines("* nothing\n")
 

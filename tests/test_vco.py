@@ -288,7 +288,7 @@ def test_cover_runs_each_end_in_its_seed_folder(tmp_path, monkeypatch):
 
     def start_level(folder, name="start"):
         calls.append((folder.name, "start"))
-        return 0.331 if folder.name == "seed2" else 0.335
+        return (0.331 if folder.name == "seed2" else 0.335), 1.445e-7
 
     def held(folder, corner, code, vtune, name, settled=False, window=vco.WINDOW, force=None):
         calls.append((folder.name, code, settled, force, vtune, window, mismatch.folder_seed(folder),
@@ -382,23 +382,29 @@ def test_boost_run_without_operating_point_stops(tmp_path, monkeypatch):
 
 
 def test_start_level_reads_the_first_window(monkeypatch):
-    print("-- the start run ends at the bias step of 40 cycles and its level must be a bias voltage")
+    print("-- the start run ends at the bias step of 40 cycles, its level must be a bias voltage, and the")
+    print("   bypass must open from bias_run's count to the end of the step")
     calls = []
 
     def run(deck, folder, params, name, expect):
-        calls.append((deck.name, params["tbias"], expect))
-        return {"t_end": 1.605e-7, "t_stop": 1.605e-7, "v_start": level, "v_diode_start": 0.33}
+        calls.append((deck.name, params["tbias"], params["trun"], expect))
+        return {"t_end": 1.605e-7, "t_stop": 1.605e-7, "v_start": level, "v_diode_start": 0.33, "t_open": opened}
 
     monkeypatch.setattr(spice, "run", run)
-    level = 0.3317
-    assert vco.start_level("unused") == pytest.approx(0.3317)
-    assert calls == [("vco_start.sp", "1.6e-07", ("t_end", "t_stop", "v_start", "v_diode_start"))]
+    level, opened = 0.3317, 1.4452e-7
+    assert vco.start_level("unused") == pytest.approx((0.3317, 1.4452e-7))
+    assert calls == [("vco_start.sp", "1.6e-07", "1.44e-07", ("t_end", "t_stop", "v_start", "v_diode_start", "t_open"))]
     level = math.nan
     with pytest.raises(measure.MeasureError):
         vco.start_level("unused")
     level = -0.2
     with pytest.raises(measure.MeasureError):
         vco.start_level("unused")
+    level = 0.3317
+    for opened in (0.7e-7, 1.61e-7, math.nan):
+        print(f"-- a bypass that opens {opened * 1e9:g} ns after en fails")
+        with pytest.raises(measure.MeasureError):
+            vco.start_level("unused")
 
 
 def test_thin_wave_keeps_the_corners_of_a_piecewise_line():
@@ -480,8 +486,8 @@ def test_start_level_runs_again_at_the_finer_step(tmp_path, monkeypatch):
         if params["tmax"] in ("20p", "10p"):
             (Path(folder) / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 5.14e-10\n")
             raise spice.SpiceError(f"{name}: ngspice exited 1")
-        return {"t_end": 1.605e-7, "t_stop": 1.605e-7, "v_start": 0.3317, "v_diode_start": 0.33}
+        return {"t_end": 1.605e-7, "t_stop": 1.605e-7, "v_start": 0.3317, "v_diode_start": 0.33, "t_open": 1.4452e-7}
 
     monkeypatch.setattr(spice, "run", run)
-    assert vco.start_level(tmp_path) == pytest.approx(0.3317)
+    assert vco.start_level(tmp_path) == pytest.approx((0.3317, 1.4452e-7))
     assert calls == ["20p", "10p", "5p"]

@@ -1,5 +1,5 @@
 * CREBS bias stand-in
-.subckt crebs_bias_model vdd vss en ib_pump ib_ring ipump=10u iring=50u
+.subckt crebs_bias_model vdd vss en run ib_pump ib_ring ipump=10u iring=50u
 .func lvl(x) {0.5*(1+tanh(40*(x/v(vdd,vss)-0.5)))}
 
 * sink both currents in proportion to vdd

@@ -46,7 +46,7 @@ rlow 0 low 1k
 
 * close the loop at N = 20 (M = 5, S = 0), band 0 and pump code 33
 * The pump's code is wired to 33, so its unit carries the pump current.
-xbias vdd 0 high ib_pump ib_ring crebs_bias_model
+xbias vdd 0 high high ib_pump ib_ring crebs_bias_model
 xvco vdd 0 vtune ib_ring low low low low ck crebs_vco_model f0={f0} v0={v0} kvco={kvco}
 xbuf vdd 0 ck out crebs_buf_model
 cout out 0 50f

@@ -14,7 +14,7 @@ Nn y a vss vss nmos_lvt nfin=2 l=21n
 vsupply vdd 0 {vdd}
 
 * bias cell, with the ring's filter capacitor on ib_ring
-xbias vdd 0 vdd ib_pump ib_ring crebs_bias
+xbias vdd 0 vdd vdd ib_pump ib_ring crebs_bias
 cringload ib_ring vdd {15p*cscale}
 
 * up and down both on, as in the detector's reset overlap

@@ -77,7 +77,7 @@ rhigh drive high 1k
 rlow 0 low 1k
 
 * close the loop with the stand-in in place of ring, buffer, prescaler, counter and window flop
-xtop vdd 0 ref high pump_en b0 b1 b2 b3 c0 c1 c2 c3 c4 c5 low low low low
+xtop vdd 0 ref high high pump_en b0 b1 b2 b3 c0 c1 c2 c3 c4 c5 low low low low
 + low high high high low high low low low low low low low low low high pfd_clr
 + out fdiv lk early q0 q1 q2 q3 q4 q5 q6 q7 q8 vtune crebs_top
 

@@ -43,7 +43,7 @@ vband3 b3src 0 {b3*vdd}
 rb3 b3src b3 1k
 
 * idle the bias and pump under their crebs_top names
-xbias vdd 0 high ib_pump ib_ring crebs_bias
+xbias vdd 0 high high ib_pump ib_ring crebs_bias
 xcp vdd 0 ib_pump high low high low high c0 c1 c2 c3 c4 c5 vtune crebs_cp
 cw_ib_pump ib_pump 0 {cwire}
 cw_ib_ring ib_ring 0 {cwire}

@@ -17,7 +17,7 @@ vb3 b3 0 {vdd*floor(code/8)}
 vtn vtune 0 dc {vt} ac 1
 
 * place the bias and the ring
-xbias vddb 0 en ibp ibr crebs_bias
+xbias vddb 0 en en ibp ibr crebs_bias
 xvco vddr 0 vtune ibr b0 b1 b2 b3 ck crebs_vco
 Npd1 ibp ibp vddb vddb pmos_lvt nfin=8 l=21n
 cck ck 0 2f

@@ -27,7 +27,7 @@ vtn vts 0 {vt}
 rtn vts vtune 1k
 
 * place the blocks
-xbias vddb 0 en ibp ibr crebs_bias
+xbias vddb 0 en 0 ibp ibr crebs_bias
 xvco vddr 0 vtune ibr b0 b1 b2 b3 ck crebs_vco
 
 * terminate the pump reference like the pump's diode

@@ -32,6 +32,11 @@ ven ens 0 pwl(0 0 0.5n 0 {0.5n+redge} {vdd}) td={tstart}
 ren ens en 1k
 vhold holds 0 pwl(0 0 {thold} 0 {thold+redge} {vdd}) td={tstart}
 rhold holds hold 1k
+
+* open the bias filter's bypass one cycle before the first counter reset
+* The deck shortens the bias step to tpre, so ib_ring is held through both windows, as in the sequence.
+vrun runs 0 pwl(0 0 {tpre-tref} 0 {tpre-tref+redge} {vdd}) td={tstart}
+rrun runs run 1k
 vt0 t0s 0 {vdd}
 rt0 t0s t0 1k
 vt1 t1s 0 {vdd}
@@ -88,7 +93,7 @@ vld8 ld8s 0 pwl(0 {vdd*(floor(load1/256)-2*floor(load1/512))} {reset2+tcq} {vdd*
 rld8 ld8s ld8 1k
 
 * place the blocks as in the loop during the search
-xbias vdd 0 en ib_pump ib_ring crebs_bias
+xbias vdd 0 en run ib_pump ib_ring crebs_bias
 xvco vdd 0 vtune ib_ring b0 b1 b2 b3 ck crebs_vco
 xpresc vdd 0 ck mc rst pck crebs_presc
 xcount vdd 0 pck rst cnt_en div ld0 ld1 ld2 ld3 ld4 ld5 ld6 ld7 ld8 s0 s1 mc tc

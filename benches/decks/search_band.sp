@@ -39,7 +39,7 @@ vmc mcs 0 0
 rmc mcs mc 1k
 
 * place the blocks, with the prescaler as the ring's load
-xbias vdd 0 en ib_pump ib_ring crebs_bias
+xbias vdd 0 en 0 ib_pump ib_ring crebs_bias
 xvco vdd 0 vtune ib_ring b0 b1 b2 b3 ck crebs_vco
 xpresc vdd 0 ck mc rst pck crebs_presc
 xhold vdd 0 hold t0 t1 t2 vtune vc1 crebs_hold

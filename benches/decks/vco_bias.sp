@@ -17,7 +17,7 @@ ren ens en 1k
 * The band code does not change the bias, so one run serves all sixteen codes of the sweep. The ring's
 * header is left out, and its charge through the gate no longer reaches ib_ring, which moves the band
 * frequencies by up to about 1e-4 at tt.
-xbias vddb 0 en ibp ibr crebs_bias
+xbias vddb 0 en 0 ibp ibr crebs_bias
 cfilt ibr vddb {15p*cscale} $ crebs_vco's cfilt
 
 * terminate the pump reference in eight one-fin diodes

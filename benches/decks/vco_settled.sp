@@ -54,7 +54,7 @@ rforce ibforced ibr {force > 0.5 ? 1 : 1e15}
 .endif
 
 * place the blocks
-xbias vddb 0 en ibp ibr crebs_bias
+xbias vddb 0 en en ibp ibr crebs_bias
 xvco vddr 0 vtune ibr b0 b1 b2 b3 ck crebs_vco
 xbuf vddr 0 ck out crebs_buf
 

@@ -39,7 +39,7 @@ vtn vts 0 pwl(0 {vt1} {tfirst} {vt1} {tfirst+redge} {vt2} {tfirst+tseg} {vt2} {t
 rtn vts vtune 1k
 
 * place the blocks
-xbias vddb 0 en ibp ibr crebs_bias
+xbias vddb 0 en en ibp ibr crebs_bias
 xvco vddr 0 vtune ibr b0 b1 b2 b3 ck crebs_vco
 xbuf vddr 0 ck out crebs_buf
 

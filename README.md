@@ -162,6 +162,11 @@ figures, and writes its plot to `doc/plots/calibrated_lock.png`:
 python3 -m pip install -r requirements.txt && make calibrated-lock
 ```
 
+`requirements.txt` pins each Python package that the project imports to the version with which the
+last whole CI run passed, so a fresh machine builds the same figures. To move a pin, change its
+version, run `make test` on a clean clone, and commit the new pin with the run's figures. Where a
+figure moves, its run is named again in this README and in the datasheet.
+
 The committed plot comes from that run at tt on commit a8570aa (model with the RTL on block fits of
 the schematic, 411 CPU-s), which locked at N = 20 1.218 µs after reset release.
 

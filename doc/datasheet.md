@@ -15,6 +15,7 @@ The analog part is the subcircuit crebs_top. Its control pins are driven by creb
 | vdd, vss | supply | | 0.70 V supply and ground |
 | ref | in | clk | 250 MHz reference |
 | en | in | bias_en | bias enable |
+| bias_run | in | bias_run | opens the ring bias filter's bypass, 36 reference cycles into the bias step |
 | pump_en | in | pump_en | charge pump enable |
 | b0 to b3 | in | band[3:0] | band code (0 is the fastest band) |
 | c0 to c5 | in | icp[5:0] | pump code, 1.25 µA a step |
@@ -61,7 +62,7 @@ You release rst_n, write N and the fallback window, and then write register 0 wi
 
 | Step | Reference cycles | Time (ns) |
 |---|---|---|
-| Bias start with the divider at tap 7 | 40 | 160 |
+| Bias start with the divider at tap 7, bias_run raised after 36 cycles | 40 | 160 |
 | Search, new mode, 4 × (1 reset, 16 window, 2 synchroniser) | 76 | 304 |
 | Search, fallback mode, 4 × (1 + 80 + 2) or 4 × (1 + 160 + 2) | 332 or 652 | 1328 or 2608 |
 | Trim count at tap 7 | 67 | 268 |
@@ -69,6 +70,8 @@ You release rst_n, write N and the fallback window, and then write register 0 wi
 | Arithmetic and move to the closing tap | 14 | 56 |
 | Loop settling | about 60 | about 240 |
 | Lock detection | 32 | 128 |
+
+During the bias start the ring's bias filter is precharged, first by a fast boost and then by the bias diode itself through a bypass switch. bias_run opens that switch on the 36th reference cycle after bias_en, four cycles before the first search window's counter reset, so the filter holds the diode's own level through the search at every corner. bias_run stays high until reset, so a relock, a register write or a calibration retry neither waits for the bias again nor pulses it.
 
 A window keeps its trial bit when the counter's terminal edge comes first, which means the ring runs too fast and more capacitance is kept. The trim computes the pump code from the two 64-cycle counts and closes the loop at the tap nearest the predicted lock voltage. The detector clear, the counter reset and the pump enable change on one reference edge, so the loop closes with almost no phase error. lock is asserted after 32 reference cycles in a row with lk clear and the divider count right.
 
