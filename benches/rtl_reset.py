@@ -70,7 +70,9 @@ def unknown_outputs(folder, rtl=RTL, testbench=TESTBENCH):
     ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=folder)
     (folder / "run.log").write_text(ran.stdout + ran.stderr)
     if ran.returncode != 0:
-        raise ResetTestError(f"vvp failed ({ran.returncode}): {ran.stderr.strip()[:2000]}")
+        # $fatal reports on stdout, so give its last lines when stderr is empty
+        reason = ran.stderr.strip() or "\n".join(ran.stdout.strip().splitlines()[-3:])
+        raise ResetTestError(f"vvp failed ({ran.returncode}): {reason[:2000]}")
     count = parse_result(ran.stdout)
     for line in ran.stdout.splitlines():
         if line.startswith("unknown "):

@@ -40,6 +40,7 @@ module crebs_sequencer (
     output logic       win,
     output logic       win_clr,
     output logic       bias_en,
+    output logic       bias_run,
     output logic       pfd_clr,
     output logic       lock,
     output logic       lol,
@@ -57,6 +58,10 @@ module crebs_sequencer (
     // seen twelve clean cycles, or for 96 cycles when it does not, as after cal_fail.
     localparam logic [7:0] BOOST_CYCLES  = 8'd96;
     localparam logic [8:0] TRIM_LOAD     = 9'd511;
+    // Open the ring bias's filter bypass 4 cycles before the first window's counter reset. The diode then
+    // settles the filter for as long as the bias step allows, and the bypass's edge and charge step still
+    // have 16 ns to pass before the reset.
+    localparam logic [7:0] RUN_CYCLES    = 8'd4;
 
     typedef enum logic [3:0] {
         IDLE,
@@ -252,6 +257,7 @@ module crebs_sequencer (
             win      <= 1'b0;
             win_clr  <= 1'b1;
             bias_en  <= 1'b0;
+            bias_run <= 1'b0;
             pfd_clr  <= 1'b1;
             lock     <= 1'b0;
             lol      <= 1'b0;
@@ -282,6 +288,10 @@ module crebs_sequencer (
             win_clr <= !(state_next == WINDOW || state_next == SYNC);
             lock    <= state_next == LOCKED;
             busy    <= state_next != IDLE && state_next != LOCKED;
+
+            // open the bias bypass late in the first hold step and keep it open until idle
+            bias_run <= state_next != IDLE &&
+                        (bias_run || (state_next == HOLD && count_next == RUN_CYCLES - 8'd1));
 
             // load the search target, the trim's full count or the loop's M and S
             if (divide) begin

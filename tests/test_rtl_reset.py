@@ -9,6 +9,7 @@ from benches import rtl_reset
 # resets that a copy of the RTL leaves out: the pump code holds, busy is set on the first clock
 ICP_RESET = "            icp        <= 6'd32;\n"
 BUSY_RESET = "            busy     <= 1'b0;\n"
+BIAS_RUN_RESET = "            bias_run <= 1'b0;\n"
 
 
 def copy_rtl(tmp_path):
@@ -37,6 +38,17 @@ def test_output_set_on_the_first_clock_is_counted(tmp_path):
     assert text.count(BUSY_RESET) == 1
     sequencer.write_text(text.replace(BUSY_RESET, ""))
     assert rtl_reset.unknown_outputs(tmp_path / "run", rtl=rtl) == 1
+
+
+def test_bias_run_high_in_reset_stops_the_run(tmp_path):
+    print("-- a copy whose bias_run resets high stops the reset test")
+    rtl = copy_rtl(tmp_path)
+    sequencer = rtl / "crebs_sequencer.sv"
+    text = sequencer.read_text()
+    assert text.count(BIAS_RUN_RESET) == 1
+    sequencer.write_text(text.replace(BIAS_RUN_RESET, BIAS_RUN_RESET.replace("1'b0", "1'b1")))
+    with pytest.raises(rtl_reset.ResetTestError, match="bias_run high in reset"):
+        rtl_reset.unknown_outputs(tmp_path / "run", rtl=rtl)
 
 
 def test_missing_file_raises(tmp_path):

@@ -24,19 +24,20 @@ module tb_reset;
     logic       win;
     logic       win_clr;
     logic       bias_en;
+    logic       bias_run;
     logic       pfd_clr;
     logic       lock;
     logic       lol;
     logic       cal_fail;
     logic       busy;
-    logic [36:0] outputs;
-    logic [36:0] unknown;
+    logic [37:0] outputs;
+    logic [37:0] unknown;
     int          count;
 
     crebs_ctrl dut (.*);
 
     assign outputs = {band, icp, hold, tap, pump_en, cnt_rst, cnt_en, cnt_div, cnt_ld, cnt_s, win,
-                      win_clr, bias_en, pfd_clr, lock, lol, cal_fail, busy};
+                      win_clr, bias_en, bias_run, pfd_clr, lock, lol, cal_fail, busy};
 
     // name the outputs with bits that are x or z
     task automatic check(input string name, input logic [8:0] value, input int width);
@@ -62,6 +63,7 @@ module tb_reset;
         check("win", win, 1);
         check("win_clr", win_clr, 1);
         check("bias_en", bias_en, 1);
+        check("bias_run", bias_run, 1);
         check("pfd_clr", pfd_clr, 1);
         check("lock", lock, 1);
         check("lol", lol, 1);
@@ -69,8 +71,11 @@ module tb_reset;
         check("busy", busy, 1);
 
         // mark every unknown bit, so a bit unknown at both checks counts once
-        for (int i = 0; i < 37; i++)
+        for (int i = 0; i < 38; i++)
             if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown[i] = 1'b1;
+
+        // stop if bias_run is high, because the bias cell would open its filter bypass in reset
+        if (bias_run === 1'b1) $fatal(1, "bias_run high %s", when);
     endtask
 
     initial begin
@@ -102,7 +107,7 @@ module tb_reset;
         check_outputs("four cycles after reset");
 
         count = 0;
-        for (int i = 0; i < 37; i++) count += unknown[i];
+        for (int i = 0; i < 38; i++) count += unknown[i];
         $display("RESULT unknown_outputs %0d", count);
         $finish;
     end
