@@ -23,6 +23,8 @@ PERIOD = 4e-9
 REFERENCE_HZ = 250e6
 TAP_SETTLE = 10
 BIAS_STEP = 40
+RUN_LEAD = 4
+BIAS_RUN = BIAS_STEP - RUN_LEAD
 LOCK_WINDOW = (0.3286, 0.6714)
 FREQUENCY_TOLERANCE = 1e-3
 PHASE_BAND = 10e-12
@@ -38,8 +40,10 @@ LATE_CLOSING_ERROR = 3.5e-9
 RESTART_PHASES = (0.0, 0.25, 0.5, 0.75)
 
 OUTPUTS = ("band", "icp", "hold", "tap", "pump_en", "cnt_rst", "cnt_en", "cnt_div", "cnt_ld", "cnt_s", "win",
-           "win_clr", "bias_en", "pfd_clr", "lock", "lol", "cal_fail", "busy")
-CONTROLS = OUTPUTS[:14]
+           "win_clr", "bias_en", "bias_run", "pfd_clr", "lock", "lol", "cal_fail", "busy")
+# The model has no filter bypass, so bias_run is traced and judged but not passed to it.
+CONTROLS = ("band", "icp", "hold", "tap", "pump_en", "cnt_rst", "cnt_en", "cnt_div", "cnt_ld", "cnt_s", "win",
+            "win_clr", "bias_en", "pfd_clr")
 RESULT_KEYS = ("name", "n", "mode", "corner", "outcome", "failures", "lock_time_s", "marks", "summary", "trace")
 
 
@@ -60,8 +64,8 @@ def case(name, corner, n, mode="new", window=80, phase=0.0, expect="lock", actio
 
 
 def action(on, do, count=1, after=0, **values):
-    """A step taken after the count-th occurrence of a trigger (window, trim, lock, lol) plus some cycles."""
-    if on not in ("window", "trim", "lock", "lol"):
+    """A step taken after the count-th occurrence of a trigger (bias, window, trim, lock, lol) plus some cycles."""
+    if on not in ("bias", "window", "trim", "lock", "lol"):
         raise BenchError(f"unknown trigger {on}")
     if do not in ("write", "reset", "ring"):
         raise BenchError(f"unknown action {do}")
@@ -109,6 +113,12 @@ def bench_cases():
 
     # A frequency jump in lock: loss of lock, a new search and relock
     cases.append(case("frequency_jump", "tt", 16, actions=[action("lock", "ring", 1, 16, scale=0.85)]))
+
+    # Writes of N on the 20th, 34th, 36th and 37th edge after bias_en, and a reset on the 34th
+    for name, after in (("in_bias", 19), ("in_hold", 33), ("at_opening", 35), ("after_opening", 36)):
+        cases.append(case(f"bias_run_write_{name}", "tt", 16, actions=[action("bias", "write", 1, after, addr=1,
+                                                                                data=20)]))
+    cases.append(case("bias_run_reset_in_hold", "tt", 16, actions=[action("bias", "reset", 1, 33)]))
 
     # Closing a whole reference period late at the slow corner: vtune off the rails, no loss of lock
     cases.append(case("late_restart_ss_n20", "ss", 20, restart_delay_s=PERIOD, rails=True,
@@ -205,6 +215,77 @@ def bias_failures(trace, restarts):
         elif later[0] - restart > TAP_SETTLE + RESTART_CYCLES:
             failures.append(f"search {later[0] - restart} cycles after the restart at cycle "
                             f"{trace['cycle'][restart]}, a bias wait")
+    return failures
+
+
+def bias_run_due(start, restarts=()):
+    """Index at which bias_run must rise after bias_en rose at start.
+
+    A restart that lands in the first hold step before the opening runs the hold step again, and the
+    opening moves to the same count of the new one.
+    """
+    due = start + BIAS_RUN
+    for restart in sorted(restarts):
+        if start + BIAS_STEP - TAP_SETTLE < restart <= due:
+            due = restart + TAP_SETTLE - RUN_LEAD
+    return due
+
+
+def bias_spans(trace):
+    """Start and stop index of every stretch with bias_en high."""
+    enabled = trace["bias_en"]
+    spans = []
+    for start in rises(enabled):
+        stop = next((index for index in range(start, len(enabled)) if not enabled[index]), len(enabled))
+        spans.append((start, stop))
+    return spans
+
+
+def bias_run_openings(trace):
+    """Index of each rise of bias_en and of the first rise of bias_run after it, None if it never rose."""
+    openings = []
+    for start, stop in bias_spans(trace):
+        opened = [start + index for index in rises(trace["bias_run"][start:stop])]
+        openings.append((start, opened[0] if opened else None))
+    return openings
+
+
+def bias_run_failures(trace, restarts=()):
+    """bias_run must be low until the bias step's opening, then high until bias_en falls.
+
+    bias_en falls only in reset, which may come before the opening, and then bias_run never rises.
+    """
+    spans = bias_spans(trace)
+    if not spans:
+        return ["bias_en never rose"]
+    failures = []
+    run, cycle = trace["bias_run"], trace["cycle"]
+    stray = [index for index, value in enumerate(run) if value and not trace["bias_en"][index]]
+    if stray:
+        failures.append(f"bias_run high with bias_en low at cycle {cycle[stray[0]]}")
+    for start, stop in spans:
+        due = bias_run_due(start, [index for index in restarts if start < index < stop])
+        opened = [start + index for index in rises(run[start:stop])]
+        if stop < len(run) and stop <= due:
+            if opened:
+                failures.append(f"bias_run rose at cycle {cycle[opened[0]]} in a bias step that reset ended "
+                                f"at cycle {cycle[stop]}")
+            continue
+        if stop <= due:
+            failures.append(f"the trace ends at cycle {cycle[stop - 1]}, before bias_run is due "
+                            f"{due - start} cycles after bias_en")
+            continue
+        if not opened:
+            failures.append(f"bias_run never rose after bias_en rose at cycle {cycle[start]}")
+            continue
+        if opened[0] != due:
+            failures.append(f"bias_run rose {opened[0] - start} cycles after bias_en, {due - start} expected")
+        if len(opened) > 1:
+            failures.append(f"bias_run rose {len(opened)} times after bias_en rose at cycle {cycle[start]}, "
+                            f"once expected")
+        fell = [index for index in range(opened[0], stop) if not run[index]]
+        if fell:
+            failures.append(f"bias_run fell at cycle {cycle[fell[0]]}")
     return failures
 
 
@@ -370,6 +451,10 @@ def judge(case, trace, marks):
         if wait < TAP_SETTLE:
             failures.append(f"count or closing {wait} cycles after the tap change at cycle {trace['cycle'][index]}")
     failures += handover_failures(trace)
+
+    # Bias bypass opening, moved by a write in the first hold step
+    writes = [marks[key] for key in marks if key.endswith(":write")]
+    failures += bias_run_failures(trace, writes)
 
     # Lock only after the detector has been clear for 32 cycles
     for index in rises(trace["lock"]):
@@ -606,12 +691,14 @@ def describe(result):
     """One line for a finished case."""
     head = f"{result['name']}: N {result['n']}, {result['mode']} mode, fit {result['corner']}"
     if result["outcome"] == "fail":
-        return f"{head}: FAILED: {'; '.join(result['failures'])}" + closing_details(result["summary"])
+        return (f"{head}: FAILED: {'; '.join(result['failures'])}" + closing_details(result["summary"])
+                + opening_details(result["summary"]))
     if result["lock_time_s"] is None:
-        return f"{head}: cal_fail after one retry, no lock claimed"
+        return f"{head}: cal_fail after one retry, no lock claimed" + opening_details(result["summary"])
     start = {"release": "reset release", "ring": "the frequency jump"}.get(
         result["marks"].get("from", "release").split(":")[-1], "the write")
-    return f"{head}: lock {result['lock_time_s'] * 1e6:.3f} us after {start}" + closing_details(result["summary"])
+    return (f"{head}: lock {result['lock_time_s'] * 1e6:.3f} us after {start}" + closing_details(result["summary"])
+            + opening_details(result["summary"]))
 
 
 def closing_details(summary):
@@ -633,6 +720,16 @@ def closing_details(summary):
         parts.append(f"vtune {summary['closed_vtune_low']:.3f} to {summary['closed_vtune_high']:.3f} V, "
                      f"ring up to {summary['closed_ring_high_hz'] / 1e9:.3f} GHz")
     return " (" + ", ".join(parts) + ")"
+
+
+def opening_details(summary):
+    """Where bias_run rose after each rise of bias_en, for a case's line."""
+    openings = summary.get("bias_run_openings")
+    if not openings:
+        return ""
+    parts = [f"at cycle {run}, {run - start} after bias_en" if run is not None else
+             f"not opened after bias_en at cycle {start}" for start, run in openings]
+    return "; bias_run " + ", then ".join(parts)
 
 
 def unknown_outputs(folder):
@@ -683,6 +780,18 @@ def main(argv=None):
     except BenchError as error:
         spice.progress(f"FAILED: {error}")
         return 1
+
+    # Tally the bias bypass's openings, counted from each rise of bias_en
+    openings = {}
+    for result in results:
+        for start, run in result["summary"].get("bias_run_openings", []):
+            openings.setdefault(None if run is None else run - start, []).append(result["name"])
+    for delay, names in sorted(openings.items(), key=lambda item: (item[0] is None, item[0] or 0)):
+        where = ", ".join(names) if len(names) <= 4 else f"{len(names)} bias steps"
+        if delay is None:
+            spice.progress(f"bias_run not opened before a reset: {where}")
+        else:
+            spice.progress(f"bias_run opened {delay} cycles after bias_en: {where}")
 
     # Count a failing case that signoff/pending lists as a miss apart from the failures
     misses = [name for name in failed if name in listed]

@@ -119,6 +119,8 @@ def test_model_lock():
 
 def cal_fail_trace(attempts):
     trace = quiet_trace(600)
+    set_range(trace, "bias_en", 3, 600, 1)
+    set_range(trace, "bias_run", 3 + rtl.BIAS_RUN, 600, 1)
     set_range(trace, "pfd_clr", 0, 500, 1)
     set_range(trace, "cnt_rst", 0, 500, 1)
     set_range(trace, "hold", 5, 500, 1)
@@ -146,6 +148,12 @@ def test_cal_fail_after_one_retry():
     trace = cal_fail_trace(2)
     set_range(trace, "lock", 550, 560, 1)
     assert any("lock claimed at cycle 550" in text for text in rtl.judge(case, trace, marks))
+
+    print("-- a bias bypass that closes for the retry fails here too")
+    trace = cal_fail_trace(2)
+    set_range(trace, "bias_run", 250, 252, 0)
+    assert rtl.judge(case, trace, marks) == ["bias_run rose 2 times after bias_en rose at cycle 3, once expected",
+                                             "bias_run fell at cycle 250"]
 
 
 def test_worst_and_least_in_both_orders():
@@ -469,3 +477,126 @@ def test_bias_wait_case():
     case = next(item for item in rtl.bench_cases() if item["name"] == "bias_wait")
     assert case["bias_step"] and [step["do"] for step in case["actions"]] == ["ring", "write"]
     assert rtl.final_setting(case) == (12, "new")
+
+
+def run_trace(opening=39, cycles=200):
+    """bias_en from cycle 3, bias_run from opening on."""
+    trace = quiet_trace(cycles)
+    set_range(trace, "bias_en", 3, cycles, 1)
+    if opening is not None:
+        set_range(trace, "bias_run", opening, cycles, 1)
+    return trace
+
+
+def test_bias_run_known_answer():
+    print("-- bias_en at 3, bias_run at 39, 4 cycles before the counter reset at 43: passes")
+    assert rtl.BIAS_RUN == 36 and rtl.BIAS_STEP - rtl.BIAS_RUN == 4
+    assert rtl.bias_run_failures(run_trace()) == []
+    assert rtl.bias_run_openings(run_trace()) == [(3, 39)]
+
+    print("-- a write in the bias step or after the opening leaves it at 39")
+    assert rtl.bias_run_due(3, [20]) == rtl.bias_run_due(3, [33]) == rtl.bias_run_due(3, [40]) == 39
+    assert rtl.bias_run_failures(run_trace(), [20, 33, 40]) == []
+
+
+def test_bias_run_wrong_cycle_fails():
+    print("-- opening at 38 or 40, or on the first window's counter reset, fails")
+    assert rtl.bias_run_failures(run_trace(38)) == ["bias_run rose 35 cycles after bias_en, 36 expected"]
+    assert rtl.bias_run_failures(run_trace(40)) == ["bias_run rose 37 cycles after bias_en, 36 expected"]
+    assert rtl.bias_run_failures(run_trace(43)) == ["bias_run rose 40 cycles after bias_en, 36 expected"]
+
+    print("-- already high on the edge of bias_en fails")
+    assert rtl.bias_run_failures(run_trace(3)) == ["bias_run rose 0 cycles after bias_en, 36 expected"]
+
+
+def test_bias_run_falling_or_pulsing_fails():
+    print("-- a fall at 120 for one cycle, as a relock or retry might pulse it")
+    trace = run_trace()
+    trace["bias_run"][120] = 0
+    assert rtl.bias_run_failures(trace) == ["bias_run rose 2 times after bias_en rose at cycle 3, once expected",
+                                            "bias_run fell at cycle 120"]
+
+    print("-- a fall to the end of the trace")
+    trace = run_trace()
+    set_range(trace, "bias_run", 150, 200, 0)
+    assert rtl.bias_run_failures(trace) == ["bias_run fell at cycle 150"]
+
+    print("-- a one-cycle pulse at the opening, then the real opening at 60")
+    trace = run_trace(60)
+    trace["bias_run"][39] = 1
+    assert rtl.bias_run_failures(trace) == ["bias_run rose 2 times after bias_en rose at cycle 3, once expected",
+                                            "bias_run fell at cycle 40"]
+
+
+def test_bias_run_never_rising_fails():
+    print("-- bias_run low throughout, bias_en never high, or a trace too short to tell")
+    assert rtl.bias_run_failures(run_trace(None)) == ["bias_run never rose after bias_en rose at cycle 3"]
+    assert rtl.bias_run_openings(run_trace(None)) == [(3, None)]
+    assert rtl.bias_run_failures(quiet_trace(100)) == ["bias_en never rose"]
+    assert rtl.bias_run_failures(run_trace(None, cycles=30)) == [
+        "the trace ends at cycle 29, before bias_run is due 36 cycles after bias_en"]
+
+
+def test_bias_run_high_while_idle_fails():
+    print("-- bias_run high before bias_en rises")
+    trace = run_trace()
+    trace["bias_run"][1] = 1
+    assert rtl.bias_run_failures(trace) == ["bias_run high with bias_en low at cycle 1"]
+
+
+def test_bias_run_after_a_write_in_the_hold_step():
+    print("-- a write on the 34th edge restarts the hold step: the opening moves to the 40th")
+    assert rtl.bias_run_due(3, [37]) == 43
+    assert rtl.bias_run_failures(run_trace(43), [37]) == []
+    assert rtl.bias_run_failures(run_trace(), [37]) == ["bias_run rose 36 cycles after bias_en, 40 expected"]
+
+    print("-- on the 36th edge, where it would have opened, it moves to the 42nd; a second write moves it again")
+    assert rtl.bias_run_due(3, [39]) == 45
+    assert rtl.bias_run_due(3, [37, 42]) == 48
+
+    print("-- the 30th edge still belongs to the bias step, the 31st to the hold step")
+    assert rtl.bias_run_due(3, [33]) == 39
+    assert rtl.bias_run_due(3, [34]) == 40
+
+    print("-- a write before this stretch of bias_en does not count")
+    assert rtl.bias_run_failures(run_trace(), [1]) == []
+
+
+def test_bias_run_across_a_reset():
+    print("-- reset at 100 after the opening and again at 130 before it, bias_en back at 110 and 140")
+    trace = run_trace()
+    set_range(trace, "bias_en", 100, 110, 0)
+    set_range(trace, "bias_run", 100, 176, 0)
+    set_range(trace, "bias_en", 130, 140, 0)
+    assert rtl.bias_run_openings(trace) == [(3, 39), (110, None), (140, 176)]
+    assert rtl.bias_run_failures(trace) == []
+
+    print("-- bias_run left high through the reset, or opening early in a step that reset cuts short")
+    held = run_trace()
+    set_range(held, "bias_en", 100, 110, 0)
+    assert rtl.bias_run_failures(held) == ["bias_run high with bias_en low at cycle 100",
+                                           "bias_run rose 0 cycles after bias_en, 36 expected"]
+    trace["bias_run"][120] = 1
+    assert rtl.bias_run_failures(trace) == [
+        "bias_run rose at cycle 120 in a bias step that reset ended at cycle 130"]
+
+
+def test_bias_run_cases():
+    print("-- writes on the 20th, 34th, 36th and 37th edge after bias_en and a reset on the 34th")
+    cases = {item["name"]: item for item in rtl.bench_cases()}
+    edges = {name: item["actions"][0]["after"] + 1 for name, item in cases.items() if name.startswith("bias_run_")}
+    assert edges == {"bias_run_write_in_bias": 20, "bias_run_write_in_hold": 34, "bias_run_write_at_opening": 36,
+                     "bias_run_write_after_opening": 37, "bias_run_reset_in_hold": 34}
+    assert {rtl.bias_run_due(0, [edges[name]]) for name in ("bias_run_write_in_bias",
+                                                            "bias_run_write_after_opening")} == {36}
+    assert rtl.bias_run_due(0, [edges["bias_run_write_in_hold"]]) == 40
+    assert rtl.bias_run_due(0, [edges["bias_run_write_at_opening"]]) == 42
+    assert cases["bias_run_reset_in_hold"]["actions"][0]["do"] == "reset"
+
+
+def test_opening_details():
+    print("-- each opening is printed with its delay after bias_en")
+    assert rtl.opening_details({"bias_run_openings": [[4, 40]]}) == "; bias_run at cycle 40, 36 after bias_en"
+    assert rtl.opening_details({"bias_run_openings": [[4, None], [42, 78]]}) == (
+        "; bias_run not opened after bias_en at cycle 4, then at cycle 78, 36 after bias_en")
+    assert rtl.opening_details({}) == ""

@@ -45,7 +45,7 @@ class Harness:
         self.n = 16
         self.reset_at = None
         self.release_at = RESET_CYCLES - 1
-        self.seen = {"window": 0, "trim": 0, "lock": 0, "lol": 0}
+        self.seen = {"bias": 0, "window": 0, "trim": 0, "lock": 0, "lol": 0}
         self.due = []
         self.waiting = list(case["actions"])
         self.inputs = dict(INPUTS)
@@ -103,8 +103,8 @@ class Harness:
             self.seen["window"] += 1
         if trace["hold"][now] and trace["hold"][before] and trace["tap"][before] == 7 and trace["tap"][now] == 0:
             self.seen["trim"] += 1
-        for name in ("lock", "lol"):
-            if trace[name][now] and not trace[name][before]:
+        for name, signal in (("bias", "bias_en"), ("lock", "lock"), ("lol", "lol")):
+            if trace[signal][now] and not trace[signal][before]:
                 self.seen[name] += 1
         for step in list(self.waiting):
             if self.seen[step["on"]] >= step["count"]:
@@ -256,6 +256,9 @@ class Harness:
         last["waits"] = len(waits)
         if closed:
             last.update(rtl.acquisition(trace, closed[-1]))
+        cycle = trace["cycle"]
+        last["bias_run_openings"] = [[cycle[start], None if run is None else cycle[run]]
+                                     for start, run in rtl.bias_run_openings(trace)]
         for key in ("restart_delay_s", "ring_preset", "pump_scale"):
             if key in self.marks:
                 last[key] = self.marks[key]
