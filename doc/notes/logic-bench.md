@@ -28,6 +28,9 @@ Every case is held to these rules, taken from the control logic's description:
 | Lock from release (slow_close cases) | within 1.35 µs, the new mode's budget in the plan |
 | First search count after bias_en rises (bias_wait) | exactly 41 cycles, the bias step of 40 with hold on at tap 7 throughout, then the counter's reset |
 | First search count after a loss of lock or a register write (bias_wait) | within 14 cycles, with bias_en held high |
+| bias_run after each rise of bias_en (every case) | rises once, exactly 36 cycles later, 4 before the first window's counter reset, and stays high until bias_en falls in reset |
+| bias_run after a register write in the first hold step, before it rose | rises 6 cycles after the write, 4 before the restarted hold step's counter reset |
+| bias_run with bias_en low | always low |
 
 A case that does not lock within its limit (800 reference cycles in the new mode, 250 + 12 W in the fallback mode, counted from the last restart) fails.
 
@@ -47,8 +50,12 @@ A case that does not lock within its limit (800 reference cycles in the new mode
 | reset_in_trim | tt | reset 20 cycles after the move to tap 0, then a new start |
 | bias_wait | tt | the bias step from reset, then a frequency jump in lock and a write of N = 12 in the second lock, each a relock from the hold step with the bias left on |
 | frequency_jump | tt | ring frequency times 0.85 in lock: lol, new search, relock |
+| bias_run_write_in_bias, bias_run_write_in_hold, bias_run_write_at_opening, bias_run_write_after_opening | tt | N written from 16 to 20 on the 20th, 34th, 36th and 37th edge after bias_en: the bias step runs on, or the hold step restarts and bias_run opens 40 and 42 cycles after bias_en, or it stays open |
+| bias_run_reset_in_hold | tt | reset on the 34th edge after bias_en, before bias_run opens, then a new start that opens it 36 cycles after the new bias_en |
 | late_restart_ss_n20 | ss | the divider restarts one reference period (4 ns) after the closing edge, so the loop closes with about 3.75 ns of error (R3) |
 | slow_close_ss_n12_p0 to p75, slow_close_ss_n20_p0 to p75 | ss | the ring slowed as the trim starts, so the kept band runs one search count (1/(4N)) below the target at tap 7, and the pump scaled on closing for a crossover 24% below the trimmed one, at four ring phases of the divider restart (R10) |
+
+bias_run is also judged across the sequence's other restarts, where it must stay high: register writes in n_in_window2, mode_in_window3, n_while_locked and bias_wait, the calibration retry in no_band_n20 (the only case that retries), relocks after loss of lock in frequency_jump and bias_wait, and the reset in reset_in_trim, after which it opens again 36 cycles after the new bias_en. The bench prints where bias_run opened in every case and tallies the delays at the end.
 
 The four slow_close cases at N = 12 miss (see the note on slow closing at ss). Their kept band would lock above the lock window, so the logic closes on the next faster band at tap 5 and locks inside the window 1.270 to 1.290 µs after release, but the cases require closing at tap 7 (`python3 -m benches.rtl` on commit 6e23fff, model with the RTL). signoff/pending lists each of them under a key logic-miss-CASE, and the bench counts such a case as a listed miss (listed_misses) rather than a failure. A listed case that passes is reported so that its row can be taken off the list, and a key that names no case stops the bench.
 
@@ -66,7 +73,7 @@ The model bench (`python3 -m benches.model --corner CORNER`) fits every block at
 
 ## Planted slips
 
-Each of these slips was planted in a copy of the RTL, and the whole logic bench was run on it with the committed fits. The bench caught every one (27 cases, before the R3 and R10 cases were added):
+Each of these slips was planted in a copy of the RTL, and the whole logic bench was run on it with the committed fits. The bench caught every one (27 cases, before the R3, R10 and bias_run cases were added):
 
 | Slip | Cases failed |
 |---|---|
