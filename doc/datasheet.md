@@ -54,7 +54,7 @@ Every input from the analog side is asynchronous to clk. The logic reads early a
 | 1 | N | 16 | divide ratio, held to 12 to 20 |
 | 2 | fallback window | 80 | 160 selects 160-cycle windows, any other value 80 |
 
-The logic latches the registers when the sequence starts. A write to any register while the sequence runs or the loop is locked restarts it from the hold step with the new values. The new mode's window is fixed at 16 cycles.
+The logic latches the registers when the sequence starts. A write to any register while the sequence runs or the loop is locked restarts it from the hold step with the new values. bias_en and bias_run stay high through the restart. A write in the bias step's last 10 cycles, before bias_run has risen, runs the hold step again, and bias_run then rises 4 cycles before the restarted hold step's first counter reset. The new mode's window is fixed at 16 cycles.
 
 ## Operating sequence
 
