@@ -385,11 +385,18 @@ test exists yet. A test marked "not built" stands in ``signoff/pending``.
        opened at 137 to 155 ns, and with fast passives on slow transistors bias_start_error was
        0.460% against 0.5% on eight seeds.
      - medium
-     - The bypass is to open on a control from the sequencer (bias_run) at a fixed count of reference
-       cycles into the bias step, so that its timing no longer moves with the passives. Not built
-       yet: the bias cell still times the bypass itself.
-     - The oscillator bench's bias rows at every corner and crossing, and logic bench cases on
-       bias_run's timing (not built, listed in ``signoff/pending``).
+     - The sequencer's output bias_run opens the bypass on the 36th reference edge after bias_en, 4
+       cycles before the first window's counter reset, and holds it open until reset. crebs_bias lost
+       its RC timer and inverts bias_run onto the bypass gate, so every seed at every corner and
+       crossing opens 144.0 ns after en, 16.0 ns before the first search window
+       (``doc/notes/bias-run.md``).
+     - The oscillator bench's bias rows at tt, ss, ff (CI) and every crossing (``make crossings``),
+       with each seed's opening printed against the first search window, and its start level failing
+       if the opening lies outside 144 to 160 ns (exist). Logic bench: bias_run judged in every case,
+       and the cases bias_run_write_in_bias, bias_run_write_in_hold, bias_run_write_at_opening,
+       bias_run_write_after_opening and bias_run_reset_in_hold, with the retry in no_band_n20 and the
+       relocks in frequency_jump and bias_wait (exist). The reset test requires bias_run low after
+       reset (exists).
    * - R36
      - The lock flag's threshold was a resistor against a gate (72 kΩ times rscale), so it held near
        150 ps only where the corners pair passives with transistors. At the crossings it ran from
