@@ -38,6 +38,9 @@ RING_LEVELS = (0.20, 0.275, 0.35, 0.425, 0.50)
 RING_FIRST = 3.5e-9
 RING_SEGMENT = 3e-9
 RING_WINDOW = 1.5e-9
+# Open a segment's window 0.5 ns earlier where it holds fewer than three rising edges, because code 15
+# runs near 1.6 GHz at 0.20 V at ss and -40 C. The window then still opens 1 ns after the vtune step.
+RING_WIDEN = 0.5e-9
 RING_POINTS = 50
 RING_LEAST_POINTS = 40
 RING_FIRST_GUESS_HZ = 3.5e9
@@ -592,15 +595,21 @@ def ring_levels(vdd):
     return RING_LEVELS + (vdd,)
 
 
-def segment_frequencies(time, ck, level, ends, window):
-    """Frequency of ck over the last window of each segment, each ending at one of ends."""
+def segment_frequencies(time, ck, level, ends, window, widen=RING_WIDEN):
+    """Frequency of ck over the last window of each segment, each ending at one of ends, with the window
+    opened widen earlier where it holds fewer than three rising edges."""
     time = numpy.asarray(time, dtype=float)
+    ck = numpy.asarray(ck, dtype=float)
+    edges = measure.crossings(time, ck, level, "rise") if time.size >= 2 else numpy.zeros(0)
     found = []
     for end in ends:
         if end - window < time[0] or end > time[-1]:
             raise measure.MeasureError(f"segment ending at {end * 1e9:.2f} ns lies outside the run")
-        mask = (time >= end - window) & (time <= end)
-        found.append(measure.frequency(time[mask], numpy.asarray(ck)[mask], level))
+        start = end - window
+        if numpy.count_nonzero((edges >= start) & (edges <= end)) < 3 and end - window - widen >= time[0]:
+            start -= widen
+        mask = (time >= start) & (time <= end)
+        found.append(measure.frequency(time[mask], ck[mask], level))
     return found
 
 

@@ -77,6 +77,17 @@ def test_segment_frequencies():
         fitting.segment_frequencies(time, ck, VDD / 2, [21e-9], 1.5e-9)
 
 
+def test_slow_segment_is_read_over_the_wider_window():
+    print("-- 1.6 GHz, whose 1.5 ns window may hold only two rising edges")
+    time = numpy.arange(0.0, 10e-9, STEP)
+    edges = list(numpy.arange(0.3e-9, 10e-9, 1 / 3.2e9))
+    ck = wave(time, edges)
+    with pytest.raises(measure.MeasureError, match="three or more"):
+        fitting.segment_frequencies(time, ck, VDD / 2, [9.0e-9], 1.5e-9, widen=0.0)
+    found = fitting.segment_frequencies(time, ck, VDD / 2, [9.0e-9], 1.5e-9)
+    assert found == pytest.approx([1.6e9], rel=2e-3)
+
+
 # Pump
 
 def test_dac_interaction_recovered():
