@@ -44,6 +44,16 @@ The search diverges from some starting points only. In copies of the two decks, 
 
 A settled or forced run that finds no operating point runs again with en also set to vdd at the start of the search (`.nodeset`, enabled by the deck parameter ennodeset). The three failing runs converged that way in the run below. A run that converged at the first attempt is unchanged, and any other failure still stops the bench.
 
+## The model's ring fit
+
+### What failed
+
+Run A of the loop bench at slow and cold (`make crossings` on commit 532c74c) stopped in its block fits with "ring: only 2 rising edges found, three or more needed", after 6 CPU-s. The model's ring fit reads each of its six vtune segments over the last 1.5 ns of 3 ns, the same limit that stopped the oscillator's sweep above.
+
+### Fix
+
+The fit's window also opens 0.5 ns earlier where it holds fewer than three rising edges, 1 ns after the vtune step (commit 0f02826). Where 1.5 ns holds three edges the figures do not move, so the fits at tt, ss and ff are as before. The ring fit alone then ran at slow and cold (`python3 -m model.fit --corner ss_cold --parts ring` with the crossing's environment, 120 CPU-s). It gave code 15 at 1.602 GHz at 0.20 V and 2.755 GHz at the rail, and code 0 at 4.093 and 6.621 GHz.
+
 ## Results
 
 The results below come from the oscillator bench at slow and cold on commit c8f24d6 (`env SIGNOFF_CORNER=ss_cold SIGNOFF_PROCESS=ss SIGNOFF_VDD=0.665 SIGNOFF_TEMP=-40 SIGNOFF_RSCALE=1.2 SIGNOFF_CSCALE=1.2 python3 -m benches.vco --folder DIR`, schematic). The run took 556 CPU-s and 555 s of wall time at a load average of 1 to 5.
