@@ -401,6 +401,19 @@ def test_ring_table_is_centred_on_the_preset():
     assert (ghz[-1] - ghz[0]) / (volts[-1] - volts[0]) == pytest.approx(5.0, rel=1e-6)
 
 
+def test_ring_table_stays_inside_the_fit():
+    ring = LinearRing()
+    ring.ring_vtune = [0.20, 0.275, 0.35, 0.425, 0.50, 0.665]
+    text = loop.table_text(ring, 3, 0.2851)
+    pairs = text.split("pwl(v(vtune,vss),")[1].split(")")[0]
+    volts = [float(item) for item in pairs.replace("\n+ ,", ",").split(",")][0::2]
+    assert volts[0] >= 0.20 - 1e-9
+    assert volts[0] == pytest.approx(0.2011, abs=1e-4)
+    assert volts[-1] == pytest.approx(0.3851, abs=1e-4)
+    with pytest.raises(loop.LoopError, match="ends"):
+        loop.table_text(ring, 3, 0.22)
+
+
 def test_ring_table_refuses_a_falling_band():
     with pytest.raises(loop.LoopError):
         loop.table_text(LinearRing(slope=-5e9), 3, 0.35)
