@@ -20,16 +20,29 @@ Where the crossing does not name the passives, they are those of its process cor
 | ringnoise | crebs_bias, crebs_vco | ring current noise |
 | dac | crebs_bias, crebs_cp | the pump DAC's bit weights |
 | search, search_n12 | crebs_hold, crebs_vco, crebs_presc, crebs_pcnt, crebs_wflop | search decisions at N = 20 and 12 and the hold divider's settling |
+| spur | crebs_bias, crebs_pfd, crebs_cp, the loop filter, with the oscillator's gain | the reference spur after the trim, nominal and over eight seeds |
+| loop_a (run A of the loop bench) | every block on transistors but the ring and divider, which are fitted at the crossing | settling after a 0.25 ns phase step at N = 20 from preset codes, and the model's agreement |
 
-The loop filter is passive and is scaled in every bench that holds it. The output buffer crebs_buf is simulated only in the closed loop, and the spur and loop benches were not run at the crossings.
+The loop filter is passive and is scaled in every bench that holds it. The output buffer crebs_buf is simulated in run A's ring fit.
 
 ## Results
 
-The table below comes from `make crossings` runs of three commits of the same circuits, on the draws from the seed and the instance path and the held start of the transient decks (schematic, the seeded rows over eight mismatch seeds, 23 December 2026). The vco, ringnoise, divider and dac runs were made on commit 24ef7e5, the search, search_n12 and divider_hold runs on commit 9008883, and the pump runs on commit d3a5321. The later commits change none of the files that the earlier runs read (the detector and hold divider enter neither the oscillator, divider, dac nor search decks). Each row gives its run's CPU time and the load average at its start. No run stopped, and every row is met except one, which stays listed in `signoff/pending` after three recorded attempts:
+The table below comes from `make -k -j5 crossings` on commit 532c74c, from 20:20 to 21:02 on 2026-12-23, which holds the bias bypass opened by bias_run from the sequencer (schematic, the seeded rows over eight mismatch seeds). Each row gives its run's CPU time and the load average at its start. Run A of the loop bench stopped at two crossings in that run, each in the bench, and both were mended and run again alone on commit 2af8e15 with the crossing rule of the Makefile (`make build/crossings/ss_cold/loop_a.log build/crossings/ff_hot/loop_a.log`, the two side by side on an otherwise idle machine):
+
+- **Slow and cold.** The model's ring fit found only two rising edges of band 15 at 0.20 V in its 1.5 ns window. The window now opens 0.5 ns earlier where it holds fewer than three edges (note on the oscillator bench at slow and cold).
+- **Fast and hot at low supply.** The loop's preset for 5 GHz lay in band 3 at 0.2851 V, and run A's ring table reached 0.1 V either side of it, below the fit's lowest level of 0.20 V, where the fit holds its end value and the table found no gain. The table is now cut to the fit's levels (`benches/loop.py`, `table_text`).
+
+No run of the table stopped, and every row is met except one, which stays listed in `signoff/pending` after three recorded attempts:
 
 - **Fast passives on slow transistors, ring noise.** ring_current_noise is 13.22 against 12 ppb/√Hz (note on the bias cell at the crossings).
 
-The stops and misses of the run of commit 47ba1ea are mended. The pump's flag transient at slow and cold runs from the held start (`doc/notes/held-start.md`), the pump's trim DC runs with slow passives on fast transistors run on its transmission gates (`doc/notes/pump-switch-levels.md`), and the gate-chain flag timer gives phase_flag 0 at every crossing, with thresholds of 106.8 to 193.4 ps (`doc/notes/detector-keepers-and-flag.md`). The dac and both search benches were run at the crossings for the first time, and hold_settle is at most 29.7 ns (slow and cold). The tightest rows are pump_spread at slow and cold (4.48% against 5%), bias_start_error with fast passives on slow transistors (0.328% against 0.5%) and ring_current_noise at slow and cold (11.65 against 12 ppb/√Hz). The spur bench and run A of the loop bench were not run at the crossings.
+Every seed of the oscillator bench opened the bias bypass 144.03 to 144.04 ns after en, 15.96 ns before the first search window, at every crossing. bias_start_error is at most 0.101% (slow and cold), against 0.328% with fast passives on slow transistors when the bias cell timed the bypass itself (crossings table of commit 24ef7e5, below). The spur bench and run A ran at the crossings for the first time. The reference spur is at most -71.5 dBc (fast passives on slow transistors), run A settles within 168 ns (slow and cold) and the model agrees with it within 3.61%. The tightest rows are ring_current_noise at slow and cold (11.65 against 12 ppb/√Hz) and pump_spread at slow and cold (4.48% against 5%).
+
+### Crossings run of commit 24ef7e5
+
+The table of this run came from `make crossings` runs of three commits of the same circuits, on the draws from the seed and the instance path and the held start of the transient decks (schematic, the seeded rows over eight mismatch seeds, 23 December 2026). The vco, ringnoise, divider and dac runs were made on commit 24ef7e5, the search, search_n12 and divider_hold runs on commit 9008883, and the pump runs on commit d3a5321. No run stopped, and every row was met except ring_current_noise with fast passives on slow transistors (13.22 ppb/√Hz). bias_start_error there was 0.328% with the bias cell's RC timer. The spur bench and run A of the loop bench were not run.
+
+The stops and misses of the run of commit 47ba1ea are mended. The pump's flag transient at slow and cold runs from the held start (`doc/notes/held-start.md`), the pump's trim DC runs with slow passives on fast transistors run on its transmission gates (`doc/notes/pump-switch-levels.md`), and the gate-chain flag timer gives phase_flag 0 at every crossing, with thresholds of 106.8 to 193.4 ps (`doc/notes/detector-keepers-and-flag.md`). hold_settle is at most 29.7 ns (slow and cold).
 
 ### Crossings run of commit 47ba1ea
 
@@ -103,92 +116,108 @@ The oscillator's run at slow passives on fast transistors first ran through only
 <!-- table written by python3 -m benches.crossings, do not edit by hand -->
 | Crossing | Bench | Row | Limit | Value | Margin | Run |
 |---|---|---|---|---|---|---|
-| ss_cold | vco | range_low | ≤ 3 GHz | 1.606 | 1.394 | 408 CPU-s, load 2.1 |
-| ss_cold | vco | range_high | ≥ 5 GHz | 6.131 | 1.131 | 408 CPU-s, load 2.1 |
-| ss_cold | vco | band_overlap | ≥ 20 % | 73.39 | 53.39 | 408 CPU-s, load 2.1 |
-| ss_cold | vco | cover_low | ≤ 3 GHz | 1.621 | 1.379 | 408 CPU-s, load 2.1 |
-| ss_cold | vco | cover_high | ≥ 5 GHz | 5.758 | 0.758 | 408 CPU-s, load 2.1 |
-| ss_cold | vco | cover_low_seeds | ≤ 3 GHz | 2.016 | 0.984 | 408 CPU-s, load 2.1 |
-| ss_cold | vco | cover_high_seeds | ≥ 5 GHz | 5.526 | 0.5265 | 408 CPU-s, load 2.1 |
-| ss_cold | vco | bias_start_error | ≤ 0.5 % | 0.1872 | 0.3128 | 408 CPU-s, load 2.1 |
-| ss_cold | vco | bias_drift | ≤ 2.5 % | 0.487 | 2.013 | 408 CPU-s, load 2.1 |
-| ss_cold | pump | phase_flag | ≤ 0 | 0 | 0 | 267 CPU-s, load 0.0 |
-| ss_cold | pump | pump_match | ≤ 2 % | 0.2007 | 1.799 | 267 CPU-s, load 0.0 |
-| ss_cold | pump | pump_spread | ≤ 5 % | 4.48 | 0.5197 | 267 CPU-s, load 0.0 |
-| ss_cold | pump | pump_seed_match | ≤ 20 % | 10.98 | 9.018 | 267 CPU-s, load 0.0 |
-| ss_cold | dac | dac_bits | ≤ 30 % | 4.116 | 25.88 | 20 CPU-s, load 2.1 |
-| ss_cold | divider | divide_errors | ≤ 0 | 0 | 0 | 158 CPU-s, load 2.1 |
-| ss_cold | divider | mc_delay | ≤ 300 ps | 116.5 | 183.5 | 158 CPU-s, load 2.1 |
-| ss_cold | divider_hold | count_hold | ≤ 0 | 0 | 0 | 92 CPU-s, load 6.9 |
-| ss_cold | divider_hold | hold_count | ≤ 0 | 0 | 0 | 92 CPU-s, load 6.9 |
-| ss_cold | search | search_window | ≤ 0 | 0 | 0 | 438 CPU-s, load 2.3 |
-| ss_cold | search | hold_settle | ≤ 40 ns | 29.69 | 10.31 | 438 CPU-s, load 2.3 |
-| ss_cold | search_n12 | search_window_n12 | ≤ 0 | 0 | 0 | 396 CPU-s, load 2.3 |
-| ss_cold | ringnoise | ring_current_noise | ≤ 12 ppb/rtHz | 11.65 | 0.3517 | 23 CPU-s, load 2.1 |
-| ff_hot | vco | range_low | ≤ 3 GHz | 2.283 | 0.7166 | 422 CPU-s, load 3.2 |
-| ff_hot | vco | range_high | ≥ 5 GHz | 8.007 | 3.007 | 422 CPU-s, load 3.2 |
-| ff_hot | vco | band_overlap | ≥ 20 % | 36.09 | 16.09 | 422 CPU-s, load 3.2 |
-| ff_hot | vco | cover_low | ≤ 3 GHz | 2.304 | 0.6956 | 422 CPU-s, load 3.2 |
-| ff_hot | vco | cover_high | ≥ 5 GHz | 7.822 | 2.822 | 422 CPU-s, load 3.2 |
-| ff_hot | vco | cover_low_seeds | ≤ 3 GHz | 2.526 | 0.4739 | 422 CPU-s, load 3.2 |
-| ff_hot | vco | cover_high_seeds | ≥ 5 GHz | 7.653 | 2.653 | 422 CPU-s, load 3.2 |
-| ff_hot | vco | bias_start_error | ≤ 0.5 % | 0.1228 | 0.3772 | 422 CPU-s, load 3.2 |
-| ff_hot | vco | bias_drift | ≤ 2.5 % | 0.9903 | 1.51 | 422 CPU-s, load 3.2 |
-| ff_hot | pump | phase_flag | ≤ 0 | 0 | 0 | 239 CPU-s, load 0.0 |
-| ff_hot | pump | pump_match | ≤ 2 % | 0.9 | 1.1 | 239 CPU-s, load 0.0 |
-| ff_hot | pump | pump_spread | ≤ 5 % | 3.539 | 1.461 | 239 CPU-s, load 0.0 |
-| ff_hot | pump | pump_seed_match | ≤ 20 % | 12.16 | 7.844 | 239 CPU-s, load 0.0 |
-| ff_hot | dac | dac_bits | ≤ 30 % | 10.1 | 19.9 | 14 CPU-s, load 5.3 |
-| ff_hot | divider | divide_errors | ≤ 0 | 0 | 0 | 155 CPU-s, load 4.2 |
-| ff_hot | divider | mc_delay | ≤ 300 ps | 103.4 | 196.6 | 155 CPU-s, load 4.2 |
-| ff_hot | divider_hold | count_hold | ≤ 0 | 0 | 0 | 45 CPU-s, load 6.9 |
-| ff_hot | divider_hold | hold_count | ≤ 0 | 0 | 0 | 45 CPU-s, load 6.9 |
-| ff_hot | search | search_window | ≤ 0 | 0 | 0 | 439 CPU-s, load 2.3 |
-| ff_hot | search | hold_settle | ≤ 40 ns | 12.99 | 27.01 | 439 CPU-s, load 2.3 |
-| ff_hot | search_n12 | search_window_n12 | ≤ 0 | 0 | 0 | 410 CPU-s, load 6.8 |
-| ff_hot | ringnoise | ring_current_noise | ≤ 12 ppb/rtHz | 10.04 | 1.964 | 18 CPU-s, load 3.4 |
-| ss_passives | vco | range_low | ≤ 3 GHz | 2.048 | 0.9521 | 385 CPU-s, load 5.2 |
-| ss_passives | vco | range_high | ≥ 5 GHz | 6.246 | 1.246 | 385 CPU-s, load 5.2 |
-| ss_passives | vco | band_overlap | ≥ 20 % | 54.06 | 34.06 | 385 CPU-s, load 5.2 |
-| ss_passives | vco | cover_low | ≤ 3 GHz | 2.068 | 0.9324 | 385 CPU-s, load 5.2 |
-| ss_passives | vco | cover_high | ≥ 5 GHz | 6.067 | 1.067 | 385 CPU-s, load 5.2 |
-| ss_passives | vco | cover_low_seeds | ≤ 3 GHz | 2.309 | 0.6914 | 385 CPU-s, load 5.2 |
-| ss_passives | vco | cover_high_seeds | ≥ 5 GHz | 5.906 | 0.9056 | 385 CPU-s, load 5.2 |
-| ss_passives | vco | bias_start_error | ≤ 0.5 % | 0.3279 | 0.1721 | 385 CPU-s, load 5.2 |
-| ss_passives | vco | bias_drift | ≤ 2.5 % | 1.041 | 1.459 | 385 CPU-s, load 5.2 |
-| ss_passives | pump | phase_flag | ≤ 0 | 0 | 0 | 264 CPU-s, load 0.0 |
-| ss_passives | pump | pump_match | ≤ 2 % | 1.577 | 0.4231 | 264 CPU-s, load 0.0 |
-| ss_passives | pump | pump_spread | ≤ 5 % | 3.502 | 1.498 | 264 CPU-s, load 0.0 |
-| ss_passives | pump | pump_seed_match | ≤ 20 % | 12.71 | 7.286 | 264 CPU-s, load 0.0 |
-| ss_passives | dac | dac_bits | ≤ 30 % | 18.29 | 11.71 | 10 CPU-s, load 6.0 |
-| ss_passives | divider | divide_errors | ≤ 0 | 0 | 0 | 156 CPU-s, load 5.7 |
-| ss_passives | divider | mc_delay | ≤ 300 ps | 132.6 | 167.4 | 156 CPU-s, load 5.7 |
-| ss_passives | divider_hold | count_hold | ≤ 0 | 0 | 0 | 46 CPU-s, load 7.0 |
-| ss_passives | divider_hold | hold_count | ≤ 0 | 0 | 0 | 46 CPU-s, load 7.0 |
-| ss_passives | search | search_window | ≤ 0 | 0 | 0 | 443 CPU-s, load 2.3 |
-| ss_passives | search | hold_settle | ≤ 40 ns | 16.34 | 23.66 | 443 CPU-s, load 2.3 |
-| ss_passives | search_n12 | search_window_n12 | ≤ 0 | 0 | 0 | 409 CPU-s, load 6.9 |
-| ss_passives | ringnoise | ring_current_noise | ≤ 12 ppb/rtHz | 13.22 | -1.225 | 18 CPU-s, load 5.3 |
-| ff_passives | vco | range_low | ≤ 3 GHz | 2.365 | 0.6348 | 537 CPU-s, load 6.1 |
-| ff_passives | vco | range_high | ≥ 5 GHz | 9.348 | 4.348 | 537 CPU-s, load 6.1 |
-| ff_passives | vco | band_overlap | ≥ 20 % | 51.17 | 31.17 | 537 CPU-s, load 6.1 |
-| ff_passives | vco | cover_low | ≤ 3 GHz | 2.405 | 0.5953 | 537 CPU-s, load 6.1 |
-| ff_passives | vco | cover_high | ≥ 5 GHz | 9.309 | 4.309 | 537 CPU-s, load 6.1 |
-| ff_passives | vco | cover_low_seeds | ≤ 3 GHz | 2.662 | 0.3377 | 537 CPU-s, load 6.1 |
-| ff_passives | vco | cover_high_seeds | ≥ 5 GHz | 9.173 | 4.173 | 537 CPU-s, load 6.1 |
-| ff_passives | vco | bias_start_error | ≤ 0.5 % | 0.07209 | 0.4279 | 537 CPU-s, load 6.1 |
-| ff_passives | vco | bias_drift | ≤ 2.5 % | 0.449 | 2.051 | 537 CPU-s, load 6.1 |
-| ff_passives | pump | phase_flag | ≤ 0 | 0 | 0 | 324 CPU-s, load 0.0 |
-| ff_passives | pump | pump_match | ≤ 2 % | 0.07543 | 1.925 | 324 CPU-s, load 0.0 |
-| ff_passives | pump | pump_spread | ≤ 5 % | 4.271 | 0.7289 | 324 CPU-s, load 0.0 |
-| ff_passives | pump | pump_seed_match | ≤ 20 % | 10.48 | 9.52 | 324 CPU-s, load 0.0 |
-| ff_passives | dac | dac_bits | ≤ 30 % | 0.8871 | 29.11 | 18 CPU-s, load 6.0 |
-| ff_passives | divider | divide_errors | ≤ 0 | 0 | 0 | 156 CPU-s, load 6.0 |
-| ff_passives | divider | mc_delay | ≤ 300 ps | 93.24 | 206.8 | 156 CPU-s, load 6.0 |
-| ff_passives | divider_hold | count_hold | ≤ 0 | 0 | 0 | 91 CPU-s, load 6.4 |
-| ff_passives | divider_hold | hold_count | ≤ 0 | 0 | 0 | 91 CPU-s, load 6.4 |
-| ff_passives | search | search_window | ≤ 0 | 0 | 0 | 455 CPU-s, load 2.3 |
-| ff_passives | search | hold_settle | ≤ 40 ns | 23.27 | 16.73 | 455 CPU-s, load 2.3 |
-| ff_passives | search_n12 | search_window_n12 | ≤ 0 | 0 | 0 | 419 CPU-s, load 6.9 |
-| ff_passives | ringnoise | ring_current_noise | ≤ 12 ppb/rtHz | 6.032 | 5.968 | 18 CPU-s, load 6.1 |
+| ss_cold | vco | range_low | ≤ 3 GHz | 1.606 | 1.394 | 476 CPU-s, load 0.4 |
+| ss_cold | vco | range_high | ≥ 5 GHz | 6.13 | 1.13 | 476 CPU-s, load 0.4 |
+| ss_cold | vco | band_overlap | ≥ 20 % | 73.4 | 53.4 | 476 CPU-s, load 0.4 |
+| ss_cold | vco | cover_low | ≤ 3 GHz | 1.621 | 1.379 | 476 CPU-s, load 0.4 |
+| ss_cold | vco | cover_high | ≥ 5 GHz | 5.758 | 0.7579 | 476 CPU-s, load 0.4 |
+| ss_cold | vco | cover_low_seeds | ≤ 3 GHz | 2.016 | 0.984 | 476 CPU-s, load 0.4 |
+| ss_cold | vco | cover_high_seeds | ≥ 5 GHz | 5.526 | 0.5265 | 476 CPU-s, load 0.4 |
+| ss_cold | vco | bias_start_error | ≤ 0.5 % | 0.1006 | 0.3994 | 476 CPU-s, load 0.4 |
+| ss_cold | vco | bias_drift | ≤ 2.5 % | 0.4701 | 2.03 | 476 CPU-s, load 0.4 |
+| ss_cold | pump | phase_flag | ≤ 0 | 0 | 0 | 276 CPU-s, load 0.4 |
+| ss_cold | pump | pump_match | ≤ 2 % | 0.2007 | 1.799 | 276 CPU-s, load 0.4 |
+| ss_cold | pump | pump_spread | ≤ 5 % | 4.48 | 0.5196 | 276 CPU-s, load 0.4 |
+| ss_cold | pump | pump_seed_match | ≤ 20 % | 10.98 | 9.018 | 276 CPU-s, load 0.4 |
+| ss_cold | dac | dac_bits | ≤ 30 % | 4.116 | 25.88 | 18 CPU-s, load 0.4 |
+| ss_cold | divider | divide_errors | ≤ 0 | 0 | 0 | 219 CPU-s, load 0.4 |
+| ss_cold | divider | mc_delay | ≤ 300 ps | 116.5 | 183.5 | 219 CPU-s, load 0.4 |
+| ss_cold | divider_hold | count_hold | ≤ 0 | 0 | 0 | 120 CPU-s, load 0.4 |
+| ss_cold | divider_hold | hold_count | ≤ 0 | 0 | 0 | 120 CPU-s, load 0.4 |
+| ss_cold | search | search_window | ≤ 0 | 0 | 0 | 526 CPU-s, load 2.1 |
+| ss_cold | search | hold_settle | ≤ 40 ns | 29.69 | 10.31 | 526 CPU-s, load 2.1 |
+| ss_cold | search_n12 | search_window_n12 | ≤ 0 | 0 | 0 | 468 CPU-s, load 6.1 |
+| ss_cold | ringnoise | ring_current_noise | ≤ 12 ppb/rtHz | 11.65 | 0.3517 | 25 CPU-s, load 7.4 |
+| ss_cold | spur | reference_spur | ≤ -35 dBc | -74.43 | 39.43 | 519 CPU-s, load 7.4 |
+| ss_cold | loop_a | lock_transistors_typical | ≤ 300 ns | 168 | 132 | 405 CPU-s, load 1.0 |
+| ss_cold | loop_a | lock_transistors | ≤ 300 ns | 168 | 132 | 405 CPU-s, load 1.0 |
+| ss_cold | loop_a | model_agreement | ≤ 20 % | 3.609 | 16.39 | 405 CPU-s, load 1.0 |
+| ff_hot | vco | range_low | ≤ 3 GHz | 2.284 | 0.7165 | 524 CPU-s, load 7.6 |
+| ff_hot | vco | range_high | ≥ 5 GHz | 8.007 | 3.007 | 524 CPU-s, load 7.6 |
+| ff_hot | vco | band_overlap | ≥ 20 % | 36.08 | 16.08 | 524 CPU-s, load 7.6 |
+| ff_hot | vco | cover_low | ≤ 3 GHz | 2.304 | 0.6957 | 524 CPU-s, load 7.6 |
+| ff_hot | vco | cover_high | ≥ 5 GHz | 7.821 | 2.821 | 524 CPU-s, load 7.6 |
+| ff_hot | vco | cover_low_seeds | ≤ 3 GHz | 2.527 | 0.4727 | 524 CPU-s, load 7.6 |
+| ff_hot | vco | cover_high_seeds | ≥ 5 GHz | 7.653 | 2.653 | 524 CPU-s, load 7.6 |
+| ff_hot | vco | bias_start_error | ≤ 0.5 % | 0.06596 | 0.434 | 524 CPU-s, load 7.6 |
+| ff_hot | vco | bias_drift | ≤ 2.5 % | 1.001 | 1.499 | 524 CPU-s, load 7.6 |
+| ff_hot | pump | phase_flag | ≤ 0 | 0 | 0 | 238 CPU-s, load 5.2 |
+| ff_hot | pump | pump_match | ≤ 2 % | 0.9 | 1.1 | 238 CPU-s, load 5.2 |
+| ff_hot | pump | pump_spread | ≤ 5 % | 3.539 | 1.461 | 238 CPU-s, load 5.2 |
+| ff_hot | pump | pump_seed_match | ≤ 20 % | 12.16 | 7.844 | 238 CPU-s, load 5.2 |
+| ff_hot | dac | dac_bits | ≤ 30 % | 10.1 | 19.9 | 12 CPU-s, load 5.1 |
+| ff_hot | divider | divide_errors | ≤ 0 | 0 | 0 | 179 CPU-s, load 5.3 |
+| ff_hot | divider | mc_delay | ≤ 300 ps | 103.4 | 196.6 | 179 CPU-s, load 5.3 |
+| ff_hot | divider_hold | count_hold | ≤ 0 | 0 | 0 | 58 CPU-s, load 5.3 |
+| ff_hot | divider_hold | hold_count | ≤ 0 | 0 | 0 | 58 CPU-s, load 5.3 |
+| ff_hot | search | search_window | ≤ 0 | 0 | 0 | 523 CPU-s, load 5.1 |
+| ff_hot | search | hold_settle | ≤ 40 ns | 12.99 | 27.01 | 523 CPU-s, load 5.1 |
+| ff_hot | search_n12 | search_window_n12 | ≤ 0 | 0 | 0 | 488 CPU-s, load 5.0 |
+| ff_hot | ringnoise | ring_current_noise | ≤ 12 ppb/rtHz | 10.04 | 1.964 | 21 CPU-s, load 5.0 |
+| ff_hot | spur | reference_spur | ≤ -35 dBc | -73.29 | 38.29 | 443 CPU-s, load 5.0 |
+| ff_hot | loop_a | lock_transistors_typical | ≤ 300 ns | 160 | 140 | 405 CPU-s, load 1.0 |
+| ff_hot | loop_a | lock_transistors | ≤ 300 ns | 160 | 140 | 405 CPU-s, load 1.0 |
+| ff_hot | loop_a | model_agreement | ≤ 20 % | 2.883 | 17.12 | 405 CPU-s, load 1.0 |
+| ss_passives | vco | range_low | ≤ 3 GHz | 2.048 | 0.9519 | 411 CPU-s, load 5.0 |
+| ss_passives | vco | range_high | ≥ 5 GHz | 6.245 | 1.245 | 411 CPU-s, load 5.0 |
+| ss_passives | vco | band_overlap | ≥ 20 % | 54.04 | 34.04 | 411 CPU-s, load 5.0 |
+| ss_passives | vco | cover_low | ≤ 3 GHz | 2.067 | 0.9325 | 411 CPU-s, load 5.0 |
+| ss_passives | vco | cover_high | ≥ 5 GHz | 6.067 | 1.067 | 411 CPU-s, load 5.0 |
+| ss_passives | vco | cover_low_seeds | ≤ 3 GHz | 2.309 | 0.6907 | 411 CPU-s, load 5.0 |
+| ss_passives | vco | cover_high_seeds | ≥ 5 GHz | 5.906 | 0.9057 | 411 CPU-s, load 5.0 |
+| ss_passives | vco | bias_start_error | ≤ 0.5 % | 0.05272 | 0.4473 | 411 CPU-s, load 5.0 |
+| ss_passives | vco | bias_drift | ≤ 2.5 % | 1.063 | 1.437 | 411 CPU-s, load 5.0 |
+| ss_passives | pump | phase_flag | ≤ 0 | 0 | 0 | 241 CPU-s, load 5.0 |
+| ss_passives | pump | pump_match | ≤ 2 % | 1.577 | 0.4231 | 241 CPU-s, load 5.0 |
+| ss_passives | pump | pump_spread | ≤ 5 % | 3.502 | 1.498 | 241 CPU-s, load 5.0 |
+| ss_passives | pump | pump_seed_match | ≤ 20 % | 12.71 | 7.286 | 241 CPU-s, load 5.0 |
+| ss_passives | dac | dac_bits | ≤ 30 % | 18.29 | 11.71 | 11 CPU-s, load 5.0 |
+| ss_passives | divider | divide_errors | ≤ 0 | 0 | 0 | 168 CPU-s, load 5.0 |
+| ss_passives | divider | mc_delay | ≤ 300 ps | 132.6 | 167.4 | 168 CPU-s, load 5.0 |
+| ss_passives | divider_hold | count_hold | ≤ 0 | 0 | 0 | 51 CPU-s, load 5.0 |
+| ss_passives | divider_hold | hold_count | ≤ 0 | 0 | 0 | 51 CPU-s, load 5.0 |
+| ss_passives | search | search_window | ≤ 0 | 0 | 0 | 510 CPU-s, load 5.0 |
+| ss_passives | search | hold_settle | ≤ 40 ns | 16.34 | 23.66 | 510 CPU-s, load 5.0 |
+| ss_passives | search_n12 | search_window_n12 | ≤ 0 | 0 | 0 | 471 CPU-s, load 5.0 |
+| ss_passives | ringnoise | ring_current_noise | ≤ 12 ppb/rtHz | 13.22 | -1.225 | 18 CPU-s, load 5.0 |
+| ss_passives | spur | reference_spur | ≤ -35 dBc | -71.5 | 36.5 | 449 CPU-s, load 5.0 |
+| ss_passives | loop_a | lock_transistors_typical | ≤ 300 ns | 160 | 140 | 353 CPU-s, load 5.0 |
+| ss_passives | loop_a | lock_transistors | ≤ 300 ns | 160 | 140 | 353 CPU-s, load 5.0 |
+| ss_passives | loop_a | model_agreement | ≤ 20 % | 3.295 | 16.7 | 353 CPU-s, load 5.0 |
+| ff_passives | vco | range_low | ≤ 3 GHz | 2.365 | 0.6348 | 668 CPU-s, load 5.0 |
+| ff_passives | vco | range_high | ≥ 5 GHz | 9.348 | 4.348 | 668 CPU-s, load 5.0 |
+| ff_passives | vco | band_overlap | ≥ 20 % | 51.18 | 31.18 | 668 CPU-s, load 5.0 |
+| ff_passives | vco | cover_low | ≤ 3 GHz | 2.405 | 0.5953 | 668 CPU-s, load 5.0 |
+| ff_passives | vco | cover_high | ≥ 5 GHz | 9.31 | 4.31 | 668 CPU-s, load 5.0 |
+| ff_passives | vco | cover_low_seeds | ≤ 3 GHz | 2.662 | 0.3378 | 668 CPU-s, load 5.0 |
+| ff_passives | vco | cover_high_seeds | ≥ 5 GHz | 9.173 | 4.173 | 668 CPU-s, load 5.0 |
+| ff_passives | vco | bias_start_error | ≤ 0.5 % | 0.06472 | 0.4353 | 668 CPU-s, load 5.0 |
+| ff_passives | vco | bias_drift | ≤ 2.5 % | 0.4431 | 2.057 | 668 CPU-s, load 5.0 |
+| ff_passives | pump | phase_flag | ≤ 0 | 0 | 0 | 320 CPU-s, load 5.1 |
+| ff_passives | pump | pump_match | ≤ 2 % | 0.07543 | 1.925 | 320 CPU-s, load 5.1 |
+| ff_passives | pump | pump_spread | ≤ 5 % | 4.271 | 0.7289 | 320 CPU-s, load 5.1 |
+| ff_passives | pump | pump_seed_match | ≤ 20 % | 10.48 | 9.52 | 320 CPU-s, load 5.1 |
+| ff_passives | dac | dac_bits | ≤ 30 % | 0.887 | 29.11 | 18 CPU-s, load 5.0 |
+| ff_passives | divider | divide_errors | ≤ 0 | 0 | 0 | 180 CPU-s, load 5.0 |
+| ff_passives | divider | mc_delay | ≤ 300 ps | 93.24 | 206.8 | 180 CPU-s, load 5.0 |
+| ff_passives | divider_hold | count_hold | ≤ 0 | 0 | 0 | 107 CPU-s, load 5.0 |
+| ff_passives | divider_hold | hold_count | ≤ 0 | 0 | 0 | 107 CPU-s, load 5.0 |
+| ff_passives | search | search_window | ≤ 0 | 0 | 0 | 537 CPU-s, load 5.0 |
+| ff_passives | search | hold_settle | ≤ 40 ns | 23.27 | 16.73 | 537 CPU-s, load 5.0 |
+| ff_passives | search_n12 | search_window_n12 | ≤ 0 | 0 | 0 | 490 CPU-s, load 5.0 |
+| ff_passives | ringnoise | ring_current_noise | ≤ 12 ppb/rtHz | 6.032 | 5.968 | 23 CPU-s, load 5.0 |
+| ff_passives | spur | reference_spur | ≤ -35 dBc | -81.08 | 46.08 | 606 CPU-s, load 5.0 |
+| ff_passives | loop_a | lock_transistors_typical | ≤ 300 ns | 160 | 140 | 485 CPU-s, load 5.0 |
+| ff_passives | loop_a | lock_transistors | ≤ 300 ns | 160 | 140 | 485 CPU-s, load 5.0 |
+| ff_passives | loop_a | model_agreement | ≤ 20 % | 2.508 | 17.49 | 485 CPU-s, load 5.0 |
 <!-- end of the generated table -->

@@ -12,7 +12,7 @@ env SIGNOFF_CORNER=ss_passives SIGNOFF_PROCESS=ss SIGNOFF_VDD=0.665 SIGNOFF_TEMP
 | crossing-ff_passives-vco | ff, 0.735 V, -40 °C, rscale = cscale = 1.2 | two bench mends tried and taken out; mended by the oscillator bench's repeat with en preset (doc/crossings.md, run of e8ea428) | every row met |
 | crossing-ss_cold-pump | ss, 0.665 V, -40 °C, rscale = cscale = 1.2 | detector mended by slvt outside its reset path (commit dd8059a); seed 5's stop traced to vbne in crebs_cp; attempt 3, pmos halves on the down side's bias switches, taken out because the spur bench at ss stopped at seed 1 | every pump row met with attempt 3 (pump_match 1.13%, pump_seed_match 9.33%) |
 | crossing-ss_passives-ringnoise | ss, 0.665 V, 125 °C, rscale = cscale = 0.8 | three design attempts, missed | best 12.09 ppb/√Hz against 12 |
-| crossing-ss_passives-bias_start | same crossing | mended by a squared bypass edge (commits beb5be3 and 914d11f), 0.460% since the mend below | 0.414% against 0.5% |
+| crossing-ss_passives-bias_start | same crossing | mended by a squared bypass edge (commits beb5be3 and 914d11f), 0.460% since the mend below; since the bypass opens on bias_run from the sequencer, 0.0527% (doc/notes/bias-run.md) | 0.0527% against 0.5% |
 | bias-bypass-ss_cold | ss, 0.665 V, -40 °C, rscale = cscale = 1.2 | mended by a lower timer trip and more skew in the squaring inverter (commits 5a08734 and b924593) | slowest seed opens 150.9 ns after en here and 154.5 ns at ss |
 
 ## Forced bias run at slow passives on fast transistors
