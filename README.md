@@ -41,7 +41,7 @@ runs of every block at the corner being judged, and the logic runs around it und
 ## Results
 
 Every figure below comes from one whole `signoff run signoff/crebs.toml` in a clean clone of commit
-c7e00bd (the CI script, `bash .ci/run` with an empty HOME), unless a row says otherwise. Each figure
+3fc5974 (the CI script, `bash .ci/run` with an empty HOME), unless a row says otherwise. Each figure
 names its run: the model with the RTL after block fits at the corner (model), run A of the loop bench
 with the fitted ring and divider (run A), run B wholly on transistors (run B), or a bench of the
 schematic. The only layout is the logic's, routed by the flow bench. Figures that are not met yet are
@@ -50,14 +50,14 @@ listed in `signoff/pending`.
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | Slowest band at 0.20 V (range_low) | ≤ 3.0 GHz | 2.16 | 2.07 | 2.33 | vco bench, schematic |
-| Fastest band at 0.50 V (range_high) | ≥ 5.0 GHz | 7.59 | 6.25 | 9.39 | vco bench, schematic |
-| Least overlap of adjacent bands (band_overlap) | ≥ 20% | 56.8 | 52.3 | 54.3 | vco bench, schematic |
-| Code 15 at 0.3286 vdd (cover_low) | ≤ 3.0 GHz | 2.18 | 2.09 | 2.37 | vco bench, schematic |
+| Fastest band at 0.50 V (range_high) | ≥ 5.0 GHz | 7.58 | 6.25 | 9.39 | vco bench, schematic |
+| Least overlap of adjacent bands (band_overlap) | ≥ 20% | 56.9 | 52.3 | 54.3 | vco bench, schematic |
+| Code 15 at 0.3286 vdd (cover_low) | ≤ 3.0 GHz | 2.19 | 2.09 | 2.37 | vco bench, schematic |
 | Code 0 at 0.6714 vdd (cover_high) | ≥ 5.0 GHz | 7.43 | 6.08 | 9.35 | vco bench, schematic |
 | Code 15 at 0.3286 vdd, worst of eight seeds (cover_low_seeds) | ≤ 3.0 GHz | 2.48 | 2.30 | 2.73 | vco bench, schematic |
 | Code 0 at 0.6714 vdd, worst of eight seeds (cover_high_seeds) | ≥ 5.0 GHz | 7.23 | 5.95 | 9.10 | vco bench, schematic |
-| Ring at the first search window against the bias diode's own level, worst of eight seeds (bias_start_error) | ≤ 0.5% | 0.09 | 0.16 | 0.12 | vco bench, schematic |
-| Ring's drift from the first search window to settled, worst of eight seeds (bias_drift) | ≤ 2.5% | 0.65 | 1.35 | 0.26 | vco bench, schematic |
+| Ring at the first search window against the bias diode's own level, worst of eight seeds (bias_start_error) | ≤ 0.5% | 0.06 | 0.15 | 0.12 | vco bench, schematic |
+| Ring's drift from the first search window to settled, worst of eight seeds (bias_drift) | ≤ 2.5% | 0.68 | 1.34 | 0.28 | vco bench, schematic |
 | Fractional noise of the ring's current, 1 to 125 MHz (ring_current_noise) | ≤ 12 ppb/√Hz | 9.25 | 11.21 | 7.72 | ringnoise bench, schematic (.noise) |
 | Wrong divide ratios at 5 GHz, N = 12 to 20 (divide_errors) | 0 | 0 | 0 | 0 | divider bench, schematic |
 | Modulus control delay at 5 GHz (mc_delay) | ≤ 300 ps | 104 | 133 | 93 | divider bench, schematic |
@@ -72,7 +72,7 @@ listed in `signoff/pending`.
 | Up and down current mismatch (pump_match) | ≤ 2% | 0.29 | 0.95 | 0.22 | pump bench, schematic |
 | sigma(Icp) over eight seeds (pump_spread) | ≤ 5% | 4.11 | 3.53 | 4.18 | pump bench, schematic |
 | Worst up/down mismatch of a seed (pump_seed_match) | ≤ 20% | 10.8 | 12.0 | 10.7 | pump bench, schematic |
-| Worst pump DAC bit weight against 2^k units, 0.20 to 0.50 V (dac_bits) | ≤ 30% | 2.99 | 14.3 | 2.20 | dac bench, schematic, from the fits' pump runs |
+| Worst pump DAC bit weight against 2^k units, 0.20 to 0.50 V (dac_bits) | ≤ 30% | 2.99 | 14.3 | 2.19 | dac bench, schematic, from the fits' pump runs |
 | Reference spur, worst of nominal and eight seeds, N = 12 and 20 (reference_spur) | ≤ -35 dBc | -76.1 | -75.4 | -72.9 | spur bench, schematic, ring gain from the ring's fit |
 | Integrated random jitter, 10 kHz to 125 MHz, estimate (jitter) | ≤ 5 ps | 1.29 | 1.59 | 1.07 | model, with schematic sensitivities and .noise |
 | Lock from reset, new mode, worst N and start phase (lock_new) | ≤ 1.5 µs | 1.230 | 1.226 | 1.262 | model |
@@ -91,12 +91,12 @@ listed in `signoff/pending`.
 | Supply power at 5 GHz (power) | ≤ 12 mW | 2.36 | 1.54 | 3.76 | run B (limit at tt only) |
 | Cycles without N ring edges a divider period (count_errors) | 0 | 0 | 0 | 0 | run B |
 | Cycles whose pump charge misses (charge_errors) | 0 | 0 | 0 | 0 | run B |
-| Worst charge deviation of a judged cycle (charge_deviation) | ≤ 30% | 9.8 | 17.5 | 8.6 | run B |
-| Loop gain of run B against the model (gain_error) | ≤ 10% | 1.5 | 3.8 | 4.7 | model against run B |
-| Failed logic bench cases (logic_bench), cases run (logic_cases) | 0, ≥ 8 | 0, 37 | | | logic bench, RTL around the model |
+| Worst charge deviation of a judged cycle (charge_deviation) | ≤ 30% | 9.9 | 17.5 | 8.6 | run B |
+| Loop gain of run B against the model (gain_error) | ≤ 10% | 1.5 | 3.9 | 4.7 | model against run B |
+| Failed logic bench cases (logic_bench), cases run (logic_cases) | 0, ≥ 8 | 0, 42 | | | logic bench, RTL around the model |
 | Outputs unknown after reset (logic_reset) | 0 | 0 | | | Icarus reset test |
-| Worst setup slack at the flow's slow and fast corners, 5% derate (flow_setup) | ≥ 0 ns | 0.294 | | | flow bench, routed layout (slow corner worst) |
-| Worst hold slack there (flow_hold) | ≥ 0 ns | 0.024 | | | flow bench, routed layout (fast corner worst) |
+| Worst setup slack at the flow's slow and fast corners, 5% derate (flow_setup) | ≥ 0 ns | 0.226 | | | flow bench, routed layout (slow corner worst) |
+| Worst hold slack there (flow_hold) | ≥ 0 ns | 0.023 | | | flow bench, routed layout (fast corner worst) |
 | Derate applied early and late (flow_derate) | ≥ 5% | 5 | | | flow bench, from the SDC the flow wrote |
 | Violations after detailed routing (flow_routing) | 0 | 0 | | | flow bench, routed layout |
 
@@ -115,8 +115,8 @@ unchanged and mended a late closing at ss that the refitted blocks had failed
 (`doc/notes/logic-fits-refit.md`). The flow bench times the logic at the flow's own slow and fast library
 corners in one run, so its four rows have a figure at tt only.
 
-The logic bench ran 37 cases on the committed block fits of the present circuits (tests/cases,
-made on commit d3a5321, CI run of commit c7e00bd). Four of them, the slow closing at ss (R10) at
+The logic bench ran 42 cases on the committed block fits of the present circuits (tests/cases,
+made on commit d3a5321, CI run of commit 3fc5974). Four of them, the slow closing at ss (R10) at
 N = 12, are listed misses. Their kept band would lock above the lock window, so the logic closes on
 the next faster band at tap 5 and locks inside the window 1.218 to 1.338 µs after the start, but the
 cases require closing at tap 7 (`doc/notes/slow-closing-ss.md`). They are listed in
@@ -246,10 +246,10 @@ the low-bit borrow (hold_count, from the divider bench's hold runs), the pump DA
 (dac_bits), the sequencer forgetting that it has retried a failed calibration
 (logic_bench), and the logic's early derate written as the late factor in the flow's SDC (flow_derate). The closed loop on transistors is judged in the specification's two-run form, because
 the whole transistor loop takes 27 to 30 CPU-minutes a corner with its fits (`make lock-all` on
-commit f3ef465). The whole CI of commit c7e00bd took 35.1 minutes of wall time and 226.6
-CPU-minutes on an otherwise idle 8-core machine, against 33.9 minutes and 216.9 CPU-minutes for that
-of commit e7eb80f. That of commit 8a314a5, with the same figures, took 45.1 minutes and 291.5
-CPU-minutes, every bench 1.2 to 1.6 times slower at the same load. Their per-bench CPU times are recorded in `doc/notes/ci-time.md`.
+commit f3ef465). The whole CI of commit 3fc5974 took 35.4 minutes of wall time and 227.4
+CPU-minutes on an otherwise idle 8-core machine, against 35.1 minutes and 226.6 CPU-minutes for that
+of commit c7e00bd. That of commit 8a314a5, with the same figures as c7e00bd, took 45.1 minutes and
+291.5 CPU-minutes, every bench 1.2 to 1.6 times slower at the same load. Their per-bench CPU times are recorded in `doc/notes/ci-time.md`.
 
 ## Repository
 

@@ -101,20 +101,20 @@ Every row below is judged at three corners. Resistors and capacitors are scaled 
 
 The table gives every row of the specification and the project's own rows at tt, ss and ff, with the least margin over the corners. A row marked model comes from the edge-by-edge model with the RTL, fitted to ngspice runs of every block's schematic at the corner. Run A of the loop bench has every block on transistors except the ring and divider, which are fitted. Run B is the whole crebs_top on transistors for ten reference cycles. A row judged at tt alone has no value at ss and ff. The four rows of the logic's OpenROAD flow come from its routed layout, timed at the flow's own slow and fast library corners in one run, so they stand in the tt column.
 
-The logic bench ran 37 cases, and four of its slow closing cases at ss, those at N = 12, are listed misses (see the design note Slow closing at ss and N = 12). Their kept band would lock above the lock window, so the logic closes on the next faster band at tap 5 and locks inside the window 1.218 to 1.338 µs after reset release (logic bench in the CI run of commit c7e00bd, RTL around the model on the committed block fits of the schematic), but the cases ask for closing at tap 7. The row of the new mode's stretch lock time (1.1 µs) is missed at every corner, by 126 to 154 ns. The random jitter is an estimate from .noise and the ring's impulse sensitivity function, not a simulation of noise in time (see the design note Jitter estimate).
+The logic bench ran 42 cases, and four of its slow closing cases at ss, those at N = 12, are listed misses (see the design note Slow closing at ss and N = 12). Their kept band would lock above the lock window, so the logic closes on the next faster band at tap 5 and locks inside the window 1.218 to 1.338 µs after reset release (logic bench in the CI run of commit 3fc5974, RTL around the model on the committed block fits of the schematic), but the cases ask for closing at tap 7. The row of the new mode's stretch lock time (1.1 µs) is missed at every corner, by 126 to 154 ns. The random jitter is an estimate from .noise and the ring's impulse sensitivity function, not a simulation of noise in time (see the design note Jitter estimate).
 
 <!-- rows written by python3 -m benches.datasheet, do not edit by hand -->
 | Row | Limit | tt | ss | ff | Least margin | Status | Run |
 |---|---|---|---|---|---|---|---|
 | Closed loop on transistors at N of 20 from preset codes and a 0.25 ns phase step: settled within 10 ps and held (typical corner) (`lock_transistors_typical`) | ≤ 300 ns | 180 |  |  | 120 (tt) | met | run A of the loop bench, schematic with the ring and divider fitted |
 | Closed loop on transistors at N of 20 from preset codes and a 0.25 ns phase step: settled within 10 ps and held (every corner) (`lock_transistors`) | ≤ 300 ns | 180 | 164 | 160 | 120 (tt) | met | run A of the loop bench, schematic with the ring and divider fitted |
-| Model against transistors on the response to a phase step (`model_agreement`) | ≤ 20 % | 3.871 | 3.131 | 5.4 | 14.6 (ff) | met | model against run A |
+| Model against transistors on the response to a phase step (`model_agreement`) | ≤ 20 % | 3.867 | 3.13 | 5.386 | 14.61 (ff) | met | model against run A |
 | Supply power at 5 GHz, locked (transistor loop run) (`power`) | ≤ 12 mW | 2.361 |  |  | 9.639 (tt) | met | run B of the loop bench, schematic |
-| Worst setup slack at the slow and fast corners, 5% derate (OpenROAD flow) (`flow_setup`) | ≥ 0 ns | 0.2941 |  |  | 0.2941 (tt) | met | flow bench of the logic |
-| Worst hold slack at the slow and fast corners, 5% derate (OpenROAD flow) (`flow_hold`) | ≥ 0 ns | 0.0238 |  |  | 0.0238 (tt) | met | flow bench of the logic |
+| Worst setup slack at the slow and fast corners, 5% derate (OpenROAD flow) (`flow_setup`) | ≥ 0 ns | 0.2255 |  |  | 0.2255 (tt) | met | flow bench of the logic |
+| Worst hold slack at the slow and fast corners, 5% derate (OpenROAD flow) (`flow_hold`) | ≥ 0 ns | 0.0232 |  |  | 0.0232 (tt) | met | flow bench of the logic |
 | On-chip variation derate applied early and late (OpenROAD flow) (`flow_derate`) | ≥ 5 % | 5 |  |  | 0 (tt) | met | flow bench of the logic |
 | Violations after detailed routing (OpenROAD flow) (`flow_routing`) | ≤ 0 | 0 |  |  | 0 (tt) | met | flow bench of the logic |
-| Reference spur after trim, worst of nominal and mismatch seeds (detector and pump bench with the oscillator gain, transistors) (`reference_spur`) | ≤ -35 dBc | -76.1 | -75.41 | -72.93 | 37.93 (ff) | met | spur bench, schematic, ring gain from the ring's fit |
+| Reference spur after trim, worst of nominal and mismatch seeds (detector and pump bench with the oscillator gain, transistors) (`reference_spur`) | ≤ -35 dBc | -76.1 | -75.41 | -72.92 | 37.92 (ff) | met | spur bench, schematic, ring gain from the ring's fit |
 | Lock from reset with search and trim, new mode, every N from 12 to 20 (model) (`lock_new`) | ≤ 1.5 us | 1.23 | 1.226 | 1.262 | 0.238 (ff) | met | model with the RTL on block fits of the schematic |
 | Lock from reset with search and trim, new mode, stretch (model) (`lock_new_stretch`) | ≤ 1.1 us | 1.23 | 1.226 | 1.262 | -0.162 (ff) | missed (stretch) | model with the RTL on block fits of the schematic |
 | Lock from reset, fallback mode, N of 12, 16 and 20 (model) (`lock_fallback`) | ≤ 4 us | 3.522 | 3.53 | 3.554 | 0.446 (ff) | met | model with the RTL on block fits of the schematic |
@@ -126,27 +126,27 @@ The logic bench ran 37 cases, and four of its slow closing cases at ss, those at
 | Integrated random jitter, stretch (model) (`jitter_stretch`) | ≤ 4 ps | 1.291 | 1.589 | 1.068 | 2.411 (ss) | met | model, with the schematic's .noise and impulse sensitivity (estimate) |
 | Wrong window decisions with the target count one or more counts either side of the count measured in the same run, N of 20 (search bench, transistors) (`search_window`) | ≤ 0 | 0 | 0 | 0 | 0 (tt) | met | search bench, schematic |
 | Wrong window decisions with the target count one or more counts either side of the count measured in the same run, N of 12 (search bench at N of 12, transistors) (`search_window_n12`) | ≤ 0 | 0 | 0 | 0 | 0 (tt) | met | search_n12 bench, schematic |
-| Lowest band, bottom of the tuning window (oscillator bench, transistors) (`range_low`) | ≤ 3 GHz | 2.159 | 2.066 | 2.329 | 0.671 (ff) | met | vco bench, schematic |
+| Lowest band, bottom of the tuning window (oscillator bench, transistors) (`range_low`) | ≤ 3 GHz | 2.159 | 2.066 | 2.329 | 0.6709 (ff) | met | vco bench, schematic |
 | Highest band, top of the tuning window (oscillator bench, transistors) (`range_high`) | ≥ 5 GHz | 7.585 | 6.249 | 9.392 | 1.249 (ss) | met | vco bench, schematic |
-| Least overlap of adjacent bands, as a share of the band's width (oscillator bench, transistors) (`band_overlap`) | ≥ 20 % | 56.84 | 52.32 | 54.29 | 32.32 (ss) | met | vco bench, schematic |
+| Least overlap of adjacent bands, as a share of the band's width (oscillator bench, transistors) (`band_overlap`) | ≥ 20 % | 56.85 | 52.32 | 54.25 | 32.32 (ss) | met | vco bench, schematic |
 | Failed cases of the self-checking logic bench around the model (`logic_bench`) | ≤ 0 | 0 |  |  | 0 (tt) | met | logic bench (RTL around the model) and Icarus reset test |
-| Cases run by the logic bench, one where calibration can't succeed among them (`logic_cases`) | ≥ 8 | 37 |  |  | 29 (tt) | met | logic bench (RTL around the model) and Icarus reset test |
+| Cases run by the logic bench, one where calibration can't succeed among them (`logic_cases`) | ≥ 8 | 42 |  |  | 34 (tt) | met | logic bench (RTL around the model) and Icarus reset test |
 | Outputs left unknown after reset (Icarus) (`logic_reset`) | ≤ 0 | 0 |  |  | 0 (tt) | met | logic bench (RTL around the model) and Icarus reset test |
 | Run B on transistors: reference cycles without exactly N ring edges per divider period, ten cycles after the step (`count_errors`) | ≤ 0 | 0 | 0 | 0 | 0 (tt) | met | run B of the loop bench, schematic |
 | Run B on transistors: cycles over 20 ps of error whose net pump charge pulls the wrong way or misses Icp times the error by more than 30% (`charge_errors`) | ≤ 0 | 0 | 0 | 0 | 0 (tt) | met | run B of the loop bench, schematic |
-| Run B on transistors: worst |charge / (Icp times the error) - 1| over the cycles beyond 20 ps of error, printed with the charge offset fitted over them (loop.charge_offset_ps) (`charge_deviation`) | ≤ 30 % | 9.848 | 17.55 | 8.642 | 12.45 (ss) | met | run B of the loop bench, schematic |
-| Loop gain fitted to run B against the model's (`gain_error`) | ≤ 10 % | 1.506 | 3.791 | 4.667 | 5.333 (ff) | met | model against run B |
+| Run B on transistors: worst |charge / (Icp times the error) - 1| over the cycles beyond 20 ps of error, printed with the charge offset fitted over them (loop.charge_offset_ps) (`charge_deviation`) | ≤ 30 % | 9.859 | 17.5 | 8.642 | 12.5 (ss) | met | run B of the loop bench, schematic |
+| Loop gain fitted to run B against the model's (`gain_error`) | ≤ 10 % | 1.515 | 3.865 | 4.666 | 5.334 (ff) | met | model against run B |
 | Model: settling into 10 ps after a 0.25 ns step at N = 12 and 20, with the trimmed pump current and 0.7 and 1.3 times it (`step_settle_gain`) | ≤ 300 ns | 236 | 280 | 184 | 20 (ss) | met | model with the RTL on block fits of the schematic |
 | Model: loop bandwidth after trim at N = 12 and 20 with the pump current of each of eight mismatch seeds, least (`bandwidth_seeds_low`) | ≥ 5.6 MHz | 7.103 | 6.533 | 7.709 | 0.9331 (ss) | met | model, the seeds' pump currents from the schematic |
 | Model: loop bandwidth after trim at N = 12 and 20 with the pump current of each of eight mismatch seeds, greatest (`bandwidth_seeds_high`) | ≤ 10.4 MHz | 9.193 | 8.239 | 8.933 | 1.207 (tt) | met | model, the seeds' pump currents from the schematic |
 | Model: phase margin after trim at N = 12 and 20 with the pump current of each of eight mismatch seeds, least (`phase_margin_seeds`) | ≥ 55 deg | 61.2 | 60.6 | 59.95 | 4.953 (ff) | met | model, the seeds' pump currents from the schematic |
-| Model: least distance of every locked vtune from the 0.20 to 0.50 V tuning window once the ring has drifted from the first search window to settled (nominal drift of codes 0 and 15 from the oscillator decks) (`drift_margin`) | ≥ 0 mV | 56.71 | 67.58 | 38.72 | 38.72 (ff) | met | model, drift from the vco bench's decks on the schematic |
-| Code 15 at the bottom of the lock window (0.3286 vdd): the band plan's coverage of 3.0 GHz (`cover_low`) | ≤ 3 GHz | 2.185 | 2.088 | 2.37 | 0.6303 (ff) | met | vco bench, schematic |
+| Model: least distance of every locked vtune from the 0.20 to 0.50 V tuning window once the ring has drifted from the first search window to settled (nominal drift of codes 0 and 15 from the oscillator decks) (`drift_margin`) | ≥ 0 mV | 56.81 | 67.78 | 38.79 | 38.79 (ff) | met | model, drift from the vco bench's decks on the schematic |
+| Code 15 at the bottom of the lock window (0.3286 vdd): the band plan's coverage of 3.0 GHz (`cover_low`) | ≤ 3 GHz | 2.185 | 2.088 | 2.37 | 0.6304 (ff) | met | vco bench, schematic |
 | Code 0 at the top of the lock window (0.6714 vdd): the band plan's coverage of 5.0 GHz (`cover_high`) | ≥ 5 GHz | 7.433 | 6.085 | 9.346 | 1.085 (ss) | met | vco bench, schematic |
-| Code 15 at the bottom of the lock window, highest of eight mismatch seeds (15 mV on every FinFET) (`cover_low_seeds`) | ≤ 3 GHz | 2.48 | 2.3 | 2.728 | 0.2722 (ff) | met | vco bench, schematic |
+| Code 15 at the bottom of the lock window, highest of eight mismatch seeds (15 mV on every FinFET) (`cover_low_seeds`) | ≤ 3 GHz | 2.481 | 2.3 | 2.729 | 0.2712 (ff) | met | vco bench, schematic |
 | Code 0 at the top of the lock window, lowest of eight mismatch seeds (15 mV on every FinFET) (`cover_high_seeds`) | ≥ 5 GHz | 7.231 | 5.95 | 9.104 | 0.9502 (ss) | met | vco bench, schematic |
-| Ring at the first search window (ib_ring 40 reference cycles after en) against the ring at the bias diode's own level, codes 0 and 15 at the lock window's ends, worst of eight mismatch seeds (`bias_start_error`) | ≤ 0.5 % | 0.09297 | 0.1563 | 0.1194 | 0.3437 (ss) | met | vco bench, schematic |
-| Ring's drift from the first search window to the settled bias (the header's gate leakage through the filter resistor), codes 0 and 15 at the lock window's ends, worst of eight mismatch seeds (`bias_drift`) | ≤ 2.5 % | 0.651 | 1.354 | 0.2647 | 1.146 (ss) | met | vco bench, schematic |
+| Ring at the first search window (ib_ring 40 reference cycles after en) against the ring at the bias diode's own level, codes 0 and 15 at the lock window's ends, worst of eight mismatch seeds (`bias_start_error`) | ≤ 0.5 % | 0.06168 | 0.1466 | 0.1201 | 0.3534 (ss) | met | vco bench, schematic |
+| Ring's drift from the first search window to the settled bias (the header's gate leakage through the filter resistor), codes 0 and 15 at the lock window's ends, worst of eight mismatch seeds (`bias_drift`) | ≤ 2.5 % | 0.6812 | 1.341 | 0.2807 | 1.159 (ss) | met | vco bench, schematic |
 | Fractional noise of the ring's current, worst from 1 to 125 MHz, ring held at its operating point (.noise) (`ring_current_noise`) | ≤ 12 ppb/rtHz | 9.248 | 11.21 | 7.718 | 0.7872 (ss) | met | ringnoise bench, schematic |
 | Wrong divide ratios, N of 12 to 20, at the top in-band frequency (`divide_errors`) | ≤ 0 | 0 | 0 | 0 | 0 (tt) | met | divider bench, schematic |
 | Prescaler modulus control from the pck edge, at the top in-band frequency (`mc_delay`) | ≤ 300 ps | 103.6 | 132.6 | 93.24 | 167.4 (ss) | met | divider bench, schematic |
@@ -159,9 +159,9 @@ The logic bench ran 37 cases, and four of its slow closing cases at ss, those at
 | Up and down current mismatch, vtune from 0.2 to 0.5 V, trimmed code (`pump_match`) | ≤ 2 % | 0.2884 | 0.947 | 0.223 | 1.053 (ss) | met | pump bench, schematic |
 | Spread (sigma) of the pump current at code 33 over eight mismatch seeds, 15 mV on every FinFET of the bias cell, detector and pump (`pump_spread`) | ≤ 5 % | 4.107 | 3.528 | 4.18 | 0.8197 (ff) | met | pump bench, schematic |
 | Worst up/down mismatch of a mismatch seed at code 33; the spur bench's worst seed stays far below the reference_spur row at half this (`pump_seed_match`) | ≤ 20 % | 10.8 | 12.04 | 10.73 | 7.956 (ss) | met | pump bench, schematic |
-| Worst up or down bit weight against 2^k units, the unit being the sum of the six bits over 63, vtune from 0.20 to 0.50 V (`dac_bits`) | ≤ 30 % | 2.991 | 14.26 | 2.199 | 15.74 (ss) | met | dac bench, schematic, from its own pump runs |
+| Worst up or down bit weight against 2^k units, the unit being the sum of the six bits over 63, vtune from 0.20 to 0.50 V (`dac_bits`) | ≤ 30 % | 2.991 | 14.26 | 2.192 | 15.74 (ss) | met | dac bench, schematic, from its own pump runs |
 
-Run: CI run of commit c7e00bd.
+Run: CI run of commit 3fc5974.
 <!-- end of the rows -->
 
 ## Search modes

@@ -1,5 +1,30 @@
 # CI time
 
+## Whole run of commit 3fc5974
+
+`bash .ci/run` ran on a clean clone of commit 3fc5974 with an empty HOME, CI=true and a read-only copy of the shared folder beside it, from 21:14 to 21:50 on 2026-12-23, with nothing else running. Against commit 8a314a5 it holds bias_run from the sequencer in the RTL, the bias cell and every deck, five new logic bench cases, the model's wider ring fit window for slow bands and run A's ring table cut to the fit's levels. It ended SIGNOFF PASS, exit 0, with lock 2 of 2, spec 52 of 52 in 1772 s and faults 4 of 4 in 320 s. The run took 35.4 minutes of wall-clock time and 227.4 CPU-minutes (13642 CPU-s from `/usr/bin/time -v`), at a load average of 6.2 on average over 38 one-minute samples and 9.8 at its highest. That is 52.6 CPU-minutes under the plan's 280 and 24.6 minutes under its 60 minutes of wall time, so the ci-budget row is off signoff/pending. Every bench took within 0.9 CPU-minutes of its time in the run of c7e00bd, so the slower run of 8a314a5 below was not repeated.
+
+The CPU-minutes below are taken from each bench's command.log under build/signoff/crebs/spec. The search benches print the CPU time of their ngspice runs alone.
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| search (N = 20), ngspice only | 15.5 | 8.7 | 9.2 |
+| loop | 10.5 | 10.0 | 12.1 |
+| vco | 8.2 | 9.4 | 8.0 |
+| spur | 7.9 | 7.5 | 10.0 |
+| search_n12, ngspice only | 8.2 | 8.4 | 8.5 |
+| model | 5.7 | 5.3 | 7.0 |
+| pump | 3.8 | 3.8 | 5.0 |
+| divider_fast | 4.2 | 3.9 | 4.2 |
+| flow (no corner) | 11.2 |  |  |
+| divider | 3.1 | 3.2 | 3.0 |
+| divider_hold | 1.6 | 0.8 | 1.6 |
+| ringnoise | 0.3 | 0.3 | 0.3 |
+| dac | 0.2 | 0.2 | 0.2 |
+| rtl | 0.1 |  |  |
+
+The faults' reruns took 10.3 CPU-minutes for the flow, 1.6, 0.8 and 1.6 for divider_hold, 0.2 at each corner for dac, and 0.1 for rtl.
+
 ## Whole run of commit 8a314a5
 
 `bash .ci/run` ran on a clean clone of commit 8a314a5 in the same way, from 17:51 to 18:36 on 2026-12-23, with nothing else running. It differs from commit c7e00bd below only in an unused loop index of the jitter bench and in documents. It ended SIGNOFF PASS, exit 0, with lock 2 of 2, spec 52 of 52 in 2226 s and faults 4 of 4 in 419 s, and its values.csv equals that of c7e00bd in every figure. The run took 45.1 minutes of wall-clock time and 291.5 CPU-minutes (17490 CPU-s from `/usr/bin/time -v`), at a load average of 6.7 on average over 45 one-minute samples and 9.9 at its highest.
