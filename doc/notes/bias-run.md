@@ -20,7 +20,9 @@ Oscillator bench, schematic, eight mismatch seeds. The earlier figures are those
 
 | Corner or crossing | Run | bias_start_error (%) | bias_drift (%) | Earlier start error, drift (%) |
 |---|---|---|---|---|
-| ss | by hand on commit 532c74c, 634 CPU-s | 0.1466 | 1.341 | 0.1563, 1.354 (CI run of commit 8a314a5) |
+| tt | CI run of commit 3fc5974 | 0.0617 | 0.681 | 0.0930, 0.651 (CI run of commit 8a314a5) |
+| ss | CI run of commit 3fc5974, as by hand on commit 532c74c | 0.1466 | 1.341 | 0.1563, 1.354 (CI run of commit 8a314a5) |
+| ff | CI run of commit 3fc5974 | 0.1201 | 0.281 | 0.1194, 0.265 (CI run of commit 8a314a5) |
 | ss_cold | `make crossings` on commit 532c74c | 0.1006 | 0.470 | 0.1872, 0.487 (crossings table of commit 24ef7e5) |
 | ff_hot | `make crossings` on commit 532c74c | 0.0660 | 1.001 | 0.1228, 0.990 (crossings table of commit 24ef7e5) |
 | ss_passives | `make crossings` on commit 532c74c | 0.0527 | 1.063 | 0.3279, 1.041 (crossings table of commit 24ef7e5) |
@@ -28,4 +30,4 @@ Oscillator bench, schematic, eight mismatch seeds. The earlier figures are those
 
 Every seed at every corner and crossing opened the bypass 144.03 to 144.04 ns after en, 15.96 ns before the first search window.
 
-The start error fell most where the timer had opened earliest, with fast passives on slow transistors, where the diode now has twice as long to settle the filter. bias_drift moved by less than 0.03 points at every crossing, because it reads the settled level, which the bypass's timing does not set. The tt, ss and ff figures of the CI run are in the README.
+The start error fell most where the timer had opened earliest, with fast passives on slow transistors, where the diode now has twice as long to settle the filter. bias_drift moved by less than 0.035 points at every corner and crossing, because it reads the settled level, which the bypass's timing does not set.
