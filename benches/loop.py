@@ -324,12 +324,11 @@ def table_text(fit, code, vtune, span=TABLE_SPAN, step=TABLE_STEP):
 
     # Keep the table inside the fit, which holds its end values outside and has no gain there.
     # A preset low in the window at ff and 125 C lies under span above the fit's lowest level.
-    levels = getattr(fit, "ring_vtune", None)
-    if levels:
-        volts = volts[(volts >= levels[0] - 1e-9) & (volts <= levels[-1] + 1e-9)]
-        if volts.size == 0 or vtune - volts[0] < TABLE_LEAST or volts[-1] - vtune < TABLE_LEAST:
-            raise LoopError(f"the preset {vtune:.4f} V lies within {TABLE_LEAST * 1e3:.0f} mV of the ring fit's "
-                            f"ends ({levels[0]:.3f} to {levels[-1]:.3f} V)")
+    levels = fit.ring_vtune
+    volts = volts[(volts >= levels[0] - 1e-9) & (volts <= levels[-1] + 1e-9)]
+    if volts.size == 0 or vtune - volts[0] < TABLE_LEAST or volts[-1] - vtune < TABLE_LEAST:
+        raise LoopError(f"the preset {vtune:.4f} V lies within {TABLE_LEAST * 1e3:.0f} mV of the ring fit's "
+                        f"ends ({levels[0]:.3f} to {levels[-1]:.3f} V)")
     frequencies = numpy.array([fit.ring_hz(code, float(volt)) for volt in volts], dtype=float)
     if not numpy.all(numpy.isfinite(frequencies)) or numpy.any(numpy.diff(frequencies) <= 0):
         raise LoopError(f"ring fit of band {code} does not rise with vtune around {vtune:.4f} V")

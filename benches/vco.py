@@ -71,12 +71,7 @@ def segment_ends(count=len(LEVELS)):
 
 def segment_window(time, ck, level, end, window=WINDOW):
     """The window that ends at end, opened WIDEN earlier where it holds fewer than three rising edges of ck."""
-    if time.size < 2 or end - window - WIDEN < time[0] or end > time[-1]:
-        return window
-    edges = measure.crossings(time, ck, level, "rise")
-    if numpy.count_nonzero((edges >= end - window) & (edges <= end)) >= 3:
-        return window
-    return window + WIDEN
+    return measure.edge_window(time, ck, level, end, window, WIDEN)
 
 
 def measure_segments(waves, vdd, ends, window=WINDOW):

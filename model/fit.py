@@ -600,15 +600,11 @@ def segment_frequencies(time, ck, level, ends, window, widen=RING_WIDEN):
     opened widen earlier where it holds fewer than three rising edges."""
     time = numpy.asarray(time, dtype=float)
     ck = numpy.asarray(ck, dtype=float)
-    edges = measure.crossings(time, ck, level, "rise") if time.size >= 2 else numpy.zeros(0)
     found = []
     for end in ends:
         if end - window < time[0] or end > time[-1]:
             raise measure.MeasureError(f"segment ending at {end * 1e9:.2f} ns lies outside the run")
-        start = end - window
-        if numpy.count_nonzero((edges >= start) & (edges <= end)) < 3 and end - window - widen >= time[0]:
-            start -= widen
-        mask = (time >= start) & (time <= end)
+        mask = (time >= end - measure.edge_window(time, ck, level, end, window, widen)) & (time <= end)
         found.append(measure.frequency(time[mask], ck[mask], level))
     return found
 

@@ -34,6 +34,18 @@ def crossings(time, wave, level, edge="rise"):
     return time[index] + share * (time[index + 1] - time[index])
 
 
+def edge_window(time, wave, level, end, window, widen):
+    """Length of the window that ends at end, opened widen earlier where it holds fewer than three rising
+    edges and the record reaches back that far."""
+    time = numpy.asarray(time, dtype=float)
+    if time.size < 2 or end - window - widen < time[0] or end > time[-1]:
+        return window
+    edges = crossings(time, wave, level, "rise")
+    if numpy.count_nonzero((edges >= end - window) & (edges <= end)) >= 3:
+        return window
+    return window + widen
+
+
 def frequency(time, wave, level, cycles=None, after=0.0):
     """Mean frequency over the last cycles rising edges after a time."""
     edges = crossings(time, wave, level, "rise")

@@ -383,8 +383,9 @@ def test_gain_fit_refuses_a_garbled_run():
 # Decks
 
 class LinearRing:
-    def __init__(self, slope=5e9):
+    def __init__(self, slope=5e9, levels=(0.0, 0.70)):
         self.slope = slope
+        self.ring_vtune = list(levels)
 
     def ring_hz(self, code, vtune):
         return 5e9 + self.slope * (vtune - 0.35) - 0.3e9 * code
@@ -402,8 +403,7 @@ def test_ring_table_is_centred_on_the_preset():
 
 
 def test_ring_table_stays_inside_the_fit():
-    ring = LinearRing()
-    ring.ring_vtune = [0.20, 0.275, 0.35, 0.425, 0.50, 0.665]
+    ring = LinearRing(levels=(0.20, 0.275, 0.35, 0.425, 0.50, 0.665))
     text = loop.table_text(ring, 3, 0.2851)
     pairs = text.split("pwl(v(vtune,vss),")[1].split(")")[0]
     volts = [float(item) for item in pairs.replace("\n+ ,", ",").split(",")][0::2]
