@@ -388,8 +388,9 @@ test exists yet. A test marked "not built" stands in ``signoff/pending``.
      - The sequencer's output bias_run opens the bypass on the 36th reference edge after bias_en, 4
        cycles before the first window's counter reset, and holds it open until reset. crebs_bias lost
        its RC timer and inverts bias_run onto the bypass gate, so every seed at every corner and
-       crossing opens 144.0 ns after en, 16.0 ns before the first search window
-       (``doc/notes/bias-run.md``).
+       crossing opens 144.0 ns after en, 16.0 ns before the first search window (oscillator bench,
+       schematic, CI run of commit 892650e at tt, ss and ff and ``make crossings`` on commit 532c74c,
+       ``doc/notes/bias-run.md``).
      - The oscillator bench's bias rows at tt, ss, ff (CI) and every crossing (``make crossings``),
        with each seed's opening printed against the first search window, and its start level failing
        if the opening lies outside 144 to 160 ns (exist). Logic bench: bias_run judged in every case,

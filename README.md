@@ -41,7 +41,7 @@ runs of every block at the corner being judged, and the logic runs around it und
 ## Results
 
 Every figure below comes from one whole `signoff run signoff/crebs.toml` in a clean clone of commit
-3fc5974 (the CI script, `bash .ci/run` with an empty HOME), unless a row says otherwise. Each figure
+892650e (the CI script, `bash .ci/run` with an empty HOME), unless a row says otherwise. Each figure
 names its run: the model with the RTL after block fits at the corner (model), run A of the loop bench
 with the fitted ring and divider (run A), run B wholly on transistors (run B), or a bench of the
 schematic. The only layout is the logic's, routed by the flow bench. Figures that are not met yet are
@@ -116,7 +116,7 @@ unchanged and mended a late closing at ss that the refitted blocks had failed
 corners in one run, so its four rows have a figure at tt only.
 
 The logic bench ran 42 cases on the committed block fits of the present circuits (tests/cases,
-made on commit d3a5321, CI run of commit 3fc5974). Four of them, the slow closing at ss (R10) at
+made on commit d3a5321, CI run of commit 892650e). Four of them, the slow closing at ss (R10) at
 N = 12, are listed misses. Their kept band would lock above the lock window, so the logic closes on
 the next faster band at tap 5 and locks inside the window 1.218 to 1.338 µs after the start, but the
 cases require closing at tap 7 (`doc/notes/slow-closing-ss.md`). They are listed in
@@ -246,8 +246,9 @@ the low-bit borrow (hold_count, from the divider bench's hold runs), the pump DA
 (dac_bits), the sequencer forgetting that it has retried a failed calibration
 (logic_bench), and the logic's early derate written as the late factor in the flow's SDC (flow_derate). The closed loop on transistors is judged in the specification's two-run form, because
 the whole transistor loop takes 27 to 30 CPU-minutes a corner with its fits (`make lock-all` on
-commit f3ef465). The whole CI of commit 3fc5974 took 35.4 minutes of wall time and 227.4
-CPU-minutes on an otherwise idle 8-core machine, against 35.1 minutes and 226.6 CPU-minutes for that
+commit f3ef465). The whole CI of commit 892650e took 37.8 minutes of wall time and 243.8
+CPU-minutes on an otherwise idle 8-core machine, with the same figures as that of commit 3fc5974
+(35.4 minutes and 227.4 CPU-minutes) and against 35.1 minutes and 226.6 CPU-minutes for that
 of commit c7e00bd. That of commit 8a314a5, with the same figures as c7e00bd, took 45.1 minutes and
 291.5 CPU-minutes, every bench 1.2 to 1.6 times slower at the same load. Their per-bench CPU times are recorded in `doc/notes/ci-time.md`.
 

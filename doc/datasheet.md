@@ -101,7 +101,7 @@ Every row below is judged at three corners. Resistors and capacitors are scaled 
 
 The table gives every row of the specification and the project's own rows at tt, ss and ff, with the least margin over the corners. A row marked model comes from the edge-by-edge model with the RTL, fitted to ngspice runs of every block's schematic at the corner. Run A of the loop bench has every block on transistors except the ring and divider, which are fitted. Run B is the whole crebs_top on transistors for ten reference cycles. A row judged at tt alone has no value at ss and ff. The four rows of the logic's OpenROAD flow come from its routed layout, timed at the flow's own slow and fast library corners in one run, so they stand in the tt column.
 
-The logic bench ran 42 cases, and four of its slow closing cases at ss, those at N = 12, are listed misses (see the design note Slow closing at ss and N = 12). Their kept band would lock above the lock window, so the logic closes on the next faster band at tap 5 and locks inside the window 1.218 to 1.338 µs after reset release (logic bench in the CI run of commit 3fc5974, RTL around the model on the committed block fits of the schematic), but the cases ask for closing at tap 7. The row of the new mode's stretch lock time (1.1 µs) is missed at every corner, by 126 to 154 ns. The random jitter is an estimate from .noise and the ring's impulse sensitivity function, not a simulation of noise in time (see the design note Jitter estimate).
+The logic bench ran 42 cases, and four of its slow closing cases at ss, those at N = 12, are listed misses (see the design note Slow closing at ss and N = 12). Their kept band would lock above the lock window, so the logic closes on the next faster band at tap 5 and locks inside the window 1.218 to 1.338 µs after reset release (logic bench in the CI run of commit 892650e, RTL around the model on the committed block fits of the schematic), but the cases ask for closing at tap 7. The row of the new mode's stretch lock time (1.1 µs) is missed at every corner, by 126 to 154 ns. The random jitter is an estimate from .noise and the ring's impulse sensitivity function, not a simulation of noise in time (see the design note Jitter estimate).
 
 <!-- rows written by python3 -m benches.datasheet, do not edit by hand -->
 | Row | Limit | tt | ss | ff | Least margin | Status | Run |
@@ -161,7 +161,7 @@ The logic bench ran 42 cases, and four of its slow closing cases at ss, those at
 | Worst up/down mismatch of a mismatch seed at code 33; the spur bench's worst seed stays far below the reference_spur row at half this (`pump_seed_match`) | ≤ 20 % | 10.8 | 12.04 | 10.73 | 7.956 (ss) | met | pump bench, schematic |
 | Worst up or down bit weight against 2^k units, the unit being the sum of the six bits over 63, vtune from 0.20 to 0.50 V (`dac_bits`) | ≤ 30 % | 2.991 | 14.26 | 2.192 | 15.74 (ss) | met | dac bench, schematic, from its own pump runs |
 
-Run: CI run of commit 3fc5974.
+Run: CI run of commit 892650e.
 <!-- end of the rows -->
 
 ## Search modes

@@ -1,5 +1,30 @@
 # CI time
 
+## Whole run of commit 892650e
+
+`bash .ci/run` ran on a clean clone of commit 892650e in the same way, from 21:56 to 22:34 on 2026-12-23, with nothing else running. Against commit 3fc5974 it shares the rule that widens a frequency window between the oscillator bench and the ring fit, reads run A's table levels from the fit without a fallback, and changes documents. It ended SIGNOFF PASS, exit 0, with lock 2 of 2, spec 52 of 52 in 1894 s and faults 4 of 4 in 339 s (the check times in build/signoff/crebs/report.json), and its values.csv equals that of 3fc5974 in every figure. The run took 37.8 minutes of wall-clock time and 243.8 CPU-minutes (14629 CPU-s from `/usr/bin/time -v`), at a load average of 5.9 on average over 43 one-minute samples and 9.9 at its highest. That is 36.2 CPU-minutes under the plan's 280 and 22.2 minutes under its 60 minutes of wall time.
+
+report.json gives each check's time but not each bench's, so the CPU-minutes below are taken from each bench's command.log under build/signoff/crebs/spec. The search benches print the CPU time of their ngspice runs alone.
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| search (N = 20), ngspice only | 16.9 | 9.1 | 9.4 |
+| loop | 11.6 | 10.5 | 13.0 |
+| spur | 8.5 | 8.0 | 10.8 |
+| vco | 8.4 | 10.1 | 8.6 |
+| search_n12, ngspice only | 8.2 | 8.4 | 8.6 |
+| model | 6.1 | 5.5 | 7.5 |
+| pump | 4.3 | 4.2 | 5.5 |
+| divider_fast | 4.8 | 4.2 | 4.5 |
+| flow (no corner) | 11.8 |  |  |
+| divider | 3.8 | 4.0 | 3.7 |
+| divider_hold | 1.8 | 0.9 | 1.8 |
+| ringnoise | 0.3 | 0.3 | 0.3 |
+| dac | 0.2 | 0.2 | 0.2 |
+| rtl | 0.2 |  |  |
+
+The faults' reruns took 10.7 CPU-minutes for the flow, 1.8, 0.9 and 1.9 for divider_hold at tt, ss and ff, 0.3, 0.2 and 0.2 for dac, and 0.2 for rtl. Every bench took 1.0 to 1.25 times its CPU time in the run of 3fc5974 below, on the same work (rtl aside, whose 0.1 and 0.2 CPU-minutes are too short to compare).
+
 ## Whole run of commit 3fc5974
 
 `bash .ci/run` ran on a clean clone of commit 3fc5974 with an empty HOME, CI=true and a read-only copy of the shared folder beside it, from 21:14 to 21:50 on 2026-12-23, with nothing else running. Against commit 8a314a5 it holds bias_run from the sequencer in the RTL, the bias cell and every deck, five new logic bench cases, the model's wider ring fit window for slow bands and run A's ring table cut to the fit's levels. It ended SIGNOFF PASS, exit 0, with lock 2 of 2, spec 52 of 52 in 1772 s and faults 4 of 4 in 320 s. The run took 35.4 minutes of wall-clock time and 227.4 CPU-minutes (13642 CPU-s from `/usr/bin/time -v`), at a load average of 6.2 on average over 38 one-minute samples and 9.8 at its highest. That is 52.6 CPU-minutes under the plan's 280 and 24.6 minutes under its 60 minutes of wall time, so the ci-budget row is off signoff/pending. Every bench took within 0.9 CPU-minutes of its time in the run of c7e00bd, so the slower run of 8a314a5 below was not repeated.

@@ -52,7 +52,7 @@ Run A of the loop bench at slow and cold (`make crossings` on commit 532c74c) st
 
 ### Fix
 
-The fit's window also opens 0.5 ns earlier where it holds fewer than three rising edges, 1 ns after the vtune step (commit 0f02826). Where 1.5 ns holds three edges the figures do not move, so the fits at tt, ss and ff are as before. The ring fit alone then ran at slow and cold (`python3 -m model.fit --corner ss_cold --parts ring` with the crossing's environment, 120 CPU-s). It gave code 15 at 1.602 GHz at 0.20 V and 2.755 GHz at the rail, and code 0 at 4.093 and 6.621 GHz.
+The fit's window also opens 0.5 ns earlier where it holds fewer than three rising edges, 1 ns after the vtune step (commit 0f02826). Where 1.5 ns holds three edges the figures do not move, so the fits at tt, ss and ff are as before. The ring fit alone then ran at slow and cold (`python3 -m model.fit --corner ss_cold --parts ring` with the crossing's environment, schematic, 120 CPU-s, on commit 0f02826 and again with the same table on 892650e). It gave code 15 at 1.602 GHz at 0.20 V and 2.755 GHz at the rail, and code 0 at 4.093 and 6.621 GHz.
 
 ## Results
 
