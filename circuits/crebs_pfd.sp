@@ -120,10 +120,10 @@ xdnd vdd vss ydt dn crebs_pfd_drv
 xdb1 vdd vss yd db1 crebs_pfd_drv
 xdbd vdd vss db1 dnb crebs_pfd_drv
 
-* flag a comparison longer than 150 ps
-* The flop samples whether exactly one output is still on, 150 ps after the first one
-* rose. The both-on term is taken after the reset delay, so err has no glitch when the
-* outputs fall together.
+* flag a comparison that outlasts the timer
+* The flop samples whether exactly one output is still on when the timer below ticks
+* after the first one rose. The both-on term is taken after the reset delay, so err has
+* no glitch when the outputs fall together.
 xact vdd vss yu yd act crebs_pfd_nand
 xactb vdd vss act actb crebs_pfd_inv
 xerr vdd vss actb rd2 err crebs_pfd_nor

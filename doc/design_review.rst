@@ -118,7 +118,8 @@ test exists yet. A test marked "not built" stands in ``signoff/pending``.
        edge, so the logic declares lock with a 1 ns error.
      - medium
      - ``lk`` is a level latched once per comparison and stable across the next reference edge.
-     - pump bench row ``phase_flag`` with errors of both signs above and below 150 ps (exists).
+     - pump bench row ``phase_flag``, with errors of both signs of 100 ps clear and of 200 ps flagged
+       (exists).
    * - R13
      - The lock window was stated in volts while the logic measures only ratiometric taps. At
        0.665 V and N = 20 a lock at 0.46 V reads as 0.484 V, fails the calibration twice and takes

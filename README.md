@@ -13,8 +13,11 @@ window of 16 reference cycles, and a window flop records whether the terminal ed
 
 The control logic (rtl/, SystemVerilog) runs the search, measures the ring's gain with two
 64-cycle counts at taps 7 and 0, sets the pump code for an 8 MHz crossover, hands the loop over on
-one reference edge with the pump at twice that code until lock, and declares lock. An edge-by-edge Python model (model/) is fitted to ngspice
-runs of every block at the corner being judged, and the logic runs around it under cocotb.
+one reference edge with the pump at twice that code until lock, and declares lock. The band and pump
+code are chosen at the temperature at which the sequence runs and are then held. Lock through a later
+change of the die's temperature is not covered by this release, so restart the sequence after one.
+An edge-by-edge Python model (model/) is fitted to ngspice runs of every block at the corner being
+judged, and the logic runs around it under cocotb.
 
 ```
              +---------+  up/dn  +-----------+  vtune  +-----------------+  ck   +--------+
@@ -68,7 +71,7 @@ listed in `signoff/pending`.
 | Wrong search decisions, N = 20 (search_window) | 0 | 0 | 0 | 0 | search bench, schematic |
 | Wrong search decisions, N = 12 (search_window_n12) | 0 | 0 | 0 | 0 | search_n12 bench, schematic |
 | Hold divider settling to 1 mV (hold_settle) | ≤ 40 ns | 19.5 | 30.0 | 11.9 | search bench, schematic |
-| Wrong phase flags (phase_flag) | 0 | 0 | 0 | 0 | pump bench, schematic |
+| Wrong phase flags at errors of ±100 ps (clear) and ±200 ps (flagged) (phase_flag) | 0 | 0 | 0 | 0 | pump bench, schematic |
 | Up and down current mismatch (pump_match) | ≤ 2% | 0.29 | 0.95 | 0.22 | pump bench, schematic |
 | sigma(Icp) over eight seeds (pump_spread) | ≤ 5% | 4.11 | 3.53 | 4.18 | pump bench, schematic |
 | Worst up/down mismatch of a seed (pump_seed_match) | ≤ 20% | 10.8 | 12.0 | 10.7 | pump bench, schematic |
@@ -88,7 +91,7 @@ listed in `signoff/pending`.
 | Settling after a 0.25 ns step at the trimmed gain and ±30% (step_settle_gain) | ≤ 300 ns | 236 | 280 | 184 | model |
 | Settling after a 0.25 ns step, N = 20 (lock_transistors) | ≤ 300 ns | 180 | 164 | 160 | run A |
 | Model against the loop, phase step (model_agreement) | ≤ 20% | 3.9 | 3.1 | 5.4 | model against run A |
-| Supply power at 5 GHz (power) | ≤ 12 mW | 2.36 | 1.54 | 3.76 | run B (limit at tt only) |
+| Supply power at 5 GHz on the band nearest mid-window (power) | ≤ 12 mW | 2.36 | 1.54 | 3.76 | run B on bands 3, 1 and 5 (limit at tt only) |
 | Cycles without N ring edges a divider period (count_errors) | 0 | 0 | 0 | 0 | run B |
 | Cycles whose pump charge misses (charge_errors) | 0 | 0 | 0 | 0 | run B |
 | Worst charge deviation of a judged cycle (charge_deviation) | ≤ 30% | 9.9 | 17.5 | 8.6 | run B |
@@ -145,7 +148,9 @@ ff (`loop.charge_offset_ps`, CI run of commit 47ba1ea; `doc/notes/pump-charge-of
 The whole transistor loop on the schematic of the present circuits (the degenerated pump and the ring
 bias with its filter bypass), run once at each corner outside CI by `make lock-all` on commit f3ef465,
 settled in 172, 168 and 164 ns at tt, ss and ff after the 0.25 ns step, agreed with the model within
-2.1, 3.9 and 4.9%, and drew 2.40 mW in lock at tt. Near lock the pump's charge offset fitted over the
+2.1, 3.9 and 4.9%, and drew 2.40 mW in lock at tt. Like run B, it is preset on the band nearest
+mid-window (band 3 at tt, 1 at ss and 5 at ff). At N = 20 the search keeps band 4 at tt and band 6
+at ff, which lock higher in the tuning window with more header current and draw more. Near lock the pump's charge offset fitted over the
 settled cycles is +0.59, +0.34 and -2.15 ps, far smaller at tt and ss than run B's figure during the
 step response (`doc/notes/loop-whole-runs.md`, which also keeps the first pump's runs). Run A agreed with runs at a uniform 2 ps step cap within 0.08 ps at every corner (schematic, first
 pump, `doc/notes/loop-two-run.md`).

@@ -27,7 +27,7 @@ The analog part is the subcircuit crebs_top. Its control pins are driven by creb
 | pfd_clr | in | pfd_clr | detector clear |
 | out | out | | buffered clock output, 50 fF load |
 | fdiv | out | fdiv | divider output |
-| lk | out | lk | phase flag, an error over 150 ps |
+| lk | out | lk | phase flag, set for an error beyond about 107 ps (ff) to 193 ps (ss), 142 ps at tt |
 | early | out | early | window flop (terminal count before the window closed) |
 | q0 to q8 | out | cnt_q[8:0] | counter state |
 | vtune | out | | tuning node, for observation only |
@@ -89,6 +89,8 @@ Loss of lock (4 phase flags in 8 cycles, or a divider count off by 2 or more in 
 | Lock window | 0.3286 vdd to 0.6714 vdd |
 | Wire load on every internal net | 0.15 fF |
 
+The band and pump code are chosen at the temperature at which the sequence runs and are then held. Lock through a later change of the die's temperature is not covered by this release, so restart the sequence after one.
+
 Every row below is judged at three corners. Resistors and capacitors are scaled together by the corner's passive factor.
 
 | Corner | Process | Supply (V) | Temperature (°C) | Passives |
@@ -99,7 +101,7 @@ Every row below is judged at three corners. Resistors and capacitors are scaled 
 
 ## Specification
 
-The table gives every row of the specification and the project's own rows at tt, ss and ff, with the least margin over the corners. A row marked model comes from the edge-by-edge model with the RTL, fitted to ngspice runs of every block's schematic at the corner. Run A of the loop bench has every block on transistors except the ring and divider, which are fitted. Run B is the whole crebs_top on transistors for ten reference cycles. A row judged at tt alone has no value at ss and ff. The four rows of the logic's OpenROAD flow come from its routed layout, timed at the flow's own slow and fast library corners in one run, so they stand in the tt column.
+The table gives every row of the specification and the project's own rows at tt, ss and ff, with the least margin over the corners. A row marked model comes from the edge-by-edge model with the RTL, fitted to ngspice runs of every block's schematic at the corner. Run A of the loop bench has every block on transistors except the ring and divider, which are fitted. Run B is the whole crebs_top on transistors for ten reference cycles, preset on the band nearest mid-window for 5 GHz (band 3 at tt, 1 at ss and 5 at ff). A row judged at tt alone has no value at ss and ff. The four rows of the logic's OpenROAD flow come from its routed layout, timed at the flow's own slow and fast library corners in one run, so they stand in the tt column.
 
 The logic bench ran 42 cases, and four of its slow closing cases at ss, those at N = 12, are listed misses (see the design note Slow closing at ss and N = 12). Their kept band would lock above the lock window, so the logic closes on the next faster band at tap 5 and locks inside the window 1.218 to 1.338 µs after reset release (logic bench in the CI run of commit 892650e, RTL around the model on the committed block fits of the schematic), but the cases ask for closing at tap 7. The row of the new mode's stretch lock time (1.1 µs) is missed at every corner, by 126 to 154 ns. The random jitter is an estimate from .noise and the ring's impulse sensitivity function, not a simulation of noise in time (see the design note Jitter estimate).
 
@@ -155,7 +157,7 @@ The logic bench ran 42 cases, and four of its slow closing cases at ss, those at
 | Counter bits or window flop that change while the clock is stopped for 16 ns, at the corner and at 125 C (`count_hold`) | ≤ 0 | 0 | 0 | 0 | 0 (tt) | met | divider_hold bench, schematic |
 | Wrong counts before and after the reload in the hold runs (`hold_count`) | ≤ 0 | 0 | 0 | 0 | 0 (tt) | met | divider_hold bench, schematic |
 | Hold divider from hold rising to tap 7 within 1 mV, into the loop filter (`hold_settle`) | ≤ 40 ns | 19.5 | 30.03 | 11.85 | 9.97 (ss) | met | search bench, schematic |
-| Phase flag wrong at the next reference edge, errors of both signs above and below 150 ps (`phase_flag`) | ≤ 0 | 0 | 0 | 0 | 0 (tt) | met | pump bench, schematic |
+| Phase flag wrong at the next reference edge, errors of both signs of 100 ps stay clear and of 200 ps are flagged (`phase_flag`) | ≤ 0 | 0 | 0 | 0 | 0 (tt) | met | pump bench, schematic |
 | Up and down current mismatch, vtune from 0.2 to 0.5 V, trimmed code (`pump_match`) | ≤ 2 % | 0.2884 | 0.947 | 0.223 | 1.053 (ss) | met | pump bench, schematic |
 | Spread (sigma) of the pump current at code 33 over eight mismatch seeds, 15 mV on every FinFET of the bias cell, detector and pump (`pump_spread`) | ≤ 5 % | 4.107 | 3.528 | 4.18 | 0.8197 (ff) | met | pump bench, schematic |
 | Worst up/down mismatch of a mismatch seed at code 33; the spur bench's worst seed stays far below the reference_spur row at half this (`pump_seed_match`) | ≤ 20 % | 10.8 | 12.04 | 10.73 | 7.956 (ss) | met | pump bench, schematic |
@@ -226,9 +228,9 @@ The budget is given at 5 GHz. No run measures the analog blocks one by one, so t
 | Programmable counter | 0.2 | not measured alone | |
 | PFD, pump and bias | 0.1 | not measured alone | |
 | Control logic | 0.3 | 0.174 in lock at the flow's fast corner (0.113 at its slow one) | flow bench, routed layout with its parasitics, activity from a gate-level simulation of the locked logic (doc/notes/flow.md) |
-| Whole IP | 2.7 (limit 12) | 2.36 without the logic, 2.53 with the logic's power in lock at the flow's fast corner | run B of the loop bench, schematic, CI run of commit 47ba1ea, and the flow bench of the same run |
+| Whole IP | 2.7 (limit 12) | 2.36 on band 3 without the logic, 2.53 with the logic's power in lock at the flow's fast corner | run B of the loop bench, schematic, CI run of commit 47ba1ea, and the flow bench of the same run |
 
-Run B drew 1.54 mW at ss and 3.76 mW at ff in the same CI run. The power row's limit applies at tt only.
+Run B drew 1.54 mW at ss on band 1 and 3.76 mW at ff on band 5 in the same CI run, each the band nearest mid-window. At N = 20 the search keeps band 4 at tt and band 6 at ff (section Search modes), which lock higher in the tuning window with more header current and draw more than these figures. At ss it keeps band 1, as run B does. The power row's limit applies at tt only.
 
 ## Plots
 
