@@ -1,5 +1,30 @@
 # CI time
 
+## Whole run of commit cf2f496
+
+`bash .ci/run` ran on a clean clone of commit cf2f496 under `env -i` with an empty HOME, from 07:38 to 08:14 on 2026-12-24, with nothing else running. Against commit 892650e it changes documents, the phase_flag row's description and one comment of the detector, and no circuit, bench or logic. It ended SIGNOFF PASS, exit 0, with spec 52 of 52 in 1784 s and faults 4 of 4 in 305 s (report.json), and pytest passed 462 tests. The clone lay in /tmp with no shared folder beside it, so the lock check printed N/A there. `signoff lock` in the work tree on the same commit gave LOCK PASS. The datasheet's row writer, fed this run's values.csv, wrote the rows of the CI run of 892650e unchanged, so every figure agrees to the printed digits. The run took 35.5 minutes of wall-clock time. Its CPU time was not measured, because the run was not wrapped in `/usr/bin/time`, and the load average was read only three times: 0.2 just before the start, 8.1 eleven minutes in and 2.7 thirty-one minutes in.
+
+The CPU-minutes below are taken from each bench's command.log under build/signoff/crebs/spec, as for the runs below. The search benches print the CPU time of their ngspice runs alone.
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| search (N = 20), ngspice only | 15.3 | 8.6 | 9.0 |
+| loop | 11.4 | 10.8 | 13.3 |
+| spur | 8.4 | 8.0 | 11.0 |
+| vco | 7.7 | 8.7 | 7.5 |
+| search_n12, ngspice only | 8.0 | 8.2 | 8.2 |
+| model | 6.1 | 5.9 | 7.7 |
+| pump | 3.8 | 3.6 | 4.9 |
+| divider_fast | 3.8 | 3.6 | 4.1 |
+| flow (no corner) | 11.9 |  |  |
+| divider | 2.8 | 2.7 | 2.8 |
+| divider_hold | 1.7 | 0.9 | 1.7 |
+| ringnoise | 0.3 | 0.3 | 0.3 |
+| dac | 0.2 | 0.2 | 0.2 |
+| rtl | 0.1 |  |  |
+
+The faults' reruns took 9.8 CPU-minutes for the flow, 1.6, 0.8 and 1.6 for divider_hold at tt, ss and ff, 0.2 at each corner for dac, and 9 CPU-s for rtl. Every bench took 0.68 to 1.07 times its CPU time in the run of 892650e below (the divider bench 0.68 to 0.76, on the same work). The load was read only three times, so the spread is not traced.
+
 ## Whole run of commit 892650e
 
 `bash .ci/run` ran on a clean clone of commit 892650e in the same way, from 21:56 to 22:34 on 2026-12-23, with nothing else running. Against commit 3fc5974 it shares the rule that widens a frequency window between the oscillator bench and the ring fit, reads run A's table levels from the fit without a fallback, and changes documents. It ended SIGNOFF PASS, exit 0, with lock 2 of 2, spec 52 of 52 in 1894 s and faults 4 of 4 in 339 s (the check times in build/signoff/crebs/report.json), and its values.csv equals that of 3fc5974 in every figure. The run took 37.8 minutes of wall-clock time and 243.8 CPU-minutes (14629 CPU-s from `/usr/bin/time -v`), at a load average of 5.9 on average over 43 one-minute samples and 9.9 at its highest. That is 36.2 CPU-minutes under the plan's 280 and 22.2 minutes under its 60 minutes of wall time.
