@@ -230,7 +230,7 @@ The budget is given at 5 GHz. No run measures the analog blocks one by one, so t
 | Control logic | 0.3 | 0.174 in lock at the flow's fast corner (0.113 at its slow one) | flow bench, routed layout with its parasitics, activity from a gate-level simulation of the locked logic (doc/notes/flow.md) |
 | Whole IP | 2.7 (limit 12) | 2.36 on band 3 without the logic, 2.53 with the logic's power in lock at the flow's fast corner | run B of the loop bench, schematic, CI run of commit 47ba1ea, and the flow bench of the same run |
 
-Run B drew 1.54 mW at ss on band 1 and 3.76 mW at ff on band 5 in the same CI run, each the band nearest mid-window. At N = 20 the search keeps band 4 at tt and band 6 at ff (section Search modes), which lock higher in the tuning window with more header current and draw more than these figures. At ss it keeps band 1, as run B does. The power row's limit applies at tt only.
+Run B drew 1.54 mW at ss on band 1 and 3.76 mW at ff on band 5 in the same CI run. At N = 20 the search keeps band 4 at tt and band 6 at ff (section Search modes), which lock higher in the tuning window with more header current and draw more than these figures. At ss it keeps band 1, as run B does. The power row's limit applies at tt only.
 
 ## Plots
 
